@@ -1,0 +1,252 @@
+"""Channel measurements on bench/channel.spice: S21, crosstalk and pulse responses."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from .spice import ROOT, SimulationError, corner, read_wrdata, run
+
+CHANNEL = ROOT / "bench" / "channel.spice"
+UI = 1 / 1.2e9
+EDGE = 100e-12
+STEP = 1e-12
+LAUNCH = 0.5e-9
+
+_LINES = {"chan3": ("channel_ac3.sp", ("s21", "next1", "fext1", "next3", "fext3")),
+          "chan1": ("channel_ac1.sp", ("s21",))}
+
+
+def _deck(name, **fields):
+    return (ROOT / "bench" / name).read_text().format(**fields)
+
+
+def _cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _edges(start, width, edge):
+    return {"rise_start": start, "rise_end": start + edge,
+            "fall_start": start + width, "fall_end": start + width + edge}
+
+
+def ac_sweep(folder, line="chan3", channel=CHANNEL, points=2000, start=10e6, stop=20e9):
+    """Transfer functions of a channel line between 50 ohm ports, from an .ac run.
+
+    Returns "freq" (Hz, the operating point first as 0 Hz, then the linear sweep) and complex
+    arrays on it. Each is twice the receiving port's voltage over the source EMF: "s21" for the
+    victim, and for chan3 also "next1", "fext1", "next3", "fext3" on the victim with neighbour 1
+    or 3 driven, every other port terminated in 50 ohm.
+    """
+    if line not in _LINES:
+        raise ValueError(f"unknown line {line!r}")
+    template, names = _LINES[line]
+    folder = Path(folder)
+    deck = _deck(template, channel=channel, points=points, start=start, stop=stop, output="ac.txt")
+    values = run(deck, folder, expect=[f"{name}_dc" for name in names])
+    freq, data = read_sweep(folder / "ac.txt", names, points, start, stop)
+    result = {"freq": np.concatenate([[0.0], freq])}
+    for name in names:
+        result[name] = np.concatenate([[values[f"{name}_dc"]], data[name]])
+    return result
+
+
+def read_sweep(path, names, points, start, stop):
+    """Reads the real and imaginary columns that the ac decks write, checking the sweep."""
+    data = read_wrdata(path, [f"{name}_{part}" for name in names for part in ("re", "im")])
+    freq = data["time"]
+    if len(freq) != points or not np.isclose(freq[0], start) or not np.isclose(freq[-1], stop):
+        raise SimulationError(f"{path}: sweep is not {points} points from {start:g} to {stop:g} Hz")
+    return freq, {name: data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names}
+
+
+def s21(folder, line="chan3", channel=CHANNEL, **sweep):
+    """(freq, S21) of the victim of chan3, or of chan1, between 50 ohm ports (see ac_sweep)."""
+    result = ac_sweep(folder, line, channel, **sweep)
+    return result["freq"], result["s21"]
+
+
+def _check_grid(freq, response):
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if freq.ndim != 1 or freq.shape != response.shape or len(freq) < 2:
+        raise ValueError("frequency and response must be matching 1-D arrays of two points or more")
+    if np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(response)):
+        raise ValueError("frequency must rise and the response must be finite")
+    return freq, response
+
+
+def loss_db_at(freq, response, f):
+    """Insertion loss in dB (positive) at f, interpolated linearly in dB."""
+    freq, response = _check_grid(freq, response)
+    if not freq[0] <= f <= freq[-1]:
+        raise ValueError(f"{f:g} Hz lies outside {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(f, freq, -20 * np.log10(np.abs(response))))
+
+
+def pulse_spectrum(freq, width=UI, edge=EDGE, start=0.0):
+    """Fourier transform of a 0 to 1 pulse with linear edges.
+
+    Edges take edge seconds from 0 to 100 %, the rising edge begins at start and the pulse is
+    width seconds wide at 50 %.
+    """
+    freq = np.asarray(freq, dtype=float)
+    centre = start + edge / 2 + width / 2
+    return width * np.sinc(freq * width) * np.sinc(freq * edge) * np.exp(-2j * np.pi * freq * centre)
+
+
+def _delay(freq, response):
+    magnitude = np.abs(response)
+    band = magnitude >= 0.1 * magnitude.max()
+    if band.sum() < 3:
+        return 0.0
+    omega = 2 * np.pi * freq[band]
+    phase = np.unwrap(np.angle(response[band]))
+    phase -= phase[0]
+    omega -= omega[0]
+    return float(-np.dot(omega, phase) / np.dot(omega, omega)) if omega.any() else 0.0
+
+
+def predicted_pulse(freq, response, time, width=UI, edge=EDGE, start=0.0):
+    """Output for the pulse of pulse_spectrum, by inverse FFT of response times its spectrum.
+
+    freq must start at 0 Hz. The response is put on a uniform grid whose step is the first
+    frequency after 0 Hz, with its delay taken out while it is interpolated, and the result is
+    returned at the times given (s), which must lie inside one period of that grid.
+    """
+    freq, response = _check_grid(freq, response)
+    if freq[0] != 0.0:
+        raise ValueError("the response needs its 0 Hz point")
+    time = np.asarray(time, dtype=float)
+    step = float(freq[1])
+    if time.min() < 0 or time.max() >= 1 / step:
+        raise ValueError(f"times must lie in one period, 0 to {1 / step:g} s")
+
+    count = int(round(freq[-1] / step)) + 1
+    uniform = np.arange(count) * step
+    delay = _delay(freq, response)
+    flat = response * np.exp(2j * np.pi * freq * delay)
+    resampled = np.interp(uniform, freq, flat.real) + 1j * np.interp(uniform, freq, flat.imag)
+    spectrum = resampled * np.exp(-2j * np.pi * uniform * delay) * pulse_spectrum(uniform, width, edge, start)
+
+    size = max(2 * count, int(2 ** np.ceil(np.log2(1 / (step * STEP)))))
+    wave = np.fft.irfft(spectrum, n=size) * size * step
+    return np.interp(time, np.arange(size) / (size * step), wave)
+
+
+def pulse_error(measured, predicted):
+    """Worst difference between two pulses, relative to the peak of the first."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.size == 0:
+        raise ValueError("pulses must be equal, non-empty arrays")
+    peak = np.max(np.abs(measured))
+    if peak == 0:
+        raise ValueError("measured pulse is flat")
+    return float(np.max(np.abs(measured - predicted)) / peak)
+
+
+def cursors(time, pulse, ui=UI, before=1, after=3):
+    """Peak time and the pulse at the peak and at whole UI before and after it (V)."""
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    peak = int(np.argmax(np.abs(pulse)))
+
+    def at(offset):
+        return float(np.interp(time[peak] + offset * ui, time, pulse))
+
+    return {"time": float(time[peak]), "main": float(pulse[peak]),
+            "pre": [at(-n) for n in range(1, before + 1)],
+            "post": [at(n) for n in range(1, after + 1)]}
+
+
+def pulse_check(folder, channel=CHANNEL, stop=20e-9):
+    """Transient pulse of the chan3 victim against the inverse FFT of its .ac S21.
+
+    Both ports are 50 ohm and the source is a 1 UI pulse with 100 ps edges. The pulses are twice
+    the far-end voltage over the source amplitude, on a uniform 1 ps grid ("time", s). "error" is
+    the worst difference relative to the transient pulse's peak, "cpu" the transient's CPU seconds.
+    """
+    folder = Path(folder)
+    freq, response = s21(folder / "ac", "chan3", channel)
+
+    deck = _deck("channel_pulse.sp", channel=channel, step_time=STEP, stop=stop, output="pulse.txt",
+                 **_edges(LAUNCH, UI, EDGE))
+    before = _cpu_seconds()
+    run(deck, folder / "tran")
+    cpu = _cpu_seconds() - before
+    data = read_wrdata(folder / "tran" / "pulse.txt", ["source", "far"])
+
+    time = np.arange(int(round(stop / STEP))) * STEP
+    measured = 2 * np.interp(time, data["time"], data["far"])
+    predicted = predicted_pulse(freq, response, time, UI, EDGE, LAUNCH)
+    return {"time": time, "transient": measured, "predicted": predicted,
+            "error": pulse_error(measured, predicted), "peak": float(measured.max()), "cpu": cpu}
+
+
+def _crossing(time, wave, level, after):
+    index = np.nonzero((time >= after) & (wave >= level))[0]
+    if not len(index) or index[0] == 0:
+        raise SimulationError(f"waveform never rises through {level:.4g} V")
+    i = index[0]
+    return float(time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1]))
+
+
+def _pulse_run(folder, template, names, vddq, r_up, r_down, r_term, stop, channel):
+    deck = _deck(template, channel=channel, vddq=vddq, r_up=r_up, r_down=r_down, r_term=r_term,
+                 step_time=STEP, max_step=2 * STEP, stop=stop, output="pulses.txt",
+                 **_edges(LAUNCH, UI, EDGE))
+    folder = Path(folder)
+    before = _cpu_seconds()
+    run(deck, folder)
+    cpu = _cpu_seconds() - before
+    data = read_wrdata(folder / "pulses.txt", ["source"] + names)
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
+    waves = {name: np.interp(time, data["time"], data[name]) for name in names}
+    base = float(waves["victim"][0])
+    result = {"time": time, "launch": LAUNCH + EDGE / 2, "base": base, "cpu": cpu,
+              "pulse": waves["victim"] - base,
+              "fext1": waves["neighbour1"] - base, "fext3": waves["neighbour3"] - base}
+    return result, waves
+
+
+def read_pulses(folder, r_term, r_drive=40.0, vddq=None, stop=20e-9, channel=CHANNEL):
+    """Read-direction waveforms of chan3 and chan1 for the link model.
+
+    The bench DRAM drives at the far end (r_drive ohm, 0 V low, VDDQ high, 100 ps edges) and every
+    near-end pad is terminated by r_term to VDDQ. Times are seconds on a uniform 1 ps grid from
+    the start of the run ("time"), and "launch" is the source's 50 % rising edge. The pulse has a
+    tail of about 4.5 ns time constant from the lowest skin-loss branch, so runs last 20 ns.
+
+    - "pulse": victim near-end voltage for a 1 UI pulse on the victim, less "base" (V)
+    - "fext1", "fext3": victim near-end voltage with neighbour 1 or 3 pulsed instead, less "base"
+    - "base": victim near-end voltage with every line low (V)
+    - "strobe_delay": chan1 step arrival, its crossing halfway from low to VDDQ at the near end
+      less "launch" (s)
+    - "cpu": CPU seconds of the run
+    """
+    vddq = corner().vddq if vddq is None else vddq
+    names = ["victim", "neighbour1", "neighbour3", "strobe"]
+    result, waves = _pulse_run(folder, "channel_read.sp", names, vddq, r_drive, r_drive, r_term, stop, channel)
+    strobe = waves["strobe"]
+    if abs(strobe[-1] - vddq) > 0.01 * vddq:
+        raise SimulationError(f"{folder}: strobe line ends at {strobe[-1]:.4g} V, not settled at VDDQ")
+    half = (strobe[0] + vddq) / 2
+    result["strobe_delay"] = _crossing(result["time"], strobe, half, LAUNCH) - result["launch"]
+    return result
+
+
+def write_pulses(folder, r_drive_up, r_drive_down, r_term=60.0, vddq=None, stop=20e-9, channel=CHANNEL):
+    """Write-direction waveforms of chan3, the counterpart of read_pulses.
+
+    The controller drives at the near end through a pull-up of r_drive_up to VDDQ and a pull-down
+    of r_drive_down to ground, whose conductances blend linearly over the 100 ps edges, and every
+    far-end pad is terminated by r_term to VDDQ. Keys, units and sampling are those of
+    read_pulses, measured at the far-end (DRAM) pad, with no strobe.
+    """
+    vddq = corner().vddq if vddq is None else vddq
+    names = ["victim", "neighbour1", "neighbour3"]
+    result, _ = _pulse_run(folder, "channel_write.sp", names, vddq, r_drive_up, r_drive_down, r_term, stop,
+                           channel)
+    return result

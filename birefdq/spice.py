@@ -1,0 +1,153 @@
+"""ngspice runs for the project's benches.
+
+Under signoff every run reads the corner's header and the leaf cells from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside signoff (development only) a
+typical header and the leaf cells listed in signoff/birefdq.toml are written
+into the run folder instead.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
+    r"could not find a valid modelname|undefined parameter|unknown subckt|no such vector",
+    re.I | re.M)
+_FAILED_MEAS = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddq: float
+    temp: float
+    seed: str
+
+    @property
+    def params(self):
+        return {"vdd": self.vdd, "vddq": self.vddq}
+
+
+def corner():
+    """The corner signoff runs us at, or typical while developing."""
+    env = os.environ
+    if "SIGNOFF_HEADER" in env:
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                      float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_TEMP"]), env.get("SIGNOFF_SEED", ""))
+    return Corner("typical", "tt", 1.2, 1.2, 27.0, "")
+
+
+def leaf_cells():
+    config = tomllib.loads((ROOT / "signoff/birefdq.toml").read_text())
+    return list(config["library"]["cells"])
+
+
+def _development_files(folder):
+    header = folder / "header.spice"
+    models = KIT / "libs.tech/ngspice/models"
+    lines = ["* typical, development"]
+    lines += [f".lib {models}/{lib}" for lib in (
+        "cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
+        "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")]
+    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27",
+              ".param vdd=1.2", ".param vddq=1.2"]
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    text = []
+    for name in leaf_cells():
+        path = ROOT / "cells" / f"{name}.spice"
+        if path.exists():
+            text.append(path.read_text())
+    netlist.write_text("\n".join(text))
+    return header, netlist
+
+
+def deck_preamble(folder):
+    """Lines that load the corner's models and the leaf cells."""
+    folder = Path(folder).resolve()
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        header, netlist = _development_files(folder)
+    return f".include {header}\n.include {netlist}\n.include {STDCELLS}\n"
+
+
+def run_folder(name):
+    """A folder of its own for each run, under $SIGNOFF_DIR or runs/."""
+    base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "runs"
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _spiceinit(folder):
+    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, expect=(), timeout=3600):
+    """Runs a deck in batch mode and returns the 'name = number' values it printed.
+
+    Every name in expect must be printed, a failed measure or an ngspice error
+    raises SimulationError, and so does a run that exceeds its time-out.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    path = folder / "deck.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    failed = [a or b for a, b in _FAILED_MEAS.findall(log)]
+    if failed:
+        raise SimulationError(f"{folder}: measures failed: {', '.join(failed)}")
+    if done.returncode != 0 or _ERROR.search(log):
+        line = _ERROR.search(log)
+        raise SimulationError(f"{folder}: ngspice failed ({done.returncode}): {line.group(0) if line else log[-400:]}")
+    values = {}
+    for line in log.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in expect if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"{folder}: no value printed for {', '.join(missing)}")
+    return values
+
+
+def read_wrdata(path, columns):
+    """Reads a file of ngspice's wrdata with the given vector names (each vector comes as a time, value pair)."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
+    result = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        result[name] = data[:, 2 * index + 1]
+    return result

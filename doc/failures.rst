@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry is a failure met while closing the lane, with its cause and the fix that was made.
+
+Channel impedance raised by skin branches
+   With all the conductor loss in the skin branches, their internal inductance (0.38 of 0.5 nH per section at 600 MHz) raised the line to about 60 ohm. The external inductance was trimmed so that the line is 50 ohm at 600 MHz.
+
+Neighbour coupling on the trimmed inductance
+   Coupling applied to the trimmed external inductance alone gave only 2 % inductive coupling, and far-end crosstalk changed sign. The coupling factor is now set so the mutual inductance is 8 % of the whole 0.5 nH per section (k = 0.33).
+
+IFFT grid from a logarithmic sweep
+   The pulse check took the smallest frequency step of a logarithmic sweep, which gave millions of IFFT points. The step is now the first frequency above 0 Hz on a linear sweep.
+
+Strobe flight time moved with run length
+   The final level of the strobe step was read from the last sample, and the 4.5 ns tail had not settled, so the flight time moved 3 ps with the run length. The exact final level (VDDQ) is used, and the run fails unless the line ends within 1 % of it.
+
+PWL times rounded to 10 ps
+   Bench PWL times were printed with five significant digits, which rounds edges to 10 ps at 250 ns and closed the eye by 0.008 UI in a check run. Times are now printed with seven digits.
+
+Behavioural stand-in lane stopped on a small time step
+   The first lane deck was closed on behavioural stand-ins (bench/standins.spice). It stopped at about 9 ns with "timestep too small" on the bench supply, from the hard-switched B-sources and ideal switches of the stand-ins. Softer switches did not help, so the deck was debugged on the transistor blocks instead, and the stand-in file is kept only as the record of that step.
+
+Pad rise too fast
+   The first driver rose in 65 ps at typical. With the load returned to VDDQ the rising edge is set by the pull-down turning off, and a 1 um NMOS did that. Each leg's turn-off device is now sized like its turn-on device.
+
+ZQ comparator hysteresis
+   An SR NAND latch loaded the StrongARM outputs differently depending on its stored state, so decisions within 4 mV followed the previous result. An inverter on each output now drives a NOR latch, and decisions follow the input sign.
+
+ZQ comparator kickback asymmetry
+   The reference node (5.3 kohm with 1 pF) recovered far more slowly than the ZQ pin (120 ohm), which gave 1 to 6 mV of systematic offset. An 11.9 kohm rppd in series with each input and 200 fF on both balance the two sides. It was changed together with the latch, so its own share of the improvement was not measured.
+
+ZQ reference pulled low by its switches
+   2.4 kohm divider halves with unequal enable switches put VDDQ/2 6 mV low (7.7 mV at slow), and the slow pull-down trained two codes high. The halves are now 24 kohm with balanced switches, within 0.4 mV at every corner.
+
+Driver pad capacitance
+   Legs of single-finger unit devices gave 331 fF in read mode for six slices. Multi-finger devices with shared drains brought it to 243 fF, and the gate drivers were weakened again to keep the edges inside 100 to 250 ps.
+
+Floating MOS-gate loads in the delay line
+   NMOS-switched gate loads looked three times stronger on the first edge after the operating point than in steady state, because the switched-off gate floated near VDD less a threshold. The load channels are now tied to a static control net, so no node floats.
+
+Delay-line bits worth less on loaded neighbours
+   Back-to-back loaded stages interacted through slew, so the binary bits on the last stage pair were worth about 40 % less, with a 3 to 4 reversal and a 48 ps step at 7 to 8. Each group now has its own stage pair with identical surroundings.
+
+Weak delay segment
+   One segment's control net was pulled down through a two-high NAND stack, which starved the load channels of charge, so the segment was worth 15 % less. Every control net is now driven by a single 4 um NMOS.
+
+Falling strobe edges barely moved with code
+   With loads only on nodes that fall for a rising input, the falling-edge delay moved 62 % as far as the rising one, and clk_f ended 257 ps off clk_r at slow. Each load is now split over both nodes of its stage pair, and the mismatch is under 12 ps.
+
+Strobe receiver idle current
+   dqs_rx drew 9 uA with its tail off, because the pair still conducted from the mirror into the parked output. Both mirror nodes are now pulled high in idle and the output is gated by a NOR.
+
+Short coarse overlap
+   The last coarse tap had no following stage, so its edge was faster and the middle overlap shrank. A dummy stage now loads it.
+
+End-to-end strobe path too slow to simulate per setting
+   One end-to-end run of the strobe path with both slicers as loads costs about a minute a setting, 2.7 hours for 128 settings. The path is now simulated end to end at settings 0 and 127 and the other settings follow from the delay line's own table.
+
+Tap-switch banks loaded the ladder
+   In the first 8 by 8 tap switch every bank node (about 150 fF) hung on a ladder tap in each slicer, which gave a tap time constant of about 7 ns at typical. A tap now reaches its bank node only when that bank is selected.
+
+Switch junctions on the reference
+   Two series switches per tap, all 64 landing on the reference, added about 0.9 pF. Eight wider bank switches now land on the reference instead.
+
+Slicer kickback residue
+   A 4 um input pair left 3.7 mV on the reference at the next decision, because the kick decays with the tap time constant. A small cap_cmim from clk to the reference injects the opposite charge on each edge, and the residue is 0.66 mV with both slicers.
+
+Slicer decisions followed the previous one
+   With a NAND latch, an input 5 mV above the tap read as the previous decision. Inverters ahead of a NOR latch removed the dependence.
+
+Transistor lane far slower than planned
+   The plan expected about one CPU second per simulated bit. The first transistor lane held about 3150 PSP devices at about 16 us an evaluation, so a time point cost 0.2 s and a short run did not finish in 15 minutes. The read and write copies now run as separate decks, the strobe pads carry only their four termination slices, and the driver slice was redesigned for a small device count.

@@ -1,0 +1,229 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from birefdq import channel
+from birefdq.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def rc_pulse(time, tau, width, edge, start):
+    """Trapezoid pulse through a first-order low-pass, from ramp responses."""
+    def ramp(t):
+        t = np.maximum(t, 0.0)
+        return t - tau * (1 - np.exp(-t / tau))
+    corners = [(start, 1), (start + edge, -1), (start + width, -1), (start + width + edge, 1)]
+    return sum(sign * ramp(time - at) for at, sign in corners) / edge
+
+
+def rc_chan3_truth(freq, driven):
+    """Nodal analysis of tests/cases/rc_chan3.spice between 50 ohm ports, one near port driven."""
+    near1, near2, near3, far1, far2, far3 = range(6)
+    result = []
+    for f in freq:
+        s = 2j * np.pi * f
+        y = np.zeros((6, 6), dtype=complex)
+
+        def branch(a, b, admittance):
+            y[a, a] += admittance
+            y[b, b] += admittance
+            y[a, b] -= admittance
+            y[b, a] -= admittance
+
+        branch(near1, far1, 1 / 20)
+        branch(near2, far2, 1 / 25)
+        branch(near3, far3, 1 / 30)
+        branch(near1, near2, s * 0.5e-12)
+        branch(far2, far3, 1 / 400)
+        y[far2, far2] += s * 2e-12
+        for node in range(6):
+            y[node, node] += 1 / 50
+        current = np.zeros(6, dtype=complex)
+        current[driven] = 1 / 50
+        result.append(np.linalg.solve(y, current))
+    return 2 * np.array(result)
+
+
+def test_chan1_s21_matches_divider(tmp_path):
+    case = CASES / "rc_chan1.spice"
+    freq, s21 = channel.s21(tmp_path, "chan1", case, points=11, start=100e6, stop=1.1e9)
+    parallel = 50 / (1 + 2j * np.pi * freq * 50 * 2e-12)
+    expected = 2 * parallel / (50 + 25 + parallel)
+    assert freq[0] == 0 and s21[0] == pytest.approx(0.8, rel=1e-6)
+    assert np.allclose(s21, expected, rtol=1e-6, atol=0)
+
+
+def test_chan3_victim_and_crosstalk_match_nodal_analysis(tmp_path):
+    case = CASES / "rc_chan3.spice"
+    result = channel.ac_sweep(tmp_path, "chan3", case, points=5, start=200e6, stop=1e9)
+    freq = result["freq"]
+    victim, neighbour1, neighbour3 = (rc_chan3_truth(freq, driven) for driven in (1, 0, 2))
+    assert np.allclose(result["s21"], victim[:, 4], rtol=1e-6, atol=1e-9)
+    assert np.allclose(result["next1"], neighbour1[:, 1], rtol=1e-5, atol=1e-9)
+    assert np.allclose(result["fext1"], neighbour1[:, 4], rtol=1e-5, atol=1e-9)
+    assert np.allclose(result["next3"], neighbour3[:, 1], rtol=1e-5, atol=1e-9)
+    assert np.allclose(result["fext3"], neighbour3[:, 4], rtol=1e-5, atol=1e-9)
+    assert abs(result["fext3"][-1]) != pytest.approx(abs(result["fext1"][-1]), rel=0.1)
+
+
+def test_loss_interpolation():
+    freq = np.linspace(0, 2e9, 21)
+    s21 = 10 ** (-freq / 1e9 * 6 / 20) * np.exp(-2j * np.pi * freq * 300e-12)
+    assert channel.loss_db_at(freq, s21, 600e6) == pytest.approx(3.6, abs=1e-9)
+    assert channel.loss_db_at(freq, s21, 650e6) == pytest.approx(3.9, abs=1e-9)
+    assert channel.loss_db_at(freq, s21 / 2, 650e6) == pytest.approx(3.9 + 6.0206, abs=1e-3)
+    with pytest.raises(ValueError):
+        channel.loss_db_at(freq, s21, 2.1e9)
+    with pytest.raises(ValueError):
+        channel.loss_db_at(freq[::-1], s21[::-1], 600e6)
+    with pytest.raises(ValueError):
+        channel.loss_db_at(freq, s21[:-1], 600e6)
+
+
+def test_pulse_spectrum_area_and_centre():
+    spectrum = channel.pulse_spectrum(np.array([0.0, 1e6]), width=800e-12, edge=100e-12, start=1e-9)
+    assert spectrum[0] == pytest.approx(800e-12)
+    centre = -np.angle(spectrum[1]) / (2 * np.pi * 1e6)
+    assert centre == pytest.approx(1e-9 + 50e-12 + 400e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("grid", ["uniform", "logarithmic"])
+def test_predicted_pulse_matches_rc_low_pass(grid):
+    tau, width, edge, start, delay = 150e-12, channel.UI, 100e-12, 1e-9, 2e-9
+    if grid == "uniform":
+        freq = np.arange(0, 40e9 + 1, 10e6)
+    else:
+        freq = np.concatenate([[0.0], np.logspace(7, np.log10(40e9), 400)])
+    response = np.exp(-2j * np.pi * freq * delay) / (1 + 2j * np.pi * freq * tau)
+    time = np.arange(0, 8e-9, 1e-12)
+    truth = rc_pulse(time - delay, tau, width, edge, start)
+
+    predicted = channel.predicted_pulse(freq, response, time, width, edge, start)
+    assert channel.pulse_error(truth, predicted) < 2e-3
+    assert channel.pulse_error(truth, channel.predicted_pulse(freq, 2 * response, time, width, edge, start)) > 0.5
+    assert channel.pulse_error(truth, channel.predicted_pulse(freq, np.conj(response), time, width, edge, start)) > 0.5
+
+
+def test_predicted_pulse_refuses_bad_input():
+    freq = np.linspace(10e6, 1e9, 100)
+    with pytest.raises(ValueError):
+        channel.predicted_pulse(freq, np.ones(100), np.zeros(3))
+    freq = np.linspace(0, 1e9, 101)
+    with pytest.raises(ValueError):
+        channel.predicted_pulse(freq, np.ones(101), np.array([0.0, 200e-9]))
+    with pytest.raises(ValueError):
+        channel.predicted_pulse(freq, np.full(101, np.nan), np.zeros(3))
+
+
+def test_pulse_error_is_worst_relative_to_peak():
+    measured = np.array([0.0, 0.5, 1.0, 0.25, 0.0])
+    assert channel.pulse_error(measured, measured + [0, 0.02, 0, -0.05, 0]) == pytest.approx(0.05)
+    assert channel.pulse_error(measured, measured + [0, -0.05, 0, 0.02, 0]) == pytest.approx(0.05)
+    assert channel.pulse_error(2 * measured, 2 * measured + [0, 0.1, 0, 0, 0]) == pytest.approx(0.05)
+    with pytest.raises(ValueError):
+        channel.pulse_error(measured, measured[:-1])
+    with pytest.raises(ValueError):
+        channel.pulse_error(np.zeros(4), np.zeros(4))
+
+
+def test_cursors_of_known_pulse():
+    ui = 100e-12
+    time = np.arange(0, 2e-9, 1e-12)
+    pulse = np.interp(time, [0, 400e-12, 500e-12, 600e-12, 700e-12, 800e-12, 2e-9],
+                      [0, 0.02, 0.6, 0.1, -0.03, 0.01, 0])
+    result = channel.cursors(time, pulse, ui, before=1, after=2)
+    assert result["time"] == pytest.approx(500e-12)
+    assert result["main"] == pytest.approx(0.6)
+    assert result["pre"] == pytest.approx([0.02])
+    assert result["post"] == pytest.approx([0.1, -0.03])
+
+
+def test_pulse_check_on_rc_case(tmp_path):
+    result = channel.pulse_check(tmp_path, CASES / "rc_chan3.spice", stop=4e-9)
+    assert result["peak"] > 0.5
+    assert result["error"] < 2e-3
+
+
+def test_missing_or_wrong_channel_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        channel.s21(tmp_path / "missing", "chan1", CASES / "no_such_channel.spice", points=3)
+    with pytest.raises(SimulationError):
+        channel.s21(tmp_path / "ports", "chan1", CASES / "wrong_ports_chan1.spice", points=3)
+    with pytest.raises(ValueError):
+        channel.s21(tmp_path / "line", "chan2", CASES / "rc_chan1.spice", points=3)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    missing = tmp_path / "none.txt"
+    with pytest.raises(SimulationError):
+        channel.read_sweep(missing, ["s21"], 3, 1e6, 3e6)
+    wrong_columns = tmp_path / "columns.txt"
+    wrong_columns.write_text("1e6 0.9 1e6\n2e6 0.8 2e6\n3e6 0.7 3e6\n")
+    with pytest.raises(SimulationError):
+        channel.read_sweep(wrong_columns, ["s21"], 3, 1e6, 3e6)
+    short = tmp_path / "short.txt"
+    short.write_text("1e6 0.9 1e6 0.0\n2e6 0.8 2e6 -0.1\n")
+    with pytest.raises(SimulationError):
+        channel.read_sweep(short, ["s21"], 3, 1e6, 3e6)
+    assert channel.read_sweep(short, ["s21"], 2, 1e6, 2e6)[1]["s21"][1] == pytest.approx(0.8 - 0.1j)
+
+
+def resistive_levels(driven_end, high, r_up, r_down, r_term, vddq=1.2):
+    """Settled node voltages of tests/cases/resistive_chan3.spice, drivers at one end, terminations at the other."""
+    near, far = [0, 1, 2], [3, 4, 5]
+    g = np.zeros((6, 6))
+    current = np.zeros(6)
+
+    def branch(a, b, resistance):
+        g[a, a] += 1 / resistance
+        g[b, b] += 1 / resistance
+        g[a, b] -= 1 / resistance
+        g[b, a] -= 1 / resistance
+
+    def to_rail(node, resistance, volts):
+        g[node, node] += 1 / resistance
+        current[node] += volts / resistance
+
+    for a, b, resistance in ((0, 3, 20), (1, 4, 10), (2, 5, 30), (0, 1, 2e3), (4, 5, 1e3)):
+        branch(a, b, resistance)
+    drivers, terminated = (far, near) if driven_end == "far" else (near, far)
+    for line in range(3):
+        if line in high:
+            to_rail(drivers[line], r_up, vddq)
+        else:
+            to_rail(drivers[line], r_down, 0.0)
+        to_rail(terminated[line], r_term, vddq)
+    return np.linalg.solve(g, current)
+
+
+def flat_top(result):
+    return lambda name: float(np.interp(result["launch"] + channel.UI / 2, result["time"], result[name]))
+
+
+@pytest.mark.parametrize("r_term, r_drive", [(60.0, 40.0), (40.0, 60.0)])
+def test_read_pulses_settle_to_nodal_levels(tmp_path, r_term, r_drive):
+    case = CASES / "resistive_chan3.spice"
+    result = channel.read_pulses(tmp_path, r_term, r_drive, vddq=1.2, stop=3e-9, channel=case)
+    low = resistive_levels("far", [], r_drive, r_drive, r_term)[1]
+    at = flat_top(result)
+    assert result["base"] == pytest.approx(low, abs=1e-6)
+    assert at("pulse") == pytest.approx(resistive_levels("far", [1], r_drive, r_drive, r_term)[1] - low, abs=1e-5)
+    assert at("fext1") == pytest.approx(resistive_levels("far", [0], r_drive, r_drive, r_term)[1] - low, abs=1e-5)
+    assert at("fext3") == pytest.approx(resistive_levels("far", [2], r_drive, r_drive, r_term)[1] - low, abs=1e-5)
+    assert at("fext1") != pytest.approx(at("fext3"), abs=1e-3)
+    assert result["strobe_delay"] == pytest.approx(0.0, abs=2e-12)
+    assert result["time"][1] - result["time"][0] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("r_up, r_down", [(34.0, 48.0), (48.0, 34.0)])
+def test_write_pulses_settle_to_nodal_levels(tmp_path, r_up, r_down):
+    case = CASES / "resistive_chan3.spice"
+    result = channel.write_pulses(tmp_path, r_up, r_down, 60.0, vddq=1.2, stop=3e-9, channel=case)
+    low = resistive_levels("near", [], r_up, r_down, 60.0)[4]
+    at = flat_top(result)
+    assert result["base"] == pytest.approx(low, abs=1e-6)
+    assert at("pulse") == pytest.approx(resistive_levels("near", [1], r_up, r_down, 60.0)[4] - low, abs=1e-5)
+    assert at("fext3") == pytest.approx(resistive_levels("near", [2], r_up, r_down, 60.0)[4] - low, abs=1e-5)
+    assert at("fext1") == pytest.approx(resistive_levels("near", [0], r_up, r_down, 60.0)[4] - low, abs=1e-5)

@@ -1,0 +1,173 @@
+import numpy as np
+import pytest
+
+from birefdq import driver, spice
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+# codes
+
+def test_bits_msb_first():
+    assert driver.bits(5) == [0, 0, 1, 0, 1]
+    assert driver.bits(16) == [1, 0, 0, 0, 0]
+    assert driver.code_nets(3) == "0 0 0 hi hi"
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_bits_out_of_range(code):
+    with pytest.raises(ValueError):
+        driver.bits(code)
+
+
+# impedance
+
+def test_impedance_from_drop_and_current():
+    ohm = driver.impedance([0.6, 0.6, 0.57], [2.5e-3, 10e-3, 2.375e-3])
+    assert ohm == pytest.approx([240.0, 60.0, 240.0])
+
+
+@pytest.mark.parametrize("drop, current", [
+    ([0.6], [-2.5e-3]),
+    ([0.6, 0.6], [2.5e-3]),
+    ([0.6], [np.nan]),
+    ([0.0], [2.5e-3]),
+])
+def test_impedance_refuses_garbled_input(drop, current):
+    with pytest.raises(ValueError):
+        driver.impedance(drop, current)
+
+
+# edges
+
+def rc_case():
+    wave = spice.read_wrdata(CASES / "driver_rc_edges.txt", ["pad"])
+    return wave["time"], wave["pad"]
+
+
+def test_rc_edges_known_answer():
+    # rise with tau 100 ps at 1 ns, fall with tau 200 ps at 3 ns, so 20-80 % is tau ln 4
+    time, pad = rc_case()
+    result = driver.edge_times(time, pad, 1e-9, 3e-9)
+    assert result["rise_ps"] == pytest.approx(100 * np.log(4), rel=0.01)
+    assert result["fall_ps"] == pytest.approx(200 * np.log(4), rel=0.01)
+    assert result["low_v"] == pytest.approx(0.53, abs=1e-3)
+    assert result["high_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_linear_ramp_crossing():
+    time = np.linspace(0, 1e-9, 101)
+    wave = np.clip((time - 0.2e-9) / 0.5e-9, 0, 1)
+    assert driver.crossing(time, wave, 0.5, 0, True) == pytest.approx(0.45e-9)
+    assert driver.transition_time(time, wave, 0, 0.0, 1.0, True) == pytest.approx(0.3e-9)
+
+
+def test_no_edge_fails():
+    time, pad = rc_case()
+    with pytest.raises(ValueError):
+        driver.edge_times(time, pad, 1e-9, 4.8e-9)
+    with pytest.raises(ValueError):
+        driver.crossing(time, pad, 1.5, 0, True)
+
+
+def test_garbled_waveform_fails():
+    time, pad = rc_case()
+    pad = pad.copy()
+    pad[700] = np.nan
+    with pytest.raises(ValueError):
+        driver.crossing(time, pad, 0.9, 1e-9, True)
+    with pytest.raises(ValueError):
+        driver.crossing(time[::-1], pad, 0.9, 1e-9, True)
+    with pytest.raises(ValueError):
+        driver.transition_time(time, pad, 1e-9, 1.2, 0.53, True)
+
+
+def test_missing_waveform_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "edge.txt", ["pad"])
+
+
+# serial bits
+
+def test_sample_bits_known_pattern():
+    ui = driver.UNIT_INTERVAL
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0]
+    time = np.arange(0, len(pattern) * ui, ui / 50)
+    wave = 0.5 + 0.7 * np.array(pattern)[np.minimum((time / ui).astype(int), len(pattern) - 1)]
+    assert driver.sample_bits(time, wave, ui / 2, len(pattern), 0.85).tolist() == pattern
+    with pytest.raises(ValueError):
+        driver.sample_bits(time, wave, ui / 2, len(pattern) + 1, 0.85)
+
+
+# ZQ decisions
+
+def test_decisions_follow_input_sign():
+    outputs = [1.2, 1.19, 0.01, 0.0]
+    inputs = [0.03, 0.002, -0.001, -0.04]
+    assert driver.decisions(outputs, inputs, 1.2).tolist() == [1, 1, 0, 0]
+
+
+@pytest.mark.parametrize("outputs, inputs", [
+    ([1.2, 0.6], [0.03, -0.03]),
+    ([0.0, 0.0], [0.03, -0.03]),
+    ([1.2, 1.2], [0.03, -0.03]),
+    ([1.2], [0.03, -0.03]),
+    ([1.2, np.nan], [0.03, -0.03]),
+    ([], []),
+])
+def test_decisions_refuse_bad_outputs(outputs, inputs):
+    with pytest.raises(ValueError):
+        driver.decisions(outputs, inputs, 1.2)
+
+
+@pytest.mark.parametrize("step, pd_code", [("pu", None), ("pd", 12), ("up", None), ("pu", 40)])
+def test_zq_step_arguments(tmp_path, step, pd_code):
+    with pytest.raises(ValueError):
+        driver.zq_sweep(tmp_path, step, pd_code)
+
+
+# replicas
+
+LEGS = ["xpu_data", "xpd_data"] + [f"{device}_{leg}" for device in ("xpu", "xru", "xpd", "xrd")
+                                    for leg in ("leg4", "leg3", "leg2", "leg1", "leg0")]
+LEGS += ["xru_base", "xrd_base"]
+
+
+def sizes(path):
+    """Device name to its model and parameters, from a cell file."""
+    result = {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].startswith("x"):
+            model = next(index for index, word in enumerate(words) if word.startswith(("sg13_", "rppd", "cap_")))
+            result[words[0]] = words[model:]
+    return result
+
+
+def test_zq_replicas_match_slice_legs():
+    slice_legs = sizes(spice.ROOT / "cells" / "drv_slice.spice")
+    replica = sizes(spice.ROOT / "cells" / "zq_cmp.spice")
+    assert all(name in slice_legs for name in LEGS)
+    for name in LEGS:
+        tags = ("pur",) if name.startswith(("xpu", "xru")) else ("zqr", "mdr")
+        for tag in tags:
+            assert replica[f"{name}_{tag}"] == slice_legs[name], f"{name}_{tag}"
+
+
+def test_zq_sense_follows_code_switches():
+    # a PMOS code switch is on at bit 0, so cmp=1 (too resistive) must count its code down
+    text = (spice.ROOT / "cells" / "drv_slice.spice").read_text()
+    switches = {line.split()[0]: line.split() for line in text.splitlines() if "_leg" in line and "sg13_" in line}
+    for side, code in (("pu", "pu_code"), ("pd", "pd_code")):
+        models = {switches[f"x{side}_leg{bit}"][5] for bit in range(5)}
+        gates = [switches[f"x{side}_leg{bit}"][2] for bit in range(5)]
+        assert gates == [f"{code}{bit}" for bit in range(5)]
+        assert models == {"sg13_lv_pmos" if side == "pu" else "sg13_lv_nmos"}
+        assert driver.ZQ_SENSE[side] == (1 if models == {"sg13_lv_nmos"} else 0)
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 0, 0, 1, 0, 1], [0, 0, 0, 0, 0, 1, 1, 0], [1, 0, 0, 0, 1, 0, 1, 1],
+                                  [0, 0, 0, 0, 1, 2, 0, 1]])
+def test_transmit_refuses_bad_patterns(tmp_path, bits):
+    with pytest.raises(ValueError):
+        driver.transmit(tmp_path, bits, 15, 15)

@@ -1,0 +1,190 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from birefdq.model import UI_S, Assumptions, LinkModel, ModelInputError
+from birefdq.prbs import prbs7
+
+CASES = Path(__file__).parent / "cases"
+STEP = 5e-12
+BASE = 0.48
+SWING = 0.72
+ARRIVAL = 1.0e-9
+
+
+def ideal_inputs(crosstalk=0.0):
+    """Lossless pulse of one UI with 20 ps edges, arriving with the strobe at 1 ns."""
+    t = np.arange(0, 8e-9, STEP)
+    rise = np.clip((t - ARRIVAL) / 20e-12, 0, 1)
+    fall = np.clip((t - ARRIVAL - UI_S) / 20e-12, 0, 1)
+    pulse = SWING * (rise - fall)
+    code = np.arange(32)
+    return {
+        "driver": {"pu_ohm": (345 - 5.8 * code).tolist(), "pd_ohm": (330 - 5.6 * code).tolist()},
+        "zq": {"pd": (code < 17).astype(int).tolist(), "pu": lambda pd_code: (code < 19).astype(int), "sense": 1},
+        "ladder": {"tap_v": (1.2 * (0.35 + 0.65 * np.arange(64) / 63)).tolist()},
+        "slicer": {"offset_mv": {"r": 0.0, "f": 0.0}, "aperture_ps": 0.0},
+        # bit n's centre (427 ps after the pad edge) at setting 16, bit n+1 near setting 49
+        "dqs_path": {"sample_r_ps": (27 + 25.0 * np.arange(128)).tolist(),
+                     "sample_f_ps": (27 + 25.0 * np.arange(128)).tolist()},
+        "channel": {"t": t, "victim": BASE + pulse, "base_v": BASE,
+                    "neighbours": [crosstalk * pulse / SWING, -0.5 * crosstalk * pulse / SWING],
+                    "strobe_arrival_s": ARRIVAL},
+    }
+
+
+def ideal(**options):
+    return LinkModel.from_dict(ideal_inputs(**options))
+
+
+def test_waveform_superposes_pulses():
+    model = ideal(crosstalk=0.02)
+    bits = [1, 0, 1, 1, 0]
+    centres = ARRIVAL + (np.arange(5) + 0.5) * UI_S
+    level = model.waveform(bits, centres)
+    assert level == pytest.approx(BASE + SWING * np.array(bits), abs=1e-9)
+    noisy = model.waveform(bits, centres, aggressors=[[1, 1, 0, 0, 0], [0, 1, 0, 0, 0]])
+    assert noisy - level == pytest.approx([0.02, 0.02 - 0.01, 0, 0, 0], abs=1e-9)
+
+
+def test_rise_slicer_takes_even_bits_and_fall_slicer_odd():
+    model = ideal()
+    bits = np.random.default_rng(3).integers(0, 2, 64)
+    assert np.array_equal(model.decide(bits, "r", 16, 31), bits[0::2])
+    assert np.array_equal(model.decide(bits, "f", 16, 31), bits[1::2])
+
+    # one UI later each slicer takes the next bit
+    assert np.array_equal(model.decide(bits, "r", 49, 31), bits[1::2])
+    assert np.array_equal(model.decide(bits, "f", 49, 31)[:-1], bits[2::2])
+
+
+def test_offset_moves_threshold():
+    inputs = ideal_inputs()
+    bits = np.random.default_rng(4).integers(0, 2, 32)
+    top = int(np.searchsorted(inputs["ladder"]["tap_v"], BASE + SWING)) - 1
+    inputs["slicer"]["offset_mv"] = {"r": 20.0, "f": lambda common_mode: -20.0}
+    model = LinkModel.from_dict(inputs)
+    assert not model.decide(bits, "r", 16, top).any()
+    assert np.array_equal(model.decide(bits, "f", 16, top), bits[1::2])
+
+
+def test_sampling_instant_and_bit_chosen():
+    model = ideal()
+    centre = model.sampling("r", 16)
+    assert centre["bit"] == "n"
+    assert centre["less_centre_s"] == pytest.approx(0.0, abs=3e-12)
+    late = model.sampling("r", 49)
+    assert late["bit"] == "n+1"
+    assert late["less_centre_s"] == pytest.approx(-8.3e-12, abs=3e-12)
+    assert model.sampling("f", 8)["less_centre_s"] == pytest.approx(-200e-12, abs=3e-12)
+
+
+def test_pattern_eye_of_ideal_pulse():
+    model = ideal()
+    eye = model.pattern_eye()
+    assert eye["height_v"] == pytest.approx(SWING, abs=1e-3)
+    assert eye["centre_v"] == pytest.approx(BASE + SWING / 2, abs=1e-3)
+    assert eye["centre_s"] == pytest.approx(ARRIVAL + 0.5 * UI_S + 10e-12, abs=3e-12)
+    assert eye["width_s"] == pytest.approx(UI_S, abs=4e-12)
+    assert model.eye_height() == pytest.approx(SWING, abs=1e-3)
+    assert model.eye_height(16) == pytest.approx(SWING, abs=1e-3)
+
+
+def test_statistical_eye_subtracts_noise_tails():
+    model = ideal()
+    noise = 5e-3
+    eye = model.statistical_eye(Assumptions(noise_rms_v=noise, jitter_rms_s=0.0, ber=1e-12))
+    assert eye["estimate"] and eye["source"] == "model estimate"
+    # 0.5 * Q(x) = 1e-12 at x = 6.94 on each side
+    assert eye["height_v"] == pytest.approx(SWING - 2 * 6.94 * noise, abs=2e-3)
+    assert eye["noise_rms_v"] == noise
+
+
+def test_statistical_eye_counts_crosstalk_and_jitter():
+    quiet = ideal().statistical_eye(Assumptions(jitter_rms_s=0.0))
+    crosstalk = ideal(crosstalk=0.03).statistical_eye(Assumptions(jitter_rms_s=0.0))
+    assert quiet["height_v"] - crosstalk["height_v"] == pytest.approx(0.03 + 0.015, abs=2e-3)
+    jittery = ideal().statistical_eye(Assumptions(jitter_rms_s=20e-12))
+    assert jittery["width_s"] < quiet["width_s"] - 150e-12
+
+
+def test_typical_case_eye():
+    model = LinkModel.load(CASES / "model_typical.json")
+    eye = model.pattern_eye()
+    assert 0.25 < eye["height_v"] < 0.45
+    assert 0.6 < eye["width_ui"] < 0.95
+    estimate = model.statistical_eye()
+    assert estimate["height_v"] < eye["height_v"]
+    assert estimate["width_ui"] < eye["width_ui"]
+    assert estimate["peak_distortion_height_v"] < eye["height_v"] + 1e-3
+    assert model.eye_height(62) == pytest.approx(eye["height_v"], abs=0.03)
+    assert model.eye_height(44) < model.eye_height(62) - 0.1
+
+
+def test_decide_matches_waveform():
+    model = LinkModel.load(CASES / "model_typical.json")
+    bits = prbs7(64)
+    level = model.levels(bits, "r", 60)
+    instants = np.arange(0, 64, 2) * UI_S + model.sample_delay("r", 60)
+    assert level == pytest.approx(model.waveform(bits, instants), abs=2e-3)
+
+
+def garble(path, value):
+    inputs = ideal_inputs()
+    target = inputs
+    for key in path[:-1]:
+        target = target[key]
+    if value is KeyError:
+        del target[path[-1]]
+    else:
+        target[path[-1]] = value
+    return inputs
+
+
+@pytest.mark.parametrize("path, value", [
+    (("driver", "pu_ohm"), KeyError),
+    (("driver", "pd_ohm"), [240.0] * 31),
+    (("zq", "pd"), [0, 2] * 16),
+    (("zq", "sense"), 3),
+    (("ladder", "tap_v"), (0.35 + 0.65 * np.arange(64) / 63).tolist()),
+    (("ladder", "tap_v"), [0.5] * 64),
+    (("slicer", "offset_mv"), {"r": 1.0}),
+    (("slicer", "aperture_ps"), "wide"),
+    (("dqs_path", "sample_f_ps"), [float("nan")] * 128),
+    (("channel", "t"), np.arange(0, 8e-9, 5e-12) ** 1.01),
+    (("channel", "base_v"), 0.0),
+    (("channel", "neighbours"), None),
+    (("channel", "strobe_arrival_s"), KeyError),
+])
+def test_garbled_inputs_raise(path, value):
+    with pytest.raises(ModelInputError):
+        LinkModel.from_dict(garble(path, value))
+
+
+def test_missing_block_and_bad_file_raise(tmp_path):
+    inputs = ideal_inputs()
+    del inputs["dqs_path"]
+    with pytest.raises(ModelInputError):
+        LinkModel.from_dict(inputs)
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps({"driver": {}})[:-2])
+    with pytest.raises(ModelInputError):
+        LinkModel.load(broken)
+
+
+def test_bad_bits_and_settings_raise():
+    model = ideal()
+    with pytest.raises(ValueError):
+        model.decide([0, 1, 2], "r", 0, 10)
+    with pytest.raises(ValueError):
+        model.decide([0, 1], "x", 0, 10)
+    with pytest.raises(ValueError):
+        model.decide([0, 1], "r", 128, 10)
+    with pytest.raises(ValueError):
+        model.waveform([1, 0], [0.0], aggressors=[[1, 0]])
+    inputs = ideal_inputs()
+    inputs["zq"]["pu"] = {"0": [1] * 32}
+    with pytest.raises(ModelInputError):
+        LinkModel.from_dict(inputs).zq_decision("pu", 5, 3)
