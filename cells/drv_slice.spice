@@ -4,9 +4,9 @@
 + pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 pad vddq vss
 
 * pull-up gate drive
-* The switch turns off fast and on slowly, so the pull-down is mostly off before the pull-up conducts.
-xpu_drv_p gpu pu_en vddq vddq sg13_lv_pmos w=2u l=0.13u ; strong, fast turn-off
-xpu_drv_n gpu pu_en vss vss sg13_lv_nmos w=0.5u l=0.13u ; weak, slow turn-on
+* The switch turns off fast and on slowly, so it conducts together with the pull-down only briefly.
+xpu_drv_p gpu pu_en vddq vddq sg13_lv_pmos w=6u l=0.13u ; strong, turns the wide switch off fast
+xpu_drv_n gpu pu_en vss vss sg13_lv_nmos w=0.3u l=0.18u ; weak, slow turn-on
 
 * pull-up switch and legs
 xpu_data cpu gpu vddq vddq sg13_lv_pmos w=84u l=0.13u ng=42 ; about 35 ohm, wide to narrow the corner spread
@@ -15,7 +15,7 @@ xpu_leg4 dpu4 pu_code4 cpu vddq sg13_lv_pmos w=6.4u l=0.13u ng=3 ; 16 units, abo
 xpu_leg3 dpu3 pu_code3 cpu vddq sg13_lv_pmos w=3.2u l=0.13u ng=2 ; binary weight
 xpu_leg2 dpu2 pu_code2 cpu vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ; binary weight
 xpu_leg1 dpu1 pu_code1 cpu vddq sg13_lv_pmos w=0.8u l=0.13u ng=1 ; binary weight
-xpu_leg0 dpu0 pu_code0 cpu vddq sg13_lv_pmos w=0.4u l=0.13u ng=1 ; unit, minimum size for pad capacitance
+xpu_leg0 dpu0 pu_code0 cpu vddq sg13_lv_pmos w=0.4u l=0.13u ng=1 ; unit, small for pad capacitance
 xru_leg4 dpu4 pad vss rppd w=1u l=0.538u ; 175 ohm, narrow for pad capacitance
 xru_leg3 dpu3 pad vss rppd w=0.5u l=0.538u ; 350 ohm
 xru_leg2 dpu2 pad vss rppd w=0.5u l=1.21u ; 700 ohm
@@ -36,9 +36,9 @@ xpd_leg4 dpd4 pd_code4 cpd vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; 16 units, abou
 xpd_leg3 dpd3 pd_code3 cpd vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; binary weight
 xpd_leg2 dpd2 pd_code2 cpd vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; binary weight
 xpd_leg1 dpd1 pd_code1 cpd vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; binary weight
-xpd_leg0 dpd0 pd_code0 cpd vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ; unit, minimum size for pad capacitance
-xrd_leg4 dpd4 pad vss rppd w=1u l=0.5u ; 156 ohm, narrow for pad capacitance
-xrd_leg3 dpd3 pad vss rppd w=0.5u l=0.5u ; 312 ohm
+xpd_leg0 dpd0 pd_code0 cpd vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ; unit, small for pad capacitance
+xrd_leg4 dpd4 pad vss rppd w=1u l=0.5u ; 165 ohm, narrow for pad capacitance
+xrd_leg3 dpd3 pad vss rppd w=0.5u l=0.5u ; 330 ohm, both at the shortest length
 xrd_leg2 dpd2 pad vss rppd w=0.5u l=1.07u ; 625 ohm
 xrd_leg1 dpd1 pad vss rppd w=0.5u l=2.27u ; 1.25 kohm
 xrd_leg0 dpd0 pad vss rppd w=0.5u l=4.67u ; 2.5 kohm

@@ -31,30 +31,30 @@ xsel_tn term_b oe_b odt_b vss sg13_lv_nmos w=0.3u l=0.13u ; static path
 xsel_tp term_b oe odt_b vdd sg13_lv_pmos w=0.3u l=0.13u ; static path
 
 * pull-up enables
-xpu5_p pu_en5 up_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load about 3 um of gate
-xpu5_n pu_en5 up_b vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast turn-off
-xpu4_p pu_en4 up_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load about 3 um of gate
-xpu4_n pu_en4 up_b vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast turn-off
-xpu3_p pu_en3 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load about 3 um of gate
-xpu3_n pu_en3 term_b vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast turn-off
-xpu2_p pu_en2 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load about 3 um of gate
-xpu2_n pu_en2 term_b vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast turn-off
-xpu1_p pu_en1 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load about 3 um of gate
-xpu1_n pu_en1 term_b vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast turn-off
-xpu0_p pu_en0 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load about 3 um of gate
-xpu0_n pu_en0 term_b vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast turn-off
+xpu5_p pu_en5 up_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load of 6.3 um of gate
+xpu5_n pu_en5 up_b vss vss sg13_lv_nmos w=1.2u l=0.13u ; fast turn-off
+xpu4_p pu_en4 up_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load of 6.3 um of gate
+xpu4_n pu_en4 up_b vss vss sg13_lv_nmos w=1.2u l=0.13u ; fast turn-off
+xpu3_p pu_en3 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load of 6.3 um of gate
+xpu3_n pu_en3 term_b vss vss sg13_lv_nmos w=1.2u l=0.13u ; fast turn-off
+xpu2_p pu_en2 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load of 6.3 um of gate
+xpu2_n pu_en2 term_b vss vss sg13_lv_nmos w=1.2u l=0.13u ; fast turn-off
+xpu1_p pu_en1 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load of 6.3 um of gate
+xpu1_n pu_en1 term_b vss vss sg13_lv_nmos w=1.2u l=0.13u ; fast turn-off
+xpu0_p pu_en0 term_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; slice load of 6.3 um of gate
+xpu0_n pu_en0 term_b vss vss sg13_lv_nmos w=1.2u l=0.13u ; fast turn-off
 
 * pull-down enables, active low
 xpd5_p pd_en5 down vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; fast turn-off
-xpd5_n pd_en5 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slice load under 1 um of gate
+xpd5_n pd_en5 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 xpd4_p pd_en4 down vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; fast turn-off
-xpd4_n pd_en4 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slice load under 1 um of gate
+xpd4_n pd_en4 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 xpd3_p pd_en3 down vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; fast turn-off
-xpd3_n pd_en3 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slice load under 1 um of gate
+xpd3_n pd_en3 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 xpd2_p pd_en2 down vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; fast turn-off
-xpd2_n pd_en2 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slice load under 1 um of gate
+xpd2_n pd_en2 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 xpd1_p pd_en1 down vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; fast turn-off
-xpd1_n pd_en1 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slice load under 1 um of gate
+xpd1_n pd_en1 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 xpd0_p pd_en0 down vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; fast turn-off
-xpd0_n pd_en0 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slice load under 1 um of gate
+xpd0_n pd_en0 down vss vss sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 .ends predrv

@@ -71,3 +71,15 @@ Slicer decisions followed the previous one
 
 Transistor lane far slower than planned
    The plan expected about one CPU second per simulated bit. The first transistor lane held about 3150 PSP devices at about 16 us an evaluation, so a time point cost 0.2 s and a short run did not finish in 15 minutes. The read and write copies now run as separate decks, the strobe pads carry only their four termination slices, and the driver slice was redesigned for a small device count.
+
+Lean slice raised the pad capacitance (open)
+   The slice was redesigned from 66 to 16 MOS devices (one data switch a side behind static code switches) to make the lane affordable to simulate. When a side is off its common node floats, so the data switch's drain junction and the on code switches hang on the pad behind the leg resistors, and the read-mode pad capacitance rose from 243 fF to 340 fF. Small code switches and narrow rppd brought it down from 521 fF, and meeting the old figure seems to need gate-side code gating, which costs devices. The lane's read eye is measured with this capacitance.
+
+Small code switches left no pull-up codes at slow
+   With the code switches dominating the legs, the legs lost about 31 % of their conductance at slow and the slow pull-up ran out of codes. A wide series data switch now narrows the corner spread.
+
+Weak-inverter edge control spread over corners
+   A weak gate inverter gave pad edges from 107 to 298 ps over the corners. A strong inverter behind a 3.7 kohm rppd gate resistor gives 108 to 201 ps.
+
+Driver overlap on the falling edge
+   A 2 um PMOS turned off the 84 um pull-up gate so slowly that pull-up and pull-down overlapped for 185 ps. A 6 um turn-off device and a 1.2 um predriver NMOS cut the overlap to 30 to 50 ps.
