@@ -53,10 +53,10 @@ def block_measurements():
     blocks["driver"] = driver.slice_impedance(spice.run_folder("slice"))
     blocks["zq"] = zq_tables()
     blocks["ladder"] = receiver.ladder_taps(spice.run_folder("ladder"))
-    offsets = receiver.slicer_offset(spice.run_folder("slicer_offset"))
+    # offset at the eye centre's common mode only; the slicer bench owns the spread over common mode
+    offset = receiver.slicer_offset(spice.run_folder("slicer_offset"), common_modes=(0.7 * corner.vddq,))[0]
     aperture = receiver.slicer_aperture(spice.run_folder("slicer_aperture"))
-    centre = offsets[len(offsets) // 2] if isinstance(offsets, (list, tuple, np.ndarray)) else offsets
-    blocks["slicer"] = {"offset_mv": {"r": float(centre), "f": float(centre)}, "aperture_ps": float(aperture)}
+    blocks["slicer"] = {"offset_mv": {"r": float(offset), "f": float(offset)}, "aperture_ps": float(aperture)}
     blocks["dqs_path"] = strobe.dqs_path(spice.run_folder("dqs_path"), aperture_ps=aperture)
     return blocks
 
@@ -153,7 +153,7 @@ def read_figures(waves, codes, model, blocks, corner):
 
     # deserialiser outputs at clkout
     edges = measure.crossings(t, waves["clkout"], corner.vdd / 2, "rise")
-    edges = edges[(edges > bit0 + SETTLE_BITS * UI) & (edges < t[-1] - 0.1e-9)]
+    edges = edges[(edges > bit0 + SETTLE_BITS * UI) & (edges < bit0 + (LANE_BITS + 2) * UI)]
     received = []
     for name in ("q0", "q1", "q2", "q3"):
         received.append(measure.decide(measure.sample(t, waves[name], edges + 20e-12), corner.vdd))
@@ -188,7 +188,7 @@ def write_figures(waves, corner):
     t = waves["time"]
     sent = prbs7(127, stimulus.SEEDS["write"])
     first = WRITE_START + SETTLE_BITS * UI
-    count = int((t[-1] - first) / UI) - 2
+    count = LANE_BITS - SETTLE_BITS - 6
     bits, phase = measure.write_eye_decisions(t, waves["dram_w"], UI, first, count)
     errors, compared, _ = measure.compare_bits(bits, sent)
     return {"errors": errors, "compared": compared, "phase": phase}
