@@ -47,6 +47,27 @@ def zq_tables():
     return {"pd": pd, "pu": pu, "sense": driver.ZQ_SENSE}
 
 
+class ComparatorLane:
+    """Enough of a lane for the ZQ steps, which read only the comparator."""
+
+    def __init__(self, zq):
+        self.zq = zq
+
+    def zq_sense(self, step):
+        return self.zq["sense"][step]
+
+    def zq_decision(self, step, pd_code, pu_code):
+        table = self.zq["pd"] if step == "pd" else self.zq["pu"](pd_code)
+        return int(table[pu_code if step == "pu" else pd_code])
+
+    def clock(self, controls):
+        return [0] * 8
+
+
+def train_zq(zq):
+    return training.Sequencer(ComparatorLane(zq), steps=("settle", "zq_pd", "zq_pu")).run()
+
+
 def block_measurements():
     corner = spice.corner()
     blocks = {"vddq": corner.vddq}
@@ -71,9 +92,7 @@ def read_channel(termination_ohm):
 def build_model():
     """Block benches, ZQ on the model, then the read channel at the trained termination."""
     blocks = block_measurements()
-    blocks["channel"] = read_channel(60.0)
-    first = LinkModel.from_dict(blocks)
-    zq = training.Sequencer(training.ModelLane(first), steps=("settle", "zq_pd", "zq_pu")).run()
+    zq = train_zq(blocks["zq"])
     blocks["channel"] = read_channel(blocks["driver"]["pu_ohm"][zq.codes["pu_code"]] / 4)
     return LinkModel.from_dict(blocks), blocks
 
@@ -250,8 +269,20 @@ def dqs_delay_bench():
     say("path_min_ps", path["path_min_ps"])
 
 
+def zq_bench():
+    result = train_zq(zq_tables())
+    codes = result.codes
+    say("pd_code", codes["pd_code"])
+    say("pu_code", codes["pu_code"])
+    say("zq_wclk", result.clocks["zq_pd"] + result.clocks["zq_pu"])
+    say("flags", len(result.flags))
+    impedance = driver.driver_impedance(spice.run_folder("impedance"), codes["pu_code"], codes["pd_code"])
+    for name in ("pullup_ohm", "pulldown_ohm", "termination_ohm"):
+        say(name, impedance[name])
+
+
 def main(argv):
-    benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench}
+    benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench, "zq": zq_bench}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python -m birefdq.bench {'|'.join(benches)}", file=sys.stderr)
         return 2

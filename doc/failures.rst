@@ -19,7 +19,7 @@ PWL times rounded to 10 ps
    Bench PWL times were printed with five significant digits, which rounds edges to 10 ps at 250 ns and closed the eye by 0.008 UI in a check run. Times are now printed with seven digits.
 
 Behavioural stand-in lane stopped on a small time step
-   The first lane deck was closed on behavioural stand-ins (bench/standins.spice). It stopped at about 9 ns with "timestep too small" on the bench supply, from the hard-switched B-sources and ideal switches of the stand-ins. Softer switches did not help, so the deck was debugged on the transistor blocks instead, and the stand-in file is kept only as the record of that step.
+   The lane deck was first closed on behavioural stand-ins of every block (B-sources, ideal switches and XSPICE flops). It stopped at about 9 ns with "timestep too small" on the bench supply, from the hard-switched B-sources and ideal switches, and softer switches did not help. A second run with stand-ins for only dqs_rx, div2 and deser24 was stopped when it proved far slower than planned (see below). The lane was then brought up directly on the transistor blocks, and the stand-in file was removed.
 
 Pad rise too fast
    The first driver rose in 65 ps at typical. With the load returned to VDDQ the rising edge is set by the pull-down turning off, and a 1 um NMOS did that. Each leg's turn-off device is now sized like its turn-on device.
