@@ -94,7 +94,22 @@ def build_model():
     blocks = block_measurements()
     zq = train_zq(blocks["zq"])
     blocks["channel"] = read_channel(blocks["driver"]["pu_ohm"][zq.codes["pu_code"]] / 4)
+    keep(blocks, zq.codes["pd_code"])
     return LinkModel.from_dict(blocks), blocks
+
+
+def keep(blocks, pd_code):
+    """The model's inputs, written beside the run for later study; no bench reads them."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items() if not callable(item)}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return [plain(item) for item in value]
+        return float(value) if isinstance(value, (np.floating, np.integer)) else value
+
+    data = plain(blocks)
+    data["zq"]["pu"] = {str(pd_code): plain(blocks["zq"]["pu"](pd_code))}
+    (spice.run_folder(".") / "model_inputs.json").write_text(json.dumps(data))
 
 
 def model_figures(model, result):
@@ -245,7 +260,7 @@ def lane():
     info = {"vectors": READ_VECTORS, "ui": UI, "sample_r": read["firsts"]["r"], "start": read["window"][0],
             "level_v": eye["centre_level_v"], "height_mv": 1e3 * eye["height_v"], "width_ui": eye["width_ui"],
             "bits": read["compared"], "corner": corner.name}
-    (spice.run_folder("lane_read").parent / "eye.json").write_text(json.dumps(info))
+    (spice.run_folder(".") / "eye.json").write_text(json.dumps(info))
     say("cpu_s_per_bit", cpu / (stop / UI))
 
 

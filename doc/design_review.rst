@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of the Python training reference on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations. Each row names the test or run that covers it, or says plainly that the test is not built yet.
+The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of the Python training reference on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations. Finding 16 came from the ``lane`` bench at the slow corner. Each row names the test or run that covers it, or says plainly that the test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - low
      - Accepted. Cold training stays near 2400 of 8192 clocks, and the time-out was set from the measured length.
      - Clock counts printed by the training reference and the ``model`` bench.
+   * - 16
+     - At slow the strobe step is about 25 ps, so the coarse pass (every fourth setting, about 100 ps) can step over a fail region that the model, with no added noise, shows only 25 to 50 ps wide. The ``lane`` bench at slow then found no window after the coarse pass and raised the dqs flag.
+     - high
+     - Not fixed yet. A sampled bit that changes between two passing settings marks a boundary as surely as a failing setting does, so the sweep should also compare the checker's PRBS phase between settings. A finer coarse stride is the other choice, at twice the clocks.
+     - ``lane`` and ``model`` benches at slow print ``flags`` and ``dqs_wclk``. A directed training case is not built yet.

@@ -17,7 +17,33 @@ One DQ bit and its read strobe are built at transistor level. The logic (seriali
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (transistor netlists, no layout is drawn yet), run by `signoff sim signoff/birefdq.toml BENCH` at each corner. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate. Codes come from the Python training reference run on the model that the same bench builds from its block simulations.
+
+| Figure | typical | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Bit errors, write plus read | 0 | 0 | 0 | 0 | lane |
+| Bits compared, less-counted direction | 136 | 136 | 136 | at least 127 | lane |
+| Read eye height at the slicer input (mV) | 410 | 393 | | at least 250 at slow | lane |
+| Read eye width (UI) | 0.94 | 0.94 | | at least 0.55 at slow | lane |
+| Model eye height against the lane (%) | 0.79 | 0.20 | 1.07 | at most 20 | lane |
+| Read energy (pJ/bit) | 7.90 | 7.13 | | at most 18 at typical | lane |
+| Rise slicer's sampling instant less eye centre, lane / model (ps) | +27 / +29 | +132 / +125 | | | lane |
+| Pull-up / pull-down / termination after ZQ (ohm) | 39.6 / 39.3 / 59.4 | 39.8 / 39.6 / 59.8 | 39.6 / 39.5 / 59.5 | 36 to 44, 54 to 66 | zq |
+| Largest DQS delay step (ps) | 21.8 | 25.8 | 16.4 | at most 30 at slow | dqs_delay |
+| DQS fine range (ps) | 552 | 732 | 424 | at least 330 at fast | dqs_delay |
+| DQS reversals | 0 | 0 | 0 | 0 | dqs_delay |
+| Strobe path at the shortest setting (ps) | 793 | 1135 | 586 | | dqs_delay |
+| Training on the model, reset to last step (word clocks) | 2317 | 2063 | 2385 | | model, lane |
+
+At slow the coarse pass of the strobe sweep found no window and raised the dqs flag, so the slow lane ran at setting 124, which samples 132 ps after the eye centre. The lane was still error-free there, and the fault is on the pending list (design review finding 16). The training figures are from the Python reference, not from the logic, so the cold_training and idle_exit rows stay open.
+
+The typical lane run cost 11.6 CPU seconds per simulated bit (read and write copies together, 158.8 bit times each, `cpu_s_per_bit` of the `lane` bench at typical), against about 1 s in the plan. The read copy holds about 1500 PSP devices, and the 64:1 tap switches of the two slicers are more than half of them.
+
+![read eye](doc/plots/read_eye.png)
+
+![channel loss](doc/plots/channel_loss.png)
+
+The read eye is from the typical `lane` run (schematic), folded on the rise slicer's sampling instant. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
 
 ## Commands
 
