@@ -21,7 +21,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A strobe path of about 500 ps at slow cuts the sweep window short, so the corners pick different bits and typical centres late.
      - high
      - Coarse stage of 0 to 3 fixed delays ahead of the fine line, a sweep of at least 1.4 ns, the first pass run with a fail at each end, word slip from alignment.
-     - ``model`` bench prints the chosen phase less the eye centre and the bit chosen (``sweep_offset_ps``, ``sweep_bit``); ``dqs_delay`` prints the shortest path and each coarse overlap; ``tests/test_training.py`` sweep cases.
+     - ``model`` and ``lane`` benches print the chosen phase less the eye centre and the bit chosen at every corner (``sweep_offset_ps``, ``sweep_bit_r``, ``sweep_bit_f``); ``dqs_delay`` prints the shortest path and each coarse overlap; ``tests/test_training.py`` sweep cases.
    * - 3
      - Strobe timing taken from the delay line alone leaves out dqs_rx, clkbuf and the slicer, so model codes sample 150 to 250 ps late on transistors.
      - high

@@ -23,11 +23,12 @@ All figures below are from the schematic (transistor netlists, no layout is draw
 |---|---|---|---|---|---|
 | Bit errors, write plus read | 0 | 0 | 0 | 0 | lane |
 | Bits compared, less-counted direction | 136 | 136 | 136 | at least 127 | lane |
-| Read eye height at the slicer input (mV) | 410 | 393 | | at least 250 at slow | lane |
-| Read eye width (UI) | 0.94 | 0.94 | | at least 0.55 at slow | lane |
+| Read eye height at the slicer input (mV) | 410 | 393 | 429 | at least 250 at slow | lane |
+| Read eye width (UI) | 0.94 | 0.94 | 0.94 | at least 0.55 at slow | lane |
 | Model eye height against the lane (%) | 0.79 | 0.20 | 1.07 | at most 20 | lane |
-| Read energy (pJ/bit) | 7.90 | 7.13 | | at most 18 at typical | lane |
-| Rise slicer's sampling instant less eye centre, lane / model (ps) | +27 / +29 | +132 / +125 | | | lane |
+| Read energy (pJ/bit) | 7.90 | 7.13 | 8.72 | at most 18 at typical | lane |
+| Rise slicer's sampling instant less eye centre, lane / model (ps) | +27 / +29 | +132 / +125 | +5 / +19 | | lane |
+| Fall slicer's sampling instant less eye centre, lane / model (ps) | -11 / +7 | +122 / +126 | -23 / +6 | | lane |
 | Pull-up / pull-down / termination after ZQ (ohm) | 39.6 / 39.3 / 59.4 | 39.8 / 39.6 / 59.8 | 39.6 / 39.5 / 59.5 | 36 to 44, 54 to 66 | zq |
 | Largest DQS delay step (ps) | 21.8 | 25.8 | 16.4 | at most 30 at slow | dqs_delay |
 | DQS fine range (ps) | 552 | 732 | 424 | at least 330 at fast | dqs_delay |
@@ -51,7 +52,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs what is needed, then runs the transistor lane at typical under `signoff sim` (block benches, model, training, lane) and prints errors, bits compared, eye and energy, and writes `doc/plots/read_eye.png`. |
+| `make lane` | Installs what is needed, then runs the transistor lane at typical under `signoff sim` (block benches, model, training, lane) and prints errors, bits compared, eye and energy, and writes `doc/plots/read_eye.png`. It takes about 55 minutes on one core. |
 | `make test` | Installs what is needed, then runs the pytest suite. |
 
 Both go through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs (make, patch, rsync) when they are missing, checks that ngspice, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
@@ -64,7 +65,9 @@ Both go through `tools/install`, which `.ci/run` also uses. It installs the Debi
 |---|---|
 | cells/ | leaf subcircuits, one a file, and the parents that wire them (dq_pad, dq_tx, dq_read, dqs_path, dqs_odt) |
 | bench/ | ngspice decks and templates, the channel and the lane |
+| rtl/, tb/ | the logic and its benches, not built yet |
 | birefdq/ | the block measurements, link model, training reference, waveform measurements and the bench script |
+| flow/, layout/ | the OpenROAD flow script and the slicer layout script, not built yet |
 | signoff/ | birefdq.toml, the copied limits and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | design review, design failures and plots |

@@ -1,0 +1,1 @@
+Magic Tcl layout script of the slicer. Not built yet.
