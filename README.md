@@ -38,7 +38,7 @@ All figures below are from the schematic (transistor netlists, no layout is draw
 
 At slow the coarse pass of the strobe sweep found no window and raised the dqs flag, so the slow lane ran at setting 124, which samples 132 ps after the eye centre. The lane was still error-free there, and the fault is on the pending list (design review finding 16). The training figures are from the Python reference, not from the logic, so the cold_training and idle_exit rows stay open.
 
-The typical lane run cost 11.6 CPU seconds per simulated bit (read and write copies together, 158.8 bit times each, `cpu_s_per_bit` of the `lane` bench at typical), against about 1 s in the plan. The read copy holds about 1500 PSP devices, and the 64:1 tap switches of the two slicers are more than half of them.
+The typical lane run cost 11.6 CPU seconds per simulated bit (read and write copies together, 158.8 bit times each, `cpu_s_per_bit` of the `lane` bench at typical), against about 1 s in the plan. The read copy holds about 1500 PSP devices, and the 64:1 tap switches of the two slicers are more than half of them. One whole `.ci/run` on a clean clone with an empty HOME took 63 minutes on 8 cores and ended in SIGNOFF OPEN, with every open item on `signoff/pending`.
 
 ![read eye](doc/plots/read_eye.png)
 
