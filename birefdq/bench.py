@@ -121,11 +121,11 @@ def model_figures(model, result):
     for step, clocks in result.clocks.items():
         say(f"{step}_wclk", clocks)
     say("flags", len(result.flags))
+    sampling = {slicer: model.sampling(slicer, codes["setting"]) for slicer in "rf"}
     for slicer in "rf":
-        sampling = model.sampling(slicer, codes["setting"])
-        say(f"model_sample_{slicer}_offset_ps", sampling["less_centre_s"] * 1e12)
-        say(f"sweep_bit_{slicer}", sampling["bit_offset"])
-    say("sweep_offset_ps", model.sampling("r", codes["setting"])["less_centre_s"] * 1e12)
+        say(f"model_sample_{slicer}_offset_ps", sampling[slicer]["less_centre_s"] * 1e12)
+        say(f"sweep_bit_{slicer}", sampling[slicer]["bit_offset"])
+    say("sweep_offset_ps", sampling["r"]["less_centre_s"] * 1e12)
     say("model_eye_height_mv", 1e3 * model.eye_height())
     eye = model.statistical_eye()
     say("model_stat_eye_height_mv", 1e3 * eye["height_v"])
@@ -179,7 +179,7 @@ def run_lane(codes):
     return read, write, read_cpu + write_cpu, stop
 
 
-def read_figures(waves, codes, model, blocks, corner):
+def read_figures(waves, blocks, corner):
     t = waves["time"]
     sent = prbs7(127, stimulus.SEEDS["read"])
     arrival = blocks["channel"]["strobe_arrival_s"]
@@ -235,7 +235,7 @@ def lane():
     model_figures(model, result)
     codes = result.codes
     read_waves, write_waves, cpu, stop = run_lane(codes)
-    read = read_figures(read_waves, codes, model, blocks, corner)
+    read = read_figures(read_waves, blocks, corner)
     write = write_figures(write_waves, corner)
 
     say("errors", read["errors"] + write["errors"])
