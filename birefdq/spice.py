@@ -82,6 +82,7 @@ def _development_files(folder):
 def deck_preamble(folder):
     """Lines that load the corner's models and the leaf cells."""
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     if "SIGNOFF_HEADER" in os.environ:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     else:

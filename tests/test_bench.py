@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from birefdq import bench
+from birefdq import bench, lane
 
 
 def comparator(pd_flip, pu_flip):
@@ -25,7 +25,7 @@ def test_zq_flags_a_comparator_stuck_at_one_end():
 
 
 def test_code_lines_split_setting_into_coarse_and_fine():
-    lines = bench.code_lines({"pu_code": 1, "pd_code": 2, "tap_r": 3, "tap_f": 4, "setting": 77}, 1.2)
+    lines = lane.code_lines({"pu_code": 1, "pd_code": 2, "tap_r": 3, "tap_f": 4, "setting": 77}, 1.2)
     assert "vcoarse1 coarse1 0 1.2" in lines and "vcoarse0 coarse0 0 0.0" in lines
     assert "vcode3 code3 0 1.2" in lines and "vcode2 code2 0 1.2" in lines and "vcode0 code0 0 1.2" in lines
     assert "vcode4 code4 0 0.0" in lines and "vcode1 code1 0 0.0" in lines
