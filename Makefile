@@ -25,3 +25,30 @@ plots: install
 
 clean:
 	rm -rf build runs
+
+.PHONY: reset synth
+
+RTL_DIR ?= rtl
+SYNTH_DIR ?= build/synth
+
+# Icarus reset test of the logic: unknown output bits after reset
+reset: install
+	$(PYTHON) tb/reset/run.py --rtl $(RTL_DIR)
+
+# Yosys synthesis of the logic, failing on any latch (a combinational loop, with read_slang) or error; prints the cell count
+synth:
+	mkdir -p $(SYNTH_DIR)
+	yosys -q -l $(SYNTH_DIR)/yosys.log -p 'read_slang $(sort $(wildcard $(RTL_DIR)/*.sv)) --top dq_logic; synth -top dq_logic; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; check -assert; tee -q -o $(SYNTH_DIR)/stat.txt stat'
+	@awk '/ cells$$/ {print "cells = " $$1; found = 1; exit} END {exit !found}' $(SYNTH_DIR)/stat.txt
+
+.PHONY: logic training-trace
+
+# logic bench: dq_logic in Icarus on the link model, every case, at the committed typical parameters
+logic: install
+	$(PYTHON) -m birefdq.logic bench
+
+plots: training-trace
+
+# shared counter and flags of the logic bench's cold training, doc/plots/training_trace.png
+training-trace: install
+	$(PYTHON) -m birefdq.plots trace

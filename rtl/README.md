@@ -1,1 +1,140 @@
-SystemVerilog of the logic (ser84, des48, rdfifo, sslms, seq, prbs_gen, prbs_chk, regs). Not built yet; the training algorithm runs as the Python reference in birefdq/training.py.
+# Lane logic
+
+The logic of one DQ lane is synthesisable SystemVerilog under the top module `dq_logic`. It serialises write words for txser, deserialises and aligns read words from deser24, carries them into the word clock through a FIFO, and trains the lane: ZQ codes and both slicer thresholds by sign-sign LMS on one shared counter, and the strobe setting by a sweep checked against PRBS7. Trained codes are held through idle.
+
+| Module | File | Function |
+|---|---|---|
+| dq_logic | dq_logic.sv | top, reset synchronisers, the ZQ comparator synchroniser |
+| ser84 | ser84.sv | 8:4 on tx_clk through an eight-word Gray FIFO, bits 0 to 3 first |
+| des48 | des48.sv | 4:8 on rx_clk with a 0 to 7 bit slip, and the slip handshake from wclk |
+| rdfifo | rdfifo.sv | rx_clk to wclk, eight words, Gray pointers, a valid mark per word |
+| sslms | sslms.sv | the shared saturating up/down counter |
+| seq | seq.sv | training steps, idle entry and exit, time-outs and flags |
+| prbs_gen | prbs_gen.sv | PRBS7 (x^7 + x^6 + 1) word generator |
+| prbs_chk | prbs_chk.sv | self-seeding PRBS7 checker with preload and freewheel |
+| regs | regs.sv | register map and code registers |
+| tap_select | tap_select.sv | one slicer's one-hot tap and bank selects, break-before-make |
+| sync_bit, reset_sync | sync_bit.sv, reset_sync.sv | two-flop synchroniser, reset with synchronous release |
+
+## Clocks and crossings
+
+wclk (150 MHz), tx_clk (300 MHz) and rx_clk (300 MHz from div2) are treated as unrelated. Each domain has its own reset, asserted asynchronously and released on the second edge of its own clock. rx_clk stops while `rx_clk_en` or `div_rst_n` is low, so its two resets are taken from wclk flops: the word clock's synchronised reset for the slip handshake, and the FIFO clear for the read path. Both follow `rst_n` at once, because the FIFO clear is set while the word clock's reset is low, and both are released two rx_clk edges after the clock comes back.
+
+| Crossing | Method |
+|---|---|
+| zq_cmp, read path running, FIFO overflow into wclk | two-flop synchronisers |
+| tx_word into tx_clk | eight-word FIFO with Gray pointers in ser84 |
+| read words into wclk | eight-word FIFO with Gray pointers in rdfifo |
+| FIFO clear into rx_clk | asynchronous assertion, release by a two-flop reset synchroniser |
+| slip into rx_clk | toggle handshake (below) |
+
+We chose a handshake for the slip. wclk copies the slip into a holding register and flips a request bit; rx_clk sees the request through two flops, loads the holding register and returns the request as its acknowledge, which wclk sees through two flops. The holding register never changes while a request is open, so the three bits are stable whenever rx_clk loads them. The rx_clk side of the handshake is reset only with the whole logic, so a slip survives the FIFO clears of a coarse change or an idle exit.
+
+## Ports
+
+| Port | Dir | Width | Domain | Meaning |
+|---|---|---|---|---|
+| wclk | in | 1 | | word clock |
+| rst_n | in | 1 | async | reset, active low, released synchronously in each domain |
+| tx_clk | in | 1 | | transmit clock |
+| rx_clk | in | 1 | | strobe-side clock from div2; it stops while rx_clk_en or div_rst_n is low |
+| reg_addr | in | 4 | wclk | register address |
+| reg_wdata | in | 16 | wclk | register write data |
+| reg_we | in | 1 | wclk | register write strobe |
+| reg_rdata | out | 16 | wclk | read data of reg_addr, combinational |
+| tx_word | in | 8 | wclk | write data word, bit 0 leaves first |
+| rd_word | out | 8 | wclk | read data word, bit 0 is the earliest bit received |
+| rd_valid | out | 1 | wclk | rd_word is a word that rdfifo marked valid |
+| trained | out | 1 | wclk | the last training or idle exit ended with an error-free word and the lane is not idle |
+| busy | out | 1 | wclk | the sequencer is running a step, an idle entry or an idle exit |
+| flag | out | 1 | wclk | some flag bit is set |
+| step | out | 4 | wclk | the sequencer's current step |
+| tx_nibble | out | 4 | tx_clk | to txser d0..d3, tx_nibble[0] leaves first |
+| oe | out | 1 | wclk | driver on (write) |
+| odt | out | 1 | wclk | termination on (read) |
+| pu_code, pd_code | out | 5 each | wclk | driver, termination and ZQ replica codes |
+| zq_en | out | 1 | wclk | comparator and its reference on |
+| zq_sel_pu | out | 1 | wclk | 0 pull-down replica against the ZQ resistor, 1 pull-up against a pull-down replica |
+| zq_strobe | out | 1 | wclk | one comparator decision per rising edge |
+| zq_cmp | in | 1 | async | 1 when the replica under trim is above its target resistance |
+| vref_en | out | 1 | wclk | Vref ladder on |
+| tap_on_r, tap_off_r | out | 64 each | wclk | slicer_r tap select, one-hot, and its complement |
+| bank_on_r, bank_off_r | out | 8 each | wclk | slicer_r bank select (bank j holds taps 8j to 8j+7), and its complement |
+| tap_on_f, tap_off_f, bank_on_f, bank_off_f | out | 64, 64, 8, 8 | wclk | the same for slicer_f |
+| dqs_en | out | 1 | wclk | dqs_rx on |
+| coarse | out | 2 | wclk | strobe delay coarse code |
+| fine | out | 5 | wclk | strobe delay fine code |
+| rx_clk_en | out | 1 | wclk | slicer and div2 clocks running |
+| div_rst_n | out | 1 | wclk | div2 reset, low holds rx_clk stopped |
+| marker_req | out | 1 | wclk | pattern read: the DRAM sends 0x01 words while it is high and restarts PRBS7 from 0x7F at its next word when it falls |
+| rx_nibble | in | 4 | rx_clk | deser24 q[3:0], rx_nibble[0] earliest |
+
+Every output is a flop or a function of flops (reg_rdata also of reg_addr) and takes a known value in reset. In reset every tap and bank select is off; one clock after release the reset code's selects turn on.
+
+## Registers
+
+Registers are 16 bits wide. Bits not listed read 0. Software writes to the code registers and to the idle-settle register are ignored while `busy` is high; the control register can always be written, but a start is taken only while the sequencer is not busy and the lane is not idle.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | control | rw | 0 start (self-clearing, reads 0), 1 ZQ pull-down, 2 ZQ pull-up, 3 receive training (strobe sweep), 4 word alignment, 5 threshold, 6 re-centre, 7 check, 8 idle request (1 enters idle, 0 exits), 9 write (oe on, odt off, while the lane is powered and the sequencer is not busy) | 0x00FE |
+| 0x1 | status | r | 0 busy, 1 trained, 2 idle, 7:4 step, 8 slicer_r parity found by the threshold step, 9 read path out of reset, 10 FIFO overflow since the last clear | |
+| 0x2 | time-outs | r, write 1 to clear | 0 ZQ pull-down, 1 ZQ pull-up, 2 strobe sweep, 3 word alignment, 4 threshold, 5 re-centre, 6 check, 7 idle exit | 0 |
+| 0x3 | faults | r, write 1 to clear | 0 pd_code at an end of its trim, 1 pu_code at an end of its trim, 2 no strobe window, 3 alignment error (first PRBS word wrong), 4 slicer_r upper track near a ladder end, 5 slicer_r lower, 6 slicer_f upper, 7 slicer_f lower, 8 re-centre fail | 0 |
+| 0x4 | ZQ codes | rw | 4:0 pd_code, 12:8 pu_code | 16, 16 |
+| 0x5 | taps | rw | 5:0 tap_r, 13:8 tap_f | 34, 34 |
+| 0x6 | strobe | rw | 6:0 setting (32 x coarse + fine), 10:8 slip | 0, 0 |
+| 0x7 | idle settle | rw | 15:0 word clocks from idle exit to the release of div2 and the FIFO | 8 |
+| 0x8 | cold time | r | 15:0 word clocks from the last start to the first error-free word, 0xFFFF if the training ended without one | 0 |
+| 0x9 | exit time | r | 15:0 word clocks from the last idle exit to the first error-free word, 0xFFFF after an idle-exit time-out | 0 |
+| 0xA | counter | r | 5:0 shared counter value, 10:8 register it serves (0 none, 1 pd_code, 2 pu_code, 3 tap_r, 4 tap_f) | 0 |
+| 0xB | window | r | 6:0 first and 14:8 last setting of the strobe window found by the sweep | 0 |
+| 0xC | step time | r | 15:0 word clocks of the last step that ended | 0 |
+
+All flags clear at a start. The settle step always runs; the other steps run when their enable bit is set, in the order of the step codes. A coarse code written while the lane is running takes effect at the next start or idle exit, when the strobe clocks are gated; the fine code takes effect at once.
+
+## Steps
+
+| Code | Step | What it does | Length (word clocks) | Time-out |
+|---|---|---|---|---|
+| 0 | none | not running | | |
+| 1 | settle | ladder, termination and dqs_rx on, the read path restarted on the held coarse code | 64 | none |
+| 2 | ZQ pull-down | LMS on pd_code against the ZQ resistor | 208 to 232 | 656 |
+| 3 | ZQ pull-up | LMS on pu_code against a pull-down replica | 228 to 232 | 656 |
+| 4 | strobe sweep | coarse pass, fine passes, middle of the window | 658 to 995 | 2628 |
+| 5 | word alignment | marker request, slip, first PRBS word | 26 to 32 | 64 |
+| 6 | threshold | slicer parity, upper and lower tracks of both slicers | 1793 to 1802 | 3600 |
+| 7 | re-centre | nine fine settings, then word alignment again | 155 to 259 | 550 |
+| 8 | check | first word equal to the word sent | 3 | 32 |
+| 9 | idle | lane in idle, or entering it | | |
+| 10 | idle exit | settle wait, read path restart, word alignment | 25 with a wait of 8 | wait + 64 |
+
+The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3204 to 3509 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step.
+
+### ZQ
+
+Each step loads its code into the counter and strobes the comparator every 4 word clocks. A decision passes two synchroniser flops and is used 5 clocks after its strobe, so one update is always in flight and the loop's limit cycle spans about four codes around the target; the window average removes it. zq_cmp = 1 moves pd_code up and pu_code down. After the first reversal of direction 16 updates are skipped, then 32 updates are summed and the rounded mean is stored. A stored code of 0 or 31, or the counter at 0 or 31 when the step times out, sets the step's trim-end fault.
+
+### Strobe sweep
+
+Both taps are set to 34. The coarse pass measures settings 0, 4, ..., 28, 31 of each coarse value in turn and stops at the first window. At each setting six words are let through, one word seeds the checker (the all-zero state is refused) and 16 more are counted. A setting passes if none of these words has an error. A second checker runs on from the previous setting's stream and compares each word with the stream as it was (shift 0) and one bit later (shift +1). Between two passing settings of the same coarse value, words that match only shift +1 mark a one-bit step of the sampled bit, which is a boundary. A window is a run of passing settings with a boundary (a failing setting or a step) at each end. The fine passes then measure every setting between each edge and its outer neighbour, the right edge first, and the chosen setting is the middle of the refined window, rounded up. A coarse change gates the strobe clocks, changes the code, resets div2 and the FIFO and releases them (`rx_clk_en` low, then `coarse` with `div_rst_n` low and the FIFO clear, then `rx_clk_en` high, then the release), and the stream comparison is not made across it.
+
+### Word alignment
+
+`marker_req` rises, and after six words that may still come from an earlier setting (none on an idle exit), a one-hot word repeated by the next word is taken as the marker. PRBS7 never sends seven zeros in a row, so it cannot repeat a one-hot word, and a lone one-hot PRBS word ahead of the markers does not move the slip. The new slip is the old one plus the position of the one. The first 0x01 word within eight words after the change confirms it, since only the right slip cuts 0x01 out of a marker stream (a marker at position 0 leaves the slip as it is). Otherwise the search starts again. Then `marker_req` falls, the checker is preloaded with 0x7F, and the first word other than 0x01 must equal the first PRBS7 word from that seed (0x40). A wrong word sets the alignment fault and the search starts again.
+
+### Threshold
+
+The checker freewheels from the alignment. We first find which word bits slicer_r decides: its tap goes to 63 and slicer_f's to 0, and over 8 words the bit positions (counted with the slip) with fewer ones belong to slicer_r. Both taps are then preset to 63 for the upper track and to 0 for the lower track. On each word the newest conditioned bit of each slicer is kept (an expected one after a zero for the upper track, a zero after a one for the lower, on that slicer's own positions). The counter alternates between the two taps every clock, but when the slicer whose turn it is has no bit waiting, the other slicer takes the clock. About a third of the words hold no conditioned bit for a given slicer, so strict alternation would stretch the step from about 1800 to about 2000 clocks. A received one moves the tap up. Each track skips 48 updates after its preset and then sums 384 counter values; the new tap is (upper sum + lower sum + 384) / 768. A track whose mean is within two codes of 0 or 63 sets its fault.
+
+### Re-centre and check
+
+The fine settings within 4 codes of the chosen one, inside its coarse value, are measured against the freewheeling stream, so a setting past a bit boundary fails. The chosen setting moves to the middle of the passing run around it, or stays (with the re-centre fault) if it fails itself, and the word alignment runs again. The check step then waits for a word equal to the word sent and raises `trained`.
+
+## Idle
+
+An idle request, taken when the sequencer is not busy, gates the strobe clocks, then holds div2 and the FIFO in reset and turns off the ladder, termination, dqs_rx and the comparator. Every code stays. Clearing the request turns them on at once together with `rx_clk_en` and `marker_req`, waits the idle-settle register, releases div2 and the FIFO, and runs the word alignment, because div2 can restart in either phase. The first PRBS word that matches ends the exit and raises `trained`; the exit time register holds its word clocks.
+
+## Checks
+
+`make synth` runs Yosys with read_slang on rtl/ and `synth -top dq_logic`, and fails on an error, on a latch cell, or on a combinational loop (read_slang turns an incomplete `always_comb` into a loop rather than a latch cell); the design has about 6900 generic cells, and the target prints the count. `make reset` runs the Icarus reset test in tb/reset, which prints `unknown_outputs` and `outputs_checked` (351 output bits, every address of reg_rdata). tb/unit holds known-answer tests of the PRBS, checker, counter and selects (`modules_tb.sv`) and the behavioural closed-loop bench (`lane_tb.sv`, run by `tb/unit/run.py`). tests/test_rtl.py runs all of these and shows that the reset test and the synthesis check each catch a planted bug.
