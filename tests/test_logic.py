@@ -1,0 +1,247 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from birefdq import logic
+from birefdq.model import LinkModel, ModelInputError
+from birefdq.prbs import prbs7
+from birefdq.sampler import word_value
+
+from test_sampler import BASE_V, ONE_V, flat_model
+
+CASES = Path(__file__).parent / "cases"
+ALL_ON = (1 << 64) - 1
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return json.loads((CASES / "model_typical.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def model(typical):
+    return LinkModel.from_dict(typical)
+
+
+def shown(code):
+    if code is None:
+        return 0, ALL_ON, 0, 0xFF
+    tap, bank = 1 << code, 1 << code // 8
+    return tap, ~tap & ALL_ON, bank, ~bank & 0xFF
+
+
+# tap selects
+
+def test_break_before_make_passes():
+    checker = logic.SelectChecker("r")
+    for clock, code in enumerate([None, 34, 34, None, 20, 20, None, None, 63]):
+        assert checker.check(clock, *shown(code))
+    assert checker.code == 63 and not checker.violations
+
+
+@pytest.mark.parametrize("codes", [(34, 20), (20, 34)])
+def test_change_without_a_gap_fails(codes):
+    checker = logic.SelectChecker("f")
+    checker.check(0, *shown(codes[0]))
+    assert not checker.check(1, *shown(codes[1]))
+    assert f"tap {codes[0]} to {codes[1]}" in checker.violations[0]
+
+
+def test_two_taps_wrong_bank_and_bad_complements_fail():
+    checker = logic.SelectChecker("r")
+    tap, tap_off, bank, bank_off = shown(34)
+    assert not checker.check(0, tap | 1 << 35, ~(tap | 1 << 35) & ALL_ON, bank, bank_off)
+    assert not checker.check(1, tap, tap_off, 1 << 3, ~(1 << 3) & 0xFF)
+    assert not checker.check(2, tap, tap_off ^ 1, bank, bank_off)
+    assert not checker.check(3, tap, tap_off, bank, bank_off ^ 0x80)
+    assert not checker.check(4, tap, tap_off, 0, 0xFF)
+    assert len(checker.violations) == 5
+
+
+# words read against words sent
+
+def prbs_words(count):
+    bits = np.tile(prbs7(127), 8 * count // 127 + 2)
+    return [word_value(bits[8 * index:8 * index + 8]) for index in range(count)]
+
+
+def reads_at(words, latency, clocks, slip=0):
+    """Valid words at each clock, latency words behind the newest sent (newest sent = clock)."""
+    bits = np.concatenate([np.array([(word >> bit) & 1 for bit in range(8)]) for word in words + [0]])
+    reads = []
+    for clock in clocks:
+        index = clock - latency
+        reads.append((clock, word_value(bits[8 * index + slip:8 * index + slip + 8]), clock))
+    return reads
+
+
+def test_error_free_run_finds_the_latency():
+    words = prbs_words(300)
+    reads = reads_at(words, 5, range(40, 200))
+    assert logic.error_free_run(reads, words) == (40, 5, 160)
+
+
+def test_error_free_run_starts_after_the_last_wrong_word():
+    words = prbs_words(300)
+    reads = reads_at(words, 5, range(40, 200))
+    reads[100] = (reads[100][0], reads[100][1] ^ 0x10, reads[100][2])
+    assert logic.error_free_run(reads, words)[0] == reads[101][0]
+
+
+@pytest.mark.parametrize("slip", [1, 7])
+def test_misaligned_words_never_match(slip):
+    words = prbs_words(300)
+    reads = reads_at(words, 5, range(40, 200), slip=slip)
+    assert logic.error_free_run(reads, words) == (None, None, 0)
+
+
+def test_latency_beyond_the_window_is_no_match():
+    words = prbs_words(300)
+    reads = reads_at(words, logic.MATCH_WINDOW_WORDS + 1, range(40, 200))
+    assert logic.error_free_run(reads, words)[0] is None
+
+
+def test_first_error_free_waits_for_trained():
+    words = prbs_words(300)
+    reads = reads_at(words, 5, range(40, 200))
+    assert logic.first_error_free(reads, words, 120)["wclk"] == 120
+    early = logic.first_error_free(reads, words, 30)
+    assert early["wclk"] == 40 and early["wrong_while_trained"] == 0
+
+    # a wrong word while trained is counted
+    reads[10] = (reads[10][0], reads[10][1] ^ 1, reads[10][2])
+    early = logic.first_error_free(reads, words, 30)
+    assert early["wclk"] == 51 and early["wrong_while_trained"] == 11
+    assert logic.first_error_free(reads, words, None)["wclk"] is None
+
+
+# register fields
+
+def test_register_fields():
+    assert logic.step_enables(("zq_pd", "zq_pu", "rx")) == 0xFE
+    assert logic.step_enables(("align", "check")) == (1 << 4) | (1 << 7)
+    codes = {"pd_code": 17, "pu_code": 19, "tap_r": 35, "tap_f": 36, "setting": 66, "slip": 5}
+    writes = logic.code_writes(codes)
+    assert writes == [(logic.ZQ, 17 | 19 << 8), (logic.TAPS, 35 | 36 << 8), (logic.STROBE, 66 | 5 << 8)]
+    registers = {"zq": writes[0][1], "taps": writes[1][1], "strobe": writes[2][1]}
+    assert logic.decode_codes(registers) == codes
+    assert logic.flag_names(0b1, 0b100) == ["zq_pd:timeout", "dqs:no_window"]
+    assert logic.flag_names(0x80, 0x100) == ["idle_exit:timeout", "recentre:fail"]
+
+
+@pytest.mark.parametrize("bad", [{"pd_code": 32, "pu_code": 1}, {"pd_code": 3}, {"tap": 3}])
+def test_bad_codes_fail(bad):
+    with pytest.raises(ValueError):
+        logic.code_writes(bad)
+
+
+def test_unknown_step_fails():
+    with pytest.raises(ValueError):
+        logic.step_enables(("zq_pd", "sweep"))
+
+
+# what the model says is right
+
+def test_eye_centre_of_a_flat_channel():
+    model = LinkModel.from_dict(flat_model(crosstalk_v=0.0))
+    centre = logic.eye_centre(model, "r", 0)
+    assert centre["centre_v"] == pytest.approx(BASE_V + ONE_V / 2, abs=1e-6)
+    assert centre["height_v"] == pytest.approx(ONE_V, abs=1e-6)
+    assert centre["bit_offset"] == 0
+    assert logic.eye_centre(model, "f", 80)["bit_offset"] == 1
+
+
+def right_codes(model, setting=62):
+    nearest = logic.nearest_codes(model)
+    codes = {"pd_code": nearest["pd_code"], "pu_code": nearest["pu_code_pull_up"], "setting": setting, "slip": 0}
+    for slicer in ("r", "f"):
+        centre = logic.eye_centre(model, slicer, setting)["centre_v"]
+        codes[f"tap_{slicer}"] = int(np.argmin(np.abs(model.tap_v + model.threshold_v(slicer, 0, centre)
+                                                      - model.tap_v[0] - centre)))
+    return codes
+
+
+def test_judge_passes_the_right_codes(model):
+    codes = right_codes(model)
+    assert (codes["pd_code"], codes["pu_code"]) == (16, 18)
+    assert logic.judge_codes(model, codes) == []
+
+
+@pytest.mark.parametrize("change, text", [
+    ({"pd_code": +2}, "pd_code"), ({"pd_code": -2}, "pd_code"), ({"pu_code": +2}, "pu_code"),
+    ({"tap_r": +2}, "slicer_r threshold"), ({"tap_f": -2}, "slicer_f threshold"),
+    ({"setting": -24}, "samples"), ({"setting": +24}, "samples")])
+def test_judge_catches_a_wrong_code(model, change, text):
+    codes = right_codes(model)
+    for key, step in change.items():
+        codes[key] += step
+    misses = logic.judge_codes(model, codes)
+    assert misses and all(text in miss for miss in misses[:1])
+
+
+def test_judge_of_a_dead_lane():
+    result = {"failures": [], "trained": False, "training": {"trained_from_wclk": None},
+              "registers": {"cold_wclk": logic.NO_COUNT}, "flags": ["dqs:no_window"]}
+    assert logic.judge_dead_lane(result) == []
+    result["registers"]["cold_wclk"] = 3000
+    assert logic.judge_dead_lane(result)
+
+
+def test_nearest_coarse_step():
+    assert [logic.nearest_coarse_step(setting) for setting in (0, 47, 49, 64, 127)] == [1, 1, 2, 2, 3]
+
+
+# runs of the logic in Icarus
+
+def test_zq_alone_trains_on_the_comparator(typical, model, tmp_path):
+    result = logic.train({"zq": typical["zq"]}, tmp_path, steps=("zq_pd", "zq_pu"))
+    nearest = logic.nearest_codes(model)
+    assert abs(result["codes"]["pd_code"] - nearest["pd_code"]) <= 1
+    assert abs(result["codes"]["pu_code"] - nearest["pu_code_termination"]) <= 1
+    assert result["flags"] == [] and result["failures"] == []
+    assert result["cold_training_wclk"] is None
+    assert result["selects"]["tap_on_r"] == 1 << 34 and result["selects"]["bank_on_f"] == 1 << 4
+    assert result["selects"]["tap_off_f"] == ALL_ON ^ 1 << 34
+    assert Path(result["trace"]).read_text().startswith("wclk counter register")
+
+
+def test_missing_pull_up_table_is_named(typical, tmp_path):
+    zq = dict(typical["zq"])
+    zq["pu"] = {"5": typical["zq"]["pu"]["5"]}
+    with pytest.raises(ModelInputError, match="pd_code 1[5-8]"):
+        logic.train({"zq": zq}, tmp_path, steps=("zq_pd", "zq_pu"))
+
+
+def test_receive_steps_need_the_whole_model(typical, tmp_path):
+    with pytest.raises(ModelInputError):
+        logic.train({"zq": typical["zq"]}, tmp_path, steps=("zq_pd", "rx"))
+    with pytest.raises(ModelInputError):
+        logic.train({"zq": {"pd": typical["zq"]["pd"], "pu": lambda code: [0] * 32, "sense": 1}}, tmp_path,
+                    steps=("zq_pd",))
+
+
+def test_broken_logic_does_not_build(typical, tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, rtl)
+    (rtl / "dq_logic.sv").write_text((rtl / "dq_logic.sv").read_text().replace("endmodule", ""))
+    monkeypatch.setattr(logic, "RTL", rtl)
+    with pytest.raises(logic.LogicRunError):
+        logic.train({"zq": typical["zq"]}, tmp_path / "run", steps=("zq_pd",))
+
+
+def test_training_trace_plot(tmp_path):
+    from birefdq import plots
+
+    trace = tmp_path / "trace.txt"
+    lines = ["wclk counter register timeouts faults step"]
+    lines += [f"{clock} {16 + clock % 3} pd_code 0 0 zq_pd" for clock in range(70, 200)]
+    lines += [f"{clock} {40 - clock % 5} tap_r 0 {int(clock > 400)} threshold" for clock in range(200, 500)]
+    trace.write_text("\n".join(lines) + "\n")
+    path = plots.training_trace(trace, tmp_path / "trace.png")
+    assert path.stat().st_size > 1000
+    trace.write_text("wclk counter register\n70 16 pd_code\n")
+    with pytest.raises(ValueError):
+        plots.training_trace(trace, tmp_path / "broken.png")
