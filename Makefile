@@ -52,3 +52,9 @@ plots: training-trace
 # shared counter and flags of the logic bench's cold training, doc/plots/training_trace.png
 training-trace: install
 	$(PYTHON) -m birefdq.plots trace
+
+.PHONY: seeds
+
+# threshold training over 200 seeds of the logic bench's model, from held codes (doc/threshold_seeds.rst)
+seeds: install
+	$(PYTHON) -m birefdq.seeds --runs 200 --jobs 4 "$$($(PYTHON) -c 'from birefdq.logic import MODEL_PARAMETERS; print(MODEL_PARAMETERS)')"
