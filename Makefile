@@ -58,3 +58,16 @@ training-trace: install
 # threshold training over 200 seeds of the logic bench's model, from held codes (doc/threshold_seeds.rst)
 seeds: install
 	$(PYTHON) -m birefdq.seeds --runs 200 --jobs 4 "$$($(PYTHON) -c 'from birefdq.logic import MODEL_PARAMETERS; print(MODEL_PARAMETERS)')"
+
+.PHONY: accuracy
+
+# lane decks' simulator settings against a tight reference run, and the delay-line table in one transient against one run a setting, at typical (Simulator accuracy)
+accuracy: install
+	$(PYTHON) -m birefdq.accuracy
+	$(PYTHON) -m birefdq.accuracy --line
+
+.PHONY: model-params
+
+# model parameters of the logic bench, from the block benches at typical (development header, outside signoff)
+model-params: install
+	SIGNOFF_DIR=runs/model-params $(PYTHON) -m birefdq.bench params tb/logic/model_typical.json

@@ -24,7 +24,7 @@ rterm_w dram_w vddq_bench 60
 rterm_w1 dram_w1 vddq_bench 60
 rterm_w3 dram_w3 vddq_bench 60
 
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15
+.options {options}
 .control
 save v(pad_w) v(dram_w) i(vvdd_w) i(vvddq_w)
 tran {step} {stop} 0 {max_step}

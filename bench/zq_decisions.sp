@@ -12,7 +12,7 @@ xstrobe strobe strobe_source vdd 0 sg13g2_buf_4
 
 {instances}
 
-.option reltol=1e-4 abstol=1e-13
+.option reltol=1e-4 abstol=1e-13 klu
 .tran 50p {stop}
 .control
 run

@@ -1,16 +1,25 @@
-"""Command benches: python -m birefdq.bench model|lane|dqs_delay."""
+"""Command benches: python -m birefdq.bench model|lane|dqs_delay|zq, and params for the logic bench."""
 
 import json
 import os
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-from . import driver, spice, strobe, training
-from .blocks import block_measurements, read_channel, train_zq, zq_tables
+from . import driver, idle, logic, spice, strobe
+from .blocks import block_measurements, read_channel, zq_tables
 from .lane import READ_VECTORS, UI, read_figures, run_lane, write_figures
-from .model import LinkModel
+from .model import Assumptions, LinkModel
+
+PARAMS_PD_SPAN = 2
+PARAMS_STEP_S = 5e-12
+NOISE_RMS_V = Assumptions().noise_rms_v
+
+
+class TrainingFlagged(RuntimeError):
+    pass
 
 
 def say(name, value):
@@ -21,38 +30,96 @@ def note(text):
     print(f"# {text}", flush=True)
 
 
-def build_model():
-    """Block benches, ZQ on the model, then the read channel at the trained termination."""
+# ZQ on the logic
+
+def comparator_inputs(vddq, zq, pu_tables):
+    return {"vddq": vddq, "zq": {"pd": zq["pd"], "pu": dict(pu_tables), "sense": zq["sense"]}}
+
+
+def train_zq(vddq, zq):
+    """The logic's ZQ steps on the comparator's decisions: pull-down, then pull-up at the pull-down code found."""
+    down = logic.train(comparator_inputs(vddq, zq, {}), spice.run_folder("logic/zq_pd"), steps=("zq_pd",))
+    pd_code = down["codes"]["pd_code"]
+    tables = {pd_code: zq["pu"](pd_code)}
+    up = logic.train(comparator_inputs(vddq, zq, tables), spice.run_folder("logic/zq_pu"), steps=("zq_pu",),
+                     codes={"pd_code": pd_code, "pu_code": down["codes"]["pu_code"]})
+    codes = {"pd_code": pd_code, "pu_code": up["codes"]["pu_code"]}
+    return codes, tables, down["flags"] + up["flags"]
+
+
+# model build
+
+def build_model(pd_span=0):
+    """Block benches, the logic's ZQ steps, then the read channel at the termination those codes give."""
     blocks = block_measurements()
-    zq = train_zq(blocks["zq"])
-    blocks["channel"] = read_channel(blocks["driver"]["pu_ohm"][zq.codes["pu_code"]] / 4)
-    keep(blocks, zq.codes["pd_code"])
-    return LinkModel.from_dict(blocks), blocks
+    zq = blocks["zq"]
+    codes, tables, flags = train_zq(blocks["vddq"], zq)
+    for pd_code in range(codes["pd_code"] - pd_span, codes["pd_code"] + pd_span + 1):
+        if 0 <= pd_code < 32:
+            tables[pd_code] = zq["pu"](pd_code)
+    blocks["zq"] = {"pd": zq["pd"], "pu": tables, "sense": zq["sense"]}
+    blocks["channel"] = read_channel(blocks["driver"]["pu_ohm"][codes["pu_code"]] / 4)
+    keep(blocks, spice.run_folder(".") / "model_inputs.json")
+    return LinkModel.from_dict(blocks), blocks, codes, flags
 
 
-def keep(blocks, pd_code):
+def plain(value):
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    return value.item() if isinstance(value, np.generic) else value
+
+
+def keep(blocks, path, **extra):
     """The model's inputs, written beside the run for later study; no bench reads them."""
-    def plain(value):
-        if isinstance(value, dict):
-            return {key: plain(item) for key, item in value.items() if not callable(item)}
-        if isinstance(value, (list, tuple, np.ndarray)):
-            return [plain(item) for item in value]
-        return float(value) if isinstance(value, (np.floating, np.integer)) else value
-
-    data = plain(blocks)
-    data["zq"]["pu"] = {str(pd_code): plain(blocks["zq"]["pu"](pd_code))}
-    (spice.run_folder(".") / "model_inputs.json").write_text(json.dumps(data))
+    data = dict(extra)
+    data.update(plain(blocks))
+    Path(path).write_text(json.dumps(data))
 
 
-def model_figures(model, result):
-    codes = result.codes
-    for name, value in codes.items():
-        if value is not None:
-            say(name, value)
-    say("training_wclk", result.total_clocks)
-    for step, clocks in result.clocks.items():
+def train_lane(inputs, zq_codes):
+    """Cold training from reset, then the Vref and termination bench at the held codes, then an idle exit."""
+    cold = logic.train(inputs, spice.run_folder("logic/cold"), noise_rms_v=NOISE_RMS_V)
+    codes = cold["codes"]
+    moved = {name: (zq_codes[name], codes[name]) for name in zq_codes if codes[name] != zq_codes[name]}
+    if moved:
+        raise RuntimeError(f"cold training found other ZQ codes than its ZQ-only run: {moved}")
+    wake = idle.idle_exit(spice.run_folder("idle"), (codes["tap_r"], codes["tap_f"]), codes["pu_code"],
+                          codes["pd_code"], setting=codes["setting"])
+    exit_run = logic.train(inputs, spice.run_folder("logic/exit"), steps=(), codes=codes,
+                           idle_settle_wclk=wake["wait_wclk"], idle_exit=True, noise_rms_v=NOISE_RMS_V)
+    return cold, wake, exit_run
+
+
+def check_selects(selects, codes):
+    """The select vectors the logic drives are exactly the one-hot codes that the lane deck gets."""
+    for slicer in "rf":
+        code = codes[f"tap_{slicer}"]
+        want = {"tap_on": 1 << code, "tap_off": (1 << 64) - 1 - (1 << code),
+                "bank_on": 1 << (code // 8), "bank_off": 0xFF - (1 << (code // 8))}
+        for name, value in want.items():
+            seen = selects[f"{name}_{slicer}"]
+            seen = int(seen, 16) if isinstance(seen, str) else int(seen)
+            if seen != value:
+                raise RuntimeError(f"{name}_{slicer} is {seen:x} for tap code {code}, expected {value:x}")
+
+
+def model_figures(model, cold, wake, exit_run, flags):
+    codes = cold["codes"]
+    for name in ("pd_code", "pu_code", "tap_r", "tap_f", "setting", "slip"):
+        say(name, codes[name])
+    say("cold_training_wclk", cold["cold_training_wclk"])
+    for step, clocks in cold["steps_wclk"].items():
         say(f"{step}_wclk", clocks)
-    say("flags", len(result.flags))
+    say("idle_exit_wclk", exit_run["idle_exit_wclk"])
+    say("idle_settle_wclk", wake["wait_wclk"])
+    for part, seconds in wake["parts"].items():
+        say(f"idle_settle_{part}_ns", seconds * 1e9)
+    say("idle_current_ua", wake["idle_current_ua"])
+    say("training_flags", len(flags))
+    for flag in flags:
+        note(f"flag {flag}")
     sampling = {slicer: model.sampling(slicer, codes["setting"]) for slicer in "rf"}
     for slicer in "rf":
         say(f"model_sample_{slicer}_offset_ps", sampling[slicer]["less_centre_s"] * 1e12)
@@ -68,14 +135,29 @@ def model_figures(model, result):
     say("model_termination_ohm", impedance["termination"])
 
 
+def trained_model():
+    model, inputs, zq_codes, zq_flags = build_model()
+    cold, wake, exit_run = train_lane(inputs, zq_codes)
+    flags = list(zq_flags) + list(cold["flags"]) + list(exit_run["flags"])
+    model_figures(model, cold, wake, exit_run, flags)
+    return model, inputs, cold, flags
+
+
+def model_bench():
+    trained_model()
+
+
+# transistor lane
+
 def lane():
     corner = spice.corner()
-    model, blocks = build_model()
-    result = training.train(model)
-    model_figures(model, result)
-    codes = result.codes
+    model, inputs, cold, flags = trained_model()
+    if flags:
+        raise TrainingFlagged(f"training raised {', '.join(flags)}; the transistor lane is not run on it")
+    codes = cold["codes"]
+    check_selects(cold["selects"], codes)
     read_waves, write_waves, cpu, stop = run_lane(codes)
-    read = read_figures(read_waves, blocks, corner)
+    read = read_figures(read_waves, inputs, corner)
     write = write_figures(write_waves, corner)
 
     say("errors", read["errors"] + write["errors"])
@@ -104,15 +186,14 @@ def lane():
     say("cpu_s_per_bit", cpu / (stop / UI))
 
 
-def model_bench():
-    model, _ = build_model()
-    result = training.train(model)
-    model_figures(model, result)
-
+# short benches
 
 def dqs_delay_bench():
     folder = spice.run_folder("dqs_delay")
-    tables = strobe.delay_tables(folder / "line")
+    pullup_code = strobe.termination_code(driver.slice_impedance(folder / "slice")["pu_ohm"])
+    done = spice.in_parallel({"line": lambda: strobe.delay_tables(folder / "line"),
+                              "path": lambda: strobe.path_anchors(folder, pullup_code)})
+    tables = done["line"]
     figures = strobe.dqs_delay_figures(tables[0])
     for name, value in figures.items():
         if np.ndim(value):
@@ -120,31 +201,72 @@ def dqs_delay_bench():
                 say(f"{name}_{index + 1}", item)
         else:
             say(name, value)
-    path = strobe.dqs_path(folder, tables=tables)
+    path = strobe.path_samples(tables, done["path"])
     say("path_min_ps", path["path_min_ps"])
 
 
 def zq_bench():
-    result = train_zq(zq_tables())
-    codes = result.codes
+    codes, _, flags = train_zq(spice.corner().vddq, zq_tables())
     say("pd_code", codes["pd_code"])
     say("pu_code", codes["pu_code"])
-    say("zq_wclk", result.clocks["zq_pd"] + result.clocks["zq_pu"])
-    say("flags", len(result.flags))
+    say("flags", len(flags))
+    for flag in flags:
+        note(f"flag {flag}")
     impedance = driver.driver_impedance(spice.run_folder("impedance"), codes["pu_code"], codes["pd_code"])
     for name in ("pullup_ohm", "pulldown_ohm", "termination_ohm"):
         say(name, impedance[name])
 
 
+def thinned(channel, step_s=PARAMS_STEP_S):
+    """Pulse responses on a coarser time grid, to keep the committed file small."""
+    t = np.asarray(channel["t"])
+    every = max(1, int(round(step_s / (t[1] - t[0]))))
+    picked = dict(channel)
+    for name in ("t", "victim"):
+        picked[name] = np.asarray(channel[name])[::every]
+    picked["neighbours"] = [np.asarray(wave)[::every] for wave in channel["neighbours"]]
+    return picked
+
+
+def rounded(value, digits=7):
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    if isinstance(value, list):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    return value
+
+
+def params(path):
+    """Model inputs of this corner for the logic bench, with pull-up tables around the trained pull-down code."""
+    _, blocks, codes, flags = build_model(pd_span=PARAMS_PD_SPAN)
+    corner = spice.corner()
+    blocks["channel"] = thinned(blocks["channel"])
+    blocks = rounded(plain(blocks))
+    keep(blocks, path, generated_by="make model-params (python -m birefdq.bench params) from the block benches "
+                                    f"at {corner.name}, outside signoff", zq_codes=codes, zq_flags=flags)
+    note(f"wrote {path}")
+
+
 def main(argv):
     benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench, "zq": zq_bench}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: python -m birefdq.bench {'|'.join(benches)}", file=sys.stderr)
+    usage = f"usage: python -m birefdq.bench {'|'.join(benches)} | params FILE"
+    if len(argv) == 3 and argv[1] == "params":
+        run = lambda: params(Path(argv[2]).resolve())  # noqa: E731
+    elif len(argv) == 2 and argv[1] in benches:
+        run = benches[argv[1]]
+    else:
+        print(usage, file=sys.stderr)
         return 2
     if "SIGNOFF_HEADER" not in os.environ:
         note("development run at typical, not under signoff")
     started = time.time()
-    benches[argv[1]]()
+    try:
+        run()
+    except TrainingFlagged as error:
+        note(str(error))
+        return 1
     note(f"wall {time.time() - started:.0f} s")
     return 0
 

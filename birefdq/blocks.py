@@ -1,10 +1,12 @@
 """Block simulations that feed the link model."""
 
-from . import channel, driver, receiver, spice, strobe, training
+from . import channel, driver, receiver, spice, strobe
 
 
-def zq_tables():
-    pd = driver.zq_decisions(spice.run_folder("zq_pd"), "pd")
+def zq_tables(pd=None):
+    """ZQ comparator decisions: the pull-down sweep, and the pull-up sweep for a pull-down code when asked."""
+    if pd is None:
+        pd = driver.zq_decisions(spice.run_folder("zq_pd"), "pd")
     cache = {}
 
     def pu(pd_code):
@@ -15,38 +17,28 @@ def zq_tables():
     return {"pd": pd, "pu": pu, "sense": driver.ZQ_SENSE}
 
 
-class ComparatorLane:
-    """Enough of a lane for the ZQ steps, which read only the comparator."""
-
-    def __init__(self, zq):
-        self.zq = zq
-
-    def zq_sense(self, step):
-        return self.zq["sense"][step]
-
-    def zq_decision(self, step, pd_code, pu_code):
-        table = self.zq["pd"] if step == "pd" else self.zq["pu"](pd_code)
-        return int(table[pu_code if step == "pu" else pd_code])
-
-    def clock(self, controls):
-        return [0] * 8
-
-
-def train_zq(zq):
-    return training.Sequencer(ComparatorLane(zq), steps=("settle", "zq_pd", "zq_pu")).run()
-
-
 def block_measurements():
+    """Every block simulation the model needs at the corner, the independent ones side by side."""
     corner = spice.corner()
     blocks = {"vddq": corner.vddq}
     blocks["driver"] = driver.slice_impedance(spice.run_folder("slice"))
-    blocks["zq"] = zq_tables()
-    blocks["ladder"] = receiver.ladder_taps(spice.run_folder("ladder"))
-    # offset at the eye centre's common mode only; the slicer bench owns the spread over common mode
-    offset = receiver.slicer_offset(spice.run_folder("slicer_offset"), common_modes=(0.7 * corner.vddq,))[0]
-    aperture = receiver.slicer_aperture(spice.run_folder("slicer_aperture"))
-    blocks["slicer"] = {"offset_mv": {"r": float(offset), "f": float(offset)}, "aperture_ps": float(aperture)}
-    blocks["dqs_path"] = strobe.dqs_path(spice.run_folder("dqs_path"), aperture_ps=aperture)
+    pullup_code = strobe.termination_code(blocks["driver"]["pu_ohm"])
+    jobs = {
+        "line": lambda: strobe.delay_tables(spice.run_folder("dqs_line")),
+        "path": lambda: strobe.path_anchors(spice.run_folder("dqs_path"), pullup_code),
+        "aperture": lambda: receiver.slicer_aperture(spice.run_folder("slicer_aperture")),
+        # offset at the eye centre's common mode only; the slicer bench owns the spread over common mode
+        "offset": lambda: receiver.slicer_offset(spice.run_folder("slicer_offset"),
+                                                 common_modes=(0.7 * corner.vddq,))[0],
+        "zq_pd": lambda: driver.zq_decisions(spice.run_folder("zq_pd"), "pd"),
+        "ladder": lambda: receiver.ladder_taps(spice.run_folder("ladder")),
+    }
+    done = spice.in_parallel(jobs)
+    blocks["zq"] = zq_tables(done["zq_pd"])
+    blocks["ladder"] = done["ladder"]
+    offset, aperture = float(done["offset"]), float(done["aperture"])
+    blocks["slicer"] = {"offset_mv": {"r": offset, "f": offset}, "aperture_ps": aperture}
+    blocks["dqs_path"] = strobe.path_samples(done["line"], done["path"], aperture_ps=aperture)
     return blocks
 
 

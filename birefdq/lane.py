@@ -1,10 +1,8 @@
 """Transistor lane: read and write decks, and the figures taken from their waveforms."""
 
-import resource
-
 import numpy as np
 
-from . import measure, spice, stimulus
+from . import measure, receiver, spice, stimulus
 from .prbs import prbs7
 
 UI = stimulus.UI
@@ -12,21 +10,53 @@ READ_START = 4e-9
 WRITE_START = 4e-9
 LANE_BITS = 150
 SETTLE_BITS = 8
-MAX_STEP = "25p"
+TIMEOUT = 3 * 3600
+
+# deser24 presents q0 on the clkout rise three strobe periods and about 0.3 ns after its clk_r edge
+DESER_LATENCY = 6 * UI + 0.3e-9
+READ_SLACK_BITS = 2
+# txser, predriver, pad and channel take well under this from a bit's phase window to the DRAM sample
+WRITE_LATENCY_UI = 4
+
+# Simulator settings of both copies, chosen by the accuracy run against a tight reference (Simulator accuracy).
+# Gear at the same tolerances put the slicer input 2.3 mV off the reference at the sampling instant.
+SETTINGS = {"options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu", "step": "5p",
+            "max_step": "25p"}
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def select_lines(side, code, vdd):
+    """One-hot tap and bank selects of one slicer, both polarities, as DC sources."""
+    lines = []
+    for bus, bits in receiver.select_bits(code).items():
+        width = len(bits)
+        for position, bit in enumerate(bits):
+            net = f"{bus}_{side}{width - 1 - position}"
+            lines.append(f"v{net} {net} 0 {vdd if bit else 0.0}")
+    return lines
 
 
 def code_lines(codes, vdd):
     lines = stimulus.bus("pu_code", codes["pu_code"], 5, vdd) + stimulus.bus("pd_code", codes["pd_code"], 5, vdd)
-    lines += stimulus.bus("sel_r", codes["tap_r"], 6, vdd) + stimulus.bus("sel_f", codes["tap_f"], 6, vdd)
+    lines += select_lines("r", codes["tap_r"], vdd) + select_lines("f", codes["tap_f"], vdd)
     coarse, fine = divmod(codes["setting"], 32)
     lines += stimulus.bus("coarse", coarse, 2, vdd) + stimulus.bus("code", fine, 5, vdd)
     lines.append(f"vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})")
     return lines
+
+
+def read_window(first_edge, bit0):
+    """Alignment offsets the read path can have, for a stream that starts at the clkout edge first_edge.
+
+    q0 of that edge was sampled about DESER_LATENCY earlier, inside bit n of the
+    data whose bit 0 reaches the pad at bit0. Any bit from n - 2 to n + 2 is
+    accepted, which covers the deserialiser's clock-to-output spread and a
+    strobe setting anywhere in the slicer's own bit.
+    """
+    sampled = (first_edge - DESER_LATENCY - bit0) / UI
+    if not np.isfinite(sampled) or sampled < 0:
+        raise ValueError(f"the first word at {first_edge:.4e} s was sampled before bit 0 arrived")
+    expected = int(np.floor(sampled))
+    return expected - READ_SLACK_BITS, expected + READ_SLACK_BITS
 
 
 READ_VECTORS = ["pad_r", "din", "clk_r", "clk_f", "q0", "q1", "q2", "q3", "clkout", "pad_dqs_t", "pad_dqs_c",
@@ -34,60 +64,85 @@ READ_VECTORS = ["pad_r", "din", "clk_r", "clk_f", "q0", "q1", "q2", "q3", "clkou
 WRITE_VECTORS = ["pad_w", "dram_w", "i_vdd_w", "i_vddq_w"]
 
 
-def run_copy(name, codes, lines, vectors, stop):
+def run_copy(name, codes, lines, vectors, stop, options=None, folder=None):
     """One copy of the lane (read or write) in a run folder of its own; returns waves and CPU seconds."""
     corner = spice.corner()
-    folder = spice.run_folder(f"lane_{name}")
+    folder = folder or spice.run_folder(f"lane_{name}")
     (folder / "preamble.spice").write_text(spice.deck_preamble(folder))
     (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
     (folder / "codes.spice").write_text("\n".join(code_lines(codes, corner.vdd)) + "\n")
+    settings = {**SETTINGS, **(options or {})}
     deck = (spice.ROOT / f"bench/lane_{name}.sp").read_text().format(
-        root=spice.ROOT, step="5p", max_step=MAX_STEP, stop=f"{stop:.4e}")
-    before = cpu_seconds()
-    spice.run(deck, folder, expect=[f"{name}_done"])
-    cpu = cpu_seconds() - before
-    return spice.read_wrdata(folder / f"{name}.dat", vectors), cpu
+        root=spice.ROOT, step=settings["step"], max_step=settings["max_step"], stop=f"{stop:.4e}",
+        options=settings["options"])
+    values = spice.run(deck, folder, expect=[f"{name}_done"], timeout=TIMEOUT)
+    return spice.read_wrdata(folder / f"{name}.dat", vectors), values.cpu_s
 
 
-def run_lane(codes):
+def run_lane(codes, bits=LANE_BITS, options=None, prefix="lane"):
+    """Read and write copies side by side; returns read waves, write waves, CPU seconds of both and the stop time."""
     corner = spice.corner()
-    read_bits = prbs7(LANE_BITS, stimulus.SEEDS["read"])
-    write_bits = prbs7(LANE_BITS, stimulus.SEEDS["write"])
-    stop = max(READ_START, WRITE_START) + (LANE_BITS + 4) * UI
-    write, write_cpu = run_copy("write", codes, stimulus.write_stimulus(write_bits, WRITE_START, corner.vdd, corner.vddq),
-                                WRITE_VECTORS, stop)
-    read, read_cpu = run_copy("read", codes, stimulus.read_stimulus(read_bits, READ_START, corner.vddq),
-                              READ_VECTORS, stop)
+    read_bits = prbs7(bits, stimulus.SEEDS["read"])
+    write_bits = prbs7(bits, stimulus.SEEDS["write"])
+    stop = max(READ_START, WRITE_START) + (bits + 4) * UI
+    copies = {
+        "read": lambda: run_copy("read", codes, stimulus.read_stimulus(read_bits, READ_START, corner.vddq),
+                                 READ_VECTORS, stop, options, spice.run_folder(f"{prefix}_read")),
+        "write": lambda: run_copy("write", codes, stimulus.write_stimulus(write_bits, WRITE_START, corner.vdd,
+                                                                          corner.vddq),
+                                  WRITE_VECTORS, stop, options, spice.run_folder(f"{prefix}_write")),
+    }
+    done = spice.in_parallel(copies, workers=2)
+    (read, read_cpu), (write, write_cpu) = done["read"], done["write"]
     return read, write, read_cpu + write_cpu, stop
 
 
-def read_figures(waves, blocks, corner):
+def read_stream(waves, vdd, bit0):
+    """clkout edges inside the lane's bit window and the bits q0 to q3 hold after each, in time order."""
+    t = waves["time"]
+    edges = measure.crossings(t, waves["clkout"], vdd / 2, "rise")
+    edges = edges[(edges > bit0 + SETTLE_BITS * UI) & (edges < min(bit0 + (LANE_BITS + 2) * UI, t[-1] - 40e-12))]
+    if edges.size == 0:
+        return edges, []
+    received = [measure.decide(measure.sample(t, waves[name], edges + 20e-12), vdd)
+                for name in ("q0", "q1", "q2", "q3")]
+    return edges, [bit for nibble in zip(*received) for bit in nibble]
+
+
+def sampling_instants(waves, vdd, aperture_s, start):
+    """Each slicer's sampling instants (its clk rising crossings plus the aperture) from start to a UI before the end."""
+    t = waves["time"]
+    instants = {}
+    for slicer, clock in (("r", "clk_r"), ("f", "clk_f")):
+        found = measure.crossings(t, waves[clock], vdd / 2, "rise") + aperture_s
+        instants[slicer] = found[(found > start) & (found < t[-1] - UI)]
+    return instants
+
+
+def read_figures(waves, blocks, corner, bits=LANE_BITS):
     t = waves["time"]
     sent = prbs7(127, stimulus.SEEDS["read"])
     arrival = blocks["channel"]["strobe_arrival_s"]
     bit0 = READ_START + stimulus.DRAM_EDGE / 2 + arrival
 
     # deserialiser outputs at clkout
-    edges = measure.crossings(t, waves["clkout"], corner.vdd / 2, "rise")
-    edges = edges[(edges > bit0 + SETTLE_BITS * UI) & (edges < bit0 + (LANE_BITS + 2) * UI)]
-    received = []
-    for name in ("q0", "q1", "q2", "q3"):
-        received.append(measure.decide(measure.sample(t, waves[name], edges + 20e-12), corner.vdd))
-    stream = [bit for nibble in zip(*received) for bit in nibble]
-    errors, compared, _ = measure.compare_bits(stream, sent) if stream else (LANE_BITS, 0, 0)
+    edges, stream = read_stream(waves, corner.vdd, bit0)
+    if stream:
+        errors, compared, _ = measure.compare_bits(stream, sent, read_window(edges[0], bit0))
+    else:
+        errors, compared = LANE_BITS, 0
 
     # eye at the slicer input, folded on the strobe
-    bits = prbs7(LANE_BITS, stimulus.SEEDS["read"])
     last = int((t[-1] - bit0) / UI) - 2
-    eye = measure.eye(t, waves["din"], UI, bit0, bits[:last], bit0 + SETTLE_BITS * UI)
+    eye = measure.eye(t, waves["din"], UI, bit0, prbs7(min(last, bits), stimulus.SEEDS["read"]),
+                      bit0 + SETTLE_BITS * UI)
 
     offsets, firsts = {}, {}
-    for slicer, clock in (("r", "clk_r"), ("f", "clk_f")):
-        instants = measure.crossings(t, waves[clock], corner.vdd / 2, "rise") + blocks["slicer"]["aperture_ps"] * 1e-12
-        instants = instants[(instants > bit0 + SETTLE_BITS * UI) & (instants < t[-1] - UI)]
-        centres = bit0 + eye["centre_phase_s"] + np.round((instants - bit0 - eye["centre_phase_s"]) / UI) * UI
-        offsets[slicer] = float(np.mean([measure.sampling_offset(a, b, UI) for a, b in zip(instants, centres)]))
-        firsts[slicer] = float(instants[0])
+    instants = sampling_instants(waves, corner.vdd, blocks["slicer"]["aperture_ps"] * 1e-12, bit0 + SETTLE_BITS * UI)
+    for slicer, found in instants.items():
+        centres = bit0 + eye["centre_phase_s"] + np.round((found - bit0 - eye["centre_phase_s"]) / UI) * UI
+        offsets[slicer] = float(np.mean([measure.sampling_offset(a, b, UI) for a, b in zip(found, centres)]))
+        firsts[slicer] = float(found[0])
 
     # energy over the compared window
     count = last - 1 - SETTLE_BITS
@@ -100,13 +155,11 @@ def read_figures(waves, blocks, corner):
             "energy": read + dqs / 8, "energy_parts": (read, dqs / 8)}
 
 
-def write_figures(waves, corner):
+def write_figures(waves, corner, bits=LANE_BITS):
     t = waves["time"]
     sent = prbs7(127, stimulus.SEEDS["write"])
     first = WRITE_START + SETTLE_BITS * UI
-    count = LANE_BITS - SETTLE_BITS - 6
-    bits, phase = measure.write_eye_decisions(t, waves["dram_w"], UI, first, count)
-    errors, compared, _ = measure.compare_bits(bits, sent)
-    return {"errors": errors, "compared": compared, "phase": phase}
-
-
+    count = bits - SETTLE_BITS - 6
+    decided, phase = measure.write_eye_decisions(t, waves["dram_w"], UI, first, count)
+    errors, compared, _ = measure.compare_bits(decided, sent, (SETTLE_BITS - WRITE_LATENCY_UI, SETTLE_BITS))
+    return {"errors": errors, "compared": compared, "phase": phase, "bits": decided}

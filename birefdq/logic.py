@@ -16,7 +16,7 @@ from .sampler import PRBS_PERIOD, PRBS_SEED
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "tb" / "logic"
-MODEL_PARAMETERS = ROOT / "tests" / "cases" / "model_typical.json"
+MODEL_PARAMETERS = ROOT / "tb" / "logic" / "model_typical.json"
 TOPLEVEL = "dq_logic"
 CASE_VARIABLE = "BIREFDQ_LOGIC_CASE"
 

@@ -7,6 +7,7 @@ import numpy as np
 
 PHASE_STEP = 1e-12
 PRBS7_PERIOD = 127
+ALIGNMENT_WINDOW = 16
 
 
 # Input checks
@@ -70,13 +71,16 @@ def decide(voltages, vdd):
     return bits
 
 
-def compare_bits(received, sent):
-    """Errors of a received stream against the periodic PRBS7 sent, at the best alignment.
+def compare_bits(received, sent, offsets):
+    """Errors of a received stream against the periodic PRBS7 sent, at the best alignment in a window.
 
-    Received bit k is compared with sent[(k + offset) % 127]. An undecided
-    bit (None) is always an error and no inverted match is tried, so a stuck or
-    inverted receiver shows about half its bits in error.
-    Returns (errors, bits_compared, offset).
+    Received bit k is compared with sent[(k + offset) % 127], for each offset
+    from offsets[0] to offsets[1] inclusive. The window must come from the
+    bench's path, because every second or fourth bit of PRBS7 is PRBS7 again,
+    so a search over all 127 offsets reads a stream at the wrong rate as
+    error-free. An undecided bit (None) is always an error and no inverted
+    match is tried, so a stuck or inverted receiver shows about half its bits
+    in error. Returns (errors, bits_compared, offset).
     """
     if isinstance(received, (str, bytes)) or isinstance(sent, (str, bytes)):
         raise ValueError("bits must be a sequence of 0, 1 or None, not text")
@@ -87,12 +91,25 @@ def compare_bits(received, sent):
     if not received:
         raise ValueError("received stream is empty")
     codes = np.array([_bit(value, allow_none=True) for value in received], dtype=int)
+    first, last = _window(offsets)
 
     count = codes.size
-    errors = [np.count_nonzero(np.resize(np.roll(sent, -offset), count) != codes)
-              for offset in range(PRBS7_PERIOD)]
-    best = int(np.argmin(errors))
+    errors = {offset: np.count_nonzero(np.resize(np.roll(sent, -offset), count) != codes)
+              for offset in range(first, last + 1)}
+    best = min(errors, key=errors.get)
     return int(errors[best]), count, best
+
+
+def _window(offsets):
+    if isinstance(offsets, (str, bytes)) or np.ndim(offsets) != 1 or len(offsets) != 2:
+        raise ValueError(f"offsets must be a (first, last) pair, got {offsets!r}")
+    for value in offsets:
+        if isinstance(value, bool) or not isinstance(value, (Integral, np.integer)):
+            raise ValueError(f"offsets must be integers, got {offsets!r}")
+    first, last = int(offsets[0]), int(offsets[1])
+    if not 0 <= last - first < ALIGNMENT_WINDOW:
+        raise ValueError(f"alignment window {first} to {last} must hold 1 to {ALIGNMENT_WINDOW} offsets")
+    return first, last
 
 
 # Sampling and crossings

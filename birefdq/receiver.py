@@ -11,6 +11,10 @@ from birefdq.prbs import prbs7
 
 BENCH = spice.ROOT / "bench"
 STEPS = 63
+BANKS = 8
+BANK_SIZE = 8
+SELECT_BUSES = ("tap_on", "tap_off", "bank_on", "bank_off")
+DECK_PARAMETERS = ("vdd", "vddq")
 BOTTOM_UNITS = 34
 UNITS = STEPS + BOTTOM_UNITS
 CLOCK_PERIOD = 1 / 600e6
@@ -19,6 +23,7 @@ EDGE = 60e-12
 SETTLE_TOLERANCE = 0.5e-3
 EYE_CENTRE = 0.7
 SLICER = "xslicer_r"
+TRAN_OPTIONS = "method=gear maxord=2 reltol=1e-4 vntol=1u abstol=1p klu"
 
 # The first decisions after the operating point start from a tail node left
 # at the input common mode, so they are thrown away.
@@ -50,10 +55,32 @@ def tap_voltage(code, vddq):
     return (BOTTOM_UNITS + code) / UNITS * vddq
 
 
-def select_nets(code):
-    if not 0 <= code <= STEPS:
-        raise ValueError(f"tap code {code} out of range")
-    return " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(5, -1, -1))
+def select_bits(code):
+    """One-hot tap and bank selects of a tap code in the slicer's pin order.
+
+    Returns the bits of tap_on[63:0], tap_off[63:0], bank_on[7:0] and
+    bank_off[7:0], each bus listed from its highest bit down.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= STEPS:
+        raise ValueError(f"tap code {code!r} out of range")
+    tap_on = [int(index == code) for index in range(STEPS, -1, -1)]
+    bank_on = [int(index == code // BANK_SIZE) for index in range(BANKS - 1, -1, -1)]
+    return {"tap_on": tap_on, "tap_off": [1 - bit for bit in tap_on],
+            "bank_on": bank_on, "bank_off": [1 - bit for bit in bank_on]}
+
+
+def select_nets(code, *, high, low):
+    """The slicer's select pins for a tap code, tied to the high or low net.
+
+    The pins lie past the hundredth node of the instance, where ngspice-45
+    turns a net named like a parameter (vdd, vddq) into an expression and so
+    leaves it unconnected, so such names are refused.
+    """
+    for net in (high, low):
+        if net.lower() in DECK_PARAMETERS:
+            raise ValueError(f"select net {net!r} shares its name with a deck parameter")
+    bits = select_bits(code)
+    return " ".join(high if bit else low for name in SELECT_BUSES for bit in bits[name])
 
 
 def _taps():
@@ -64,27 +91,31 @@ def _pwl(points):
     return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
 
 
-def _tran_deck(folder, stop, din, code_r, code_f=None, enable=None, vectors=(), max_step=50e-12, both=True):
+def _tran_deck(folder, stop, din, code_r, code_f=None, enable=None, vectors=(), max_step=50e-12, both=True,
+               control=None, options=TRAN_OPTIONS):
+    """Deck of the ladder and slicers; din is a list of PWL points or a whole source specification."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     point = spice.corner()
+    if control is None:
+        control = f"tran 2p {stop:.6e} 0 {max_step:.3e}\nwrdata waves.txt {' '.join(vectors)}"
+    code_f = code_r if code_f is None else code_f
     fields = {
         "preamble": spice.deck_preamble(folder),
         "vdd": point.vdd,
         "vddq": point.vddq,
         "taps": _taps(),
-        "sel_r": select_nets(code_r),
-        "slicer_f": (f"xslicer_f din {_taps()} {select_nets(code_r if code_f is None else code_f)} "
-                     "clk_f q_f qb_f vdd vss slicer") if both else "* slicer_f left out to save run time",
+        "sel_r": select_nets(code_r, high="vdd_core", low="vss"),
+        "slicer_f": (f"xslicer_f din {_taps()} {select_nets(code_f, high='vdd_core', low='vss')} "
+                     "clk_f q_f qb_f vdd_core vss slicer") if both else "* slicer_f left out to save run time",
         "enable": point.vdd if enable is None else f"pwl({_pwl(enable)})",
         "clock_period": f"{CLOCK_PERIOD:.6e}",
         "clock_high": f"{CLOCK_PERIOD / 2 - EDGE:.6e}",
         "clock_delay": f"{CLOCK_PERIOD / 2:.6e}",
         "clock_delay_f": f"{CLOCK_PERIOD:.6e}",
-        "din": _pwl(din),
-        "stop": f"{stop:.6e}",
-        "max_step": f"{max_step:.3e}",
-        "vectors": " ".join(vectors),
+        "din_source": din if isinstance(din, str) else f"pwl({_pwl(din)})",
+        "options": options,
+        "control": control,
     }
     return fill((BENCH / "slicer_tran.sp").read_text(), fields)
 
@@ -170,6 +201,40 @@ def settling(times, values, tolerance=SETTLE_TOLERANCE, start=0.0):
     return times[outside[-1] + 1] - start
 
 
+def time_constant(times, values, upper=20e-3, lower=1e-3):
+    """Time constant of the tail of a settling waveform.
+
+    The final value is taken as in settling(), and ln|v - final| is fitted by
+    a straight line over the samples whose error lies between lower and upper.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
+        raise ValueError("need matching sequences of at least eight samples")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("samples hold NaN or infinite values")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("sample times must rise strictly")
+    if not 0 < lower < upper:
+        raise ValueError(f"bad error window {lower} to {upper}")
+    tail = values[-(values.size // 4):]
+    final = tail.mean()
+    if np.abs(tail - final).max() > lower:
+        raise ValueError("still moving in the last quarter of the run")
+
+    # fit only the last entry into the window, so an early overshoot is left out
+    error = np.abs(values - final)
+    above = np.flatnonzero(error > upper)
+    first = above[-1] + 1 if above.size else 0
+    inside = np.flatnonzero((error[first:] <= upper) & (error[first:] >= lower)) + first
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} samples between {1e3 * lower:g} and {1e3 * upper:g} mV, need three")
+    slope = np.polyfit(times[inside], np.log(error[inside]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the error does not decay")
+    return -1.0 / slope
+
+
 def word_clocks(seconds):
     """Whole word clocks covering a time, rounded up."""
     if not (math.isfinite(seconds) and seconds >= 0):
@@ -223,7 +288,8 @@ def ladder_taps(folder, codes=(34, 10)):
     prints = [f"let tap{index}_v = v(tap{index})" for index in range(STEPS + 1)]
     prints += [f"print {' '.join(names[start:start + 8])}" for start in range(0, len(names), 8)]
     fields = {"preamble": spice.deck_preamble(folder), "vdd": point.vdd, "vddq": point.vddq,
-              "taps": _taps(), "sel_r": select_nets(codes[0]), "sel_f": select_nets(codes[1]),
+              "taps": _taps(), "sel_r": select_nets(codes[0], high="vdd_core", low="vss"),
+              "sel_f": select_nets(codes[1], high="vdd_core", low="vss"),
               "din": EYE_CENTRE * point.vddq, "prints": "\n".join(prints)}
     values = spice.run(fill((BENCH / "ladder_dc.sp").read_text(), fields), folder,
                        expect=names + ["current_ua"])
@@ -231,7 +297,8 @@ def ladder_taps(folder, codes=(34, 10)):
 
 
 def ladder_settling(folder, code=34, enable_at=5e-9, stop=100e-9, both=True):
-    """Clocks and ns for the selected reference to reach 0.5 mV of its final value after the ladder is enabled from idle."""
+    """Clocks and ns for the selected reference to reach 0.5 mV of its final value after the ladder is enabled
+    from idle, and the time constant of the last part of that settling."""
     folder = Path(folder).resolve()
     point = spice.corner()
     centre = tap_voltage(code, point.vddq)
@@ -245,8 +312,10 @@ def ladder_settling(folder, code=34, enable_at=5e-9, stop=100e-9, both=True):
         raise ValueError(f"expected one enable edge, found {enabled.size}")
     samples = decision_samples(waves, signals=[f"v({SLICER}.ref)"])
     after = samples["edges"] > enabled[0]
-    seconds = settling(samples["edges"][after], samples[f"v({SLICER}.ref)"][after], start=enabled[0])
-    return {"clocks": word_clocks(seconds), "ns": float(1e9 * seconds)}
+    times, reference = samples["edges"][after], samples[f"v({SLICER}.ref)"][after]
+    seconds = settling(times, reference, start=enabled[0])
+    return {"clocks": word_clocks(seconds), "ns": float(1e9 * seconds),
+            "tau_ns": float(1e9 * time_constant(times, reference))}
 
 
 def _prbs_levels(centre, swing, count, seed=0x5A):
@@ -279,28 +348,60 @@ def slicer_kickback(folder, cycles=40, both=True):
     return 1e3 * float(np.abs(samples[f"v({SLICER}.ref)"] - quiet).max())
 
 
-def _staircase(folder, levels, code, both):
-    """Decisions of slicer_r for din held at each level for a clock period."""
-    din = _stepped_din([levels[0]] * WARM_UP + list(levels))
-    stop = (len(levels) + WARM_UP) * CLOCK_PERIOD
-    vectors = ["v(clk_r)", "v(q_r)", "v(din)"]
-    spice.run(_tran_deck(folder, stop, din, code, vectors=vectors, both=both), folder)
-    samples = decision_samples(_waves(folder, vectors), signals=["v(din)"], before=0.0)
-    return samples["v(din)"][WARM_UP:], samples["decisions"][WARM_UP:]
+def _trip_control(low, high, anchor, rounds, stop, max_step, vectors, edge=100e-12):
+    """Control script that bisects the trip level in one transient.
+
+    Cycles 0 to WARM_UP - 1 and the cycle before each test hold din at
+    anchor, so every test decides from the same latch state. Test j holds
+    its level through cycle WARM_UP + 1 + 2j, and its decision is read 0.85
+    period after that cycle's clock edge, when the next level is chosen.
+    """
+    tests = [("low", "low"), ("high", "high")] + [("middle", "(low + high) / 2")] * rounds
+    lines = [f"let low = {low:.6f}", f"let high = {high:.6f}"]
+    for index, (kind, level) in enumerate(tests):
+        cycle = WARM_UP + 1 + 2 * index
+        start, back = cycle * CLOCK_PERIOD, (cycle + 1) * CLOCK_PERIOD
+        lines.append(f"* test {index}, {kind}")
+        lines.append(f"let level = {level}")
+        lines.append(f"alter @vdin[pwl] = [ 0 {anchor:.6f} {start:.6e} {anchor:.6f} {start + edge:.6e} $&level "
+                     f"{back:.6e} $&level {back + edge:.6e} {anchor:.6f} ]")
+        lines.append("delete all")
+        lines.append(f"stop when time > {start + 1.35 * CLOCK_PERIOD + 150e-12:.6e}")
+        lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if index == 0 else "resume")
+        lines.append(f"let decided = v(q_r)[length(time) - 1] gt {0.5 * spice.corner().vdd:.6f}")
+        if kind == "middle":
+            lines.append("if decided\n  let high = level\nelse\n  let low = level\nend")
+    lines.append(f"wrdata waves.txt {' '.join(vectors)}")
+    return "\n".join(lines), len(tests)
 
 
-def slicer_trip(folder, code, span=24e-3, steps=16, both=False):
-    """Din level (V) at which slicer_r's decision flips with the given tap, from a coarse and then a fine staircase."""
+def slicer_trip(folder, code, span=24e-3, resolution=0.4e-3, both=False):
+    """Din level (V) at which slicer_r's decision flips with the given tap, bisected in one transient.
+
+    Each test level follows a cycle at the bottom of the span, so the slicer
+    decides from a zero, as on a rising staircase.
+    """
     folder = Path(folder).resolve()
     point = spice.corner()
     centre = tap_voltage(code, point.vddq)
     low, high = centre - span, centre + span
-    for attempt in ("coarse", "fine"):
-        levels = np.linspace(low, high, steps)
-        din, decisions = _staircase(folder / attempt, levels, code, both)
-        trip = trip_level(din, decisions)
-        step = (high - low) / (steps - 1)
-        low, high = trip - step, trip + step
+    rounds = math.ceil(math.log2(2 * span / resolution))
+    stop = (WARM_UP + 2 * (rounds + 2) + 2) * CLOCK_PERIOD
+    vectors = ["v(clk_r)", "v(q_r)", "v(din)"]
+    control, count = _trip_control(low, high, low, rounds, stop, 50e-12, vectors)
+    din = f"pwl(0 {low:.6f} {stop:.6e} {low:.6f})"
+    spice.run(_tran_deck(folder, stop, din, code, both=both, control=control), folder)
+    samples = decision_samples(_waves(folder, vectors), signals=["v(din)"], before=0.0)
+    tests = WARM_UP + 1 + 2 * np.arange(count)
+    if samples["edges"].size <= tests[-1]:
+        raise ValueError(f"{samples['edges'].size} clock edges for {count} trip tests")
+    if np.any(samples["decisions"][tests - 1] != 0):
+        raise ValueError("a trip test did not start from a zero")
+    levels, decisions = samples["v(din)"][tests], samples["decisions"][tests]
+    trip = trip_level(levels, decisions)
+    gap = levels[decisions == 1].min() - levels[decisions == 0].max()
+    if gap > 2 * resolution:
+        raise ValueError(f"trip search ended {1e3 * gap:.2f} mV wide")
     return trip
 
 
@@ -317,41 +418,112 @@ def slicer_offset(folder, common_modes=(0.55, 0.84, 1.1), both=False):
     return offsets
 
 
-def _aperture_run(folder, code, shift, rising, swing=0.1, edge=100e-12):
-    """Decision at the second rising clk_r edge with a din step centred shift after its nominal 50 % crossing."""
+def aperture_tests(rounds):
+    """Order of the aperture tests: (polarity, kind), the ends of both searches first, then the halvings in turn."""
+    ends = [(polarity, kind) for kind in ("low", "high") for polarity in ("rise", "fall")]
+    return ends + [(polarity, "middle") for _ in range(rounds) for polarity in ("rise", "fall")]
+
+
+def _aperture_control(tests, code, stop, span, swing, edge, vectors, max_step):
+    """Control script that walks both bisections in one transient.
+
+    Test j puts a din step near clock edge 2j + 1, after a period at the
+    step's starting level, and reads the decision 0.85 period after that
+    edge before it chooses the next shift.
+    """
     point = spice.corner()
     centre = tap_voltage(code, point.vddq)
-    start, end = (centre - swing, centre + swing) if rising else (centre + swing, centre - swing)
-    nominal = 1.5 * CLOCK_PERIOD + EDGE / 2
-    middle = nominal + shift
-    din = [(0.0, start), (middle - edge / 2, start), (middle + edge / 2, end)]
-    stop = 2.5 * CLOCK_PERIOD
-    vectors = ["v(clk_r)", "v(q_r)", "v(din)"]
-    spice.run(_tran_deck(folder, stop, din, code, vectors=vectors, both=False, max_step=20e-12), folder)
-    waves = _waves(folder, vectors)
+    levels = {"rise": (centre - swing, centre + swing), "fall": (centre + swing, centre - swing)}
+    half = 0.5 * point.vdd
+    lines = [f"let low_{polarity} = {-span:.6e}\nlet high_{polarity} = {span:.6e}" for polarity in levels]
+    for index, (polarity, kind) in enumerate(tests):
+        nominal = CLOCK_PERIOD / 2 + EDGE / 2 + (2 * index + 1) * CLOCK_PERIOD
+        start, end = levels[polarity]
+        shift = {"low": f"low_{polarity}", "high": f"high_{polarity}",
+                 "middle": f"(low_{polarity} + high_{polarity}) / 2"}[kind]
+        lines.append(f"* test {index}, {polarity} {kind}")
+        lines.append(f"let shift = {shift}")
+        lines.append(f"let step_at = {nominal - edge / 2:.6e} + shift")
+        lines.append(f"alter @vdin[pulse] = [ {start:.6f} {end:.6f} $&step_at {edge:.3e} {edge:.3e} 1 2 ]")
+        lines.append("delete all")
+        lines.append(f"stop when time > {nominal + 0.95 * CLOCK_PERIOD:.6e}")
+        lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if index == 0 else "resume")
+        compare = "gt" if polarity == "rise" else "lt"
+        lines.append(f"let decided = v(q_r)[length(time) - 1] {compare} {half:.6f}")
+        if kind == "low":
+            lines.append(f"let early_{polarity} = decided")
+        elif kind == "middle":
+            lines.append(f"if decided eq early_{polarity}\n  let low_{polarity} = shift\nelse\n"
+                         f"  let high_{polarity} = shift\nend")
+    lines.append(f"wrdata waves.txt {' '.join(vectors)}")
+    return "\n".join(lines)
+
+
+def aperture_offsets(waves, tests, centre):
+    """Measured din crossing less clock crossing (s) and whether the new level was taken, per test.
+
+    The decision at the edge before each test must hold the step's starting
+    level, so that every test starts from the same latch state.
+    """
     samples = decision_samples(waves)
-    clock = samples["edges"][-1]
-    crossing = measure.crossings(waves["time"], waves["v(din)"], centre, "rise" if rising else "fall")
-    if crossing.size != 1:
-        raise ValueError(f"din crossed the tap {crossing.size} times")
-    decided = samples["decisions"][-1] == (1 if rising else 0)
-    return decided, crossing[0] - clock
+    edges, decisions = samples["edges"], samples["decisions"]
+    if edges.size < 2 * len(tests):
+        raise ValueError(f"{edges.size} clock edges for {len(tests)} aperture tests")
+    result = []
+    for index, (polarity, _) in enumerate(tests):
+        rising = polarity == "rise"
+        if decisions[2 * index] != (0 if rising else 1):
+            raise ValueError(f"test {index} did not start from its {polarity} starting level")
+        clock = edges[2 * index + 1]
+        crossing = measure.crossings(waves["time"], waves["v(din)"], centre, "rise" if rising else "fall")
+        crossing = crossing[np.abs(crossing - clock) < CLOCK_PERIOD / 2]
+        if crossing.size != 1:
+            raise ValueError(f"din crossed the tap {crossing.size} times in test {index}")
+        result.append((polarity, float(crossing[0] - clock), bool(decisions[2 * index + 1] == (1 if rising else 0))))
+    return result
 
 
-def slicer_aperture(folder, tolerance=2e-12):
-    """Sampling instant (ps) of slicer_r after the 50 % crossing of its clock, mean of rising and falling din steps."""
+def aperture_from_tests(results, tolerance):
+    """Sampling instant (s) from (polarity, offset, took the new level) tests, mean of both polarities.
+
+    For each polarity the instant lies between the latest step that was taken
+    and the earliest that was not, which must be in that order and closer than
+    twice the tolerance.
+    """
+    apertures = []
+    for polarity in ("rise", "fall"):
+        taken = [offset for name, offset, new in results if name == polarity and new]
+        missed = [offset for name, offset, new in results if name == polarity and not new]
+        if not taken or not missed:
+            raise ValueError(f"the {polarity} search never brackets the sampling instant")
+        early, late = max(taken), min(missed)
+        if not early < late:
+            raise ValueError(f"{polarity} decisions do not follow the step time ({1e12 * early:.2f} ps taken, "
+                             f"{1e12 * late:.2f} ps missed)")
+        if late - early > 2 * tolerance:
+            raise ValueError(f"{polarity} search ended {1e12 * (late - early):.2f} ps wide")
+        apertures.append(0.5 * (early + late))
+    return float(np.mean(apertures))
+
+
+def slicer_aperture(folder, tolerance=2e-12, span=300e-12, swing=0.1, edge=100e-12):
+    """Sampling instant (ps) of slicer_r after the 50 % crossing of its clock, mean of rising and falling din steps.
+
+    Both bisections run in one transient, the control loop choosing each
+    din step from the decisions so far.
+    """
     folder = Path(folder).resolve()
     point = spice.corner()
     code = tap_code(EYE_CENTRE * point.vddq, point.vddq)
-    apertures = []
-    for rising in (True, False):
-        offsets = {}
-
-        def decide(shift):
-            run = folder / f"{'rise' if rising else 'fall'}_{1e12 * shift:+.2f}"
-            decided, offsets[shift] = _aperture_run(run, code, shift, rising)
-            return decided
-
-        early, late = bisect(decide, -300e-12, 300e-12, tolerance)
-        apertures.append(0.5 * (offsets[early] + offsets[late]))
-    return 1e12 * float(np.mean(apertures))
+    centre = tap_voltage(code, point.vddq)
+    rounds = math.ceil(math.log2(2 * span / tolerance))
+    tests = aperture_tests(rounds)
+    stop = (2 * len(tests) + 2) * CLOCK_PERIOD
+    vectors = ["v(clk_r)", "v(q_r)", "v(din)"]
+    first = tests[0][0] == "rise"
+    low, high = centre - swing, centre + swing
+    din = f"pulse({low if first else high:.6f} {high if first else low:.6f} 1 {edge:.3e} {edge:.3e} 1 2)"
+    control = _aperture_control(tests, code, stop, span, swing, edge, vectors, max_step=20e-12)
+    spice.run(_tran_deck(folder, stop, din, code, both=False, control=control), folder)
+    results = aperture_offsets(_waves(folder, vectors), tests, centre)
+    return 1e12 * aperture_from_tests(results, tolerance)

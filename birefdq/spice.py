@@ -9,7 +9,9 @@ into the run folder instead.
 import os
 import re
 import subprocess
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,7 +24,8 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 _ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
-    r"could not find a valid modelname|undefined parameter|unknown subckt|no such vector",
+    r"could not find a valid modelname|undefined parameter|unknown subckt|no such vector|"
+    r"is not available or has zero length",
     re.I | re.M)
 _FAILED_MEAS = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 
@@ -105,31 +108,67 @@ def _spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+class Values(dict):
+    """Values an ngspice run printed, with the CPU seconds of that run alone."""
+
+    cpu_s = 0.0
+
+
+def _execute(folder, timeout):
+    """ngspice in batch mode on deck.sp; returns its exit code, log and own CPU seconds.
+
+    The child is reaped with wait4, so its CPU time is its own even while
+    other runs go on in parallel threads. Output and errors go to files of
+    their own, because ngspice buffers the one and not the other.
+    """
+    out_path, error_path = folder / "ngspice.out", folder / "ngspice.err"
+    with open(out_path, "w") as out, open(error_path, "w") as error:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=error,
+                                   stdin=subprocess.DEVNULL, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s")
+    log = out_path.read_text(errors="replace") + error_path.read_text(errors="replace")
+    (folder / "ngspice.log").write_text(log)
+    out_path.unlink()
+    error_path.unlink()
+    return process.returncode, log, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder, expect=(), timeout=3600):
     """Runs a deck in batch mode and returns the 'name = number' values it printed.
 
     Every name in expect must be printed, a failed measure or an ngspice error
-    raises SimulationError, and so does a run that exceeds its time-out.
+    raises SimulationError, and so does a run that exceeds its time-out. The
+    result's cpu_s holds the run's CPU seconds, also written to cpu_s in the folder.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     path = folder / "deck.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from error
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
+    code, log, cpu = _execute(folder, timeout)
+    (folder / "cpu_s").write_text(f"{cpu:.3f}\n")
     failed = [a or b for a, b in _FAILED_MEAS.findall(log)]
     if failed:
         raise SimulationError(f"{folder}: measures failed: {', '.join(failed)}")
-    if done.returncode != 0 or _ERROR.search(log):
+    if code != 0 or _ERROR.search(log):
         line = _ERROR.search(log)
-        raise SimulationError(f"{folder}: ngspice failed ({done.returncode}): {line.group(0) if line else log[-400:]}")
-    values = {}
+        raise SimulationError(f"{folder}: ngspice failed ({code}): {line.group(0) if line else log[-400:]}")
+    values = Values()
+    values.cpu_s = cpu
     for line in log.splitlines():
         match = _VALUE.match(line)
         if match:
@@ -138,6 +177,28 @@ def run(deck, folder, expect=(), timeout=3600):
     if missing:
         raise SimulationError(f"{folder}: no value printed for {', '.join(missing)}")
     return values
+
+
+def in_parallel(jobs, workers=None):
+    """Runs independent jobs (name to callable) in threads, each starting its own ngspice runs.
+
+    Returns name to result. Every job runs to its end, and the first failure is
+    raised after all have finished.
+    """
+    jobs = dict(jobs)
+    workers = workers or int(os.environ.get("BIREFDQ_WORKERS", "3"))
+    results, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except Exception as error:
+                failures[name] = error
+    if failures:
+        name, error = next(iter(failures.items()))
+        raise SimulationError(f"{name}: {error}") from error
+    return results
 
 
 def read_wrdata(path, columns):

@@ -86,3 +86,45 @@ Driver overlap on the falling edge
 
 Strobe sweep found no window at slow (open)
    At slow the coarse pass of the strobe sweep steps about 100 ps, and the model, which adds no noise, shows fail regions only 25 to 50 ps wide, so the pass saw no failing setting and raised the dqs flag. The slow lane then ran at the setting left by the re-centre step, 132 ps after the eye centre, and was still error-free over 136 bits each way. The fix planned is to count a change of the sampled bit between two passing settings as a boundary (design review finding 16).
+
+Slip handshake never started
+   The word-clock side of the slip handshake started a request only when nothing was pending, but "pending" also meant that the slip differed from the held copy, so no slip change could ever start. A request now starts whenever the request and acknowledge bits are equal.
+
+Strobe-domain flops stayed unknown after reset
+   With reset held low from time 0, rx_clk (stopped while div2 is in reset) gave no edge, so des48 and rdfifo stayed unknown in Icarus. Their resets now come from word-clock flops, which behaves the same in hardware.
+
+False marker words
+   A one-hot PRBS word arriving ahead of the markers was taken as the marker. When the old slip was already right, a marker still in flight then passed the confirmation and the first PRBS word was wrong. A marker must now be repeated by the next word, which PRBS7 can never do, because it never sends seven zeros in a row.
+
+Threshold sums kept between trainings
+   The track sums were never cleared, so a second training gave taps 27 and 20 instead of about 34 and 31. They are now cleared at each preset, and a testbench case trains twice.
+
+Write serialiser dropped a word at start-up
+   With a four-entry FIFO in ser84 the writer saw the FIFO full through the synchroniser before the reader started. It now has eight entries.
+
+Latch check missed latches
+   With read_slang an incomplete ``always_comb`` comes through Yosys as a combinational loop, not a latch cell, so a planted latch passed ``make synth``. The target now runs ``check -assert`` after synthesis.
+
+Word alignment at its time-out
+   Waiting for the slip handshake's acknowledge and a registered FIFO output made alignment 33 to 40 clocks against a 40-clock time-out. Alignment now confirms on the first 0x01 word, des48 writes the FIFO on the edge that completes a word, and the head entry is read directly, so alignment takes about 31 clocks. Its time-out is 64, twice the measured length, against the plan's budget of 20.
+
+Training trace aliased the two taps
+   The testbench first read the shared counter every other clock, while the counter alternates between the two slicers' taps every clock, so each track showed only one slicer. The counter is now read on every clock but two in 32, which go to the flag registers.
+
+Coarse-slip case compared against a marginal sweep
+   The case with a two-bit slip at a coarse step first compared its sweep with the cold run's, whose left window edge (setting 42 or 43) followed each run's own noise. It now runs the sweep twice without noise, with and without the slip, and compares those.
+
+Threshold spread set by the neighbours' phase (open)
+   Over 200 seeds of the synthetic typical model, 384 averaged updates a track gave a midpoint spread of 3.76 mV (slicer_r) and 5.91 mV (slicer_f) at 3 sigma, against a 3 mV share. With the neighbours' PRBS7 phase held the averaging alone gives 2.74 and 3.00 mV. Each neighbour phase gives a fixed set of conditioned levels, so a longer window cannot remove it. The fractional midpoint also sits 3.5 to 4.8 mV below the eye centre, because the tracks find medians of the conditioned levels while the eye centre lies between their inner edges. Neither effect has a line in the threshold budget yet (see ``doc/threshold_seeds.rst``).
+
+Idle operating point on a latch's balance point
+   In the Vref bench from idle, the operating point put slicer_r's output latch at its balance point (0.606 V on both sides), so the idle current read 39 uA instead of 5 nA at typical. A ``.nodeset`` was lost whenever ngspice fell back to gmin stepping, so the taps deck now holds the four latch outputs with ``.ic`` during the operating point.
+
+Receiver wake hidden by the line
+   A strobe started from a low level let the channel's slow dielectric branches drift the receiver's delay by about 10 ps over 5 ns, so the bench and a tight reference disagreed by one strobe edge. The strobe now starts from mid-level and the delays are steady within 2 ps.
+
+Slow operating point on the whole read copy
+   The idle bench's first deck held the whole read copy, and its operating point took about 1900 Newton iterations at slow, two thirds of its cost. It is now split into a taps deck and a pads deck, each with 300 to 700 iterations; the taps deck matched the whole copy within 1 ps at slow and the pads deck matched the DQ pad within 2 ps.
+
+Coarse time step on a settling tail
+   A 1 ns maximum step at reltol 1e-3 left the tap reference's residual 8 % off and the settling time 0.47 ns early at slow. A 200 ps step is within 30 ps of a tight reference.

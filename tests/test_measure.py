@@ -62,8 +62,9 @@ def test_decide_rejects_garbled_input():
 
 def test_compare_finds_offset_of_clean_stream():
     sent = prbs7(127)
-    assert measure.compare_bits(periodic(sent, 37, 300), sent) == (0, 300, 37)
-    assert measure.compare_bits(periodic(sent, 0, 50), sent) == (0, 50, 0)
+    assert measure.compare_bits(periodic(sent, 37, 300), sent, (34, 40)) == (0, 300, 37)
+    assert measure.compare_bits(periodic(sent, 0, 50), sent, (-3, 3)) == (0, 50, 0)
+    assert measure.compare_bits(periodic(sent, 126, 50), sent, (-3, 3)) == (0, 50, -1)
 
 
 def test_compare_counts_flips_and_undecided_bits():
@@ -73,32 +74,65 @@ def test_compare_counts_flips_and_undecided_bits():
         received[index] = 1 - received[index]
     received[10] = None
     received[200] = None
-    assert measure.compare_bits(received, sent) == (5, 400, 90)
+    assert measure.compare_bits(received, sent, (88, 92)) == (5, 400, 90)
+
+
+def test_shift_inside_the_window_passes_and_outside_fails():
+    sent = prbs7(127)
+    assert measure.compare_bits(periodic(sent, 40, 136), sent, (34, 40)) == (0, 136, 40)
+    assert measure.compare_bits(periodic(sent, 34, 136), sent, (34, 40)) == (0, 136, 34)
+    for outside in (33, 41, 45, 100):
+        errors, compared, _ = measure.compare_bits(periodic(sent, outside, 136), sent, (34, 40))
+        assert compared == 136 and errors > 40
+
+
+def test_decimated_stream_counts_errors():
+    sent = prbs7(127)
+    for factor, shift in ((2, 18), (4, 72)):
+        decimated = [int(sent[(37 + factor * index) % 127]) for index in range(136)]
+        # PRBS7 taken every second or fourth bit is PRBS7 again, only shifted
+        assert decimated == periodic(sent, shift, 136)
+        assert measure.compare_bits(decimated, sent, (shift - 2, shift + 2))[0] == 0
+        errors, compared, _ = measure.compare_bits(decimated, sent, (34, 40))
+        assert compared == 136 and errors > 40
+
+
+def test_stream_at_twice_the_rate_counts_errors():
+    sent = prbs7(127)
+    doubled = [int(sent[(37 + index // 2) % 127]) for index in range(136)]
+    errors, compared, _ = measure.compare_bits(doubled, sent, (34, 40))
+    assert compared == 136 and errors > 40
+    errors, _, _ = measure.compare_bits(doubled, sent, (0, 15))
+    assert errors > 40
 
 
 def test_stuck_output_counts_errors():
     sent = prbs7(127)
-    assert measure.compare_bits([0] * 254, sent)[0] == 128
-    assert measure.compare_bits([1] * 254, sent)[0] == 126
-    assert measure.compare_bits([0] * 127, sent)[0] == 64
-    assert measure.compare_bits([1] * 127, sent)[0] == 63
-    assert measure.compare_bits([None] * 127, sent)[0] == 127
+    assert measure.compare_bits([0] * 254, sent, (0, 4))[0] == 128
+    assert measure.compare_bits([1] * 254, sent, (0, 4))[0] == 126
+    assert measure.compare_bits([0] * 127, sent, (0, 4))[0] == 64
+    assert measure.compare_bits([1] * 127, sent, (0, 4))[0] == 63
+    assert measure.compare_bits([None] * 127, sent, (0, 4))[0] == 127
 
 
 def test_inverted_stream_counts_errors():
     sent = prbs7(127)
     inverted = [1 - bit for bit in periodic(sent, 12, 254)]
-    assert measure.compare_bits(inverted, sent)[0] == 126
+    assert measure.compare_bits(inverted, sent, (12, 12))[0] == 254
+    assert measure.compare_bits(inverted, sent, (9, 15))[0] > 100
 
 
 def test_compare_rejects_garbled_input():
     sent = prbs7(127)
     for received in ([], [0, 2], [0, 0.5], [0, "1"], [0, np.nan], "0101", [[0, 1]]):
         with pytest.raises(ValueError):
-            measure.compare_bits(received, sent)
+            measure.compare_bits(received, sent, (0, 4))
     for bad in (sent[:126], np.concatenate([sent, sent]), [None] + list(sent[1:]), [2] + list(sent[1:]), []):
         with pytest.raises(ValueError):
-            measure.compare_bits([0, 1, 1], bad)
+            measure.compare_bits([0, 1, 1], bad, (0, 4))
+    for window in ((4, 0), (0, 127), (0, 16), (0,), (0, 1, 2), (0.0, 3), "04", None, (True, 3)):
+        with pytest.raises(ValueError):
+            measure.compare_bits([0, 1, 1], sent, window)
 
 
 # Sampling and crossings
@@ -342,7 +376,7 @@ def test_write_decisions_recover_delayed_prbs(delay):
     assert phase == pytest.approx((delay + UI / 2 + 50 * PS) % UI, abs=1 * PS)
     index = np.maximum(np.floor((np.arange(190) * UI + phase - delay - 50 * PS) / UI).astype(int), 0)
     assert decided == [int(bit) for bit in bits[index]]
-    assert measure.compare_bits(decided[1:], prbs7(127))[0] == 0
+    assert measure.compare_bits(decided[1:], prbs7(127), (0, 4))[0] == 0
 
 
 def test_write_decisions_follow_polarity():

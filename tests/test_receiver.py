@@ -33,12 +33,31 @@ def test_tap_voltages_span_35_to_100_percent():
             receiver.tap_code(voltage, 1.2)
 
 
-def test_select_nets_are_msb_first():
-    assert receiver.select_nets(34) == "vdd vss vss vss vdd vss"
-    assert receiver.select_nets(1) == "vss vss vss vss vss vdd"
-    for code in (-1, 64):
+def test_selects_are_one_hot_in_both_polarities():
+    bits = receiver.select_bits(13)
+    assert [len(bits[name]) for name in receiver.SELECT_BUSES] == [64, 64, 8, 8]
+    assert bits["tap_on"].index(1) == 63 - 13 and sum(bits["tap_on"]) == 1
+    assert bits["tap_off"].index(0) == 63 - 13 and sum(bits["tap_off"]) == 63
+    assert bits["bank_on"] == [0, 0, 0, 0, 0, 0, 1, 0]
+    assert bits["bank_off"] == [1, 1, 1, 1, 1, 1, 0, 1]
+    assert receiver.select_bits(63)["bank_on"][0] == 1 and receiver.select_bits(0)["tap_on"][-1] == 1
+
+
+def test_select_nets_follow_the_pin_order():
+    nets = receiver.select_nets(8, high="hi", low="lo").split()
+    assert len(nets) == 144
+    assert nets[63 - 8] == "hi" and nets.count("hi") == 1 + 63 + 1 + 7
+    assert nets[64 + 63 - 8] == "lo" and nets[128 + 7 - 1] == "hi" and nets[136 + 7 - 1] == "lo"
+    assert receiver.select_nets(0, high="hi", low="0").split()[63] == "hi"
+    for code in (-1, 64, 3.0, True):
         with pytest.raises(ValueError):
-            receiver.select_nets(code)
+            receiver.select_nets(code, high="hi", low="lo")
+
+
+def test_select_nets_refuse_parameter_names():
+    for high, low in (("vdd", "vss"), ("VDDQ", "0"), ("hi", "vdd")):
+        with pytest.raises(ValueError, match="parameter"):
+            receiver.select_nets(5, high=high, low=low)
 
 
 # Bisection
@@ -107,6 +126,35 @@ def test_settling_of_a_known_exponential_from_below_and_above():
     assert receiver.settling(times + 5e-9, rising, start=5e-9) == pytest.approx(expected)
 
 
+def test_time_constant_of_known_exponentials():
+    times = np.arange(60) * PERIOD
+    for tau in (3e-9, 6e-9):
+        rising = 0.58 - 0.3 * np.exp(-times / tau)
+        falling = 0.58 + 0.1 * np.exp(-times / tau)
+        assert receiver.time_constant(times, rising) == pytest.approx(tau, rel=1e-6)
+        assert receiver.time_constant(times + 5e-9, falling) == pytest.approx(tau, rel=1e-6)
+
+
+def test_time_constant_fits_the_tail_after_an_overshoot():
+    times = np.arange(80) * PERIOD
+    values = 0.58 + 0.05 * np.exp(-times / 4e-9) - np.where(times < 10e-9, 0.08, 0.0)
+    assert receiver.time_constant(times, values) == pytest.approx(4e-9, rel=1e-6)
+
+
+def test_time_constant_refuses_bad_runs():
+    times = np.arange(40) * PERIOD
+    with pytest.raises(ValueError, match="last quarter"):
+        receiver.time_constant(times, 0.58 - 0.3 * np.exp(-times / 30e-9))
+    with pytest.raises(ValueError, match="need three"):
+        receiver.time_constant(times, np.where(times < 5e-9, 0.3, 0.58))
+    with pytest.raises(ValueError):
+        receiver.time_constant(times, np.where(times > 1e-8, np.nan, 0.58))
+    with pytest.raises(ValueError):
+        receiver.time_constant(times[::-1], 0.58 - 0.3 * np.exp(-times / 3e-9))
+    with pytest.raises(ValueError):
+        receiver.time_constant(times, 0.58 - 0.3 * np.exp(-times / 3e-9), upper=1e-3, lower=2e-3)
+
+
 def test_settling_refuses_an_unsettled_or_garbled_run():
     times = np.arange(20) * PERIOD
     with pytest.raises(ValueError, match="still moving"):
@@ -161,3 +209,41 @@ def test_decision_samples_refuse_an_incomplete_decision():
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(spice.SimulationError):
         receiver._waves(tmp_path, ["v(clk_r)"])
+
+
+# Aperture search in one transient
+
+def test_aperture_tests_take_both_ends_first_then_alternate():
+    tests = receiver.aperture_tests(2)
+    assert tests[:4] == [("rise", "low"), ("fall", "low"), ("rise", "high"), ("fall", "high")]
+    assert tests[4:] == [("rise", "middle"), ("fall", "middle")] * 2
+
+
+def bracket(polarity, instant, offsets):
+    return [(polarity, offset, offset < instant) for offset in offsets]
+
+
+@pytest.mark.parametrize("rise, fall", [(20e-12, 30e-12), (30e-12, 20e-12)])
+def test_aperture_is_the_mean_of_both_brackets(rise, fall):
+    results = bracket("rise", rise, [-300e-12, 300e-12, rise - 1e-12, rise + 0.5e-12])
+    results += bracket("fall", fall, [300e-12, -300e-12, fall + 1e-12, fall - 0.5e-12])
+    assert receiver.aperture_from_tests(results, 2e-12) == pytest.approx((rise + fall) / 2 + 0.125e-12)
+
+
+def test_aperture_refuses_decisions_against_the_step_time():
+    results = bracket("rise", 20e-12, [-300e-12, 300e-12, 19e-12, 21e-12]) + bracket("fall", 20e-12, [-300e-12, 300e-12])
+    results[2] = ("rise", 19e-12, False)
+    results[3] = ("rise", 21e-12, True)
+    with pytest.raises(ValueError, match="do not follow"):
+        receiver.aperture_from_tests(results, 2e-12)
+
+
+def test_aperture_refuses_an_open_or_wide_bracket():
+    with pytest.raises(ValueError, match="never brackets"):
+        receiver.aperture_from_tests(bracket("rise", 20e-12, [19e-12, 21e-12]), 2e-12)
+    wide = bracket("rise", 20e-12, [-300e-12, 300e-12]) + bracket("fall", 20e-12, [-300e-12, 300e-12])
+    with pytest.raises(ValueError, match="wide"):
+        receiver.aperture_from_tests(wide, 2e-12)
+    only_taken = bracket("rise", 400e-12, [-300e-12, 300e-12]) + bracket("fall", 20e-12, [19e-12, 21e-12])
+    with pytest.raises(ValueError, match="never brackets"):
+        receiver.aperture_from_tests(only_taken, 2e-12)

@@ -105,3 +105,65 @@ def test_path_needs_an_anchor_on_each_side():
         strobe.compose_path(linear_table(), {0: 400.0, 5: 500.0})
     with pytest.raises(ValueError):
         strobe.compose_path(np.zeros((4, 32)) * np.nan, {0: 400.0, 127: 500.0})
+
+
+# A running strobe in one transient
+
+PERIOD = strobe.STROBE_PERIOD
+
+
+def strobe_edges(count, delays, width=0.833e-9, start=0.1e-9):
+    """Input and output edges of count pulses one strobe period apart, each with its (rise, fall) delay."""
+    rise_in = start + PERIOD * np.arange(count)
+    fall_in = rise_in + width
+    rise_out = rise_in + np.array([delay[0] for delay in delays])
+    fall_out = fall_in + np.array([delay[1] for delay in delays])
+    return rise_in, fall_in, rise_out, fall_out
+
+
+def test_the_measured_pulses_are_picked_between_steps():
+    delays = [(0.5e-9, 0.6e-9), (0.51e-9, 0.62e-9), (0.9e-9, 0.8e-9), (1.2e-9, 1.3e-9), (1.21e-9, 1.33e-9),
+              (2.0e-9, 2.1e-9)]
+    edges = strobe_edges(6, delays)
+    steps = [edges[3][1] + 50e-12, edges[3][3] + 50e-12]
+    rise, fall = strobe.strobe_delays(*edges, [1, 3, 5], steps)
+    assert rise == pytest.approx([0.51e-9, 1.2e-9, 2.0e-9], abs=1e-15)
+    assert fall == pytest.approx([0.62e-9, 1.3e-9, 2.1e-9], abs=1e-15)
+
+
+def test_a_glitch_or_a_lost_pulse_fails_on_the_counts():
+    rise_in, fall_in, rise_out, fall_out = strobe_edges(4, [(0.5e-9, 0.6e-9)] * 4)
+    glitch = (np.sort(np.append(rise_out, 2.5e-9)), np.sort(np.append(fall_out, 2.6e-9)))
+    with pytest.raises(ValueError, match="counts"):
+        strobe.strobe_delays(rise_in, fall_in, *glitch, [1], [])
+    with pytest.raises(ValueError, match="counts"):
+        strobe.strobe_delays(rise_in, fall_in, rise_out[:-1], fall_out[:-1], [1], [])
+    with pytest.raises(ValueError, match="of 4"):
+        strobe.strobe_delays(rise_in, fall_in, rise_out, fall_out, [4], [])
+
+
+def test_a_step_inside_a_measured_pulse_fails():
+    edges = strobe_edges(6, [(1.5e-9, 1.6e-9)] * 6)
+    late = [edges[3][1] - 10e-12]
+    with pytest.raises(ValueError, match="before a measured pulse had left"):
+        strobe.strobe_delays(*edges, [1, 4], late)
+    with pytest.raises(ValueError, match="settled"):
+        strobe.strobe_delays(*edges, [1, 4], [edges[0][4] - 0.2e-9])
+    rise, _ = strobe.strobe_delays(*edges, [1, 4], [edges[0][4] - 0.4e-9])
+    assert rise == pytest.approx([1.5e-9, 1.5e-9], abs=1e-15)
+
+
+def test_swapped_or_missing_edges_fail():
+    rise_in, fall_in, rise_out, fall_out = strobe_edges(4, [(0.5e-9, 0.6e-9)] * 4)
+    with pytest.raises(ValueError, match="counts"):
+        strobe.strobe_delays(rise_in, fall_in, rise_out[:-1], fall_out, [1], [])
+    with pytest.raises(ValueError, match="order"):
+        strobe.strobe_delays(rise_in, fall_in, fall_out, rise_out, [1], [])
+    for measured, steps in (([0], []), ([2, 1], [1e-9]), ([1, 3], []), ([1], [1e-9])):
+        with pytest.raises(ValueError):
+            strobe.strobe_delays(rise_in, fall_in, rise_out, fall_out, measured, steps)
+
+
+def test_the_strobe_is_held_only_where_the_coarse_value_changes():
+    assert strobe.halts([30, 31, 32, 33, 95, 96]) == [0, 0, 1, 0, 1, 1]
+    assert strobe.halts(list(range(128))).count(1) == 3
