@@ -115,7 +115,7 @@ Coarse-slip case compared against a marginal sweep
    The case with a two-bit slip at a coarse step first compared its sweep with the cold run's, whose left window edge (setting 42 or 43) followed each run's own noise. It now runs the sweep twice without noise, with and without the slip, and compares those.
 
 Threshold spread set by the neighbours' phase (open)
-   Over 200 seeds of the synthetic typical model, 384 averaged updates a track gave a midpoint spread of 3.76 mV (slicer_r) and 5.91 mV (slicer_f) at 3 sigma, against a 3 mV share. With the neighbours' PRBS7 phase held the averaging alone gives 2.74 and 3.00 mV. Each neighbour phase gives a fixed set of conditioned levels, so a longer window cannot remove it. The fractional midpoint also sits 3.5 to 4.8 mV below the eye centre, because the tracks find medians of the conditioned levels while the eye centre lies between their inner edges. Neither effect has a line in the threshold budget yet (see ``doc/threshold_seeds.rst``).
+   Over 200 seeds of the typical model built from block benches, 384 averaged updates a track gave a midpoint spread of 3.72 mV (slicer_r) and 2.74 mV (slicer_f) at 3 sigma, against a 3 mV share (3.76 and 5.91 mV on the synthetic set). With the neighbours' PRBS7 phase held the averaging alone gives 2.45 and 2.31 mV. Each neighbour phase gives a fixed set of conditioned levels, so a longer window cannot remove it. The fractional midpoint also sits 5.4 to 6.5 mV below the eye centre, because the tracks find medians of the conditioned levels while the eye centre lies between their inner edges. Neither effect has a line in the threshold budget yet (see ``doc/threshold_seeds.rst``).
 
 Idle operating point on a latch's balance point
    In the Vref bench from idle, the operating point put slicer_r's output latch at its balance point (0.606 V on both sides), so the idle current read 39 uA instead of 5 nA at typical. A ``.nodeset`` was lost whenever ngspice fell back to gmin stepping, so the taps deck now holds the four latch outputs with ``.ic`` during the operating point.
@@ -128,3 +128,27 @@ Slow operating point on the whole read copy
 
 Coarse time step on a settling tail
    A 1 ns maximum step at reltol 1e-3 left the tap reference's residual 8 % off and the settling time 0.47 ns early at slow. A 200 ps step is within 30 ps of a tight reference.
+
+Nets past the 100th node of an instance floated
+   In an instance with more than 99 nodes, ngspice-45 turns a node named like a parameter (``vdd``, ``vddq``) into ``{vdd}`` and leaves it unconnected. The new slicer's supply floated and the ladder taps rose to about 1.07 V. The supplies of ``dq_read`` are now ``vdd_read`` and ``vddq_read``, the benches use ``vdd_core``, and ``receiver.select_nets`` refuses the parameter names.
+
+Wider tap gates gave a slower reference
+   Tap gates of 10 and 20 um gave a time constant of 5.4 to 5.7 ns at slow against 5.0 to 5.2 ns for 3 and 8 um, because the off gates of both slicers load all 64 ladder taps with their junctions and the decoupling dominates. The reference decoupling went down to 15 x 15 um with gates of 4/10 um (tap) and 8/20 um (bank), for 4.16 ns at slow and 0.78 mV of kickback at typical.
+
+Wide single-finger PMOS lost drive
+   The PSP model's on-resistance times width rose about 20 % at 16 um a finger and threefold at 20 um. Fingers are kept at 8 um or less.
+
+Comparison operators in an ngspice let
+   ``>`` and ``<`` in a ``let`` are output redirection, so the first one-transient aperture bisection compared nothing and ran one way. Every control expression now uses ``gt`` and ``lt``.
+
+Echoed values split in the log
+   Buffered stdout and stderr merged into one file split echoed values across lines. They are now written to separate files and joined, and printing a missing vector, which ngspice only warns about, is treated as an error.
+
+Delay line measured from a quiet line
+   Two pulses a setting from a quiet line, measuring the second, left the rising delay of coarse 3 short by 3.2 ps and the falling delay of coarse 2 long by up to 10 ps, because later pulses passing the coarse taps change the delay of an edge still in the line. The table is now measured on a strobe that runs throughout.
+
+Glitch through the coarse tap mux
+   A coarse step with a pulse in the coarse chain passed a glitch through the tap mux, which in the path anchors added a clk_r edge and shifted the pairing by a pulse (setting 127 at 1162 ps). The strobe is now held and the line drained at each coarse step, and the edge counts at din and dout must agree at the end.
+
+Read deck barely cheaper with the smaller slicer
+   Removing the decoders and link switches brought the read deck only from 8.7 to 7.3 CPU s a bit, at 3.7 iterations a time point. Most of the saving came from trapezoidal integration with KLU (4.45 s a bit), which also sat closer to the reference run than gear.

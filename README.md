@@ -3,48 +3,118 @@
 birefdq is the controller side of a DDR-style DQ byte at 1.2 Gb/s per pin on IHP SG13G2 (sg13_lv, 1.2 V). It drives writes through a pseudo-open-drain driver of six 240 ohm slices, terminates reads with 60 ohm, and samples them with two StrongARM slicers on a delayed read strobe. ZQ codes and both slicer thresholds are trained by sign-sign LMS on one shared up/down counter, and the trained codes are held through idle so that wake-up needs no retraining.
 
 ```
- ph0..ph270 (bench, 300 MHz)
- d0..d3 ──► txser ──► predrv ──► 6 x drv_slice ──┐
-                                  (4 pull-ups = ODT)├─ DQ pad ─ channel ─ bench DRAM
-            vref_ladder ──► slicer_r ◄─────────────┤   (40 ohm driver, 60 ohm ODT)
- q[3:0] ◄── deser24 ◄────── slicer_f ◄─────────────┘
-              ▲  div2          ▲ clk_r / clk_f
-              └──── clkbuf ◄── dqs_delay (coarse + fine) ◄── dqs_rx ◄─ DQS_t/DQS_c ─ channel
- zq_cmp ◄─ ZQ pin ─ bench 240 ohm to VDDQ
+ wclk 150 MHz   8b      4b @300M   ph0..ph270 (bench, 300 MHz)
+ dq_logic ──► ser84 ──► txser ──► predrv ──► 6 x drv_slice ──┐
+   ▲                                  (4 pull-ups = ODT) ├─ DQ pad ─ channel ─ bench DRAM
+   │                   vref_ladder ──► slicer_r ◄────────┤   (40 ohm driver, 60 ohm ODT)
+   │   des48 ◄── deser24 ◄──────────── slicer_f ◄────────┘
+   │   rdfifo       ▲  div2      ▲ clk_r / clk_f
+   │                └── clkbuf ◄── dqs_delay (coarse + fine) ◄── dqs_rx ◄─ DQS_t/DQS_c ─ channel
+ seq, sslms, prbs_gen/chk, regs        zq_cmp ◄─ ZQ pin ─ bench 240 ohm to VDDQ
 ```
 
-One DQ bit and its read strobe are built at transistor level. The logic (serialiser stages, FIFO, sequencer, PRBS checker, registers and the shared counter) is not built yet; its training algorithm runs as a Python reference on the link model (`birefdq/training.py`), and the lane uses the codes it finds.
+One DQ bit and its read strobe are built at transistor level in ngspice (cells/). The logic is synthesisable SystemVerilog (rtl/, top module `dq_logic`). Every code the lane uses comes from the logic: at each corner the bench script measures the blocks on transistors, builds the link model from them, and runs `dq_logic` in Icarus under cocotb with its loops closed on the model's bit-by-bit sampler. The transistor lane then runs with the codes the logic found. The training, the logic's registers and the Vref and termination bench from idle are described in rtl/README.md and below.
 
 ## Results
 
-All figures below are from the schematic (transistor netlists, no layout is drawn yet), run by `signoff sim signoff/birefdq.toml BENCH` at each corner. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate. Codes come from the Python training reference run on the model that the same bench builds from its block simulations.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff sim signoff/birefdq.toml BENCH --corner CORNER` on the commit that carries this README, unless the column says otherwise. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
-| Figure | typical | slow | fast | Limit | Bench |
+| Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
-| Bit errors, write plus read | 0 | 0 | 0 | 0 | lane |
-| Bits compared, less-counted direction | 136 | 136 | 136 | at least 127 | lane |
-| Read eye height at the slicer input (mV) | 410 | 393 | 429 | at least 250 at slow | lane |
-| Read eye width (UI) | 0.94 | 0.94 | 0.94 | at least 0.55 at slow | lane |
-| Model eye height against the lane (%) | 0.79 | 0.20 | 1.07 | at most 20 | lane |
-| Read energy (pJ/bit) | 7.90 | 7.13 | 8.72 | at most 18 at typical | lane |
-| Rise slicer's sampling instant less eye centre, lane / model (ps) | +27 / +29 | +132 / +125 | +5 / +19 | | lane |
-| Fall slicer's sampling instant less eye centre, lane / model (ps) | -11 / +7 | +122 / +126 | -23 / +6 | | lane |
-| Pull-up / pull-down / termination after ZQ (ohm) | 39.6 / 39.3 / 59.4 | 39.8 / 39.6 / 59.8 | 39.6 / 39.5 / 59.5 | 36 to 44, 54 to 66 | zq |
-| Largest DQS delay step (ps) | 21.8 | 25.8 | 16.4 | at most 30 at slow | dqs_delay |
-| DQS fine range (ps) | 552 | 732 | 424 | at least 330 at fast | dqs_delay |
-| DQS reversals | 0 | 0 | 0 | 0 | dqs_delay |
-| Strobe path at the shortest setting (ps) | 793 | 1135 | 586 | | dqs_delay |
-| Training on the model, reset to last step (word clocks) | 2317 | 2063 | 2385 | | model, lane |
+| Bit errors, write plus read | 0 | | | 0 | lane, schematic |
+| Bits compared, less-counted direction | 136 | | | at least 127 | lane, schematic |
+| Read eye height at the slicer input (mV) | 411 | | | at least 250 at slow | lane, schematic |
+| Read eye width (UI) | 0.93 | | | at least 0.55 at slow | lane, schematic |
+| Model eye height against the lane (%) | 1.7 | | | at most 20 | lane, model and schematic |
+| Read energy (pJ/bit) | 7.82 | | | at most 18 at typical | lane, schematic |
+| Cold training, reset to first error-free word (word clocks) | 3621 | 3328 | 3529 | at most 8192 | model, model |
+| Idle exit with held codes (word clocks) | 20 | 26 | 20 | at most 128 | model, model |
+| Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
+| Idle current, read and strobe paths (uA) | 0.029 | 0.124 | 0.056 | | model, schematic |
+| Training flags | 0 | 0 | 0 | 0 | model, model |
+| Codes pd / pu / tap_r / tap_f / setting | 14 / 18 / 34 / 34 / 77 | 28 / 3 / 34 / 34 / 39 | 7 / 26 / 34 / 34 / 50 | | model, model |
+| Logic bench: failures, cases passed | 0, 18 | | | 0, at least 4 | logic, model (typical parameters) |
+| Cold training with 25 % of decisions flipped (word clocks) | 3605 | | | at most 8192 | logic, model |
+| Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
 
-At slow the coarse pass of the strobe sweep found no window and raised the dqs flag, so the slow lane ran at setting 124, which samples 132 ps after the eye centre. The lane was still error-free there, and the fault is on the pending list (design review finding 16). The training figures are from the Python reference, not from the logic, so the cold_training and idle_exit rows stay open.
-
-The typical lane run cost 11.6 CPU seconds per simulated bit (read and write copies together, 158.8 bit times each, `cpu_s_per_bit` of the `lane` bench at typical), against about 1 s in the plan. The read copy holds about 1500 PSP devices, and the 64:1 tap switches of the two slicers are more than half of them. One whole `.ci/run` on a clean clone with an empty HOME took 63 minutes on 8 cores and ended in SIGNOFF OPEN, with every open item on `signoff/pending`.
+The sweep at slow used to step over a narrow fail region and flag the strobe setting. The logic now also counts a one-bit step of the sampled bit between passing settings of one coarse value as a boundary, and the slow training is clean.
 
 ![read eye](doc/plots/read_eye.png)
 
+![training trace](doc/plots/training_trace.png)
+
 ![channel loss](doc/plots/channel_loss.png)
 
-The read eye is from the typical `lane` run (schematic), folded on the rise slicer's sampling instant. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
+The read eye is from the typical `lane` run (schematic), folded on the rise slicer's sampling instant. The training trace is the cold training of the logic bench (model, committed typical parameters): the shared counter's value against word clocks, coloured by the register it serves. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
+
+Two records sit beside these figures. doc/accuracy.rst gives the simulator settings of the lane decks and block simulations and the reference runs they were checked against. doc/threshold_seeds.rst gives threshold training over 200 seeds of the model, which does not yet hold the 3 mV share of the threshold budget.
+
+## Logic
+
+`dq_logic` runs on the 150 MHz word clock (wclk), with a 300 MHz transmit clock from ph0 (tx_clk) and the 300 MHz strobe clock from div2 (rx_clk). Its ports and registers follow. The steps, the crossings and the idle sequence are described in rtl/README.md.
+
+| Port | Dir | Width | Domain | Meaning |
+|---|---|---|---|---|
+| wclk | in | 1 | | word clock |
+| rst_n | in | 1 | async | reset, active low, released synchronously in each domain |
+| tx_clk | in | 1 | | transmit clock |
+| rx_clk | in | 1 | | strobe-side clock from div2; it stops while rx_clk_en or div_rst_n is low |
+| reg_addr | in | 4 | wclk | register address |
+| reg_wdata | in | 16 | wclk | register write data |
+| reg_we | in | 1 | wclk | register write strobe |
+| reg_rdata | out | 16 | wclk | read data of reg_addr, combinational |
+| tx_word | in | 8 | wclk | write data word, bit 0 leaves first |
+| rd_word | out | 8 | wclk | read data word, bit 0 is the earliest bit received |
+| rd_valid | out | 1 | wclk | rd_word is a word that rdfifo marked valid |
+| trained | out | 1 | wclk | the last training or idle exit ended with an error-free word and the lane is not idle |
+| busy | out | 1 | wclk | the sequencer is running a step, an idle entry or an idle exit |
+| flag | out | 1 | wclk | some flag bit is set |
+| step | out | 4 | wclk | the sequencer's current step |
+| tx_nibble | out | 4 | tx_clk | to txser d0..d3, tx_nibble[0] leaves first |
+| oe | out | 1 | wclk | driver on (write) |
+| odt | out | 1 | wclk | termination on (read) |
+| pu_code, pd_code | out | 5 each | wclk | driver, termination and ZQ replica codes |
+| zq_en | out | 1 | wclk | comparator and its reference on |
+| zq_sel_pu | out | 1 | wclk | 0 pull-down replica against the ZQ resistor, 1 pull-up against a pull-down replica |
+| zq_strobe | out | 1 | wclk | one comparator decision per rising edge |
+| zq_cmp | in | 1 | async | 1 when the replica under trim is above its target resistance |
+| vref_en | out | 1 | wclk | Vref ladder on |
+| tap_on_r, tap_off_r | out | 64 each | wclk | slicer_r tap select, one-hot, and its complement |
+| bank_on_r, bank_off_r | out | 8 each | wclk | slicer_r bank select (bank j holds taps 8j to 8j+7), and its complement |
+| tap_on_f, tap_off_f, bank_on_f, bank_off_f | out | 64, 64, 8, 8 | wclk | the same for slicer_f |
+| dqs_en | out | 1 | wclk | dqs_rx on |
+| coarse | out | 2 | wclk | strobe delay coarse code |
+| fine | out | 5 | wclk | strobe delay fine code |
+| rx_clk_en | out | 1 | wclk | slicer and div2 clocks running |
+| div_rst_n | out | 1 | wclk | div2 reset, low holds rx_clk stopped |
+| marker_req | out | 1 | wclk | pattern read: the DRAM sends 0x01 words while it is high and restarts PRBS7 from 0x7F at its next word when it falls |
+| rx_nibble | in | 4 | rx_clk | deser24 q[3:0], rx_nibble[0] earliest |
+
+Every output is a flop or a function of flops (reg_rdata also of reg_addr) and takes a known value in reset. In reset every tap and bank select is off; one clock after release the reset code's selects turn on.
+
+Registers are 16 bits wide. Bits not listed read 0. Software writes to the code registers and to the idle-settle register are ignored while `busy` is high; the control register can always be written, but a start is taken only while the sequencer is not busy and the lane is not idle.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | control | rw | 0 start (self-clearing, reads 0), 1 ZQ pull-down, 2 ZQ pull-up, 3 receive training (strobe sweep), 4 word alignment, 5 threshold, 6 re-centre, 7 check, 8 idle request (1 enters idle, 0 exits), 9 write (oe on, odt off, while the lane is powered and the sequencer is not busy) | 0x00FE |
+| 0x1 | status | r | 0 busy, 1 trained, 2 idle, 7:4 step, 8 slicer_r parity found by the threshold step, 9 read path out of reset, 10 FIFO overflow since the last clear | |
+| 0x2 | time-outs | r, write 1 to clear | 0 ZQ pull-down, 1 ZQ pull-up, 2 strobe sweep, 3 word alignment, 4 threshold, 5 re-centre, 6 check, 7 idle exit | 0 |
+| 0x3 | faults | r, write 1 to clear | 0 pd_code at an end of its trim, 1 pu_code at an end of its trim, 2 no strobe window, 3 alignment error (first PRBS word wrong), 4 slicer_r upper track near a ladder end, 5 slicer_r lower, 6 slicer_f upper, 7 slicer_f lower, 8 re-centre fail | 0 |
+| 0x4 | ZQ codes | rw | 4:0 pd_code, 12:8 pu_code | 16, 16 |
+| 0x5 | taps | rw | 5:0 tap_r, 13:8 tap_f | 34, 34 |
+| 0x6 | strobe | rw | 6:0 setting (32 x coarse + fine), 10:8 slip | 0, 0 |
+| 0x7 | idle settle | rw | 15:0 word clocks from idle exit to the release of div2 and the FIFO | 8 |
+| 0x8 | cold time | r | 15:0 word clocks from the last start to the first error-free word, 0xFFFF if the training ended without one | 0 |
+| 0x9 | exit time | r | 15:0 word clocks from the last idle exit to the first error-free word, 0xFFFF after an idle-exit time-out | 0 |
+| 0xA | counter | r | 5:0 shared counter value, 10:8 register it serves (0 none, 1 pd_code, 2 pu_code, 3 tap_r, 4 tap_f) | 0 |
+| 0xB | window | r | 6:0 first and 14:8 last setting of the strobe window found by the sweep | 0 |
+| 0xC | step time | r | 15:0 word clocks of the last step that ended | 0 |
+
+All flags clear at a start. The settle step always runs; the other steps run when their enable bit is set, in the order of the step codes. A coarse code written while the lane is running takes effect at the next start or idle exit, when the strobe clocks are gated; the fine code takes effect at once.
+
+## CI time
+
+The previous `.ci/run` on a clean clone took 63 minutes on 8 cores. The figures for this tree are measured by the CI run of this commit and written here once it ends.
 
 ## Commands
 
@@ -52,22 +122,29 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs what is needed, then runs the transistor lane at typical under `signoff sim` (block benches, model, training, lane) and prints errors, bits compared, eye and energy, and writes `doc/plots/read_eye.png`. It takes about 55 minutes on one core. |
-| `make test` | Installs what is needed, then runs the pytest suite. |
+| `make test` | Installs what is needed, then runs the pytest suite (about 2 minutes). |
+| `make lane` | Runs the whole `lane` bench at typical under `signoff sim` (block benches, model, logic, transistor lane) and writes `doc/plots/read_eye.png`. It takes about 20 minutes. |
+| `make logic` | Runs the logic bench (cocotb on Icarus, every case) on the committed typical model parameters. |
+| `make reset`, `make synth` | The Icarus reset test of `dq_logic`, and a Yosys synthesis that fails on any latch. |
+| `make model-params` | Regenerates `tb/logic/model_typical.json` from the block benches at typical. |
+| `make accuracy` | Reruns the lane decks against a tight reference run (doc/accuracy.rst); about an hour of four cores. |
+| `make seeds` | Threshold training over 200 model seeds (doc/threshold_seeds.rst); about 10 minutes of four cores. |
+| `make plots` | The channel loss and the training trace. |
 
-Both go through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs (make, patch, rsync) when they are missing, checks that ngspice, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
+Every target goes through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs when they are missing, checks that ngspice, Icarus, Yosys, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
 
-`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the logic bench and the reset test once, and plants the logic fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf subcircuits, one a file, and the parents that wire them (dq_pad, dq_tx, dq_read, dqs_path, dqs_odt) |
-| bench/ | ngspice decks and templates, the channel and the lane |
-| rtl/, tb/ | the logic and its benches, not built yet |
-| birefdq/ | the block measurements, link model, training reference, waveform measurements and the bench script |
+| bench/ | ngspice decks and templates, the channel, the lane and the Vref and termination bench from idle |
+| rtl/ | the logic, `dq_logic` and its modules |
+| tb/ | the cocotb logic bench and its model parameters (tb/logic), the reset test (tb/reset) and the module tests (tb/unit) |
+| birefdq/ | block measurements, link model and sampler, logic runner, waveform measurements and the bench script |
 | flow/, layout/ | the OpenROAD flow script and the slicer layout script, not built yet |
 | signoff/ | birefdq.toml, the copied limits and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | design review, design failures and plots |
+| doc/ | design review, design failures, simulator accuracy, threshold seeds and plots |

@@ -30,68 +30,9 @@ wclk (150 MHz), tx_clk (300 MHz) and rx_clk (300 MHz from div2) are treated as u
 
 We chose a handshake for the slip. wclk copies the slip into a holding register and flips a request bit; rx_clk sees the request through two flops, loads the holding register and returns the request as its acknowledge, which wclk sees through two flops. The holding register never changes while a request is open, so the three bits are stable whenever rx_clk loads them. The rx_clk side of the handshake is reset only with the whole logic, so a slip survives the FIFO clears of a coarse change or an idle exit.
 
-## Ports
+## Ports and registers
 
-| Port | Dir | Width | Domain | Meaning |
-|---|---|---|---|---|
-| wclk | in | 1 | | word clock |
-| rst_n | in | 1 | async | reset, active low, released synchronously in each domain |
-| tx_clk | in | 1 | | transmit clock |
-| rx_clk | in | 1 | | strobe-side clock from div2; it stops while rx_clk_en or div_rst_n is low |
-| reg_addr | in | 4 | wclk | register address |
-| reg_wdata | in | 16 | wclk | register write data |
-| reg_we | in | 1 | wclk | register write strobe |
-| reg_rdata | out | 16 | wclk | read data of reg_addr, combinational |
-| tx_word | in | 8 | wclk | write data word, bit 0 leaves first |
-| rd_word | out | 8 | wclk | read data word, bit 0 is the earliest bit received |
-| rd_valid | out | 1 | wclk | rd_word is a word that rdfifo marked valid |
-| trained | out | 1 | wclk | the last training or idle exit ended with an error-free word and the lane is not idle |
-| busy | out | 1 | wclk | the sequencer is running a step, an idle entry or an idle exit |
-| flag | out | 1 | wclk | some flag bit is set |
-| step | out | 4 | wclk | the sequencer's current step |
-| tx_nibble | out | 4 | tx_clk | to txser d0..d3, tx_nibble[0] leaves first |
-| oe | out | 1 | wclk | driver on (write) |
-| odt | out | 1 | wclk | termination on (read) |
-| pu_code, pd_code | out | 5 each | wclk | driver, termination and ZQ replica codes |
-| zq_en | out | 1 | wclk | comparator and its reference on |
-| zq_sel_pu | out | 1 | wclk | 0 pull-down replica against the ZQ resistor, 1 pull-up against a pull-down replica |
-| zq_strobe | out | 1 | wclk | one comparator decision per rising edge |
-| zq_cmp | in | 1 | async | 1 when the replica under trim is above its target resistance |
-| vref_en | out | 1 | wclk | Vref ladder on |
-| tap_on_r, tap_off_r | out | 64 each | wclk | slicer_r tap select, one-hot, and its complement |
-| bank_on_r, bank_off_r | out | 8 each | wclk | slicer_r bank select (bank j holds taps 8j to 8j+7), and its complement |
-| tap_on_f, tap_off_f, bank_on_f, bank_off_f | out | 64, 64, 8, 8 | wclk | the same for slicer_f |
-| dqs_en | out | 1 | wclk | dqs_rx on |
-| coarse | out | 2 | wclk | strobe delay coarse code |
-| fine | out | 5 | wclk | strobe delay fine code |
-| rx_clk_en | out | 1 | wclk | slicer and div2 clocks running |
-| div_rst_n | out | 1 | wclk | div2 reset, low holds rx_clk stopped |
-| marker_req | out | 1 | wclk | pattern read: the DRAM sends 0x01 words while it is high and restarts PRBS7 from 0x7F at its next word when it falls |
-| rx_nibble | in | 4 | rx_clk | deser24 q[3:0], rx_nibble[0] earliest |
-
-Every output is a flop or a function of flops (reg_rdata also of reg_addr) and takes a known value in reset. In reset every tap and bank select is off; one clock after release the reset code's selects turn on.
-
-## Registers
-
-Registers are 16 bits wide. Bits not listed read 0. Software writes to the code registers and to the idle-settle register are ignored while `busy` is high; the control register can always be written, but a start is taken only while the sequencer is not busy and the lane is not idle.
-
-| Address | Name | Access | Bits | Reset |
-|---|---|---|---|---|
-| 0x0 | control | rw | 0 start (self-clearing, reads 0), 1 ZQ pull-down, 2 ZQ pull-up, 3 receive training (strobe sweep), 4 word alignment, 5 threshold, 6 re-centre, 7 check, 8 idle request (1 enters idle, 0 exits), 9 write (oe on, odt off, while the lane is powered and the sequencer is not busy) | 0x00FE |
-| 0x1 | status | r | 0 busy, 1 trained, 2 idle, 7:4 step, 8 slicer_r parity found by the threshold step, 9 read path out of reset, 10 FIFO overflow since the last clear | |
-| 0x2 | time-outs | r, write 1 to clear | 0 ZQ pull-down, 1 ZQ pull-up, 2 strobe sweep, 3 word alignment, 4 threshold, 5 re-centre, 6 check, 7 idle exit | 0 |
-| 0x3 | faults | r, write 1 to clear | 0 pd_code at an end of its trim, 1 pu_code at an end of its trim, 2 no strobe window, 3 alignment error (first PRBS word wrong), 4 slicer_r upper track near a ladder end, 5 slicer_r lower, 6 slicer_f upper, 7 slicer_f lower, 8 re-centre fail | 0 |
-| 0x4 | ZQ codes | rw | 4:0 pd_code, 12:8 pu_code | 16, 16 |
-| 0x5 | taps | rw | 5:0 tap_r, 13:8 tap_f | 34, 34 |
-| 0x6 | strobe | rw | 6:0 setting (32 x coarse + fine), 10:8 slip | 0, 0 |
-| 0x7 | idle settle | rw | 15:0 word clocks from idle exit to the release of div2 and the FIFO | 8 |
-| 0x8 | cold time | r | 15:0 word clocks from the last start to the first error-free word, 0xFFFF if the training ended without one | 0 |
-| 0x9 | exit time | r | 15:0 word clocks from the last idle exit to the first error-free word, 0xFFFF after an idle-exit time-out | 0 |
-| 0xA | counter | r | 5:0 shared counter value, 10:8 register it serves (0 none, 1 pd_code, 2 pu_code, 3 tap_r, 4 tap_f) | 0 |
-| 0xB | window | r | 6:0 first and 14:8 last setting of the strobe window found by the sweep | 0 |
-| 0xC | step time | r | 15:0 word clocks of the last step that ended | 0 |
-
-All flags clear at a start. The settle step always runs; the other steps run when their enable bit is set, in the order of the step codes. A coarse code written while the lane is running takes effect at the next start or idle exit, when the strobe clocks are gated; the fine code takes effect at once.
+The top module's ports and the register map are tabled in the project's README.
 
 ## Steps
 
