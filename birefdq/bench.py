@@ -72,7 +72,7 @@ def plain(value):
 
 
 def keep(blocks, path, **extra):
-    """The model's inputs, written beside the run for later study; no bench reads them."""
+    """The model's inputs as JSON, with any extra keys first."""
     data = dict(extra)
     data.update(plain(blocks))
     Path(path).write_text(json.dumps(data))

@@ -17,16 +17,23 @@ One DQ bit and its read strobe are built at transistor level in ngspice (cells/)
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff sim signoff/birefdq.toml BENCH --corner CORNER` on the commit that carries this README, unless the column says otherwise. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 2d85a17 (the commits after it change documents and one docstring). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
-| Bit errors, write plus read | 0 | | | 0 | lane, schematic |
-| Bits compared, less-counted direction | 136 | | | at least 127 | lane, schematic |
-| Read eye height at the slicer input (mV) | 411 | | | at least 250 at slow | lane, schematic |
-| Read eye width (UI) | 0.93 | | | at least 0.55 at slow | lane, schematic |
-| Model eye height against the lane (%) | 1.7 | | | at most 20 | lane, model and schematic |
-| Read energy (pJ/bit) | 7.82 | | | at most 18 at typical | lane, schematic |
+| Bit errors, write plus read | 0 | 0 | 0 | 0 | lane, schematic |
+| Bits compared, less-counted direction | 136 | 136 | 136 | at least 127 | lane, schematic |
+| Read eye height at the slicer input (mV) | 411 | 391 | 437 | at least 250 at slow | lane, schematic |
+| Read eye width (UI) | 0.935 | 0.935 | 0.935 | at least 0.55 at slow | lane, schematic |
+| Model eye height against the lane (%) | 1.68 | 0.15 | 1.03 | at most 20 | lane, model against schematic |
+| Read energy (pJ/bit) | 7.82 | 7.17 | 8.59 | at most 18 at typical | lane, schematic |
+| Rise slicer's sampling instant less eye centre, lane / model (ps) | +6 / +11 | -43 / -39 | +3 / +18 | | lane, schematic / model |
+| Fall slicer's sampling instant less eye centre, lane / model (ps) | -31 / -9 | -60 / -45 | -25 / +5 | | lane, schematic / model |
+| Pull-up / pull-down / termination after ZQ (ohm) | 40.3 / 40.1 / 60.5 | 39.4 / 39.6 / 59.2 | 40.7 / 40.5 / 61.0 | 36 to 44, 54 to 66 | zq, schematic |
+| Largest DQS delay step (ps) | 21.8 | 26.4 | 16.6 | at most 30 at slow | dqs_delay, schematic |
+| DQS fine range (ps) | 552 | 731 | 424 | at least 330 at fast | dqs_delay, schematic |
+| DQS reversals | 0 | 0 | 0 | 0 | dqs_delay, schematic |
+| Strobe path at the shortest setting (ps) | 793 | 1135 | 586 | | dqs_delay, schematic |
 | Cold training, reset to first error-free word (word clocks) | 3621 | 3328 | 3529 | at most 8192 | model, model |
 | Idle exit with held codes (word clocks) | 20 | 26 | 20 | at most 128 | model, model |
 | Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
@@ -36,6 +43,7 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Logic bench: failures, cases passed | 0, 18 | | | 0, at least 4 | logic, model (typical parameters) |
 | Cold training with 25 % of decisions flipped (word clocks) | 3605 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 5.46 | 4.68 | 5.56 | | lane, schematic |
 
 The sweep at slow used to step over a narrow fail region and flag the strobe setting. The logic now also counts a one-bit step of the sampled bit between passing settings of one coarse value as a boundary, and the slow training is clean.
 
@@ -114,7 +122,9 @@ All flags clear at a start. The settle step always runs; the other steps run whe
 
 ## CI time
 
-The previous `.ci/run` on a clean clone took 63 minutes on 8 cores. The figures for this tree are measured by the CI run of this commit and written here once it ends.
+One `.ci/run` on a clean clone of commit 2d85a17 with an empty HOME, on this 8-core machine, took 27 minutes 18 seconds of wall time and 143 CPU minutes (8538 s user and 60 s system, `/usr/bin/time -v`), and ended in SIGNOFF OPEN with 23 of 30 rows met and every open item on the pending list. The pytest suite took under a minute of it, and the logic fault about 1.5 minutes. On 2 cores the same CPU time would need at least 72 minutes, an estimate that was not run, inside the 120-minute limit but with little room.
+
+The benches' own wall times in that run were: lane 24 and 23 minutes (typical and fast, slow 23), model 8 to 10, dqs_delay 7 to 9, zq about 3, logic under 2. The plan gives each bench a CPU budget (lane 20, model 5, dqs_delay and zq 3 minutes a corner). The lane at about 23 CPU minutes, the model at about 9.5 and dqs_delay at about 6 are over it, and the gap is on the pending list. The delay-line table alone takes about 245 CPU seconds in every model build. doc/accuracy.rst records how the settings were chosen and checked.
 
 ## Commands
 
