@@ -84,8 +84,8 @@ Weak-inverter edge control spread over corners
 Driver overlap on the falling edge
    A 2 um PMOS turned off the 84 um pull-up gate so slowly that pull-up and pull-down overlapped for 185 ps. A 6 um turn-off device and a 1.2 um predriver NMOS cut the overlap to 30 to 50 ps.
 
-Strobe sweep found no window at slow (open)
-   At slow the coarse pass of the strobe sweep steps about 100 ps, and the model, which adds no noise, shows fail regions only 25 to 50 ps wide, so the pass saw no failing setting and raised the dqs flag. The slow lane then ran at the setting left by the re-centre step, 132 ps after the eye centre, and was still error-free over 136 bits each way. The fix planned is to count a change of the sampled bit between two passing settings as a boundary (design review finding 16).
+Strobe sweep found no window at slow
+   At slow the coarse pass of the strobe sweep steps about 100 ps, and the model, which adds no noise, shows fail regions only 25 to 50 ps wide, so the pass saw no failing setting and raised the dqs flag. The slow lane then ran at the setting left by the re-centre step, 132 ps after the eye centre, and was still error-free over 136 bits each way. The logic's sweep now also counts a one-bit step of the sampled bit between two passing settings of one coarse value as a boundary, and the slow training is clean (``model`` bench at slow, setting 39, no flag).
 
 Slip handshake never started
    The word-clock side of the slip handshake started a request only when nothing was pending, but "pending" also meant that the slip differed from the held copy, so no slip change could ever start. A request now starts whenever the request and acknowledge bits are equal.
