@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from birefdq import receiver, spice, stimulus
+from birefdq import measure, receiver, spice, stimulus
 from birefdq.prbs import pwl, pwl_text
 
 BENCH = spice.ROOT / "bench"
@@ -48,18 +48,6 @@ STROBE_VECTORS = ["v(wake_src)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(xdqs.strobe)
 
 # Measurements
 
-def _checked(time, wave):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 8:
-        raise ValueError("need matching time and value sequences of at least eight samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ValueError("samples hold NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("sample times must rise strictly")
-    return time, wave
-
-
 def vector(waves, name):
     if name not in waves:
         raise spice.SimulationError(f"vector {name} is missing")
@@ -73,7 +61,7 @@ def settling_time(time, wave, start, tolerance, tail=0.25):
     time after start the wave must already lie within a quarter of the
     tolerance of it, or the run is too short to tell.
     """
-    time, wave = _checked(time, wave)
+    time, wave = measure.waveform(time, wave, least=8)
     if not (tolerance > 0 and 0 < tail < 1):
         raise ValueError("tolerance must be positive and tail a fraction")
     if not time[0] <= start < time[-1]:
@@ -100,7 +88,7 @@ def settling_time(time, wave, start, tolerance, tail=0.25):
 
 def time_constant(time, wave, start, upper=20e-3, lower=1e-3):
     """Time constant of a settling tail, from a straight-line fit of log |error| once the error stays below upper."""
-    time, wave = _checked(time, wave)
+    time, wave = measure.waveform(time, wave, least=8)
     if not 0 < lower < upper:
         raise ValueError("need 0 < lower < upper")
     after = time >= start
@@ -135,8 +123,8 @@ def follow_time(time, strobe, output, start, level, tolerance=FOLLOW_TOLERANCE, 
     tolerance of the normal delay. The normal delay of each direction is the
     median of its last settled edges, which must agree within tolerance.
     """
-    time, strobe = _checked(time, strobe)
-    time, output = _checked(time, output)
+    time, strobe = measure.waveform(time, strobe, least=8)
+    time, output = measure.waveform(time, output, least=8)
     if not time[0] <= start < time[-1]:
         raise ValueError(f"start {start:.4e} s lies outside the run")
     edges, rising = _crossings(time, strobe, 0.0)
@@ -283,7 +271,7 @@ def _simulate(folder, deck, name, vectors):
 
 
 def wake_instant(waves, vdd):
-    time, wave = _checked(vector(waves, "time"), vector(waves, "v(wake_src)"))
+    time, wave = measure.waveform(vector(waves, "time"), vector(waves, "v(wake_src)"), least=8)
     edges, rising = _crossings(time, wave, vdd / 2)
     if edges.size != 1 or not rising[0]:
         raise ValueError(f"expected one rising wake edge, found {edges.size} edges")

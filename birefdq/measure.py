@@ -12,15 +12,16 @@ ALIGNMENT_WINDOW = 16
 
 # Input checks
 
-def _waveform(t, v):
+def waveform(t, v, least=2):
+    """Time and value arrays, checked: one-dimensional, equal length, finite, time rising."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1:
         raise ValueError(f"waveform must be one-dimensional, got shapes {t.shape} and {v.shape}")
     if t.size != v.size:
         raise ValueError(f"{t.size} time points for {v.size} values")
-    if t.size < 2:
-        raise ValueError("waveform needs at least two points")
+    if t.size < least:
+        raise ValueError(f"waveform needs at least {least} points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise ValueError("waveform holds NaN or infinite values")
     if np.any(np.diff(t) <= 0):
@@ -116,7 +117,7 @@ def _window(offsets):
 
 def sample(t, v, times):
     """Linear interpolation of the waveform at the given instants."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     times = np.asarray(times, dtype=float)
     if times.size == 0:
         raise ValueError("no instants to sample")
@@ -130,7 +131,7 @@ def sample(t, v, times):
 
 def crossings(t, v, level, edge="rise"):
     """Interpolated times at which the waveform crosses level."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     level = _finite(level, "level")
     if edge not in ("rise", "fall", "both"):
         raise ValueError(f"edge must be rise, fall or both, got {edge!r}")
@@ -190,7 +191,7 @@ def eye(t, v, ui, t_ref, bits, t_start):
     over one UI, taken around the eye so that an eye across the interval
     boundary shows whole.
     """
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     ui = _positive(ui, "ui")
     t_ref = _finite(t_ref, "t_ref")
     t_start = _finite(t_start, "t_start")
@@ -276,7 +277,7 @@ def sampling_offset(t_sample, t_centre, ui):
 # Energy
 
 def _supply_energy(t, v_supply, i_source, t0, t1):
-    t, i_source = _waveform(t, i_source)
+    t, i_source = waveform(t, i_source)
     v_supply = np.asarray(v_supply, dtype=float)
     if v_supply.ndim == 0:
         v_supply = np.full_like(i_source, float(v_supply))
@@ -331,7 +332,7 @@ def write_eye_decisions(t, v, ui, t_first, count):
 
     The sample of bit n is taken at t_first + n*ui + phase. Returns (bits, phase_s).
     """
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     ui = _positive(ui, "ui")
     t_first = _finite(t_first, "t_first")
     if isinstance(count, bool) or not isinstance(count, (Integral, np.integer)) or count < 4:

@@ -183,14 +183,7 @@ def settling(times, values, tolerance=SETTLE_TOLERANCE, start=0.0):
     The final value is the mean of the last quarter of the samples, which must
     itself lie within tolerance, or the run was too short.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
-        raise ValueError("need matching sequences of at least eight samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise ValueError("samples hold NaN or infinite values")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("sample times must rise strictly")
+    times, values = measure.waveform(times, values, least=8)
     tail = values[-(values.size // 4):]
     final = tail.mean()
     if np.abs(tail - final).max() > tolerance:
@@ -207,14 +200,7 @@ def time_constant(times, values, upper=20e-3, lower=1e-3):
     The final value is taken as in settling(), and ln|v - final| is fitted by
     a straight line over the samples whose error lies between lower and upper.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
-        raise ValueError("need matching sequences of at least eight samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise ValueError("samples hold NaN or infinite values")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("sample times must rise strictly")
+    times, values = measure.waveform(times, values, least=8)
     if not 0 < lower < upper:
         raise ValueError(f"bad error window {lower} to {upper}")
     tail = values[-(values.size // 4):]
