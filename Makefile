@@ -71,3 +71,23 @@ accuracy: install
 # model parameters of the logic bench, from the block benches at typical (development header, outside signoff)
 model-params: install
 	SIGNOFF_DIR=runs/model-params $(PYTHON) -m birefdq.bench params tb/logic/model_typical.json
+
+.PHONY: crossed
+
+CROSSED_CONFIG := bench/crossed.toml
+CROSSED_BENCHES ?= zq dqs_delay model
+CROSSED_CORNERS ?= slow_cold fast_hot_low vdd_low_vddq_high vdd_high_vddq_low ss_res_bcs ff_res_wcs
+
+# zq, dqs_delay and model at the crossed corners, one run at a time, outside CI (doc/corners.rst).
+# Every run goes ahead whatever the one before did; the summary fails on a failed run or a missed limit.
+crossed: SHELL := /bin/bash
+crossed: install
+	@mkdir -p build/signoff
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  out=build/signoff/crossed_$${bench}_$${corner}; \
+	  echo "crossed: $$bench at $$corner"; \
+	  TIMEFORMAT='%U %S'; \
+	  { time BIREFDQ_WORKERS=1 signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --out $$out > $$out.log 2>&1; } 2> $$out.cpu; \
+	  status=$$?; mkdir -p $$out; mv $$out.log $$out/sim.log; mv $$out.cpu $$out/cpu; echo $$status > $$out/status; \
+	done; done
+	$(PYTHON) -m birefdq.corners --benches "$(CROSSED_BENCHES)" --corners "$(CROSSED_CORNERS)" build/signoff

@@ -1,23 +1,28 @@
-* dqs_path: DQS pads to the clk pin of each slicer, for each anchor setting in one transient
+* dqs_path: bench DRAM strobe launch to the clk pin of each slicer, for each anchor setting in one transient
 {preamble}
 .include {root}/cells/dqs_path.spice
-vcore vdd_core 0 {vdd}
+.include {root}/cells/dqs_odt.spice
+.include {root}/bench/channel.spice
 vddq vddq 0 {vddq}
-vstrobe vdd_strobe 0 {vdd}
 ven en 0 {vdd}
-vreset rst_n 0 {vdd}
+vreset rst_n 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+vgate gate 0 pulse({vdd} {vdd} 0 50p 50p 1 2)
+{supply_sources}
 
-* bench DRAM, pseudo-open-drain through 40 ohm, strobing throughout
-vdrive_t drive_t 0 pulse(0 {vddq} {first_edge} 200p 200p {width} {period})
-vdrive_c drive_c 0 pulse({vddq} 0 {first_edge} 200p 200p {width} {period})
-rdrive_t drive_t pad_t 40
-rdrive_c drive_c pad_c 40
+* bench DRAM drives the strobe pair through 40 ohm with 100 ps edges, strobing throughout
+vdrive_t drive_t 0 pulse(0 {vddq} {first_edge} 100p 100p {width} {period})
+vdrive_c drive_c 0 pulse({vddq} 0 {first_edge} 100p 100p {width} {period})
+rdrive_t drive_t dram_t 40
+rdrive_c drive_c dram_c 40
+xchan_t pad_t dram_t chan1
+xchan_c pad_c dram_c chan1
 
-* termination at each pad
-{termination}
+* termination on, as in a read
+xodt_t vdd_core vdd_core {pullup} pad_t vddq 0 dqs_odt
+xodt_c vdd_core vdd_core {pullup} pad_c vddq 0 dqs_odt
 
 {code_sources}
-xpath pad_t pad_c en rst_n coarse1 coarse0 code4 code3 code2 code1 code0 clk_r clk_f div divb vdd_strobe vdd_core 0 dqs_path
+xpath pad_t pad_c en gate rst_n coarse1 coarse0 code4 code3 code2 code1 code0 clk_r clk_f div divb vdd_strobe vdd_core 0 dqs_path
 
 * slicers and deser24 as the clock loads, deciding on a fixed level
 vref vref 0 {vref}
@@ -25,6 +30,10 @@ vdin din 0 {din}
 xslicer_r din {taps} {selects} clk_r q_r qb_r vdd_core 0 slicer
 xslicer_f din {taps} {selects} clk_f q_f qb_f vdd_core 0 slicer
 xdeser q_r q_f clk_r div q3 q2 q1 q0 clkout vdd_core 0 deser24
+
+* est. wire, clock to slicers and deserialiser
+cwire_clk_r clk_r 0 15f
+cwire_clk_f clk_f 0 15f
 
 .options {options}
 .control

@@ -2,7 +2,8 @@
 {preamble}
 vsupply vddq 0 'vddq'
 vhalf half 0 'vddq/2'
-vhigh hi 0 'vddq'
+* codes and enables at VDD, as the logic and predrv drive them
+vhigh hi 0 'vdd'
 
 {instances}
 

@@ -28,7 +28,7 @@ xchan_c pad_dqs_c dram_dqs_c chan1
 * termination already on, so the pads carry their running levels when the receiver wakes
 xodt_t vdd_dqs vdd_dqs pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs_t vddq_dqs 0 dqs_odt
 xodt_c vdd_dqs vdd_dqs pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs_c vddq_dqs 0 dqs_odt
-xdqs pad_dqs_t pad_dqs_c rx_en rst_n coarse1 coarse0 code4 code3 code2 code1 code0
+xdqs pad_dqs_t pad_dqs_c rx_en rx_en rst_n coarse1 coarse0 code4 code3 code2 code1 code0
 + clk_r clk_f div divb vdd_dqs vdd_rd 0 dqs_path
 
 * est. wire, clock to slicers and deserialiser

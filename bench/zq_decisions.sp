@@ -2,7 +2,8 @@
 {preamble}
 vsupply vddq 0 'vddq'
 vcore vdd 0 'vdd'
-vhigh hi 0 'vddq'
+* codes and step select at VDD, as the logic drives them
+vhigh hi 0 'vdd'
 vselect sel_pu 0 {select}
 venable en 0 'vdd'
 

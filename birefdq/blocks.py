@@ -1,5 +1,7 @@
 """Block simulations that feed the link model."""
 
+import numpy as np
+
 from . import channel, driver, receiver, spice, strobe
 
 
@@ -17,35 +19,85 @@ def zq_tables(pd=None):
     return {"pd": pd, "pu": pu, "sense": driver.ZQ_SENSE}
 
 
-def block_measurements():
-    """Every block simulation the model needs at the corner, the independent ones side by side."""
+# fractions of VDDQ, from near the lower inner level to near the upper one
+OFFSET_COMMON_MODES = (0.46, 0.7, 0.92)
+
+
+def offset_tables(result, common_modes):
+    """Each slicer's offset (mV) against common mode (V) from what the slicer's offset bench returned.
+
+    Takes the walk's result (offsets under "offset_mv"), a mapping with "r"
+    and "f", a list of (r, f) pairs, or a plain list, which holds slicer_r
+    alone and is then used for both slicers.
+    """
+    common_modes = [float(value) for value in common_modes]
+    if isinstance(result, dict) and "offset_mv" in result:
+        result = result["offset_mv"]
+    if isinstance(result, dict):
+        columns = {name: result[name] for name in ("r", "f")}
+    else:
+        rows = list(result)
+        if all(np.ndim(row) == 1 and len(row) == 2 for row in rows):
+            columns = {"r": [row[0] for row in rows], "f": [row[1] for row in rows]}
+        else:
+            columns = {"r": rows, "f": rows}
+    tables = {}
+    for name, values in columns.items():
+        values = [float(value) for value in values]
+        if len(values) != len(common_modes) or not np.all(np.isfinite(values)):
+            raise ValueError(f"slicer_{name}: {len(values)} offsets for {len(common_modes)} common modes")
+        tables[name] = {"common_mode_v": common_modes, "offset_mv": values}
+    return tables
+
+
+def aperture_parts(result):
+    """Sampling delay after the clock crossing and the window width (ps) from receiver.slicer_aperture.
+
+    A plain number is the delay alone, and the window is then left at zero.
+    """
+    if isinstance(result, dict):
+        return float(result["delay_ps"]), float(result.get("window_ps", 0.0))
+    return float(result), 0.0
+
+
+def block_measurements(zq_pd=None):
+    """Every block simulation the model needs at the corner, the independent ones side by side.
+
+    zq_pd is the pull-down sweep when it has already been run.
+    """
     corner = spice.corner()
     blocks = {"vddq": corner.vddq}
     blocks["driver"] = driver.slice_impedance(spice.run_folder("slice"))
     pullup_code = strobe.termination_code(blocks["driver"]["pu_ohm"])
+    common_modes = [round(fraction * corner.vddq, 4) for fraction in OFFSET_COMMON_MODES]
     jobs = {
         "line": lambda: strobe.delay_tables(spice.run_folder("dqs_line")),
         "path": lambda: strobe.path_anchors(spice.run_folder("dqs_path"), pullup_code),
         "aperture": lambda: receiver.slicer_aperture(spice.run_folder("slicer_aperture")),
-        # offset at the eye centre's common mode only; the slicer bench owns the spread over common mode
-        "offset": lambda: receiver.slicer_offset(spice.run_folder("slicer_offset"),
-                                                 common_modes=(0.7 * corner.vddq,))[0],
-        "zq_pd": lambda: driver.zq_decisions(spice.run_folder("zq_pd"), "pd"),
+        "offset": lambda: receiver.slicer_offset(spice.run_folder("slicer_offset"), common_modes=common_modes,
+                                                 both=True),
         "ladder": lambda: receiver.ladder_taps(spice.run_folder("ladder")),
     }
+    if zq_pd is None:
+        jobs["zq_pd"] = lambda: driver.zq_decisions(spice.run_folder("zq_pd"), "pd")
     done = spice.in_parallel(jobs)
-    blocks["zq"] = zq_tables(done["zq_pd"])
+    blocks["zq"] = zq_tables(done["zq_pd"] if zq_pd is None else zq_pd)
     blocks["ladder"] = done["ladder"]
-    offset, aperture = float(done["offset"]), float(done["aperture"])
-    blocks["slicer"] = {"offset_mv": {"r": offset, "f": offset}, "aperture_ps": aperture}
-    blocks["dqs_path"] = strobe.path_samples(done["line"], done["path"], aperture_ps=aperture)
+    delay, window = aperture_parts(done["aperture"])
+    blocks["slicer"] = {"offset_mv": offset_tables(done["offset"], common_modes), "delay_ps": delay,
+                        "window_ps": window}
+    blocks["dqs_path"] = strobe.path_samples(done["line"], done["path"])
     return blocks
 
 
-def read_channel(termination_ohm):
-    pulses = channel.read_pulses(spice.run_folder("read_pulses"), termination_ohm)
+def read_channel(pu_code, pd_code):
+    """Pulse responses through the IP's own read end at the trained codes."""
+    end = channel.read_end(spice.run_folder("read_end"), pu_code, pd_code)
+    pulses = channel.read_pulses(spice.run_folder("read_pulses"), end)
     shift = pulses["launch"]
     return {"t": pulses["time"] - shift, "victim": pulses["pulse"] + pulses["base"], "base_v": pulses["base"],
-            "neighbours": [pulses["fext1"], pulses["fext3"]], "strobe_arrival_s": pulses["strobe_delay"]}
+            "neighbours": [pulses["fext1"], pulses["fext3"]], "strobe_arrival_s": pulses["strobe_delay"],
+            "strobe_fall_arrival_s": pulses["strobe_fall_delay"],
+            "read_end": {name: end[name] for name in ("v", "dq_a", "dqs_a", "dq_f", "dqs_f")}}
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import ROOT, SimulationError, corner, read_wrdata, run
+from . import measure, receiver, stimulus
+from .spice import ROOT, SimulationError, corner, deck_preamble, read_wrdata, run
 
 CHANNEL = ROOT / "bench" / "channel.spice"
 UI = 1 / 1.2e9
@@ -193,47 +194,157 @@ def _crossing(time, wave, level, after):
     return float(time[i - 1] + (level - wave[i - 1]) * (time[i] - time[i - 1]) / (wave[i] - wave[i - 1]))
 
 
-def _pulse_run(folder, template, names, vddq, r_up, r_down, r_term, stop, channel):
-    deck = _deck(template, channel=channel, vddq=vddq, r_up=r_up, r_down=r_down, r_term=r_term,
-                 step_time=STEP, max_step=2 * STEP, stop=stop, output="pulses.txt",
-                 **_edges(LAUNCH, UI, EDGE))
+def _pulse_run(folder, template, names, vddq, r_up, r_down, stop, channel, fields, max_step=2 * STEP):
+    deck = _deck(template, channel=channel, vddq=vddq, r_up=r_up, r_down=r_down, step_time=STEP,
+                 max_step=max_step, stop=stop, output="pulses.txt", **_edges(LAUNCH, UI, EDGE), **fields)
     folder = Path(folder)
-    before = _cpu_seconds()
-    run(deck, folder)
-    cpu = _cpu_seconds() - before
+    values = run(deck, folder)
     data = read_wrdata(folder / "pulses.txt", ["source"] + names)
     time = np.arange(int(round(stop / STEP)) + 1) * STEP
     waves = {name: np.interp(time, data["time"], data[name]) for name in names}
     base = float(waves["victim"][0])
-    result = {"time": time, "launch": LAUNCH + EDGE / 2, "base": base, "cpu": cpu,
+    result = {"time": time, "launch": LAUNCH + EDGE / 2, "base": base, "cpu": values.cpu_s,
               "pulse": waves["victim"] - base,
               "fext1": waves["neighbour1"] - base, "fext3": waves["neighbour3"] - base}
     return result, waves
 
 
-def read_pulses(folder, r_term, r_drive=40.0, vddq=None, stop=20e-9, channel=CHANNEL):
+# Read end of the IP
+
+READ_END_STEP = 20e-3
+# 5 ps steps keep the read pulses within 0.3 mV of 2 ps steps at half the CPU time
+READ_MAX_STEP = 5e-12
+READ_END_FREQUENCY = 600e6
+READ_END_BIASES = (0.4, 0.7, 0.95)
+
+
+def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
+    """I-V and capacitance of the IP's DQ and DQS pads in read mode, at the corner and the given codes.
+
+    The DQ pad has its driver off and four pull-up slices on, with the wire and both slicers (clocks
+    held low) behind it; the DQS pad has dqs_odt on and dqs_rx as load. "v" is the pad voltage (V)
+    from 0.2 V below ground to 0.3 V above VDDQ, "dq_a" and "dqs_a" the current each pad draws from
+    the line (A, negative while the pull-ups source current), and "dq_f" and "dqs_f" the mean of
+    the capacitance at 600 MHz over three bias points (F).
+    """
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
+    low, high = -0.2, round(vddq + 0.3, 3)
+    lines = []
+    for index, fraction in enumerate(READ_END_BIASES):
+        lines += [f"alter vpad dc = {fraction * vddq:.4f}",
+                  f"ac lin 1 {READ_END_FREQUENCY:.4e} {READ_END_FREQUENCY:.4e}"]
+        for pad in ("dq", "dqs"):
+            lines.append(f"let c_{pad}{index} = imag(i(vmeter_{pad})) / (2 * pi * {READ_END_FREQUENCY:.4e})")
+            lines.append(f"print c_{pad}{index}")
+    codes = stimulus.bus("pu_code", pu_code, 5, vdd) + stimulus.bus("pd_code", pd_code, 5, vdd)
+    folder = Path(folder)
+    deck = _deck("read_end.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
+                 code_sources="\n".join(codes), low=low, high=high, step=READ_END_STEP, vref=0.7 * vddq,
+                 taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
+                 ac_points="\n".join(lines))
+    names = [f"c_{pad}{index}" for index in range(len(READ_END_BIASES)) for pad in ("dq", "dqs")]
+    values = run(deck, folder, expect=["read_end_done"] + names)
+    data = read_wrdata(folder / "iv.txt", ["dq", "dqs"])
+    volts = np.round(data["time"], 6)
+    if volts.size < 10 or abs(volts[0] - low) > 1e-6 or abs(volts[-1] - high) > 1e-6 or np.any(np.diff(volts) <= 0):
+        raise SimulationError(f"{folder}: the sweep does not run from {low} to {high} V")
+    result = {"v": volts, "dq_a": data["dq"], "dqs_a": data["dqs"], "cpu": values.cpu_s}
+    for pad in ("dq", "dqs"):
+        farads = np.array([values[f"c_{pad}{index}"] for index in range(len(READ_END_BIASES))])
+        if np.any(farads <= 0) or np.any(farads > 5e-12):
+            raise SimulationError(f"{folder}: {pad} pad capacitance {farads} is not plausible")
+        result[f"{pad}_f"] = float(farads.mean())
+    return result
+
+
+def _termination(name, node, supply, termination, pad):
+    """Lines that terminate a near-end node: an ideal resistor (ohm) or a pad's table from read_end."""
+    if isinstance(termination, dict):
+        volts, amps = termination["v"], termination[f"{pad}_a"]
+        points = ", ".join(f"{v:.4f}, {a:.6e}" for v, a in zip(volts, amps))
+        return (f"b{name} {node} 0 i = pwl(v({node}), {points})\n"
+                f"c{name} {node} 0 {termination[f'{pad}_f']:.4e}")
+    ohms = float(termination)
+    if not np.isfinite(ohms) or ohms <= 0:
+        raise ValueError(f"termination of {termination} ohm")
+    return f"r{name} {node} {supply} {ohms:g}"
+
+
+def _toggles(start, stop, level, edge=EDGE):
+    """PWL text of a strobe that toggles every UI from start, rising first unless level starts high."""
+    points, time, high = [(0.0, level)], start, level
+    while time + edge < stop:
+        points += [(time, high), (time + edge, 1 - high)]
+        high = 1 - high
+        time += UI
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def strobe_arrivals(time, pad_t, pad_c, launches, skip=3):
+    """Mean flight (s) of rising and of falling strobe edges, DRAM 50 % launch to the pad crossing.
+
+    launches holds the DRAM's edge times, rising first and alternating. The k-th pad crossing of
+    each polarity belongs to the k-th launch of that polarity, and the first skip of each are left
+    out while the line's tail settles.
+    """
+    difference = np.asarray(pad_t, dtype=float) - np.asarray(pad_c, dtype=float)
+    launches = np.asarray(launches, dtype=float)
+    arrivals = {}
+    for name, first in (("rise", 0), ("fall", 1)):
+        sent = launches[first::2]
+        found = measure.crossings(time, difference, 0.0, name)
+        if found.size < sent.size or sent.size <= skip + 1:
+            raise SimulationError(f"{found.size} {name} crossings at the pad for {sent.size} strobe edges")
+        flight = found[:sent.size] - sent
+        if np.any(flight < -10e-12) or np.any(flight > 2 * UI):
+            raise SimulationError(f"strobe {name} crossings do not follow their launches")
+        steady = flight[skip:]
+        if np.ptp(steady) > 10e-12:
+            raise SimulationError(f"strobe {name} flight spreads {1e12 * np.ptp(steady):.1f} ps")
+        arrivals[name] = float(steady.mean())
+    return arrivals
+
+
+def read_pulses(folder, termination, r_drive=40.0, vddq=None, stop=20e-9, channel=CHANNEL, neighbour_ohm=60.0,
+                max_step=READ_MAX_STEP):
     """Read-direction waveforms of chan3 and chan1 for the link model.
 
-    The bench DRAM drives at the far end (r_drive ohm, 0 V low, VDDQ high, 100 ps edges) and every
-    near-end pad is terminated by r_term to VDDQ. Times are seconds on a uniform 1 ps grid from
-    the start of the run ("time"), and "launch" is the source's 50 % rising edge. The pulse has a
-    tail of about 4.5 ns time constant from the lowest skin-loss branch, so runs last 20 ns.
+    The bench DRAM drives at the far end (r_drive ohm, 0 V low, VDDQ high, 100 ps edges). The victim's
+    near-end pad is terminated by termination, an ideal resistor to VDDQ (ohm) or the IP's read end
+    measured by read_end, and each neighbour's by neighbour_ohm to VDDQ, as in the read lane. Times
+    are seconds on a uniform 1 ps grid from the start of the run ("time"), and "launch" is the
+    source's 50 % rising edge. The pulse has a tail of about 4.5 ns time constant from the lowest
+    skin-loss branch, so runs last 20 ns.
 
     - "pulse": victim near-end voltage for a 1 UI pulse on the victim, less "base" (V)
     - "fext1", "fext3": victim near-end voltage with neighbour 1 or 3 pulsed instead, less "base"
     - "base": victim near-end voltage with every line low (V)
-    - "strobe_delay": chan1 step arrival, its crossing halfway from low to VDDQ at the near end
-      less "launch" (s)
+    - "strobe_delay", "strobe_fall_delay": flight of the rising and of the falling DQS edge, from
+      the DRAM's 50 % point to the crossing of the two strobe pads, on a strobe toggling every UI
+      from "launch" on, each pad on its own chan1 and terminated like the victim (s)
     - "cpu": CPU seconds of the run
     """
     vddq = corner().vddq if vddq is None else vddq
-    names = ["victim", "neighbour1", "neighbour3", "strobe"]
-    result, waves = _pulse_run(folder, "channel_read.sp", names, vddq, r_drive, r_drive, r_term, stop, channel)
-    strobe = waves["strobe"]
-    if abs(strobe[-1] - vddq) > 0.01 * vddq:
-        raise SimulationError(f"{folder}: strobe line ends at {strobe[-1]:.4g} V, not settled at VDDQ")
-    half = (strobe[0] + vddq) / 2
-    result["strobe_delay"] = _crossing(result["time"], strobe, half, LAUNCH) - result["launch"]
+    names = ["victim", "neighbour1", "neighbour3", "strobe_t", "strobe_c"]
+    strobe_stop = stop - 2e-9
+    fields = {
+        "end_v": _termination("end_v", "v_near2", "vddq", termination, "dq"),
+        "end_a": _termination("end_a", "a_near2", "vddq", termination, "dq"),
+        "end_b": _termination("end_b", "b_near2", "vddq", termination, "dq"),
+        "end_t": _termination("end_t", "t_near", "vddq", termination, "dqs"),
+        "end_c": _termination("end_c", "c_near", "vddq", termination, "dqs"),
+        "r_neighbour": f"{neighbour_ohm:g}",
+        "strobe_t": _toggles(LAUNCH, strobe_stop, 0), "strobe_c": _toggles(LAUNCH, strobe_stop, 1),
+    }
+    result, waves = _pulse_run(folder, "channel_read.sp", names, vddq, r_drive, r_drive, stop, channel, fields,
+                               max_step)
+    count = int(np.floor((strobe_stop - EDGE - LAUNCH) / UI)) + 1
+    launches = LAUNCH + EDGE / 2 + np.arange(count) * UI
+    arrivals = strobe_arrivals(result["time"], waves["strobe_t"], waves["strobe_c"], launches)
+    result["strobe_delay"] = arrivals["rise"]
+    result["strobe_fall_delay"] = arrivals["fall"]
     return result
 
 
@@ -247,6 +358,6 @@ def write_pulses(folder, r_drive_up, r_drive_down, r_term=60.0, vddq=None, stop=
     """
     vddq = corner().vddq if vddq is None else vddq
     names = ["victim", "neighbour1", "neighbour3"]
-    result, _ = _pulse_run(folder, "channel_write.sp", names, vddq, r_drive_up, r_drive_down, r_term, stop,
-                           channel)
+    result, _ = _pulse_run(folder, "channel_write.sp", names, vddq, r_drive_up, r_drive_down, stop, channel,
+                           {"r_term": r_term})
     return result

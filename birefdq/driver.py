@@ -19,6 +19,14 @@ def bits(code, width=5):
     return [(code >> index) & 1 for index in reversed(range(width))]
 
 
+def codes_to_spare(code, width=5):
+    """Codes left between a trained code and the nearer end of its trim."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise ValueError(f"code {code!r} is not a whole number")
+    bits(code, width)
+    return min(int(code), (1 << width) - 1 - int(code))
+
+
 def code_nets(code, high="hi", low="0"):
     return " ".join(high if bit else low for bit in bits(code))
 
@@ -220,7 +228,7 @@ def zq_sweep(folder, step, pd_code=None):
         if pd_code is not None:
             raise ValueError("the pull-down step sweeps pd_code itself")
     elif step == "pu":
-        select = "'vddq'"
+        select = "'vdd'"
         if pd_code is None:
             raise ValueError("the pull-up step needs the trained pd_code")
         bits(pd_code)

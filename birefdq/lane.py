@@ -109,17 +109,72 @@ def read_stream(waves, vdd, bit0):
     return edges, [bit for nibble in zip(*received) for bit in nibble]
 
 
-def sampling_instants(waves, vdd, aperture_s, start):
-    """Each slicer's sampling instants (its clk rising crossings plus the aperture) from start to a UI before the end."""
+def sampling_instants(waves, vdd, delay_s, start):
+    """Each slicer's clock rising crossings plus a delay, from start to a UI before the end."""
     t = waves["time"]
     instants = {}
     for slicer, clock in (("r", "clk_r"), ("f", "clk_f")):
-        found = measure.crossings(t, waves[clock], vdd / 2, "rise") + aperture_s
+        found = measure.crossings(t, waves[clock], vdd / 2, "rise") + delay_s
         instants[slicer] = found[(found > start) & (found < t[-1] - UI)]
     return instants
 
 
-def read_figures(waves, blocks, corner, bits=LANE_BITS):
+def clock_crossings(waves, vdd, start):
+    """Each slicer's clock rising crossings from start to a UI before the end, four at least."""
+    found = sampling_instants(waves, vdd, 0.0, start)
+    for slicer, edges in found.items():
+        if edges.size < 4:
+            raise ValueError(f"clk_{slicer} has {edges.size} edges in the lane's bit window")
+    return found
+
+
+def slicer_parts(slicer_inputs):
+    """Sampling delay after the clock crossing (s) and each slicer's offset table from the model's inputs."""
+    delay = 1e-12 * float(slicer_inputs["delay_ps"] if "delay_ps" in slicer_inputs else slicer_inputs["aperture_ps"])
+    tables = {}
+    for name in ("r", "f"):
+        value = slicer_inputs["offset_mv"][name]
+        if isinstance(value, dict):
+            tables[name] = (list(value["common_mode_v"]), list(value["offset_mv"]))
+        else:
+            tables[name] = ([0.0], [float(value)])
+    return delay, tables
+
+
+def slicer_heights(t, din, instants, bit0, centre_phase, sent, taps, tables, first):
+    """Each slicer's eye at its own sampling instants on the lane, as that slicer sees it.
+
+    Each instant falls in the bit interval whose eye centre lies nearest. The
+    eye's centre can sit in the interval after or before the bit it carries, so
+    the bits are matched to the intervals at the shift of -1, 0 or +1 that
+    opens the eye most. Bits before first are left out. Returns per slicer
+    the height (V), the raw height without offsets (V) and the first and last
+    bit index taken.
+    """
+    result = {}
+    for slicer, found in instants.items():
+        interval = np.round((found - bit0 - centre_phase) / UI).astype(int)
+        levels = measure.sample(t, din, found)
+        best = None
+        for shift in (-1, 0, 1):
+            index = interval - shift
+            keep = (index >= first) & (index < len(sent))
+            if keep.sum() < 4:
+                continue
+            bits = [int(sent[n]) for n in index[keep]]
+            raw = measure.sampled_height(levels[keep], bits)
+            if best is None or raw > best[0]:
+                best = (raw, index[keep], levels[keep], bits)
+        if best is None:
+            raise ValueError(f"slicer {slicer} has too few sampling instants in the lane's bits")
+        raw, index, levels, bits = best
+        seen = measure.slicer_referred(levels, taps[slicer], *tables[slicer])
+        result[slicer] = {"height_v": measure.sampled_height(seen, bits), "raw_height_v": raw,
+                          "first": int(index.min()), "last": int(index.max()), "bits": int(index.size)}
+    return result
+
+
+def read_figures(waves, blocks, corner, codes, bits=LANE_BITS):
     t = waves["time"]
     sent = prbs7(127, stimulus.SEEDS["read"])
     arrival = blocks["channel"]["strobe_arrival_s"]
@@ -137,12 +192,19 @@ def read_figures(waves, blocks, corner, bits=LANE_BITS):
     eye = measure.eye(t, waves["din"], UI, bit0, prbs7(min(last, bits), stimulus.SEEDS["read"]),
                       bit0 + SETTLE_BITS * UI)
 
-    offsets, firsts = {}, {}
-    instants = sampling_instants(waves, corner.vdd, blocks["slicer"]["aperture_ps"] * 1e-12, bit0 + SETTLE_BITS * UI)
-    for slicer, found in instants.items():
+    # clock crossings less eye centre, then the eye at each slicer's sampling instants
+    delay, tables = slicer_parts(blocks["slicer"])
+    clocks = clock_crossings(waves, corner.vdd, bit0 + SETTLE_BITS * UI)
+    clock_offsets, offsets, firsts, instants = {}, {}, {}, {}
+    for slicer, found in clocks.items():
         centres = bit0 + eye["centre_phase_s"] + np.round((found - bit0 - eye["centre_phase_s"]) / UI) * UI
-        offsets[slicer] = float(np.mean([measure.sampling_offset(a, b, UI) for a, b in zip(found, centres)]))
-        firsts[slicer] = float(found[0])
+        clock_offsets[slicer] = float(np.mean([measure.sampling_offset(a, b, UI) for a, b in zip(found, centres)]))
+        instants[slicer] = found + delay
+        offsets[slicer] = float(np.mean([measure.sampling_offset(a + delay, b, UI) for a, b in zip(found, centres)]))
+        firsts[slicer] = float(instants[slicer][0])
+    taps = {slicer: float(blocks["ladder"]["tap_v"][codes[f"tap_{slicer}"]]) for slicer in "rf"}
+    heights = slicer_heights(t, waves["din"], instants, bit0, eye["centre_phase_s"],
+                             prbs7(min(last, bits), stimulus.SEEDS["read"]), taps, tables, SETTLE_BITS)
 
     # energy over the compared window
     count = last - 1 - SETTLE_BITS
@@ -150,8 +212,8 @@ def read_figures(waves, blocks, corner, bits=LANE_BITS):
     t1 = t0 + count * UI
     read = measure.energy_total(t, [(corner.vdd, waves["i_vdd_rd"]), (corner.vddq, waves["i_vddq_rd"])], t0, t1, count)
     dqs = measure.energy_total(t, [(corner.vdd, waves["i_vdd_dqs"]), (corner.vddq, waves["i_vddq_dqs"])], t0, t1, count)
-    return {"errors": errors, "compared": compared, "eye": eye, "offsets": offsets, "firsts": firsts,
-            "window": (t0, t1),
+    return {"errors": errors, "compared": compared, "eye": eye, "offsets": offsets, "clock_offsets": clock_offsets,
+            "heights": heights, "firsts": firsts, "window": (t0, t1),
             "energy": read + dqs / 8, "energy_parts": (read, dqs / 8)}
 
 

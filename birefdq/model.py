@@ -70,6 +70,14 @@ def _decisions(values, where):
 def _offset_function(value, where):
     if callable(value):
         return lambda common_mode: 1e-3 * float(value(common_mode))
+    if isinstance(value, dict):
+        common_modes = _array(value, "common_mode_v", None, where)
+        offsets = _array(value, "offset_mv", common_modes.size, where)
+        if common_modes.size == 0 or np.any(np.diff(common_modes) <= 0):
+            raise ModelInputError(f"{where}: common modes must rise")
+        if np.any(np.abs(offsets) > 200):
+            raise ModelInputError(f"{where}: an offset of {np.abs(offsets).max():.1f} mV is not plausible")
+        return lambda common_mode: 1e-3 * float(np.interp(common_mode, common_modes, offsets))
     try:
         offset = 1e-3 * float(value)
     except (TypeError, ValueError) as error:
@@ -85,6 +93,10 @@ class LinkModel:
     Times are seconds from the DRAM's launch of bit 0, which coincides with a
     rising DQS edge at the DRAM. Slicer "r" decides on rising strobe edges
     (even bits at the DRAM), slicer "f" on falling ones.
+
+    A slicer samples delay_ps after its clock crossing and sees the input
+    averaged over window_ps. Inputs that give only aperture_ps carry it in
+    the strobe path's instants already and use it as the window as well.
     """
 
     def __init__(self, driver, zq, ladder, slicer, dqs_path, channel, vddq=VDDQ_V):
@@ -124,9 +136,16 @@ class LinkModel:
         if set(slicer["offset_mv"]) != set(SLICERS):
             raise ModelInputError("slicer: 'offset_mv' needs exactly 'r' and 'f'")
         self._offset = {name: _offset_function(slicer["offset_mv"][name], f"slicer {name}") for name in SLICERS}
-        self.aperture_s = 1e-12 * _number(slicer, "aperture_ps", "slicer")
-        if not 0 <= self.aperture_s < UI_S:
-            raise ModelInputError("slicer: aperture must lie between 0 and 1 UI")
+        if "delay_ps" in slicer:
+            self.delay_s = 1e-12 * _number(slicer, "delay_ps", "slicer")
+            self.window_s = 1e-12 * _number(slicer, "window_ps", "slicer") if "window_ps" in slicer else 0.0
+        else:
+            self.delay_s = 0.0
+            self.window_s = 1e-12 * _number(slicer, "aperture_ps", "slicer")
+        if not -UI_S / 2 < self.delay_s < UI_S / 2:
+            raise ModelInputError("slicer: sampling delay must lie within half a UI of the clock")
+        if not 0 <= self.window_s < UI_S:
+            raise ModelInputError("slicer: window must lie between 0 and 1 UI")
 
         # strobe path
         self.sample_s = {name: 1e-12 * _array(dqs_path, f"sample_{name}_ps", SETTINGS, "dqs_path")
@@ -134,6 +153,11 @@ class LinkModel:
         for name, instants in self.sample_s.items():
             if np.any(instants <= 0) or np.any(instants > 20 * UI_S):
                 raise ModelInputError(f"dqs_path: sample_{name}_ps out of range")
+        self.path_aperture_s = 1e-12 * float(dqs_path.get("aperture_ps", 0.0))
+        reference = dqs_path.get("reference", "pad")
+        if reference not in ("pad", "launch"):
+            raise ModelInputError(f"dqs_path: reference {reference!r} is neither 'pad' nor 'launch'")
+        self.reference = reference
 
         # channel
         self.t = _array(channel, "t", None, "channel")
@@ -153,12 +177,20 @@ class LinkModel:
             raise ModelInputError("channel: 'neighbours' must be a list of pulse responses")
         self.crosstalk = [self._rest(_array({"wave": wave}, "wave", self.t.size, f"channel neighbour {index}"),
                                      f"neighbour {index}") for index, wave in enumerate(neighbours)]
-        self.strobe_arrival_s = _number(channel, "strobe_arrival_s", "channel")
-        if not 0 <= self.strobe_arrival_s < self.t[-1]:
-            raise ModelInputError("channel: strobe arrival lies outside the pulse record")
+        # the falling edge's own flight where the channel gives it
+        rise = _number(channel, "strobe_arrival_s", "channel")
+        fall = _number(channel, "strobe_fall_arrival_s", "channel") if "strobe_fall_arrival_s" in channel else rise
+        for value in (rise, fall):
+            if not 0 <= value < self.t[-1]:
+                raise ModelInputError("channel: strobe arrival lies outside the pulse record")
+        self.strobe_arrival_s = rise
+        if reference == "launch":
+            self.arrival_s = {"r": 0.0, "f": 0.0}
+        else:
+            self.arrival_s = {"r": rise, "f": fall}
 
-        # what the slicer sees over its aperture
-        width = max(1, int(round(self.aperture_s / self.dt)))
+        # what the slicer sees over its window
+        width = max(1, int(round(self.window_s / self.dt)))
         kernel = np.ones(width) / width
         self._seen = np.convolve(self.pulse, kernel, mode="same")
         self._seen_crosstalk = [np.convolve(wave, kernel, mode="same") for wave in self.crosstalk]
@@ -250,13 +282,17 @@ class LinkModel:
 
     # sampler
 
-    def sample_delay(self, slicer, setting):
-        """Slicer's sampling instant after its strobe edge left the DRAM."""
+    def clock_instant(self, slicer, setting):
+        """Crossing of the slicer's clock after its strobe edge left the DRAM."""
         if slicer not in SLICERS:
             raise ValueError(f"slicer must be one of {SLICERS}")
         if not 0 <= setting < SETTINGS:
             raise ValueError(f"setting {setting} out of range")
-        return self.strobe_arrival_s + self.sample_s[slicer][setting]
+        return self.arrival_s[slicer] + self.sample_s[slicer][setting] - self.path_aperture_s
+
+    def sample_delay(self, slicer, setting):
+        """Slicer's sampling instant after its strobe edge left the DRAM."""
+        return self.clock_instant(slicer, setting) + self.path_aperture_s + self.delay_s
 
     def cursors(self, delay_s, seen=True):
         """Cursor weights c[j] so that the level at an edge e is base + sum c[j] * bit[e - j].
@@ -294,6 +330,30 @@ class LinkModel:
             return bits[index % bits.size]
         inside = (index >= 0) & (index < bits.size)
         return np.where(inside, bits[np.clip(index, 0, bits.size - 1)], 0)
+
+    def slicer_level(self, slicer, code, level):
+        """Level less the slicer's offset at the common mode it sees against tap code."""
+        level = np.asarray(level, dtype=float)
+        return level - (self.threshold_v(slicer, code, level) - self.tap_v[code])
+
+    def slicer_eye(self, slicer, setting, code, bits, aggressors=None, first=0, last=None):
+        """Eye height at the slicer's sampling instant, as the slicer sees it against tap code.
+
+        The height is the lowest one less the highest zero over the bits this
+        slicer takes with index first to last (inclusive), each level less the
+        offset at its common mode.
+        """
+        bits = self._bits(bits)
+        last = bits.size - 1 if last is None else last
+        offset = self.sampling(slicer, setting)["bit_offset"]
+        level = self.slicer_level(slicer, code, self.levels(bits, slicer, setting, aggressors))
+        taken = np.arange(0 if slicer == "r" else 1, bits.size, 2) + offset
+        inside = (taken >= first) & (taken <= last) & (taken < bits.size)
+        values, taken_bits = level[inside], bits[taken[inside]]
+        if not (taken_bits == 1).any() or not (taken_bits == 0).any():
+            raise ValueError(f"slicer {slicer} takes no ones or no zeros in bits {first} to {last}")
+        return {"height_v": float(values[taken_bits == 1].min() - values[taken_bits == 0].max()),
+                "bits": int(inside.sum()), "bit_offset": offset}
 
     def threshold_v(self, slicer, code, level):
         common_mode = 0.5 * (level + self.tap_v[code])
@@ -380,15 +440,17 @@ class LinkModel:
         return int(np.floor((delay - eye["centre_s"]) / UI_S + 0.5))
 
     def sampling(self, slicer, setting, eye=None):
-        """Sampling instant less the PRBS7 eye centre, and the bit taken after the strobe edge."""
+        """Sampling instant and clock crossing less the PRBS7 eye centre, and the bit taken after the strobe edge."""
         if eye is None:
             if self._eye is None:
                 self._eye = self.pattern_eye()
             eye = self._eye
         delay = self.sample_delay(slicer, setting)
         offset = self._bit_offset(delay, eye)
+        clock = self.clock_instant(slicer, setting) - eye["centre_s"]
         return {"less_centre_s": delay - eye["centre_s"] - offset * UI_S, "bit_offset": offset,
-                "bit": "n" if offset == 0 else f"n{offset:+d}"}
+                "bit": "n" if offset == 0 else f"n{offset:+d}",
+                "clock_less_centre_s": (clock + UI_S / 2) % UI_S - UI_S / 2}
 
     # statistical eye, an estimate
 

@@ -10,6 +10,7 @@ from birefdq import measure, spice
 from birefdq.prbs import prbs7
 
 BENCH = spice.ROOT / "bench"
+KIT_MODELS = spice.KIT / "libs.tech/ngspice/models"
 STEPS = 63
 BANKS = 8
 BANK_SIZE = 8
@@ -24,6 +25,10 @@ SETTLE_TOLERANCE = 0.5e-3
 EYE_CENTRE = 0.7
 SLICER = "xslicer_r"
 TRAN_OPTIONS = "method=gear maxord=2 reltol=1e-4 vntol=1u abstol=1p klu"
+# The offset walk at reltol 1e-3 gave both slicers' offsets within 0.02 mV of a
+# run at 1e-4 at typical, and within one bisection step (0.38 mV) at slow, for
+# less than half the CPU time.
+WALK_OPTIONS = "method=gear maxord=2 reltol=1e-3 vntol=1u abstol=1p klu"
 
 # The first decisions after the operating point start from a tail node left
 # at the input common mode, so they are thrown away.
@@ -92,7 +97,7 @@ def _pwl(points):
 
 
 def _tran_deck(folder, stop, din, code_r, code_f=None, enable=None, vectors=(), max_step=50e-12, both=True,
-               control=None, options=TRAN_OPTIONS):
+               control=None, options=TRAN_OPTIONS, edit=None):
     """Deck of the ladder and slicers; din is a list of PWL points or a whole source specification."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,7 +106,7 @@ def _tran_deck(folder, stop, din, code_r, code_f=None, enable=None, vectors=(), 
         control = f"tran 2p {stop:.6e} 0 {max_step:.3e}\nwrdata waves.txt {' '.join(vectors)}"
     code_f = code_r if code_f is None else code_f
     fields = {
-        "preamble": spice.deck_preamble(folder),
+        "preamble": edited_preamble(folder, edit) if edit else spice.deck_preamble(folder),
         "vdd": point.vdd,
         "vddq": point.vddq,
         "taps": _taps(),
@@ -318,7 +323,7 @@ def _stepped_din(levels, edge=100e-12):
     return points
 
 
-def slicer_kickback(folder, cycles=40, both=True):
+def slicer_kickback(folder, cycles=40, both=True, edit=None):
     """Largest disturbance (mV) of the selected reference at a decision, against its value before clocking, for PRBS data."""
     folder = Path(folder).resolve()
     point = spice.corner()
@@ -327,7 +332,7 @@ def slicer_kickback(folder, cycles=40, both=True):
     stop = (cycles + 1) * CLOCK_PERIOD
     vectors = ["v(clk_r)", "v(q_r)", f"v({SLICER}.ref)"]
     din = _stepped_din(_prbs_levels(centre, 0.15, cycles + 2))
-    spice.run(_tran_deck(folder, stop, din, code, vectors=vectors, both=both), folder)
+    spice.run(_tran_deck(folder, stop, din, code, vectors=vectors, both=both, edit=edit), folder)
     waves = _waves(folder, vectors)
     samples = decision_samples(waves, signals=[f"v({SLICER}.ref)"])
     quiet = waves[f"v({SLICER}.ref)"][0]
@@ -392,16 +397,369 @@ def slicer_trip(folder, code, span=24e-3, resolution=0.4e-3, both=False):
 
 
 def slicer_offset(folder, common_modes=(0.55, 0.84, 1.1), both=False):
-    """Offset (mV) at each common mode: trip level less the selected tap's DC voltage."""
+    """Offset (mV) at each common mode, trip level less the selected tap's DC voltage, from one transient.
+
+    With both, a dict of slicer_r's and slicer_f's offsets ('r', 'f'), each
+    clocked on its own edge. Without, slicer_r's list, with slicer_f left out
+    of the deck. That is cheaper but misses what slicer_f's clocking does to
+    slicer_r, which moved slicer_r's offset by 5.3 mV at 0.825 V at typical.
+    """
+    result = offset_walk(folder, common_modes, both=both)
+    return result["offset_mv"] if both else result["offset_mv"]["r"]
+
+
+def bow_common_modes(vddq):
+    """The three common modes of the offset bow: 0.55 V, VDDQ less 0.1 V and the middle."""
+    top = vddq - 0.1
+    if not top > 0.55:
+        raise ValueError(f"VDDQ {vddq} V leaves no common-mode range")
+    return (0.55, 0.5 * (0.55 + top), top)
+
+
+# Offset walk over common modes, both slicers in one transient
+
+# A tap that moves between common modes is given this many time constants at
+# the tap limit (5 ns): the first part with the clocks stopped, which costs
+# little, and the last with the clocks running, so the reference carries its
+# steady kickback again before the first test.
+TAP_LIMIT = 5e-9
+QUIET_TAUS = 5.0
+RUNNING_TAUS = 3.0
+SELECT_BREAK = 200e-12
+READ_DELAY = 0.85 * CLOCK_PERIOD + 150e-12
+REFERENCE_DRIFT = 1e-3
+
+
+def walk_schedule(count, rounds, warm_up=WARM_UP, first=None):
+    """Cycles of an offset walk over count common modes.
+
+    Returns one entry a common mode with its first cycle, the cycles the
+    clocks are stopped, and the cycles of its tests (anchor, test). Every test
+    follows an anchor cycle that holds din below the tap, so that each test
+    decides from a zero. The first common mode starts on a settled tap but
+    still runs its clocks long enough for the reference's steady kickback,
+    or for first cycles where given.
+    """
+    if count < 1 or rounds < 1:
+        raise ValueError("need one common mode and one round at least")
+    quiet = math.ceil(QUIET_TAUS * TAP_LIMIT / CLOCK_PERIOD)
+    running = math.ceil(RUNNING_TAUS * TAP_LIMIT / CLOCK_PERIOD)
+    start_cycles = max(warm_up, running) if first is None else first
+    if start_cycles < 1:
+        raise ValueError("the first common mode needs one running cycle at least")
+    phases, cycle = [], 0
+    for index in range(count):
+        start = cycle
+        stopped = list(range(cycle, cycle + quiet)) if index else []
+        cycle += (quiet + running) if index else start_cycles
+        tests = [(cycle + 2 * test, cycle + 2 * test + 1) for test in range(rounds)]
+        cycle += 2 * rounds
+        phases.append({"start": start, "stopped": stopped, "tests": tests})
+    return phases, cycle + 1
+
+
+def _clock_points(cycles, stopped, shift):
+    """PWL of a bench clock that rises at (m + shift) periods, except in stopped cycles."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        if cycle in stopped:
+            continue
+        rise = (cycle + shift) * CLOCK_PERIOD
+        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + CLOCK_PERIOD / 2, "vdd"),
+                   (rise + CLOCK_PERIOD / 2 + EDGE, 0.0)]
+    return points
+
+
+def _pwl_text(points, vdd):
+    return " ".join(f"{time:.6e} {vdd if value == 'vdd' else value:.6f}" for time, value in points)
+
+
+def walk_selects(codes, name):
+    """Select nets of a slicer that walks through tap codes, and the PWL phases of each net that changes.
+
+    Returns the 144 nets in pin order and a dict of switched net to its
+    level (0 or 1) in each phase. Constant selects sit on vdd_core or vss.
+    """
+    bits = [select_bits(code) for code in codes]
+    nets, switched = [], {}
+    for bus in SELECT_BUSES:
+        size = len(bits[0][bus])
+        for position in range(size):
+            levels = [phase[bus][position] for phase in bits]
+            if len(set(levels)) == 1:
+                nets.append("vdd_core" if levels[0] else "vss")
+                continue
+            net = f"{name}_{bus}{size - 1 - position}"
+            nets.append(net)
+            switched[net] = levels
+    return " ".join(nets), switched
+
+
+def _select_sources(switched, starts, vdd):
+    """PWL sources for switched selects: a net falls at its phase boundary, a net rises SELECT_BREAK later."""
+    lines = []
+    for net, levels in switched.items():
+        points = [(0.0, levels[0])]
+        for phase in range(1, len(levels)):
+            if levels[phase] == levels[phase - 1]:
+                continue
+            at = starts[phase] + (SELECT_BREAK if levels[phase] else 0.0)
+            points += [(at, levels[phase - 1]), (at + EDGE, levels[phase])]
+        text = " ".join(f"{time:.6e} {vdd * level:.6f}" for time, level in points)
+        lines.append(f"v{net} {net} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def edited_preamble(folder, edit):
+    """Preamble whose leaf-cell netlist is a copy passed through edit (text to text), for sensitivity runs."""
     folder = Path(folder).resolve()
+    lines = spice.deck_preamble(folder).splitlines()
+    source = Path(lines[1].split(None, 1)[1])
+    copy = folder / "cells_edited.spice"
+    edited = edit(source.read_text())
+    if edited == source.read_text():
+        raise ValueError("the edit left the netlist unchanged")
+    copy.write_text(edited)
+    lines[1] = f".include {copy}"
+    return "\n".join(lines) + "\n"
+
+
+def _slicer_lines(text):
+    """Index range of the slicer subcircuit's body in a netlist."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+slicer\b", line, re.I)]
+    ends = [index for index, line in enumerate(lines) if re.match(r"\.ends\s+slicer\b", line, re.I)]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError("no single slicer subcircuit in the netlist")
+    return lines, starts[0], ends[0]
+
+
+def without_device(device):
+    """Edit that removes one device line of the slicer subcircuit."""
+    def edit(text):
+        lines, start, end = _slicer_lines(text)
+        found = [index for index in range(start, end) if lines[index].split()[:1] == [device]]
+        if len(found) != 1:
+            raise ValueError(f"device {device} not found once in the slicer")
+        del lines[found[0]]
+        return "\n".join(lines) + "\n"
+    return edit
+
+
+def shifted_device(device, delvto):
+    """Edit that gives one slicer MOS device a threshold shift (V) through a local copy of its kit wrapper.
+
+    The kit's sg13_lv_nmos and sg13_lv_pmos hold delvto at zero, so the device
+    is pointed at a one-finger wrapper that passes it on.
+    """
+    models = KIT_MODELS
+
+    def edit(text):
+        lines, start, end = _slicer_lines(text)
+        found = [index for index in range(start, end) if lines[index].split()[:1] == [device]]
+        if len(found) != 1:
+            raise ValueError(f"device {device} not found once in the slicer")
+        words = lines[found[0]].split(";")[0].split()
+        kind = words[5]
+        if kind not in ("sg13_lv_nmos", "sg13_lv_pmos") or any(word.startswith("ng=") for word in words):
+            raise ValueError(f"{device} is not a one-finger sg13_lv device")
+        words[5] = f"{kind}_shifted"
+        lines[found[0]] = " ".join(words + [f"delvto={delvto:.6g}"])
+        model = "sg13g2_lv_nmos_psp" if kind == "sg13_lv_nmos" else "sg13g2_lv_pmos_psp"
+        # the kit's parameter file reads the wrapper's own parameters, so they are all declared
+        lines += [f".subckt {kind}_shifted d g s b w=1u l=0.13u ng=1 m=1 mm_ok=1 as=0 ad=0 pd=0 ps=0 trise=0 "
+                  "z1=0.34e-6 z2=0.38e-6 wmin=0.15e-6 rfmode=0 pre_layout=1 delvto=0",
+                  f".include {models}/sg13g2_moslv_parm.lib",
+                  f"n1 d g s b {model} w=w l=l nf=1 mult=1 as='w*0.34e-6' ad='w*0.34e-6' ps='2*(w+0.34e-6)' "
+                  "pd='2*(w+0.34e-6)' dta=0 ngcon=2 delvto=delvto factuo=1",
+                  f".ends {kind}_shifted"]
+        return "\n".join(lines) + "\n"
+    return edit
+
+
+def copied_cell(name):
+    """Edit that adds a copy of the slicer subcircuit under another name, taken before any later edit."""
+    def edit(text):
+        lines, start, end = _slicer_lines(text)
+        copy = [re.sub(r"^(\.(?:subckt|ends)\s+)slicer\b", rf"\g<1>{name}", line, flags=re.I)
+                for line in lines[start:end + 1]]
+        return "\n".join(lines + copy) + "\n"
+    return edit
+
+
+def chained(*edits):
+    def edit(text):
+        for step in edits:
+            text = step(text)
+        return text
+    return edit
+
+
+def _walk_control(phases, bounds, anchors, slicers, stop, max_step, vectors, codes, vdd, edge=100e-12):
+    """Control script of the walk: op for the DC taps, then one bisection a slicer per common mode.
+
+    din holds each slicer's level for a quarter period either side of its
+    clock edge. Before each test's cycle, din is rewritten from the current
+    slot on: the test levels, then every later common mode's anchor level.
+    """
+    half = 0.5 * vdd
+    lines = ["op"] + [f"let tap{code}_v = v(tap{code})\nprint tap{code}_v" for code in sorted(set(codes))]
+    # the bisection's variables go into the constant plot, which stays in view once tran starts
+    lines.append("setplot const")
+    first = True
+    for index, phase in enumerate(phases):
+        for slicer in slicers:
+            lines.append(f"let low_{slicer} = {bounds[index][slicer][0]:.6f}")
+            lines.append(f"let high_{slicer} = {bounds[index][slicer][1]:.6f}")
+        for _, test_cycle in phase["tests"]:
+            for slicer in slicers:
+                lines.append(f"let level_{slicer} = (low_{slicer} + high_{slicer}) / 2")
+            slot_r = (test_cycle + 0.25) * CLOCK_PERIOD
+            slot_f = (test_cycle + 0.75) * CLOCK_PERIOD
+            after = (test_cycle + 1.25) * CLOCK_PERIOD
+            here = anchors[index]
+            level_f = "$&level_f" if "f" in slicers else f"{here:.6f}"
+            points = [f"0 {here:.6f}", f"{slot_r:.6e} {here:.6f}", f"{slot_r + edge:.6e} $&level_r",
+                      f"{slot_f:.6e} $&level_r", f"{slot_f + edge:.6e} {level_f}",
+                      f"{after:.6e} {level_f}", f"{after + edge:.6e} {here:.6f}"]
+            for later in range(index + 1, len(phases)):
+                boundary = (phases[later]["start"] + 0.5) * CLOCK_PERIOD
+                points += [f"{boundary:.6e} {anchors[later - 1]:.6f}", f"{boundary + edge:.6e} {anchors[later]:.6f}"]
+            lines.append(f"alter @vdin[pwl] = [ {' '.join(points)} ]")
+            for slicer, shift in (("r", 0.5), ("f", 1.0)):
+                if slicer not in slicers:
+                    continue
+                lines.append("delete all")
+                lines.append(f"stop when time > {(test_cycle + shift) * CLOCK_PERIOD + READ_DELAY:.6e}")
+                lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if first else "resume")
+                first = False
+                lines.append(f"let decided = v(q_{slicer})[length(time) - 1] gt {half:.6f}")
+                lines.append(f"if decided\n  let high_{slicer} = level_{slicer}\n"
+                             f"else\n  let low_{slicer} = level_{slicer}\nend")
+    lines.append("delete all\nresume")
+    lines.append(f"wrdata waves.txt {' '.join(vectors)}")
+    return "\n".join(lines)
+
+
+def walk_trips(waves, phases, slicer, resolution):
+    """Trip level (V) at each common mode, and the reference's drift over that bisection, from a walk's waves.
+
+    The drift is the straight-line fit through the reference just before
+    each anchor edge, taken over the bisection. It shows a tap that had not
+    settled, while the scatter that each test decision leaves is averaged out.
+    """
+    vdd = spice.corner().vdd
+    shift = {"r": 0.5, "f": 1.0}[slicer]
+    edges = measure.crossings(waves["time"], waves[f"v(clk_{slicer})"], 0.5 * vdd, "rise")
+    reference = f"v(xslicer_{slicer}.ref)"
+
+    def edge_of(cycle):
+        nominal = (cycle + shift) * CLOCK_PERIOD
+        near = edges[(edges > nominal) & (edges < nominal + 0.25 * CLOCK_PERIOD)]
+        if near.size != 1:
+            raise ValueError(f"slicer {slicer}: {near.size} clock edges at cycle {cycle}")
+        return near[0]
+
+    trips, drifts = [], []
+    for phase in phases:
+        anchors = np.array([edge_of(anchor) for anchor, _ in phase["tests"]])
+        tests = np.array([edge_of(test) for _, test in phase["tests"]])
+        output = waves[f"v(q_{slicer})"]
+        before = measure.decide(measure.sample(waves["time"], output, anchors + READ_DELAY - 150e-12), vdd)
+        if any(bit != 0 for bit in before):
+            raise ValueError(f"slicer {slicer}: an anchor cycle did not decide 0")
+        after = measure.decide(measure.sample(waves["time"], output, tests + READ_DELAY - 150e-12), vdd)
+        if any(bit is None for bit in after):
+            raise ValueError(f"slicer {slicer}: a test decision was not complete")
+        # din as driven, ahead of the kick that the clock edge puts on it
+        levels = measure.sample(waves["time"], waves["v(din)"], tests - 100e-12)
+        decisions = np.array(after)
+        trips.append(trip_level(levels, decisions))
+        gap = levels[decisions == 1].min() - levels[decisions == 0].max()
+        if gap > 2 * resolution:
+            raise ValueError(f"slicer {slicer}: trip search ended {1e3 * gap:.2f} mV wide")
+        held = measure.sample(waves["time"], waves[reference], anchors - 100e-12)
+        slope = np.polyfit(anchors - anchors[0], held, 1)[0]
+        drifts.append(float(abs(slope) * (anchors[-1] - anchors[0])))
+    return trips, drifts
+
+
+def offset_walk(folder, common_modes=(0.55, 0.84, 1.1), both=True, span=24e-3, resolution=0.4e-3,
+                edit=None, cell_f="slicer", options=WALK_OPTIONS, max_step=50e-12, centre_mv=None, first=None,
+                anchor_below=None):
+    """Offsets (mV) of both slicers at each common mode from one transient, trip less the tap's DC voltage.
+
+    Each slicer bisects its own trip at each common mode, from a zero every
+    time, while the other slicer does the same half a period later. The tap
+    moves between common modes through the real tap and bank switches.
+    Returns the codes, DC tap voltages, offsets and reference drifts per
+    slicer, and the run's CPU seconds. For sensitivity runs, edit passes the
+    leaf-cell netlist through a function, and cell_f names slicer_f's
+    subcircuit in that copy.
+
+    centre_mv centres each slicer's search on an expected offset ({slicer:
+    one value a common mode}), so a narrower span keeps the resolution in
+    fewer rounds. anchor_below (V) then holds the anchor as far below the
+    tap as a wider search would. first sets the running cycles ahead of the
+    first anchor.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     point = spice.corner()
     codes = [tap_code(level, point.vddq) for level in common_modes]
-    taps = ladder_taps(folder / "taps", codes=(codes[0], codes[0]))["tap_v"]
-    offsets = []
-    for level, code in zip(common_modes, codes):
-        trip = slicer_trip(folder / f"cm_{level:.3f}", code, both=both)
-        offsets.append(1e3 * (trip - taps[code]))
-    return offsets
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"common modes {common_modes} share a tap code")
+    slicers = ("r", "f") if both else ("r",)
+    centres = {slicer: [0.0] * len(codes) for slicer in slicers}
+    if centre_mv is not None:
+        for slicer in slicers:
+            values = [float(value) for value in centre_mv[slicer]]
+            if len(values) != len(codes) or not all(math.isfinite(value) for value in values):
+                raise ValueError(f"slicer {slicer}: expected offsets {values} do not match {len(codes)} common modes")
+            centres[slicer] = values
+    rounds = math.ceil(math.log2(2 * span / resolution))
+    phases, cycles = walk_schedule(len(codes), rounds, first=first)
+    stop = cycles * CLOCK_PERIOD
+    levels = [tap_voltage(code, point.vddq) for code in codes]
+    bounds = [{slicer: (level + 1e-3 * centres[slicer][index] - span, level + 1e-3 * centres[slicer][index] + span)
+               for slicer in slicers} for index, level in enumerate(levels)]
+    # a zero decided closer to the trip leaves the latch in another state and moved trips by up to 0.8 mV
+    depth = span if anchor_below is None else anchor_below
+    anchors = [min([level - depth] + [low for low, _ in bound.values()]) for level, bound in zip(levels, bounds)]
+    stopped = {cycle for phase in phases for cycle in phase["stopped"]}
+    # the selects move once slicer_f's last evaluation of the previous common mode is over
+    starts = [(phase["start"] + 0.6) * CLOCK_PERIOD for phase in phases]
+    vectors = ["v(din)"] + [f"v({name})" for slicer in slicers
+                            for name in (f"clk_{slicer}", f"q_{slicer}", f"xslicer_{slicer}.ref")]
+    sel_r, switched = walk_selects(codes, "r")
+    sel_f, switched_f = walk_selects(codes, "f")
+    if both:
+        switched.update(switched_f)
+    control = _walk_control(phases, bounds, anchors, slicers, stop, max_step, vectors, codes, point.vdd)
+    fields = {
+        "preamble": edited_preamble(folder, edit) if edit else spice.deck_preamble(folder),
+        "vdd": point.vdd, "vddq": point.vddq, "taps": _taps(), "sel_r": sel_r,
+        "slicer_f": f"xslicer_f din {_taps()} {sel_f} clk_f q_f qb_f vdd_core vss {cell_f}" if both
+        else "* slicer_f left out",
+        "select_sources": _select_sources(switched, starts, point.vdd),
+        "clock_r": _pwl_text(_clock_points(cycles, stopped, 0.5), point.vdd),
+        "clock_f": _pwl_text(_clock_points(cycles, stopped, 1.0), point.vdd),
+        "din": f"{anchors[0]:.6f}",
+        "options": options,
+        "control": control,
+    }
+    names = [f"tap{code}_v" for code in codes]
+    values = spice.run(fill((BENCH / "slicer_offset.sp").read_text(), fields), folder, expect=names)
+    waves = _waves(folder, vectors)
+    result = {"codes": codes, "tap_v": [values[name] for name in names], "offset_mv": {}, "reference_drift_mv": {},
+              "cpu_s": values.cpu_s}
+    for slicer in slicers:
+        trips, drifts = walk_trips(waves, phases, slicer, resolution)
+        if max(drifts) > REFERENCE_DRIFT:
+            raise ValueError(f"slicer {slicer}: reference drifted {1e3 * max(drifts):.2f} mV over a bisection")
+        result["offset_mv"][slicer] = [1e3 * (trip - tap) for trip, tap in zip(trips, result["tap_v"])]
+        result["reference_drift_mv"][slicer] = [1e3 * drift for drift in drifts]
+    return result
 
 
 def aperture_tests(rounds):

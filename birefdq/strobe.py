@@ -1,4 +1,4 @@
-"""Strobe path benches: the DQS delay line table and the pad-to-slicer sampling instants."""
+"""Strobe path benches: the DQS delay line table and the launch-to-slicer sampling instants."""
 
 import re
 from pathlib import Path
@@ -12,19 +12,30 @@ SETTINGS = 128
 CODES = 32
 COARSE = 4
 PINS = ("coarse1", "coarse0", "code4", "code3", "code2", "code1", "code0")
-CLOCK_LOAD = "20f"
+# every fine code at coarse 0, and both ends and the middle of each other coarse value
+OFFSET_CODES = (0, 16, 31)
+TABLE_SETTINGS = tuple(range(CODES)) + tuple(CODES * coarse + code for coarse in (1, 2, 3) for code in OFFSET_CODES)
+SUPPLY_STEP = 0.02
 
 # one-transient tables: code step after the measured pulse has left, its edge, and the wait before the next
 CODE_DELAY = "50p"
 CODE_EDGE = "50p"
-SETTLE = 0.3e-9
+# the code nets carry the channel charge of their loads, so a measured pulse waits for them
+SETTLE = 0.8e-9
 SLOT_BOUND = 10e-9
 # a pulse that has left dout can still be in the coarse chain past the selected tap
 DRAIN = 3e-9
 STROBE_PERIOD = 1 / 600e6
 FIRST_EDGE = 100e-12
-DRIVE_WIDTH = "633p"
+DRAM_EDGE = "100p"
+# low pad level of the bench DRAM's 40 ohm against the 60 ohm termination
+THEVENIN_LOW = 0.4
+DRIVE_WIDTH = "733p"
 PATH_TAIL = 1e-9
+# The gate moves about mid-way through the receiver output's low half period,
+# counted from a pulse's start at the bench DRAM; the path deck adds the channel.
+LINE_GATE_OFFSET = -0.2e-9
+PATH_GATE_OFFSET = 0.15e-9
 # clkbuf and the slicer clock pins lie behind the line's output
 PATH_CODE_DELAY = "500p"
 LINE_OPTIONS = "klu"
@@ -62,41 +73,47 @@ def echoed(log, name, settings):
     return np.array([found[setting] for setting in settings])
 
 
-def strobe_control(probe, half, levels, halts, strobe, stop, max_step, vectors, output, tail=0.0,
+def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, output, tail=0.0,
                    code_delay=CODE_DELAY):
     """Control script that steps the code sources of a continuously strobed part once per setting.
 
-    probe is the net whose edges show a pulse leaving the part under test,
-    levels maps each code source to its level at every setting, and strobe
-    maps each strobe source to its two levels, edge and width. Pulses are
-    numbered from 0 through the run. The code sources step once the measured
-    pulse of a setting has left through probe, and the next measured pulse is
-    the first that begins SETTLE after the step. Where halts asks for it, as
-    at a coarse step, the strobe is held after the pulse in progress, the part
-    is left to drain, and the strobe starts again SETTLE after the step, with
-    one pulse ahead of the measured one. The strobe is held at the end too,
-    until every pulse has left. code_delay leaves time for stages behind
-    probe. Setting 0 is measured on pulse 1, after one pulse from the
-    operating point.
+    probe is the net whose edges show a pulse leaving the part under test and
+    levels maps each code source to its level at every setting. The strobe
+    source runs from FIRST_EDGE at STROBE_PERIOD throughout. Pulses are
+    numbered from 0 as they pass the strobe gate. The code sources step once
+    the measured pulse of a setting has left through probe, and the next
+    measured pulse is the first that begins SETTLE after the step. Where
+    halts asks for it, as at a coarse step, the gate closes before the next
+    pulse, the part is left to drain with div2 in reset, and the gate opens
+    again SETTLE after the step, with one pulse ahead of the measured one.
+    The gate closes at the end too, until every pulse has left.
+
+    gate holds the gate's and the divider reset's sources, the high level,
+    and the gate's time against a pulse's start at the strobe source, chosen
+    so that the gate moves while the receiver's output is low. code_delay
+    leaves time for stages behind probe. Setting 0 is measured on pulse 1,
+    after one pulse from the operating point.
     """
     count = len(halts)
-    pulse_end = max(_seconds(edge) * 2 + _seconds(width) for _, _, edge, width in strobe.values())
+    period = f"{STROBE_PERIOD:.6e}"
+    offset = f"{gate['offset']:.6e}"
+    high = f"{gate['high']:g}"
 
     def wait(direction, indent):
         return [f"{indent}delete all", f"{indent}stop when v({probe}) {direction} {half:.6g}", f"{indent}resume"]
 
-    def restart(at, indent):
-        return [f"{indent}alter @{source}[pulse] = [ {first:g} {second:g} {at} {edge} {edge} {width} "
-                f"{STROBE_PERIOD:.6e} ]" for source, (first, second, edge, width) in strobe.items()]
+    def switch(source, first, second, at, indent):
+        return [f"{indent}alter @{source}[pulse] = [ {first} {second} {at} {CODE_EDGE} {CODE_EDGE} 1 2 ]"]
 
     def halt(indent, drain=True):
-        lines = [f"{indent}* hold the strobe after the pulse in progress and let every pulse leave",
+        lines = [f"{indent}* close the gate before the next pulse and let every pulse leave",
                  f"{indent}let now = time[length(time) - 1]",
-                 f"{indent}let begun = floor((now - origin) / {STROBE_PERIOD:.6e}) + 1",
-                 f"{indent}let last_end = origin + (begun - 1) * {STROBE_PERIOD:.6e} + {pulse_end:.6e}",
-                 f"{indent}if last_end gt now", f"{indent}  delete all", f"{indent}  stop when time > last_end",
-                 f"{indent}  resume", f"{indent}end"]
-        lines += restart("1", indent)
+                 f"{indent}let begun = floor((now - origin) / {period}) + 1",
+                 f"{indent}let close_at = origin + begun * {period} + {offset}",
+                 f"{indent}if close_at lt now + {CODE_EDGE}", f"{indent}  let begun = begun + 1",
+                 f"{indent}  let close_at = close_at + {period}", f"{indent}end"]
+        lines += switch(gate["source"], high, 0, "$&close_at", indent)
+        lines += switch(gate["reset"], high, 0, "$&close_at", indent)
         lines += [f"{indent}let base = base + begun", f"{indent}while fallen lt base"]
         lines += wait(">", indent + "  ") + wait("<", indent + "  ") + [f"{indent}  let fallen = fallen + 1",
                                                                         f"{indent}end"]
@@ -120,12 +137,16 @@ def strobe_control(probe, half, levels, halts, strobe, stop, max_step, vectors, 
     lines += halt("      ") + ["    end", "    let now = time[length(time) - 1]",
                                 f"    let code_at = now + {code_delay}", '    echo "step$&index = $&code_at"']
     for source in levels:
-        lines += [f"    let old = level_{source}[index]", f"    let new = level_{source}[index + 1]",
-                  f"    alter @{source}[pulse] = [ $&old $&new $&code_at {CODE_EDGE} {CODE_EDGE} 1 2 ]"]
-    lines += ["    if halt[index + 1]", f"      let origin = code_at + {SETTLE:.6e}"]
-    lines += restart("$&origin", "      ") + ["      let measured = base + 1", "    else",
-                                              f"      let measured = base + ceil((code_at + {SETTLE:.6e} - origin) / "
-                                              f"{STROBE_PERIOD:.6e})", "    end"]
+        lines += [f"    let old = level_{source}[index]", f"    let new = level_{source}[index + 1]"]
+        lines += switch(source, "$&old", "$&new", "$&code_at", "    ")
+    lines += ["    if halt[index + 1]",
+              f"      let skip = ceil((code_at + {SETTLE:.6e} - origin - {offset}) / {period})",
+              f"      let origin = origin + skip * {period}", f"      let open_at = origin + {offset}",
+              f"      let release_at = open_at + 2 * {period}"]
+    lines += switch(gate["source"], 0, high, "$&open_at", "      ")
+    lines += switch(gate["reset"], 0, high, "$&release_at", "      ")
+    lines += ["      let measured = base + 1", "    else",
+              f"      let measured = base + ceil((code_at + {SETTLE:.6e} - origin) / {period})", "    end"]
     lines += wait(">", "    ") + ["  end", "  let index = index + 1", "end", ""]
     lines += halt("", drain=False)
     if tail:
@@ -134,13 +155,6 @@ def strobe_control(probe, half, levels, halts, strobe, stop, max_step, vectors, 
     lines += ["let stopped = time[length(time) - 1]", 'echo "stopped = $&stopped"',
               f"wrdata {output} {' '.join(vectors)}"]
     return "\n".join(lines)
-
-
-def _seconds(text):
-    """A time written with a SPICE unit prefix (30p, 0.8n) or plain, in seconds."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    text = str(text)
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def halts(settings):
@@ -160,6 +174,15 @@ def _code_schedule(settings, vdd):
     return "\n".join(sources), schedule
 
 
+def _supply_schedule(levels, supplies):
+    """VDD sources of the strobe path and its loads, stepped with the codes to the given level at each slot."""
+    sources = []
+    for source, net in (("vstrobe", "vdd_strobe"), ("vcore", "vdd_core")):
+        sources.append(f"{source} {net} 0 pulse({supplies[0]:g} {supplies[0]:g} 0 {CODE_EDGE} {CODE_EDGE} 1 2)")
+        levels[source] = np.array(supplies, dtype=float)
+    return "\n".join(sources)
+
+
 def _schedule(values, count):
     """Measured pulse numbers and code step times echoed by the control script."""
     measured = np.array([int(values[f"measured{index}"]) for index in range(count)])
@@ -168,39 +191,100 @@ def _schedule(values, count):
 
 
 def delay_tables(folder, settings=None, options=LINE_OPTIONS, max_step=LINE_MAX_STEP):
-    """Delays from din to dout (ps) for rising and for falling din, each indexed [coarse, code].
+    """Delays through the line (ps) for a rising and for a falling strobe, each indexed [coarse, code].
 
-    Every setting is measured in one transient on a running strobe, as in a
-    run of one setting from its operating point, which threw its first pulse
-    away. The code pins step once the measured pulse has left dout. Settings
-    not simulated (when a subset is given while designing) are NaN.
+    The line is driven by dqs_rx from terminated pads and loaded by clkbuf and
+    div2, and the strobe gate is closed at each coarse step as the logic does. Every setting is measured in one transient on a running strobe, as
+    in a run of one setting from its operating point, which threw its first
+    pulses away. The code pins step once the measured pulse has left the
+    line. By default the settings of TABLE_SETTINGS are simulated and the rest
+    of each coarse value follows from coarse 0 (see filled_table); a given
+    subset is simulated as it is, with NaN elsewhere.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    settings = list(range(SETTINGS)) if settings is None else sorted(settings)
+    whole = settings is None
+    settings = list(TABLE_SETTINGS) if whole else sorted(settings)
     if not settings:
         raise ValueError("no settings to simulate")
-    vdd = spice.corner().vdd
-    code_sources, levels = _code_schedule(settings, vdd)
-    control = strobe_control("dout", vdd / 2, levels, halts(settings), {"vsrc": (0.0, vdd, "30p", "803p")},
-                             len(settings) * SLOT_BOUND, max_step, ["v(din)", "v(dout)"], "edges.txt")
-    deck = (BENCH / "dqs_delay.sp").read_text().format(
-        preamble=spice.deck_preamble(folder), vdd=vdd, clock_load=CLOCK_LOAD, code_sources=code_sources,
-        first_edge=f"{FIRST_EDGE:.6e}", period=f"{STROBE_PERIOD:.6e}", options=options, control=control)
-    names = [f"measured{index}" for index in range(len(settings))]
-    names += [f"step{index}" for index in range(len(settings) - 1)]
-    values = spice.run(deck, folder, expect=["stopped"] + names)
-    waves = spice.read_wrdata(folder / "edges.txt", ["din", "dout"])
+    point = spice.corner()
+    vectors = ["v(xpath.strobe)", "v(xpath.delayed)"]
+    values, waves = _line_run(folder, settings, [point.vdd] * len(settings), vectors, options, max_step)
     measured, steps = _schedule(values, len(settings))
-    level = vdd / 2
+    level = point.vdd / 2
     rise, fall = strobe_delays(*(measure.crossings(waves["time"], waves[name], level, edge)
-                                 for name in ("din", "dout") for edge in ("rise", "fall")), measured, steps)
+                                 for name in ("strobe", "delayed") for edge in ("rise", "fall")), measured, steps)
     tables = []
     for delays in (rise, fall):
         table = np.full(SETTINGS, np.nan)
         table[settings] = 1e12 * delays
-        tables.append(table.reshape(COARSE, CODES))
+        table = table.reshape(COARSE, CODES)
+        tables.append(filled_table(table) if whole else table)
     return tables
+
+
+def _line_run(folder, settings, supplies, vectors, options=LINE_OPTIONS, max_step=LINE_MAX_STEP):
+    """One transient of the line's deck over the given settings and VDD levels; the printed values and waves."""
+    point = spice.corner()
+    code_sources, levels = _code_schedule(settings, point.vdd)
+    supply_sources = _supply_schedule(levels, supplies)
+    gate = {"source": "vgate", "reset": "vreset", "high": point.vdd, "offset": LINE_GATE_OFFSET}
+    control = strobe_control("xpath.delayed", point.vdd / 2, levels, halts(settings), gate,
+                             len(settings) * SLOT_BOUND, max_step, vectors, "edges.txt", tail=PATH_TAIL)
+    deck = (BENCH / "dqs_delay.sp").read_text().format(
+        preamble=spice.deck_preamble(folder), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
+        low=THEVENIN_LOW * point.vddq, supply_sources=supply_sources, code_sources=code_sources,
+        first_edge=f"{FIRST_EDGE:.6e}", width=DRIVE_WIDTH, period=f"{STROBE_PERIOD:.6e}", options=options,
+        control=control)
+    names = [f"measured{index}" for index in range(len(settings))]
+    names += [f"step{index}" for index in range(len(settings) - 1)]
+    values = spice.run(deck, folder, expect=["stopped"] + names)
+    waves = spice.read_wrdata(folder / "edges.txt", [vector[2:-1].split(".")[-1] for vector in vectors])
+    return values, waves
+
+
+def path_sensitivity(folder, setting=0, step=SUPPLY_STEP):
+    """Change of the pad-to-clk delay at a setting (ps per % of VDD), on the line's deck.
+
+    The setting runs twice in one transient, the second time with VDD on the
+    whole strobe path and its loads raised by step. The mean over the clk_r
+    and clk_f edges is returned.
+    """
+    point = spice.corner()
+    vectors = ["v(drive_t)", "v(drive_c)", "v(xpath.strobe)", "v(xpath.delayed)", "v(clk_r)", "v(clk_f)"]
+    values, waves = _line_run(Path(folder), [setting, setting], [point.vdd, point.vdd * (1 + step)], vectors)
+    measured, steps = _schedule(values, 2)
+    time, half = waves["time"], point.vdd / 2
+    edges = {(name, edge): measure.crossings(time, waves[name], half, edge)
+             for name in ("strobe", "delayed") for edge in ("rise", "fall")}
+    strobe_delays(*edges.values(), measured, steps)
+    launch = waves["drive_t"] - waves["drive_c"]
+    rise = launch_delays(measure.crossings(time, launch, 0.0, "rise"), edges["strobe", "rise"],
+                         measure.crossings(time, waves["clk_r"], half, "rise"), measured)
+    fall = launch_delays(measure.crossings(time, launch, 0.0, "fall"), edges["strobe", "fall"],
+                         measure.crossings(time, waves["clk_f"], half, "rise"), measured)
+    return supply_sensitivity((rise[0], fall[0]), (rise[1], fall[1]), step)
+
+
+def filled_table(table):
+    """A [coarse, code] table whose coarse values 1 to 3 are known at OFFSET_CODES only.
+
+    The fine line sits ahead of the coarse chain, so a coarse value adds a
+    delay that depends on the code only through the edge that the fine line
+    hands on. Each coarse value takes coarse 0's codes plus its own offset,
+    a parabola in code through the measured codes.
+    """
+    table = np.array(table, dtype=float)
+    if table.shape != (COARSE, CODES):
+        raise ValueError(f"delay table must be {COARSE} by {CODES}, got {table.shape}")
+    known = list(OFFSET_CODES)
+    if not np.all(np.isfinite(table[0])) or not np.all(np.isfinite(table[1:, known])):
+        raise ValueError(f"need every code of coarse 0 and codes {known} of each other coarse value")
+    codes = np.arange(CODES)
+    for coarse in range(1, COARSE):
+        fit = np.polyfit(known, table[coarse, known] - table[0, known], 2)
+        table[coarse] = table[0] + np.polyval(fit, codes)
+    return table
 
 
 def strobe_delays(rise_in, fall_in, rise_out, fall_out, measured, steps, settle=SETTLE):
@@ -241,11 +325,11 @@ def delay_tables_each(folder, settings=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     settings = list(range(SETTINGS)) if settings is None else sorted(settings)
-    vdd = spice.corner().vdd
-    compose, alters = _control_vectors(settings, vdd)
+    point = spice.corner()
+    compose, alters = _control_vectors(settings, point.vdd)
     deck = (BENCH / "dqs_delay_each.sp").read_text().format(
-        preamble=spice.deck_preamble(folder), vdd=vdd, half=vdd / 2, clock_load=CLOCK_LOAD,
-        settings=compose, alters=alters, count=len(settings), stop="7n")
+        preamble=spice.deck_preamble(folder), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
+        half=point.vdd / 2, low=THEVENIN_LOW * point.vddq, settings=compose, alters=alters, count=len(settings), stop="12n")
     spice.run(deck, folder)
     log = (folder / "ngspice.log").read_text()
     tables = []
@@ -288,15 +372,10 @@ def termination_code(pullup_ohm):
 
 
 def _termination(folder, pullup_code):
-    """Four drv_slice pull-ups at each pad, at the given code or the code nearest 240 ohm."""
+    """dqs_odt's code pins, at the given pull-up code or the code nearest 240 ohm."""
     if pullup_code is None:
         pullup_code = termination_code(driver.slice_impedance(Path(folder) / "slice")["pu_ohm"])
-    nets = driver.code_nets(pullup_code, high="hi")
-    lines = ["vhi hi 0 {vddq}".format(vddq=spice.corner().vddq)]
-    for pad in ("pad_t", "pad_c"):
-        for index in range(4):
-            lines.append(f"xodt_{pad}{index} hi hi {nets} 0 0 0 0 0 {pad} vddq 0 drv_slice")
-    return "\n".join(lines), pullup_code
+    return driver.code_nets(pullup_code, high="vdd_core"), pullup_code
 
 
 def compose_path(table, anchors):
@@ -322,14 +401,15 @@ def compose_path(table, anchors):
 
 
 def dqs_path(folder, aperture_ps=None, pullup_code=None, tables=None, anchors=(0, SETTINGS - 1)):
-    """Pad crossing to each slicer's sampling instant (ps) for every setting.
+    """Strobe launch at the bench DRAM to each slicer's sampling instant (ps) for every setting.
 
-    sample_r_ps runs from DQS_t rising through DQS_c to clk_r rising at slicer_r,
-    sample_f_ps from DQS_t falling through DQS_c to clk_f rising at slicer_f, and
-    both add the slicer's aperture offset. The whole path, with both slicers,
-    deser24 and div2 as loads, is simulated at the anchor settings, and the
-    other settings follow from the line's own table. path_min_ps is the
-    shorter pad-to-clk delay at setting 0, without the aperture.
+    sample_r_ps runs from a rising DQS_t launch through the channel and the
+    pads to clk_r rising at slicer_r, sample_f_ps from a falling launch to
+    clk_f rising at slicer_f, and both add the slicer's aperture offset. The
+    whole path, with both slicers, deser24 and div2 as loads, is simulated
+    at the anchor settings, and the other settings follow from the line's
+    own table. path_min_ps is the shorter launch-to-clk delay at setting 0,
+    without the aperture.
     """
     folder = Path(folder)
     if tables is None:
@@ -339,46 +419,119 @@ def dqs_path(folder, aperture_ps=None, pullup_code=None, tables=None, anchors=(0
 
 def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LINE_OPTIONS,
                  max_step=LINE_MAX_STEP):
-    """Pad-to-clk delays (ps) of the whole strobe path at the anchor settings, in one transient.
+    """Launch-to-clk delays (ps) of the whole strobe path at the anchor settings, in one transient.
 
     The strobe runs as for the line table, with a whole pulse at each
     anchor's own code ahead of the measured one. Returns the rise and fall
-    delays, each a dict from setting to ps, and the termination code.
+    delays, each a dict from setting to ps, the termination code, the
+    line's own delays in this deck at each anchor, and the shorter pad-to-clk
+    delay at the first anchor.
     """
     folder = Path(folder)
     point = spice.corner()
     termination, code = _termination(folder, pullup_code)
-    anchors = sorted(anchors)
+    slots = sorted(anchors)
     run = folder / "path"
     run.mkdir(parents=True, exist_ok=True)
-    code_sources, levels = _code_schedule(anchors, point.vdd)
-    vectors = ["v(pad_t)", "v(pad_c)", "v(clk_r)", "v(clk_f)"]
-    strobe = {"vdrive_t": (0.0, point.vddq, "200p", DRIVE_WIDTH), "vdrive_c": (point.vddq, 0.0, "200p", DRIVE_WIDTH)}
-    control = strobe_control("xpath.delayed", point.vdd / 2, levels, [0] + [1] * (len(anchors) - 1), strobe,
-                             (len(anchors) + 1) * SLOT_BOUND, max_step, vectors, "path.txt", tail=PATH_TAIL,
+    code_sources, levels = _code_schedule(slots, point.vdd)
+    supply_sources = _supply_schedule(levels, [point.vdd] * len(slots))
+    vectors = ["v(drive_t)", "v(drive_c)", "v(clk_r)", "v(clk_f)", "v(xpath.strobe)", "v(xpath.delayed)",
+               "v(pad_t)", "v(pad_c)"]
+    gate = {"source": "vgate", "reset": "vreset", "high": point.vdd, "offset": PATH_GATE_OFFSET}
+    control = strobe_control("xpath.delayed", point.vdd / 2, levels, halts(slots), gate,
+                             (len(slots) + 1) * SLOT_BOUND, max_step, vectors, "path.txt", tail=PATH_TAIL,
                              code_delay=PATH_CODE_DELAY)
     deck = (BENCH / "dqs_path.sp").read_text().format(
         preamble=spice.deck_preamble(run), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
         first_edge=f"{FIRST_EDGE:.6e}", width=DRIVE_WIDTH, period=f"{STROBE_PERIOD:.6e}",
-        termination=termination, code_sources=code_sources,
+        pullup=termination, code_sources=code_sources, supply_sources=supply_sources,
         vref=0.7 * point.vddq, din=0.7 * point.vddq + 0.05, taps=" ".join(["vref"] * 64),
         selects=receiver.select_nets(0, high="vdd_core", low="0"), options=options, control=control)
-    names = [f"measured{index}" for index in range(len(anchors))] + [f"step{index}" for index in range(len(anchors) - 1)]
+    names = [f"measured{index}" for index in range(len(slots))] + [f"step{index}" for index in range(len(slots) - 1)]
     values = spice.run(deck, run, expect=["stopped"] + names)
-    waves = spice.read_wrdata(run / "path.txt", ["pad_t", "pad_c", "clk_r", "clk_f"])
-    time, pads, half = waves["time"], waves["pad_t"] - waves["pad_c"], point.vdd / 2
-    measured, steps = _schedule(values, len(anchors))
-    rise, fall = strobe_delays(measure.crossings(time, pads, 0.0, "rise"), measure.crossings(time, pads, 0.0, "fall"),
-                               measure.crossings(time, waves["clk_r"], half, "rise"),
-                               measure.crossings(time, waves["clk_f"], half, "rise"), measured, steps)
-    return {"rise": dict(zip(anchors, 1e12 * rise)), "fall": dict(zip(anchors, 1e12 * fall)), "pullup_code": code}
+    waves = spice.read_wrdata(run / "path.txt", ["drive_t", "drive_c", "clk_r", "clk_f", "din", "dout", "pad_t",
+                                                 "pad_c"])
+    time, launch, half = waves["time"], waves["drive_t"] - waves["drive_c"], point.vdd / 2
+    measured, steps = _schedule(values, len(slots))
+    edges = {(name, edge): measure.crossings(time, waves[name], half, edge)
+             for name in ("din", "dout") for edge in ("rise", "fall")}
+    line = strobe_delays(*edges.values(), measured, steps)
+    rise = launch_delays(measure.crossings(time, launch, 0.0, "rise"), edges["din", "rise"],
+                         measure.crossings(time, waves["clk_r"], half, "rise"), measured)
+    fall = launch_delays(measure.crossings(time, launch, 0.0, "fall"), edges["din", "fall"],
+                         measure.crossings(time, waves["clk_f"], half, "rise"), measured)
+    pads = waves["pad_t"] - waves["pad_c"]
+    from_pads = [launch_delays(measure.crossings(time, pads, 0.0, edge), edges["din", edge],
+                               measure.crossings(time, waves[clock], half, "rise"), measured)
+                 for edge, clock in (("rise", "clk_r"), ("fall", "clk_f"))]
+    return {"rise": dict(zip(slots, 1e12 * rise)), "fall": dict(zip(slots, 1e12 * fall)),
+            "line_rise": dict(zip(slots, 1e12 * line[0])), "line_fall": dict(zip(slots, 1e12 * line[1])),
+            "pad_min_ps": 1e12 * float(min(found[0] for found in from_pads)), "pullup_code": code,
+            "reference": "launch"}
+
+
+def launch_delays(launch, gated, clock, measured):
+    """Delay (s) from the launch of each measured pulse to its slicer clock edge.
+
+    launch holds the strobe source's edges, which run throughout, gated the
+    same edges past the strobe gate and clock the slicer clock's rising
+    edges, one for each gated edge. A measured pulse is launched by the last
+    launch edge before its gated edge, which must lie within half a strobe
+    period.
+    """
+    launch, gated, clock = (np.asarray(found, dtype=float) for found in (launch, gated, clock))
+    measured = np.asarray(measured, dtype=int)
+    if gated.size != clock.size:
+        raise ValueError(f"{clock.size} clock edges for {gated.size} strobe edges")
+    if measured.size == 0 or measured.min() < 0 or measured.max() >= gated.size:
+        raise ValueError("measured pulses lie outside the strobe edges")
+    if np.any(clock <= gated):
+        raise ValueError("a clock edge comes before its strobe edge")
+    picked = gated[measured]
+    before = np.searchsorted(launch, picked) - 1
+    if np.any(before < 0):
+        raise ValueError("a measured edge has no launch before it")
+    source = launch[before]
+    if np.any(picked - source >= STROBE_PERIOD / 2):
+        raise ValueError("a measured edge lies more than half a period after its launch")
+    return clock[measured] - source
+
+
+def supply_sensitivity(base_s, raised_s, step):
+    """Mean delay change (ps) per % of supply, from the delays (s) of each edge before and after a relative step."""
+    base_s, raised_s = np.asarray(base_s, dtype=float), np.asarray(raised_s, dtype=float)
+    if base_s.shape != raised_s.shape or base_s.size == 0 or not np.all(np.isfinite(base_s + raised_s)):
+        raise ValueError("need finite delays of the same edges before and after the step")
+    if not 0 < abs(step) < 0.2:
+        raise ValueError(f"supply step {step} is not a small relative step")
+    return float(1e12 * np.mean(raised_s - base_s) / (100 * step))
 
 
 def path_samples(tables, anchors, aperture_ps=None):
-    """Each slicer's sampling instant for every setting, from the line tables and the path anchors."""
+    """Each slicer's sampling instant for every setting, from the line tables and the path anchors.
+
+    reference says where the instants are counted from: "launch" for the
+    strobe edge leaving the bench DRAM, "pad" for the edge at the pads.
+    """
     path_r, spread_r = compose_path(tables[0], anchors["rise"])
     path_f, spread_f = compose_path(tables[1], anchors["fall"])
     aperture = 0.0 if aperture_ps is None else float(aperture_ps)
+    reference = anchors.get("reference", "pad")
+    if reference not in ("launch", "pad"):
+        raise ValueError(f"unknown reference {reference!r}")
     return {"sample_r_ps": path_r + aperture, "sample_f_ps": path_f + aperture,
             "path_min_ps": float(min(path_r[0], path_f[0])), "aperture_ps": aperture,
-            "pullup_code": anchors["pullup_code"], "entry_offset_ps": max(abs(spread_r), abs(spread_f))}
+            "pullup_code": anchors["pullup_code"], "entry_offset_ps": max(abs(spread_r), abs(spread_f)),
+            "reference": reference}
+
+
+def load_shift(tables, anchors):
+    """Largest difference (ps) between the line's delay in the path deck and in the table at the anchors."""
+    shifts = []
+    for edge, table in (("rise", tables[0]), ("fall", tables[1])):
+        flat = np.asarray(table, dtype=float).reshape(-1)
+        for setting, delay in anchors[f"line_{edge}"].items():
+            shifts.append(delay - flat[setting])
+    if not shifts or not np.all(np.isfinite(shifts)):
+        raise ValueError("no line delays to compare at the anchors")
+    return float(max(shifts, key=abs))

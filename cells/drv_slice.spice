@@ -9,18 +9,19 @@ xpu_drv_p gpu pu_en vddq vddq sg13_lv_pmos w=6u l=0.13u ; strong, turns the wide
 xpu_drv_n gpu pu_en vss vss sg13_lv_nmos w=0.3u l=0.18u ; weak, slow turn-on
 
 * pull-up switch and legs
+* Base and legs set the trim's centre and span, so the trained codes keep five codes spare at each end.
 xpu_data cpu gpu vddq vddq sg13_lv_pmos w=84u l=0.13u ng=42 ; about 35 ohm, wide to narrow the corner spread
-xru_base cpu pad vss rppd w=2u l=1.99u ; 276 ohm, 40 units, always on
-xpu_leg4 dpu4 pu_code4 cpu vddq sg13_lv_pmos w=6.4u l=0.13u ng=3 ; 16 units, about 70 % of the leg
-xpu_leg3 dpu3 pu_code3 cpu vddq sg13_lv_pmos w=3.2u l=0.13u ng=2 ; binary weight
-xpu_leg2 dpu2 pu_code2 cpu vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ; binary weight
-xpu_leg1 dpu1 pu_code1 cpu vddq sg13_lv_pmos w=0.8u l=0.13u ng=1 ; binary weight
-xpu_leg0 dpu0 pu_code0 cpu vddq sg13_lv_pmos w=0.4u l=0.13u ng=1 ; unit, small for pad capacitance
-xru_leg4 dpu4 pad vss rppd w=1u l=0.538u ; 175 ohm, narrow for pad capacitance
-xru_leg3 dpu3 pad vss rppd w=0.5u l=0.538u ; 350 ohm
-xru_leg2 dpu2 pad vss rppd w=0.5u l=1.21u ; 700 ohm
-xru_leg1 dpu1 pad vss rppd w=0.5u l=2.56u ; 1.4 kohm
-xru_leg0 dpu0 pad vss rppd w=0.5u l=5.25u ; 2.8 kohm
+xru_base cpu pad vss rppd w=2u l=2.1u ; 305 ohm, always on, centres the trim
+xpu_leg4 dpu4 pu_code4 cpu vddq sg13_lv_pmos w=7.68u l=0.13u ng=3 ; 16 units, about 70 % of the leg
+xpu_leg3 dpu3 pu_code3 cpu vddq sg13_lv_pmos w=3.84u l=0.13u ng=2 ; binary weight
+xpu_leg2 dpu2 pu_code2 cpu vddq sg13_lv_pmos w=1.92u l=0.13u ng=1 ; binary weight
+xpu_leg1 dpu1 pu_code1 cpu vddq sg13_lv_pmos w=0.96u l=0.13u ng=1 ; binary weight
+xpu_leg0 dpu0 pu_code0 cpu vddq sg13_lv_pmos w=0.48u l=0.13u ng=1 ; unit, small for pad capacitance
+xru_leg4 dpu4 pad vss rppd w=1.2u l=0.538u ; 175 ohm, narrow for pad capacitance
+xru_leg3 dpu3 pad vss rppd w=0.6u l=0.538u ; 345 ohm
+xru_leg2 dpu2 pad vss rppd w=0.6u l=1.21u ; 630 ohm
+xru_leg1 dpu1 pad vss rppd w=0.6u l=2.56u ; 1.2 kohm
+xru_leg0 dpu0 pad vss rppd w=0.6u l=5.25u ; 2.4 kohm
 
 * pull-down gate drive
 * The pull-down switch sets both pad edges, so its gate is slowed by a resistor, which varies far
@@ -31,7 +32,7 @@ xrd_gate gpd_drv gpd vss rppd w=0.5u l=6.98u ; 3.7 kohm, RC sets the pad edges
 
 * pull-down switch and legs
 xpd_data cpd gpd vss vss sg13_lv_nmos w=28u l=0.13u ng=14 ; about 35 ohm, wide to narrow the corner spread
-xrd_base cpd pad vss rppd w=2u l=2.1u ; 290 ohm, 40 units, always on
+xrd_base cpd pad vss rppd w=2u l=1.99u ; 290 ohm, always on, centres the trim
 xpd_leg4 dpd4 pd_code4 cpd vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; 16 units, about 70 % of the leg
 xpd_leg3 dpd3 pd_code3 cpd vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; binary weight
 xpd_leg2 dpd2 pd_code2 cpd vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; binary weight

@@ -158,21 +158,33 @@ xm_bank7_n bank7 bank_on7 ref vss sg13_lv_nmos w=8u l=0.13u ; twice the tap swit
 xm_bank7_p bank7 bank_off7 ref vdd sg13_lv_pmos w=20u l=0.13u ng=3 ; twice the tap switch, fingers under 8u
 
 * reference decoupling
-xc_ref ref vss cap_cmim w=15u l=15u                        ; kickback under 1 mV against tap time constant
-xc_cancel clk ref cap_cmim w=2u l=2u                       ; cancels input pair kickback
+xc_ref ref vss cap_cmim w=15u l=15u                        ; small kick against tap time constant
+* No cancelling cap from clk: it kicked the reference during the very decision it
+* served, adding about 17 mV of offset and 1.3 mV of bow at typical. The mid nodes'
+* reset leaves a steady 2 to 6 mV on the reference instead, which training removes.
+
+* tail current from a mirror, switched off with the ladder
+* The input pair then runs at about the same overdrive from 0.55 V to VDDQ, so the
+* latch pair's share of the offset stays nearly linear in common mode. The mirror
+* draws from vdd only while tap63 is up, which adds nothing to the ladder current or to idle.
+xr_bias vdd bias vss rppd w=0.5u l=35u                     ; about 35 uA into the mirror at typical
+xm_bias bias bias bias_low vss sg13_lv_nmos w=2u l=0.3u    ; mirror input, same length as the tail
+xm_bias_on bias_low tap63 vss vss sg13_lv_nmos w=2u l=0.13u ; a few mV drop, gate on the ladder's top tap
+xc_bias bias vss cap_cmim w=10u l=10u                      ; holds the bias through the tail's clock edges
+xm_tail tail bias tail_low vss sg13_lv_nmos w=32u l=0.3u ng=4 ; 16 times the mirror input, short for headroom at 0.55 V
+xm_clock tail_low clk vss vss sg13_lv_nmos w=8u l=0.13u    ; switch under the mirror, little drop
 
 * StrongARM
-xm_tail tail clk vss vss sg13_lv_nmos w=4u l=0.13u         ; never limits the input pair
-xm_in_d mid_d din tail vss sg13_lv_nmos w=6u l=0.13u       ; resolves mV at 0.55 V common mode
-xm_in_r mid_r ref tail vss sg13_lv_nmos w=6u l=0.13u       ; same as din side
-xm_cross_nd out_d out_r mid_d vss sg13_lv_nmos w=2u l=0.13u ; regeneration
-xm_cross_nr out_r out_d mid_r vss sg13_lv_nmos w=2u l=0.13u ; regeneration
-xm_cross_pd out_d out_r vdd vdd sg13_lv_pmos w=2u l=0.13u  ; regeneration
-xm_cross_pr out_r out_d vdd vdd sg13_lv_pmos w=2u l=0.13u  ; regeneration
-xm_reset_od out_d clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; resets in half a period
-xm_reset_or out_r clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; resets in half a period
-xm_reset_md mid_d clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; clears memory of last bit
-xm_reset_mr mid_r clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; clears memory of last bit
+xm_in_d mid_d din tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ; low overdrive at the tail current
+xm_in_r mid_r ref tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ; same as din side
+xm_cross_nd out_d out_r mid_d vss sg13_lv_nmos w=3u l=0.3u ; 4.1 mV threshold sigma, half the minimum pair's
+xm_cross_nr out_r out_d mid_r vss sg13_lv_nmos w=3u l=0.3u ; same as din side
+xm_cross_pd out_d out_r vdd vdd sg13_lv_pmos w=3u l=0.2u   ; 2.8 mV threshold sigma, still fast at slow
+xm_cross_pr out_r out_d vdd vdd sg13_lv_pmos w=3u l=0.2u   ; same as din side
+xm_reset_od out_d clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; resets in half a period at slow
+xm_reset_or out_r clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; resets in half a period at slow
+xm_reset_md mid_d clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; within 11 mV of vdd at the next edge at slow, both sides alike
+xm_reset_mr mid_r clk vdd vdd sg13_lv_pmos w=1u l=0.13u    ; within 11 mV of vdd at the next edge at slow, both sides alike
 
 * output inverters, same load on both sides whatever the latch holds
 xm_set_n set out_d vss vss sg13_lv_nmos w=0.5u l=0.13u     ; light load on out_d

@@ -24,7 +24,7 @@ xinton_inv_n int_on int_on_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, stati
 xzqr_gate_p zqr_gpd zq_on_b vddq vddq sg13_lv_pmos w=0.3u l=0.13u ; small, static level
 xzqr_gate_n zqr_gpd zq_on_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, static level
 xpd_data_zqr zqr_cpd zqr_gpd vss vss sg13_lv_nmos w=28u l=0.13u ng=14 ; same as the slice
-xrd_base_zqr zqr_cpd zq vss rppd w=2u l=2.1u ; same as the slice
+xrd_base_zqr zqr_cpd zq vss rppd w=2u l=1.99u ; same as the slice
 xpd_leg4_zqr zqr_dpd4 pd_code4 zqr_cpd vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; same as the slice
 xpd_leg3_zqr zqr_dpd3 pd_code3 zqr_cpd vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; same as the slice
 xpd_leg2_zqr zqr_dpd2 pd_code2 zqr_cpd vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; same as the slice
@@ -40,7 +40,7 @@ xrd_leg0_zqr zqr_dpd0 zq vss rppd w=0.5u l=4.67u ; same as the slice
 xmdr_gate_p mdr_gpd int_on_b vddq vddq sg13_lv_pmos w=0.3u l=0.13u ; small, static level
 xmdr_gate_n mdr_gpd int_on_b vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, static level
 xpd_data_mdr mdr_cpd mdr_gpd vss vss sg13_lv_nmos w=28u l=0.13u ng=14 ; same as the slice
-xrd_base_mdr mdr_cpd mid vss rppd w=2u l=2.1u ; same as the slice
+xrd_base_mdr mdr_cpd mid vss rppd w=2u l=1.99u ; same as the slice
 xpd_leg4_mdr mdr_dpd4 pd_code4 mdr_cpd vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ; same as the slice
 xpd_leg3_mdr mdr_dpd3 pd_code3 mdr_cpd vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ; same as the slice
 xpd_leg2_mdr mdr_dpd2 pd_code2 mdr_cpd vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; same as the slice
@@ -56,17 +56,17 @@ xrd_leg0_mdr mdr_dpd0 mid vss rppd w=0.5u l=4.67u ; same as the slice
 xpur_gate_p pur_gpu int_on vddq vddq sg13_lv_pmos w=0.3u l=0.13u ; small, static level
 xpur_gate_n pur_gpu int_on vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, static level
 xpu_data_pur pur_cpu pur_gpu vddq vddq sg13_lv_pmos w=84u l=0.13u ng=42 ; same as the slice
-xru_base_pur pur_cpu mid vss rppd w=2u l=1.99u ; same as the slice
-xpu_leg4_pur pur_dpu4 pu_code4 pur_cpu vddq sg13_lv_pmos w=6.4u l=0.13u ng=3 ; same as the slice
-xpu_leg3_pur pur_dpu3 pu_code3 pur_cpu vddq sg13_lv_pmos w=3.2u l=0.13u ng=2 ; same as the slice
-xpu_leg2_pur pur_dpu2 pu_code2 pur_cpu vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ; same as the slice
-xpu_leg1_pur pur_dpu1 pu_code1 pur_cpu vddq sg13_lv_pmos w=0.8u l=0.13u ng=1 ; same as the slice
-xpu_leg0_pur pur_dpu0 pu_code0 pur_cpu vddq sg13_lv_pmos w=0.4u l=0.13u ng=1 ; same as the slice
-xru_leg4_pur pur_dpu4 mid vss rppd w=1u l=0.538u ; same as the slice
-xru_leg3_pur pur_dpu3 mid vss rppd w=0.5u l=0.538u ; same as the slice
-xru_leg2_pur pur_dpu2 mid vss rppd w=0.5u l=1.21u ; same as the slice
-xru_leg1_pur pur_dpu1 mid vss rppd w=0.5u l=2.56u ; same as the slice
-xru_leg0_pur pur_dpu0 mid vss rppd w=0.5u l=5.25u ; same as the slice
+xru_base_pur pur_cpu mid vss rppd w=2u l=2.1u ; same as the slice
+xpu_leg4_pur pur_dpu4 pu_code4 pur_cpu vddq sg13_lv_pmos w=7.68u l=0.13u ng=3 ; same as the slice
+xpu_leg3_pur pur_dpu3 pu_code3 pur_cpu vddq sg13_lv_pmos w=3.84u l=0.13u ng=2 ; same as the slice
+xpu_leg2_pur pur_dpu2 pu_code2 pur_cpu vddq sg13_lv_pmos w=1.92u l=0.13u ng=1 ; same as the slice
+xpu_leg1_pur pur_dpu1 pu_code1 pur_cpu vddq sg13_lv_pmos w=0.96u l=0.13u ng=1 ; same as the slice
+xpu_leg0_pur pur_dpu0 pu_code0 pur_cpu vddq sg13_lv_pmos w=0.48u l=0.13u ng=1 ; same as the slice
+xru_leg4_pur pur_dpu4 mid vss rppd w=1.2u l=0.538u ; same as the slice
+xru_leg3_pur pur_dpu3 mid vss rppd w=0.6u l=0.538u ; same as the slice
+xru_leg2_pur pur_dpu2 mid vss rppd w=0.6u l=1.21u ; same as the slice
+xru_leg1_pur pur_dpu1 mid vss rppd w=0.6u l=2.56u ; same as the slice
+xru_leg0_pur pur_dpu0 mid vss rppd w=0.6u l=5.25u ; same as the slice
 
 * reference at VDDQ/2
 xref_sw_p ref_top en_b vddq vddq sg13_lv_pmos w=20u l=0.13u ; width balances the lower switch to 0.4 mV at every corner

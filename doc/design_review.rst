@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Each row names the test or run that covers it, or says plainly that the test is not built yet.
+The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 34 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Each row names the test or run that covers it, or says plainly that the test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A sign-sign track on a flat level sits in a k/k+1 cycle, so quantisation alone puts the threshold up to 11.2 mV off.
      - high
      - Fixed windows averaged in fractional codes, only the midpoint rounded, budget split 6.2/3/4/1.5 mV, training on the lane's own waveform.
-     - The logic bench judges each slicer's trained threshold against the model's eye centre; ``make seeds`` runs threshold training over 200 model seeds (``doc/threshold_seeds.rst``). The slicer mismatch bench is not built yet.
+     - The logic bench judges each slicer's trained threshold against the model's eye centre; ``make seeds`` runs threshold training over 200 model seeds (``doc/threshold_seeds.rst``); the slicer mismatch bench (row slicer_threshold, 20 samples) trains on each sample's own read path and offsets and measures the threshold on transistors.
    * - 5
      - The read high level sits at the top tap, so a slicer with negative offset pins the upper track at code 63 with no flag.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The averaging share of the threshold budget is 3 mV, but the midpoint spread over 200 seeds was 1.55 mV (4.6 mV at 3 sigma) with 128-update windows.
      - medium
      - Windows of 384 updates. Over 200 model seeds the midpoint still spreads more than 3 mV at 3 sigma, because each phase of the neighbours' PRBS gives its own conditioned levels; open, and on the pending list.
-     - ``make seeds`` (``doc/threshold_seeds.rst``). The slicer mismatch bench is not built yet.
+     - ``make seeds`` (``doc/threshold_seeds.rst``) and the slicer mismatch bench, which splits each sample's error into rounding, estimate, pattern, offset bow and transistor parts. It found the upper track settling about 0.9 code below its median (on the pending list).
    * - 15
      - The threshold step takes about 857 clocks, not 600, because in about a third of the words the scheduled slicer has no qualifying bit and the counter waits.
      - low
@@ -122,3 +122,63 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - high
      - The tap decode moved into the logic, the lane decks use trapezoidal integration with KLU, the delay line is measured in one transient, and independent block simulations and the two lane decks run side by side.
      - ``doc/accuracy.rst`` (every decision, sampling instants within 7.4 ps, slicer input within 1.2 mV of a reference run at typical) and the CI time in the README. The per-bench CPU plan is not met yet (pending).
+   * - 23
+     - The slicer's offset was not linear in common mode: +6.3, +10.3 and +10.1 mV at 0.60, 0.85 and 1.10 V, 2.1 mV off the straight line, and a 10 mV threshold shift on the 2u x 0.13u latch pair moved it by 2.0, 5.0 and 13.0 mV (about 2.7 mV sigma that the threshold midpoint cannot cancel, against a 4 mV share). The cancelling capacitor ``xc_cancel`` kicked the reference during the decision it served.
+     - high
+     - A current-source tail (mirror 16:1, biased from VDD and switched off with the ladder), input pair 12u x 0.13u, latch pair 3u x 0.3u (NMOS) and 3u x 0.2u (PMOS), ``xc_cancel`` removed. Nominal bow 0.15, 0.30 and 0.73 mV at typical, slow and fast; bow sigma from the latch pair 1.1, 0.5 and 1.1 mV (from the sensitivity to a 10 mV shift and the kit's mismatch figures). Without the capacitor the reference sits 1.6 to 6.2 mV above its tap before the edge, of which 0.7 mV peak to peak depends on the data; the steady part is trained out.
+     - ``receiver.offset_walk`` (both slicers, one bisection a common mode) in development runs at the three corners; the model bench measures both slicers at three common modes in every build, and the slicer mismatch bench measures the residue on transistors (its transistor part stays within 0.27 mV).
+   * - 24
+     - A tap reached the reference through three transmission gates in series, 36.5 ns to 0.5 mV at typical from idle.
+     - medium
+     - Two gates (tap, then bank). The slowest code at slow is 15 (0.58 V), with a 4.31 ns time constant and 34.2 ns to 0.5 mV.
+     - An ac sweep of all 64 codes at slow and ``receiver.ladder_settling`` at code 15 (development runs); the Vref and termination bench from idle in every model build.
+   * - 25
+     - The strobe path was 816 ps long at typical at setting 0 (1135 ps at slow) against about 345 ps in the plan, so typical sampled two bits after its strobe edge and slow four.
+     - high
+     - The fine line now comes ahead of the coarse chain with four loaded nodes and a NAND tap mux, and dqs_rx and clkbuf were resized. The path from the pads is 666, 934 and 488 ps at typical, slow and fast, and slow samples two bits after its edge. The plan's 345 ps is not reached, because the MOS-gate loads switch with an on/off ratio of about 4, so 490 ps of range carries 160 to 190 ps of fixed delay. Open, on the pending list.
+     - ``dqs_delay`` prints ``path_pad_min_ps`` and the path's supply sensitivity ``path_vdd_ps_per_pct`` (-11.4, -16.7 and -8.0 ps per % in development runs).
+   * - 26
+     - The strobe benches used stand-ins: the delay-line deck drove the line from a kit buffer with 20 fF on clkbuf, and the path deck drove the pads with ideal ramps.
+     - high
+     - The path deck runs from the bench DRAM's launch through chan1, the pad capacitance and dqs_odt into both slicers, deser24 and div2. The line deck is driven by dqs_rx and loaded by div2; coarse steps close the strobe gate on a running strobe and reset div2 as the logic does, and edges are counted in and out. The table deck still leaves the slicers and deser24 off clkbuf (pending).
+     - ``dqs_delay`` prints ``line_load_shift_ps``, what the missing loads move the line by (0.4, -3.7 and 0.5 ps).
+   * - 27
+     - Every ladder unit (rppd 3u x 0.45u) broke the kit's minimum rppd length of 0.50 um.
+     - medium
+     - Units of 3.2u x 0.5u, the same 62 ohm, so taps, current (198, 179 and 218 uA) and settling are unchanged.
+     - ``tests/test_ladder.py`` (every rppd in the cells at least 0.50 um long, one string of 97 equal units, taps and current at typical in ngspice).
+   * - 28
+     - ZQ had too little trim range: slow trained the pull-up to code 3 of 31. The ZQ decks drove the replica's codes at VDDQ while the logic and the lane drive them at VDD, so with VDD at 1.14 V and VDDQ at 1.26 V the driver came out at 42.7 ohm.
+     - high
+     - Pull-up legs 20 % wider and both bases resized; every ZQ and driver deck drives codes at VDD. At least five codes to spare at the three locked and six crossed corners.
+     - ``zq`` prints ``pd_spare`` and ``pu_spare``; ``tests/test_driver.py`` holds the code supply; ``make crossed`` (``doc/corners.rst``).
+   * - 29
+     - The agreement row could not fail: the model's height came from an ideal-resistor read deck with no pad loading and no aggressors, taken at the eye's own centre. Moving the model's strobe path by 300 ps, its offsets to 60 mV or its crosstalk ten times left it at 330.496 mV.
+     - high
+     - The model's pulses come from the IP's own read end (I-V and capacitance of the pad at the trained codes with both slicers as load, ``bench/read_end.sp``). The figure is each slicer's eye at its trained sampling instants on the lane's own victim and neighbour streams, worse slicer, against the same figure on the lane's waveform.
+     - ``tests/test_bench.py``: a 100 ps strobe error, a halved model height and flipped offsets each move the figure past its row; a typical lane run gave 1.19 %.
+   * - 30
+     - The model was narrower than the specification: two aggressors, no byte, and noise (2 mV) and jitter (8 ps) written in. The statistical eye was 0.78125 UI wide at every corner.
+     - medium
+     - A byte-wide statistical eye (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7, each DQ with its own neighbours, DQS crosstalk as sampling jitter), slicer noise from a ``.noise`` run of the slicer's pair and strobe jitter from a supply-noise run of the strobe path (10 mV rms on VDD), each printed beside the figures.
+     - ``tests/test_stateye.py``; the model bench prints ``noise_rms_mv``, ``jitter_rms_ps`` and ``strobe_crosstalk_jitter_rms_ps`` at every corner.
+   * - 31
+     - The offset was measured on slicer_r only, at 0.7 VDDQ only, and given to both slicers; flipping its sign passed every test.
+     - medium
+     - Both slicers at three common modes in one walk, each applied at the common mode the slicer sees.
+     - ``tests/test_bench.py`` (flipped offsets move the agreement) and ``tests/test_model.py``.
+   * - 32
+     - The aperture was one measured delay used three ways, so an error in it could not show between lane and model.
+     - medium
+     - The sampling delay and the averaging window are separate model inputs, and the lane reports each slicer's clock crossing less the eye centre without any block value. The aperture bench gives no window yet (pending), and the lane's height instants still use the measured delay.
+     - Project row sampling_agreement holds ``lane.sample_error_ps`` at most 30 ps at every corner (10.7 ps in a typical lane run).
+   * - 33
+     - The model used the rising strobe arrival for the falling slicer too.
+     - medium
+     - The path deck measures each slicer's instant from its own launch edge through chan1, and the model follows the path's reference.
+     - ``tests/test_strobe.py``, ``tests/test_model.py``; sampling_agreement at every corner.
+   * - 34
+     - ``read_figures``, ``write_figures`` and the bench functions had no test, nor did re-centring, the no-window path or crosstalk that flips a decision.
+     - medium
+     - Tests on waveforms built in the test with known errors, eye height and width, a crosstalk case that flips a decision and the no-window path.
+     - ``tests/test_bench.py``, ``tests/test_measure.py``, ``tests/test_model.py``.

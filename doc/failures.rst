@@ -64,7 +64,7 @@ Switch junctions on the reference
    Two series switches per tap, all 64 landing on the reference, added about 0.9 pF. Eight wider bank switches now land on the reference instead.
 
 Slicer kickback residue
-   A 4 um input pair left 3.7 mV on the reference at the next decision, because the kick decays with the tap time constant. A small cap_cmim from clk to the reference injects the opposite charge on each edge, and the residue is 0.66 mV with both slicers.
+   A 4 um input pair left 3.7 mV on the reference at the next decision, because the kick decays with the tap time constant. A small cap_cmim from clk to the reference injected the opposite charge on each edge, and the residue was 0.66 mV with both slicers. That capacitor was later found to kick the reference during the decision it serves (about 17 mV of offset and 1.3 mV of bow on the current-source slicer), so it was removed; the steady kick it cancelled is trained out with the threshold.
 
 Slicer decisions followed the previous one
    With a NAND latch, an input 5 mV above the tap read as the previous decision. Inverters ahead of a NOR latch removed the dependence.
@@ -115,7 +115,7 @@ Coarse-slip case compared against a marginal sweep
    The case with a two-bit slip at a coarse step first compared its sweep with the cold run's, whose left window edge (setting 42 or 43) followed each run's own noise. It now runs the sweep twice without noise, with and without the slip, and compares those.
 
 Threshold spread set by the neighbours' phase (open)
-   Over 200 seeds of the typical model built from block benches, 384 averaged updates a track gave a midpoint spread of 3.72 mV (slicer_r) and 2.74 mV (slicer_f) at 3 sigma, against a 3 mV share (3.76 and 5.91 mV on the synthetic set). With the neighbours' PRBS7 phase held the averaging alone gives 2.45 and 2.31 mV. Each neighbour phase gives a fixed set of conditioned levels, so a longer window cannot remove it. The fractional midpoint also sits 5.4 to 6.5 mV below the eye centre, because the tracks find medians of the conditioned levels while the eye centre lies between their inner edges. Neither effect has a line in the threshold budget yet (see ``doc/threshold_seeds.rst``).
+   Over 200 seeds of the typical model built from block benches, 384 averaged updates a track gave a midpoint spread of 3.72 mV (slicer_r) and 2.74 mV (slicer_f) at 3 sigma, against a 3 mV share (3.76 and 5.91 mV on the synthetic set). With the neighbours' PRBS7 phase held the averaging alone gives 2.45 and 2.31 mV. Each neighbour phase gives a fixed set of conditioned levels, so a longer window cannot remove it. The fractional midpoint also sits 5.4 to 6.5 mV below the eye centre. The slicer mismatch bench puts this on the upper track, which settles about 0.9 code below its median, probably from the loop delay against the conditioned levels. Neither effect has a line in the threshold budget yet (see ``doc/threshold_seeds.rst``).
 
 Idle operating point on a latch's balance point
    In the Vref bench from idle, the operating point put slicer_r's output latch at its balance point (0.606 V on both sides), so the idle current read 39 uA instead of 5 nA at typical. A ``.nodeset`` was lost whenever ngspice fell back to gmin stepping, so the taps deck now holds the four latch outputs with ``.ic`` during the operating point.
@@ -152,3 +152,87 @@ Glitch through the coarse tap mux
 
 Read deck barely cheaper with the smaller slicer
    Removing the decoders and link switches brought the read deck only from 8.7 to 7.3 CPU s a bit, at 3.7 iterations a time point. Most of the saving came from trapezoidal integration with KLU (4.45 s a bit), which also sat closer to the reference run than gear.
+
+Slicer offset following the common mode
+   With a switch for a tail, the input pair's overdrive grew with the common mode, so latch-pair mismatch reached the input at 0.15 to 1.3 times its size across the range and bent the offset. A narrow resistive tail starved the pair at 0.55 V and a 16u x 0.5u mirror left 12 mV of offset at slow. The tail is now a 32u x 0.3u mirror (16:1) with a larger latch pair, and the bow is under 1 mV at every corner.
+
+Slicer bias from the top tap
+   Feeding the slicer's tail mirror from tap63 pushed the ladder's current to 272 uA, over the 250 uA limit. The mirror is fed from VDD through an rppd and switched by an NMOS whose gate is on tap63, so it draws nothing from the ladder and nothing in idle.
+
+Larger resets slowed the decision
+   Reset devices of 2 um slowed decisions at 0.55 V (8.9 mV offset and 1.25 mV bow at slow). They are back at 1 um, checked for a full reset of every node.
+
+Offset walk sampled its own kick
+   Sampling din at the clock crossing caught the slicer's own kick on din, so bisections looked inconsistent. The walk samples 100 ps before the edge.
+
+ngspice variables made after op
+   Variables created after ``op`` went into the op plot and were lost when the transient started. The walk switches to the const plot first (``setplot const``).
+
+Delay shift through a copied device wrapper
+   The kit's parameter file reads the wrapper's own parameters (such as pre_layout), so a copied wrapper with delvto failed. The copied wrapper declares them all.
+
+Binary delay bits worth more with segments on
+   With the thermometer segments and the binary bits on different stage pairs, the slower edge of the segment pair raised each bit's worth from 14 to 20 ps, which gave eight reversals at typical. Every code group is now split evenly over the same four nodes, so the delay follows the total load only.
+
+Strobe lost at slow with the loads on two nodes
+   At slow, coarse 1 code 31, the fine node never finished its swing and the line stalled. The loads are spread over four nodes.
+
+Uneven coarse steps through a transmission-gate mux
+   Unselected taps coupled into dout through the off gates, so the first coarse step was 500 ps against 390 ps for the others and delays depended on pulses elsewhere in the chain. A NAND a tap and a NAND4 hold the unselected branches constant.
+
+Slow code nets on the delay line
+   Code drivers of 4 um, carrying 2.5 times more channel charge on the new line, left the first pulse after a code step 37 ps off at coarse 3. The drivers are 10 um with a stronger decode, and the measured pulse waits 0.8 ns.
+
+Linear fill of the coarse offsets
+   Simulating 41 of the 128 settings and filling the coarse offsets linearly was 1.28 ps off the per-setting reference. A midpoint at code 16 of each coarse value and a parabola bring it to 0.64 ps.
+
+Supply step in every model build
+   A supply-step slot in the path deck cost about 45 CPU s in every model build. The sensitivity moved to a 9 s run on the line deck that only the dqs_delay bench makes, with a 1 ns tail so that the last clock edge is inside the run.
+
+ZQ codes at the wrong supply
+   The ZQ decision deck and the slice deck drove the codes and the step select at VDDQ, while the logic, the lane and the whole-driver deck drive them at VDD. With VDD at 1.14 V and VDDQ at 1.26 V the replicas trained stronger than the driver and the pull-down came out at 42.7 ohm. Every deck now drives codes at VDD, and a test holds it.
+
+No pull-up codes to spare at slow
+   The data switches' spread across corners took 21 to 23 of the 32 codes and the trims were off centre (slow pd 28, pu 3). Pull-up legs 20 % wider and resized bases leave at least five codes to spare at every locked and crossed corner, for about 14 fF more pad capacitance. Legs 10 % wider left only four at slow.
+
+Ladder units too short for the rules
+   The ladder's units were 0.45 um long, below the kit's 0.50 um minimum. They are 0.5 um long and 3.2 um wide, for the same 62 ohm a unit.
+
+Ideal termination in the read-pulse deck
+   The read-pulse deck ended the victim in an ideal 60 ohm with no pad loading, so the model's eye centre sat 10.6 ps early, and the strobe flight taken from a single-ended step was 42 ps late. The channel now ends in the IP's read end, measured at the trained codes as an I-V table and a capacitance, and the strobe flight comes from a toggling differential pair.
+
+Transistor read end too costly for the pulse deck
+   The pad and both slicers as transistors in the pulse deck would have cost about 545 CPU s. They are measured once in a small dc and ac deck (about 9 s), and the pulse deck uses the table.
+
+Noise of the whole slicer at its balance point
+   A ``.noise`` of the whole StrongARM with the clock held high found the only balanced dc state with the pair's drains at 16 mV, where the gain from din to the latch was 0.0135. The noise run now takes the cell's own tail and pair with the drains at the reset level and integrates over the sampling window.
+
+Time step in the strobe-jitter deck
+   At a 50 ps maximum step quiet clock edges wandered 2 to 5 ps a period. At 20 ps a quiet run holds 0.58 ps rms and the noisy result is within 0.2 ps of a 10 ps run.
+
+Quiet reference of the strobe-jitter deck
+   The first clock edges after the operating point sat 11 to 37 ps off the periodic phase, and the strobe lines' slow tail drifted quiet edges by about 7 ps a period. The pads are driven through 40 ohm with 200 ps edges, two edges are skipped, and quiet edges must agree within 1 ps; even and odd edges each have their own quiet phase because div2 loads them differently.
+
+Level grid next to the strobe
+   For a DQ beside the strobe, a positive fixed crosstalk from the strobe started the level grid above the base level, every pattern fell off it and the eye read as closed. The grid bounds now include zero, and a known-answer test on a clock neighbour holds it.
+
+Mismatch follows the deck order
+   The kit draws each device's mismatch in the order ngspice expands the netlist, so a slicer gets different mismatch in a deck that instantiates anything ahead of it. Every ladder and slicer deck of a mismatch sample instantiates the ladder and both slicers first, in the same order, and the bench fails unless the dc taps and each walk's taps agree within 0.2 mV.
+
+Threshold step alone timed out
+   Training only the threshold step from held codes ended in a threshold time-out, because the alignment step preloads the checker that the threshold step locks. The mismatch bench runs alignment and then threshold.
+
+Loose settings in the offset walk
+   Gear at reltol 1e-3 moved the offsets at the second and third common modes of a walk by up to 7.5 mV, and a 100 ps maximum step moved a decision by a bisection step. The mismatch bench walks one tap code at a time on trapezoidal integration at reltol 3e-4.
+
+Crossed-corner target on a fresh tree
+   The crossed-corner target wrote each run's log into build/signoff, which does not exist on a fresh tree, so every run failed before signoff started. The target creates the folder first.
+
+Offset walk without anchors
+   Testing the slicer's trip every cycle without an anchor cycle made the offsets read 0.3 to 0.45 mV low, because the previous decision is still in the latch. A test decided just below the trip after a zero also differs from one after an anchor 24 mV below (0.76 mV at one sample). Every test keeps an anchor 24 mV below the tap before it.
+
+Offset walk started too soon
+   With 6 running cycles before the first anchor instead of 10, one sample read 0.46 mV low at 0.55 V, because about 4.5 mV of kickback on the reference had not settled (the rest halves every cycle). The mismatch bench starts with 8 cycles.
+
+A larger step bought little in the walk
+   A 200 ps maximum step moved walk offsets by a bisection step and saved only 5 % of the time points, because the error estimate sets the step in the quiet stretches. About 88 % of a walk's time is device loading at 4.8 Newton iterations a time point, so only fewer cycles cut it, and none found held the accuracy. The walk stays at 50 ps and a sample costs about 158 CPU s.

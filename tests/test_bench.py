@@ -88,3 +88,323 @@ def test_code_lines_pins_match_the_read_deck():
     for line in lines:
         if line.split()[1].startswith(("tap_", "bank_")):
             assert line.split()[1] in pins
+
+
+# lane figures on waveforms built here
+
+from types import SimpleNamespace  # noqa: E402
+
+from birefdq import blocks, stimulus  # noqa: E402
+from birefdq.model import LinkModel  # noqa: E402
+from birefdq.prbs import prbs7  # noqa: E402
+
+UI = lane.UI
+PS = 1e-12
+ARRIVAL = 0.4e-9
+BIT0 = lane.READ_START + stimulus.DRAM_EDGE / 2 + ARRIVAL
+VDD = 1.2
+CORNER = SimpleNamespace(vdd=VDD, vddq=VDD, name="typical")
+TAPS = (1.2 * (0.35 + 0.65 * np.arange(64) / 63)).tolist()
+SLOPED = {"common_mode_v": [0.5, 1.0], "offset_mv": [40.0, -40.0]}
+CLOCK_PS = {"r": -30.0, "f": -50.0}
+
+
+def steps(t, changes, first):
+    """Levels that step to each (time, level) of changes, with 20 ps linear edges."""
+    times, values = [0.0], [first]
+    for at, level in changes:
+        times += [at - 10 * PS, at + 10 * PS]
+        values += [values[-1], level]
+    times.append(t[-1] + 1e-9)
+    values.append(values[-1])
+    return np.interp(t, times, values)
+
+
+def read_waves(flip=None):
+    """Read lane waves: PRBS7 at the slicer input with 100 ps rises and 300 ps falls, clocks and deserialiser."""
+    stop = lane.READ_START + (lane.LANE_BITS + 4) * UI
+    t = np.arange(0, stop, 2 * PS)
+    bits = prbs7(lane.LANE_BITS, stimulus.SEEDS["read"])
+
+    # rising crossings 50 ps and falling ones 150 ps after each boundary
+    times, values = [0.0], [1.2 if bits[0] else 0.48]
+    for index in range(1, bits.size):
+        if bits[index] != bits[index - 1]:
+            begin = BIT0 + index * UI
+            times += [begin, begin + (100 * PS if bits[index] else 300 * PS)]
+            values += [values[-1], 1.2 if bits[index] else 0.48]
+    times.append(stop)
+    values.append(values[-1])
+    waves = {"time": t, "din": np.interp(t, times, values)}
+
+    # the eye is open from 75 ps after each boundary to 75 ps after the next
+    centre = BIT0 + UI / 2 + 75 * PS
+    for slicer, first in (("r", 0), ("f", 1)):
+        rises = centre + CLOCK_PS[slicer] * PS + np.arange(first - 4, lane.LANE_BITS + 2, 2) * UI
+        changes = sorted([(at, VDD) for at in rises] + [(at + UI, 0.0) for at in rises])
+        waves[f"clk_{slicer}"] = steps(t, changes, 0.0)
+
+    # clkout edge k presents bits 4k + 9 to 4k + 12
+    edges = BIT0 + lane.DESER_LATENCY + (4 * np.arange(40) + 9) * UI
+    edges = edges[edges < stop - 100 * PS]
+    clock = sorted([(at, VDD) for at in edges] + [(at + 2 * UI, 0.0) for at in edges])
+    waves["clkout"] = steps(t, clock, 0.0)
+    sent = np.resize(prbs7(127, stimulus.SEEDS["read"]), 4 * edges.size + 16)
+    for lane_bit in range(4):
+        levels = [VDD * float(sent[4 * k + 9 + lane_bit]) for k in range(edges.size)]
+        if flip is not None and lane_bit == flip[1]:
+            levels[flip[0]] = VDD - levels[flip[0]]
+        waves[f"q{lane_bit}"] = steps(t, [(at - 200 * PS, level) for at, level in zip(edges, levels)], 0.0)
+
+    waves["i_vdd_rd"] = np.full(t.size, -1e-3)
+    waves["i_vddq_rd"] = np.full(t.size, -2e-3)
+    waves["i_vdd_dqs"] = np.full(t.size, -8e-3)
+    waves["i_vddq_dqs"] = np.zeros(t.size)
+    return waves, edges.size
+
+
+def read_inputs(offset_r=SLOPED):
+    return {"channel": {"strobe_arrival_s": ARRIVAL}, "ladder": {"tap_v": TAPS},
+            "slicer": {"offset_mv": {"r": offset_r, "f": 0.0}, "delay_ps": 40.0, "window_ps": 0.0}}
+
+
+CODES = {"pu_code": 18, "pd_code": 14, "tap_r": 34, "tap_f": 34, "setting": 77}
+
+
+def test_read_figures_of_a_known_lane():
+    waves, words = read_waves()
+    read = lane.read_figures(waves, read_inputs(), CORNER, CODES)
+    assert read["errors"] == 0 and read["compared"] == 4 * words
+    assert read["eye"]["height_v"] == pytest.approx(0.72, abs=1e-3)
+    assert read["eye"]["width_ui"] == pytest.approx(1 - 100 * PS / UI, abs=0.01)
+    assert read["eye"]["centre_phase_s"] == pytest.approx(UI / 2 + 75 * PS, abs=3 * PS)
+    for slicer in "rf":
+        assert read["clock_offsets"][slicer] == pytest.approx(CLOCK_PS[slicer] * PS, abs=2 * PS)
+        assert read["offsets"][slicer] == pytest.approx((CLOCK_PS[slicer] + 40) * PS, abs=2 * PS)
+        assert read["heights"][slicer]["raw_height_v"] == pytest.approx(0.72, abs=1e-3)
+        assert read["heights"][slicer]["first"] >= lane.SETTLE_BITS
+    assert read["heights"]["r"]["first"] % 2 == 0 and read["heights"]["f"]["first"] % 2 == 1
+
+    # slicer_r sees -40 mV on its ones and +14.32 mV on its zeros against tap 34
+    assert read["heights"]["r"]["height_v"] == pytest.approx(0.72 + 54.32e-3, abs=0.2e-3)
+    assert read["heights"]["f"]["height_v"] == pytest.approx(0.72, abs=1e-3)
+    assert read["energy"] == pytest.approx(1.2 * 3e-3 * UI + 1.2 * 8e-3 * UI / 8, rel=1e-3)
+
+
+def test_read_figures_count_a_wrong_bit_and_a_missing_clock():
+    waves, _ = read_waves(flip=(5, 2))
+    assert lane.read_figures(waves, read_inputs(), CORNER, CODES)["errors"] == 1
+    waves["clk_f"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        lane.read_figures(waves, read_inputs(), CORNER, CODES)
+
+
+def test_write_figures_of_a_known_lane():
+    t = np.arange(0, lane.WRITE_START + (lane.LANE_BITS + 4) * UI, 2 * PS)
+    bits = prbs7(lane.LANE_BITS, stimulus.SEEDS["write"])
+    # the DRAM pad two UI behind the phase windows
+    points = np.array(lane.stimulus.pwl(bits, UI, 100 * PS, 0.5, 1.2, lane.WRITE_START + 2 * UI))
+    waves = {"time": t, "dram_w": np.interp(t, points[:, 0], points[:, 1])}
+    write = lane.write_figures(waves, CORNER)
+    assert write["errors"] == 0 and write["compared"] == lane.LANE_BITS - lane.SETTLE_BITS - 6
+    assert write["phase"] == pytest.approx(UI / 2 + 50 * PS, abs=5 * PS)
+
+    # one bit held low for a UI
+    late = lane.WRITE_START + (2 + 40.5) * UI
+    waves["dram_w"] = np.where(np.abs(t - late) < UI / 2 - 60 * PS, 0.5, waves["dram_w"])
+    assert lane.write_figures(waves, CORNER)["errors"] == (1 if bits[40] else 0)
+
+
+# model against lane
+
+def triangle_inputs(offset=0.0):
+    """Pulse that rises and falls over a whole UI each, so 100 ps off the centre loses a quarter of the eye."""
+    t = np.arange(0, 8e-9, 5 * PS)
+    arrival = 1e-9
+    rise = np.clip((t - arrival) / UI, 0, 1)
+    fall = np.clip((t - arrival - UI) / UI, 0, 1)
+    pulse = 0.72 * (rise - fall)
+    code = np.arange(32)
+    return {
+        "driver": {"pu_ohm": (345 - 5.8 * code).tolist(), "pd_ohm": (330 - 5.6 * code).tolist()},
+        "zq": {"pd": (code < 17).astype(int).tolist(), "pu": lambda pd_code: (code < 19).astype(int), "sense": 1},
+        "ladder": {"tap_v": TAPS},
+        "slicer": {"offset_mv": {"r": offset, "f": offset}, "delay_ps": 40.0, "window_ps": 0.0},
+        "dqs_path": {"sample_r_ps": (127 + 25.0 * np.arange(128)).tolist(),
+                     "sample_f_ps": (127 + 25.0 * np.arange(128)).tolist()},
+        "channel": {"t": t, "victim": 0.48 + pulse, "base_v": 0.48,
+                    "neighbours": [0.02 * pulse / 0.72, -0.01 * pulse / 0.72], "strobe_arrival_s": arrival},
+    }
+
+
+def lane_of(model, codes, slicer_inputs):
+    """What the lane's figures would be if the lane were exactly this model."""
+    victim, aggressors = bench.lane_streams()
+    t = np.arange(0, (lane.LANE_BITS + 2) * UI, 2 * PS)
+    din = model.waveform(victim, t, aggressors)
+    instants = {}
+    for slicer in "rf":
+        edges = np.arange(0 if slicer == "r" else 1, lane.LANE_BITS, 2) * UI
+        found = edges + model.sample_delay(slicer, codes["setting"])
+        instants[slicer] = found[found < t[-1]]
+    _, tables = lane.slicer_parts(slicer_inputs)
+    taps = {slicer: model.tap_v[codes[f"tap_{slicer}"]] for slicer in "rf"}
+    heights = lane.slicer_heights(t, din, instants, 0.0, model.pattern_eye()["centre_s"], victim, taps, tables,
+                                  lane.SETTLE_BITS)
+    return {"heights": heights,
+            "clock_offsets": {slicer: model.sampling(slicer, codes["setting"])["clock_less_centre_s"]
+                              for slicer in "rf"}}
+
+
+@pytest.fixture
+def truth():
+    inputs = triangle_inputs(SLOPED)
+    model = LinkModel.from_dict(inputs)
+    setting = min(range(128), key=lambda value: abs(model.sampling("r", value)["less_centre_s"]))
+    codes = {"setting": setting, "tap_r": 34, "tap_f": 34}
+    return model, codes, lane_of(model, codes, inputs["slicer"])
+
+
+def test_model_that_is_the_lane_agrees(truth):
+    model, codes, read = truth
+    match = bench.agreement(model, codes, read)
+    assert match["error_pct"] < 0.5
+    assert match["sample_error_s"] < 1 * PS
+    assert match["lane_height_v"] == pytest.approx(0.69 + 54.32e-3, abs=0.03)
+
+
+@pytest.mark.parametrize("shift_ps", [100.0, -100.0])
+def test_strobe_timing_off_by_100_ps_fails_the_row(truth, shift_ps):
+    _, codes, read = truth
+    inputs = triangle_inputs(SLOPED)
+    for slicer in "rf":
+        inputs["dqs_path"][f"sample_{slicer}_ps"] = (np.asarray(inputs["dqs_path"][f"sample_{slicer}_ps"])
+                                                    + shift_ps).tolist()
+    match = bench.agreement(LinkModel.from_dict(inputs), codes, read)
+    assert match["error_pct"] > 20
+    assert match["sample_error_s"] == pytest.approx(abs(shift_ps) * PS, abs=1 * PS)
+
+
+def test_halved_model_height_fails_the_row(truth):
+    _, codes, read = truth
+    inputs = triangle_inputs(SLOPED)
+    channel = inputs["channel"]
+    channel["victim"] = channel["base_v"] + 0.5 * (np.asarray(channel["victim"]) - channel["base_v"])
+    assert bench.agreement(LinkModel.from_dict(inputs), codes, read)["error_pct"] > 40
+
+
+def test_flipped_offset_sign_moves_the_agreement(truth):
+    _, codes, read = truth
+    flipped = {"common_mode_v": SLOPED["common_mode_v"], "offset_mv": [-40.0, 40.0]}
+    match = bench.agreement(LinkModel.from_dict(triangle_inputs(flipped)), codes, read)
+    # 54 mV each way on each slicer's eye
+    assert match["error_pct"] > 10
+
+
+def test_model_figures_print_the_model_side(capsys):
+    model = LinkModel.from_dict(triangle_inputs())
+    codes = {"pd_code": 14, "pu_code": 18, "tap_r": 34, "tap_f": 34, "setting": 40, "slip": 0}
+    cold = {"codes": codes, "cold_training_wclk": 3000, "steps_wclk": {"zq_pd": 216}}
+    wake = {"wait_wclk": 4, "parts": {"tap_r34": 20e-9}, "idle_current_ua": 0.03}
+    bench.model_figures(model, cold, wake, {"idle_exit_wclk": 20}, ["zq_pd:trim_end"], statistical=False)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    timing = model.sampling("f", 40)
+    assert float(printed["model_clock_f_offset_ps"]) == pytest.approx(1e12 * timing["clock_less_centre_s"], abs=1e-3)
+    assert float(printed["model_sample_f_offset_ps"]) - float(printed["model_clock_f_offset_ps"]) == pytest.approx(
+        40.0, abs=1e-3)
+    assert float(printed["model_sample_eye_r_mv"]) == pytest.approx(
+        1e3 * bench.model_heights(model, codes)["r"], abs=1e-3)
+    assert printed["training_flags"] == "1" and printed["idle_exit_wclk"] == "20"
+
+
+# block results as the model takes them
+
+def test_offset_tables_from_each_shape():
+    modes = [0.55, 0.84, 1.1]
+    both = blocks.offset_tables({"r": [1.0, 2.0, 3.0], "f": [-1.0, -2.0, -3.0]}, modes)
+    assert both["f"] == {"common_mode_v": modes, "offset_mv": [-1.0, -2.0, -3.0]}
+    walk = blocks.offset_tables({"codes": [16, 40, 61], "offset_mv": {"r": [1.0, 2.0, 3.0], "f": [-1.0, -2.0, -3.0]}},
+                                modes)
+    assert walk == both
+    pairs = blocks.offset_tables([(1.0, -1.0), (2.0, -2.0), (3.0, -3.0)], modes)
+    assert pairs == both
+    alone = blocks.offset_tables([1.0, 2.0, 3.0], modes)
+    assert alone["r"] == alone["f"] == both["r"]
+    with pytest.raises(ValueError):
+        blocks.offset_tables([1.0, 2.0], modes)
+    with pytest.raises(ValueError):
+        blocks.offset_tables({"r": [1.0, 2.0, float("nan")], "f": [1.0, 2.0, 3.0]}, modes)
+    with pytest.raises(KeyError):
+        blocks.offset_tables({"r": [1.0, 2.0, 3.0]}, modes)
+
+
+def test_aperture_parts_from_each_shape():
+    assert blocks.aperture_parts(41.8) == (41.8, 0.0)
+    assert blocks.aperture_parts({"delay_ps": 30.0, "window_ps": 12.0}) == (30.0, 12.0)
+    with pytest.raises((KeyError, TypeError, ValueError)):
+        blocks.aperture_parts({"window_ps": 12.0})
+
+
+@pytest.mark.parametrize("lane_r, lane_f", [(0.30, 0.50), (0.50, 0.30)])
+def test_agreement_takes_the_worse_slicer_on_each_side(truth, lane_r, lane_f):
+    model, codes, read = truth
+    read = {"clock_offsets": read["clock_offsets"],
+            "heights": {slicer: dict(read["heights"][slicer], height_v=value)
+                        for slicer, value in (("r", lane_r), ("f", lane_f))}}
+    inputs = triangle_inputs(SLOPED)
+    inputs["slicer"]["offset_mv"]["f" if lane_r < lane_f else "r"] = 0.0
+    match = bench.agreement(LinkModel.from_dict(inputs), codes, read)
+    assert match["lane_height_v"] == pytest.approx(0.30)
+    assert match["model_height_v"] == pytest.approx(min(match["model_heights_v"].values()))
+    assert match["model_heights_v"]["r"] != pytest.approx(match["model_heights_v"]["f"], abs=0.02)
+    assert match["error_pct"] == pytest.approx(100 * (match["model_height_v"] - 0.30) / 0.30)
+
+
+@pytest.mark.parametrize("skew", [-1, 1])
+def test_lane_heights_find_the_bits_when_the_centre_sits_in_a_neighbouring_interval(skew):
+    waves, _ = read_waves()
+    t, din = waves["time"], waves["din"]
+    centre = BIT0 + UI / 2 + 75 * PS
+    instants = {"r": centre + np.arange(lane.SETTLE_BITS, 140, 2) * UI,
+                "f": centre + np.arange(lane.SETTLE_BITS + 1, 140, 2) * UI}
+    sent = prbs7(lane.LANE_BITS, stimulus.SEEDS["read"])
+    taps = {"r": TAPS[34], "f": TAPS[34]}
+    tables = {"r": ([0.0], [0.0]), "f": ([0.0], [0.0])}
+    plain = lane.slicer_heights(t, din, instants, BIT0, UI / 2 + 75 * PS, sent, taps, tables, lane.SETTLE_BITS)
+    skewed = lane.slicer_heights(t, din, instants, BIT0 + skew * UI, UI / 2 + 75 * PS, sent, taps, tables,
+                                 lane.SETTLE_BITS)
+    for slicer in "rf":
+        assert plain[slicer]["height_v"] == pytest.approx(0.72, abs=1e-3)
+        assert skewed[slicer]["height_v"] == pytest.approx(0.72, abs=1e-3)
+        assert skewed[slicer]["first"] == plain[slicer]["first"]
+
+
+def test_model_figures_without_wake_up_leave_out_the_idle_figures(capsys):
+    model = LinkModel.from_dict(triangle_inputs())
+    codes = {"pd_code": 14, "pu_code": 18, "tap_r": 34, "tap_f": 34, "setting": 40, "slip": 0}
+    cold = {"codes": codes, "cold_training_wclk": 3000, "steps_wclk": {"zq_pd": 216}}
+    bench.model_figures(model, cold, None, None, [], statistical=False)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert "idle_exit_wclk" not in printed and "idle_current_ua" not in printed
+    assert printed["cold_training_wclk"] == "3000" and printed["training_flags"] == "0"
+
+
+def test_a_flagged_zq_stops_the_model_before_the_other_blocks(monkeypatch):
+    ran = []
+    monkeypatch.setattr(bench, "zq_tables", lambda: {"pd": [], "pu": None, "sense": 1})
+    monkeypatch.setattr(bench, "train_zq", lambda vddq, zq: ({"pd_code": 0, "pu_code": 0}, {}, ["zq_pd:trim_end"]))
+    monkeypatch.setattr(bench, "block_measurements", lambda **options: ran.append(options))
+    with pytest.raises(bench.ZqFlagged) as error:
+        bench.build_model(stop_on_flags=True)
+    assert error.value.flags == ["zq_pd:trim_end"] and ran == []
+
+
+def test_model_bench_prints_the_flags_of_a_flagged_zq(monkeypatch, capsys):
+    def flagged(**options):
+        raise bench.ZqFlagged({"pd_code": 0, "pu_code": 31}, ["zq_pd:timeout", "zq_pd:trim_end"])
+
+    monkeypatch.setattr(bench, "trained_model", flagged)
+    bench.model_bench()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["training_flags"] == "2" and printed["pu_code"] == "31"
+    assert "cold_training_wclk" not in printed

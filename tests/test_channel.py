@@ -205,7 +205,7 @@ def flat_top(result):
 @pytest.mark.parametrize("r_term, r_drive", [(60.0, 40.0), (40.0, 60.0)])
 def test_read_pulses_settle_to_nodal_levels(tmp_path, r_term, r_drive):
     case = CASES / "resistive_chan3.spice"
-    result = channel.read_pulses(tmp_path, r_term, r_drive, vddq=1.2, stop=3e-9, channel=case)
+    result = channel.read_pulses(tmp_path, r_term, r_drive, vddq=1.2, stop=11e-9, channel=case, neighbour_ohm=r_term)
     low = resistive_levels("far", [], r_drive, r_drive, r_term)[1]
     at = flat_top(result)
     assert result["base"] == pytest.approx(low, abs=1e-6)
@@ -214,7 +214,72 @@ def test_read_pulses_settle_to_nodal_levels(tmp_path, r_term, r_drive):
     assert at("fext3") == pytest.approx(resistive_levels("far", [2], r_drive, r_drive, r_term)[1] - low, abs=1e-5)
     assert at("fext1") != pytest.approx(at("fext3"), abs=1e-3)
     assert result["strobe_delay"] == pytest.approx(0.0, abs=2e-12)
+    assert result["strobe_fall_delay"] == pytest.approx(0.0, abs=2e-12)
     assert result["time"][1] - result["time"][0] == pytest.approx(1e-12)
+
+
+def resistor_table(ohms, vddq=1.2):
+    """A pad that draws (v - VDDQ) / ohms, in the form read_end gives, with 50 fF on each pad."""
+    volts = np.round(np.arange(-0.2, vddq + 0.3001, 0.02), 6)
+    amps = (volts - vddq) / ohms
+    return {"v": volts, "dq_a": amps, "dqs_a": amps, "dq_f": 50e-15, "dqs_f": 50e-15}
+
+
+def test_read_end_table_draws_like_the_resistor_it_describes(tmp_path):
+    case = CASES / "resistive_chan3.spice"
+    ideal = channel.read_pulses(tmp_path / "ideal", 60.0, vddq=1.2, stop=11e-9, channel=case)
+    table = channel.read_pulses(tmp_path / "table", resistor_table(60.0), vddq=1.2, stop=11e-9, channel=case)
+    assert table["base"] == pytest.approx(ideal["base"], abs=1e-4)
+    assert table["pulse"].max() == pytest.approx(ideal["pulse"].max(), rel=0.03)
+    # the pad capacitance slows the edge a little, never speeds it
+    assert table["strobe_delay"] >= ideal["strobe_delay"] - 0.5e-12
+    assert table["strobe_delay"] - ideal["strobe_delay"] < 10e-12
+    # a pad that draws the other way would end far from the divider's level
+    backwards = resistor_table(60.0)
+    backwards["dq_a"] = -backwards["dq_a"]
+    flipped = channel.read_pulses(tmp_path / "flipped", backwards, vddq=1.2, stop=11e-9, channel=case)
+    assert abs(flipped["base"] - ideal["base"]) > 0.1
+
+
+def test_read_pulses_refuse_a_bad_termination(tmp_path):
+    for bad in (0.0, -60.0, float("nan")):
+        with pytest.raises(ValueError):
+            channel.read_pulses(tmp_path, bad, vddq=1.2, stop=11e-9, channel=CASES / "resistive_chan3.spice")
+
+
+def strobe_pads(rise_ps, fall_ps, count=16, step=1e-12):
+    """Strobe pads toggling every UI from 1 ns, the rising crossing rise_ps and the falling fall_ps after launch."""
+    time = np.arange(0, 1e-9 + (count + 3) * channel.UI, step)
+    launches = 1e-9 + np.arange(count) * channel.UI
+    flights = np.where(np.arange(count) % 2 == 0, rise_ps, fall_ps) * 1e-12
+    crossings = launches + flights
+    level = np.zeros_like(time)
+    for index, at in enumerate(crossings):
+        level = np.where(time >= at, 1.0 if index % 2 == 0 else -1.0, level)
+    smooth = np.convolve(level, np.ones(41) / 41, mode="same")
+    return time, 0.84 + 0.3 * smooth, 0.84 - 0.3 * smooth, launches
+
+
+def test_strobe_arrivals_tell_rise_from_fall():
+    time, pad_t, pad_c, launches = strobe_pads(357.0, 350.0)
+    found = channel.strobe_arrivals(time, pad_t, pad_c, launches)
+    assert found["rise"] == pytest.approx(357e-12, abs=1.5e-12)
+    assert found["fall"] == pytest.approx(350e-12, abs=1.5e-12)
+    swapped = channel.strobe_arrivals(time, pad_c, pad_t, launches[1:])
+    assert swapped["rise"] == pytest.approx(350e-12, abs=1.5e-12)
+
+
+def test_strobe_arrivals_refuse_lost_or_wandering_edges():
+    time, pad_t, pad_c, launches = strobe_pads(357.0, 350.0)
+    with pytest.raises(SimulationError):
+        channel.strobe_arrivals(time, pad_t, pad_c, np.concatenate([launches, launches[-1:] + 2 * channel.UI]))
+    with pytest.raises(SimulationError):
+        channel.strobe_arrivals(time, pad_t, pad_c, launches + 0.5e-9)
+    with pytest.raises(SimulationError):
+        channel.strobe_arrivals(time, np.full_like(time, 0.84), np.full_like(time, 0.84), launches)
+    wander = launches + np.where(np.arange(launches.size) > 8, 30e-12, 0.0)
+    with pytest.raises(SimulationError):
+        channel.strobe_arrivals(time, pad_t, pad_c, wander)
 
 
 @pytest.mark.parametrize("r_up, r_down", [(34.0, 48.0), (48.0, 34.0)])
@@ -227,3 +292,14 @@ def test_write_pulses_settle_to_nodal_levels(tmp_path, r_up, r_down):
     assert at("pulse") == pytest.approx(resistive_levels("near", [1], r_up, r_down, 60.0)[4] - low, abs=1e-5)
     assert at("fext3") == pytest.approx(resistive_levels("near", [2], r_up, r_down, 60.0)[4] - low, abs=1e-5)
     assert at("fext1") == pytest.approx(resistive_levels("near", [0], r_up, r_down, 60.0)[4] - low, abs=1e-5)
+
+
+def test_read_end_of_the_ip_terminates_near_60_ohm(tmp_path):
+    end = channel.read_end(tmp_path, 18, 14, vdd=1.2, vddq=1.2)
+    # the pull-ups source current below VDDQ and sink it above
+    at = lambda volts: float(np.interp(volts, end["v"], end["dq_a"]))  # noqa: E731
+    assert (0.84 - 1.2) / at(0.84) == pytest.approx(60.0, rel=0.1)
+    assert at(1.3) > 0
+    assert float(np.interp(0.84, end["v"], end["dqs_a"])) == pytest.approx(at(0.84), rel=0.05)
+    # six slices and two slicers on the DQ pad, four slices and dqs_rx on the DQS pad
+    assert 0.1e-12 < end["dqs_f"] < end["dq_f"] < 1e-12

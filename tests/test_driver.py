@@ -4,6 +4,7 @@ import pytest
 from birefdq import driver, spice
 
 CASES = spice.ROOT / "tests" / "cases"
+BENCH = spice.ROOT / "bench"
 
 
 # codes
@@ -18,6 +19,17 @@ def test_bits_msb_first():
 def test_bits_out_of_range(code):
     with pytest.raises(ValueError):
         driver.bits(code)
+
+
+def test_codes_to_spare_from_the_nearer_end():
+    assert [driver.codes_to_spare(code) for code in (0, 3, 6, 19, 25, 28, 31)] == [0, 3, 6, 12, 6, 3, 0]
+    assert driver.codes_to_spare(np.int64(12)) == 12
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.5, True, "7"])
+def test_codes_to_spare_refuses_bad_codes(code):
+    with pytest.raises(ValueError):
+        driver.codes_to_spare(code)
 
 
 # impedance
@@ -152,6 +164,13 @@ def test_zq_replicas_match_slice_legs():
         tags = ("pur",) if name.startswith(("xpu", "xru")) else ("zqr", "mdr")
         for tag in tags:
             assert replica[f"{name}_{tag}"] == slice_legs[name], f"{name}_{tag}"
+
+
+@pytest.mark.parametrize("deck", ["driver_slice.sp", "driver_whole.sp", "driver_edge.sp", "driver_serial.sp",
+                                  "zq_decisions.sp"])
+def test_codes_at_the_logic_supply(deck):
+    # the logic drives codes and enables from VDD, which may lie apart from VDDQ
+    assert "vhigh hi 0 'vdd'" in (BENCH / deck).read_text().splitlines()
 
 
 def test_zq_sense_follows_code_switches():

@@ -399,3 +399,47 @@ def test_write_decisions_reject_garbled_input():
     bad[3] = np.nan
     with pytest.raises(ValueError):
         measure.write_eye_decisions(t, bad, UI, 0.0, 100)
+
+
+# Eye at sampling instants
+
+def test_sampled_height_is_lowest_one_less_highest_zero():
+    levels = [1.10, 0.50, 1.02, 0.61, 1.15]
+    assert measure.sampled_height(levels, [1, 0, 1, 0, 1]) == pytest.approx(1.02 - 0.61)
+    # the same levels on swapped bits give a closed eye
+    assert measure.sampled_height(levels, [0, 1, 0, 1, 0]) == pytest.approx(0.50 - 1.15)
+
+
+@pytest.mark.parametrize("levels, bits", [
+    ([1.0, 0.5], [1, 1]),
+    ([1.0, 0.5], [0, 0]),
+    ([1.0, 0.5, 0.7], [1, 0]),
+    ([1.0, float("nan")], [1, 0]),
+    ([1.0, 0.5], [1, 2]),
+    ([1.0, 0.5], "10"),
+])
+def test_sampled_height_rejects_garbled_input(levels, bits):
+    with pytest.raises(ValueError):
+        measure.sampled_height(levels, bits)
+
+
+def test_slicer_referred_takes_offset_at_each_common_mode():
+    table = ([0.5, 1.0], [40.0, -40.0])
+    # a one at 1.2 V against a tap at 0.84 V sees 1.02 V, beyond the table's top; a zero at 0.48 V sees 0.66 V
+    seen = measure.slicer_referred([1.2, 0.48], 0.84, *table)
+    assert seen == pytest.approx([1.2 + 0.040, 0.48 - 0.0144], abs=1e-6)
+    flipped = measure.slicer_referred([1.2, 0.48], 0.84, table[0], [-40.0, 40.0])
+    assert flipped == pytest.approx([1.2 - 0.040, 0.48 + 0.0144], abs=1e-6)
+    assert measure.slicer_referred([0.7], 0.84, [0.0], [5.0]) == pytest.approx([0.695])
+
+
+@pytest.mark.parametrize("tap, modes, offsets", [
+    (0.84, [1.0, 0.5], [0.0, 1.0]),
+    (0.84, [0.5, 1.0], [0.0]),
+    (0.84, [], []),
+    (float("nan"), [0.5], [1.0]),
+    (0.84, [0.5, 1.0], [0.0, float("inf")]),
+])
+def test_slicer_referred_rejects_garbled_input(tap, modes, offsets):
+    with pytest.raises(ValueError):
+        measure.slicer_referred([0.7, 0.9], tap, modes, offsets)

@@ -152,6 +152,9 @@ def garble(path, value):
     (("ladder", "tap_v"), [0.5] * 64),
     (("slicer", "offset_mv"), {"r": 1.0}),
     (("slicer", "aperture_ps"), "wide"),
+    (("slicer", "delay_ps"), 900.0),
+    (("slicer", "delay_ps"), "late"),
+    (("channel", "strobe_fall_arrival_s"), -1e-9),
     (("dqs_path", "sample_f_ps"), [float("nan")] * 128),
     (("channel", "t"), np.arange(0, 8e-9, 5e-12) ** 1.01),
     (("channel", "base_v"), 0.0),
@@ -188,3 +191,104 @@ def test_bad_bits_and_settings_raise():
     inputs["zq"]["pu"] = {"0": [1] * 32}
     with pytest.raises(ModelInputError):
         LinkModel.from_dict(inputs).zq_decision("pu", 5, 3)
+
+
+# slicer timing, offsets and the eye each slicer sees
+
+TAP34_V = 1.2 * (0.35 + 0.65 * 34 / 63)
+SLOPED = {"common_mode_v": [0.5, 1.0], "offset_mv": [40.0, -40.0]}
+
+
+def test_offset_table_is_taken_at_the_common_mode_the_slicer_sees():
+    inputs = ideal_inputs()
+    inputs["slicer"]["offset_mv"] = {"r": SLOPED, "f": {"common_mode_v": [0.5, 1.0], "offset_mv": [-40.0, 40.0]}}
+    model = LinkModel.from_dict(inputs)
+    # a zero at 0.48 V puts the slicer at 0.6605 V, a one at 1.2 V at 1.0205 V, beyond the table
+    low, high = model.threshold_v("r", 34, np.array([BASE, BASE + SWING])) - TAP34_V
+    assert low == pytest.approx(14.32e-3, abs=0.05e-3)
+    assert high == pytest.approx(-40e-3, abs=1e-9)
+    assert model.threshold_v("f", 34, BASE) - TAP34_V == pytest.approx(-14.32e-3, abs=0.05e-3)
+
+
+def test_garbled_offset_tables_raise():
+    for table in ({"common_mode_v": [1.0, 0.5], "offset_mv": [0.0, 1.0]},
+                  {"common_mode_v": [0.5, 1.0], "offset_mv": [0.0]},
+                  {"common_mode_v": [0.5, 1.0], "offset_mv": [0.0, 300.0]},
+                  {"offset_mv": [1.0]}):
+        inputs = ideal_inputs()
+        inputs["slicer"]["offset_mv"]["f"] = table
+        with pytest.raises(ModelInputError):
+            LinkModel.from_dict(inputs)
+
+
+def test_slicer_eye_counts_the_offset_with_its_sign():
+    bits = prbs7(64)
+    inputs = ideal_inputs()
+    assert LinkModel.from_dict(inputs).slicer_eye("r", 16, 34, bits)["height_v"] == pytest.approx(SWING, abs=1e-6)
+
+    # the one sees -40 mV, the zero +14.32 mV, so the slicer's own eye is 54.32 mV taller
+    inputs["slicer"]["offset_mv"]["r"] = SLOPED
+    assert LinkModel.from_dict(inputs).slicer_eye("r", 16, 34, bits)["height_v"] == pytest.approx(
+        SWING + 54.32e-3, abs=0.1e-3)
+    inputs["slicer"]["offset_mv"]["r"] = {"common_mode_v": [0.5, 1.0], "offset_mv": [-40.0, 40.0]}
+    assert LinkModel.from_dict(inputs).slicer_eye("r", 16, 34, bits)["height_v"] == pytest.approx(
+        SWING - 54.32e-3, abs=0.1e-3)
+
+
+def windowed(window_ps, delay_ps=33.0):
+    inputs = ideal_inputs()
+    inputs["slicer"] = {"offset_mv": {"r": 0.0, "f": 0.0}, "delay_ps": delay_ps, "window_ps": window_ps}
+    return LinkModel.from_dict(inputs)
+
+
+def test_sampling_delay_is_added_after_the_clock_crossing():
+    model = windowed(0.0)
+    assert model.clock_instant("r", 0) == pytest.approx(ARRIVAL + 27e-12, abs=1e-15)
+    assert model.sample_delay("r", 0) == pytest.approx(ARRIVAL + 60e-12, abs=1e-15)
+    timing = model.sampling("r", 16)
+    assert timing["clock_less_centre_s"] == pytest.approx(timing["less_centre_s"] - 33e-12, abs=1e-15)
+
+    # inputs with the aperture inside the strobe path: the clock lies that much before the instant
+    old = ideal_inputs()
+    old["slicer"]["aperture_ps"] = 40.0
+    old["dqs_path"]["aperture_ps"] = 40.0
+    model = LinkModel.from_dict(old)
+    assert model.sample_delay("r", 16) - model.clock_instant("r", 16) == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_window_averages_what_the_slicer_sees_and_no_window_samples_a_point():
+    bits = prbs7(64)
+    # 60 ps into each bit the edge of 20 ps has ended, so a point sample sees the whole swing
+    assert windowed(0.0).slicer_eye("r", 0, 34, bits)["height_v"] == pytest.approx(SWING, abs=1e-6)
+    assert np.array_equal(windowed(0.0)._seen, windowed(0.0).pulse)
+    # a 200 ps window from 40 ps before the edge holds three quarters of a one after a zero
+    assert windowed(200.0).slicer_eye("r", 0, 34, bits)["height_v"] == pytest.approx(0.5 * SWING, abs=0.02)
+
+
+def test_fall_slicer_follows_the_falling_strobe_arrival():
+    inputs = ideal_inputs()
+    inputs["channel"]["strobe_fall_arrival_s"] = ARRIVAL + 100e-12
+    model = LinkModel.from_dict(inputs)
+    assert model.clock_instant("f", 40) - model.clock_instant("r", 40) == pytest.approx(100e-12, abs=1e-15)
+    assert ideal().clock_instant("f", 40) == pytest.approx(ideal().clock_instant("r", 40), abs=1e-15)
+
+    # instants that already hold the strobe's flight from the DRAM take no arrival
+    inputs["dqs_path"]["reference"] = "launch"
+    model = LinkModel.from_dict(inputs)
+    assert model.clock_instant("f", 40) == pytest.approx(1e-12 * (27 + 25 * 40), abs=1e-15)
+    inputs["dqs_path"]["reference"] = "die"
+    with pytest.raises(ModelInputError):
+        LinkModel.from_dict(inputs)
+
+
+def test_crosstalk_that_flips_decisions():
+    crosstalk = 0.45
+    model = ideal(crosstalk=crosstalk)
+    bits = np.random.default_rng(7).integers(0, 2, 64)
+    quiet = [np.zeros(64, dtype=int)] * 2
+    loud = [1 - bits, np.zeros(64, dtype=int)]
+    middle = int(np.argmin(np.abs(np.asarray(ideal_inputs()["ladder"]["tap_v"]) - (BASE + SWING / 2))))
+    assert np.array_equal(model.decide(bits, "r", 16, middle, aggressors=quiet), bits[0::2])
+    flipped = model.decide(bits, "r", 16, middle, aggressors=loud)
+    assert np.array_equal(flipped, np.ones(32))
+    assert model.slicer_eye("r", 16, middle, bits, loud)["height_v"] == pytest.approx(SWING - crosstalk, abs=1e-6)

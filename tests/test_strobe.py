@@ -126,7 +126,7 @@ def test_the_measured_pulses_are_picked_between_steps():
               (2.0e-9, 2.1e-9)]
     edges = strobe_edges(6, delays)
     steps = [edges[3][1] + 50e-12, edges[3][3] + 50e-12]
-    rise, fall = strobe.strobe_delays(*edges, [1, 3, 5], steps)
+    rise, fall = strobe.strobe_delays(*edges, [1, 3, 5], steps, settle=0.3e-9)
     assert rise == pytest.approx([0.51e-9, 1.2e-9, 2.0e-9], abs=1e-15)
     assert fall == pytest.approx([0.62e-9, 1.3e-9, 2.1e-9], abs=1e-15)
 
@@ -146,10 +146,10 @@ def test_a_step_inside_a_measured_pulse_fails():
     edges = strobe_edges(6, [(1.5e-9, 1.6e-9)] * 6)
     late = [edges[3][1] - 10e-12]
     with pytest.raises(ValueError, match="before a measured pulse had left"):
-        strobe.strobe_delays(*edges, [1, 4], late)
+        strobe.strobe_delays(*edges, [1, 4], late, settle=0.3e-9)
     with pytest.raises(ValueError, match="settled"):
-        strobe.strobe_delays(*edges, [1, 4], [edges[0][4] - 0.2e-9])
-    rise, _ = strobe.strobe_delays(*edges, [1, 4], [edges[0][4] - 0.4e-9])
+        strobe.strobe_delays(*edges, [1, 4], [edges[0][4] - 0.2e-9], settle=0.3e-9)
+    rise, _ = strobe.strobe_delays(*edges, [1, 4], [edges[0][4] - 0.4e-9], settle=0.3e-9)
     assert rise == pytest.approx([1.5e-9, 1.5e-9], abs=1e-15)
 
 
@@ -167,3 +167,122 @@ def test_swapped_or_missing_edges_fail():
 def test_the_strobe_is_held_only_where_the_coarse_value_changes():
     assert strobe.halts([30, 31, 32, 33, 95, 96]) == [0, 0, 1, 0, 1, 1]
     assert strobe.halts(list(range(128))).count(1) == 3
+
+
+# Tables from coarse 0 and the ends of each coarse value
+
+def sparse(table):
+    known = np.full((4, 32), np.nan)
+    known[0] = table[0]
+    known[1:, [0, 16, 31]] = table[1:, [0, 16, 31]]
+    return known
+
+
+def test_a_table_with_a_constant_coarse_offset_is_filled_exactly():
+    table = linear_table(step=17.0, coarse=400.0)
+    assert strobe.filled_table(sparse(table)) == pytest.approx(table)
+
+
+def test_an_offset_that_bends_with_code_is_followed():
+    table = linear_table()
+    table[2] += np.linspace(0.0, 31.0, 32) + 0.02 * np.arange(32) ** 2
+    filled = strobe.filled_table(sparse(table))
+    assert filled[2] == pytest.approx(table[2])
+    assert filled[1] == pytest.approx(table[1])
+    assert filled[0] == pytest.approx(table[0])
+
+
+@pytest.mark.parametrize("hole", [(0, 7), (3, 31), (1, 0), (2, 16)])
+def test_a_table_without_a_needed_setting_fails(hole):
+    known = sparse(linear_table())
+    known[hole] = np.nan
+    with pytest.raises(ValueError):
+        strobe.filled_table(known)
+
+
+def test_the_table_settings_hold_every_fine_code_and_each_coarse_end():
+    assert set(range(32)) <= set(strobe.TABLE_SETTINGS)
+    assert {32, 48, 63, 64, 80, 95, 96, 112, 127} <= set(strobe.TABLE_SETTINGS)
+
+
+# Path figures
+
+def anchors(reference="launch"):
+    return {"rise": {0: 900.0, 127: 3000.0}, "fall": {0: 880.0, 127: 2990.0}, "pullup_code": 12,
+            "reference": reference, "line_rise": {0: 341.0, 127: 2401.0}, "line_fall": {0: 330.5, 127: 2390.0}}
+
+
+def test_path_samples_say_where_they_are_counted_from():
+    tables = (linear_table(), linear_table(base=90.0))
+    assert strobe.path_samples(tables, anchors())["reference"] == "launch"
+    old = anchors()
+    del old["reference"]
+    assert strobe.path_samples(tables, old)["reference"] == "pad"
+    with pytest.raises(ValueError):
+        strobe.path_samples(tables, anchors("dram"))
+
+
+def test_the_fall_instants_follow_the_fall_table_and_anchors():
+    tables = (linear_table(), linear_table(base=90.0))
+    samples = strobe.path_samples(tables, anchors(), aperture_ps=5.0)
+    assert samples["sample_r_ps"][0] == pytest.approx(905.0)
+    assert samples["sample_f_ps"][0] == pytest.approx(885.0)
+    assert samples["path_min_ps"] == pytest.approx(880.0)
+
+
+def test_supply_sensitivity_has_the_sign_and_size_of_the_change():
+    assert strobe.supply_sensitivity((500e-12, 510e-12), (490e-12, 498e-12), 0.02) == pytest.approx(-5.5)
+    assert strobe.supply_sensitivity((490e-12,), (500e-12,), 0.02) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        strobe.supply_sensitivity((500e-12,), (490e-12, 480e-12), 0.02)
+    with pytest.raises(ValueError):
+        strobe.supply_sensitivity((500e-12,), (float("nan"),), 0.02)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, -3.0), (-3.0, 1.0)])
+def test_the_load_shift_is_the_larger_difference_either_way(first, second):
+    tables = (linear_table(), linear_table())
+    found = anchors()
+    found["line_rise"] = {0: tables[0][0, 0] + first, 127: tables[0][3, 31]}
+    found["line_fall"] = {0: tables[1][0, 0] + second, 127: tables[1][3, 31]}
+    assert strobe.load_shift(tables, found) == pytest.approx(-3.0)
+
+
+def test_a_load_shift_without_anchors_fails():
+    found = anchors()
+    found["line_rise"], found["line_fall"] = {}, {}
+    with pytest.raises(ValueError):
+        strobe.load_shift((linear_table(), linear_table()), found)
+
+
+# Launch to slicer clock across a closed gate
+
+def gated_run(delay=0.8e-9, through=0.5e-9):
+    launch = 0.1e-9 + PERIOD * np.arange(12)
+    passed = np.r_[0:4, 7:12]
+    gated = launch[passed] + through
+    return launch, gated, gated + (delay - through)
+
+
+def test_a_pulse_after_the_gap_is_timed_from_its_own_launch():
+    launch, gated, clock = gated_run()
+    delays = strobe.launch_delays(launch, gated, clock, [1, 5])
+    assert delays == pytest.approx([0.8e-9, 0.8e-9], abs=1e-15)
+
+
+def test_a_lost_clock_edge_fails():
+    launch, gated, clock = gated_run()
+    with pytest.raises(ValueError, match="clock edges"):
+        strobe.launch_delays(launch, gated, clock[:-1], [1])
+
+
+def test_an_edge_more_than_half_a_period_after_its_launch_fails():
+    launch, gated, clock = gated_run(delay=1.2e-9, through=0.9e-9)
+    with pytest.raises(ValueError, match="half a period"):
+        strobe.launch_delays(launch, gated, clock, [1])
+
+
+def test_a_clock_edge_ahead_of_its_strobe_edge_fails():
+    launch, gated, clock = gated_run()
+    with pytest.raises(ValueError, match="before its strobe edge"):
+        strobe.launch_delays(launch, gated, gated - 1e-12, [1])

@@ -1,0 +1,592 @@
+"""Statistical eye of the whole read byte, with slicer noise and strobe jitter from their own runs."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy import ndimage
+
+from . import driver, measure, receiver, spice, strobe
+from .model import UI_S, Assumptions
+
+BENCH = spice.ROOT / "bench"
+
+# The strobe pair sits in the middle of its byte, as a byte lane is usually routed.
+BYTE = ("DQ0", "DQ1", "DQ2", "DQ3", "DQS_t", "DQS_c", "DQ4", "DQ5", "DQ6", "DQ7")
+STROBES = ("DQS_t", "DQS_c")
+
+PHASE_STEP_S = UI_S / 192
+VOLTAGE_STEP_V = 0.25e-3
+CROSSTALK_STEP_S = 0.05e-12
+
+# slicer noise run
+NOISE_START_HZ = 1e6
+NOISE_STOP_HZ = 1e12
+NOISE_POINTS_PER_DECADE = 20
+PAIR_DEVICES = ("xm_tail", "xm_in_d", "xm_in_r")
+
+# strobe jitter run
+STROBE_PERIOD_S = 1 / 600e6
+QUIET_PERIODS = 6
+NOISY_PERIODS = 10
+# 10 mV rms on VDD (30 mV, 2.5 % of VDD, at three sigma), down 3 dB at about 0.64 GHz
+SUPPLY_NOISE_RMS = 0.01
+SUPPLY_NOISE_STEP_S = 0.5e-9
+SUPPLY_NOISE_SEED = 20261220
+# A quiet run at 20 ps steps holds its edges to 0.6 ps rms; at 50 ps they wander by several ps.
+JITTER_MAX_STEP = "20p"
+JITTER_OPTIONS = "klu"
+QUIET_SPREAD_S = 1e-12
+JITTER_SETTING = 48
+PAD_EDGE = "200p"
+PAD_WIDTH = "633p"
+
+
+class StatEyeError(ValueError):
+    pass
+
+
+# byte layout
+
+def neighbours(line):
+    """Lines next to a line of the byte, as (name, side), side 0 on the DQ0 side and 1 on the DQ7 side."""
+    if line not in BYTE:
+        raise StatEyeError(f"{line!r} is not a line of the byte")
+    index = BYTE.index(line)
+    found = []
+    if index > 0:
+        found.append((BYTE[index - 1], 0))
+    if index < len(BYTE) - 1:
+        found.append((BYTE[index + 1], 1))
+    return found
+
+
+def strobe_bits(line, count):
+    """The strobe's clock pattern for bits 0 to count - 1, DQS_t high in even bits."""
+    if line not in STROBES:
+        raise StatEyeError(f"{line!r} is not a strobe line")
+    bits = (np.arange(count) % 2 == 0).astype(np.uint8)
+    return bits if line == "DQS_t" else 1 - bits
+
+
+# channel from the model
+
+def _channel(model):
+    """Victim pulse, far-end crosstalk from each side, time axis and base level, checked."""
+    try:
+        t = np.asarray(model.t, dtype=float)
+        pulse = np.asarray(model.pulse, dtype=float)
+        sides = [np.asarray(wave, dtype=float) for wave in model.crosstalk]
+        base = float(model.base_v)
+        arrival = float(model.strobe_arrival_s)
+    except (AttributeError, TypeError, ValueError) as error:
+        raise StatEyeError(f"model lacks a usable channel: {error}") from error
+    if len(sides) != 2:
+        raise StatEyeError(f"expected far-end crosstalk from two sides, got {len(sides)}")
+    if t.ndim != 1 or t.size < 16 or np.any(np.diff(t) <= 0):
+        raise StatEyeError("channel time axis must rise and hold 16 points or more")
+    for name, wave in [("victim", pulse)] + [(f"crosstalk {side}", wave) for side, wave in enumerate(sides)]:
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise StatEyeError(f"{name} pulse must be finite and match the time axis")
+    if not (np.isfinite(base) and np.isfinite(arrival) and t[0] <= arrival < t[-1]):
+        raise StatEyeError("base level or strobe arrival is missing or outside the record")
+    if pulse.max() <= 0:
+        raise StatEyeError("victim pulse never rises")
+    return t, pulse, sides, base, arrival
+
+
+def _at(t, wave, times):
+    return np.interp(times, t, wave, left=0.0, right=0.0)
+
+
+def _offsets(t):
+    count = int(np.ceil((t[-1] - t[0]) / UI_S)) + 2
+    return np.arange(-count, count + 1)
+
+
+# strobe crossing and the jitter that DQ crosstalk puts on it
+
+def _strobe_wave(t, pulse, sides, times, first):
+    """Differential strobe at the pad, DQS_t launched high in even bits, with the pair's crosstalk on each other.
+
+    first is the bit time whose launch the edge belongs to. Returns the differential voltage at times.
+    """
+    offsets = _offsets(t)
+    bit = first - offsets
+    high = (bit % 2 == 0).astype(float)
+    low = 1.0 - high
+    delays = times[:, None] - (first - offsets[None, :]) * UI_S
+    own = _at(t, pulse, delays)
+    true = own @ high + _at(t, sides[1], delays) @ low
+    complement = own @ low + _at(t, sides[0], delays) @ high
+    return true - complement
+
+
+def strobe_crossing(model, edge="rise"):
+    """Crossing time (s, from the launch of its bit at the DRAM) and slope (V/s) of the differential strobe."""
+    t, pulse, sides, _, arrival = _channel(model)
+    if edge not in ("rise", "fall"):
+        raise StatEyeError(f"edge must be rise or fall, got {edge!r}")
+    first = 0 if edge == "rise" else 1
+    times = first * UI_S + arrival + np.arange(-0.5 * UI_S, 0.5 * UI_S, 0.5e-12)
+    wave = _strobe_wave(t, pulse, sides, times, first)
+    sign = 1 if edge == "rise" else -1
+    index = np.flatnonzero((sign * wave[:-1] <= 0) & (sign * wave[1:] > 0))
+    if index.size != 1:
+        raise StatEyeError(f"differential strobe crosses {index.size} times within half a UI of its arrival")
+    i = index[0]
+    share = wave[i] / (wave[i] - wave[i + 1])
+    crossing = times[i] + share * (times[i + 1] - times[i])
+    slope = (wave[i + 1] - wave[i]) / (times[i + 1] - times[i])
+    return crossing - first * UI_S, float(slope)
+
+
+def _two_point(weights, step):
+    """Distribution of a sum of independent terms, each 0 or its weight with equal odds, on a grid of step."""
+    shifts = np.round(np.asarray(weights) / step).astype(int)
+    low = int(np.minimum(shifts, 0).sum())
+    high = int(np.maximum(shifts, 0).sum())
+    pdf = np.zeros(high - low + 1)
+    pdf[-low] = 1.0
+    for shift in shifts[shifts != 0]:
+        moved = np.roll(pdf, shift)
+        pdf = 0.5 * pdf + 0.5 * moved
+    return low + np.arange(pdf.size), pdf
+
+
+def crosstalk_jitter(model, step_s=CROSSTALK_STEP_S):
+    """Shift of the strobe's crossing from PRBS on DQ3 and DQ4, as (times, probabilities), mean taken out.
+
+    DQ3 couples onto DQS_t and DQ4 onto DQS_c. A voltage dv on the differential
+    strobe at its crossing moves the crossing by -dv / slope. Rising and
+    falling edges each time one slicer, so the two are mixed in equal parts.
+    Aggressor bits are taken as independent and equally likely, and their mean
+    is left out because the strobe centring absorbs a fixed shift.
+    """
+    t, _, sides, _, _ = _channel(model)
+    offsets = _offsets(t)
+    parts = []
+    for edge, first in (("rise", 0), ("fall", 1)):
+        crossing, slope = strobe_crossing(model, edge)
+        if abs(slope) < 1e6:
+            raise StatEyeError(f"strobe {edge} edge has no slope at its crossing")
+        delays = first * UI_S + crossing - (first - offsets) * UI_S
+        weights = np.concatenate([-_at(t, sides[0], delays) / slope, _at(t, sides[1], delays) / slope])
+        index, pdf = _two_point(weights, step_s)
+        parts.append((index * step_s, pdf))
+    low = min(times[0] for times, _ in parts)
+    high = max(times[-1] for times, _ in parts)
+    grid = np.round(np.arange(low, high + 0.5 * step_s, step_s) / step_s) * step_s
+    total = np.zeros(grid.size)
+    for times, pdf in parts:
+        start = int(round((times[0] - low) / step_s))
+        total[start:start + pdf.size] += 0.5 * pdf
+    mean = float(np.dot(grid, total))
+    return grid - mean, total
+
+
+def jitter_kernel(times, probabilities, rms_s, step_s=PHASE_STEP_S):
+    """Crosstalk jitter combined with Gaussian jitter of rms_s, on the eye's phase grid (index, weight)."""
+    times = np.asarray(times, dtype=float)
+    probabilities = np.asarray(probabilities, dtype=float)
+    if times.shape != probabilities.shape or times.ndim != 1 or times.size == 0:
+        raise StatEyeError("jitter times and probabilities must be matching lists")
+    if np.any(probabilities < 0) or not np.isclose(probabilities.sum(), 1.0, atol=1e-9):
+        raise StatEyeError("jitter probabilities must be non-negative and sum to 1")
+    if not (np.isfinite(rms_s) and rms_s >= 0):
+        raise StatEyeError(f"jitter rms {rms_s} is not usable")
+    reach = np.abs(times).max() + 8 * rms_s
+    half = int(np.ceil(reach / step_s)) + 1
+    index = np.arange(-half, half + 1)
+    weight = np.zeros(index.size)
+    # linear split between neighbouring phases keeps each part's mean
+    position = times / step_s
+    below = np.floor(position).astype(int)
+    share = position - below
+    np.add.at(weight, below + half, probabilities * (1 - share))
+    np.add.at(weight, below + 1 + half, probabilities * share)
+    if rms_s > 0:
+        fine = np.exp(-0.5 * (index * step_s / rms_s) ** 2)
+        weight = np.convolve(weight, fine / fine.sum(), mode="same")
+    return index, weight / weight.sum()
+
+
+# eye of one DQ
+
+def _aggressors(line):
+    """Crosstalk sources of a DQ: (side index into the model's crosstalk, pattern) with pattern 'prbs' or a strobe."""
+    # The model's first crosstalk pulse comes from the victim's DQ0 side, its second from the DQ7 side.
+    return [(side, name if name in STROBES else "prbs") for name, side in neighbours(line)]
+
+
+def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
+    """Distributions of the slicer-input level for a zero and for a one at each phase, no noise yet.
+
+    Returns (grid, zeros, ones). The victim's own bits and PRBS neighbours are
+    independent and equally likely. A strobe neighbour's pattern is fixed by
+    the bit's parity, so each parity is built apart and the two mixed.
+    """
+    if line not in BYTE or line in STROBES:
+        raise StatEyeError(f"{line!r} is not a DQ of the byte")
+    t, pulse, sides, base, _ = _channel(model)
+    offsets = _offsets(t)
+    times = phases[:, None] + offsets[None, :] * UI_S
+    main = _at(t, pulse, phases)
+    random = [_at(t, pulse, times[:, offsets != 0])]
+    fixed = []
+    for side, pattern in _aggressors(line):
+        weights = _at(t, sides[side], times)
+        if pattern == "prbs":
+            random.append(weights)
+        else:
+            fixed.append((weights, pattern))
+    random = np.concatenate(random, axis=1)
+
+    # one row of fixed offsets for each parity of the sampled bit
+    parity_shift = np.zeros((2, phases.size))
+    for weights, pattern in fixed:
+        bits = strobe_bits(pattern, 2).astype(float)
+        for parity in (0, 1):
+            parity_shift[parity] += weights @ bits[(parity - offsets) % 2]
+
+    spread = margin_v + 4 * step_v
+    low = base + np.minimum(random, 0).sum(axis=1).min() + min(main.min(), 0) + min(parity_shift.min(), 0) - spread
+    high = base + np.maximum(random, 0).sum(axis=1).max() + max(main.max(), 0) + max(parity_shift.max(), 0) + spread
+    grid = np.arange(low, high + step_v, step_v)
+    base_index = int(round((base - low) / step_v))
+    zeros = np.zeros((phases.size, grid.size))
+    ones = np.zeros_like(zeros)
+    for row in range(phases.size):
+        pdf = np.zeros(grid.size)
+        pdf[base_index] = 1.0
+        for weight in random[row]:
+            shift = int(round(weight / step_v))
+            if shift:
+                pdf = 0.5 * pdf + 0.5 * _shift(pdf, shift)
+        for parity in (0, 1):
+            moved = _shift(pdf, int(round(parity_shift[parity, row] / step_v)))
+            zeros[row] += 0.5 * moved
+            ones[row] += 0.5 * _shift(moved, int(round(main[row] / step_v)))
+    return grid, zeros, ones
+
+
+def _shift(pdf, shift):
+    moved = np.zeros_like(pdf)
+    if shift > 0:
+        moved[shift:] = pdf[:-shift]
+    elif shift < 0:
+        moved[:shift] = pdf[-shift:]
+    else:
+        moved[:] = pdf
+    return moved
+
+
+def dq_eye(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTAGE_STEP_V):
+    """Statistical eye of one DQ at the target error rate, as open_eye gives it.
+
+    kernel is the sampling jitter on the phase grid, from jitter_kernel.
+    """
+    if not (np.isfinite(noise_rms_v) and noise_rms_v >= 0):
+        raise StatEyeError(f"noise rms {noise_rms_v} is not usable")
+    if not 0 < ber < 0.5:
+        raise StatEyeError(f"target error rate {ber} is not usable")
+    _, pulse, _, _, _ = _channel(model)
+    peak = model.t[int(np.argmax(pulse))]
+    points = int(round(UI_S / PHASE_STEP_S))
+    phases = peak + np.arange(-points, points + 1) * PHASE_STEP_S
+    grid, zeros, ones = level_pdfs(model, line, phases, step_v, margin_v=10 * noise_rms_v)
+
+    # noise across level
+    if noise_rms_v > 0:
+        half = int(np.ceil(8 * noise_rms_v / step_v))
+        gauss = np.exp(-0.5 * (np.arange(-half, half + 1) * step_v / noise_rms_v) ** 2)
+        gauss /= gauss.sum()
+        zeros = ndimage.correlate1d(zeros, gauss, axis=1, mode="constant")
+        ones = ndimage.correlate1d(ones, gauss, axis=1, mode="constant")
+
+    # jitter across phase, rows beyond the record taken from the nearest edge row
+    index, weight = (np.asarray(part) for part in kernel)
+    if not (index.size % 2 and np.array_equal(index, np.arange(index.size) - index.size // 2)):
+        raise StatEyeError("jitter kernel must run over whole phase steps, centred on zero")
+    zeros = ndimage.correlate1d(zeros, weight, axis=0, mode="nearest")
+    ones = ndimage.correlate1d(ones, weight, axis=0, mode="nearest")
+
+    one_below = np.cumsum(ones, axis=1)
+    zero_above = np.clip(1.0 - np.cumsum(zeros, axis=1) + zeros, 0.0, 1.0)
+    rate = 0.5 * one_below + 0.5 * zero_above
+    return open_eye(phases, grid, rate < ber)
+
+
+def open_eye(phases, grid, inside):
+    """Height at the eye's horizontal centre and width at its centre level, from a pass map [phase, level].
+
+    At each phase the eye is the longest run of passing levels. Height and
+    width are in grid units converted to V and UI, with no interpolation.
+    """
+    inside = np.asarray(inside, dtype=bool)
+    if inside.shape != (len(phases), len(grid)):
+        raise StatEyeError("pass map must be phases by levels")
+    step_v = grid[1] - grid[0]
+    low = np.full(len(phases), -1)
+    high = np.full(len(phases), -2)
+    for row in range(len(phases)):
+        where = np.flatnonzero(inside[row])
+        if where.size:
+            runs = np.split(where, np.flatnonzero(np.diff(where) > 1) + 1)
+            run = max(runs, key=len)
+            low[row], high[row] = run[0], run[-1]
+    opening = high - low + 1
+    if opening.max() <= 0:
+        return {"open": False, "height_v": 0.0, "width_ui": 0.0, "centre_s": float("nan"), "centre_v": float("nan")}
+
+    # horizontal centre: middle of the phases around the widest opening where the eye is open
+    best = int(np.argmax(opening))
+    left = best
+    while left > 0 and opening[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < len(phases) - 1 and opening[right + 1] > 0:
+        right += 1
+    centre = (left + right) // 2
+    if opening[centre] <= 0:
+        centre = best
+    # a threshold fails on the levels that hold the nearest one and zero, so the opening is one step more
+    height = (opening[centre] + 1) * step_v
+    level = (low[centre] + high[centre]) // 2
+
+    # width at the centre level
+    passing = (low <= level) & (high >= level)
+    start = centre
+    while start > 0 and passing[start - 1]:
+        start -= 1
+    end = centre
+    while end < len(phases) - 1 and passing[end + 1]:
+        end += 1
+    step_s = phases[1] - phases[0]
+    return {"open": True, "height_v": float(height), "width_ui": float((end - start + 1) * step_s / UI_S),
+            "centre_s": float(phases[centre]), "centre_v": float(grid[level])}
+
+
+def byte_eye(model, noise_rms_v, jitter_rms_s, ber=Assumptions().ber):
+    """Statistical eye of every DQ of the byte, and the worst height and width with the lines they belong to."""
+    times, probabilities = crosstalk_jitter(model)
+    kernel = jitter_kernel(times, probabilities, jitter_rms_s)
+    # lines with the same kind of neighbour on each side have the same eye
+    eyes, done = {}, {}
+    for line in BYTE:
+        if line not in STROBES:
+            kind = tuple(_aggressors(line))
+            if kind not in done:
+                done[kind] = dq_eye(model, line, noise_rms_v, kernel, ber)
+            eyes[line] = done[kind]
+    return worst(eyes) | {"eyes": eyes, "noise_rms_v": float(noise_rms_v), "jitter_rms_s": float(jitter_rms_s),
+                          "crosstalk_jitter_rms_s": float(np.sqrt(np.dot(probabilities, times ** 2))),
+                          "ber": float(ber)}
+
+
+def worst(eyes):
+    """Lowest height and narrowest width over the DQ eyes, each with its line (first line wins a tie)."""
+    if not eyes:
+        raise StatEyeError("no eyes to compare")
+    for line, eye in eyes.items():
+        for key in ("height_v", "width_ui"):
+            if key not in eye or not np.isfinite(eye[key]):
+                raise StatEyeError(f"{line}: {key} is missing or not finite")
+    height_line = min(eyes, key=lambda line: eyes[line]["height_v"])
+    width_line = min(eyes, key=lambda line: eyes[line]["width_ui"])
+    return {"height_v": eyes[height_line]["height_v"], "height_line": height_line,
+            "width_ui": eyes[width_line]["width_ui"], "width_line": width_line}
+
+
+# slicer noise
+
+def pair_devices(cell=spice.ROOT / "cells/slicer.spice"):
+    """The slicer's tail and input pair device lines, as written in the cell."""
+    text = Path(cell).read_text()
+    found = {}
+    for name in PAIR_DEVICES:
+        match = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)\s*(?:;.*)?$", text, re.M)
+        if not match:
+            raise StatEyeError(f"{cell}: no device {name}")
+        found[name] = {"model": match.group(5), "sizes": match.group(6)}
+    return found
+
+
+def input_noise_rms(frequency, density, window_s, start=NOISE_START_HZ):
+    """Input-referred rms (V) of a noise density (V/sqrt(Hz)) seen through a box sampling window of window_s.
+
+    The window passes |sinc(f * window_s)|^2, whose noise bandwidth is
+    1 / (2 * window_s). Frequencies below start are left out, because
+    noise that slow moves the threshold like offset, which training absorbs.
+    """
+    frequency, density = measure.waveform(frequency, density, least=8)
+    if not (np.isfinite(window_s) and window_s > 0):
+        raise StatEyeError(f"sampling window {window_s} is not usable")
+    if np.any(density < 0) or np.any(frequency <= 0):
+        raise StatEyeError("noise density and frequency must be positive")
+    if frequency[0] > start or frequency[-1] < 20 / window_s:
+        raise StatEyeError(f"noise spectrum {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not cover "
+                           f"{start:.3g} Hz to {20 / window_s:.3g} Hz")
+    keep = frequency >= start
+    f, s = frequency[keep], density[keep] ** 2 * np.sinc(frequency[keep] * window_s) ** 2
+    # trapezoids in log frequency
+    log_f = np.log(f)
+    return float(np.sqrt(np.sum(0.5 * (s[1:] * f[1:] + s[:-1] * f[:-1]) * np.diff(log_f))))
+
+
+def read_spectrum(path):
+    """Frequency and input-referred density from the noise run's printed table."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].isdigit():
+            try:
+                rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
+            except ValueError as error:
+                raise spice.SimulationError(f"{path}: unreadable row {line!r}") from error
+        elif fields and fields[0].isdigit():
+            raise spice.SimulationError(f"{path}: unreadable row {line!r}")
+    if not rows:
+        raise spice.SimulationError(f"{path}: no noise rows")
+    rows.sort()
+    index = np.array([row[0] for row in rows])
+    if np.any(np.diff(index) != 1):
+        raise spice.SimulationError(f"{path}: noise rows are missing")
+    return np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
+
+
+def slicer_noise(folder, window_s, common_mode=None):
+    """Input-referred noise rms (V) of the slicer's input pair at its decision bias, seen over window_s.
+
+    The tail and pair are the cell's own devices with the clock high, both
+    gates at the eye centre and the drains at the reset level, where
+    integration starts. Noiseless current-controlled sources turn the drain
+    currents into voltages. The decision integrates the difference over the
+    slicer's sampling window, taken as a box of window_s.
+    """
+    folder = Path(folder).resolve()
+    point = spice.corner()
+    if not (np.isfinite(window_s) and window_s > 0):
+        raise StatEyeError(f"sampling window {window_s} is not usable")
+    common_mode = receiver.EYE_CENTRE * point.vddq if common_mode is None else common_mode
+    devices = pair_devices()
+    lines = [f"xm_tail tail clk vss vss {devices['xm_tail']['model']} {devices['xm_tail']['sizes']}",
+             f"xm_in_d drain_d din tail vss {devices['xm_in_d']['model']} {devices['xm_in_d']['sizes']}",
+             f"xm_in_r drain_r ref tail vss {devices['xm_in_r']['model']} {devices['xm_in_r']['sizes']}"]
+    stop = max(NOISE_STOP_HZ, 50 / window_s)
+    control = "\n".join([
+        f"noise v(sense_d, sense_r) vdin dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {stop:g}",
+        "print onoise_total inoise_total",
+        "setplot previous",
+        "print inoise_spectrum > spectrum.txt"])
+    deck = receiver.fill((BENCH / "slicer_noise.sp").read_text(), {
+        "preamble": spice.deck_preamble(folder), "vdd": point.vdd, "common_mode": f"{common_mode:.6f}",
+        "pair": "\n".join(lines), "control": control})
+    values = spice.run(deck, folder, expect=["onoise_total", "inoise_total"])
+    frequency, density = read_spectrum(folder / "spectrum.txt")
+    return {"noise_rms_v": input_noise_rms(frequency, density, window_s), "window_s": window_s,
+            "density_v": float(np.interp(1e9, frequency, density)), "cpu_s": values.cpu_s}
+
+
+# strobe jitter
+
+def supply_noise(rms, step_s, start_s, stop_s, seed=SUPPLY_NOISE_SEED):
+    """Seeded noise for VDD as PWL points: Gaussian samples every step_s, linearly joined, zero until start_s.
+
+    The samples are scaled so that the joined waveform itself has the given
+    rms over its noisy part. Its power is down 3 dB at about 0.32 / step_s.
+    """
+    if not (rms >= 0 and step_s > 0 and 0 <= start_s < stop_s):
+        raise StatEyeError("supply noise needs rms >= 0, a positive step and start before stop")
+    count = int(np.ceil((stop_s - start_s) / step_s)) + 1
+    samples = np.random.default_rng(seed).normal(0.0, 1.0, count)
+    samples[0] = 0.0
+    # mean square of straight segments between a and b is (a^2 + ab + b^2) / 3
+    mean_square = np.mean((samples[:-1] ** 2 + samples[:-1] * samples[1:] + samples[1:] ** 2) / 3)
+    samples *= rms / np.sqrt(mean_square) if mean_square > 0 else 0.0
+    times = start_s + np.arange(count) * step_s
+    return np.concatenate(([0.0], times)), np.concatenate(([0.0], samples))
+
+
+def edge_jitter(edges, period_s, quiet, noisy, first=2, spread_s=QUIET_SPREAD_S):
+    """Rms (s) of clock edges against the quiet run's edges, and their count.
+
+    Edge k is expected near k periods from edge 0. Edges first to quiet - 1 came
+    before the supply noise and fix the quiet phase, one for even and one for
+    odd edges, because div2 loads alternate edges differently. Edges of one
+    parity must agree within spread_s, or the path had not settled. Edges from
+    noisy on are compared with the quiet phase of their parity, so the rms
+    includes any shift of the mean. Edges in between were only partly under
+    the noise and are left out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise StatEyeError("edges must be a list of finite times")
+    if not period_s > 0:
+        raise StatEyeError("period must be positive")
+    if not (0 <= first and quiet - first >= 3 and noisy >= quiet):
+        raise StatEyeError(f"need three or more quiet edges before the noisy ones, got {first} to {quiet} and {noisy}")
+    if edges.size < noisy + 2:
+        raise StatEyeError(f"{edges.size} edges, need two or more from edge {noisy} on")
+    gaps = np.diff(edges)
+    if np.any(np.abs(gaps - period_s) > 0.25 * period_s):
+        raise StatEyeError("an edge is missing or extra: gaps stray from the period by more than a quarter")
+    phase = edges - np.arange(edges.size) * period_s
+    reference = np.zeros(2)
+    for parity in (0, 1):
+        quiet_phase = phase[first:quiet][(np.arange(first, quiet) % 2) == parity]
+        if quiet_phase.max() - quiet_phase.min() > spread_s:
+            raise StatEyeError(f"quiet edges spread over {1e12 * (quiet_phase.max() - quiet_phase.min()):.2f} ps, "
+                               "the path had not settled")
+        reference[parity] = quiet_phase.mean()
+    moved = phase[noisy:] - reference[np.arange(noisy, edges.size) % 2]
+    return float(np.sqrt(np.mean(moved ** 2))), int(moved.size)
+
+
+def strobe_jitter(folder, pullup_code, setting=JITTER_SETTING, rms=SUPPLY_NOISE_RMS, quiet=QUIET_PERIODS,
+                  noisy=NOISY_PERIODS, step_s=SUPPLY_NOISE_STEP_S, max_step=JITTER_MAX_STEP, seed=SUPPLY_NOISE_SEED):
+    """Rms of both slicer clocks' rising edges against their quiet phase, with seeded noise of rms V on VDD.
+
+    The strobe runs at 600 MHz from the bench DRAM through 40 ohm into the
+    terminated pads, with 200 ps edges, at one delay setting. VDD, which
+    feeds the whole strobe path and its loads, is quiet for the first periods
+    and then carries the noise. VDDQ stays quiet.
+    """
+    folder = Path(folder).resolve()
+    point = spice.corner()
+    stop = (quiet + noisy + 0.5) * STROBE_PERIOD_S
+    start = quiet * STROBE_PERIOD_S
+    times, noise = supply_noise(rms, step_s, start, stop, seed)
+    supply = " ".join(f"{time:.6e} {point.vdd + value:.6f}" for time, value in zip(times, noise))
+    bits = strobe.setting_bits(setting)
+    codes = "\n".join(f"v{pin} {pin} 0 {bit * point.vdd:g}" for pin, bit in zip(strobe.PINS, bits))
+    deck = (BENCH / "strobe_jitter.sp").read_text().format(
+        preamble=spice.deck_preamble(folder), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq, supply=supply,
+        first_edge=f"{strobe.FIRST_EDGE:.6e}", edge=PAD_EDGE, width=PAD_WIDTH,
+        period=f"{STROBE_PERIOD_S:.6e}", pullup=driver.code_nets(pullup_code, high="vdd_core"), code_sources=codes,
+        vref=0.7 * point.vddq, din=0.7 * point.vddq + 0.05, taps=" ".join(["vref"] * 64),
+        selects=receiver.select_nets(0, high="vdd_core", low="0"), options=JITTER_OPTIONS,
+        stop=f"{stop:.6e}", max_step=max_step)
+    values = spice.run(deck, folder)
+    waves = spice.read_wrdata(folder / "edges.txt", ["clk_r", "clk_f", "vdd"])
+    keep = np.concatenate(([True], np.diff(waves["time"]) > 0))
+    result = clock_jitter({name: wave[keep] for name, wave in waves.items()}, point.vdd / 2, start)
+    result.update({"cpu_s": values.cpu_s, "supply_rms_v": rms, "supply_step_s": step_s, "setting": setting})
+    return result
+
+
+def clock_jitter(waves, level, start, period_s=STROBE_PERIOD_S):
+    """Edge jitter of clk_r and clk_f rising through level, noise from start on, and the worse of the two."""
+    result = {}
+    for name in ("clk_r", "clk_f"):
+        if name not in waves or "time" not in waves:
+            raise StatEyeError(f"no {name} waveform")
+        edges = measure.crossings(waves["time"], waves[name], level, "rise")
+        quiet_edges = int(np.count_nonzero(edges < start))
+        noisy_from = int(np.count_nonzero(edges < start + period_s))
+        result[f"{name}_rms_s"], result[f"{name}_edges"] = edge_jitter(edges, period_s, quiet_edges, noisy_from)
+    result["jitter_rms_s"] = max(result["clk_r_rms_s"], result["clk_f_rms_s"])
+    return result

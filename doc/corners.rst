@@ -1,0 +1,298 @@
+Crossed corners
+===============
+
+The locked corners move process, supply and temperature together: slow is ss at 1.14 V and 105 C, fast is ff at 1.26 V and -40 C. A block can also fail where they part, for example slow devices at -40 C, fast devices at 105 C on a low supply, or VDD and VDDQ at opposite ends of their 5 % band, where the core drives gates of devices that sit on VDDQ. We run the short block benches once at such crossings before the corners are taken as closed. The runs are outside CI, and each one that misses becomes a row of the project's own configuration or an item on the pending list.
+
+Corners
+-------
+
+The crossed corners are in ``bench/crossed.toml``, a configuration of kind models with the same benches, cells and commands as ``signoff/birefdq.toml`` (``zq``, ``dqs_delay`` and ``model``). It includes no limits file, so it holds no row and ``signoff run`` never sees it. Every corner lies inside the specification's range (VDD and VDDQ 1.2 V +-5 %, -40 to 105 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 10 10 10
+
+   * - Corner
+     - MOS
+     - res, cap, hbt
+     - VDD (V)
+     - VDDQ (V)
+     - Temperature (C)
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.14
+     - 1.14
+     - -40
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 1.14
+     - 1.14
+     - 105
+   * - vdd_low_vddq_high
+     - tt
+     - typical
+     - 1.14
+     - 1.26
+     - 27
+   * - vdd_high_vddq_low
+     - tt
+     - typical
+     - 1.26
+     - 1.14
+     - 27
+   * - ss_res_bcs
+     - ss
+     - bcs
+     - 1.14
+     - 1.14
+     - 105
+   * - ff_res_wcs
+     - ff
+     - wcs
+     - 1.26
+     - 1.26
+     - -40
+
+Running them
+------------
+
+``make crossed`` runs ``signoff sim bench/crossed.toml BENCH --corner CORNER --out build/signoff/crossed_BENCH_CORNER`` for each bench and corner, one at a time and with ``BIREFDQ_WORKERS=1``, so only one ngspice process runs at once. A failed run does not stop the ones after it. Each folder keeps what signoff sim printed (``sim.log``), its exit status (``status``) and the user and system seconds of the whole run (``cpu``), beside the bench's own ``spec/BENCH/CORNER/command.log``. ``CROSSED_BENCHES`` and ``CROSSED_CORNERS`` narrow a run, for example ``make crossed CROSSED_BENCHES=zq``.
+
+The target ends with ``python -m birefdq.corners``, which prints the table below and exits non-zero if any run failed or any figure missed. It judges every binding row of the locked limits on these three benches at every crossed corner, including the rows that the specification sets at one locked corner only (the delay step at slow and the range at fast). Stretch rows are printed by the benches but not judged. The ZQ codes must also keep three codes to spare at each end of the 5-bit trim, the margin that the driver's trim range was reviewed with. A figure that was not printed, was printed twice or is not a number fails the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20
+
+   * - Bench
+     - Figure
+     - Limit
+   * - zq
+     - pullup_ohm, pulldown_ohm
+     - 36 to 44
+   * - zq
+     - termination_ohm
+     - 54 to 66
+   * - zq
+     - pd_code, pu_code
+     - 3 to 28
+   * - dqs_delay
+     - step_max_ps
+     - at most 30
+   * - dqs_delay
+     - range_ps
+     - at least 330
+   * - dqs_delay
+     - reversals
+     - 0
+   * - model
+     - cold_training_wclk
+     - at most 8192
+   * - model
+     - training_flags
+     - 0
+   * - model
+     - idle_exit_wclk
+     - at most 128
+
+The whole target takes about 2 hours on one core. In the baseline a zq run took 85 to 112 s of wall time, a dqs_delay run 333 to 371 CPU s and a model run 639 to 753 CPU s, user plus system time of the whole run.
+
+Baseline
+--------
+
+The first ``make crossed`` ran on 2026-12-20 on the circuits of commit c5a0826, before any repair for the crossed corners. The tree was being changed by other work during the afternoon, so the dqs_delay and model runs were made in an exported copy of that commit with ``bench/crossed.toml``, ``birefdq/corners.py`` and the Makefile's ``crossed`` target added, and the zq runs in the working tree at a time when its ZQ cells, the driver cells, ``bench/zq_decisions.sp`` and ``birefdq/driver.py`` were still those of c5a0826 (the netlists kept in each run folder were compared with the commit's). The zq runs came from a first version of the target that did not time whole runs, and their ngspice processes took 80 to 106 CPU s a corner. Each run had one ngspice process, with other simulations sharing the machine.
+
+The zq and dqs_delay figures are schematic (transistor netlists, no layout). The model bench's training and idle-exit figures are model figures, from the logic on the link model built from schematic block benches at the same corner.
+
+From ``make crossed`` as described above, all 18 runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 52 16
+
+   * - Corner
+     - Bench
+     - Figures
+     - Verdict
+   * - slow_cold
+     - zq
+     - pull-up 39.9, pull-down 39.9, termination 59.8 ohm, codes pd 23, pu 8
+     - pass
+   * - fast_hot_low
+     - zq
+     - pull-up 40.2, pull-down 40.2, termination 60.3 ohm, codes pd 12, pu 23
+     - pass
+   * - vdd_low_vddq_high
+     - zq
+     - pull-up 40.9, pull-down 42.7, termination 61.4 ohm, codes pd 12, pu 20
+     - pass
+   * - vdd_high_vddq_low
+     - zq
+     - pull-up 41.3, pull-down 38.2, termination 62.0 ohm, codes pd 15, pu 18
+     - pass
+   * - ss_res_bcs
+     - zq
+     - pull-up 39.5, pull-down 39.9, termination 59.3 ohm, codes pd 19, pu 13
+     - pass
+   * - ff_res_wcs
+     - zq
+     - pull-up 41.1, pull-down 40.4, termination 61.6 ohm, codes pd 12, pu 21
+     - pass
+   * - slow_cold
+     - dqs_delay
+     - step 22.5 ps, range 667 ps, reversals 0, shortest path 1100 ps
+     - pass
+   * - fast_hot_low
+     - dqs_delay
+     - step 22.8 ps, range 537 ps, reversals 0, shortest path 726 ps
+     - pass
+   * - vdd_low_vddq_high
+     - dqs_delay
+     - step 20.2 ps, range 603 ps, reversals 0, shortest path 884 ps
+     - pass
+   * - vdd_high_vddq_low
+     - dqs_delay
+     - step 18.1 ps, range 511 ps, reversals 0, shortest path 728 ps
+     - pass
+   * - ss_res_bcs
+     - dqs_delay
+     - step 26.4 ps, range 731 ps, reversals 0, shortest path 1134 ps
+     - pass
+   * - ff_res_wcs
+     - dqs_delay
+     - step 16.6 ps, range 424 ps, reversals 0, shortest path 586 ps
+     - pass
+   * - slow_cold
+     - model
+     - cold training 3400, idle exit 24 word clocks, flags 0, settling wait 8, codes pd/pu/tap_r/tap_f/setting 23/8/34/34/45
+     - pass
+   * - fast_hot_low
+     - model
+     - cold training 3224, idle exit 26 word clocks, flags 0, settling wait 5, codes pd/pu/tap_r/tap_f/setting 12/23/34/34/28
+     - pass
+   * - vdd_low_vddq_high
+     - model
+     - cold training 3367, idle exit 20 word clocks, flags 0, settling wait 4, codes pd/pu/tap_r/tap_f/setting 12/20/34/34/66
+     - pass
+   * - vdd_high_vddq_low
+     - model
+     - cold training 3192, idle exit 25 word clocks, flags 0, settling wait 4, codes pd/pu/tap_r/tap_f/setting 15/18/33/34/29
+     - pass
+   * - ss_res_bcs
+     - model
+     - cold training 3278, idle exit 25 word clocks, flags 0, settling wait 4, codes pd/pu/tap_r/tap_f/setting 19/13/34/34/39
+     - pass
+   * - ff_res_wcs
+     - model
+     - cold training 3489, idle exit 20 word clocks, flags 0, settling wait 4, codes pd/pu/tap_r/tap_f/setting 12/21/33/33/50
+     - pass
+
+Every run finished and every figure holds its row, so no crossed corner needs a row in the project's configuration yet. Some figures moved further than at the locked corners, and we keep them in view for the runs after the repairs.
+
+Pull-down at split supplies
+   With VDD and VDDQ apart the trained pull-down lands 2.7 ohm above its 40 ohm target (VDD 1.14 V, VDDQ 1.26 V) and 1.8 ohm below it (VDD 1.26 V, VDDQ 1.14 V), against 39.5 to 40.4 ohm at the other crossed corners. The ZQ bench of c5a0826 drives the replica's code inputs and the pull-up select at VDDQ, while the impedance bench and the lane drive the driver's codes at VDD, as the logic does. The replica's code switches then see more gate drive than the driver's when VDDQ is the higher supply, and less when it is the lower, which matches both signs. At vdd_low_vddq_high the comparator input crosses zero between codes 12 and 13 (+2.9 mV and -4.6 mV), so the replica is trained to within a code, yet the driver measures 42.7 ohm at code 12. This explanation was not checked by a run with the codes at VDD.
+
+Idle settling at slow_cold
+   The settling wait taken from the Vref and termination bench is 8 word clocks at slow_cold, against 4 to 5 at the other crossed corners. The idle exit still takes only 24 word clocks.
+
+Idle current at fast_hot_low
+   The idle current of the read and strobe paths is 1.89 uA at fast_hot_low, against 0.056 uA at the locked fast corner in the CI run of commit 2d85a17. It is recorded, not bounded.
+
+Delay line and the passive corners
+   The delay line's step and range follow the MOS corner and supply alone. ss_res_bcs gives the same 26.4 ps step as the locked slow corner and ff_res_wcs the same 424 ps range as the locked fast corner (CI run of commit 2d85a17), because the line is loaded by MOS gates, not by kit capacitors.
+
+After the repairs
+-----------------
+
+The target ran again on the same day on the repaired circuits (the wider ZQ trims with codes at VDD, the rebuilt strobe path with its gate and synchronised div2 release, the current-source slicer, and the ladder at the kit's minimum length), with three streams of ``make crossed`` side by side, two corners each, one simulation process a stream. The figures are of the same kinds as in the baseline (zq and dqs_delay schematic, model figures from the logic on the model built from schematic block benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 52 16
+
+   * - Corner
+     - Bench
+     - Figures
+     - Verdict
+   * - slow_cold
+     - zq
+     - pull-up 39.3, pull-down 39.8, termination 59.0 ohm, codes pd 21, pu 9
+     - pass
+   * - fast_hot_low
+     - zq
+     - pull-up 40.3, pull-down 40.4, termination 60.5 ohm, codes pd 10, pu 23
+     - pass
+   * - vdd_low_vddq_high
+     - zq
+     - pull-up 40.5, pull-down 40.2, termination 60.8 ohm, codes pd 14, pu 20
+     - pass
+   * - vdd_high_vddq_low
+     - zq
+     - pull-up 40.2, pull-down 40.2, termination 60.2 ohm, codes pd 11, pu 17
+     - pass
+   * - ss_res_bcs
+     - zq
+     - pull-up 41.2, pull-down 40.7, termination 61.9 ohm, codes pd 15, pu 17
+     - pass
+   * - ff_res_wcs
+     - zq
+     - pull-up 40.3, pull-down 40.1, termination 60.5 ohm, codes pd 11, pu 21
+     - pass
+   * - slow_cold
+     - dqs_delay
+     - step 21.3 ps, range 584 ps, reversals 0, path from the pads 883 ps
+     - pass
+   * - fast_hot_low
+     - dqs_delay
+     - step 18.0 ps, range 491 ps, reversals 0, path from the pads 616 ps
+     - pass
+   * - vdd_low_vddq_high
+     - dqs_delay
+     - step 19.6 ps, range 529 ps, reversals 0, path from the pads 724 ps
+     - pass
+   * - vdd_high_vddq_low
+     - dqs_delay
+     - step 16.7 ps, range 455 ps, reversals 0, path from the pads 610 ps
+     - pass
+   * - ss_res_bcs
+     - dqs_delay
+     - step 23.6 ps, range 640 ps, reversals 0, path from the pads 926 ps
+     - pass
+   * - ff_res_wcs
+     - dqs_delay
+     - step 14.1 ps, range 380 ps, reversals 0, path from the pads 485 ps
+     - pass
+   * - slow_cold
+     - model
+     - the bench stopped in its block measurements: the slicer offset walk raised at its lowest common mode
+     - fail
+   * - fast_hot_low
+     - model
+     - cold training 3315, idle exit 26 word clocks, flags 0, settling wait 5, codes 10/23/35/35/36, idle current 2.4 uA
+     - pass
+   * - vdd_low_vddq_high
+     - model
+     - cold training 3152, idle exit 25 word clocks, flags 0, settling wait 4, codes 14/20/35/35/25, idle current 1.3 uA
+     - pass
+   * - vdd_high_vddq_low
+     - model
+     - cold training 3287, idle exit 25 word clocks, flags 0, settling wait 4, codes 11/17/35/35/38, idle current 28.2 uA
+     - pass
+   * - ss_res_bcs
+     - model
+     - cold training 3345, idle exit 25 word clocks, flags 0, settling wait 4, codes 15/17/35/35/52, idle current 0.14 uA
+     - pass
+   * - ff_res_wcs
+     - model
+     - cold training 3546, idle exit 20 word clocks, flags 0, settling wait 4, codes 11/21/35/35/59, idle current 25.9 uA
+     - pass
+
+Codes are pd/pu/tap_r/tap_f/setting. The split-supply pull-down error of the baseline is gone, because every ZQ deck now drives the codes at VDD, and the ZQ trims keep at least five codes to spare everywhere.
+
+Slicer at slow_cold
+   The model bench failed at slow_cold. Its offset walk measures both slicers at 0.46, 0.70 and 0.92 of VDDQ, and at 0.46 VDDQ (0.52 V) slicer_r decided a 1 at +18 mV and then held it through every anchor at -27 mV. The input pair's gate-source voltage at -40 C on slow devices leaves the current-source tail of the repaired slicer no headroom at that common mode, so the latch does not resolve within the half period. The switch-tail slicer of the baseline passed at the same corner. The slicer needs more headroom at its lowest common mode (a shorter, wider tail mirror, or a tail that hands over to the clock switch at low common mode). Until then the case is on the pending list, and the locked row offset_bow at 0.55 V only covers the locked corners.
+
+Idle current
+   The idle current taken from the Vref and termination bench rose to 26 to 28 uA at ff_res_wcs and vdd_high_vddq_low, almost all of it from the read path's VDD in the taps deck, against 0.14 uA at ss_res_bcs. The same figure is about 26 uA at the locked fast corner. It appeared with the current-source slicer, and whether it is a real path or an operating point on a balance point of the new bias is not known yet; it is on the pending list.

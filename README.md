@@ -139,11 +139,12 @@ On a fresh machine, from the repository's root:
 | `make model-params` | Regenerates `tb/logic/model_typical.json` from the block benches at typical. |
 | `make accuracy` | Reruns the lane decks against a tight reference run (doc/accuracy.rst); about an hour of four cores. |
 | `make seeds` | Threshold training over 200 model seeds (doc/threshold_seeds.rst); about 10 minutes of four cores. |
+| `make crossed` | Runs the zq, dqs_delay and model benches at six crossed corners outside CI (doc/corners.rst); about 2 hours of one core. |
 | `make plots` | The channel loss and the training trace. |
 
 Every target goes through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs when they are missing, checks that ngspice, Icarus, Yosys, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
 
-`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the logic bench and the reset test once, and plants the logic fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the slicer mismatch bench over 20 fixed seeds at typical, runs the logic bench and the reset test once, and plants the logic fault and the ZQ reference fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
 
 ## Repository
 
@@ -157,4 +158,4 @@ Every target goes through `tools/install`, which `.ci/run` also uses. It install
 | flow/, layout/ | the OpenROAD flow script and the slicer layout script, not built yet |
 | signoff/ | birefdq.toml, the copied limits and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | design review, design failures, simulator accuracy, threshold seeds and plots |
+| doc/ | design review, design failures, crossed corners, simulator accuracy, threshold seeds and plots |
