@@ -17,35 +17,46 @@ One DQ bit and its read strobe are built at transistor level in ngspice (cells/)
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 2d85a17 (the commits after it change documents and one docstring). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit cb28b6b. Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
 | Bit errors, write plus read | 0 | 0 | 0 | 0 | lane, schematic |
 | Bits compared, less-counted direction | 136 | 136 | 136 | at least 127 | lane, schematic |
-| Read eye height at the slicer input (mV) | 411 | 391 | 437 | at least 250 at slow | lane, schematic |
-| Read eye width (UI) | 0.935 | 0.935 | 0.935 | at least 0.55 at slow | lane, schematic |
-| Model eye height against the lane (%) | 1.68 | 0.15 | 1.03 | at most 20 | lane, model against schematic |
-| Read energy (pJ/bit) | 7.82 | 7.17 | 8.59 | at most 18 at typical | lane, schematic |
-| Rise slicer's sampling instant less eye centre, lane / model (ps) | +6 / +11 | -43 / -39 | +3 / +18 | | lane, schematic / model |
-| Fall slicer's sampling instant less eye centre, lane / model (ps) | -31 / -9 | -60 / -45 | -25 / +5 | | lane, schematic / model |
-| Pull-up / pull-down / termination after ZQ (ohm) | 40.3 / 40.1 / 60.5 | 39.4 / 39.6 / 59.2 | 40.7 / 40.5 / 61.0 | 36 to 44, 54 to 66 | zq, schematic |
-| Largest DQS delay step (ps) | 21.8 | 26.4 | 16.6 | at most 30 at slow | dqs_delay, schematic |
-| DQS fine range (ps) | 552 | 731 | 424 | at least 330 at fast | dqs_delay, schematic |
+| Read eye height at the slicer input (mV) | 417 | 391 | 436 | at least 250 at slow | lane, schematic |
+| Read eye width (UI) | 0.936 | 0.935 | 0.935 | at least 0.55 at slow | lane, schematic |
+| Worse slicer's eye at its sampling instants, lane / model (mV) | 408 / 413 | 413 / 429 | 437 / 441 | | lane, schematic / model |
+| Model eye height against the lane (%) | 1.19 | 3.81 | 0.84 | at most 20 | lane, model against schematic |
+| Clock crossing less eye centre, lane against model, larger of two slicers (ps) | 10.7 | 15.0 | 10.4 | at most 30 (project row) | lane, schematic against model |
+| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -71 / -107 | -39 / -81 | -53 / -72 | | lane, schematic |
+| Read energy (pJ/bit) | 8.04 | 7.38 | 8.90 | at most 18 at typical | lane, schematic |
+| Pull-up / pull-down / termination after ZQ (ohm) | 40.7 / 40.2 / 61.0 | 39.6 / 39.9 / 59.5 | 41.1 / 40.3 / 61.6 | 36 to 44, 54 to 66 | zq, schematic |
+| ZQ codes pd / pu, codes to spare | 12 / 19, 12 | 25 / 6, 6 | 6 / 26, 5 | | zq, schematic |
+| Largest DQS delay step (ps) | 18.1 | 23.6 | 14.1 | at most 30 at slow | dqs_delay, schematic |
+| DQS fine range (ps) | 489 | 640 | 380 | at least 330 at fast | dqs_delay, schematic |
 | DQS reversals | 0 | 0 | 0 | 0 | dqs_delay, schematic |
-| Strobe path at the shortest setting (ps) | 793 | 1135 | 586 | | dqs_delay, schematic |
-| Cold training, reset to first error-free word (word clocks) | 3621 | 3328 | 3529 | at most 8192 | model, model |
-| Idle exit with held codes (word clocks) | 20 | 26 | 20 | at most 128 | model, model |
+| Strobe path from the pads at the shortest setting (ps) | 661 | 926 | 485 | | dqs_delay, schematic |
+| Strobe path delay against VDD (ps per %) | -11.5 | -16.7 | -8.0 | | dqs_delay, schematic |
+| Cold training, reset to first error-free word (word clocks) | 3161 | 3413 | 3560 | at most 8192 | model, model |
+| Idle exit with held codes (word clocks) | 25 | 26 | 20 | at most 128 | model, model |
 | Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
-| Idle current, read and strobe paths (uA) | 0.029 | 0.124 | 0.056 | | model, schematic |
+| Idle current, read and strobe paths (uA) | 0.037 | 0.140 | 25.9 | | model, schematic |
 | Training flags | 0 | 0 | 0 | 0 | model, model |
-| Codes pd / pu / tap_r / tap_f / setting | 14 / 18 / 34 / 34 / 77 | 28 / 3 / 34 / 34 / 39 | 7 / 26 / 34 / 34 / 50 | | model, model |
+| Codes pd / pu / tap_r / tap_f / setting | 12 / 19 / 35 / 35 / 34 | 25 / 6 / 35 / 35 / 52 | 6 / 26 / 35 / 35 / 59 | | model, model |
+| Byte statistical eye, worst DQ, height (mV) / width (UI) | 353 / 0.719 | 310 / 0.599 | 375 / 0.745 | | model, estimate |
+| Slicer noise (mV rms) / strobe jitter from 10 mV rms on VDD (ps rms) | 0.16 / 12.7 | 0.20 / 20.3 | 0.13 / 11.1 | | model bench, schematic runs |
+| Slicer threshold after training, worst of 20 mismatch samples (mV) | 11.7 | | | at most 15 | slicer, schematic and model |
+| Slicer raw offset, worst of 20 samples (mV) | 12.3 | | | | slicer, schematic |
 | Logic bench: failures, cases passed | 0, 18 | | | 0, at least 4 | logic, model (typical parameters) |
-| Cold training with 25 % of decisions flipped (word clocks) | 3605 | | | at most 8192 | logic, model |
+| Cold training with 25 % of decisions flipped (word clocks) | 3133 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
-| Transistor lane, CPU s per simulated bit (read and write decks) | 5.46 | 4.68 | 5.56 | | lane, schematic |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 5.73 | 5.50 | 6.42 | | lane, schematic |
 
-The sweep at slow used to step over a narrow fail region and flag the strobe setting. The logic now also counts a one-bit step of the sampled bit between passing settings of one coarse value as a boundary, and the slow training is clean.
+The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers as load), its slicers carry their own offsets at three common modes, and each slicer samples at its own strobe edge as the path deck measures it from the bench DRAM's launch. The lane measures the same figures on its waveform. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run and strobe jitter from a supply-noise run of the strobe path at 10 mV rms. It is an estimate at 1e-12 with that noise and jitter, based on 9 clock edges a corner for the jitter.
+
+Each sample of the slicer bench simulates the read end and channel under its own mismatch, walks both slicers through three common modes, trains the thresholds through the logic on a model made of those results and of the committed typical parameters (strobe path, ZQ tables, driver), and measures the threshold at the trained code on transistors. The worst sample is 11.7 mV against 15; the mean is 7.8 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts, and the upper threshold track settles about 0.9 code below its median, which is on the pending list.
+
+The idle current at fast (25.9 uA, almost all from the read path's VDD in the taps deck) appeared with the current-source slicer and is not understood yet; it is on the pending list.
 
 ![read eye](doc/plots/read_eye.png)
 
@@ -55,7 +66,7 @@ The sweep at slow used to step over a narrow fail region and flag the strobe set
 
 The read eye is from the typical `lane` run (schematic), folded on the rise slicer's sampling instant. The training trace is the cold training of the logic bench (model, committed typical parameters): the shared counter's value against word clocks, coloured by the register it serves. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
 
-Two records sit beside these figures. doc/accuracy.rst gives the simulator settings of the lane decks and block simulations and the reference runs they were checked against. doc/threshold_seeds.rst gives threshold training over 200 seeds of the model, which does not yet hold the 3 mV share of the threshold budget.
+Records sit beside these figures. doc/design_review.rst lists the review's findings and the run or test that covers each, doc/failures.rst the design failures met, doc/corners.rst the crossed corners (`make crossed`, outside CI), doc/accuracy.rst the simulator settings and the reference runs they were checked against, and doc/threshold_seeds.rst threshold training over 200 model seeds.
 
 ## Logic
 
@@ -122,9 +133,9 @@ All flags clear at a start. The settle step always runs; the other steps run whe
 
 ## CI time
 
-One `.ci/run` on a clean clone of commit 2d85a17 with an empty HOME, on this 8-core machine, took 27 minutes 18 seconds of wall time and 143 CPU minutes (8538 s user and 60 s system, `/usr/bin/time -v`), and ended in SIGNOFF OPEN with 23 of 30 rows met and every open item on the pending list. The pytest suite took under a minute of it, and the logic fault about 1.5 minutes. On 2 cores the same CPU time would need at least 72 minutes, an estimate that was not run, inside the 120-minute limit but with little room.
+One `.ci/run` on a clean clone of commit cb28b6b with an empty HOME, on this 8-core machine, took 29 minutes 3 seconds of wall time and 192 CPU minutes (11439 s user and 82 s system, `/usr/bin/time -v`), and ended in SIGNOFF OPEN with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. The pytest suite took about a minute and a half of it and the two faults about 2 minutes.
 
-The benches' own wall times in that run were: lane 24 and 23 minutes (typical and fast, slow 23), model 8 to 10, dqs_delay 7 to 9, zq about 3, logic under 2. The plan gives each bench a CPU budget (lane 20, model 5, dqs_delay and zq 3 minutes a corner). The lane at about 23 CPU minutes, the model at about 9.5 and dqs_delay at about 6 are over it, and the gap is on the pending list. The delay-line table alone takes about 245 CPU seconds in every model build. doc/accuracy.rst records how the settings were chosen and checked.
+This is over the budget of 150 CPU minutes. On 2 cores the same CPU time would need at least 96 minutes, an estimate that was not run, inside the 120-minute limit but with little room. The lane runs at about 26 CPU minutes a corner (its read deck 13 of them), the model at about 13, dqs_delay about 4.5 and zq under 2, and the slicer bench 20 samples of 122 to 177 CPU s (51 CPU minutes in all, three offset walks of both slicers about two thirds of each). The plan's per-bench budget (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) is not met, and the gap is on the pending list. doc/accuracy.rst records how the simulator settings were chosen and checked.
 
 ## Commands
 
