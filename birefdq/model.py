@@ -482,14 +482,8 @@ class LinkModel:
         zeros = np.zeros((phases.size, grid.size))
         ones = np.zeros_like(zeros)
         for row in range(phases.size):
-            pdf = np.zeros(grid.size)
-            pdf[base_index] = 1.0
-            for weight in others[row]:
-                shift = int(round(weight / step_v))
-                if shift:
-                    pdf = 0.5 * pdf + 0.5 * _shift(pdf, shift)
-            zeros[row] = pdf
-            ones[row] = _shift(pdf, int(round(main[row] / step_v)))
+            zeros[row] = pattern_pdf(grid.size, base_index, others[row], step_v)
+            ones[row] = shift_pdf(zeros[row], int(round(main[row] / step_v)))
 
         # noise, then jitter across phase
         if assumptions.noise_rms_v > 0:
@@ -533,7 +527,18 @@ class LinkModel:
         return eye
 
 
-def _shift(pdf, shift):
+def pattern_pdf(size, base_index, weights, step_v):
+    """Level distribution on a grid of size points from independent, equally likely bits of the given weights."""
+    pdf = np.zeros(size)
+    pdf[base_index] = 1.0
+    for weight in weights:
+        shift = int(round(weight / step_v))
+        if shift:
+            pdf = 0.5 * pdf + 0.5 * shift_pdf(pdf, shift)
+    return pdf
+
+
+def shift_pdf(pdf, shift):
     moved = np.zeros_like(pdf)
     if shift > 0:
         moved[shift:] = pdf[:-shift]

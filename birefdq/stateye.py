@@ -7,7 +7,7 @@ import numpy as np
 from scipy import ndimage
 
 from . import driver, measure, receiver, spice, strobe
-from .model import UI_S, Assumptions
+from .model import UI_S, Assumptions, pattern_pdf, shift_pdf
 
 BENCH = spice.ROOT / "bench"
 
@@ -257,28 +257,12 @@ def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
     zeros = np.zeros((phases.size, grid.size))
     ones = np.zeros_like(zeros)
     for row in range(phases.size):
-        pdf = np.zeros(grid.size)
-        pdf[base_index] = 1.0
-        for weight in random[row]:
-            shift = int(round(weight / step_v))
-            if shift:
-                pdf = 0.5 * pdf + 0.5 * _shift(pdf, shift)
+        pdf = pattern_pdf(grid.size, base_index, random[row], step_v)
         for parity in (0, 1):
-            moved = _shift(pdf, int(round(parity_shift[parity, row] / step_v)))
+            moved = shift_pdf(pdf, int(round(parity_shift[parity, row] / step_v)))
             zeros[row] += 0.5 * moved
-            ones[row] += 0.5 * _shift(moved, int(round(main[row] / step_v)))
+            ones[row] += 0.5 * shift_pdf(moved, int(round(main[row] / step_v)))
     return grid, zeros, ones
-
-
-def _shift(pdf, shift):
-    moved = np.zeros_like(pdf)
-    if shift > 0:
-        moved[shift:] = pdf[:-shift]
-    elif shift < 0:
-        moved[:shift] = pdf[-shift:]
-    else:
-        moved[:] = pdf
-    return moved
 
 
 def dq_eye(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTAGE_STEP_V):
