@@ -133,9 +133,9 @@ All flags clear at a start. The settle step always runs; the other steps run whe
 
 ## CI time
 
-One `.ci/run` on a clean clone of commit cb28b6b with an empty HOME, on this 8-core machine, took 29 minutes 3 seconds of wall time and 192 CPU minutes (11439 s user and 82 s system, `/usr/bin/time -v`), and ended in SIGNOFF OPEN with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. The pytest suite took about a minute and a half of it and the two faults about 2 minutes.
+One `.ci/run` on a clean clone of commit 9d44637 with an empty HOME, on this 8-core machine, took 27 minutes 36 seconds of wall time and 189 CPU minutes (11259 s user and 76 s system, `/usr/bin/time -v`), with the same figures as the run of cb28b6b that the table above quotes (29 minutes 3 seconds, 192 CPU minutes). It ended in SIGNOFF OPEN with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. The pytest suite took about a minute and a half of it and the two faults about 2 minutes.
 
-This is over the budget of 150 CPU minutes. On 2 cores the same CPU time would need at least 96 minutes, an estimate that was not run, inside the 120-minute limit but with little room. The lane runs at about 26 CPU minutes a corner (its read deck 13 of them), the model at about 13, dqs_delay about 4.5 and zq under 2, and the slicer bench 20 samples of 122 to 177 CPU s (51 CPU minutes in all, three offset walks of both slicers about two thirds of each). The plan's per-bench budget (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) is not met, and the gap is on the pending list. doc/accuracy.rst records how the simulator settings were chosen and checked.
+This is over the budget of 150 CPU minutes. On 2 cores the same CPU time would need at least 95 minutes, an estimate that was not run, inside the 120-minute limit but with little room. The lane runs at about 26 CPU minutes a corner (its read deck 13 of them), the model at about 13, dqs_delay about 4.5 and zq under 2, and the slicer bench 20 samples of 122 to 177 CPU s (51 CPU minutes in all, three offset walks of both slicers about two thirds of each). The plan's per-bench budget (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) is not met, and the gap is on the pending list. doc/accuracy.rst records how the simulator settings were chosen and checked.
 
 ## Commands
 
