@@ -32,10 +32,17 @@ cwire_din din 0 20f
 
 xread din en {selects} clk_r clk_f div q3 q2 q1 q0 clkout vdd_rd vddq_rd 0 dq_read
 
-* Each slicer's output latch holds a decision through idle. The operating point is
-* found with the latches held set, because it can otherwise land on a latch's
-* balance point and draw tens of uA.
-.ic v(xread.d_r)=0 v(xread.d_rb)={vdd} v(xread.d_f)=0 v(xread.d_fb)={vdd}
+* idle state of every latch
+* The operating point is found with each latch that holds through idle set to a
+* state, because it can otherwise land on a balance point and draw tens of uA
+* (deser24's q3 slave at fast and slicer_f's StrongARM at slow, 26 and 29 uA).
+* slicer_r holds its last decision. slicer_f keeps evaluating under the parked
+* high clk_f with din at VDDQ and the ladder off, so it holds a 1. deser24's clk
+* is low, so its falling-edge master and its rising-edge slaves hold.
+.ic v(xread.d_r)=0 v(xread.d_rb)={vdd} v(xread.d_f)={vdd} v(xread.d_fb)=0
+.ic v(xread.xslicer_f.out_d)=0 v(xread.xslicer_f.out_r)={vdd}
+.ic v(xread.xdeser.fa_m)=0 v(xread.xdeser.pr_s)=0 v(xread.xdeser.pf_s)=0
+.ic v(xread.xdeser.q0_s)=0 v(xread.xdeser.q1_s)=0 v(xread.xdeser.q2_s)=0 v(xread.xdeser.q3_s)=0
 
 .options method=gear reltol={reltol} abstol=1e-12 vntol=1e-5 chgtol=1e-15
 .control

@@ -1,4 +1,4 @@
-* Vref ladder and both slicers walked through common modes, clocks gated between them
+* Vref ladder and both slicers, trip walk at one common mode
 {preamble}
 vvddq vddq 0 {vddq}
 vvdd vdd_core 0 {vdd}
@@ -9,10 +9,7 @@ xladder en {taps} vddq vss vref_ladder
 xslicer_r din {taps} {sel_r} clk_r q_r qb_r vdd_core vss slicer
 {slicer_f}
 
-* tap and bank selects that change between common modes, break-before-make
-{select_sources}
-
-* clocks, falling slicer half a period behind, stopped while a tap settles
+* clocks, falling slicer half a period behind
 vclk_source_r clk_source_r 0 pwl({clock_r})
 vclk_source_f clk_source_f 0 pwl({clock_f})
 xclk_buffer_r clk_r clk_source_r vdd_core vss sg13g2_buf_2
@@ -36,6 +33,9 @@ cq_wire_r q_r 0 5f
 cqb_wire_r qb_r 0 5f
 cq_wire_f q_f 0 5f
 cqb_wire_f qb_f 0 5f
+
+* taps at their steady kickback for the transient's operating point
+{preset}
 
 .options {options}
 .control

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 
 import numpy as np
@@ -10,22 +11,33 @@ from . import lane, measure, spice, stimulus, strobe
 from .prbs import prbs7
 
 UI = lane.UI
+COPIES = ("read", "write")
 
-REFERENCE = {"options": "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu",
-             "step": "5p", "max_step": "10p"}
+REFERENCE = {"options": "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-5 klu", "step": "5p", "max_step": "10p"}
+# Settings tried at typical (Simulator accuracy); lane.SETTINGS takes one of them for each copy
+BASE = "abstol=1e-12 vntol=1e-5"
 CANDIDATES = {
-    "gear, sparse, 25 ps": {"options": "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15",
-                            "step": "5p", "max_step": "25p"},
-    "gear, KLU, 25 ps": {"options": "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu",
-                         "step": "5p", "max_step": "25p"},
-    "trapezoidal, KLU, 25 ps": {"options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu",
-                                "step": "5p", "max_step": "25p"},
+    "trap 1e-3 25p": {"options": f"method=trap reltol=1e-3 {BASE} chgtol=1e-15 klu", "step": "5p", "max_step": "25p"},
+    "trap 1e-3 25p chgtol 1e-14": {"options": f"method=trap reltol=1e-3 {BASE} klu", "step": "5p", "max_step": "25p"},
+    "trap 1e-3 50p": {"options": f"method=trap reltol=1e-3 {BASE} chgtol=1e-15 klu", "step": "5p", "max_step": "50p"},
+    "trap 2e-3 25p": {"options": f"method=trap reltol=2e-3 {BASE} chgtol=1e-15 klu", "step": "5p", "max_step": "25p"},
+    "trap 1.5e-3 25p": {"options": f"method=trap reltol=1.5e-3 {BASE} chgtol=1e-15 klu", "step": "5p",
+                        "max_step": "25p"},
+    "trap 2e-3 25p chgtol 1e-16": {"options": f"method=trap reltol=2e-3 {BASE} chgtol=1e-16 klu", "step": "5p",
+                                   "max_step": "25p"},
+    "trap 1e-3 25p trtol 14": {"options": f"method=trap reltol=1e-3 trtol=14 {BASE} chgtol=1e-15 klu", "step": "5p",
+                               "max_step": "25p"},
+    "trap 1e-3 25p abstol 1e-10": {"options": "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu",
+                                   "step": "5p", "max_step": "25p"},
+    "trap 1e-3 100p": {"options": f"method=trap reltol=1e-3 {BASE} chgtol=1e-15 klu", "step": "5p", "max_step": "100p"},
 }
 LINE_LIMIT_PS = 1.0
-LIMITS = {"decisions": 0, "instant_ps": 10.0, "level_mv": 2.0, "height_mv": 2.0, "width_ui": 0.01}
+LIMITS = {"decisions": 0, "instant_ps": 10.0, "offset_ps": 2.0, "level_mv": 2.0, "height_mv": 2.0,
+          "width_ps": 2.0}
+WRITE_LIMITS = {"decisions": 0, "phase_ps": 2.0, "level_mv": 2.0}
 
-# Codes the Python training reference found on the model built from the typical block simulations
-CODES = {"pu_code": 17, "pd_code": 15, "tap_r": 35, "tap_f": 34, "setting": 78}
+# Codes trained by the typical lane run under signoff that the settings were compared on
+CODES = {"pd_code": 14, "pu_code": 18, "tap_r": 34, "tap_f": 34, "setting": 77}
 
 
 def data_start(waves, bits, level):
@@ -42,61 +54,112 @@ def data_start(waves, bits, level):
     return lane.READ_START + stimulus.DRAM_EDGE / 2 + flight
 
 
+def mean_offset(instants, centre):
+    """Mean of the instants less the nearest eye centre (one a UI from centre on), positive when late."""
+    if len(instants) == 0:
+        raise ValueError("no sampling instants")
+    return float(np.mean([measure.sampling_offset(instant, centre, UI) for instant in instants]))
+
+
 def read_samples(waves, vdd, bit0, bits):
-    """Decisions, each slicer's sampling instants and its input there, and the eye, of one read run."""
+    """Decisions, each slicer's sampling instants, offset from the eye centre and input there, and the eye."""
     _, stream = lane.read_stream(waves, vdd, bit0)
     instants = lane.sampling_instants(waves, vdd, 0.0, bit0 + lane.SETTLE_BITS * UI)
     levels = {slicer: measure.sample(waves["time"], waves["din"], found) for slicer, found in instants.items()}
     last = min(int((waves["time"][-1] - bit0) / UI) - 2, len(bits))
     eye = measure.eye(waves["time"], waves["din"], UI, bit0, bits[:last], bit0 + lane.SETTLE_BITS * UI)
-    return {"stream": stream, "instants": instants, "levels": levels, "eye": eye}
+    offsets = {slicer: mean_offset(found, bit0 + eye["centre_phase_s"]) for slicer, found in instants.items()}
+    return {"stream": stream, "instants": instants, "offsets": offsets, "levels": levels, "eye": eye}
 
 
 def compare(reference, candidate):
-    """Differences of a run's read samples from the reference's: decisions, instants, input levels and eye."""
+    """Differences of a run's read samples from the reference's: decisions, instants, offsets, input levels and eye."""
     if len(reference["stream"]) != len(candidate["stream"]) or not reference["stream"]:
         raise ValueError(f"{len(candidate['stream'])} decisions against {len(reference['stream'])} in the reference")
     decisions = sum(a != b for a, b in zip(reference["stream"], candidate["stream"]))
-    instant, level = 0.0, 0.0
+    instant, offset, level = 0.0, 0.0, 0.0
     for slicer in ("r", "f"):
         ours, theirs = candidate["instants"][slicer], reference["instants"][slicer]
         if ours.size != theirs.size or ours.size == 0:
             raise ValueError(f"slicer {slicer} sampled {ours.size} times against {theirs.size} in the reference")
         instant = max(instant, float(np.abs(ours - theirs).max()))
+        offset = max(offset, abs(candidate["offsets"][slicer] - reference["offsets"][slicer]))
         level = max(level, float(np.abs(candidate["levels"][slicer] - reference["levels"][slicer]).max()))
-    return {"decisions": int(decisions), "instant_ps": 1e12 * instant, "level_mv": 1e3 * level,
+    return {"decisions": int(decisions), "instant_ps": 1e12 * instant, "offset_ps": 1e12 * offset,
+            "level_mv": 1e3 * level,
             "height_mv": 1e3 * abs(candidate["eye"]["height_v"] - reference["eye"]["height_v"]),
-            "width_ui": abs(candidate["eye"]["width_ui"] - reference["eye"]["width_ui"])}
+            "width_ps": 1e12 * UI * abs(candidate["eye"]["width_ui"] - reference["eye"]["width_ui"])}
 
 
-def passes(differences):
+def write_samples(waves, bits):
+    """The bench DRAM's decisions, its sampling phase and the received level at each decision."""
+    first = lane.WRITE_START + lane.SETTLE_BITS * UI
+    count = bits - lane.SETTLE_BITS - 6
+    decided, phase = measure.write_eye_decisions(waves["time"], waves["dram_w"], UI, first, count)
+    levels = measure.sample(waves["time"], waves["dram_w"], first + UI * np.arange(count) + phase)
+    return {"bits": decided, "phase": phase, "levels": levels}
+
+
+def compare_write(reference, candidate):
+    """Differences of a write run from the reference's: decisions, sampling phase and received levels."""
+    if len(reference["bits"]) != len(candidate["bits"]) or not reference["bits"]:
+        raise ValueError(f"{len(candidate['bits'])} write decisions against {len(reference['bits'])} in the reference")
+    decisions = sum(a != b for a, b in zip(reference["bits"], candidate["bits"]))
+    return {"decisions": int(decisions), "phase_ps": 1e12 * abs(candidate["phase"] - reference["phase"]),
+            "level_mv": 1e3 * float(np.abs(candidate["levels"] - reference["levels"]).max())}
+
+
+def passes(differences, limits=None):
     """Names of the figures that exceed their limit (an empty list when the setting is usable)."""
-    return [name for name, limit in LIMITS.items() if differences[name] > limit]
+    limits = LIMITS if limits is None else limits
+    return [name for name, limit in limits.items() if differences[name] > limit]
 
 
-def run(bits, names, codes=CODES, workers=2):
-    """The reference and each named candidate on the same stimulus and codes; returns one row a setting."""
-    settings = {"reference": REFERENCE, **{name: CANDIDATES[name] for name in names}}
-    jobs = {name: (lambda options=options, index=index: lane.run_lane(codes, bits, options, f"accuracy/{index}"))
-            for index, (name, options) in enumerate(settings.items())}
-    done = spice.in_parallel(jobs, workers=workers)
+def folder_name(setting):
+    return re.sub(r"[^\w.+-]+", "_", setting)
+
+
+def run(bits, names, codes=CODES, workers=2, copies=COPIES, reuse=True):
+    """The reference and each named candidate on the same stimulus and codes; returns one row a setting and copy.
+
+    Every copy runs as a process of its own, and with reuse a run folder that
+    already holds the same deck is read back, so the reference runs once.
+    """
     corner = spice.corner()
-    sent = prbs7(bits, stimulus.SEEDS["read"])
-    read, _, _, _ = done["reference"]
-    bit0 = data_start(read, sent, 0.7 * corner.vddq)
-    samples = {name: read_samples(result[0], corner.vdd, bit0, sent) for name, result in done.items()}
-    writes = {name: lane.write_figures(result[1], corner, bits)["bits"] for name, result in done.items()}
+    settings = {"reference": REFERENCE, **{name: CANDIDATES[name] for name in names}}
+    stop = lane.stop_time(bits)
+    stimuli = {copy: lane.copy_stimulus(copy, bits, corner) for copy in copies}
+
+    def job(name, copy):
+        folder = spice.run_folder(f"accuracy/{folder_name(name)}_{copy}")
+        lines, vectors = stimuli[copy]
+        return lane.run_copy(copy, codes, lines, vectors, stop, settings[name], folder, reuse=reuse)
+
+    jobs = {(name, copy): (lambda name=name, copy=copy: job(name, copy)) for copy in copies for name in settings}
+    done = spice.in_parallel(jobs, workers=workers)
     rows = []
-    for index, (name, (read, write, cpu, stop)) in enumerate(done.items()):
-        copies = {copy: float((spice.run_folder(f"accuracy/{index}_{copy}") / "cpu_s").read_text())
-                  for copy in ("read", "write")}
-        row = {"setting": name, "options": settings[name], "cpu_s": cpu, "cpu_s_per_bit": cpu / (stop / UI),
-               "read_cpu_s_per_bit": copies["read"] / (stop / UI), "write_cpu_s_per_bit": copies["write"] / (stop / UI),
-               "eye_height_mv": 1e3 * samples[name]["eye"]["height_v"], "eye_width_ui": samples[name]["eye"]["width_ui"],
-               "write_decisions": sum(a != b for a, b in zip(writes[name], writes["reference"]))}
-        row.update(compare(samples["reference"], samples[name]))
-        row["misses"] = passes(row) + (["write decisions"] if row["write_decisions"] else [])
-        rows.append(row)
+    if "read" in copies:
+        sent = prbs7(bits, stimulus.SEEDS["read"])
+        bit0 = data_start(done["reference", "read"][0], sent, 0.7 * corner.vddq)
+        samples = {name: read_samples(done[name, "read"][0], corner.vdd, bit0, sent) for name in settings}
+        for name in settings:
+            row = {"setting": name, "copy": "read", "options": settings[name], "cpu_s": done[name, "read"][1],
+                   "cpu_s_per_bit": done[name, "read"][1] / (stop / UI),
+                   "eye_height_mv": 1e3 * samples[name]["eye"]["height_v"],
+                   "eye_width_ui": samples[name]["eye"]["width_ui"],
+                   "offsets_ps": {slicer: 1e12 * value for slicer, value in samples[name]["offsets"].items()}}
+            row.update(compare(samples["reference"], samples[name]))
+            row["misses"] = passes(row)
+            rows.append(row)
+    if "write" in copies:
+        samples = {name: write_samples(done[name, "write"][0], bits) for name in settings}
+        for name in settings:
+            row = {"setting": name, "copy": "write", "options": settings[name], "cpu_s": done[name, "write"][1],
+                   "cpu_s_per_bit": done[name, "write"][1] / (stop / UI),
+                   "phase_ps": 1e12 * samples[name]["phase"]}
+            row.update(compare_write(samples["reference"], samples[name]))
+            row["misses"] = passes(row, WRITE_LIMITS)
+            rows.append(row)
     return rows
 
 
@@ -121,7 +184,10 @@ def main(argv):
     parser.add_argument("--bits", type=int, default=lane.LANE_BITS)
     parser.add_argument("--line", action="store_true", help="compare the delay-line tables instead")
     parser.add_argument("--codes", help="pd_code,pu_code,tap_r,tap_f,setting in place of the typical codes")
-    parser.add_argument("settings", nargs="*", default=list(CANDIDATES))
+    parser.add_argument("--copy", choices=COPIES, help="run one copy alone")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--fresh", action="store_true", help="simulate again even where a finished run is found")
+    parser.add_argument("settings", nargs="*", help="candidates to run besides the lane's own")
     args = parser.parse_args(argv[1:])
     codes = CODES
     if args.codes:
@@ -137,28 +203,34 @@ def main(argv):
                   f"mean {rows[edge]['mean_ps']:+.3f} ps")
         print(f"CPU s: one run a setting {rows['cpu_s_each']:.0f}, one transient {rows['cpu_s_one']:.0f}")
         return 1 if max(rows["rise"]["max_ps"], rows["fall"]["max_ps"]) > LINE_LIMIT_PS else 0
+    copies = (args.copy,) if args.copy else COPIES
+    chosen = {copy: lane_setting_name(copy) for copy in copies}
     unknown = [name for name in args.settings if name not in CANDIDATES]
     if unknown:
         parser.error(f"unknown settings {unknown}; known are {list(CANDIDATES)}")
-    rows = run(args.bits, args.settings, codes)
+    names = list(dict.fromkeys([*chosen.values(), *args.settings]))
+    rows = run(args.bits, names, codes, workers=args.workers, copies=copies, reuse=not args.fresh)
     (spice.run_folder("accuracy") / "accuracy.json").write_text(json.dumps(rows, indent=1))
-    print(f"{'setting':26} {'read s/bit':>10} {'write s/bit':>11} {'decisions':>9} {'instant ps':>10} "
-          f"{'level mV':>8} {'height mV':>9} {'width UI':>8}  verdict")
+    print(f"{'setting':24} {'copy':5} {'CPU s':>7} {'decisions':>9} {'instant ps':>10} {'offset ps':>9} "
+          f"{'level mV':>8} {'height mV':>9} {'width ps':>8}  verdict")
     for row in rows:
         verdict = "reference" if row["setting"] == "reference" else ("usable" if not row["misses"] else
                                                                      "misses " + ", ".join(row["misses"]))
-        print(f"{row['setting']:26} {row['read_cpu_s_per_bit']:10.2f} {row['write_cpu_s_per_bit']:11.2f} "
-              f"{row['decisions']:9d} {row['instant_ps']:10.2f} "
-              f"{row['level_mv']:8.3f} {row['height_mv']:9.3f} {row['width_ui']:8.4f}  {verdict}")
-    return 1 if any(row["misses"] for row in rows if row["setting"] == lane_setting_name()) else 0
+        if row["copy"] == "read":
+            figures = (f"{row['instant_ps']:10.2f} {row['offset_ps']:9.2f} {row['level_mv']:8.3f} "
+                       f"{row['height_mv']:9.3f} {row['width_ps']:8.2f}")
+        else:
+            figures = f"{'':10} {row['phase_ps']:9.2f} {row['level_mv']:8.3f} {'':9} {'':8}"
+        print(f"{row['setting']:24} {row['copy']:5} {row['cpu_s']:7.0f} {row['decisions']:9d} {figures}  {verdict}")
+    return 1 if any(row["misses"] for row in rows if row["setting"] == chosen[row["copy"]]) else 0
 
 
-def lane_setting_name():
-    """The candidate whose options the lane decks use."""
+def lane_setting_name(copy):
+    """The candidate whose options the lane's copy uses."""
     for name, options in CANDIDATES.items():
-        if options == lane.SETTINGS:
+        if options == lane.SETTINGS[copy]:
             return name
-    raise ValueError("the lane's settings are none of the candidates")
+    raise ValueError(f"the lane's {copy} settings are none of the candidates")
 
 
 if __name__ == "__main__":

@@ -193,9 +193,7 @@ def model_figures(model, cold, wake, exit_run, flags, statistical=True):
 
 def statistical_figures(model, codes):
     """Byte-wide statistical eye with the slicer noise and strobe jitter measured at this corner."""
-    # the aperture bench gives no window yet, so the noise box is as long as the sampling delay
-    window = model.window_s if model.window_s > 0 else model.delay_s
-    noise = stateye.slicer_noise(spice.run_folder("slicer_noise"), window)
+    noise = stateye.slicer_noise(spice.run_folder("slicer_noise"), model.window_s)
     jitter = stateye.strobe_jitter(spice.run_folder("strobe_jitter"), codes["pu_code"], codes["setting"])
     eye = stateye.byte_eye(model, noise["noise_rms_v"], jitter["jitter_rms_s"])
     say("model_stat_eye_height_mv", 1e3 * eye["height_v"])

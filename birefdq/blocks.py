@@ -53,11 +53,16 @@ def offset_tables(result, common_modes):
 def aperture_parts(result):
     """Sampling delay after the clock crossing and the window width (ps) from receiver.slicer_aperture.
 
-    A plain number is the delay alone, and the window is then left at zero.
+    A plain number is the delay alone, as older benches gave it, and the
+    window is then left at zero. A result of the present bench must hold
+    both, the window positive.
     """
-    if isinstance(result, dict):
-        return float(result["delay_ps"]), float(result.get("window_ps", 0.0))
-    return float(result), 0.0
+    if not isinstance(result, dict):
+        return float(result), 0.0
+    delay, window = float(result["delay_ps"]), float(result["window_ps"])
+    if not (np.isfinite(delay) and np.isfinite(window) and window > 0):
+        raise ValueError(f"slicer aperture: delay {delay} ps and window {window} ps are not usable")
+    return delay, window
 
 
 def block_measurements(zq_pd=None):

@@ -189,6 +189,10 @@ ZQ_PIN_FARAD = 200e-15
 STROBE_PERIOD = 4 / 150e6
 STROBE_DELAY = 2e-9
 STROBE_WIDTH = 1 / 150e6
+STROBE_HOLD = 1e-9
+# One comparator walks all codes, so most of the run is quiet settling between strobes, which the long maximum step
+# crosses in a few points. At reltol 1e-3 the inputs stay within 11 uV of a run at reltol 1e-4 (typical).
+ZQ_SETTINGS = {"options": "reltol=1e-3 abstol=1e-12 klu", "step": "100p", "max_step": "4n"}
 
 
 def decisions(outputs, differences, vdd, offset=0.010):
@@ -215,12 +219,31 @@ def decisions(outputs, differences, vdd, offset=0.010):
     return result
 
 
+def code_steps(count, start, period, edge=50e-12, high="'vdd'"):
+    """PWL sources code4..code0 that step from 0 to count - 1, one code a period from start."""
+    if not 1 <= count <= 32:
+        raise ValueError(f"a 5-bit code cannot take {count} values")
+    lines = []
+    for bit in reversed(range(5)):
+        points = [(0.0, 0)]
+        for code in range(1, count):
+            old, new = (code - 1) >> bit & 1, code >> bit & 1
+            if old != new:
+                change = start + (code - 1) * period
+                points += [(change, old), (change + edge, new)]
+        text = " ".join(f"{time:.6g} {high if level else 0}" for time, level in points)
+        lines.append(f"vcode{bit} code{bit} 0 pwl({text})")
+    return lines
+
+
 def zq_sweep(folder, step, pd_code=None):
     """Decisions and differential inputs (V) of zq_cmp at every code of a ZQ step, one real strobe per code.
 
-    step "pd" sweeps pd_code against the bench 240 ohm to VDDQ, step "pu" sweeps
-    pu_code against a pull-down replica at pd_code. A decision equal to
-    ZQ_SENSE[step] asks for a higher code.
+    step "pd" walks pd_code from 0 to 31 against the bench 240 ohm to VDDQ,
+    step "pu" walks pu_code against a pull-down replica at pd_code. One
+    comparator sees every code in turn, the code moving after each decision
+    as the logic moves it. A decision equal to ZQ_SENSE[step] asks for a
+    higher code.
     """
     folder = Path(folder)
     if step == "pd":
@@ -234,25 +257,28 @@ def zq_sweep(folder, step, pd_code=None):
         bits(pd_code)
     else:
         raise ValueError(f"step must be 'pd' or 'pu', not {step!r}")
-    lines, measures = [], []
-    stop = STROBE_DELAY + STROBE_WIDTH + 1e-9
+    swept = " ".join(f"code{bit}" for bit in reversed(range(5)))
+    pd, pu = (swept, code_nets(0)) if step == "pd" else (code_nets(pd_code), swept)
+
+    # The code moves once the decision is latched and the strobe is low again. The inputs settle with about 7 ns,
+    # so far from the crossing they trail their DC values by up to 0.3 mV at typical and 1.6 mV at slow.
+    decided = STROBE_WIDTH + STROBE_HOLD
+    stop = STROBE_DELAY + (CODES - 1) * STROBE_PERIOD + decided
+    measures = []
     for code in range(CODES):
-        pd, pu = (code, 0) if step == "pd" else (pd_code, code)
-        lines.append(f"x{code} zq{code} {code_nets(pd)} {code_nets(pu)} sel_pu strobe en cmp{code} vdd vddq 0 zq_cmp")
-        lines.append(f"rzq{code} zq{code} vddq {ZQ_RESISTOR:g}")
-        lines.append(f"czq{code} zq{code} 0 {ZQ_PIN_FARAD:g}")
-        measures.append(f"let difference{code} = v(x{code}.in_p) - v(x{code}.in_n)")
-        measures.append(f"meas tran input{code} find difference{code} at={STROBE_DELAY - 0.1e-9:g}")
-        measures.append(f"meas tran output{code} find v(cmp{code}) at={stop - 0.1e-9:g}")
-    measures.append(f"meas tran supply find v(vdd) at={stop - 0.1e-9:g}")
+        strobe = STROBE_DELAY + code * STROBE_PERIOD
+        measures.append(f"meas tran input{code} find difference at={strobe - 0.1e-9:.6g}")
+        measures.append(f"meas tran output{code} find v(cmp) at={strobe + decided - 0.1e-9:.6g}")
+    measures.append(f"meas tran supply find v(vdd) at={stop - 0.1e-9:.6g}")
     deck = _fill("zq_decisions.sp", folder, select=select, delay=f"{STROBE_DELAY:g}", width=f"{STROBE_WIDTH:g}",
-                 period=f"{STROBE_PERIOD:g}", stop=f"{stop:g}", instances="\n".join(lines),
-                 measures="\n".join(measures))
+                 period=f"{STROBE_PERIOD:g}", stop=f"{stop:.6g}", pd=pd, pu=pu, resistor=f"{ZQ_RESISTOR:g}",
+                 pin=f"{ZQ_PIN_FARAD:g}", codes="\n".join(code_steps(CODES, STROBE_DELAY + decided, STROBE_PERIOD)),
+                 measures="\n".join(measures), **ZQ_SETTINGS)
     names = [f"input{code}" for code in range(CODES)] + [f"output{code}" for code in range(CODES)]
     values = spice.run(deck, folder, expect=names + ["supply"])
     difference = np.array([values[f"input{code}"] for code in range(CODES)])
     result = decisions([values[f"output{code}"] for code in range(CODES)], difference, values["supply"])
-    return {"decision": result, "input_v": difference}
+    return {"decision": result, "input_v": difference, "cpu_s": values.cpu_s}
 
 
 def zq_decisions(folder, step, pd_code=None):

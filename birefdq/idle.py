@@ -11,7 +11,9 @@ from birefdq.prbs import pwl, pwl_text
 BENCH = spice.ROOT / "bench"
 WAKE = 1e-9
 WAKE_EDGE = 50e-12
-TAP_SPAN = 80e-9
+# The slowest tap at -40 C on slow devices settles with an 8.8 ns time constant,
+# and its run must hold still over the last quarter.
+TAP_SPAN = 100e-9
 PAD_SPAN = 12e-9
 STROBE_LEAD = 1.5e-9
 STROBE_SPAN = 8e-9
@@ -21,11 +23,11 @@ PAD_STEP = "50p"
 STROBE_STEP = "50p"
 WORKERS = 2
 
-# Besides the held codes, every run puts both slicers on code 18, which settled
-# last in a sweep of codes 13 to 30 at slow, 1 ns after the lower inner level
-# (code 13). Both sit on one tap because two references that charge through the
-# same part of the ladder settle later than on separate taps.
-SLOW_CODES = (18, 18)
+# Besides the held codes, every run puts both slicers on code 15 (0.58 V at slow),
+# the slowest tap at slow in an ac sweep of all 64 codes. Both sit on one tap
+# because two references that charge through the same part of the ladder settle
+# later than on separate taps.
+SLOW_CODES = (15, 15)
 
 TAP_TOLERANCE = 0.5e-3
 DQ_TOLERANCE = 0.5e-3

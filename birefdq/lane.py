@@ -1,5 +1,7 @@
 """Transistor lane: read and write decks, and the figures taken from their waveforms."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import measure, receiver, spice, stimulus
@@ -8,7 +10,8 @@ from .prbs import prbs7
 UI = stimulus.UI
 READ_START = 4e-9
 WRITE_START = 4e-9
-LANE_BITS = 150
+# the write copy compares LANE_BITS - 14 bits, one PRBS7 period and two to spare
+LANE_BITS = 143
 SETTLE_BITS = 8
 TIMEOUT = 3 * 3600
 
@@ -18,10 +21,15 @@ READ_SLACK_BITS = 2
 # txser, predriver, pad and channel take well under this from a bit's phase window to the DRAM sample
 WRITE_LATENCY_UI = 4
 
-# Simulator settings of both copies, chosen by the accuracy run against a tight reference (Simulator accuracy).
-# Gear at the same tolerances put the slicer input 2.3 mV off the reference at the sampling instant.
-SETTINGS = {"options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu", "step": "5p",
-            "max_step": "25p"}
+# Simulator settings of each copy, chosen by the accuracy run against a tight reference (Simulator accuracy).
+# The read copy keeps chgtol 1e-15 and reltol 1e-3, because the default chgtol or reltol 1.5e-3 moved the slicer
+# input more than 2 mV and the clock crossings more than 2 ps. The write copy is within both at reltol 2e-3.
+SETTINGS = {
+    "read": {"options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu", "step": "5p",
+             "max_step": "25p"},
+    "write": {"options": "method=trap reltol=2e-3 abstol=1e-12 vntol=1e-5 chgtol=1e-15 klu", "step": "5p",
+              "max_step": "25p"},
+}
 
 
 def select_lines(side, code, vdd):
@@ -64,35 +72,74 @@ READ_VECTORS = ["pad_r", "din", "clk_r", "clk_f", "q0", "q1", "q2", "q3", "clkou
 WRITE_VECTORS = ["pad_w", "dram_w", "i_vdd_w", "i_vddq_w"]
 
 
-def run_copy(name, codes, lines, vectors, stop, options=None, folder=None):
-    """One copy of the lane (read or write) in a run folder of its own; returns waves and CPU seconds."""
+def copy_stimulus(name, bits, corner):
+    """Bench sources and saved vectors of one copy, with PRBS7 of its own seed."""
+    sent = prbs7(bits, stimulus.SEEDS[name])
+    if name == "read":
+        return stimulus.read_stimulus(sent, READ_START, corner.vddq), READ_VECTORS
+    if name == "write":
+        return stimulus.write_stimulus(sent, WRITE_START, corner.vdd, corner.vddq), WRITE_VECTORS
+    raise ValueError(f"copy must be 'read' or 'write', not {name!r}")
+
+
+def stop_time(bits):
+    return max(READ_START, WRITE_START) + (bits + 4) * UI
+
+
+def _finished(folder, name, files):
+    """True when folder holds a completed run of exactly these files."""
+    for file, text in files.items():
+        path = folder / file
+        if not path.exists() or path.read_text() != text:
+            return False
+    log = folder / "ngspice.log"
+    done = (folder / f"{name}.dat").exists() and (folder / "cpu_s").exists() and log.exists()
+    return done and f"{name}_done = 1" in log.read_text(errors="replace")
+
+
+def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse=False):
+    """One copy of the lane (read or write) in a run folder of its own; returns waves and CPU seconds.
+
+    With reuse, a folder that already holds a finished run of the same deck,
+    stimulus and codes is read back instead of simulated again.
+    """
     corner = spice.corner()
     folder = folder or spice.run_folder(f"lane_{name}")
-    (folder / "preamble.spice").write_text(spice.deck_preamble(folder))
-    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
-    (folder / "codes.spice").write_text("\n".join(code_lines(codes, corner.vdd)) + "\n")
-    settings = {**SETTINGS, **(options or {})}
+    settings = {**SETTINGS[name], **(options or {})}
     deck = (spice.ROOT / f"bench/lane_{name}.sp").read_text().format(
         root=spice.ROOT, step=settings["step"], max_step=settings["max_step"], stop=f"{stop:.4e}",
         options=settings["options"])
+    preamble = spice.deck_preamble(folder)
+    # header and leaf cells as the run saw them, since a development run regenerates them in place
+    included = "".join(Path(line.split(maxsplit=1)[1]).read_text() for line in preamble.splitlines()[:2])
+    files = {"preamble.spice": preamble, "stimulus.spice": "\n".join(lines) + "\n",
+             "codes.spice": "\n".join(code_lines(codes, corner.vdd)) + "\n", "included.spice": included,
+             "deck.sp": deck if deck.endswith("\n") else deck + "\n"}
+    if reuse and _finished(folder, name, files):
+        return spice.read_wrdata(folder / f"{name}.dat", vectors), float((folder / "cpu_s").read_text())
+    (folder / "included.spice").unlink(missing_ok=True)
+    for file, text in files.items():
+        if file not in ("deck.sp", "included.spice"):
+            (folder / file).write_text(text)
     values = spice.run(deck, folder, expect=[f"{name}_done"], timeout=TIMEOUT)
+    (folder / "included.spice").write_text(included)
     return spice.read_wrdata(folder / f"{name}.dat", vectors), values.cpu_s
 
 
 def run_lane(codes, bits=LANE_BITS, options=None, prefix="lane"):
-    """Read and write copies side by side; returns read waves, write waves, CPU seconds of both and the stop time."""
+    """Read and write copies side by side; returns read waves, write waves, CPU seconds of both and the stop time.
+
+    options maps a copy's name to settings that replace its own.
+    """
     corner = spice.corner()
-    read_bits = prbs7(bits, stimulus.SEEDS["read"])
-    write_bits = prbs7(bits, stimulus.SEEDS["write"])
-    stop = max(READ_START, WRITE_START) + (bits + 4) * UI
-    copies = {
-        "read": lambda: run_copy("read", codes, stimulus.read_stimulus(read_bits, READ_START, corner.vddq),
-                                 READ_VECTORS, stop, options, spice.run_folder(f"{prefix}_read")),
-        "write": lambda: run_copy("write", codes, stimulus.write_stimulus(write_bits, WRITE_START, corner.vdd,
-                                                                          corner.vddq),
-                                  WRITE_VECTORS, stop, options, spice.run_folder(f"{prefix}_write")),
-    }
-    done = spice.in_parallel(copies, workers=2)
+    options = options or {}
+    stop = stop_time(bits)
+
+    def copy(name):
+        lines, vectors = copy_stimulus(name, bits, corner)
+        return run_copy(name, codes, lines, vectors, stop, options.get(name), spice.run_folder(f"{prefix}_{name}"))
+
+    done = spice.in_parallel({name: (lambda name=name: copy(name)) for name in ("read", "write")}, workers=2)
     (read, read_cpu), (write, write_cpu) = done["read"], done["write"]
     return read, write, read_cpu + write_cpu, stop
 

@@ -1,6 +1,7 @@
 """The logic (dq_logic) on the link model: training runs in Icarus through cocotb, and the logic bench."""
 
 import argparse
+import bisect
 import json
 import resource
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import SETTINGS, TAP_CODES, UI_S, ZQ_CODES, Assumptions, LinkModel, ModelInputError
+from .model import SETTINGS, TAP_CODES, UI_S, WORD_BITS, ZQ_CODES, Assumptions, LinkModel, ModelInputError
 from .prbs import prbs7
 from .sampler import PRBS_PERIOD, PRBS_SEED
 
@@ -52,6 +53,13 @@ LANE_SETTLE_WCLK = 8
 FLIP_FRACTION = 0.25
 FLIP_SEED = 7
 SKEWED_OFFSETS_MV = {"r": -30.0, "f": 20.0}
+
+# the bench DRAM's strobe against the controller's termination
+READ_DELAY_WORDS = 4
+PREAMBLE_WORDS = 2
+POSTAMBLE_WORDS = 2
+GATE_LEAD_UI = 1
+WRITE_WCLK = 32
 
 
 class LogicRunError(RuntimeError):
@@ -145,6 +153,113 @@ class SelectChecker:
         for problem in problems:
             self.violations.append(f"wclk {clock}: slicer_{self.name} {problem}")
         return not problems
+
+
+# the strobe gate against the DRAM's bursts
+
+class StrobeBursts:
+    """The bench DRAM's strobe, driven while it sees the controller's termination on.
+
+    The DRAM looks at odt when it launches a word. Word w carries data and a
+    toggling strobe when odt was on at the launch of word w - delay. Up to
+    two words before a burst hold the preamble and up to two words after it
+    the postamble (DQS_t driven low); the pads are parked otherwise. Word w
+    starts at (boundary + 8 w) UI, and odt is known from the samples given
+    to record, each valid from its time on.
+    """
+
+    def __init__(self, boundary, ui_ps, delay=READ_DELAY_WORDS):
+        if not 0 <= boundary < WORD_BITS:
+            raise ValueError(f"word boundary {boundary} must lie in 0..{WORD_BITS - 1}")
+        if ui_ps <= 0 or delay < PREAMBLE_WORDS:
+            raise ValueError("the DRAM must see odt at least a preamble ahead of its data")
+        self.boundary, self.ui_ps, self.delay = int(boundary), ui_ps, int(delay)
+        self.odt = StepTrace("odt")
+
+    def record(self, time_ps, odt):
+        self.odt.record(time_ps, odt)
+
+    def odt_at(self, time_ps):
+        return self.odt.at(time_ps)
+
+    def launch_ps(self, word):
+        return (self.boundary + WORD_BITS * word) * self.ui_ps
+
+    def word_of(self, edge):
+        return (edge - self.boundary) // WORD_BITS
+
+    def data(self, word):
+        return word >= self.delay and self.odt_at(self.launch_ps(word - self.delay))
+
+    def status(self, word):
+        if self.data(word):
+            return "data"
+        if any(self.data(word + ahead) for ahead in range(1, PREAMBLE_WORDS + 1)):
+            return "preamble"
+        if any(self.data(word - back) for back in range(1, POSTAMBLE_WORDS + 1)):
+            return "postamble"
+        return "parked"
+
+    def toggling(self, edge):
+        return self.status(self.word_of(edge)) == "data"
+
+
+class StepTrace:
+    """A logic signal as a step function of time, from its value after each change."""
+
+    def __init__(self, name="gate"):
+        self.name = name
+        self.times, self.values = [], []
+
+    def record(self, time_ps, value):
+        if self.times and time_ps < self.times[-1]:
+            raise ValueError(f"{self.name} samples must come in time order")
+        if not self.values or self.values[-1] != bool(value):
+            self.times.append(time_ps)
+            self.values.append(bool(value))
+
+    def at(self, time_ps):
+        index = bisect.bisect_right(self.times, time_ps) - 1
+        return index >= 0 and self.values[index]
+
+    def since(self, time_ps):
+        """Time of the last change at or before time_ps, None before the first."""
+        index = bisect.bisect_right(self.times, time_ps) - 1
+        return self.times[index] if index >= 0 else None
+
+    def steady(self, start_ps, stop_ps):
+        """The gate's value if it holds one value over [start, stop), else None."""
+        value = self.at(start_ps)
+        inside = bisect.bisect_right(self.times, start_ps), bisect.bisect_left(self.times, stop_ps)
+        return value if all(item == value for item in self.values[inside[0]:inside[1]]) else None
+
+
+def gate_timing(bursts, gate, last_word, lead_ui=GATE_LEAD_UI):
+    """Bursts of the DRAM up to last_word, and where the gate failed them.
+
+    The gate must stay closed over every parked word, and be open from
+    lead_ui before the first strobe edge of each burst to that edge. A burst
+    cut short by last_word still counts. Returns the counts, the shortest
+    lead of an open gate over a burst's first edge (UI, None without one)
+    and a note on each miss.
+    """
+    found = {"bursts": 0, "late": 0, "parked_open": 0, "lead_min_ui": None, "misses": []}
+    lead_ps = lead_ui * bursts.ui_ps
+    for word in range(0, last_word + 1):
+        status = bursts.status(word)
+        start, stop = bursts.launch_ps(word), bursts.launch_ps(word + 1)
+        if status == "parked" and gate.steady(start, stop) is not False:
+            found["parked_open"] += 1
+            found["misses"].append(f"the gate is open while the strobe pads are parked ({start} to {stop} ps)")
+        elif status == "data" and not bursts.data(word - 1):
+            found["bursts"] += 1
+            if gate.at(start):
+                lead = (start - gate.since(start)) / bursts.ui_ps
+                found["lead_min_ui"] = lead if found["lead_min_ui"] is None else min(found["lead_min_ui"], lead)
+            if not gate.steady(start - lead_ps, start + 1):
+                found["late"] += 1
+                found["misses"].append(f"the gate is not open {lead_ui} UI before the burst at {start} ps")
+    return found
 
 
 # read words against the words sent
@@ -265,7 +380,7 @@ def _sources():
 
 def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=None, idle_exit=False, flip=0.0,
           seed=1, lane_settle_wclk=None, noise_rms_v=0.0, stuck=None, zq_open=False, dram_boundary=0,
-          div2_phases=None, slip_at_coarse=None, observe_wclk=64, idle_wclk=32, max_wclk=12000):
+          div2_phases=None, slip_at_coarse=None, observe_wclk=64, idle_wclk=32, max_wclk=12000, write_wclk=0):
     """Runs dq_logic in Icarus on the model and returns what it trained.
 
     steps are enabled through the control register (rx stands for the strobe
@@ -273,8 +388,10 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
     the registers first, and idle_settle_wclk goes to the idle-exit settling
     register. The lane returns unsettled decisions for lane_settle_wclk word
     clocks after its ladder, termination and strobe receiver come on (the
-    register value unless given). One simulation runs in folder, and an error
-    of the simulator or of the model input raises.
+    register value unless given). With write_wclk the lane then writes for
+    that many word clocks and returns to reads, ahead of any idle exit. One
+    simulation runs in folder, and an error of the simulator or of the model
+    input raises.
 
     The result holds the final codes (pd_code, pu_code, tap_r, tap_f,
     setting, slip), the selects as driven, the flags by name, steps_wclk,
@@ -301,7 +418,8 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
             "idle_exit": bool(idle_exit), "flip": float(flip), "seed": int(seed), "noise_rms_v": float(noise_rms_v),
             "stuck": stuck, "zq_open": bool(zq_open), "dram_boundary": int(dram_boundary),
             "div2_phases": list(div2_phases or []), "slip_at_coarse": slip_at_coarse,
-            "observe_wclk": int(observe_wclk), "idle_wclk": int(idle_wclk), "max_wclk": int(max_wclk)}
+            "observe_wclk": int(observe_wclk), "idle_wclk": int(idle_wclk), "max_wclk": int(max_wclk),
+            "write_wclk": int(write_wclk)}
     case_path = folder / "case.json"
     case_path.write_text(json.dumps(case))
     result_path = folder / "result.json"
@@ -316,6 +434,7 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
         raise LogicRunError(f"{folder}: {result['error']}")
     result["cold_training_wclk"] = result["training"]["from_origin"]
     result["idle_exit_wclk"] = result["idle_exit"]["from_origin"] if idle_exit else None
+    result["after_write_wclk"] = result["after_write"]["from_origin"] if write_wclk else None
     return result
 
 
@@ -402,6 +521,21 @@ def judge_aligned(result):
     return misses
 
 
+def judge_strobe_gate(result):
+    """Reads, a write and an idle between them: the gate around every burst, and the words after each return."""
+    misses = judge_idle_exit(result)
+    gate = result["gate"]
+    _check(misses, gate["bursts"] >= 3, f"{gate['bursts']} strobe bursts, expected one before the write, one after "
+                                        f"it and one after the idle exit")
+    _check(misses, gate["late"] == 0 and gate["parked_open"] == 0,
+           f"gate late at {gate['late']} bursts and open over {gate['parked_open']} parked words")
+    if "after_write" not in result:
+        return misses + ["no write was run"]
+    _check(misses, "align:timeout" not in result["flags"], "the return to reads timed out")
+    _segment_misses(misses, result["after_write"], IDLE_EXIT_LIMIT_WCLK, "return to reads")
+    return misses
+
+
 def judge_coarse_slip(result, clean):
     misses = list(result["failures"])
     _check(misses, any(entry["injected"] for entry in result["restarts"]), "no div2 restart at the coarse step")
@@ -445,12 +579,17 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
         outcomes[name] = misses
         say(f"# {name}: {'pass' if not misses else 'FAIL: ' + '; '.join(misses)}")
 
+    runs = []
+
     def run(name, **options):
         options.setdefault("noise_rms_v", noise)
-        return train(inputs, Path(folder) / name, **options)
+        result = train(inputs, Path(folder) / name, **options)
+        runs.append(result)
+        return result
 
     figures = {}
     cold = cold_training(inputs, Path(folder) / "cold")
+    runs.append(cold)
     case("cold_training", judge_training(model, cold))
     case("idle_exit", judge_idle_exit(cold))
     if cold["training"]["from_origin"] is not None:
@@ -472,6 +611,7 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
     skewed["slicer"]["offset_mv"] = dict(SKEWED_OFFSETS_MV)
     offsets = train(skewed, Path(folder) / "slicer_offsets", steps=("rx",), codes=held(cold["codes"], slip=False),
                     noise_rms_v=noise)
+    runs.append(offsets)
     case("slicer_offsets", judge_training(LinkModel.from_dict(skewed), offsets))
 
     dead = run("dead_lane", stuck=0)
@@ -491,6 +631,11 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
     slipped = run("coarse_slip", slip_at_coarse=step, **sweep)
     case("coarse_slip", judge_coarse_slip(slipped, clean))
 
+    gated = run("strobe_gate", steps=("align", "check"), codes=held(cold["codes"]), write_wclk=WRITE_WCLK,
+                idle_exit=True)
+    case("strobe_gate", judge_strobe_gate(gated))
+    figures["strobe_bursts"] = gated["gate"]["bursts"]
+
     for phase in (0, 1):
         woken = run(f"div2_phase_{phase}", steps=("align", "check"), codes=held(cold["codes"]), idle_exit=True,
                     div2_phases=[1 - phase, phase])
@@ -499,6 +644,11 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
         _check(misses, last == phase, f"div2 restarted in phase {last}")
         case(f"div2_phase_{phase}", misses)
 
+    # the gate over every run, the word boundaries 0 to 7 included
+    figures["gate_misses"] = sum(result["gate"]["late"] + result["gate"]["parked_open"] for result in runs)
+    leads = [result["gate"]["lead_min_ui"] for result in runs if result["gate"]["lead_min_ui"] is not None]
+    if leads:
+        figures["gate_lead_min_ui"] = min(leads)
     figures["failures"] = sum(1 for misses in outcomes.values() if misses)
     figures["passed"] = sum(1 for misses in outcomes.values() if not misses)
     return figures, cold
@@ -518,7 +668,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name in ("failures", "passed", "zq_open_flagged", "flipped_cold_training_wclk", "cold_training_wclk",
-                 "idle_exit_wclk"):
+                 "idle_exit_wclk", "strobe_bursts", "gate_misses", "gate_lead_min_ui"):
         if name in figures:
             print(f"{name} = {figures[name]}", flush=True)
         else:

@@ -21,7 +21,7 @@ SLICERS = ("r", "f")
 # Codes of the cold training on the committed typical parameters (logic seed 1). The taps are
 # trained here, so only the ZQ codes, the strobe setting and the slip are held. Regenerated
 # parameters can move the eye, and a setting outside it stops the bench.
-HELD = {"pd_code": 12, "pu_code": 19, "setting": 34, "slip": 1}
+HELD = {"pd_code": 12, "pu_code": 19, "setting": 35, "slip": 1}
 
 # The threshold step alone times out, because the alignment step preloads the checker it locks.
 STEPS = ("align", "threshold")
@@ -31,8 +31,10 @@ EYE_MARGIN_UI = logic.EYE_MARGIN_UI
 LAUNCH = 0.5e-9
 EDGE = 100e-12
 STOP = 20e-9
-# 10 ps steps put the eye centre within 1 uV and the inner levels within 20 uV of 5 ps steps
-MAX_STEP = 10e-12
+# 25 ps steps put the eye centres within 0.05 mV and the inner levels within 0.09 mV of 10 ps steps
+# at samples 1 to 3, for half the CPU time of the pulse run. 10 ps steps had been within 1 uV and
+# 20 uV of 5 ps steps.
+MAX_STEP = 25e-12
 GRID = 5e-12
 PAD_LOW = -0.2
 PAD_ABOVE = 0.3
@@ -45,25 +47,22 @@ PAD_BIASES = (0.4, 0.7, 0.95)
 # first, in the same order. Their taps must agree this closely, or the sample fails.
 TAP_AGREEMENT = 0.2e-3
 
-# Trapezoidal integration at reltol 3e-4, for about half the CPU time of the slicer benches' gear at
-# 1e-4. Against gear at 1e-4 it moved the offsets by 0.02 mV or less at samples 3, 4 and 5, except
-# where a test level fell on the edge of a bisection step (one step, 0.38 mV). On the final slicer
-# cell it moved slicer_f's offset by 0.72 mV at sample 6 (1.1 V), where trap at 1e-4 matched within
-# 0.005 mV for 28 % less CPU time than gear at 1e-4.
+# Trapezoidal integration at reltol 3e-4. On walks from a preset operating point (samples 5, 8, 11
+# and 18) gear at 1e-3 and trap at 5e-4 saved only 8 and 16 % of the walks' CPU time, and moved the
+# trips at the stored taps by up to 1.5 and 1.1 mV. Against trap at 1e-4 this setting moved them by
+# up to 0.75 mV for a third less CPU time. slicer_r's offset at 1.1 V is the least settled, and it
+# came out up to 3 mV from trap at 1e-4 where it is large (11 to 25 mV at samples 5 and 18).
 WALK_OPTIONS = "method=trap reltol=3e-4 vntol=1u abstol=1p klu"
-# The operating point has the walked tap selected, so the reference only has
-# to take up the clocks' steady kickback. That is about 4.5 mV, and what is
-# left of it halves every cycle. With 6 cycles ahead of the first anchor
-# instead of the 10 a tap move needs, slicer_f's offset at sample 9 came out
-# 0.46 mV low at 0.55 V, so 8 are run.
-WALK_FIRST = 8
 WALK_SPAN = 24e-3
 WALK_RESOLUTION = 0.4e-3
-# A stored tap is searched around the offset the curve gives there, in 5
-# rounds instead of 7 and more finely than the common modes. Its anchor stays
-# as far below the tap as theirs.
+# Stored taps that training moved off the middle walk's are searched around
+# the offsets the curves give there, in 5 rounds instead of 7 and more finely
+# than the common modes. The anchor stays as far below the taps as theirs.
 TRIP_SPAN = 4e-3
 TRIP_RESOLUTION = 0.25e-3
+# A tap that carries one slicer alone settles above the estimate by these factors, measured from
+# the DC taps at samples 8 and 11 (1.06 and 1.10 for slicer_r, 1.13 and 1.14 for slicer_f).
+ALONE_KICKBACK = {"r": 1.08, "f": 1.135}
 
 # a track mean this close to a ladder end counts as on the rail, as the logic's flag has it
 RAIL_CODES = 2
@@ -89,15 +88,11 @@ def sample_seed(environ=None):
 
 
 def common_modes(vddq, centre_v):
-    """The three common modes of the offsets: 0.55 V, the eye centre and VDDQ less 0.1 V.
-
-    The middle one sits at the eye centre, whose tap is most often the one
-    training stores, so that walk serves as the trip measurement as well.
-    """
+    """The outer common modes of the offsets, 0.55 V and VDDQ less 0.1 V, which must enclose the eye centre."""
     low, high = 0.55, vddq - 0.1
     if not low < centre_v < high:
         raise BenchError(f"eye centre {centre_v:.3f} V lies outside {low} to {high:.3f} V")
-    return (low, centre_v, high)
+    return (low, high)
 
 
 # Read path
@@ -192,69 +187,112 @@ def pulse_channel(data, launch, grid=GRID, stop=STOP):
 
 # Slicer offsets and ladder
 
-def walk_codes(folder, codes, walks, expected=None):
-    """Trip walks of both slicers at each tap code not walked yet, one transient a code.
+def walk_codes(folder, codes, walks, tap_v=None):
+    """Trip walks of both slicers at each tap code not walked yet for both, one transient a code.
 
-    walks maps a code to its result (DC tap voltage, each slicer's offset in
-    mV, CPU seconds) and is filled in place. expected maps a code to each
-    slicer's expected offset (mV), which narrows that code's search. A narrow
-    search that misses the trip is walked again over the whole span. Returns
-    the CPU seconds of the new walks.
+    walks maps a code to its result (DC tap voltage, the offset in mV of each
+    slicer walked there, steady kickback in mV, CPU seconds) and is filled in
+    place. tap_v (the ladder deck's DC taps) starts the walk with its tap at
+    the expected kickback, in fewer first cycles. A preset walk that misses
+    the trip or starts off its steady kickback is walked again from the DC
+    tap. Returns the CPU seconds of the new walks.
     """
     point = spice.corner()
-    expected = expected or {}
     cpu = 0.0
     for code in codes:
-        if code in walks:
+        if code in walks and all(slicer in walks[code]["offset_mv"] for slicer in SLICERS):
             continue
-        level = receiver.tap_voltage(code, point.vddq)
-        searches = [{"span": WALK_SPAN, "resolution": WALK_RESOLUTION}]
-        if code in expected:
-            searches.insert(0, {"span": TRIP_SPAN, "resolution": TRIP_RESOLUTION, "anchor_below": WALK_SPAN,
-                                "centre_mv": {slicer: [expected[code][slicer]] for slicer in SLICERS}})
-        spent = 0.0
-        for index, search in enumerate(searches):
-            folder_here = Path(folder) / (f"tap_{code}" if index == len(searches) - 1 else f"tap_{code}_near")
-            try:
-                walk = receiver.offset_walk(folder_here, common_modes=(level,), both=True, options=WALK_OPTIONS,
-                                            first=WALK_FIRST, **search)
-            except ValueError:
-                if index == len(searches) - 1:
-                    raise
-                spent += _walk_cpu(folder_here)
-                continue
-            break
-        if list(walk["codes"]) != [code]:
-            raise BenchError(f"the walk for tap {code} ran at {walk['codes']}")
-        for slicer in SLICERS:
-            if len(walk["offset_mv"].get(slicer, [])) != 1:
-                raise BenchError(f"the walk for tap {code} gave no single offset of slicer_{slicer}")
-        walks[code] = {"tap_v": float(walk["tap_v"][0]), "cpu_s": walk["cpu_s"] + spent, "retried": index > 0,
-                       "offset_mv": {slicer: float(walk["offset_mv"][slicer][0]) for slicer in SLICERS}}
-        cpu += walks[code]["cpu_s"]
+        quick = None
+        if tap_v is not None:
+            quick = {"span": WALK_SPAN, "resolution": WALK_RESOLUTION, "first": receiver.PRESET_FIRST,
+                     "preset_v": float(tap_v[code]) + 1e-3 * receiver.kickback_estimate(code, point.vddq, walks)}
+        cpu += _walk(Path(folder) / f"tap_{code}", {slicer: code for slicer in SLICERS}, quick, walks)
     return cpu
 
 
-def _walk_cpu(folder):
-    """CPU seconds of a walk that ran but gave no trip, or 0 when ngspice did not finish."""
-    try:
-        return float((Path(folder) / "cpu_s").read_text())
-    except (OSError, ValueError):
-        return 0.0
+def walk_own_taps(folder, taps, walks, tap_v=None, curves=None, store=None):
+    """One walk with each slicer at its own tap, its results put into store (walks unless given).
+
+    With tap_v each tap starts at the kickback that walks lead to expect,
+    scaled by ALONE_KICKBACK where it carries one slicer alone. With curves
+    each slicer's search is narrowed around the offset they give at its tap.
+    A quick walk that misses is walked again over the whole span from the DC
+    taps. Returns the CPU seconds.
+    """
+    taps = {slicer: taps[slicer] for slicer in SLICERS}
+    quick = None
+    if curves is not None:
+        if tap_v is None:
+            raise BenchError("a narrow walk needs the DC taps")
+        quick = {"span": TRIP_SPAN, "resolution": TRIP_RESOLUTION, "anchor_below": WALK_SPAN,
+                 "centre_mv": {slicer: [offset_at(curves[slicer], tap_v[code])] for slicer, code in taps.items()}}
+    if tap_v is not None:
+        vddq = spice.corner().vddq
+        alone = len(set(taps.values())) > 1
+        quick = quick or {"span": WALK_SPAN, "resolution": WALK_RESOLUTION}
+        quick.update(first=receiver.PRESET_FIRST,
+                     preset_v={slicer: float(tap_v[code]) + 1e-3 * (ALONE_KICKBACK[slicer] if alone else 1.0)
+                               * receiver.kickback_estimate(code, vddq, walks) for slicer, code in taps.items()})
+    name = "taps_" + "_".join(str(taps[slicer]) for slicer in SLICERS)
+    return _walk(Path(folder) / name, taps, quick, walks if store is None else store)
+
+
+def _walk(folder, taps, quick, walks):
+    """One walk with each slicer at its tap, first the quick search where given, its results put into walks."""
+    searches = [{"span": WALK_SPAN, "resolution": WALK_RESOLUTION, "first": receiver.WALK_FIRST}]
+    if quick is not None:
+        searches.insert(0, quick)
+    level = receiver.tap_voltage(taps["r"], spice.corner().vddq)
+    spent = 0.0
+    for index, search in enumerate(searches):
+        here = folder if index == len(searches) - 1 else folder.with_name(folder.name + "_near")
+        try:
+            walk = receiver.offset_walk(here, common_modes=(level,), both=True, options=WALK_OPTIONS,
+                                        codes={slicer: [code] for slicer, code in taps.items()}, **search)
+        except ValueError:
+            if index == len(searches) - 1:
+                raise
+            spent += receiver.walk_cpu(here)
+            continue
+        break
+    found = walk.get("slicer_codes") or {}
+    kickback = walk.get("kickback_mv", {})
+    for slicer, code in taps.items():
+        if list(found.get(slicer, [])) != [code]:
+            raise BenchError(f"slicer_{slicer}'s walk for tap {code} ran at {found.get(slicer)}")
+        if len(walk["offset_mv"].get(slicer, [])) != 1:
+            raise BenchError(f"the walk for tap {code} gave no single offset of slicer_{slicer}")
+    shared = len(set(taps.values())) == 1
+    for slicer, code in taps.items():
+        entry = walks.setdefault(code, {"tap_v": float(walk["slicer_tap_v"][slicer][0]), "offset_mv": {},
+                                        "cpu_s": 0.0, "retried": False, "kickback_mv": None})
+        # an offset the curve already took stays
+        entry["offset_mv"].setdefault(slicer, float(walk["offset_mv"][slicer][0]))
+        entry["retried"] = entry["retried"] or index > 0
+        if shared and all(name in kickback for name in SLICERS):
+            entry["kickback_mv"] = float(np.mean([kickback[name][0] for name in SLICERS]))
+    walks[taps["r"]]["cpu_s"] += walk["cpu_s"] + spent
+    return walk["cpu_s"] + spent
 
 
 def gathered(walks, codes):
-    """The walks at codes as one table: codes, DC tap voltages and each slicer's offsets (mV)."""
-    return {"codes": list(codes), "tap_v": [walks[code]["tap_v"] for code in codes],
-            "offset_mv": {slicer: [walks[code]["offset_mv"][slicer] for code in codes] for slicer in SLICERS}}
+    """Each slicer's walks at its codes ({slicer: codes}) as one table: codes, DC tap voltages and offsets (mV)."""
+    try:
+        return {"codes": {slicer: list(codes[slicer]) for slicer in SLICERS},
+                "tap_v": {slicer: [walks[code]["tap_v"] for code in codes[slicer]] for slicer in SLICERS},
+                "offset_mv": {slicer: [walks[code]["offset_mv"][slicer] for code in codes[slicer]]
+                              for slicer in SLICERS}}
+    except KeyError as error:
+        raise BenchError(f"no walk gave {error.args[0]}") from None
 
 
 def check_ladder(tap_v, walk):
-    """The DC ladder must agree with the walk's own taps, or the two decks drew different mismatch."""
-    for code, volts in zip(walk["codes"], walk["tap_v"]):
-        if abs(tap_v[code] - volts) > TAP_AGREEMENT:
-            raise BenchError(f"tap {code} is {1e3 * tap_v[code]:.3f} mV in the ladder deck and {1e3 * volts:.3f} mV "
-                             "in the walk, so the decks do not share the sample's mismatch")
+    """The DC ladder must agree with the walks' own taps, or the decks drew different mismatch."""
+    for slicer in SLICERS:
+        for code, volts in zip(walk["codes"][slicer], walk["tap_v"][slicer]):
+            if abs(tap_v[code] - volts) > TAP_AGREEMENT:
+                raise BenchError(f"tap {code} is {1e3 * tap_v[code]:.3f} mV in the ladder deck and {1e3 * volts:.3f} "
+                                 "mV in the walk, so the decks do not share the sample's mismatch")
 
 
 def offset_curve(walk, slicer):
@@ -264,7 +302,7 @@ def offset_curve(walk, slicer):
     inputs at the tap plus half the offset.
     """
     offsets = np.asarray(walk["offset_mv"][slicer], dtype=float)
-    modes = np.asarray(walk["tap_v"], dtype=float) + 0.5e-3 * offsets
+    modes = np.asarray(walk["tap_v"][slicer], dtype=float) + 0.5e-3 * offsets
     order = np.argsort(modes)
     if modes.size < 2 or np.any(np.diff(modes[order]) <= 0) or not np.all(np.isfinite(offsets)):
         raise BenchError(f"slicer_{slicer}: offsets need two or more distinct common modes")
@@ -418,19 +456,22 @@ def _cpu():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
-def trip_levels(folder, taps, tap_v, walks, curves=None):
-    """Each slicer's trip (V) at its stored tap, walking only the taps not walked yet.
+def trip_levels(folder, taps, middle, tap_v, walks, curves):
+    """Each slicer's trip (V) at its stored tap, with the other slicer at its own stored tap.
 
-    With curves, a new tap's search centres on the offsets they give at its
-    DC voltage.
+    Where training kept the taps of the middle walk, that walk gives the
+    trips. Otherwise both slicers are walked again at the stored taps, each
+    searched around the offset the curves give there, because a slicer's
+    trip depends on the other slicer's tap by up to 0.8 mV. Returns the trips
+    and the CPU seconds of that walk.
     """
-    codes = sorted(set(taps.values()))
-    expected = None
-    if curves is not None:
-        expected = {code: {slicer: offset_at(curves[slicer], tap_v[code]) for slicer in SLICERS} for code in codes}
-    cpu = walk_codes(folder, codes, walks, expected)
-    check_ladder(tap_v, gathered(walks, sorted(set(taps.values()))))
-    trips = {slicer: walks[taps[slicer]]["tap_v"] + 1e-3 * walks[taps[slicer]]["offset_mv"][slicer]
+    taps = {slicer: taps[slicer] for slicer in SLICERS}
+    cpu, found = 0.0, walks
+    if taps != {slicer: middle[slicer] for slicer in SLICERS}:
+        found = {}
+        cpu = walk_own_taps(folder, taps, walks, tap_v, curves, store=found)
+    check_ladder(tap_v, gathered(found, {slicer: [taps[slicer]] for slicer in SLICERS}))
+    trips = {slicer: found[taps[slicer]]["tap_v"] + 1e-3 * found[taps[slicer]]["offset_mv"][slicer]
              for slicer in SLICERS}
     return trips, cpu
 
@@ -453,7 +494,7 @@ def bench(say=print):
         "instants, the strobe arrival, the slicer's sampling window, the driver and the ZQ tables.")
     say("# From this sample: the DQ pad's I-V and capacitance in read mode (transistors), the read pulses into "
         "that table, the ladder taps, and both slicers' offsets at three common modes and trips at the stored taps "
-        "(transistors).")
+        "(transistors). The middle common mode is each slicer's tap trained on the outer two.")
 
     # read path into the pad at the held codes
     pad = pad_table(folder / "pad")
@@ -469,15 +510,27 @@ def bench(say=print):
     centres = {slicer: logic.eye_centre(sample, slicer, HELD["setting"])["centre_v"] for slicer in SLICERS}
     spent("ladder")
 
-    # offsets over common mode, from the same mismatch as the ladder
+    # outer common modes, from the same mismatch as the ladder
     walks = {}
-    codes = [receiver.tap_code(level, point.vddq)
-             for level in common_modes(point.vddq, float(np.mean(list(centres.values()))))]
-    simulated["walk"] = walk_codes(folder / "walk", codes, walks)
-    walk = gathered(walks, codes)
+    ends = [receiver.tap_code(level, point.vddq)
+            for level in common_modes(point.vddq, float(np.mean(list(centres.values()))))]
+    simulated["walk"] = walk_codes(folder / "walk", ends, walks, tap_v=tap_v)
+    outer = gathered(walks, {slicer: ends for slicer in SLICERS})
+    check_ladder(tap_v, outer)
+    lines = {slicer: offset_curve(outer, slicer) for slicer in SLICERS}
+    spent("walk")
+
+    # training on the straight offsets between them
+    first, _ = train(model_inputs(typical, channel, tap_v, lines), folder / "logic_outer", seed or 1)
+    middle = {slicer: first["codes"][f"tap_{slicer}"] for slicer in SLICERS}
+    spent("logic_outer")
+
+    # middle common mode, each slicer at the tap just trained
+    simulated["middle"] = walk_own_taps(folder / "walk", middle, walks, tap_v)
+    walk = gathered(walks, {slicer: [ends[0], middle[slicer], ends[1]] for slicer in SLICERS})
     check_ladder(tap_v, walk)
     curves = {slicer: offset_curve(walk, slicer) for slicer in SLICERS}
-    spent("walk")
+    spent("middle")
 
     # threshold training of the logic on the sample's model
     inputs = model_inputs(typical, channel, tap_v, curves)
@@ -487,8 +540,8 @@ def bench(say=print):
     taps = {slicer: result["codes"][f"tap_{slicer}"] for slicer in SLICERS}
     spent("logic")
 
-    # effective thresholds on transistors at the stored taps
-    trip_v, simulated["trip"] = trip_levels(folder / "walk", taps, tap_v, walks, curves)
+    # effective thresholds on transistors at the stored taps, walked again only where a tap moved
+    trip_v, simulated["trip"] = trip_levels(folder / "walk", taps, middle, tap_v, walks, curves)
     spent("trip")
 
     figures = {}
@@ -496,7 +549,7 @@ def bench(say=print):
         figures[slicer] = slicer_figures(trip_v[slicer], centres[slicer], taps[slicer], means.get(slicer), tap_v,
                                          curves[slicer], inner[slicer])
     return {"seed": seed, "pad": pad, "walk": walk, "centres": centres, "trip_v": trip_v,
-            "figures": figures, "cpu": cpu, "simulated": simulated,
+            "figures": figures, "cpu": cpu, "simulated": simulated, "middle": middle,
             "retried": sorted(code for code, walk in walks.items() if walk["retried"])}
 
 
@@ -509,7 +562,7 @@ def report(outcome, say=print):
     say(f"termination_ohm = {outcome['pad']['ohm']:.3f}")
     for slicer in SLICERS:
         found = figures[slicer]
-        for volts, offset in zip(outcome["walk"]["tap_v"], outcome["walk"]["offset_mv"][slicer]):
+        for volts, offset in zip(outcome["walk"]["tap_v"][slicer], outcome["walk"]["offset_mv"][slicer]):
             say(f"# slicer_{slicer} offset {offset:+.3f} mV at the tap of {1e3 * volts:.1f} mV")
         say(f"{slicer}_eye_centre_mv = {1e3 * outcome['centres'][slicer]:.3f}")
         say(f"{slicer}_trip_mv = {1e3 * outcome['trip_v'][slicer]:.3f}")
@@ -521,8 +574,14 @@ def report(outcome, say=print):
                 continue
             value = found[name]
             say(f"{slicer}_{name} = {value:.4f}" if isinstance(value, float) else f"{slicer}_{name} = {value}")
+    moved = [slicer for slicer in SLICERS if outcome["figures"][slicer]["tap"] != outcome["middle"][slicer]]
+    for slicer in moved:
+        say(f"# slicer_{slicer}: training on three common modes moved its tap from {outcome['middle'][slicer]} to "
+            f"{outcome['figures'][slicer]['tap']}")
+    say(f"moved_taps = {len(moved)}")
     for code in outcome.get("retried", []):
-        say(f"# tap {code}: the narrow search missed the trip, so it was walked over the whole span")
+        say(f"# tap {code}: the narrow or preset walk missed the trip or the steady kickback, so it was walked "
+            "again over the whole span from the DC tap")
     for step, seconds in outcome["simulated"].items():
         say(f"ngspice_{step}_cpu_s = {seconds:.1f}")
     for step, seconds in outcome["cpu"].items():

@@ -87,6 +87,14 @@ def _offset_function(value, where):
     return lambda common_mode: offset
 
 
+def box_kernel(width):
+    """Box of width samples centred on its middle sample, the end samples weighted by the fraction they hold."""
+    half = 0.5 * width
+    reach = int(np.ceil(half - 0.5)) if half > 0.5 else 0
+    weights = np.clip(half + 0.5 - np.abs(np.arange(-reach, reach + 1)), 0.0, 1.0)
+    return weights / weights.sum()
+
+
 class LinkModel:
     """One DQ bit of the read path: channel pulse responses, ladder, slicers and strobe path.
 
@@ -190,8 +198,7 @@ class LinkModel:
             self.arrival_s = {"r": rise, "f": fall}
 
         # what the slicer sees over its window
-        width = max(1, int(round(self.window_s / self.dt)))
-        kernel = np.ones(width) / width
+        kernel = box_kernel(self.window_s / self.dt)
         self._seen = np.convolve(self.pulse, kernel, mode="same")
         self._seen_crosstalk = [np.convolve(wave, kernel, mode="same") for wave in self.crosstalk]
         self._cursor_cache = {}

@@ -34,6 +34,28 @@ WALK_OPTIONS = "method=gear maxord=2 reltol=1e-3 vntol=1u abstol=1p klu"
 # at the input common mode, so they are thrown away.
 WARM_UP = 3
 
+# The offsets at the later common modes are searched over 6 mV around the one
+# before, in 5 rounds instead of 7. That moved them by 0.19 mV at typical and
+# 0.28 mV at slow. A 400 ps maximum step moved them by up to 0.76 mV at slow,
+# so the walk keeps 50 ps.
+FOLLOW_SPAN = 6e-3
+
+# The operating point has the walked tap selected, so the reference only has
+# to take up the clocks' steady kickback. That is about 4.5 mV, and what is
+# left of it halves every cycle. With 6 cycles ahead of the first anchor,
+# slicer_f's offset at mismatch sample 9 came out 0.46 mV low at 0.55 V, so 8
+# are run.
+WALK_FIRST = 8
+
+# The reference's steady kickback (mV) against the tap's share of VDDQ, typical,
+# from the walks of 20 mismatch samples (spread 0.08 mV). The estimate is scaled
+# by what the earlier walks already measured. A walk whose first tap starts
+# there is within 0.2 mV of its steady kickback after 6 first cycles, as a walk
+# from the DC tap is after 8. Fewer are not enough, because the first edges out
+# of the operating point still pull the reference down by 1.6 mV.
+KICKBACK_MV = ((0.4536, 5.66), (0.7113, 5.51), (0.7216, 5.31), (0.9175, 3.19))
+PRESET_FIRST = 6
+
 
 # Deck text
 
@@ -397,15 +419,93 @@ def slicer_trip(folder, code, span=24e-3, resolution=0.4e-3, both=False):
 
 
 def slicer_offset(folder, common_modes=(0.55, 0.84, 1.1), both=False):
-    """Offset (mV) at each common mode, trip level less the selected tap's DC voltage, from one transient.
+    """Offset (mV) at each common mode, trip level less the selected tap's DC voltage, one transient each.
 
-    With both, a dict of slicer_r's and slicer_f's offsets ('r', 'f'), each
-    clocked on its own edge. Without, slicer_r's list, with slicer_f left out
-    of the deck. That is cheaper but misses what slicer_f's clocking does to
-    slicer_r, which moved slicer_r's offset by 5.3 mV at 0.825 V at typical.
+    Each common mode after the first is searched around the offset found at
+    the one before (FOLLOW_SPAN). With both, a dict of slicer_r's and
+    slicer_f's offsets ('r', 'f'), each clocked on its own edge. Without,
+    slicer_r's list, with slicer_f left out of the deck. That is cheaper but
+    misses what slicer_f's clocking does to slicer_r, which moved slicer_r's
+    offset by 5.3 mV at 0.825 V at typical.
     """
-    result = offset_walk(folder, common_modes, both=both)
+    result = common_mode_walks(folder, common_modes, both=both)
     return result["offset_mv"] if both else result["offset_mv"]["r"]
+
+
+def kickback_estimate(code, vddq, walks):
+    """Expected steady kickback (mV) at a tap, from the typical table scaled at the nearest walked tap."""
+    shares, values = zip(*KICKBACK_MV)
+
+    def table(tap):
+        return float(np.interp(tap_voltage(tap, vddq) / vddq, shares, values))
+
+    measured = [walked for walked in walks if walks[walked].get("kickback_mv") is not None]
+    if not measured:
+        return table(code)
+    nearest = min(measured, key=lambda walked: (abs(walked - code), walked))
+    return table(code) * walks[nearest]["kickback_mv"] / table(nearest)
+
+
+def walk_cpu(folder):
+    """CPU seconds of a walk that ran but gave no trip, or 0 when ngspice did not finish."""
+    try:
+        return float((Path(folder) / "cpu_s").read_text())
+    except (OSError, ValueError):
+        return 0.0
+
+
+# Walks of their own at each common mode moved the offsets by up to 0.40 mV
+# at slow, 0.18 mV at typical and 0.09 mV at fast against one walk that moved
+# the tap between common modes, for about three quarters of its CPU time. At
+# slow, both kinds lay within 0.26 mV of walks at 0.1 mV resolution, so the
+# difference is the bisection's.
+def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3):
+    """Walks of both slicers at each common mode in a transient of its own, gathered like one offset_walk result.
+
+    Each transient starts from an operating point with its tap selected and
+    the tap preset to the reference's expected steady kickback, so a few
+    first cycles are enough. The later common modes are
+    searched over FOLLOW_SPAN around the offset found at the one before,
+    with the anchor as far below the tap as the whole span puts it. A walk
+    that misses its trip, or whose first anchor lies off its steady
+    kickback, is run again over the whole span from the DC tap after
+    WALK_FIRST cycles.
+    """
+    folder = Path(folder).resolve()
+    point = spice.corner()
+    slicers = ("r", "f") if both else ("r",)
+    codes = [tap_code(level, point.vddq) for level in common_modes]
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"common modes share a tap code in {codes}")
+    result = {"codes": [], "tap_v": [], "slicer_codes": {slicer: [] for slicer in slicers},
+              "slicer_tap_v": {slicer: [] for slicer in slicers}, "offset_mv": {slicer: [] for slicer in slicers},
+              "reference_drift_mv": {slicer: [] for slicer in slicers},
+              "kickback_mv": {slicer: [] for slicer in slicers}, "cpu_s": 0.0, "retried": False}
+    measured = {}
+    for index, (level, code) in enumerate(zip(common_modes, codes)):
+        kickback = kickback_estimate(code, point.vddq, measured)
+        quick = {"span": span, "first": PRESET_FIRST,
+                 "preset_v": tap_voltage(code, point.vddq) + 1e-3 * kickback}
+        if index:
+            quick.update(span=FOLLOW_SPAN, anchor_below=span,
+                         centre_mv={slicer: [result["offset_mv"][slicer][-1]] for slicer in slicers})
+        here = folder / f"mode_{index}"
+        try:
+            walk = offset_walk(here, (level,), both, resolution=resolution, **quick)
+        except ValueError:
+            result["cpu_s"] += walk_cpu(here)
+            walk = offset_walk(folder / f"mode_{index}_whole", (level,), both, span, resolution,
+                               first=WALK_FIRST)
+            result["retried"] = True
+
+        result["codes"] += walk["codes"]
+        result["tap_v"] += walk["tap_v"]
+        for slicer in slicers:
+            for name in ("slicer_codes", "slicer_tap_v", "offset_mv", "reference_drift_mv", "kickback_mv"):
+                result[name][slicer] += walk[name][slicer]
+        result["cpu_s"] += walk["cpu_s"]
+        measured[code] = {"kickback_mv": float(np.mean([walk["kickback_mv"][slicer][0] for slicer in slicers]))}
+    return result
 
 
 def bow_common_modes(vddq):
@@ -416,54 +516,29 @@ def bow_common_modes(vddq):
     return (0.55, 0.5 * (0.55 + top), top)
 
 
-# Offset walk over common modes, both slicers in one transient
+# Offset walk, both slicers in one transient
 
-# A tap that moves between common modes is given this many time constants at
-# the tap limit (5 ns): the first part with the clocks stopped, which costs
-# little, and the last with the clocks running, so the reference carries its
-# steady kickback again before the first test.
-TAP_LIMIT = 5e-9
-QUIET_TAUS = 5.0
-RUNNING_TAUS = 3.0
-SELECT_BREAK = 200e-12
 READ_DELAY = 0.85 * CLOCK_PERIOD + 150e-12
 REFERENCE_DRIFT = 1e-3
+PRESET_DEPARTURE_MV = 0.3
 
 
-def walk_schedule(count, rounds, warm_up=WARM_UP, first=None):
-    """Cycles of an offset walk over count common modes.
+def walk_schedule(rounds, first):
+    """Cycles of the tests (anchor, test) of an offset walk after first running cycles, and the cycle count.
 
-    Returns one entry a common mode with its first cycle, the cycles the
-    clocks are stopped, and the cycles of its tests (anchor, test). Every test
-    follows an anchor cycle that holds din below the tap, so that each test
-    decides from a zero. The first common mode starts on a settled tap but
-    still runs its clocks long enough for the reference's steady kickback,
-    or for first cycles where given.
+    Every test follows an anchor cycle that holds din below the tap, so that
+    each test decides from a zero.
     """
-    if count < 1 or rounds < 1:
-        raise ValueError("need one common mode and one round at least")
-    quiet = math.ceil(QUIET_TAUS * TAP_LIMIT / CLOCK_PERIOD)
-    running = math.ceil(RUNNING_TAUS * TAP_LIMIT / CLOCK_PERIOD)
-    start_cycles = max(warm_up, running) if first is None else first
-    if start_cycles < 1:
-        raise ValueError("the first common mode needs one running cycle at least")
-    phases, cycle = [], 0
-    for index in range(count):
-        start = cycle
-        stopped = list(range(cycle, cycle + quiet)) if index else []
-        cycle += (quiet + running) if index else start_cycles
-        tests = [(cycle + 2 * test, cycle + 2 * test + 1) for test in range(rounds)]
-        cycle += 2 * rounds
-        phases.append({"start": start, "stopped": stopped, "tests": tests})
-    return phases, cycle + 1
+    if rounds < 1 or first < 1:
+        raise ValueError("need one round and one running cycle at least")
+    tests = [(first + 2 * test, first + 2 * test + 1) for test in range(rounds)]
+    return tests, first + 2 * rounds + 1
 
 
-def _clock_points(cycles, stopped, shift):
-    """PWL of a bench clock that rises at (m + shift) periods, except in stopped cycles."""
+def _clock_points(cycles, shift):
+    """PWL of a bench clock that rises at (m + shift) periods."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
-        if cycle in stopped:
-            continue
         rise = (cycle + shift) * CLOCK_PERIOD
         points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + CLOCK_PERIOD / 2, "vdd"),
                    (rise + CLOCK_PERIOD / 2 + EDGE, 0.0)]
@@ -472,42 +547,6 @@ def _clock_points(cycles, stopped, shift):
 
 def _pwl_text(points, vdd):
     return " ".join(f"{time:.6e} {vdd if value == 'vdd' else value:.6f}" for time, value in points)
-
-
-def walk_selects(codes, name):
-    """Select nets of a slicer that walks through tap codes, and the PWL phases of each net that changes.
-
-    Returns the 144 nets in pin order and a dict of switched net to its
-    level (0 or 1) in each phase. Constant selects sit on vdd_core or vss.
-    """
-    bits = [select_bits(code) for code in codes]
-    nets, switched = [], {}
-    for bus in SELECT_BUSES:
-        size = len(bits[0][bus])
-        for position in range(size):
-            levels = [phase[bus][position] for phase in bits]
-            if len(set(levels)) == 1:
-                nets.append("vdd_core" if levels[0] else "vss")
-                continue
-            net = f"{name}_{bus}{size - 1 - position}"
-            nets.append(net)
-            switched[net] = levels
-    return " ".join(nets), switched
-
-
-def _select_sources(switched, starts, vdd):
-    """PWL sources for switched selects: a net falls at its phase boundary, a net rises SELECT_BREAK later."""
-    lines = []
-    for net, levels in switched.items():
-        points = [(0.0, levels[0])]
-        for phase in range(1, len(levels)):
-            if levels[phase] == levels[phase - 1]:
-                continue
-            at = starts[phase] + (SELECT_BREAK if levels[phase] else 0.0)
-            points += [(at, levels[phase - 1]), (at + EDGE, levels[phase])]
-        text = " ".join(f"{time:.6e} {vdd * level:.6f}" for time, level in points)
-        lines.append(f"v{net} {net} 0 pwl({text})")
-    return "\n".join(lines)
 
 
 def edited_preamble(folder, edit):
@@ -595,54 +634,50 @@ def chained(*edits):
     return edit
 
 
-def _walk_control(phases, bounds, anchors, slicers, stop, max_step, vectors, codes, vdd, edge=100e-12):
-    """Control script of the walk: op for the DC taps, then one bisection a slicer per common mode.
+def _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, codes, vdd, edge=100e-12):
+    """Control script of the walk: op for the DC taps, then one bisection a slicer.
 
     din holds each slicer's level for a quarter period either side of its
-    clock edge. Before each test's cycle, din is rewritten from the current
-    slot on: the test levels, then every later common mode's anchor level.
+    clock edge. Before each test's cycle, din is rewritten with the test
+    levels between anchor levels.
     """
     half = 0.5 * vdd
     lines = ["op"] + [f"let tap{code}_v = v(tap{code})\nprint tap{code}_v" for code in sorted(set(codes))]
     # the bisection's variables go into the constant plot, which stays in view once tran starts
     lines.append("setplot const")
+    for slicer in slicers:
+        low, high = bounds[slicer]
+        lines.append(f"let low_{slicer} = {low:.6f}")
+        lines.append(f"let high_{slicer} = {high:.6f}")
     first = True
-    for index, phase in enumerate(phases):
+    for _, test_cycle in tests:
         for slicer in slicers:
-            lines.append(f"let low_{slicer} = {bounds[index][slicer][0]:.6f}")
-            lines.append(f"let high_{slicer} = {bounds[index][slicer][1]:.6f}")
-        for _, test_cycle in phase["tests"]:
-            for slicer in slicers:
-                lines.append(f"let level_{slicer} = (low_{slicer} + high_{slicer}) / 2")
-            slot_r = (test_cycle + 0.25) * CLOCK_PERIOD
-            slot_f = (test_cycle + 0.75) * CLOCK_PERIOD
-            after = (test_cycle + 1.25) * CLOCK_PERIOD
-            here = anchors[index]
-            level_f = "$&level_f" if "f" in slicers else f"{here:.6f}"
-            points = [f"0 {here:.6f}", f"{slot_r:.6e} {here:.6f}", f"{slot_r + edge:.6e} $&level_r",
-                      f"{slot_f:.6e} $&level_r", f"{slot_f + edge:.6e} {level_f}",
-                      f"{after:.6e} {level_f}", f"{after + edge:.6e} {here:.6f}"]
-            for later in range(index + 1, len(phases)):
-                boundary = (phases[later]["start"] + 0.5) * CLOCK_PERIOD
-                points += [f"{boundary:.6e} {anchors[later - 1]:.6f}", f"{boundary + edge:.6e} {anchors[later]:.6f}"]
-            lines.append(f"alter @vdin[pwl] = [ {' '.join(points)} ]")
-            for slicer, shift in (("r", 0.5), ("f", 1.0)):
-                if slicer not in slicers:
-                    continue
-                lines.append("delete all")
-                lines.append(f"stop when time > {(test_cycle + shift) * CLOCK_PERIOD + READ_DELAY:.6e}")
-                lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if first else "resume")
-                first = False
-                lines.append(f"let decided = v(q_{slicer})[length(time) - 1] gt {half:.6f}")
-                lines.append(f"if decided\n  let high_{slicer} = level_{slicer}\n"
-                             f"else\n  let low_{slicer} = level_{slicer}\nend")
+            lines.append(f"let level_{slicer} = (low_{slicer} + high_{slicer}) / 2")
+        slot_r = (test_cycle + 0.25) * CLOCK_PERIOD
+        slot_f = (test_cycle + 0.75) * CLOCK_PERIOD
+        after = (test_cycle + 1.25) * CLOCK_PERIOD
+        level_f = "$&level_f" if "f" in slicers else f"{anchor:.6f}"
+        points = [f"0 {anchor:.6f}", f"{slot_r:.6e} {anchor:.6f}", f"{slot_r + edge:.6e} $&level_r",
+                  f"{slot_f:.6e} $&level_r", f"{slot_f + edge:.6e} {level_f}",
+                  f"{after:.6e} {level_f}", f"{after + edge:.6e} {anchor:.6f}"]
+        lines.append(f"alter @vdin[pwl] = [ {' '.join(points)} ]")
+        for slicer, shift in (("r", 0.5), ("f", 1.0)):
+            if slicer not in slicers:
+                continue
+            lines.append("delete all")
+            lines.append(f"stop when time > {(test_cycle + shift) * CLOCK_PERIOD + READ_DELAY:.6e}")
+            lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if first else "resume")
+            first = False
+            lines.append(f"let decided = v(q_{slicer})[length(time) - 1] gt {half:.6f}")
+            lines.append(f"if decided\n  let high_{slicer} = level_{slicer}\n"
+                         f"else\n  let low_{slicer} = level_{slicer}\nend")
     lines.append("delete all\nresume")
     lines.append(f"wrdata waves.txt {' '.join(vectors)}")
     return "\n".join(lines)
 
 
-def walk_trips(waves, phases, slicer, resolution):
-    """Trip level (V) at each common mode, and the reference's drift over that bisection, from a walk's waves.
+def walk_trips(waves, tests, slicer, resolution):
+    """Trip level (V), and the reference's drift over the bisection, from a walk's waves.
 
     The drift is the straight-line fit through the reference just before
     each anchor edge, taken over the bisection. It shows a tap that had not
@@ -660,214 +695,349 @@ def walk_trips(waves, phases, slicer, resolution):
             raise ValueError(f"slicer {slicer}: {near.size} clock edges at cycle {cycle}")
         return near[0]
 
-    trips, drifts = [], []
-    for phase in phases:
-        anchors = np.array([edge_of(anchor) for anchor, _ in phase["tests"]])
-        tests = np.array([edge_of(test) for _, test in phase["tests"]])
-        output = waves[f"v(q_{slicer})"]
-        before = measure.decide(measure.sample(waves["time"], output, anchors + READ_DELAY - 150e-12), vdd)
-        if any(bit != 0 for bit in before):
-            raise ValueError(f"slicer {slicer}: an anchor cycle did not decide 0")
-        after = measure.decide(measure.sample(waves["time"], output, tests + READ_DELAY - 150e-12), vdd)
-        if any(bit is None for bit in after):
-            raise ValueError(f"slicer {slicer}: a test decision was not complete")
-        # din as driven, ahead of the kick that the clock edge puts on it
-        levels = measure.sample(waves["time"], waves["v(din)"], tests - 100e-12)
-        decisions = np.array(after)
-        trips.append(trip_level(levels, decisions))
-        gap = levels[decisions == 1].min() - levels[decisions == 0].max()
-        if gap > 2 * resolution:
-            raise ValueError(f"slicer {slicer}: trip search ended {1e3 * gap:.2f} mV wide")
-        held = measure.sample(waves["time"], waves[reference], anchors - 100e-12)
-        slope = np.polyfit(anchors - anchors[0], held, 1)[0]
-        drifts.append(float(abs(slope) * (anchors[-1] - anchors[0])))
-    return trips, drifts
+    anchors = np.array([edge_of(anchor) for anchor, _ in tests])
+    test_edges = np.array([edge_of(test) for _, test in tests])
+    output = waves[f"v(q_{slicer})"]
+    before = measure.decide(measure.sample(waves["time"], output, anchors + READ_DELAY - 150e-12), vdd)
+    if any(bit != 0 for bit in before):
+        raise ValueError(f"slicer {slicer}: an anchor cycle did not decide 0")
+    after = measure.decide(measure.sample(waves["time"], output, test_edges + READ_DELAY - 150e-12), vdd)
+    if any(bit is None for bit in after):
+        raise ValueError(f"slicer {slicer}: a test decision was not complete")
+
+    # din as driven, ahead of the kick that the clock edge puts on it
+    levels = measure.sample(waves["time"], waves["v(din)"], test_edges - 100e-12)
+    decisions = np.array(after)
+    trip = trip_level(levels, decisions)
+    gap = levels[decisions == 1].min() - levels[decisions == 0].max()
+    if gap > 2 * resolution:
+        raise ValueError(f"slicer {slicer}: trip search ended {1e3 * gap:.2f} mV wide")
+    held = measure.sample(waves["time"], waves[reference], anchors - 100e-12)
+    slope = np.polyfit(anchors - anchors[0], held, 1)[0]
+    return trip, float(abs(slope) * (anchors[-1] - anchors[0]))
 
 
-def offset_walk(folder, common_modes=(0.55, 0.84, 1.1), both=True, span=24e-3, resolution=0.4e-3,
-                edit=None, cell_f="slicer", options=WALK_OPTIONS, max_step=50e-12, centre_mv=None, first=None,
-                anchor_below=None):
-    """Offsets (mV) of both slicers at each common mode from one transient, trip less the tap's DC voltage.
+def walk_kickback(waves, tests, slicer, tap):
+    """Reference less its DC tap (mV) just ahead of each anchor edge.
 
-    Each slicer bisects its own trip at each common mode, from a zero every
-    time, while the other slicer does the same half a period later. The tap
-    moves between common modes through the real tap and bank switches.
-    Returns the codes, DC tap voltages, offsets and reference drifts per
-    slicer, and the run's CPU seconds. For sensitivity runs, edit passes the
-    leaf-cell netlist through a function, and cell_f names slicer_f's
-    subcircuit in that copy.
+    Their mean is the reference's steady kickback at that tap.
+    """
+    shift = {"r": 0.5, "f": 1.0}[slicer]
+    at = np.array([(anchor + shift) * CLOCK_PERIOD - 100e-12 for anchor, _ in tests])
+    held = measure.sample(waves["time"], waves[f"v(xslicer_{slicer}.ref)"], at)
+    return [1e3 * (value - tap) for value in held]
+
+
+def walked_codes(common_modes, slicers, vddq, codes=None):
+    """Tap code of each walked slicer at the one common mode: its own, or codes as given ({slicer: [code]})."""
+    if len(common_modes) != 1:
+        raise ValueError(f"a walk takes one common mode, not {len(common_modes)}")
+    if codes is None:
+        codes = {slicer: [tap_code(common_modes[0], vddq)] for slicer in slicers}
+    if not isinstance(codes, dict) or set(codes) != set(slicers):
+        raise ValueError(f"codes must be given for exactly slicers {', '.join(slicers)}")
+    own = {slicer: list(codes[slicer]) for slicer in slicers}
+    for slicer, values in own.items():
+        if len(values) != 1:
+            raise ValueError(f"slicer {slicer}: {len(values)} codes where the walk has one common mode")
+        select_bits(values[0])
+    return own
+
+
+def preset_lines(codes, preset_v):
+    """.ic lines that start each slicer's tap at its preset voltage (one for all, or {slicer: V})."""
+    if preset_v is None:
+        return "* no preset"
+    if not isinstance(preset_v, dict):
+        preset_v = {slicer: preset_v for slicer in codes}
+    if set(preset_v) != set(codes):
+        raise ValueError(f"preset voltages must be given for exactly slicers {', '.join(codes)}")
+    found = {}
+    for slicer, volts in preset_v.items():
+        code = codes[slicer][0]
+        if not math.isfinite(float(volts)) or abs(found.get(code, volts) - volts) > 1e-9:
+            raise ValueError(f"tap {code} is preset to {volts} and {found.get(code)} V")
+        found[code] = float(volts)
+    return "\n".join(f".ic v(tap{code})={volts:.6f}" for code, volts in sorted(found.items()))
+
+
+def preset_departure(held):
+    """How far the first anchor's reference lies from the mean of the later ones (mV)."""
+    held = np.asarray(held, dtype=float)
+    if held.size < 3 or not np.all(np.isfinite(held)):
+        raise ValueError("need three or more finite reference samples")
+    return float(abs(held[0] - held[1:].mean()))
+
+
+def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, edit=None, cell_f="slicer",
+                options=WALK_OPTIONS, max_step=50e-12, centre_mv=None, first=WALK_FIRST, anchor_below=None,
+                preset_v=None, codes=None):
+    """Offsets (mV) of both slicers at one common mode from one transient, trip less the tap's DC voltage.
+
+    Each slicer bisects its own trip from a zero every time, while the other
+    slicer does the same half a period later. The operating point has the
+    taps selected, and first sets the running cycles ahead of the first
+    anchor. Returns the codes, DC tap voltages, offsets, reference drifts
+    and steady kickback per slicer, each a list of one, and the run's CPU
+    seconds. For sensitivity runs, edit passes the leaf-cell netlist through
+    a function, and cell_f names slicer_f's subcircuit in that copy.
 
     centre_mv centres each slicer's search on an expected offset ({slicer:
-    one value a common mode}), so a narrower span keeps the resolution in
-    fewer rounds. anchor_below (V) then holds the anchor as far below the
-    tap as a wider search would. first sets the running cycles ahead of the
-    first anchor.
+    [value]}), so a narrower span keeps the resolution in fewer rounds.
+    anchor_below (V) then holds the anchor as far below the tap as a wider
+    search would. preset_v starts the transient with the tap at that
+    voltage, its DC voltage plus the reference's expected steady kickback,
+    so that fewer first cycles are needed. The first anchor's reference
+    must then lie within PRESET_DEPARTURE_MV of the later ones.
+
+    codes ({slicer: [code]}) puts each slicer on its own tap in place of the
+    common mode's, and preset_v may then give each slicer's tap ({slicer:
+    V}). The result holds each slicer's codes and DC tap voltages
+    (slicer_codes, slicer_tap_v), and codes and tap_v are slicer_r's.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     point = spice.corner()
-    codes = [tap_code(level, point.vddq) for level in common_modes]
-    if len(set(codes)) != len(codes):
-        raise ValueError(f"common modes {common_modes} share a tap code")
     slicers = ("r", "f") if both else ("r",)
-    centres = {slicer: [0.0] * len(codes) for slicer in slicers}
+    own = walked_codes(common_modes, slicers, point.vddq, codes)
+    centres = {slicer: 0.0 for slicer in slicers}
     if centre_mv is not None:
         for slicer in slicers:
             values = [float(value) for value in centre_mv[slicer]]
-            if len(values) != len(codes) or not all(math.isfinite(value) for value in values):
-                raise ValueError(f"slicer {slicer}: expected offsets {values} do not match {len(codes)} common modes")
-            centres[slicer] = values
+            if len(values) != 1 or not math.isfinite(values[0]):
+                raise ValueError(f"slicer {slicer}: expected offsets {values} do not match one common mode")
+            centres[slicer] = values[0]
     rounds = math.ceil(math.log2(2 * span / resolution))
-    phases, cycles = walk_schedule(len(codes), rounds, first=first)
+    tests, cycles = walk_schedule(rounds, first)
     stop = cycles * CLOCK_PERIOD
-    levels = [tap_voltage(code, point.vddq) for code in codes]
-    bounds = [{slicer: (level + 1e-3 * centres[slicer][index] - span, level + 1e-3 * centres[slicer][index] + span)
-               for slicer in slicers} for index, level in enumerate(levels)]
+    levels = {slicer: tap_voltage(own[slicer][0], point.vddq) for slicer in slicers}
+    bounds = {slicer: (levels[slicer] + 1e-3 * centres[slicer] - span, levels[slicer] + 1e-3 * centres[slicer] + span)
+              for slicer in slicers}
     # a zero decided closer to the trip leaves the latch in another state and moved trips by up to 0.8 mV
     depth = span if anchor_below is None else anchor_below
-    anchors = [min([level - depth] + [low for low, _ in bound.values()]) for level, bound in zip(levels, bounds)]
-    stopped = {cycle for phase in phases for cycle in phase["stopped"]}
-    # the selects move once slicer_f's last evaluation of the previous common mode is over
-    starts = [(phase["start"] + 0.6) * CLOCK_PERIOD for phase in phases]
+    anchor = min([levels[slicer] - depth for slicer in slicers] + [low for low, _ in bounds.values()])
     vectors = ["v(din)"] + [f"v({name})" for slicer in slicers
                             for name in (f"clk_{slicer}", f"q_{slicer}", f"xslicer_{slicer}.ref")]
-    sel_r, switched = walk_selects(codes, "r")
-    sel_f, switched_f = walk_selects(codes, "f")
-    if both:
-        switched.update(switched_f)
-    control = _walk_control(phases, bounds, anchors, slicers, stop, max_step, vectors, codes, point.vdd)
+    every = sorted({values[0] for values in own.values()})
+    control = _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, every, point.vdd)
+    sel_f = select_nets(own.get("f", own["r"])[0], high="vdd_core", low="vss")
     fields = {
         "preamble": edited_preamble(folder, edit) if edit else spice.deck_preamble(folder),
-        "vdd": point.vdd, "vddq": point.vddq, "taps": _taps(), "sel_r": sel_r,
+        "vdd": point.vdd, "vddq": point.vddq, "taps": _taps(),
+        "sel_r": select_nets(own["r"][0], high="vdd_core", low="vss"),
         "slicer_f": f"xslicer_f din {_taps()} {sel_f} clk_f q_f qb_f vdd_core vss {cell_f}" if both
         else "* slicer_f left out",
-        "select_sources": _select_sources(switched, starts, point.vdd),
-        "clock_r": _pwl_text(_clock_points(cycles, stopped, 0.5), point.vdd),
-        "clock_f": _pwl_text(_clock_points(cycles, stopped, 1.0), point.vdd),
-        "din": f"{anchors[0]:.6f}",
+        "clock_r": _pwl_text(_clock_points(cycles, 0.5), point.vdd),
+        "clock_f": _pwl_text(_clock_points(cycles, 1.0), point.vdd),
+        "din": f"{anchor:.6f}",
+        "preset": preset_lines(own, preset_v),
         "options": options,
         "control": control,
     }
-    names = [f"tap{code}_v" for code in codes]
-    values = spice.run(fill((BENCH / "slicer_offset.sp").read_text(), fields), folder, expect=names)
+    values = spice.run(fill((BENCH / "slicer_offset.sp").read_text(), fields), folder,
+                       expect=[f"tap{code}_v" for code in every])
     waves = _waves(folder, vectors)
-    result = {"codes": codes, "tap_v": [values[name] for name in names], "offset_mv": {}, "reference_drift_mv": {},
-              "cpu_s": values.cpu_s}
+    taps = {slicer: [values[f"tap{own[slicer][0]}_v"]] for slicer in slicers}
+    result = {"codes": own["r"], "tap_v": taps["r"], "slicer_codes": own, "slicer_tap_v": taps, "offset_mv": {},
+              "reference_drift_mv": {}, "kickback_mv": {}, "cpu_s": values.cpu_s}
     for slicer in slicers:
-        trips, drifts = walk_trips(waves, phases, slicer, resolution)
-        if max(drifts) > REFERENCE_DRIFT:
-            raise ValueError(f"slicer {slicer}: reference drifted {1e3 * max(drifts):.2f} mV over a bisection")
-        result["offset_mv"][slicer] = [1e3 * (trip - tap) for trip, tap in zip(trips, result["tap_v"])]
-        result["reference_drift_mv"][slicer] = [1e3 * drift for drift in drifts]
+        trip, drift = walk_trips(waves, tests, slicer, resolution)
+        if drift > REFERENCE_DRIFT:
+            raise ValueError(f"slicer {slicer}: reference drifted {1e3 * drift:.2f} mV over a bisection")
+        held = walk_kickback(waves, tests, slicer, taps[slicer][0])
+        if preset_v is not None and preset_departure(held) > PRESET_DEPARTURE_MV:
+            raise ValueError(f"slicer {slicer}: the preset reference was {preset_departure(held):.2f} mV from "
+                             "its steady kickback at the first anchor")
+        result["offset_mv"][slicer] = [1e3 * (trip - taps[slicer][0])]
+        result["reference_drift_mv"][slicer] = [1e3 * drift]
+        result["kickback_mv"][slicer] = [float(np.mean(held))]
     return result
 
 
-def aperture_tests(rounds):
-    """Order of the aperture tests: (polarity, kind), the ends of both searches first, then the halvings in turn."""
-    ends = [(polarity, kind) for kind in ("low", "high") for polarity in ("rise", "fall")]
-    return ends + [(polarity, "middle") for _ in range(rounds) for polarity in ("rise", "fall")]
+# Din steps of the aperture bench in units of the overdrive, the tap at zero. A
+# decision flips when the share of the window after the step is -start / (end - start),
+# so the rise and fall searches find the middle of the window, late its third
+# quartile and early its first.
+APERTURE_STEPS = {"rise": (-2, 2), "fall": (2, -2), "late": (-1, 3), "early": (-3, 1)}
 
 
-def _aperture_control(tests, code, stop, span, swing, edge, vectors, max_step):
-    """Control script that walks both bisections in one transient.
+def aperture_tests(rounds, follow_rounds, quartile_rounds):
+    """Order of the aperture tests by search: rise, then fall, then late and early in turn."""
+    quartiles = [name for _ in range(quartile_rounds) for name in ("late", "early")]
+    return ["rise"] * rounds + ["fall"] * follow_rounds + quartiles
+
+
+def _aperture_control(tests, centre, overdrive, stop, span, follow_span, quartile_span, edge, vectors, max_step):
+    """Control script that walks the four bisections in one transient.
 
     Test j puts a din step near clock edge 2j + 1, after a period at the
-    step's starting level, and reads the decision 0.85 period after that
-    edge before it chooses the next shift.
+    step's starting level, and reads the decision 0.95 period after that
+    edge before it chooses the next shift. A step early enough is always
+    taken, so no test is spent on the ends of a search. The rise search
+    runs over span, the earliest and latest step shift from the nominal
+    clock edge. The fall search runs over follow_span centred on the rise
+    bracket's lower end, and the quartile searches open from the middle of
+    both.
     """
-    point = spice.corner()
-    centre = tap_voltage(code, point.vddq)
-    levels = {"rise": (centre - swing, centre + swing), "fall": (centre + swing, centre - swing)}
-    half = 0.5 * point.vdd
-    lines = [f"let low_{polarity} = {-span:.6e}\nlet high_{polarity} = {span:.6e}" for polarity in levels]
-    for index, (polarity, kind) in enumerate(tests):
+    half = 0.5 * spice.corner().vdd
+    lines = [f"let low_rise = {span[0]:.6e}\nlet high_rise = {span[1]:.6e}"]
+    opened = set()
+    for index, name in enumerate(tests):
+        if name == "fall" and "fall" not in opened:
+            lines.append(f"let low_fall = low_rise - {follow_span / 2:.6e}")
+            lines.append(f"let high_fall = low_rise + {follow_span / 2:.6e}")
+            opened.add("fall")
+        if name in ("late", "early") and "quartiles" not in opened:
+            lines.append("let middle = (low_rise + high_rise + low_fall + high_fall) / 4")
+            lines.append(f"let low_late = middle\nlet high_late = middle + {quartile_span:.6e}")
+            lines.append(f"let low_early = middle - {quartile_span:.6e}\nlet high_early = middle")
+            opened.add("quartiles")
         nominal = CLOCK_PERIOD / 2 + EDGE / 2 + (2 * index + 1) * CLOCK_PERIOD
-        start, end = levels[polarity]
-        shift = {"low": f"low_{polarity}", "high": f"high_{polarity}",
-                 "middle": f"(low_{polarity} + high_{polarity}) / 2"}[kind]
-        lines.append(f"* test {index}, {polarity} {kind}")
-        lines.append(f"let shift = {shift}")
+        start, end = (centre + overdrive * level for level in APERTURE_STEPS[name])
+        lines.append(f"* test {index}, {name}")
+        lines.append(f"let shift = (low_{name} + high_{name}) / 2")
         lines.append(f"let step_at = {nominal - edge / 2:.6e} + shift")
         lines.append(f"alter @vdin[pulse] = [ {start:.6f} {end:.6f} $&step_at {edge:.3e} {edge:.3e} 1 2 ]")
         lines.append("delete all")
         lines.append(f"stop when time > {nominal + 0.95 * CLOCK_PERIOD:.6e}")
         lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if index == 0 else "resume")
-        compare = "gt" if polarity == "rise" else "lt"
-        lines.append(f"let decided = v(q_r)[length(time) - 1] {compare} {half:.6f}")
-        if kind == "low":
-            lines.append(f"let early_{polarity} = decided")
-        elif kind == "middle":
-            lines.append(f"if decided eq early_{polarity}\n  let low_{polarity} = shift\nelse\n"
-                         f"  let high_{polarity} = shift\nend")
+        compare = "gt" if end > start else "lt"
+        lines.append(f"let taken = v(q_r)[length(time) - 1] {compare} {half:.6f}")
+        lines.append(f"if taken\n  let low_{name} = shift\nelse\n  let high_{name} = shift\nend")
     lines.append(f"wrdata waves.txt {' '.join(vectors)}")
     return "\n".join(lines)
 
 
-def aperture_offsets(waves, tests, centre):
-    """Measured din crossing less clock crossing (s) and whether the new level was taken, per test.
+def aperture_offsets(waves, tests, centre, overdrive):
+    """Per test: search name, step time after the clock crossing (s), whether the new level was taken, and
+    the step's 25 to 75 % time (s).
 
-    The decision at the edge before each test must hold the step's starting
-    level, so that every test starts from the same latch state.
+    The step time is din's crossing of the step's middle level. The decision
+    at the edge before each test must hold the step's starting level, so
+    that every test starts from the same latch state.
     """
     samples = decision_samples(waves)
     edges, decisions = samples["edges"], samples["decisions"]
     if edges.size < 2 * len(tests):
         raise ValueError(f"{edges.size} clock edges for {len(tests)} aperture tests")
     result = []
-    for index, (polarity, _) in enumerate(tests):
-        rising = polarity == "rise"
+    for index, name in enumerate(tests):
+        start, end = (centre + overdrive * level for level in APERTURE_STEPS[name])
+        rising = end > start
         if decisions[2 * index] != (0 if rising else 1):
-            raise ValueError(f"test {index} did not start from its {polarity} starting level")
+            raise ValueError(f"test {index} did not start from its {name} starting level")
         clock = edges[2 * index + 1]
-        crossing = measure.crossings(waves["time"], waves["v(din)"], centre, "rise" if rising else "fall")
-        crossing = crossing[np.abs(crossing - clock) < CLOCK_PERIOD / 2]
-        if crossing.size != 1:
-            raise ValueError(f"din crossed the tap {crossing.size} times in test {index}")
-        result.append((polarity, float(crossing[0] - clock), bool(decisions[2 * index + 1] == (1 if rising else 0))))
+        times = []
+        for share in (0.25, 0.5, 0.75):
+            crossing = measure.crossings(waves["time"], waves["v(din)"], start + share * (end - start),
+                                         "rise" if rising else "fall")
+            crossing = crossing[np.abs(crossing - clock) < CLOCK_PERIOD / 2]
+            if crossing.size != 1:
+                raise ValueError(f"din crossed {share:.0%} of its step {crossing.size} times in test {index}")
+            times.append(float(crossing[0]))
+        taken = bool(decisions[2 * index + 1] == (1 if rising else 0))
+        result.append((name, times[1] - clock, taken, times[2] - times[0]))
     return result
 
 
-def aperture_from_tests(results, tolerance):
-    """Sampling instant (s) from (polarity, offset, took the new level) tests, mean of both polarities.
+def aperture_flips(results, tolerance):
+    """Step time (s after the clock crossing) at which each search's decision flips.
 
-    For each polarity the instant lies between the latest step that was taken
-    and the earliest that was not, which must be in that order and closer than
-    twice the tolerance.
+    For each search the flip lies between the latest step that was taken
+    and the earliest that was not, which must be in that order and closer
+    than twice the tolerance.
     """
-    apertures = []
-    for polarity in ("rise", "fall"):
-        taken = [offset for name, offset, new in results if name == polarity and new]
-        missed = [offset for name, offset, new in results if name == polarity and not new]
+    if not all(math.isfinite(offset) and math.isfinite(spread) for _, offset, _, spread in results):
+        raise ValueError("an aperture test has no usable step time")
+    flips = {}
+    for name in APERTURE_STEPS:
+        taken = [offset for search, offset, new, _ in results if search == name and new]
+        missed = [offset for search, offset, new, _ in results if search == name and not new]
         if not taken or not missed:
-            raise ValueError(f"the {polarity} search never brackets the sampling instant")
+            raise ValueError(f"the {name} search never brackets its flip")
         early, late = max(taken), min(missed)
         if not early < late:
-            raise ValueError(f"{polarity} decisions do not follow the step time ({1e12 * early:.2f} ps taken, "
+            raise ValueError(f"{name} decisions do not follow the step time ({1e12 * early:.2f} ps taken, "
                              f"{1e12 * late:.2f} ps missed)")
         if late - early > 2 * tolerance:
-            raise ValueError(f"{polarity} search ended {1e12 * (late - early):.2f} ps wide")
-        apertures.append(0.5 * (early + late))
-    return float(np.mean(apertures))
+            raise ValueError(f"{name} search ended {1e12 * (late - early):.2f} ps wide")
+        flips[name] = 0.5 * (early + late)
+    return flips
 
 
-def slicer_aperture(folder, tolerance=2e-12, span=300e-12, swing=0.1, edge=100e-12):
-    """Sampling instant (ps) of slicer_r after the 50 % crossing of its clock, mean of rising and falling din steps.
+def box_window(spread, edge):
+    """Width (s) of the box window whose quartiles lie spread apart when seen through a linear din edge.
 
-    Both bisections run in one transient, the control loop choosing each
-    din step from the decisions so far.
+    The quartiles of a box of width w under a ramp of length e lie w / 2
+    apart while w is at least 2e. Between e and 2e they move in onto the
+    ends of the trapezoid, and below e the edge hides the window.
+    """
+    if not (math.isfinite(spread) and math.isfinite(edge)) or spread <= 0 or edge < 0:
+        raise ValueError(f"quartile spread {spread} or edge {edge} is not usable")
+    if spread >= edge:
+        return 2 * spread
+    if spread < (2 - math.sqrt(2)) * edge:
+        raise ValueError(f"quartiles {1e12 * spread:.2f} ps apart cannot be told from a {1e12 * edge:.2f} ps edge")
+    return 0.25 * (math.sqrt(2 * edge) + math.sqrt(4 * spread - 2 * edge)) ** 2
+
+
+def aperture_from_tests(results, tolerance):
+    """Sampling delay, window and quartiles (s after the clock crossing) from the aperture tests.
+
+    The delay is the mean of the rise and fall flips. The quartiles come from
+    rising steps alone, so that an offset of the slicer moves both alike and
+    leaves their spread.
+    """
+    flips = aperture_flips(results, tolerance)
+    delay = 0.5 * (flips["rise"] + flips["fall"])
+    early, late = flips["early"], flips["late"]
+    if not early < delay < late:
+        raise ValueError(f"quartiles {1e12 * early:.2f} and {1e12 * late:.2f} ps do not lie either side of "
+                         f"the sampling delay {1e12 * delay:.2f} ps")
+    # a linear ramp's quartiles lie half its length apart
+    edge = 2 * float(np.median([spread for *_, spread in results]))
+    return {"delay_s": delay, "window_s": box_window(late - early, edge), "early_s": early, "late_s": late,
+            "rise_s": flips["rise"], "fall_s": flips["fall"], "edge_s": edge}
+
+
+def slicer_aperture(folder, tolerance=2e-12, span=(40e-12, 296e-12), follow_span=50e-12, quartile_span=40e-12,
+                    overdrive=0.025, edge=20e-12, max_step=20e-12):
+    """Sampling delay and window (ps) of slicer_r after the 50 % crossing of its clock, with the window's quartiles.
+
+    Four bisections run in one transient, the control loop choosing each
+    din step from the decisions so far. Every step is 4 overdrives tall and
+    placed against the tap so that the decision flips with a half, a quarter
+    or three quarters of the window after it.
+
+    The overdrive is kept small because the window narrows as the input
+    grows and the latch takes over sooner. At typical the quartiles at 12.5
+    and 25 mV agreed within 2 ps, while at 50 and 100 mV the window came
+    out 15 and 35 % shorter than at 25 mV.
+
+    The step shifts count from the clock source's nominal crossing, which
+    the clock buffer delays by 72 (fast) to 132 ps (slow). The rise flips
+    lie about 110 to 200 ps after that crossing with the 0.3u input pair
+    (145 to 242 ps with the earlier 0.13u pair), so span keeps more than
+    40 ps on either side at 2 ps in 7 rounds. The fall flip lay within 3 ps of the
+    rise flip and the quartiles 17 to 22 ps from the middle, which leaves
+    follow_span and quartile_span 18 ps or more to spare.
     """
     folder = Path(folder).resolve()
     point = spice.corner()
     code = tap_code(EYE_CENTRE * point.vddq, point.vddq)
     centre = tap_voltage(code, point.vddq)
-    rounds = math.ceil(math.log2(2 * span / tolerance))
-    tests = aperture_tests(rounds)
+    rounds = math.ceil(math.log2((span[1] - span[0]) / tolerance))
+    follow_rounds = math.ceil(math.log2(follow_span / tolerance))
+    quartile_rounds = math.ceil(math.log2(quartile_span / tolerance))
+    tests = aperture_tests(rounds, follow_rounds, quartile_rounds)
     stop = (2 * len(tests) + 2) * CLOCK_PERIOD
     vectors = ["v(clk_r)", "v(q_r)", "v(din)"]
-    first = tests[0][0] == "rise"
-    low, high = centre - swing, centre + swing
-    din = f"pulse({low if first else high:.6f} {high if first else low:.6f} 1 {edge:.3e} {edge:.3e} 1 2)"
-    control = _aperture_control(tests, code, stop, span, swing, edge, vectors, max_step=20e-12)
-    spice.run(_tran_deck(folder, stop, din, code, both=False, control=control), folder)
-    results = aperture_offsets(_waves(folder, vectors), tests, centre)
-    return 1e12 * aperture_from_tests(results, tolerance)
+    start, end = (centre + overdrive * level for level in APERTURE_STEPS[tests[0]])
+    din = f"pulse({start:.6f} {end:.6f} 1 {edge:.3e} {edge:.3e} 1 2)"
+    control = _aperture_control(tests, centre, overdrive, stop, span, follow_span, quartile_span, edge, vectors,
+                                max_step)
+    values = spice.run(_tran_deck(folder, stop, din, code, both=False, control=control), folder)
+    found = aperture_from_tests(aperture_offsets(_waves(folder, vectors), tests, centre, overdrive), tolerance)
+    result = {name[:-2] + "_ps": 1e12 * value for name, value in found.items()}
+    result["cpu_s"] = values.cpu_s
+    return result

@@ -23,7 +23,6 @@ JOBS = 4
 COLD_SEED = 1
 STEPS = ("align", "threshold")
 SHARE_MV = 3.0
-SHORTEST = 0.9
 TAP_TOP = TAP_CODES - 1
 SLICERS = ("r", "f")
 RESULT_NAME = "seed.json"
@@ -31,6 +30,7 @@ RESULT_KEYS = ("seed", "codes", "flags", "failures", "tracks", "cpu_s")
 TRACE_HEADER = ["wclk", "counter", "register", "timeouts", "faults", "step"]
 SENT_HEADER = ["word", "value", "pattern"]
 SEQUENCER = logic.RTL / "seq.sv"
+SUM_NAMES = {f"sum_{slicer}_{track}" for slicer in ("r", "f") for track in ("upper", "lower")}
 
 
 class SeedRunError(RuntimeError):
@@ -76,72 +76,30 @@ def read_trace(path):
     return rows
 
 
-def _fill(previous, value):
-    """Tap values of the updates from one observed value to the next, and how many of them were inferred.
-
-    Every update moves the tap by one code unless it sits at a rail. An even
-    change means that one update fell on a clock the trace did not read. Its
-    value lies between the two, and for no change it is one code either
-    side, so the mean of the two candidates is taken.
-    """
-    change = value - previous
-    if abs(change) == 1:
-        return [value], 0
-    if change == 0:
-        if value in (0, TAP_TOP):
-            return [value], 0
-        return [value, value], 1
-    direction = 1 if change > 0 else -1
-    return list(range(previous + direction, value + direction, direction)), abs(change) - 1
-
-
-def track_updates(rows, slicer):
-    """Tap values after each update of one slicer's threshold tracks, as lists (upper track first).
-
-    The counter is read on most word clocks only, and a row is written when
-    something changes, so updates are rebuilt from consecutive values of the
-    slicer's tap. A track starts at the preset (63 for the first, 0 for the
-    second), after the counter serves no register or when the tap jumps by
-    more than two codes. Returns the tracks and the count of inferred values.
-    """
-    owner = f"tap_{slicer}"
-    tracks, values, inferred, previous = [], None, 0, None
-    for _, counter, register, step in rows:
-        if step != "threshold" or (counter, register) == previous:
-            continue
-        previous = (counter, register)
-        if register == "none":
-            values = None
-            continue
-        if register != owner:
-            continue
-        if values is None or abs(counter - values[-1]) > 2:
-            values = [TAP_TOP if not tracks else 0]
-            tracks.append(values)
-        added, guessed = _fill(values[-1], counter)
-        values.extend(added)
-        inferred += guessed
-    return [track[1:] for track in tracks], inferred
-
-
 def track_means(rows, skip, window):
     """Fractional upper and lower track means of each slicer, or None where the trace does not give them.
 
-    The mean is taken over the updates after the first skip, counted from
-    the preset. A pair of updates that leaves the tap where it was, with one
-    of them on an unread clock, cannot be seen, so a track can come out a
-    few updates short. Counting from the preset keeps the slew after the
-    preset out of the mean all the same.
+    The testbench writes the sequencer's own track sums into the trace when
+    the threshold step ends, one row a sum (register sum_r_upper and so on),
+    and the last threshold step's sums are taken. Each sum covers the window
+    of updates after the skip.
     """
+    if skip < 0 or window < 1:
+        raise SeedRunError(f"a skip of {skip} and a window of {window} updates make no track")
+    sums = {}
+    for _, value, register, _ in rows:
+        if register.startswith("sum_"):
+            if register not in SUM_NAMES or not 0 <= value <= TAP_TOP * window:
+                raise SeedRunError(f"trace: {register} = {value} is not a track sum of {window} updates")
+            sums[register] = value
     means = {}
     for slicer in SLICERS:
-        tracks, inferred = track_updates(rows, slicer)
-        if len(tracks) != 2 or any(not skip + SHORTEST * window <= len(track) <= skip + window for track in tracks):
+        names = (f"sum_{slicer}_upper", f"sum_{slicer}_lower")
+        if not all(name in sums for name in names):
             means[slicer] = None
             continue
-        upper, lower = (float(np.mean(track[skip:])) for track in tracks)
-        means[slicer] = {"upper": upper, "lower": lower, "midpoint": 0.5 * (upper + lower),
-                         "updates": [len(track) for track in tracks], "inferred": inferred}
+        upper, lower = (sums[name] / window for name in names)
+        means[slicer] = {"upper": upper, "lower": lower, "midpoint": 0.5 * (upper + lower)}
     return means
 
 
@@ -302,8 +260,7 @@ def slicer_figures(model, slicer, centre_v, runs):
         "fractional_error_mv": 1e3 * float(np.mean([threshold_error_v(model, slicer, centre_v, midpoint)
                                                     for midpoint in midpoints])),
         "rounding_mismatches": sum(1 for run in tracked
-                                   if rounded(run["tracks"][slicer]["midpoint"]) != run["codes"][f"tap_{slicer}"]),
-        "inferred_per_run": float(np.mean([run["tracks"][slicer]["inferred"] for run in tracked]))})
+                                   if rounded(run["tracks"][slicer]["midpoint"]) != run["codes"][f"tap_{slicer}"])})
 
     # spread left when the neighbours' phase is held
     groups = {}
@@ -358,7 +315,7 @@ def report(figures, say=print):
         for name in ("runs", "tracked_runs", "midpoint_code", "midpoint_code_std", "midpoint_mv", "midpoint_mv_std",
                      "three_sigma_mv", "worst_seed", "worst_mv", "code_mode", "codes_off_mode", "centre_mv",
                      "threshold_error_mv", "fractional_error_mv", "upper_code", "lower_code", "rounding_mismatches",
-                     "inferred_per_run", "phases", "phase_repeats", "same_phase_mv_std", "same_phase_three_sigma_mv"):
+                     "phases", "phase_repeats", "same_phase_mv_std", "same_phase_three_sigma_mv"):
             if name not in found:
                 say(f"# {slicer}_{name} not reached")
                 continue

@@ -7,7 +7,7 @@ import numpy as np
 from scipy import ndimage
 
 from . import driver, measure, receiver, spice, strobe
-from .model import UI_S, Assumptions, pattern_pdf, shift_pdf
+from .model import UI_S, Assumptions, box_kernel, pattern_pdf, shift_pdf
 
 BENCH = spice.ROOT / "bench"
 
@@ -23,11 +23,16 @@ CROSSTALK_STEP_S = 0.05e-12
 NOISE_START_HZ = 1e6
 NOISE_STOP_HZ = 1e12
 NOISE_POINTS_PER_DECADE = 20
-PAIR_DEVICES = ("xm_tail", "xm_in_d", "xm_in_r")
+# tail bias, clock switch, tail and input pair of the slicer cell, and the nets they take in the noise deck
+PAIR_DEVICES = ("xr_bias", "xm_bias", "xm_bias_on", "xc_bias", "xm_clock", "xm_tail", "xm_in_d", "xm_in_r")
+NOISE_NETS = {"vdd": "vdd_core", "mid_d": "drain_d", "mid_r": "drain_r", "tap63": "tap_top"}
 
 # strobe jitter run
 STROBE_PERIOD_S = 1 / 600e6
-QUIET_PERIODS = 6
+# Only the first clock edge after the operating point is off the quiet phase (by 4 to 5 ps at typical and
+# slow); the second is within 0.05 ps, so three quiet edges fit in five periods.
+QUIET_PERIODS = 5
+QUIET_FIRST = 1
 NOISY_PERIODS = 10
 # 10 mV rms on VDD (30 mV, 2.5 % of VDD, at three sigma), down 3 dB at about 0.64 GHz
 SUPPLY_NOISE_RMS = 0.01
@@ -35,7 +40,7 @@ SUPPLY_NOISE_STEP_S = 0.5e-9
 SUPPLY_NOISE_SEED = 20261220
 # A quiet run at 20 ps steps holds its edges to 0.6 ps rms; at 50 ps they wander by several ps.
 JITTER_MAX_STEP = "20p"
-JITTER_OPTIONS = "klu"
+JITTER_OPTIONS = strobe.LINE_OPTIONS
 QUIET_SPREAD_S = 1e-12
 JITTER_SETTING = 48
 PAD_EDGE = "200p"
@@ -93,6 +98,23 @@ def _channel(model):
     if pulse.max() <= 0:
         raise StatEyeError("victim pulse never rises")
     return t, pulse, sides, base, arrival
+
+
+def _windowed(model, t, waves):
+    """Waves as the slicer sees them, averaged over the model's sampling window (a box)."""
+    try:
+        window = float(model.window_s)
+    except (AttributeError, TypeError, ValueError) as error:
+        raise StatEyeError(f"model lacks a usable sampling window: {error}") from error
+    if not 0 <= window < UI_S:
+        raise StatEyeError(f"sampling window {window} must lie between 0 and 1 UI")
+    if window == 0:
+        return waves
+    steps = np.diff(t)
+    if not np.allclose(steps, steps[0], rtol=1e-6):
+        raise StatEyeError("a sampling window needs an evenly spaced time axis")
+    kernel = box_kernel(window / steps[0])
+    return [np.convolve(wave, kernel, mode="same") for wave in waves]
 
 
 def _at(t, wave, times):
@@ -229,6 +251,7 @@ def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
     if line not in BYTE or line in STROBES:
         raise StatEyeError(f"{line!r} is not a DQ of the byte")
     t, pulse, sides, base, _ = _channel(model)
+    pulse, *sides = _windowed(model, t, [pulse] + sides)
     offsets = _offsets(t)
     times = phases[:, None] + offsets[None, :] * UI_S
     main = _at(t, pulse, phases)
@@ -385,14 +408,19 @@ def worst(eyes):
 # slicer noise
 
 def pair_devices(cell=spice.ROOT / "cells/slicer.spice"):
-    """The slicer's tail and input pair device lines, as written in the cell."""
+    """The slicer's tail, bias and input pair devices as written in the cell: nets, model and sizes."""
     text = Path(cell).read_text()
     found = {}
     for name in PAIR_DEVICES:
-        match = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)\s*(?:;.*)?$", text, re.M)
+        match = re.search(rf"^{name}\s+([^;\n]*?)\s*(?:;.*)?$", text, re.M)
         if not match:
             raise StatEyeError(f"{cell}: no device {name}")
-        found[name] = {"model": match.group(5), "sizes": match.group(6)}
+        fields = match.group(1).split()
+        sizes = [field for field in fields if "=" in field]
+        plain = [field for field in fields if "=" not in field]
+        if len(plain) < 3 or fields[len(plain):] != sizes:
+            raise StatEyeError(f"{cell}: device {name} has no nets, model and sizes in that order")
+        found[name] = {"nets": plain[:-1], "model": plain[-1], "sizes": " ".join(sizes)}
     return found
 
 
@@ -445,9 +473,10 @@ def read_spectrum(path):
 def slicer_noise(folder, window_s, common_mode=None):
     """Input-referred noise rms (V) of the slicer's input pair at its decision bias, seen over window_s.
 
-    The tail and pair are the cell's own devices with the clock high, both
-    gates at the eye centre and the drains at the reset level, where
-    integration starts. Noiseless current-controlled sources turn the drain
+    The tail with its mirror bias and clock switch, and the input pair, are
+    the cell's own devices with the clock high, the bias enabled by the
+    ladder's top tap, both gates at the eye centre and the drains at the
+    reset level, where integration starts. Noiseless current-controlled sources turn the drain
     currents into voltages. The decision integrates the difference over the
     slicer's sampling window, taken as a box of window_s.
     """
@@ -456,10 +485,10 @@ def slicer_noise(folder, window_s, common_mode=None):
     if not (np.isfinite(window_s) and window_s > 0):
         raise StatEyeError(f"sampling window {window_s} is not usable")
     common_mode = receiver.EYE_CENTRE * point.vddq if common_mode is None else common_mode
-    devices = pair_devices()
-    lines = [f"xm_tail tail clk vss vss {devices['xm_tail']['model']} {devices['xm_tail']['sizes']}",
-             f"xm_in_d drain_d din tail vss {devices['xm_in_d']['model']} {devices['xm_in_d']['sizes']}",
-             f"xm_in_r drain_r ref tail vss {devices['xm_in_r']['model']} {devices['xm_in_r']['sizes']}"]
+    lines = [f"vtap_top tap_top 0 {point.vddq}"]
+    for name, device in pair_devices().items():
+        nets = " ".join(NOISE_NETS.get(net, net) for net in device["nets"])
+        lines.append(f"{name} {nets} {device['model']} {device['sizes']}")
     stop = max(NOISE_STOP_HZ, 50 / window_s)
     control = "\n".join([
         f"noise v(sense_d, sense_r) vdin dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {stop:g}",
@@ -571,6 +600,7 @@ def clock_jitter(waves, level, start, period_s=STROBE_PERIOD_S):
         edges = measure.crossings(waves["time"], waves[name], level, "rise")
         quiet_edges = int(np.count_nonzero(edges < start))
         noisy_from = int(np.count_nonzero(edges < start + period_s))
-        result[f"{name}_rms_s"], result[f"{name}_edges"] = edge_jitter(edges, period_s, quiet_edges, noisy_from)
+        result[f"{name}_rms_s"], result[f"{name}_edges"] = edge_jitter(edges, period_s, quiet_edges, noisy_from,
+                                                                       first=QUIET_FIRST)
     result["jitter_rms_s"] = max(result["clk_r_rms_s"], result["clk_f_rms_s"])
     return result

@@ -31,15 +31,19 @@ DRAM_EDGE = "100p"
 # low pad level of the bench DRAM's 40 ohm against the 60 ohm termination
 THEVENIN_LOW = 0.4
 DRIVE_WIDTH = "733p"
-PATH_TAIL = 1e-9
+# the last clk_f edge rises behind the last falling edge out of the line
+TAIL_PROBE = "clk_f"
 # The gate moves about mid-way through the receiver output's low half period,
 # counted from a pulse's start at the bench DRAM; the path deck adds the channel.
 LINE_GATE_OFFSET = -0.2e-9
 PATH_GATE_OFFSET = 0.15e-9
 # clkbuf and the slicer clock pins lie behind the line's output
 PATH_CODE_DELAY = "500p"
-LINE_OPTIONS = "klu"
-LINE_MAX_STEP = "10p"
+# Newton stops at 1 % and 1 nA, which saves an eighth of the iterations. trtol comes down by the same factor
+# as reltol is raised, so the time steps are those of the default tolerances. Most steps sit at the maximum,
+# and each 2 ps on it lengthens the delay through the whole line by about 0.7 ps at typical.
+LINE_OPTIONS = "klu reltol=1e-2 trtol=0.7 abstol=1e-9"
+LINE_MAX_STEP = "12p"
 
 _ECHO = re.compile(r"^(\w+?)(\d+) = ([-+0-9.eE]+)\s*$", re.M)
 
@@ -73,8 +77,8 @@ def echoed(log, name, settings):
     return np.array([found[setting] for setting in settings])
 
 
-def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, output, tail=0.0,
-                   code_delay=CODE_DELAY):
+def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, output, tail_probe=None,
+                   code_delay=CODE_DELAY, drains=None):
     """Control script that steps the code sources of a continuously strobed part once per setting.
 
     probe is the net whose edges show a pulse leaving the part under test and
@@ -84,17 +88,23 @@ def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, ou
     the measured pulse of a setting has left through probe, and the next
     measured pulse is the first that begins SETTLE after the step. Where
     halts asks for it, as at a coarse step, the gate closes before the next
-    pulse, the part is left to drain with div2 in reset, and the gate opens
-    again SETTLE after the step, with one pulse ahead of the measured one.
-    The gate closes at the end too, until every pulse has left.
+    pulse once the measured pulse has left, div2 is held in reset, every
+    pulse that passed leaves, and the gate opens again SETTLE after the
+    step, with one pulse ahead of the measured one. Where drains asks for
+    it too (by default at every halt), the part is left DRAIN to empty
+    before the step. The gate closes in the same way after the last
+    setting, and the run goes on until tail_probe, if given, rises.
 
     gate holds the gate's and the divider reset's sources, the high level,
     and the gate's time against a pulse's start at the strobe source, chosen
     so that the gate moves while the receiver's output is low. code_delay
-    leaves time for stages behind probe. Setting 0 is measured on pulse 1,
-    after one pulse from the operating point.
+    leaves time for stages behind probe. The first setting is measured on
+    pulse 1, after one pulse from the operating point.
     """
     count = len(halts)
+    drains = halts if drains is None else drains
+    if len(drains) != count:
+        raise ValueError(f"{len(drains)} drain flags for {count} settings")
     period = f"{STROBE_PERIOD:.6e}"
     offset = f"{gate['offset']:.6e}"
     high = f"{gate['high']:g}"
@@ -105,26 +115,31 @@ def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, ou
     def switch(source, first, second, at, indent):
         return [f"{indent}alter @{source}[pulse] = [ {first} {second} {at} {CODE_EDGE} {CODE_EDGE} 1 2 ]"]
 
-    def halt(indent, drain=True):
+    def pause(at, indent):
+        return [f"{indent}delete all", f"{indent}stop when time > {at}", f"{indent}resume"]
+
+    def close(indent):
+        # We let every pulse that has left the source pass, even one that the path deck's gate could still
+        # hold back. The clock loads remember the pulses they saw, and one pulse fewer moved the path anchors
+        # by 1.5 ps.
         lines = [f"{indent}* close the gate before the next pulse and let every pulse leave",
                  f"{indent}let now = time[length(time) - 1]",
                  f"{indent}let begun = floor((now - origin) / {period}) + 1",
                  f"{indent}let close_at = origin + begun * {period} + {offset}",
                  f"{indent}if close_at lt now + {CODE_EDGE}", f"{indent}  let begun = begun + 1",
-                 f"{indent}  let close_at = close_at + {period}", f"{indent}end"]
+                 f"{indent}  let close_at = close_at + {period}", f"{indent}end",
+                 f"{indent}let shut_at = close_at + {CODE_EDGE}"]
         lines += switch(gate["source"], high, 0, "$&close_at", indent)
         lines += switch(gate["reset"], high, 0, "$&close_at", indent)
         lines += [f"{indent}let base = base + begun", f"{indent}while fallen lt base"]
         lines += wait(">", indent + "  ") + wait("<", indent + "  ") + [f"{indent}  let fallen = fallen + 1",
                                                                         f"{indent}end"]
-        if drain:
-            lines += [f"{indent}let drain_at = time[length(time) - 1] + {DRAIN:.6e}", f"{indent}delete all",
-                      f"{indent}stop when time > drain_at", f"{indent}resume"]
         return lines
 
     lines = [f"compose level_{source} values " + " ".join(f"{value:g}" for value in values)
              for source, values in levels.items()]
     lines.append("compose halt values " + " ".join(str(int(value)) for value in halts))
+    lines.append("compose drain values " + " ".join(str(int(value)) for value in drains))
     lines += ["let index = 0", "let fallen = 0", "let base = 0", f"let origin = {FIRST_EDGE:.6e}",
               "let measured = 1", f"stop when v({probe}) > {half:.6g}", f"tran 10p {stop:.6e} 0 {max_step}",
               f"while index lt {count}", '  echo "measured$&index = $&measured"',
@@ -134,8 +149,13 @@ def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, ou
     lines += wait(">", "      ") + ["    end", "  end"]
 
     lines += ["", "  * next setting", f"  if index lt {count} - 1", "    if halt[index + 1]"]
-    lines += halt("      ") + ["    end", "    let now = time[length(time) - 1]",
-                                f"    let code_at = now + {code_delay}", '    echo "step$&index = $&code_at"']
+    lines += close("      ")
+    lines += ["      if drain[index + 1]", f"        let drain_at = time[length(time) - 1] + {DRAIN:.6e}"]
+    lines += pause("drain_at", "        ") + ["      end", "      * the gate must be shut before it is told to open",
+                                             "      if time[length(time) - 1] lt shut_at"]
+    lines += pause("shut_at", "        ") + ["      end", "    end"]
+    lines += ["    let now = time[length(time) - 1]", f"    let code_at = now + {code_delay}",
+              '    echo "step$&index = $&code_at"']
     for source in levels:
         lines += [f"    let old = level_{source}[index]", f"    let new = level_{source}[index + 1]"]
         lines += switch(source, "$&old", "$&new", "$&code_at", "    ")
@@ -148,10 +168,9 @@ def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, ou
     lines += ["      let measured = base + 1", "    else",
               f"      let measured = base + ceil((code_at + {SETTLE:.6e} - origin) / {period})", "    end"]
     lines += wait(">", "    ") + ["  end", "  let index = index + 1", "end", ""]
-    lines += halt("", drain=False)
-    if tail:
-        lines += [f"let tail_at = time[length(time) - 1] + {tail:.6e}", "delete all", "stop when time > tail_at",
-                  "resume"]
+    lines += close("")
+    if tail_probe:
+        lines += ["delete all", f"stop when v({tail_probe}) > {half:.6g}", "resume"]
     lines += ["let stopped = time[length(time) - 1]", 'echo "stopped = $&stopped"',
               f"wrdata {output} {' '.join(vectors)}"]
     return "\n".join(lines)
@@ -161,6 +180,21 @@ def halts(settings):
     """1 where the strobe must be held for a setting: a coarse step switches the tap mux, which can pass a glitch."""
     coarse = [setting // CODES for setting in settings]
     return [0] + [int(now != before) for before, now in zip(coarse, coarse[1:])]
+
+
+def drains(settings):
+    """1 where a coarse step selects a later tap, which the last pulse may not have passed yet."""
+    coarse = [setting // CODES for setting in settings]
+    return [0] + [int(now > before) for before, now in zip(coarse, coarse[1:])]
+
+
+def run_order(settings):
+    """Settings in the order one transient runs them: coarse values from the top, codes upwards.
+
+    A pulse that leaves through a tap has passed every earlier tap, so a step
+    down in coarse value needs no drain.
+    """
+    return sorted(settings, key=lambda setting: (-(setting // CODES), setting % CODES))
 
 
 def _code_schedule(settings, vdd):
@@ -194,22 +228,25 @@ def delay_tables(folder, settings=None, options=LINE_OPTIONS, max_step=LINE_MAX_
     """Delays through the line (ps) for a rising and for a falling strobe, each indexed [coarse, code].
 
     The line is driven by dqs_rx from terminated pads and loaded by clkbuf and
-    div2, and the strobe gate is closed at each coarse step as the logic does. Every setting is measured in one transient on a running strobe, as
-    in a run of one setting from its operating point, which threw its first
-    pulses away. The code pins step once the measured pulse has left the
-    line. By default the settings of TABLE_SETTINGS are simulated and the rest
-    of each coarse value follows from coarse 0 (see filled_table); a given
-    subset is simulated as it is, with NaN elsewhere.
+    div2, and the strobe gate is closed at each coarse step as the logic does.
+    Every setting is measured in one transient on a running strobe, as in a
+    run of one setting from its operating point, which threw its first pulses
+    away. The settings run in run_order, and the code pins step once the
+    measured pulse has left the line. By default the settings of
+    TABLE_SETTINGS are simulated and the rest of each coarse value follows
+    from coarse 0 (see filled_table); a given subset is simulated as it is,
+    with NaN elsewhere.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     whole = settings is None
-    settings = list(TABLE_SETTINGS) if whole else sorted(settings)
+    settings = run_order(TABLE_SETTINGS if whole else settings)
     if not settings:
         raise ValueError("no settings to simulate")
     point = spice.corner()
     vectors = ["v(xpath.strobe)", "v(xpath.delayed)"]
-    values, waves = _line_run(folder, settings, [point.vdd] * len(settings), vectors, options, max_step)
+    values, waves = _line_run(folder, settings, [point.vdd] * len(settings), vectors, options, max_step,
+                              tail_probe=None)
     measured, steps = _schedule(values, len(settings))
     level = point.vdd / 2
     rise, fall = strobe_delays(*(measure.crossings(waves["time"], waves[name], level, edge)
@@ -223,14 +260,20 @@ def delay_tables(folder, settings=None, options=LINE_OPTIONS, max_step=LINE_MAX_
     return tables
 
 
-def _line_run(folder, settings, supplies, vectors, options=LINE_OPTIONS, max_step=LINE_MAX_STEP):
-    """One transient of the line's deck over the given settings and VDD levels; the printed values and waves."""
+def _line_run(folder, settings, supplies, vectors, options=LINE_OPTIONS, max_step=LINE_MAX_STEP,
+              tail_probe=TAIL_PROBE):
+    """One transient of the line's deck over the given settings, in that order, and VDD levels.
+
+    Returns the printed values and the waves. The run ends once tail_probe
+    has risen after the last pulse has left the line.
+    """
     point = spice.corner()
     code_sources, levels = _code_schedule(settings, point.vdd)
     supply_sources = _supply_schedule(levels, supplies)
     gate = {"source": "vgate", "reset": "vreset", "high": point.vdd, "offset": LINE_GATE_OFFSET}
     control = strobe_control("xpath.delayed", point.vdd / 2, levels, halts(settings), gate,
-                             len(settings) * SLOT_BOUND, max_step, vectors, "edges.txt", tail=PATH_TAIL)
+                             len(settings) * SLOT_BOUND, max_step, vectors, "edges.txt", tail_probe=tail_probe,
+                             drains=drains(settings))
     deck = (BENCH / "dqs_delay.sp").read_text().format(
         preamble=spice.deck_preamble(folder), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
         low=THEVENIN_LOW * point.vddq, supply_sources=supply_sources, code_sources=code_sources,
@@ -439,8 +482,8 @@ def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LI
                "v(pad_t)", "v(pad_c)"]
     gate = {"source": "vgate", "reset": "vreset", "high": point.vdd, "offset": PATH_GATE_OFFSET}
     control = strobe_control("xpath.delayed", point.vdd / 2, levels, halts(slots), gate,
-                             (len(slots) + 1) * SLOT_BOUND, max_step, vectors, "path.txt", tail=PATH_TAIL,
-                             code_delay=PATH_CODE_DELAY)
+                             (len(slots) + 1) * SLOT_BOUND, max_step, vectors, "path.txt", tail_probe=TAIL_PROBE,
+                             code_delay=PATH_CODE_DELAY, drains=drains(slots))
     deck = (BENCH / "dqs_path.sp").read_text().format(
         preamble=spice.deck_preamble(run), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
         first_edge=f"{FIRST_EDGE:.6e}", width=DRIVE_WIDTH, period=f"{STROBE_PERIOD:.6e}",

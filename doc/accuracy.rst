@@ -92,10 +92,85 @@ The lane decks use trapezoidal integration with KLU, at reltol 1e-3 and a 25 ps 
 
 Every setting keeps abstol 1e-12, vntol 1e-5 and chgtol 1e-15. Looser tolerances (reltol 2e-3, trtol 14, chgtol 1e-14) and ``.options interp`` were rejected before this run, because they moved the strobe clocks by 9 to 28 ps or corrupted the output. KLU is kept off every ``.noise`` run and every deck with an HBT operating point. The comparison was not run at the fast corner.
 
+The comparison was run again on the closed lane (current cells, the stimulus of ``runs/reference/lane_typical`` with pd_code 14, pu_code 18, tap_r 34, tap_f 34 and setting 77), each copy as a process of its own on a machine under a load of 9 to 13. The reference is now gear at reltol 1e-4, a 10 ps maximum step, KLU and the default charge tolerance; it took 1721 CPU s for the read copy and 260 s for the write copy. The rules were tightened to the plan's: no decision changed, each slicer's mean sampling offset within 2 ps, the slicer input at every bit within 2 mV, and the eye's height within 2 mV and width within 2 ps. The single-instant limit of 10 ps stays. For the write copy the bench DRAM's sampling phase must lie within 2 ps and its received level within 2 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 10 10 10 9 9
+
+   * - Read copy, setting
+     - CPU s
+     - Newton iterations
+     - Single instant (ps)
+     - Mean offset (ps)
+     - Slicer input (mV)
+     - Height (mV)
+     - Width (ps)
+   * - trapezoidal, reltol 1e-3, 25 ps, chgtol 1e-15 (kept)
+     - 805
+     - 58660
+     - 2.15
+     - 1.07
+     - 1.04
+     - 0.05
+     - 0.09
+   * - reltol 2e-3
+     - 548
+     - 42014
+     - 5.90
+     - 3.66
+     - 2.87
+     - 0.32
+     - 0.59
+   * - reltol 1.5e-3
+     - 659
+     - 47376
+     - 5.58
+     - 2.65
+     - 2.09
+     - 0.19
+     - 0.33
+   * - reltol 1e-3, default chgtol
+     - 655
+     - 47910
+     - 5.83
+     - 3.42
+     - 2.53
+     - 0.22
+     - 0.16
+   * - reltol 1e-3, trtol 14
+     - 617
+     - 42986
+     - 6.06
+     - 3.72
+     - 2.82
+     - 0.32
+     - 0.55
+   * - reltol 2e-3, chgtol 1e-16
+     - 740
+     - 51752
+     - 3.46
+     - 1.98
+     - 2.10
+     - 0.02
+     - 0.40
+   * - reltol 1e-3, abstol 1e-10
+     - 859
+     - 56966
+     - 2.29
+     - 1.07
+     - 1.05
+     - 0.05
+     - 0.10
+
+No setting changed a decision, but every cheaper one moved the slicer input by more than 2 mV, so the read copy keeps its setting. The write copy moved to reltol 2e-3 (101 CPU s and 26730 iterations against 104 s and 33472, phase 0.82 ps and level 0.78 mV off the reference; at slow 94 against 115 s, 0.36 ps and 0.62 mV). A 50 ps maximum step missed on level (2.06 mV), and 100 ps too (2.75 mV). The fast corner was not run.
+
+The lane bench now compares 143 bits each way instead of 150, which leaves 129 bits in the write copy's count against the 127 of one PRBS7 period.
+
 Delay-line table in one transient
 ---------------------------------
 
-The delay line's table (128 settings, both edges) is measured in one transient on a strobe that runs throughout, as the read strobe does in use. A control loop in the deck waits until the measured pulse of a setting has left dout, then steps the code pins 50 ps later, and measures the first pulse that begins at least 300 ps after the step. Pulses that are in flight during a step change delay, so they are never measured. A coarse step switches the tap mux, and a pulse still travelling in the coarse chain past the new tap would come out as a glitch, so at a coarse step the strobe is held after the pulse in progress, the line is left to drain for 3 ns, and the strobe starts again with one pulse ahead of the measured one. The strobe is held at the end too, until every pulse has left, so the edges counted at din and dout must agree, which catches any glitch or lost pulse.
+The delay line's table (128 settings, both edges) is measured in one transient on a strobe that runs throughout, as the read strobe does in use. A control loop in the deck waits until the measured pulse of a setting has left dout, then steps the code pins 50 ps later, and measures the first pulse that begins at least 300 ps after the step. Pulses that are in flight during a step change delay, so they are never measured. A coarse step switches the tap mux, and a pulse still travelling in the coarse chain past the new tap would come out as a glitch, so at a coarse step to a later tap the strobe is held after the pulse in progress, the line is left to drain for 3 ns, and the strobe starts again with one pulse ahead of the measured one. The table runs its coarse values from the top down, because a pulse that has left through a tap has already passed every earlier one, so a step down needs no drain. The strobe is held at the end too, until every pulse has left, so the edges counted at din and dout must agree, which catches any glitch or lost pulse.
 
 We compared the table with the one from one run per setting (each from its own operating point, first pulse thrown away, run to 7 ns), which was the method before. ``python -m birefdq.accuracy --line`` reruns it.
 
@@ -121,6 +196,35 @@ We compared the table with the one from one run per setting (each from its own o
      - (same run)
 
 Two earlier versions show why the strobe must keep running. Two pulses a setting from a quiet line, measuring the second, left the rising delay of coarse value 3 short by 3.2 ps and the falling delay of coarse value 2 long by up to 10 ps, because pulses behind an edge pass the coarse taps while it is still in the line. A running strobe without the hold at a coarse step was within 0.2 ps everywhere except at the first setting of a coarse value (1.6 ps), where the pulse ahead of the measured one had travelled at the old code. The time step was not loosened: a 40 ps maximum step moved the delays by about 18 ps, and even 5 ps moves them by about 1 ps from the 10 ps table, so the table is only as exact as its 10 ps step.
+
+The strobe decks were later made cheaper, on one netlist, against the code before the change (development runs at typical and slow, schematic). The line, path and supply decks now run at a 12 ps maximum step with reltol 1e-2, trtol 0.7 and abstol 1e-9, which leaves the time-step tolerance (reltol times trtol) where it was and loosens only Newton's. The path and supply runs end once clk_f has risen after the last pulse instead of after a fixed 1 ns tail, and the table run has no tail. The supply-noise jitter run keeps its 20 ps step with the same Newton tolerance and five quiet periods instead of more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - Deck (typical / slow)
+     - CPU s before
+     - CPU s after
+     - Largest difference
+   * - delay-line table
+     - 146 / 172
+     - 118 / 127
+     - 0.53 / 0.33 ps (fast 0.84 ps)
+   * - path anchors
+     - 90 / 101
+     - 56 / 75
+     - 0.49 / 0.45 ps (fast 1.13 ps)
+   * - supply-noise jitter
+     - 68 / 83
+     - 65 / 73
+     - +0.11 / -0.14 % of the rms
+   * - supply step (dqs_delay only)
+     - 9.0 / 10.2
+     - 6.1 / 7.1
+     - 0.04 / 0.01 ps per %
+
+The step alone was not enough. At 20 ps the table moved by 4.1 ps and the path anchors by 2.8 ps, and at 40 ps by 21 and 6.7 ps; the jitter run moved by 4 to 8 % at 25 to 40 ps. The error of the table grows with the square of the step, so against a converged run the 10 ps table was about 1.3 ps long at worst, and 12 ps adds about 0.7 ps in the same direction while the looser Newton tolerance takes off up to 0.4 ps. The per-setting reference deck of ``--line`` still runs at 10 ps.
 
 The strobe path's two end-to-end anchors (settings 0 and 127, both slicers, deser24 and div2 as loads) run the same way in one transient. Against one run per anchor they differ by at most 0.47 ps (rise 799.7 and 2830.8 ps, fall 792.2 and 2819.8 ps), at about the same CPU time (65 against 67 s), because two anchors leave little to share.
 
@@ -151,6 +255,12 @@ The slicer's aperture search now walks both bisections (rising and falling din s
      - 48, 42
 
 The "before" aperture and offset were run with the present slicer and the sparse solver, so the difference is the bench and KLU. The trip search resolves 0.375 mV, against 0.43 mV for the two staircases.
+
+The ZQ decision deck later became one comparator that steps through codes 0 to 31 at the logic's own strobe rate (a strobe every four word clocks, 6.67 ns wide, the code moving 1 ns after the strobe falls) at reltol 1e-3 with a 4 ns maximum step, in place of 32 comparators side by side for one strobe. About 20 s of the old deck's 32 went to expanding and parsing the 32 copies. Under signoff at each corner all 192 decisions, both codes and the three impedances came out the same, at 7 to 9 CPU s a sweep against 40 to 52 s. The stepped code leaves the inputs short of their DC values far from the crossing (up to 1.65 mV at slow, where they settle with about 7 ns), but within 0.12 mV at the code nearest the crossing, whose input is at least 0.69 mV.
+
+The aperture bench, which also finds the window's quartiles, runs 22 tests instead of 28: the rising search over 100 to 300 ps after the clock source's nominal edge in 7 rounds (the flips lie 145 to 242 ps after it at every corner run, because clkbuf's own delay is 72 to 132 ps), the falling search over 25 ps either side of the rising result in 5 rounds, and the quartile searches over 40 ps from the middle in 5 rounds. Every search lands on the old grid of step times. On one netlist it moved the delay by at most 0.12 ps and the window by at most 0.18 ps at typical, slow and fast, for 69, 62 and 76 CPU s against 96, 88 and 94. Every looser simulator setting tried moved the window by 4 to 16 ps or the delay by more than 1 ps, mostly at slow (reltol 3e-4 or 1e-3 at any trtol or step, trapezoidal integration, trtol 14), so the aperture keeps gear at reltol 1e-4 and its 20 ps step.
+
+The model's offset walk now runs one transient a common mode, each from an operating point with its tap selected and the reference preset to its expected steady kickback, six start cycles, the first common mode searched over the whole span and the later two over 6 mV around the offset just found, as the mismatch bench's walks do. It replaced one transient that moved the tap between common modes with the clocks stopped for five tap time constants and then running for three. On one netlist every offset stayed within 0.4 mV (0.18 mV at typical, 0.40 mV at slow, 0.09 mV at fast), for 63, 60 and 67 CPU s against 82 to 86, 78 to 83 and 92. The largest difference, at slow, is one bisection step: single walks at 0.1 mV resolution put the old and new results 0.14 and 0.26 mV from the finer trip. No preset walk fell back to a full start. The mismatch bench's read path runs at a 25 ps maximum step instead of 10 ps, which moved the eye centres by at most 0.044 mV and the inner levels by 0.087 mV at three samples, for about 4 CPU s a sample instead of 8.
 
 Block build at typical
 ----------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 34 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Each row names the test or run that covers it, or says plainly that the test is not built yet.
+The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 35 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Each row names the test or run that covers it, or says plainly that the test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 14
      - The averaging share of the threshold budget is 3 mV, but the midpoint spread over 200 seeds was 1.55 mV (4.6 mV at 3 sigma) with 128-update windows.
      - medium
-     - Windows of 384 updates. Over 200 model seeds the midpoint still spreads more than 3 mV at 3 sigma, because each phase of the neighbours' PRBS gives its own conditioned levels; open, and on the pending list.
-     - ``make seeds`` (``doc/threshold_seeds.rst``) and the slicer mismatch bench, which splits each sample's error into rounding, estimate, pattern, offset bow and transistor parts. It found the upper track settling about 0.9 code below its median (on the pending list).
+     - Windows of 384 updates, and in them a tap moves only after four more decisions of one sign than the other, because a tap that moved on every decision followed the conditioned levels through the loop delay and left the upper track about 0.9 code low. Over 200 model seeds the 3-sigma spread is now 2.3 mV (slicer_r) and 1.8 mV (slicer_f), against 4.1 and 4.2 mV before the vote.
+     - ``make seeds`` (``doc/threshold_seeds.rst``) and the slicer mismatch bench, which splits each sample's error into rounding, estimate, pattern, offset bow and transistor parts. It found the upper track settling about 0.9 code below its median, which the vote removed.
    * - 15
      - The threshold step takes about 857 clocks, not 600, because in about a third of the words the scheduled slicer has no qualifying bit and the counter waits.
      - low
@@ -125,7 +125,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 23
      - The slicer's offset was not linear in common mode: +6.3, +10.3 and +10.1 mV at 0.60, 0.85 and 1.10 V, 2.1 mV off the straight line, and a 10 mV threshold shift on the 2u x 0.13u latch pair moved it by 2.0, 5.0 and 13.0 mV (about 2.7 mV sigma that the threshold midpoint cannot cancel, against a 4 mV share). The cancelling capacitor ``xc_cancel`` kicked the reference during the decision it served.
      - high
-     - A current-source tail (mirror 16:1, biased from VDD and switched off with the ladder), input pair 12u x 0.13u, latch pair 3u x 0.3u (NMOS) and 3u x 0.2u (PMOS), ``xc_cancel`` removed. Nominal bow 0.15, 0.30 and 0.73 mV at typical, slow and fast; bow sigma from the latch pair 1.1, 0.5 and 1.1 mV (from the sensitivity to a 10 mV shift and the kit's mismatch figures). Without the capacitor the reference sits 1.6 to 6.2 mV above its tap before the edge, of which 0.7 mV peak to peak depends on the data; the steady part is trained out.
+     - A current-source tail (mirror 16:1, biased from VDD and switched off with the ladder, the clock switch above the mirror), input pair 8u x 0.3u (first 12u x 0.13u, which did not resolve at 0.52 V on slow devices at -40 C, because the kit's NMOS threshold is highest at minimum length), latch pair 3u x 0.3u (NMOS) and 3u x 0.2u (PMOS), ``xc_cancel`` removed. Nominal bow 0.15, 0.30 and 0.73 mV at typical, slow and fast; bow sigma from the latch pair 1.1, 0.5 and 1.1 mV (from the sensitivity to a 10 mV shift and the kit's mismatch figures). Without the capacitor the reference sits 1.6 to 6.2 mV above its tap before the edge, of which 0.7 mV peak to peak depends on the data; the steady part is trained out.
      - ``receiver.offset_walk`` (both slicers, one bisection a common mode) in development runs at the three corners; the model bench measures both slicers at three common modes in every build, and the slicer mismatch bench measures the residue on transistors (its transistor part stays within 0.27 mV).
    * - 24
      - A tap reached the reference through three transmission gates in series, 36.5 ns to 0.5 mV at typical from idle.
@@ -170,7 +170,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 32
      - The aperture was one measured delay used three ways, so an error in it could not show between lane and model.
      - medium
-     - The sampling delay and the averaging window are separate model inputs, and the lane reports each slicer's clock crossing less the eye centre without any block value. The aperture bench gives no window yet (pending), and the lane's height instants still use the measured delay.
+     - The sampling delay and the averaging window are separate model inputs, and the lane reports each slicer's clock crossing less the eye centre without any block value. The aperture bench measures the window apart from the delay, from the quartiles of the slicer's weighting found with asymmetric din steps (77 ps wide at typical, 85 at slow, 68 at fast, in development runs), and the model and the statistical eye average over it. The lane's height instants still use the measured delay.
      - Project row sampling_agreement holds ``lane.sample_error_ps`` at most 30 ps at every corner (10.7 ps in a typical lane run).
    * - 33
      - The model used the rising strobe arrival for the falling slicer too.
@@ -182,3 +182,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - medium
      - Tests on waveforms built in the test with known errors, eye height and width, a crosstalk case that flips a decision and the no-window path.
      - ``tests/test_bench.py``, ``tests/test_measure.py``, ``tests/test_model.py``.
+   * - 35
+     - dqs_rx had no strobe gate, so parked DQS pads could toggle div2 between reads.
+     - medium
+     - dqs_rx has a gate pin, driven by ``rx_clk_en``. The logic opens it four word clocks after the termination turns on and closes it six after it turns off, 4 to 12 UI inside the bench DRAM's two-word preamble and postamble, and a write closes it before the driver takes the pad. The lane decks still hold the gate open through their one burst (pending).
+     - The logic bench's DRAM drives its strobe only in bursts, and every case fails if the gate is open over a parked word or not open 1 UI before a burst's first edge; case ``strobe_gate`` runs a write and an idle exit (3 bursts, no misses, least lead 4 UI). The reset test prints the gate's delays (4 and 6 word clocks) and the gate shut at rest.

@@ -187,7 +187,7 @@ Linear fill of the coarse offsets
    Simulating 41 of the 128 settings and filling the coarse offsets linearly was 1.28 ps off the per-setting reference. A midpoint at code 16 of each coarse value and a parabola bring it to 0.64 ps.
 
 Supply step in every model build
-   A supply-step slot in the path deck cost about 45 CPU s in every model build. The sensitivity moved to a 9 s run on the line deck that only the dqs_delay bench makes, with a 1 ns tail so that the last clock edge is inside the run.
+   A supply-step slot in the path deck cost about 45 CPU s in every model build. The sensitivity moved to a 9 s run on the line deck that only the dqs_delay bench makes, which runs until clk_f has risen after the last pulse so that the last clock edge is inside the run.
 
 ZQ codes at the wrong supply
    The ZQ decision deck and the slice deck drove the codes and the step select at VDDQ, while the logic, the lane and the whole-driver deck drive them at VDD. With VDD at 1.14 V and VDDQ at 1.26 V the replicas trained stronger than the driver and the pull-down came out at 42.7 ohm. Every deck now drives codes at VDD, and a test holds it.
@@ -236,3 +236,81 @@ Offset walk started too soon
 
 A larger step bought little in the walk
    A 200 ps maximum step moved walk offsets by a bisection step and saved only 5 % of the time points, because the error estimate sets the step in the quiet stretches. About 88 % of a walk's time is device loading at 4.8 Newton iterations a time point, so only fewer cycles cut it, and none found held the accuracy. The walk stays at 50 ps and a sample costs about 158 CPU s.
+
+Walk preset with three first cycles
+   Presetting the reference to its expected steady kickback with an initial condition let the mismatch walk start sooner, but with three first cycles the first anchor sat 0.8 to 0.9 mV from steady, because the first edges out of the operating point (both clocks low, which never happens in use) pull the reference down by about 1.6 mV. Six first cycles with the preset leave 0.06 to 0.17 mV, as eight did without it, and a walk whose first anchor is more than 0.3 mV from the later ones runs again the old way.
+
+Narrow searches in the mismatch walks
+   Searching the middle and top common modes over a narrow span around the offset found at 0.55 V moved offsets by 0.49 and 1.33 mV, because a decision near the trip depends on the tests before it (slicer_r decided 1 at +12.8 mV on one path and 0 at +13.7 mV on another). The mismatch walks keep their full-span searches in the original order. One round fewer at the outer common modes moved offsets by at most 0.34 mV but flipped one stored tap (a midpoint of 35.504) and was dropped too.
+
+Longer step in the model's offset walk
+   A 100 or 400 ps maximum step in the model's walk saved a quarter of the time points of the stopped cycles but moved offsets after a tap move by 0.4 to 0.76 mV at slow. The walk keeps 50 ps; only its second and third common modes are now searched over 6 mV around the offset just found, in five rounds, with the whole walk run again over the full span if one misses.
+
+Path anchors in reverse order
+   Running setting 127 first in the path deck put setting 0's measured pulse right after a halt, while div2 was still held in reset, which moved the clk_r anchor by -31 ps and clk_f by +17 ps. The path deck keeps its 0-then-127 order, and only the line table runs its coarse values from the top down.
+
+Gate closed behind the measured pulse
+   Closing the strobe gate right behind the measured pulse shortened the path run to 13.9 ns, but moved the falling delay at setting 127 by 5.7 ps, because a pulse that enters the line while the measured edge is still in the coarse chain changes that edge's delay. The gate closes only once the measured pulse has left.
+
+One more pulse held in the path deck
+   Holding a pulse that had left the source but not reached the gate saved a strobe period but moved the setting 127 clk_r anchor by 1.55 ps, with the old reset timing too, so the clock loads remember how many pulses they saw. The old rule for closing the gate is kept.
+
+Gmin factor on the path deck
+   A gmin factor of 100 cut the path deck's operating point from 2159 to 641 iterations with no change in the anchors, but dynamic gmin stepping, true gmin stepping and source stepping all failed at the crossed corners fast_hot_low and slow_cold. The deck keeps the default gmin stepping, which converges at every corner run with the looser Newton tolerance.
+
+Aperture steps without breakpoints
+   A pulse source changed with ``alter`` during a run gets no breakpoints at its new corners, so a 10 ps din edge fell across time steps of 5 to 20 ps and its measured rise time read anywhere from 16 to 24 ps in the behavioural check deck. The aperture bench now uses 20 ps edges and takes each step's time from din's own crossing.
+
+Aperture window shrinking with the step
+   With 200 to 400 mV din steps the aperture window came out 15 to 35 % shorter than with 100 mV steps, because a large input lets the latch take over sooner. The quartile searches use 25 mV of overdrive, where the quartiles hold within 2 ps down to 12.5 mV.
+
+Sampling window off-centre in the model
+   A box of an even number of samples applied with a centred convolution sat half a sample (2.5 ps) off the sampling instant. The model's box now has fractional end weights and is centred, and a test catches the old kernel.
+
+Upper threshold track below its median
+   With the tap stepping on every decision, the upper threshold track followed the pattern of conditioned levels through about six word clocks of loop delay and settled 0.6 to 1.2 codes below the median of the upper inner levels, while the lower track sat on its median. In the averaging window the tap now moves only after four more decisions of one sign than the other, which brought the 3-sigma midpoint spread over 200 model seeds from 4.1 to 2.3 mV (slicer_r) and from 4.2 to 1.8 mV (slicer_f).
+
+Track means from the counter trace
+   With the vote most updates leave the tap where it is, so the track means could no longer be rebuilt from tap changes in the trace. The testbench now reads the sequencer's own track sums at the end of the threshold step.
+
+Logic bench on the DRAM's strobe tail
+   Once the bench DRAM's strobe ran on for a few words after the termination turned off, the bench's nibble code, which took the termination as always on while the strobe ran, crashed. Decisions are now unsettled while the termination is off.
+
+Reset test on the wrong gate edge
+   The reset test wrote the idle request while the alignment after a write was still busy, so it timed the wrong gate edge. It now waits for the return to finish, clears its edge markers between measurements, and reports -1, which the runner refuses, for a missing or inconsistent delay.
+
+Trip walk with both slicers on one code
+   The mismatch bench measured each slicer's trip at its stored tap with the other slicer on the same code, a setup the receiver never has after training when the taps differ (14 of 20 samples). At one sample slicer_f's offset at tap 36 was -6.67 mV with slicer_r also on 36 and -5.92 mV with slicer_r on its stored tap 34, and about 4 mV different with slicer_r's clock stopped, so each slicer's trip depends on the other's tap and activity. The middle common mode is now walked with each slicer at its own tap, trained on the outer two, and both trips come from that walk, or from a walk at the stored taps if the three-point training moves one.
+
+Kickback preset with one slicer on a tap
+   The reference preset for a tap that carries one slicer was first set to half the shared-tap kickback. A tap with one slicer settles 6 to 14 % above the shared-tap figure instead, so the preset uses the measured factors (1.08 for slicer_r, 1.135 for slicer_f).
+
+ZQ deck cost in netlist expansion
+   About 20 of the ZQ decision deck's 32 CPU s went to expanding and parsing 32 comparator copies, and splitting the deck into groups of 8 or 4 gained nothing. One comparator now steps through the codes at the logic's own strobe rate, at 7 to 9 CPU s a sweep with every decision unchanged at the three corners.
+
+Cheaper settings for the read copy
+   Six cheaper settings of the lane's read copy (reltol 1.5e-3 and 2e-3, the default charge tolerance, trtol 14, reltol 2e-3 with chgtol 1e-16, abstol 1e-10) were run against a gear reference. None changed a decision, but each moved the slicer input by 2.1 to 2.9 mV at some bit or the mean sampling offset by more than 2 ps, except abstol 1e-10, which saved only 3 % of the iterations. The read copy keeps trapezoidal integration at reltol 1e-3.
+
+Aperture span counted from the clock source
+   A rising search over 0 to 200 ps failed at slow, because the step shifts count from the clock source's nominal crossing and clkbuf adds 72 to 132 ps, which put the slow flip at 242 ps. The search now spans 100 to 300 ps, more than 40 ps clear of every corner's flip, and a flip outside it fails the bench.
+
+Looser tolerances in the aperture bench
+   Reltol 3e-4 or 1e-3, trapezoidal integration or trtol 14 moved the aperture window by 4 to 16 ps and the delay by up to 1.2 ps, worst at slow, and the measured din edge grew from 25 to 30 to 46 ps with them. The aperture keeps gear at reltol 1e-4 with a 20 ps step and saves its time in fewer tests.
+
+Input pair at minimum length
+   The 12u x 0.13u input pair did not resolve at 0.52 V on slow devices at -40 C, because the kit's NMOS threshold is highest at minimum length and falls up to about 0.4 um. At 0.5 V of gate drive a 0.3u device carries about eight times the current of a 0.13u one, so the pair is now 8u x 0.3u.
+
+Clock switch under the tail mirror
+   With the clock switch between the tail mirror and ground, the mirror's source swung 0.35 V at each clock edge and pulled the bias down by 0.1 V through the gate capacitance for the whole decision at slow. The switch now sits above the mirror, whose source stays on vss.
+
+Aperture span after the slicer got faster
+   With the 0.3u input pair the sampling delay fell from 72 to 31 ps at fast and from 109 to 63 ps at slow, so the fast flip came before the aperture bench's rising span of 100 to 300 ps and the bench refused the run. The span now runs from 40 to 296 ps after the clock source's nominal edge, still 7 rounds of 2 ps, and brackets the three corners with 60 ps or more to spare.
+
+Balance points in the idle deck
+   The 26 uA of idle current at fast was not a path in the circuit. The idle deck's operating point had left deser24's q3 holding latch on its balance point, whose inverter drew the current, and held slicer_f's output latch against its own decision, which swung 330 uA right after time zero. With the later slicer cell slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state.
+
+Taps run too short at the cold slow corner
+   At slow_cold the slowest tap (code 15) settles with an 8.8 ns time constant, and the idle taps run of 80 ns had not held still over its last quarter. The runs are now 100 ns long. The tap time constant there is above the 5 ns that the plan sets at slow.
+
+Cheaper walks in the mismatch bench
+   Gear at reltol 1e-3 (the model's walk setting), trapezoidal integration at 5e-4 and gear at 3e-4 were run at four samples against the mismatch bench's trapezoidal 3e-4. The first two moved walked offsets by 3.0 and 4.5 mV and trips by 1.5 and 1.1 mV, and gear at 3e-4 cost more. Against trapezoidal 1e-4 the kept setting is itself up to 0.75 mV off in the trip at one sample, and slicer_r's offset at 1.1 V moves by several bisection steps with every setting where it is large (11 to 25 mV). The walks keep their setting.

@@ -5,7 +5,8 @@
 // setting, changing the coarse code with the strobe clocks gated, and aligning
 // the word on the marker are subroutines shared by several steps. ZQ and both
 // taps train through the shared counter, whose moves land in their code
-// register one clock later.
+// register one clock later. The strobe gate (rx_clk_en) is open only inside
+// the DRAM's read bursts, so that parked strobe pads never clock div2.
 module seq (
     input  logic        wclk,
     input  logic        rst_n,
@@ -146,9 +147,20 @@ module seq (
     localparam int PROBE_WORDS        = 8;
     localparam int TRACK_SKIP         = 48;
     localparam int TRACK_WINDOW       = 384;
+    localparam int TRACK_VOTE         = 4;
     localparam int RAIL_MARGIN        = 2;
     localparam int TAP_SETTLE_WORDS   = 4;
     localparam int RECENTRE_SPAN      = 4;
+
+    // The DRAM drives its strobe while it sees the termination on (the read
+    // direction): four words after odt rises, behind a preamble of two words
+    // with DQS_t low, and four words after odt falls it stops, followed by a
+    // postamble of two words, then it parks the pads. The gate opens four
+    // clocks after odt rises and closes six clocks after it falls, which puts
+    // each gate edge at least 4 UI inside the preamble or postamble at every
+    // word boundary, and at least 4 UI before the first strobe edge.
+    localparam int GATE_OPEN_WCLK     = 4;
+    localparam int GATE_CLOSE_WCLK    = 6;
 
     // Time-outs, twice each step's length with a quarter of the decisions
     // flipped. ZQ allows a walk from the reset code to an end of the trim at
@@ -167,6 +179,8 @@ module seq (
 
     localparam logic [7:0] MARKER_WORD = 8'h01;
     localparam logic [6:0] PRBS_SEED   = 7'h7F;
+    localparam logic [2:0] VOTE_UP     = 3'(TRACK_VOTE - 1);
+    localparam logic [2:0] VOTE_DOWN   = 3'(-(TRACK_VOTE - 1));
 
     typedef enum logic [5:0] {
         S_READY,
@@ -195,6 +209,9 @@ module seq (
         S_RC_NEXT,
         S_RC_EVAL,
         S_CHECK,
+        S_WRITE_ENTRY,
+        S_WRITE,
+        S_READ_DONE,
         S_IDLE_ENTRY,
         S_IDLE_OFF,
         S_IDLE,
@@ -225,6 +242,9 @@ module seq (
     logic        cold_running;
     logic [6:0]  enables;
     logic        powered;
+    logic        reading;
+    logic        writing;
+    logic        returning;
 
     // register writes, applied by regs one clock later
     logic        write_pd;
@@ -336,6 +356,10 @@ module seq (
     logic        done_f;
     logic [5:0]  midpoint_r;
     logic [5:0]  midpoint_f;
+    logic [2:0]  vote_r;
+    logic [2:0]  vote_f;
+    logic        move_r;
+    logic        move_f;
 
     // re-centre
     logic [6:0]  recentre_centre;
@@ -532,6 +556,13 @@ module seq (
     assign now_f     = found_f || pending_f;
     assign now_f_bit = found_f ? rd_word[position_f] : pending_f_bit;
 
+    // In the averaging window a tap moves only when four more decisions of
+    // one sign than of the other have come in. A tap that moved on every
+    // decision followed the pattern of the conditioned levels through the
+    // loop delay and settled up to a code below the upper level's median.
+    assign move_r = track_r_count < 9'(TRACK_SKIP) || vote_r == (now_r_bit ? VOTE_UP : VOTE_DOWN);
+    assign move_f = track_f_count < 9'(TRACK_SKIP) || vote_f == (now_f_bit ? VOTE_UP : VOTE_DOWN);
+
     // The slicer whose turn it is takes the clock; if it has no conditioned
     // bit waiting, the other slicer does, so that few clocks go unused.
     always_comb begin
@@ -597,20 +628,20 @@ module seq (
         end else if (serve_r) begin
             counter_load       = counter_owner != OWNER_TAP_R;
             counter_load_value = tap_r;
-            counter_step       = 1'b1;
+            counter_step       = move_r;
             counter_up         = now_r_bit;
         end else if (serve_f) begin
             counter_load       = counter_owner != OWNER_TAP_F;
             counter_load_value = tap_f;
-            counter_step       = 1'b1;
+            counter_step       = move_f;
             counter_up         = now_f_bit;
         end
     end
 
     // lane controls
 
-    assign oe         = write_enable && powered && !busy;
-    assign odt        = powered && !oe;
+    assign oe         = writing;
+    assign odt        = powered && reading;
     assign vref_en    = powered;
     assign dqs_en     = powered;
     assign idle       = state == S_IDLE || state == S_IDLE_OFF;
@@ -632,6 +663,9 @@ module seq (
             idle_exit_wclk      <= '0;
             enables             <= '0;
             powered             <= 1'b0;
+            reading             <= 1'b0;
+            writing             <= 1'b0;
+            returning           <= 1'b0;
             busy                <= 1'b0;
             trained             <= 1'b0;
             flags_clear         <= 1'b0;
@@ -712,6 +746,8 @@ module seq (
             pending_r_bit       <= 1'b0;
             pending_f           <= 1'b0;
             pending_f_bit       <= 1'b0;
+            vote_r              <= '0;
+            vote_f              <= '0;
             track_r_count       <= '0;
             track_f_count       <= '0;
             sum_r_upper         <= '0;
@@ -754,13 +790,19 @@ module seq (
                 counter_owner <= serve_r ? OWNER_TAP_R : serve_f ? OWNER_TAP_F
                                : (step == STEP_ZQ_PU) ? OWNER_PU : OWNER_PD;
 
-            if (busy && step_clock == step_limit(step, idle_settle)
+            if (busy && step_clock == step_limit(returning ? STEP_IDLE_EXIT : step, idle_settle)
                 && state != S_STEP_END && state != S_NEXT_STEP) begin
                 // time-out: flag it, leave the step where it stands
-                if (step == STEP_IDLE_EXIT) begin
-                    timeout_set[TIMEOUT_IDLE_EXIT] <= 1'b1;
-                    idle_exit_wclk <= 16'hFFFF;
+                if (step == STEP_IDLE_EXIT || returning) begin
+                    if (returning)
+                        timeout_set[TIMEOUT_ALIGN] <= 1'b1;
+                    else begin
+                        timeout_set[TIMEOUT_IDLE_EXIT] <= 1'b1;
+                        idle_exit_wclk <= 16'hFFFF;
+                    end
+                    returning      <= 1'b0;
                     marker_req     <= 1'b0;
+                    rx_clk_en      <= 1'b1;
                     fifo_clear     <= 1'b0;
                     div_rst_n      <= 1'b1;
                     busy           <= 1'b0;
@@ -790,14 +832,19 @@ module seq (
             end else begin
                 case (state)
 
-                    // waiting for a start or an idle request
-                    S_READY: begin
+                    // waiting for a start, an idle request or a write
+                    S_READY, S_WRITE: begin
                         busy <= 1'b0;
                         step <= STEP_NONE;
                         if (idle_request) begin
-                            busy  <= 1'b1;
-                            step  <= STEP_IDLE;
-                            state <= S_IDLE_ENTRY;
+                            busy       <= 1'b1;
+                            step       <= STEP_IDLE;
+                            step_clock <= '0;
+                            reading    <= 1'b0;
+                            writing    <= 1'b0;
+                            marker_req <= 1'b0;
+                            trained    <= 1'b0;
+                            state      <= S_IDLE_ENTRY;
                         end else if (start) begin
                             busy         <= 1'b1;
                             step         <= STEP_SETTLE;
@@ -808,21 +855,59 @@ module seq (
                             cold_clock   <= '0;
                             cold_running <= 1'b1;
                             powered      <= 1'b1;
+                            reading      <= 1'b1;
+                            writing      <= 1'b0;
                             rx_clk_en    <= 1'b0;
                             div_rst_n    <= 1'b0;
                             fifo_clear   <= 1'b1;
                             marker_req   <= 1'b0;
                             state        <= S_SETTLE;
+                        end else if (state == S_READY && write_enable && powered) begin
+                            busy       <= 1'b1;
+                            step_clock <= '0;
+                            reading    <= 1'b0;
+                            trained    <= 1'b0;
+                            state      <= S_WRITE_ENTRY;
+                        end else if (state == S_WRITE && !write_enable) begin
+                            busy       <= 1'b1;
+                            step       <= STEP_ALIGN;
+                            step_clock <= '0;
+                            writing    <= 1'b0;
+                            reading    <= 1'b1;
+                            returning  <= 1'b1;
+                            marker_req <= 1'b1;
+                            state      <= S_EXIT_WAIT;
                         end
+                    end
+
+                    // read to write: the gate closes in the DRAM's postamble, then the driver takes the pad
+                    S_WRITE_ENTRY: begin
+                        if (step_clock == 16'(GATE_CLOSE_WCLK - 1))
+                            rx_clk_en <= 1'b0;
+                        if (step_clock == 16'(GATE_CLOSE_WCLK)) begin
+                            div_rst_n  <= 1'b0;
+                            fifo_clear <= 1'b1;
+                            writing    <= 1'b1;
+                            busy       <= 1'b0;
+                            state      <= S_WRITE;
+                        end
+                    end
+
+                    S_READ_DONE: begin
+                        trained   <= 1'b1;
+                        returning <= 1'b0;
+                        busy      <= 1'b0;
+                        step      <= STEP_NONE;
+                        state     <= S_READY;
                     end
 
                     // bias, ladder and termination on; strobe path restarted on the held coarse code
                     S_SETTLE: begin
                         if (step_clock == 16'd2)
                             coarse <= setting[6:5];
-                        if (step_clock == 16'd3)
+                        if (step_clock == 16'(GATE_OPEN_WCLK - 1))
                             rx_clk_en <= 1'b1;
-                        if (step_clock == 16'd4) begin
+                        if (step_clock == 16'(GATE_OPEN_WCLK)) begin
                             div_rst_n  <= 1'b1;
                             fifo_clear <= 1'b0;
                         end
@@ -1098,6 +1183,8 @@ module seq (
                         end
                         pending_r         <= 1'b0;
                         pending_f         <= 1'b0;
+                        vote_r            <= '0;
+                        vote_f            <= '0;
                         turn_f            <= 1'b0;
                         state             <= S_TH_PRESET_WAIT;
                     end
@@ -1116,6 +1203,7 @@ module seq (
                             if (serve_r) begin
                                 track_r_count <= track_r_count + 9'd1;
                                 if (track_r_count >= 9'(TRACK_SKIP)) begin
+                                    vote_r <= move_r ? 3'd0 : vote_r + (now_r_bit ? 3'd1 : 3'd7);
                                     if (level_lower)
                                         sum_r_lower <= sum_r_lower + 15'(counter_next);
                                     else
@@ -1125,6 +1213,7 @@ module seq (
                             if (serve_f) begin
                                 track_f_count <= track_f_count + 9'd1;
                                 if (track_f_count >= 9'(TRACK_SKIP)) begin
+                                    vote_f <= move_f ? 3'd0 : vote_f + (now_f_bit ? 3'd1 : 3'd7);
                                     if (level_lower)
                                         sum_f_lower <= sum_f_lower + 15'(counter_next);
                                     else
@@ -1222,18 +1311,19 @@ module seq (
                         end
                     end
 
-                    // idle entry: strobe clocks gated first, then the rest off; codes stay
+                    // idle entry: termination off, the gate closed in the postamble, then the rest off; codes stay
                     S_IDLE_ENTRY: begin
-                        rx_clk_en  <= 1'b0;
-                        marker_req <= 1'b0;
-                        trained    <= 1'b0;
-                        state      <= S_IDLE_OFF;
+                        if (step_clock == 16'(GATE_CLOSE_WCLK - 1)) begin
+                            rx_clk_en <= 1'b0;
+                            state     <= S_IDLE_OFF;
+                        end
                     end
 
                     S_IDLE_OFF: begin
                         div_rst_n  <= 1'b0;
                         fifo_clear <= 1'b1;
                         powered    <= 1'b0;
+                        reading    <= 1'b0;
                         zq_en      <= 1'b0;
                         busy       <= 1'b0;
                         state      <= S_IDLE;
@@ -1246,19 +1336,25 @@ module seq (
                             step           <= STEP_IDLE_EXIT;
                             step_clock     <= '0;
                             powered        <= 1'b1;
-                            rx_clk_en      <= 1'b1;
+                            reading        <= 1'b1;
                             marker_req     <= 1'b1;
                             idle_exit_wclk <= '0;
                             state          <= S_EXIT_WAIT;
                         end
                     end
 
-                    // idle exit: settle, restart div2 and the FIFO, align, first error-free word
+                    // Idle exit, and a return to reads after a write: settle with the gate
+                    // opened in the preamble, restart div2 and the FIFO, align, first error-free word
                     S_EXIT_WAIT: begin
-                        if (step_clock + 16'd1 >= idle_settle) begin
+                        if (step_clock == 16'(GATE_OPEN_WCLK - 1))
+                            rx_clk_en <= 1'b1;
+                        if (step_clock + 16'd1 >= idle_settle && step_clock >= 16'(GATE_OPEN_WCLK)) begin
                             div_rst_n    <= 1'b1;
                             fifo_clear   <= 1'b0;
-                            align_return <= S_EXIT_DONE;
+                            if (returning)
+                                align_return <= S_READ_DONE;
+                            else
+                                align_return <= S_EXIT_DONE;
                             align_skip   <= '0;
                             marker_seen  <= 1'b0;
                             state        <= S_A_REQ;

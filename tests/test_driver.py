@@ -190,3 +190,66 @@ def test_zq_sense_follows_code_switches():
 def test_transmit_refuses_bad_patterns(tmp_path, bits):
     with pytest.raises(ValueError):
         driver.transmit(tmp_path, bits, 15, 15)
+
+
+def pwl_level(line, time):
+    """Value of a PWL source line at a time, with 'vdd' read as 1."""
+    text = line[line.index("pwl(") + 4:line.rindex(")")].replace("'vdd'", "1").split()
+    points = [(float(text[index]), float(text[index + 1])) for index in range(0, len(text), 2)]
+    return float(np.interp(time, *zip(*points)))
+
+
+def code_at(lines, time):
+    levels = {line.split()[0]: pwl_level(line, time) for line in lines}
+    return sum(round(levels[f"vcode{bit}"]) << bit for bit in range(5))
+
+
+def test_code_steps_walk_every_code_once_a_period():
+    start, period = 7e-9, 20e-9
+    lines = driver.code_steps(32, start, period)
+    assert [line.split()[1] for line in lines] == ["code4", "code3", "code2", "code1", "code0"]
+    assert code_at(lines, 0.0) == 0
+    for code in range(32):
+        assert code_at(lines, start + code * period - 1e-9) == code
+    assert code_at(lines, start + 31 * period + 5e-9) == 31
+
+
+@pytest.mark.parametrize("count", [0, 33])
+def test_code_steps_refuse_a_count_beyond_five_bits(count):
+    with pytest.raises(ValueError):
+        driver.code_steps(count, 1e-9, 20e-9)
+
+
+@pytest.mark.parametrize("step, pd_code, crossing", [("pd", None, 12), ("pu", 9, 21)])
+def test_zq_sweep_reads_each_code_at_its_own_strobe(tmp_path, monkeypatch, step, pd_code, crossing):
+    decks = []
+
+    def fake_run(deck, folder, expect=()):
+        decks.append(deck)
+        values = spice.Values({"supply": 1.2})
+        for code in range(32):
+            values[f"input{code}"] = 0.005 * (crossing - code) - 0.0025
+            values[f"output{code}"] = 1.2 if code < crossing else 0.0
+        assert set(expect) <= set(values)
+        return values
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    result = driver.zq_sweep(tmp_path, step, pd_code)
+    assert result["decision"].tolist() == [1] * crossing + [0] * (32 - crossing)
+    lines = decks[0].splitlines()
+    sources = [line for line in lines if line.startswith("vcode")]
+    swept = [line for line in lines if line.startswith("xcmp")][0].split()
+    assert swept[2:12] == (["code4", "code3", "code2", "code1", "code0"] + ["0"] * 5 if step == "pd" else
+                           driver.code_nets(pd_code).split() + ["code4", "code3", "code2", "code1", "code0"])
+    strobe = [line for line in lines if line.startswith("vstrobe")][0]
+    fields = strobe.split("pulse(")[1].rstrip(")").split()
+    delay, width, period = float(fields[2]), float(fields[5]), float(fields[6])
+    for code in range(32):
+        rise = delay + code * period
+        read = {kind: float(line.split("at=")[1]) for line in lines for kind in ("input", "output")
+                if line.startswith(f"meas tran {kind}{code} ")}
+        # input before its strobe, decision after the strobe falls, both at this code
+        assert rise - 1e-9 < read["input"] < rise
+        assert rise + width < read["output"] < rise + period
+        assert code_at(sources, read["input"]) == code
+        assert code_at(sources, read["output"]) == code

@@ -223,6 +223,25 @@ def test_decks_hold_the_codes(tmp_path):
             idle.pads_deck(tmp_path, pu_code, pd_code, setting=setting)
 
 
+def test_taps_deck_starts_every_holding_latch_in_a_state(tmp_path):
+    text = idle.taps_deck(tmp_path, (34, 20))
+    held = {}
+    for line in text.splitlines():
+        if line.startswith(".ic"):
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                held[node] = float(value)
+    assert held["v(xread.d_r)"] == 0.0 and held["v(xread.d_rb)"] == 1.2
+    assert held["v(xread.d_f)"] == 1.2 and held["v(xread.d_fb)"] == 0.0
+    assert held["v(xread.xslicer_f.out_d)"] == 0.0 and held["v(xread.xslicer_f.out_r)"] == 1.2
+    latches = ["fa_m", "pr_s", "pf_s", "q0_s", "q1_s", "q2_s", "q3_s"]
+    assert sorted(node for node in held if "xdeser" in node) == sorted(f"v(xread.xdeser.{name})" for name in latches)
+
+    # each named node exists in deser24
+    cell = (spice.ROOT / "cells/deser24.spice").read_text().split()
+    assert all(name in cell for name in latches)
+
+
 def test_strobe_pads_are_driven_in_opposition(tmp_path):
     text = idle.strobe_deck(tmp_path, 12)
     points = {}

@@ -223,6 +223,103 @@ def test_receive_steps_need_the_whole_model(typical, tmp_path):
                     steps=("zq_pd",))
 
 
+# strobe gate against the DRAM's bursts
+
+def bursts_at(boundary=3):
+    """odt seen from 100 to 300 ns, 1 ns a UI: data in words 17 to 41, preambles 15 and 16, postambles 42 and 43."""
+    bursts = logic.StrobeBursts(boundary, 1000)
+    for time_ps, odt in ((0, False), (100_000, True), (300_000, False)):
+        bursts.record(time_ps, odt)
+    return bursts
+
+
+def gate_of(*changes):
+    gate = logic.StepTrace()
+    for time_ps, value in changes:
+        gate.record(time_ps, value)
+    return gate
+
+
+def test_bursts_follow_the_termination():
+    bursts = bursts_at()
+    assert [bursts.status(word) for word in (14, 15, 16, 17, 41, 42, 43, 44)] == [
+        "parked", "preamble", "preamble", "data", "data", "postamble", "postamble", "parked"]
+    assert bursts.launch_ps(17) == 139_000
+    assert bursts.toggling(139) and not bursts.toggling(138) and not bursts.toggling(3 + 8 * 42)
+    assert [logic.StrobeBursts(7, 1000).word_of(edge) for edge in (6, 7, 15)] == [-1, 0, 1]
+
+
+def test_gate_inside_preamble_and_postamble_passes():
+    found = logic.gate_timing(bursts_at(), gate_of((0, False), (130_000, True), (345_000, False)), 50)
+    assert found == {"bursts": 1, "late": 0, "parked_open": 0, "lead_min_ui": 9.0, "misses": []}
+
+
+def test_gate_closed_and_opened_within_a_burst_passes():
+    gate = gate_of((0, False), (130_000, True), (200_000, False), (210_000, True), (345_000, False))
+    assert logic.gate_timing(bursts_at(), gate, 50)["misses"] == []
+
+
+@pytest.mark.parametrize("changes, late, parked", [
+    (((138_500, True), (345_000, False)), 1, 0),
+    (((139_500, True), (345_000, False)), 1, 0),
+    (((120_000, True), (345_000, False)), 0, 1),
+    (((130_000, True), (356_000, False)), 0, 1),
+    (((100_000, True),), 0, 10)])
+def test_gate_late_or_open_over_parked_pads_fails(changes, late, parked):
+    found = logic.gate_timing(bursts_at(), gate_of((0, False), *changes), 50)
+    assert (found["late"], found["parked_open"]) == (late, parked)
+    assert len(found["misses"]) == late + parked
+
+
+def test_every_burst_is_counted():
+    bursts = logic.StrobeBursts(0, 1000)
+    for time_ps, odt in ((0, False), (50_000, True), (150_000, False), (250_000, True)):
+        bursts.record(time_ps, odt)
+    gate = gate_of((0, False), (75_000, True), (195_000, False), (275_000, True))
+    found = logic.gate_timing(bursts, gate, 60)
+    assert found["bursts"] == 2 and found["misses"] == [] and found["lead_min_ui"] == 13.0
+
+
+def test_garbled_burst_inputs_fail():
+    with pytest.raises(ValueError):
+        logic.StrobeBursts(8, 1000)
+    with pytest.raises(ValueError):
+        logic.StrobeBursts(0, 1000, delay=1)
+    bursts = bursts_at()
+    with pytest.raises(ValueError):
+        bursts.record(200_000, True)
+    with pytest.raises(ValueError):
+        gate_of((10, True), (5, False))
+
+
+EARLY_GATE = """\
+Deliberate test bug: the strobe gate opens one word clock after the termination, before the DRAM's preamble.
+--- a/rtl/seq.sv
++++ b/rtl/seq.sv
+@@ -161,3 +161,3 @@
+     // word boundary, and at least 4 UI before the first strobe edge.
+-    localparam int GATE_OPEN_WCLK     = 4;
++    localparam int GATE_OPEN_WCLK     = 1;
+     localparam int GATE_CLOSE_WCLK    = 6;
+"""
+
+
+def test_the_bench_catches_a_gate_open_over_parked_pads(typical, tmp_path, monkeypatch):
+    import subprocess
+
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, rtl)
+    applied = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch"], input=EARLY_GATE,
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    monkeypatch.setattr(logic, "RTL", rtl)
+    codes = {"pd_code": 12, "pu_code": 19, "tap_r": 35, "tap_f": 35, "setting": 34, "slip": 3}
+    result = logic.train(logic.load_parameters(), tmp_path / "run", steps=("align", "check"), codes=codes,
+                         write_wclk=logic.WRITE_WCLK, idle_exit=True)
+    assert result["gate"]["parked_open"] >= 3 and result["gate"]["late"] == 0
+    assert any("parked" in miss for miss in logic.judge_strobe_gate(result))
+
+
 def test_broken_logic_does_not_build(typical, tmp_path, monkeypatch):
     rtl = tmp_path / "rtl"
     shutil.copytree(logic.RTL, rtl)

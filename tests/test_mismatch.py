@@ -23,9 +23,9 @@ def test_garbled_seed_fails(text):
         mismatch.sample_seed({"SIGNOFF_SEED": text})
 
 
-def test_common_modes_follow_vddq_and_the_eye_centre():
-    assert mismatch.common_modes(1.2, 0.856) == pytest.approx((0.55, 0.856, 1.1))
-    assert mismatch.common_modes(1.26, 0.9) == pytest.approx((0.55, 0.9, 1.16))
+def test_common_modes_follow_vddq_around_the_eye_centre():
+    assert mismatch.common_modes(1.2, 0.856) == pytest.approx((0.55, 1.1))
+    assert mismatch.common_modes(1.26, 0.9) == pytest.approx((0.55, 1.16))
     for centre in (0.5, 1.15, float("nan")):
         with pytest.raises(mismatch.BenchError):
             mismatch.common_modes(1.2, centre)
@@ -152,20 +152,24 @@ def test_read_pulses_through_the_deck(tmp_path, monkeypatch):
     channel = mismatch.read_pulses(tmp_path, pad)
     assert channel["t"][0] == pytest.approx(-(mismatch.LAUNCH + mismatch.EDGE / 2))
     deck = fake.decks[0]
-    assert "chan3" in deck and "tran 1p 2.0000e-08 0 1.000e-11" in deck
+    assert "chan3" in deck and "tran 1p 2.0000e-08 0 2.500e-11" in deck
     assert deck.count("pwl(v(") == 3 and "cend_v v_near2 0 3.8000e-13" in deck
 
 
 # offsets over common mode
 
-WALK = {"codes": [55, 10, 33], "tap_v": [1.098, 0.542, 0.826],
-        "offset_mv": {"r": [12.0, -1.0, 3.0], "f": [6.0, 6.0, 6.0]}}
+WALK = {"codes": {"r": [55, 10, 33], "f": [55, 10, 35]},
+        "tap_v": {"r": [1.098, 0.542, 0.826], "f": [1.098, 0.542, 0.838]},
+        "offset_mv": {"r": [12.0, -1.0, 3.0], "f": [6.0, 6.0, -4.0]}}
 
 
 def test_offset_curve_sorts_and_shifts_by_half_the_offset():
     modes, offsets = mismatch.offset_curve(WALK, "r")
     assert modes == pytest.approx([0.542 - 0.0005, 0.826 + 0.0015, 1.098 + 0.006])
     assert list(offsets) == [-1.0, 3.0, 12.0]
+    modes, offsets = mismatch.offset_curve(WALK, "f")
+    assert modes == pytest.approx([0.542 + 0.003, 0.838 - 0.002, 1.098 + 0.003])
+    assert list(offsets) == [6.0, -4.0, 6.0]
 
 
 def test_offset_at_known_answers():
@@ -182,9 +186,9 @@ def test_offset_at_known_answers():
 
 def test_offset_curve_refuses_one_common_mode():
     with pytest.raises(mismatch.BenchError):
-        mismatch.offset_curve({"tap_v": [0.8], "offset_mv": {"r": [1.0]}}, "r")
+        mismatch.offset_curve({"tap_v": {"r": [0.8]}, "offset_mv": {"r": [1.0]}}, "r")
     with pytest.raises(mismatch.BenchError):
-        mismatch.offset_curve({"tap_v": [0.8, 0.8], "offset_mv": {"r": [1.0, 1.0]}}, "r")
+        mismatch.offset_curve({"tap_v": {"r": [0.8, 0.8]}, "offset_mv": {"r": [1.0, 1.0]}}, "r")
 
 
 def test_cancelled_offset_is_the_mean_at_the_inner_levels():
@@ -197,37 +201,49 @@ def test_cancelled_offset_is_the_mean_at_the_inner_levels():
 
 def test_ladder_must_match_the_walk():
     tap_v = np.array(TAP_V)
-    walk = {"codes": [10, 33], "tap_v": [tap_v[10] + 0.05e-3, tap_v[33] - 0.05e-3]}
+    walk = {"codes": {"r": [10, 33], "f": [10, 36]},
+            "tap_v": {"r": [tap_v[10] + 0.05e-3, tap_v[33] - 0.05e-3], "f": [tap_v[10] + 0.05e-3, tap_v[36]]}}
     mismatch.check_ladder(tap_v, walk)
-    walk["tap_v"][1] = tap_v[33] + 0.5e-3
-    with pytest.raises(mismatch.BenchError):
-        mismatch.check_ladder(tap_v, walk)
+    for slicer in mismatch.SLICERS:
+        off = {name: list(values) for name, values in walk["tap_v"].items()}
+        off[slicer][1] += 0.5e-3
+        with pytest.raises(mismatch.BenchError):
+            mismatch.check_ladder(tap_v, {"codes": walk["codes"], "tap_v": off})
+
+
+def walk_result(codes, offsets, cpu_s=1.0):
+    """What offset_walk returns for one common mode, each slicer at its own code."""
+    return {"codes": [codes["r"]], "tap_v": [float(TAP_V[codes["r"]])], "cpu_s": cpu_s,
+            "slicer_codes": {slicer: [code] for slicer, code in codes.items()},
+            "slicer_tap_v": {slicer: [float(TAP_V[code])] for slicer, code in codes.items()},
+            "offset_mv": {slicer: [value] for slicer, value in offsets.items()}}
 
 
 def test_walk_without_both_slicers_fails(monkeypatch):
-    monkeypatch.setattr(receiver, "offset_walk", lambda folder, common_modes, both, options, **search: {
-        "codes": [10], "tap_v": [0.5], "offset_mv": {"r": [1.0]}, "cpu_s": 1.0})
+    monkeypatch.setattr(receiver, "offset_walk", lambda folder, common_modes, both, options, **search: walk_result(
+        {"r": 10, "f": 10}, {"r": 1.0}))
     with pytest.raises(mismatch.BenchError):
         mismatch.walk_codes("unused", [10], {})
 
 
 def test_walk_at_another_code_fails(monkeypatch):
-    monkeypatch.setattr(receiver, "offset_walk", lambda folder, common_modes, both, options, **search: {
-        "codes": [11], "tap_v": [0.5], "offset_mv": {"r": [1.0], "f": [2.0]}, "cpu_s": 1.0})
-    with pytest.raises(mismatch.BenchError):
-        mismatch.walk_codes("unused", [10], {})
+    for codes in ({"r": 11, "f": 11}, {"r": 10, "f": 11}, {"r": 11, "f": 10}):
+        monkeypatch.setattr(receiver, "offset_walk", lambda folder, common_modes, both, options, **search: walk_result(
+            codes, {"r": 1.0, "f": 2.0}))
+        with pytest.raises(mismatch.BenchError):
+            mismatch.walk_codes("unused", [10], {})
 
 
 # trips at the stored taps
 
 def fake_walks(calls, searches=None):
-    def walk(folder, common_modes, both, options, **search):
+    def walk(folder, common_modes, both, options, codes, **search):
         code = receiver.tap_code(common_modes[0], VDDQ)
+        assert codes == {"r": [code], "f": [code]}
         calls.append(code)
         if searches is not None:
             searches.append(search)
-        return {"codes": [code], "tap_v": [float(TAP_V[code])], "cpu_s": 2.0,
-                "offset_mv": {"r": [1.0 + code], "f": [-1.0 - code]}}
+        return walk_result({"r": code, "f": code}, {"r": 1.0 + code, "f": -1.0 - code}, 2.0)
     return walk
 
 
@@ -235,31 +251,12 @@ def test_walks_gathered_in_the_order_asked(monkeypatch):
     calls, walks = [], {}
     monkeypatch.setattr(receiver, "offset_walk", fake_walks(calls))
     assert mismatch.walk_codes("unused", [55, 10, 33], walks) == 6.0
-    table = mismatch.gathered(walks, [55, 10, 33])
-    assert table["codes"] == [55, 10, 33] and table["tap_v"][1] == pytest.approx(TAP_V[10])
-    assert table["offset_mv"] == {"r": [56.0, 11.0, 34.0], "f": [-56.0, -11.0, -34.0]}
-
-
-@pytest.mark.parametrize("taps", [{"r": 33, "f": 35}, {"r": 35, "f": 33}])
-def test_trips_at_different_taps_in_both_orders(monkeypatch, taps):
-    calls = []
-    monkeypatch.setattr(receiver, "offset_walk", fake_walks(calls))
-    trips, cpu = mismatch.trip_levels("unused", taps, TAP_V, {})
-    assert sorted(calls) == [33, 35] and cpu == 4.0
-    assert trips["r"] == pytest.approx(TAP_V[taps["r"]] + 1e-3 * (1.0 + taps["r"]))
-    assert trips["f"] == pytest.approx(TAP_V[taps["f"]] - 1e-3 * (1.0 + taps["f"]))
-
-
-def test_trips_walk_only_new_taps(monkeypatch):
-    calls, walks = [], {}
-    monkeypatch.setattr(receiver, "offset_walk", fake_walks(calls))
-    mismatch.walk_codes("unused", [10, 33, 55], walks)
-    trips, cpu = mismatch.trip_levels("unused", {"r": 34, "f": 34}, TAP_V, walks)
-    assert calls == [10, 33, 55, 34] and cpu == 2.0
-    assert trips["r"] - trips["f"] == pytest.approx(2e-3 * 35)
-    trips, cpu = mismatch.trip_levels("unused", {"r": 33, "f": 34}, TAP_V, walks)
-    assert len(calls) == 4 and cpu == 0.0
-    assert trips["r"] == pytest.approx(TAP_V[33] + 34e-3)
+    table = mismatch.gathered(walks, {"r": [55, 10, 33], "f": [10, 55]})
+    assert table["codes"] == {"r": [55, 10, 33], "f": [10, 55]}
+    assert table["tap_v"]["r"][1] == pytest.approx(TAP_V[10]) and table["tap_v"]["f"][1] == pytest.approx(TAP_V[55])
+    assert table["offset_mv"] == {"r": [56.0, 11.0, 34.0], "f": [-11.0, -56.0]}
+    with pytest.raises(mismatch.BenchError):
+        mismatch.gathered(walks, {"r": [55, 12], "f": [10]})
 
 
 def test_common_modes_search_the_whole_span(monkeypatch):
@@ -270,44 +267,14 @@ def test_common_modes_search_the_whole_span(monkeypatch):
     assert all("centre_mv" not in search for search in searches)
 
 
-@pytest.mark.parametrize("taps", [{"r": 33, "f": 35}, {"r": 35, "f": 33}])
-def test_stored_taps_search_around_the_curve(monkeypatch, taps):
-    searches = []
-    monkeypatch.setattr(receiver, "offset_walk", fake_walks([], searches))
-    curves = {"r": (np.array([0.5, 1.0]), np.array([-4.0, 6.0])), "f": (np.array([0.5, 1.0]), np.array([3.0, -7.0]))}
-    mismatch.trip_levels("unused", taps, TAP_V, {}, curves)
-    assert [search["span"] for search in searches] == [mismatch.TRIP_SPAN] * 2
-    assert all(search["anchor_below"] == mismatch.WALK_SPAN for search in searches)
-    for search, code in zip(searches, sorted(taps.values())):
-        assert search["centre_mv"]["r"] == pytest.approx([-4.0 + 20 * (TAP_V[code] - 0.5)])
-        assert search["centre_mv"]["f"] == pytest.approx([3.0 - 20 * (TAP_V[code] - 0.5)])
-
-
-def test_a_narrow_search_that_misses_is_walked_again(monkeypatch):
-    calls, searches = [], []
-    found = fake_walks(calls, searches)
-
-    def walk(folder, common_modes, both, options, **search):
-        result = found(folder, common_modes, both, options, **search)
-        if search["span"] == mismatch.TRIP_SPAN:
-            raise ValueError("decisions never change, so the trip lies outside the ramp")
-        return result
-    monkeypatch.setattr(receiver, "offset_walk", walk)
-    walks = {}
-    assert mismatch.walk_codes("unused", [34], walks, {34: {"r": 1.0, "f": -2.0}}) == 2.0
-    assert calls == [34, 34] and [search["span"] for search in searches] == [mismatch.TRIP_SPAN, mismatch.WALK_SPAN]
-    assert walks[34]["retried"] and walks[34]["offset_mv"]["r"] == 35.0
-
-    # a whole-span walk that fails is not walked again
-    monkeypatch.setattr(receiver, "offset_walk", lambda *args, **search: (_ for _ in ()).throw(ValueError("no trip")))
-    with pytest.raises(ValueError):
-        mismatch.walk_codes("unused", [35], {})
-
-
-def test_trips_on_a_ladder_of_another_draw_fail(monkeypatch):
-    monkeypatch.setattr(receiver, "offset_walk", fake_walks([]))
-    with pytest.raises(mismatch.BenchError):
-        mismatch.trip_levels("unused", {"r": 34, "f": 34}, TAP_V + 1e-3, {})
+def test_walks_skip_codes_walked_for_both_slicers(monkeypatch):
+    calls, walks = [], {}
+    monkeypatch.setattr(receiver, "offset_walk", fake_walks(calls))
+    mismatch.walk_codes("unused", [10, 55], walks)
+    walks[33] = {"tap_v": float(TAP_V[33]), "offset_mv": {"r": 2.0}, "kickback_mv": None, "cpu_s": 0.0,
+                 "retried": False}
+    assert mismatch.walk_codes("unused", [10, 33, 55], walks) == 2.0
+    assert calls == [10, 55, 33] and walks[33]["offset_mv"] == {"r": 2.0, "f": -34.0}
 
 
 # inner levels
@@ -422,8 +389,10 @@ def outcome(error_r, error_f, offset_r=1.0, offset_f=-2.0):
     for slicer, error, offset in (("r", error_r, offset_r), ("f", error_f, offset_f)):
         figures[slicer] = mismatch.slicer_figures(0.85 + 1e-3 * error, 0.85, 34, {"upper": 53.0, "lower": 15.0},
                                                   TAP_V, (curve[0], curve[1] + offset), (1.0, 0.7))
-    walk = {"tap_v": [0.542, 0.826, 1.098], "offset_mv": {"r": [0.0, 1.0, 2.0], "f": [0.0, -1.0, -2.0]}}
+    walk = {"tap_v": {"r": [0.542, 0.826, 1.098], "f": [0.542, 0.838, 1.098]},
+            "offset_mv": {"r": [0.0, 1.0, 2.0], "f": [0.0, -1.0, -2.0]}}
     return {"figures": figures, "pad": {"ohm": 60.0}, "walk": walk, "centres": {"r": 0.85, "f": 0.85},
+            "middle": {"r": 34, "f": 35},
             "trip_v": {"r": 0.85, "f": 0.85}, "cpu": {"read": 1.0, "walk": 2.0}, "simulated": {"read": 0.5}}
 
 
@@ -442,3 +411,222 @@ def test_report_prints_the_worse_slicer_as_a_magnitude(errors):
     assert values["raw_offset_mv"] == pytest.approx(2.0)
     assert values["cpu_s"] == pytest.approx(3.0)
     assert values["rail_count"] == 0
+    assert values["moved_taps"] == 1
+
+
+# searches around expectations and preset starts
+
+def offset_walks(calls, searches, offsets):
+    """Fake walks whose offsets come from offsets[code], with the kickback each measured."""
+    def walk(folder, common_modes, both, options, codes, **search):
+        calls.append(codes["r"][0] if codes["r"] == codes["f"] else (codes["r"][0], codes["f"][0]))
+        searches.append(search)
+        result = walk_result({slicer: codes[slicer][0] for slicer in mismatch.SLICERS},
+                             {slicer: offsets[codes[slicer][0]][slicer] for slicer in mismatch.SLICERS}, 3.0)
+        result["kickback_mv"] = {"r": [5.0], "f": [5.2]}
+        return result
+    return walk
+
+
+def test_common_modes_start_from_the_expected_kickback(monkeypatch):
+    calls, searches, walks = [], [], {}
+    offsets = {10: {"r": 2.0, "f": -3.0}, 35: {"r": 4.0, "f": -4.0}, 55: {"r": 9.0, "f": -6.0}}
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, offsets))
+    assert mismatch.walk_codes("unused", [10, 35, 55], walks, tap_v=TAP_V) == 9.0
+    assert calls == [10, 35, 55]
+    assert [search["span"] for search in searches] == [mismatch.WALK_SPAN] * 3
+    assert [search["first"] for search in searches] == [receiver.PRESET_FIRST] * 3
+    assert all("centre_mv" not in search for search in searches)
+    # the first preset comes from the table, the next ones from the table scaled by what the walks measured
+    table = {code: receiver.kickback_estimate(code, VDDQ, {}) for code in (10, 35, 55)}
+    assert searches[0]["preset_v"] == pytest.approx(TAP_V[10] + 1e-3 * table[10])
+    assert searches[1]["preset_v"] == pytest.approx(TAP_V[35] + 1e-3 * table[35] * 5.1 / table[10])
+    assert searches[2]["preset_v"] == pytest.approx(TAP_V[55] + 1e-3 * table[55] * 5.1 / table[35])
+    assert walks[10]["kickback_mv"] == pytest.approx(5.1) and not walks[10]["retried"]
+
+
+def test_a_preset_walk_that_starts_off_is_walked_again_from_the_dc_tap(monkeypatch):
+    calls, searches = [], []
+    found = offset_walks(calls, searches, {34: {"r": 1.0, "f": -2.0}})
+
+    def walk(folder, common_modes, both, options, **search):
+        result = found(folder, common_modes, both, options, **search)
+        if "preset_v" in search:
+            raise ValueError("the preset reference was 0.50 mV from its steady kickback at the first anchor")
+        return result
+    monkeypatch.setattr(receiver, "offset_walk", walk)
+    walks = {}
+    assert mismatch.walk_codes("unused", [34], walks, tap_v=TAP_V) == 3.0
+    assert calls == [34, 34] and "preset_v" not in searches[1]
+    assert searches[1]["first"] == receiver.WALK_FIRST and searches[1]["span"] == mismatch.WALK_SPAN
+    assert walks[34]["retried"]
+
+
+# middle common mode at each slicer's own tap, and the retrained taps
+
+MIDDLE = {34: {"r": 1.5, "f": -2.5}, 35: {"r": 1.0, "f": -2.0}, 36: {"r": 0.5, "f": -1.0}, 37: {"r": 0.2, "f": -0.6}}
+
+
+@pytest.mark.parametrize("taps", [{"r": 35, "f": 37}, {"r": 37, "f": 35}])
+def test_own_taps_in_one_walk_from_each_slicers_alone_kickback(monkeypatch, taps):
+    calls, searches = [], []
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, {**MIDDLE, 10: {"r": 2.0, "f": -3.0}}))
+    walks = {}
+    mismatch.walk_codes("unused", [10], walks, tap_v=TAP_V)
+    assert mismatch.walk_own_taps("unused", taps, walks, TAP_V) == 3.0
+    assert calls == [10, (taps["r"], taps["f"])]
+    for slicer, code in taps.items():
+        assert walks[code]["offset_mv"] == {slicer: MIDDLE[code][slicer]}
+        assert walks[code]["kickback_mv"] is None and walks[code]["tap_v"] == pytest.approx(TAP_V[code])
+        alone = mismatch.ALONE_KICKBACK[slicer] * receiver.kickback_estimate(code, VDDQ, {10: walks[10]})
+        assert searches[1]["preset_v"][slicer] == pytest.approx(TAP_V[code] + 1e-3 * alone)
+    assert searches[1]["first"] == receiver.PRESET_FIRST and searches[1]["span"] == mismatch.WALK_SPAN
+    assert "centre_mv" not in searches[1]
+
+
+def test_one_own_tap_takes_the_whole_kickback(monkeypatch):
+    calls, searches, walks = [], [], {}
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, MIDDLE))
+    mismatch.walk_own_taps("unused", {"r": 36, "f": 36}, walks, TAP_V)
+    assert calls == [36] and walks[36]["offset_mv"] == MIDDLE[36] and walks[36]["kickback_mv"] == pytest.approx(5.1)
+    assert searches[0]["preset_v"]["r"] == pytest.approx(TAP_V[36] + 1e-3 * receiver.kickback_estimate(36, VDDQ, {}))
+
+
+def test_own_taps_walked_again_from_the_dc_taps_when_the_preset_is_off(monkeypatch):
+    calls, searches = [], []
+    found = offset_walks(calls, searches, MIDDLE)
+
+    def walk(folder, common_modes, both, options, **search):
+        if "preset_v" in search:
+            raise ValueError("the preset reference was 0.50 mV from its steady kickback at the first anchor")
+        return found(folder, common_modes, both, options, **search)
+    monkeypatch.setattr(receiver, "offset_walk", walk)
+    walks = {}
+    mismatch.walk_own_taps("unused", {"r": 34, "f": 36}, walks, TAP_V)
+    assert calls == [(34, 36)] and searches[0]["first"] == receiver.WALK_FIRST
+    assert walks[34]["retried"] and walks[36]["retried"]
+
+
+def test_own_taps_at_the_wrong_code_fail(monkeypatch):
+    found = offset_walks([], [], MIDDLE)
+
+    def swapped(folder, common_modes, both, options, codes, **search):
+        return found(folder, common_modes, both, options, {"r": codes["f"], "f": codes["r"]}, **search)
+    monkeypatch.setattr(receiver, "offset_walk", swapped)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.walk_own_taps("unused", {"r": 35, "f": 37}, {})
+
+
+def test_retrained_taps_that_stay_need_no_walk(monkeypatch):
+    calls, searches, walks = [], [], {}
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, MIDDLE))
+    mismatch.walk_own_taps("unused", {"r": 35, "f": 37}, walks)
+    trips, cpu = mismatch.trip_levels("unused", {"r": 35, "f": 37}, {"r": 35, "f": 37}, TAP_V, walks, None)
+    assert len(calls) == 1 and cpu == 0.0
+    assert trips == {"r": pytest.approx(TAP_V[35] + 1e-3), "f": pytest.approx(TAP_V[37] - 0.6e-3)}
+
+
+CURVES = {"r": (np.array([0.5, 1.0]), np.array([-4.0, 6.0])), "f": (np.array([0.5, 1.0]), np.array([3.0, -7.0]))}
+
+
+@pytest.mark.parametrize("moved", [{"r": 36, "f": 37}, {"r": 35, "f": 34}, {"r": 37, "f": 35}])
+def test_retrained_taps_that_moved_are_walked_again_together(monkeypatch, moved):
+    calls, searches, walks = [], [], {}
+    again = {code: {"r": 10.0 + code, "f": -10.0 - code} for code in MIDDLE}
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, MIDDLE))
+    mismatch.walk_own_taps("unused", {"r": 35, "f": 37}, walks)
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, again))
+    trips, cpu = mismatch.trip_levels("unused", moved, {"r": 35, "f": 37}, TAP_V, walks, CURVES)
+    assert calls == [(35, 37), (moved["r"], moved["f"])] and cpu == 3.0
+    search = searches[1]
+    assert search["span"] == mismatch.TRIP_SPAN and search["anchor_below"] == mismatch.WALK_SPAN
+    assert search["centre_mv"]["r"] == pytest.approx([-4.0 + 20 * (TAP_V[moved["r"]] - 0.5)])
+    assert search["centre_mv"]["f"] == pytest.approx([3.0 - 20 * (TAP_V[moved["f"]] - 0.5)])
+    # both trips come from the walk at the stored taps, and the curve's middle walk stays as it was
+    for slicer in mismatch.SLICERS:
+        assert trips[slicer] == pytest.approx(TAP_V[moved[slicer]] + 1e-3 * again[moved[slicer]][slicer])
+    assert walks[35]["offset_mv"] == {"r": 1.0} and walks[37]["offset_mv"] == {"f": -0.6}
+
+
+def test_retrained_taps_on_one_code_walk_with_the_shared_kickback(monkeypatch):
+    calls, searches, walks = [], [], {}
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, {**MIDDLE, 34: {"r": 1.5, "f": -2.5}}))
+    mismatch.walk_codes("unused", [34], walks)
+    mismatch.walk_own_taps("unused", {"r": 35, "f": 37}, walks)
+    mismatch.trip_levels("unused", {"r": 36, "f": 36}, {"r": 35, "f": 37}, TAP_V, walks, CURVES)
+    assert calls == [34, (35, 37), 36]
+    estimate = receiver.kickback_estimate(36, VDDQ, {34: walks[34]})
+    assert searches[2]["preset_v"] == {slicer: pytest.approx(TAP_V[36] + 1e-3 * estimate) for slicer in "rf"}
+
+
+def test_a_narrow_walk_at_the_stored_taps_that_misses_is_walked_again(monkeypatch):
+    calls, searches = [], []
+    found = offset_walks(calls, searches, MIDDLE)
+
+    def walk(folder, common_modes, both, options, **search):
+        result = found(folder, common_modes, both, options, **search)
+        if search["span"] == mismatch.TRIP_SPAN:
+            raise ValueError("decisions never change, so the trip lies outside the ramp")
+        return result
+    monkeypatch.setattr(receiver, "offset_walk", walk)
+    trips, cpu = mismatch.trip_levels("unused", {"r": 34, "f": 36}, {"r": 35, "f": 36}, TAP_V, {}, CURVES)
+    assert calls == [(34, 36), (34, 36)] and cpu == 3.0
+    assert [search["span"] for search in searches] == [mismatch.TRIP_SPAN, mismatch.WALK_SPAN]
+    assert searches[1]["first"] == receiver.WALK_FIRST and "preset_v" not in searches[1]
+    assert trips["r"] == pytest.approx(TAP_V[34] + 1.5e-3)
+
+    # a whole-span walk that fails is not walked again
+    monkeypatch.setattr(receiver, "offset_walk", lambda *args, **search: (_ for _ in ()).throw(ValueError("no trip")))
+    with pytest.raises(ValueError):
+        mismatch.trip_levels("unused", {"r": 34, "f": 36}, {"r": 35, "f": 36}, TAP_V, {}, CURVES)
+
+
+def test_trips_on_a_ladder_of_another_draw_fail(monkeypatch):
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks([], [], MIDDLE))
+    with pytest.raises(mismatch.BenchError):
+        mismatch.trip_levels("unused", {"r": 34, "f": 36}, {"r": 35, "f": 36}, TAP_V + 1e-3, {}, CURVES)
+    walks = {}
+    mismatch.walk_own_taps("unused", {"r": 35, "f": 37}, walks)
+    with pytest.raises(mismatch.BenchError):
+        mismatch.trip_levels("unused", {"r": 35, "f": 37}, {"r": 35, "f": 37}, TAP_V - 1e-3, walks, None)
+
+
+# the whole sample, on fakes
+
+@pytest.mark.parametrize("retrained", [{"r": 35, "f": 37}, {"r": 36, "f": 37}])
+def test_bench_trains_on_the_outer_walks_then_walks_the_trained_taps(monkeypatch, tmp_path, retrained):
+    calls, searches, trained = [], [], []
+    offsets = {10: {"r": 2.0, "f": -3.0}, 55: {"r": 9.0, "f": -6.0}, **MIDDLE}
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_SEED", "5")
+    monkeypatch.setattr(receiver, "offset_walk", offset_walks(calls, searches, offsets))
+    monkeypatch.setattr(spice, "run_folder", lambda name: tmp_path / name)
+    monkeypatch.setattr(mismatch, "pad_table", lambda folder: {"cpu_s": 1.0, "ohm": 60.0})
+    monkeypatch.setattr(mismatch, "read_pulses", lambda folder, pad: {"cpu_s": 1.0})
+    monkeypatch.setattr(logic, "load_parameters", lambda: {})
+    monkeypatch.setattr(receiver, "ladder_taps", lambda folder: {"tap_v": TAP_V})
+    monkeypatch.setattr(mismatch, "model_inputs", lambda typical, channel, tap_v, curves=None: curves)
+    monkeypatch.setattr(LinkModel, "from_dict", staticmethod(lambda inputs: inputs))
+    monkeypatch.setattr(mismatch, "check_setting", lambda model, setting: None)
+    monkeypatch.setattr(logic, "eye_centre", lambda model, slicer, setting: {"centre_v": 0.852})
+    monkeypatch.setattr(mismatch, "inner_levels", lambda model, slicer, setting: (0.9, 0.8))
+
+    def train(curves, folder, seed):
+        points = {len(curves[slicer][0]) for slicer in mismatch.SLICERS}
+        trained.append((points, folder.name))
+        taps = {"r": 35, "f": 37} if points == {2} else retrained
+        return {"codes": {f"tap_{slicer}": code for slicer, code in taps.items()}}, {}
+    monkeypatch.setattr(mismatch, "train", train)
+
+    found = mismatch.bench(say=lambda line: None)
+    assert trained == [({2}, "logic_outer"), ({3}, "logic")]
+    assert calls[:3] == [10, 55, (35, 37)]
+    assert calls[3:] == ([] if retrained == {"r": 35, "f": 37} else [(36, 37)])
+    assert found["walk"]["codes"] == {"r": [10, 35, 55], "f": [10, 37, 55]}
+    assert found["walk"]["offset_mv"]["f"] == [-3.0, MIDDLE[37]["f"], -6.0]
+    assert found["middle"] == {"r": 35, "f": 37}
+    assert found["trip_v"]["r"] == pytest.approx(TAP_V[retrained["r"]] + 1e-3 * MIDDLE[retrained["r"]]["r"])
+    assert found["figures"]["r"]["tap"] == retrained["r"]
+    lines = []
+    mismatch.report(found, say=lines.append)
+    assert f"moved_taps = {int(retrained['r'] != 35)}" in lines

@@ -265,6 +265,19 @@ def test_window_averages_what_the_slicer_sees_and_no_window_samples_a_point():
     assert windowed(200.0).slicer_eye("r", 0, 34, bits)["height_v"] == pytest.approx(0.5 * SWING, abs=0.02)
 
 
+@pytest.mark.parametrize("window_ps", [40.0, 42.5, 45.0, 80.0])
+def test_window_is_centred_on_the_sampling_instant(window_ps):
+    # the rising edge of the pulse is halfway up 10 ps after the arrival, a sample point
+    middle = int(round(10e-12 / STEP)) + int(round(ARRIVAL / STEP))
+    seen = windowed(window_ps)._seen
+    assert seen[middle] == pytest.approx(0.5 * SWING, abs=1e-9)
+    # across a flat top the window of any width reads the whole swing
+    assert seen[middle + int(round((10e-12 + window_ps * 1e-12 / 2) / STEP)) + 1] == pytest.approx(SWING, abs=1e-9)
+    # on the ramp it reads the share of the window after the edge's middle
+    ahead = middle - 2
+    assert seen[ahead] == pytest.approx(SWING * (0.5 - 10e-12 / (window_ps * 1e-12)), abs=1e-3 * SWING)
+
+
 def test_fall_slicer_follows_the_falling_strobe_arrival():
     inputs = ideal_inputs()
     inputs["channel"]["strobe_fall_arrival_s"] = ARRIVAL + 100e-12

@@ -1,7 +1,9 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from birefdq import receiver, spice
 
@@ -213,92 +215,245 @@ def test_missing_waves_fail(tmp_path):
 
 # Aperture search in one transient
 
-def test_aperture_tests_take_both_ends_first_then_alternate():
-    tests = receiver.aperture_tests(2)
-    assert tests[:4] == [("rise", "low"), ("fall", "low"), ("rise", "high"), ("fall", "high")]
-    assert tests[4:] == [("rise", "middle"), ("fall", "middle")] * 2
+def test_aperture_tests_run_rise_then_fall_then_the_quartiles():
+    assert receiver.aperture_tests(3, 2, 1) == ["rise", "rise", "rise", "fall", "fall", "late", "early"]
+    shares = {name: -start / (end - start) for name, (start, end) in receiver.APERTURE_STEPS.items()}
+    assert shares == {"rise": 0.5, "fall": 0.5, "late": 0.25, "early": 0.75}
 
 
-def bracket(polarity, instant, offsets):
-    return [(polarity, offset, offset < instant) for offset in offsets]
+def test_aperture_control_opens_fall_from_rise_and_the_quartiles_from_the_middle():
+    tests = receiver.aperture_tests(2, 2, 2)
+    text = receiver._aperture_control(tests, 0.84, 0.05, 20 * PERIOD, (-100e-12, 300e-12), 50e-12, 150e-12,
+                                      20e-12, ["v(din)"], 20e-12)
+    lines = text.splitlines()
+    assert "let low_rise = -1.000000e-10" in lines and "let high_rise = 3.000000e-10" in lines
+    opened_fall = lines.index("let low_fall = low_rise - 2.500000e-11")
+    assert lines[opened_fall + 1] == "let high_fall = low_rise + 2.500000e-11"
+    assert lines.index("* test 1, rise") < opened_fall < lines.index("* test 2, fall")
+    assert lines.count("let middle = (low_rise + high_rise + low_fall + high_fall) / 4") == 1
+    opened = lines.index("let middle = (low_rise + high_rise + low_fall + high_fall) / 4")
+    assert lines.index("* test 3, fall") < opened < lines.index("* test 4, late")
+    assert "let high_late = middle + 1.500000e-10" in lines and "let low_early = middle - 1.500000e-10" in lines
+    alters = [line.split() for line in lines if line.startswith("alter")]
+    levels = [float(level) for words in alters for level in words[4:6]]
+    assert levels == pytest.approx([0.74, 0.94] * 2 + [0.94, 0.74] * 2 + [0.79, 0.99, 0.69, 0.89] * 2)
+    assert sum(line == "tran 2p 3.333333e-08 0 2.000e-11" for line in lines) == 1
+    assert lines.count("resume") == len(tests) - 1
 
 
-@pytest.mark.parametrize("rise, fall", [(20e-12, 30e-12), (30e-12, 20e-12)])
-def test_aperture_is_the_mean_of_both_brackets(rise, fall):
-    results = bracket("rise", rise, [-300e-12, 300e-12, rise - 1e-12, rise + 0.5e-12])
-    results += bracket("fall", fall, [300e-12, -300e-12, fall + 1e-12, fall - 0.5e-12])
-    assert receiver.aperture_from_tests(results, 2e-12) == pytest.approx((rise + fall) / 2 + 0.125e-12)
+def uniform_edge_cdf(weight_cdf, edge, time):
+    """Share of the weight before a step at time, the step a linear ramp of edge."""
+    shifts = np.linspace(-edge / 2, edge / 2, 401)
+    return float(np.mean(weight_cdf(time + shifts)))
+
+
+def box_cdf(centre, width):
+    return lambda time: np.clip((time - centre) / width + 0.5, 0.0, 1.0)
+
+
+def triangle_cdf(centre, half):
+    def cdf(time):
+        x = np.clip((time - centre) / half, -1.0, 1.0)
+        return np.where(x < 0, 0.5 * (1 + x) ** 2, 1 - 0.5 * (1 - x) ** 2)
+    return cdf
+
+
+def known_tests(weight_cdf, edge, skew=0.0):
+    """Bracketing tests of each search for a slicer of known window, the fall search skew later than the rise."""
+    results = []
+    for name, (start, end) in receiver.APERTURE_STEPS.items():
+        after = -start / (end - start)
+        flip = brentq(lambda time: 1 - uniform_edge_cdf(weight_cdf, edge, time) - after, -1e-9, 1e-9, xtol=1e-16)
+        flip += skew if name == "fall" else 0.0
+        for offset in (flip - 100e-12, flip - 0.6e-12, flip + 0.5e-12, flip + 100e-12):
+            results.append((name, offset, offset < flip, edge / 2))
+    return results
+
+
+@pytest.mark.parametrize("width", [30e-12, 60e-12, 120e-12])
+def test_aperture_recovers_a_known_box_window(width):
+    found = receiver.aperture_from_tests(known_tests(box_cdf(40e-12, width), 20e-12), 2e-12)
+    assert found["window_s"] == pytest.approx(width, rel=0.1)
+    assert found["delay_s"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert found["edge_s"] == pytest.approx(20e-12)
+    if width >= 40e-12:
+        assert (found["early_s"], found["late_s"]) == pytest.approx((40e-12 - width / 4, 40e-12 + width / 4),
+                                                                    abs=0.5e-12)
+    # half the window gives half the answer, or a refusal where the edge hides it
+    if width / 2 >= 20e-12:
+        half = receiver.aperture_from_tests(known_tests(box_cdf(40e-12, width / 2), 20e-12), 2e-12)
+        assert half["window_s"] == pytest.approx(width / 2, rel=0.1)
+    else:
+        with pytest.raises(ValueError, match="cannot be told"):
+            receiver.aperture_from_tests(known_tests(box_cdf(40e-12, width / 2), 20e-12), 2e-12)
+
+
+def test_aperture_gives_a_triangle_the_box_of_its_quartiles():
+    # quartiles of a triangle of half base h lie 0.586 h apart, those of a box of width w half w apart
+    found = receiver.aperture_from_tests(known_tests(triangle_cdf(40e-12, 50e-12), 20e-12), 2e-12)
+    assert found["window_s"] == pytest.approx(2 * (2 - math.sqrt(2)) * 50e-12, rel=0.1)
+
+
+@pytest.mark.parametrize("skew", [10e-12, -10e-12])
+def test_aperture_delay_is_the_mean_of_rise_and_fall(skew):
+    found = receiver.aperture_from_tests(known_tests(box_cdf(40e-12, 60e-12), 20e-12, skew=skew), 2e-12)
+    assert found["fall_s"] - found["rise_s"] == pytest.approx(skew, abs=0.5e-12)
+    assert found["delay_s"] == pytest.approx(40e-12 + skew / 2, abs=0.5e-12)
+    assert found["window_s"] == pytest.approx(60e-12, rel=0.1)
+
+
+def test_aperture_refuses_swapped_quartiles():
+    swap = {"late": "early", "early": "late"}
+    results = [(swap.get(name, name), *rest) for name, *rest in known_tests(box_cdf(40e-12, 60e-12), 20e-12)]
+    with pytest.raises(ValueError, match="either side"):
+        receiver.aperture_from_tests(results, 2e-12)
 
 
 def test_aperture_refuses_decisions_against_the_step_time():
-    results = bracket("rise", 20e-12, [-300e-12, 300e-12, 19e-12, 21e-12]) + bracket("fall", 20e-12, [-300e-12, 300e-12])
-    results[2] = ("rise", 19e-12, False)
-    results[3] = ("rise", 21e-12, True)
+    results = known_tests(box_cdf(40e-12, 60e-12), 20e-12)
+    missed = min(offset for name, offset, taken, _ in results if name == "late" and not taken)
+    results.append(("late", missed + 1e-12, True, 10e-12))
     with pytest.raises(ValueError, match="do not follow"):
         receiver.aperture_from_tests(results, 2e-12)
 
 
-def test_aperture_refuses_an_open_or_wide_bracket():
+def test_aperture_refuses_a_missing_search_an_open_or_wide_bracket_and_bad_values():
+    results = known_tests(box_cdf(40e-12, 60e-12), 20e-12)
+    with pytest.raises(ValueError, match="early search never brackets"):
+        receiver.aperture_from_tests([test for test in results if test[0] != "early"], 2e-12)
     with pytest.raises(ValueError, match="never brackets"):
-        receiver.aperture_from_tests(bracket("rise", 20e-12, [19e-12, 21e-12]), 2e-12)
-    wide = bracket("rise", 20e-12, [-300e-12, 300e-12]) + bracket("fall", 20e-12, [-300e-12, 300e-12])
+        receiver.aperture_from_tests([test for test in results if test[0] != "rise" or test[2]], 2e-12)
+    wide = [test for test in results if test[0] != "fall" or abs(test[1] - 40e-12) > 50e-12]
     with pytest.raises(ValueError, match="wide"):
         receiver.aperture_from_tests(wide, 2e-12)
-    only_taken = bracket("rise", 400e-12, [-300e-12, 300e-12]) + bracket("fall", 20e-12, [19e-12, 21e-12])
-    with pytest.raises(ValueError, match="never brackets"):
-        receiver.aperture_from_tests(only_taken, 2e-12)
-
-
-# Offset walk over common modes
-
-def test_walk_schedule_tests_follow_anchors_and_stop_clocks_between_common_modes():
-    phases, cycles = receiver.walk_schedule(3, 7)
-    assert [len(phase["tests"]) for phase in phases] == [7, 7, 7]
-    quiet = math.ceil(receiver.QUIET_TAUS * receiver.TAP_LIMIT / PERIOD)
-    running = math.ceil(receiver.RUNNING_TAUS * receiver.TAP_LIMIT / PERIOD)
-    assert running > receiver.WARM_UP
-    assert phases[0]["stopped"] == [] and phases[0]["tests"][0] == (running, running + 1)
-    for before, after in zip(phases, phases[1:]):
-        assert after["start"] == before["tests"][-1][1] + 1
-        assert after["stopped"] == list(range(after["start"], after["start"] + quiet))
-        assert after["tests"][0][0] == after["start"] + quiet + running
-    assert all(test == anchor + 1 for phase in phases for anchor, test in phase["tests"])
-    assert cycles == phases[-1]["tests"][-1][1] + 2
+    garbled = [(name, float("nan") if name == "late" else offset, taken, spread)
+               for name, offset, taken, spread in results]
     with pytest.raises(ValueError):
-        receiver.walk_schedule(0, 7)
+        receiver.aperture_from_tests(garbled, 2e-12)
 
 
-def test_walk_schedule_runs_the_first_cycles_asked():
-    phases, cycles = receiver.walk_schedule(2, 5, first=6)
-    assert phases[0]["tests"][0] == (6, 7) and len(phases[0]["tests"]) == 5
-    assert phases[1]["tests"][0][0] == receiver.walk_schedule(2, 5)[0][1]["tests"][0][0] - (
-        receiver.walk_schedule(2, 5)[0][0]["tests"][0][0] - 6)
-    assert cycles == phases[1]["tests"][-1][1] + 2
+def test_box_window_takes_the_edge_out_and_refuses_a_window_it_hides():
+    assert receiver.box_window(30e-12, 20e-12) == pytest.approx(60e-12)
+    # a box as long as the edge gives a triangle, whose quartiles lie (2 - sqrt 2) of it apart
+    assert receiver.box_window((2 - math.sqrt(2)) * 20e-12 + 1e-18, 20e-12) == pytest.approx(20e-12, rel=1e-3)
+    # between one and two edges the quartiles sit on the trapezoid's ends
+    width = receiver.box_window(15e-12, 20e-12)
+    assert 20e-12 < width < 40e-12
+    quartiles = [brentq(lambda time: uniform_edge_cdf(box_cdf(0.0, width), 20e-12, time) - share, -1e-9, 1e-9,
+                        xtol=1e-16) for share in (0.25, 0.75)]
+    assert quartiles[1] - quartiles[0] == pytest.approx(15e-12, rel=1e-3)
+    for spread, edge in ((10e-12, 20e-12), (0.0, 20e-12), (float("nan"), 20e-12), (20e-12, -1e-12)):
+        with pytest.raises(ValueError):
+            receiver.box_window(spread, edge)
+
+
+def step_waves(tests, offsets, decisions, centre=0.84, overdrive=0.05, edge=20e-12):
+    """Clock rising at (n + 0.5) periods, q holding decision n from a quarter period after edge n, and din
+    stepping for test j at offsets[j] after edge 2j + 1 from the level it took 0.05 period after edge 2j."""
+    time = np.arange(0, (2 * len(tests) + 1) * PERIOD, 1e-12)
+    waves = square_waves(decisions)
+    clock = np.interp(time, waves["time"], waves["v(clk_r)"])
+    cycle = np.floor(time / PERIOD - 0.75).astype(int)
+    q = np.where(cycle >= 0, 1.2 * np.asarray(decisions)[np.clip(cycle, 0, len(decisions) - 1)], 0.0)
+    din = np.full_like(time, centre)
+    for index, (name, offset) in enumerate(zip(tests, offsets)):
+        start, end = (centre + overdrive * level for level in receiver.APERTURE_STEPS[name])
+        step = (2 * index + 1.5) * PERIOD + offset
+        inside = time >= (2 * index + 0.55) * PERIOD
+        din[inside] = (start + (end - start) * np.clip((time - step) / edge + 0.5, 0, 1))[inside]
+    return {"time": time, "v(clk_r)": clock, "v(q_r)": q, "v(din)": din}
+
+
+def test_aperture_offsets_read_each_step_against_its_clock_edge():
+    tests, offsets = ["rise", "fall", "late", "early"], [30e-12, -20e-12, 70e-12, 5e-12]
+    decisions = [0, 1, 1, 1, 0, 0, 0, 1]
+    found = receiver.aperture_offsets(step_waves(tests, offsets, decisions), tests, 0.84, 0.05)
+    assert [test[0] for test in found] == tests
+    assert [test[2] for test in found] == [True, False, False, True]
+    assert [test[1] for test in found] == pytest.approx(offsets, abs=0.2e-12)
+    assert [test[3] for test in found] == pytest.approx([10e-12] * 4, abs=0.2e-12)
+
+
+def test_aperture_offsets_refuse_a_wrong_start_or_a_missing_step():
+    tests, offsets = ["rise", "fall"], [30e-12, -20e-12]
+    with pytest.raises(ValueError, match="starting level"):
+        receiver.aperture_offsets(step_waves(tests, offsets, [1, 1, 1, 1]), tests, 0.84, 0.05)
+    waves = step_waves(tests, offsets, [0, 1, 1, 1])
+    waves["v(din)"][waves["time"] > 2.2 * PERIOD] = 0.84
+    with pytest.raises(ValueError, match="crossed"):
+        receiver.aperture_offsets(waves, tests, 0.84, 0.05)
+    with pytest.raises(ValueError, match="edges"):
+        receiver.aperture_offsets(step_waves(tests, offsets, [0, 1, 1, 1]), tests * 2, 0.84, 0.05)
+    garbled = step_waves(tests, offsets, [0, 1, 1, 1])
+    garbled["v(din)"][4000] = float("nan")
     with pytest.raises(ValueError):
-        receiver.walk_schedule(1, 7, first=0)
+        receiver.aperture_offsets(garbled, tests, 0.84, 0.05)
 
 
-def test_walk_selects_switch_only_the_nets_that_change():
-    nets, switched = receiver.walk_selects([10, 34, 60], "r")
-    nets = nets.split()
-    assert len(nets) == 144
-    assert set(switched) == {f"r_{bus}{index}" for bus in ("tap_on", "tap_off") for index in (10, 34, 60)} | {
-        f"r_{bus}{index}" for bus in ("bank_on", "bank_off") for index in (1, 4, 7)}
-    assert switched["r_tap_on34"] == [0, 1, 0] and switched["r_tap_off34"] == [1, 0, 1]
-    assert switched["r_bank_on7"] == [0, 0, 1]
-    assert nets[63 - 34] == "r_tap_on34" and nets[63 - 33] == "vss" and nets[64 + 63 - 33] == "vdd_core"
-    same_bank, switched = receiver.walk_selects([10, 12], "f")
-    assert "f_bank_on1" not in switched and same_bank.split()[128 + 7 - 1] == "vdd_core"
+COMPARATOR = """* behavioural slicer whose window is a known box or triangle
+vclk clk_r 0 pulse(0 {vdd} {clock_delay} 60p 60p {clock_high} {clock_period})
+vdin din_source 0 {din_source}
+rdin din_source din 24
+cpad din 0 200f
+vweight weight 0 pulse(0 1 {weight_delay} {weight_rise} {weight_rise} {weight_top} {clock_period})
+bsum 0 sum i = (v(din) - {threshold}) * v(weight)
+csum sum 0 1p
+sclear sum 0 clear 0 gate
+vclear clear 0 pulse(0 1 {clear_delay} 5p 5p 200p {clock_period})
+bsign sign 0 v = {vdd} * (0.5 + 0.5 * tanh(1e4 * v(sum)))
+shold sign q_r hold 0 gate
+vhold hold 0 pulse(0 1 {hold_delay} 5p 5p 20p {clock_period})
+cq q_r 0 1p
+.model gate sw vt=0.5 vh=0.2 ron=1 roff=1e12
+.control
+{control}
+.endc
+.end
+"""
 
 
-def test_select_sources_break_before_make():
-    text = receiver._select_sources({"r_tap_on5": [1, 0], "r_tap_on9": [0, 1]}, [0.0, 10e-9], 1.2)
-    lines = dict(line.split(" ", 1) for line in text.splitlines())
-    falling = [float(word) for word in lines["vr_tap_on5"].split("pwl(")[1].rstrip(")").split()]
-    rising = [float(word) for word in lines["vr_tap_on9"].split("pwl(")[1].rstrip(")").split()]
-    assert falling[::2] == pytest.approx([0.0, 10e-9, 10e-9 + receiver.EDGE])
-    assert falling[1::2] == pytest.approx([1.2, 1.2, 0.0])
-    assert rising[2] == pytest.approx(10e-9 + receiver.SELECT_BREAK) and rising[1::2] == pytest.approx([0, 0, 1.2])
+def comparator_deck(delay, rise, top, lag=100e-12):
+    """Deck maker in place of the slicer's, the window's weight rising over rise, flat for top and falling.
+
+    The clock lags its nominal edge by lag, as it does behind the bench's clock buffer.
+    """
+    def deck(folder, stop, din, code_r, both=False, control=None):
+        crossing = PERIOD / 2 + lag + 30e-12
+        start = crossing + delay - rise - top / 2
+        end = start + 2 * rise + top
+        return receiver.fill(COMPARATOR, {
+            "vdd": 1.2, "clock_delay": f"{PERIOD / 2 + lag:.6e}", "clock_high": f"{PERIOD / 2 - receiver.EDGE:.6e}",
+            "clock_period": f"{PERIOD:.6e}", "din_source": din, "weight_delay": f"{start:.6e}",
+            "weight_rise": f"{rise:.6e}", "weight_top": f"{top:.6e}",
+            "threshold": f"{receiver.tap_voltage(code_r, 1.2):.6f}", "hold_delay": f"{end + 10e-12:.6e}",
+            "clear_delay": f"{end + 60e-12:.6e}", "control": control})
+    return deck
+
+
+@pytest.mark.parametrize("rise, top, window", [(1e-12, 59e-12, 60e-12), (50e-12, 0.01e-12, 58.6e-12)])
+def test_aperture_bench_finds_a_behavioural_window(tmp_path, monkeypatch, rise, top, window):
+    monkeypatch.setattr(receiver, "_tran_deck", comparator_deck(70e-12, rise, top))
+    found = receiver.slicer_aperture(tmp_path)
+    assert found["window_ps"] == pytest.approx(1e12 * window, rel=0.1)
+    assert found["delay_ps"] == pytest.approx(70.0, abs=2.0)
+    assert found["early_ps"] < found["delay_ps"] < found["late_ps"]
+
+
+def test_aperture_bench_refuses_a_flip_before_its_span(tmp_path, monkeypatch):
+    monkeypatch.setattr(receiver, "_tran_deck", comparator_deck(70e-12, 1e-12, 59e-12, lag=-50e-12))
+    with pytest.raises(ValueError, match="rise search never brackets"):
+        receiver.slicer_aperture(tmp_path)
+
+
+# Offset walk
+
+def test_walk_schedule_tests_follow_anchors_after_the_first_cycles():
+    tests, cycles = receiver.walk_schedule(5, 6)
+    assert tests == [(6, 7), (8, 9), (10, 11), (12, 13), (14, 15)]
+    assert cycles == tests[-1][1] + 2
+    for rounds, first in ((0, 6), (5, 0)):
+        with pytest.raises(ValueError):
+            receiver.walk_schedule(rounds, first)
 
 
 NETLIST = """* cells
@@ -333,10 +488,10 @@ def test_edits_refuse_missing_or_unsuitable_devices():
         receiver.without_device("xm_in_d")(NETLIST.replace(".ends slicer", ".ends"))
 
 
-def walk_waves(trips, phases, slicers=("r", "f"), step=5e-12):
+def walk_waves(trips, tests, slicers=("r", "f"), step=5e-12):
     """Clocks and decisions of an ideal walk: din takes each bisection level, q follows din against the trip."""
     vdd = 1.2
-    cycles = phases[-1]["tests"][-1][1] + 2
+    cycles = tests[-1][1] + 2
     time = np.arange(0, cycles * PERIOD, step)
     waves = {"time": time, "v(din)": np.zeros_like(time)}
     shifts = {"r": 0.5, "f": 1.0}
@@ -346,63 +501,62 @@ def walk_waves(trips, phases, slicers=("r", "f"), step=5e-12):
         waves[f"v(clk_{slicer})"] = np.where(phase_of_time < 0.5, vdd, 0.0)
         waves[f"v(q_{slicer})"] = np.zeros_like(time)
         waves[f"v(xslicer_{slicer}.ref)"] = np.full_like(time, 0.8)
-    for index, phase in enumerate(phases):
-        for slicer in slicers:
-            low, high = 0.8 - 24e-3, 0.8 + 24e-3
-            for anchor, test in phase["tests"]:
-                level = 0.5 * (low + high)
-                edge = (test + shifts[slicer]) * PERIOD
-                window = (time > edge - 0.25 * PERIOD) & (time < edge + 0.25 * PERIOD)
-                waves["v(din)"][window] = level
-                decided = level > trips[slicer][index]
-                held = (time > edge + 0.1 * PERIOD) & (time < edge + 1.1 * PERIOD)
-                waves[f"v(q_{slicer})"][held] = vdd * decided
-                high, low = (level, low) if decided else (high, level)
+    for slicer in slicers:
+        low, high = 0.8 - 24e-3, 0.8 + 24e-3
+        for anchor, test in tests:
+            level = 0.5 * (low + high)
+            edge = (test + shifts[slicer]) * PERIOD
+            window = (time > edge - 0.25 * PERIOD) & (time < edge + 0.25 * PERIOD)
+            waves["v(din)"][window] = level
+            decided = level > trips[slicer]
+            held = (time > edge + 0.1 * PERIOD) & (time < edge + 1.1 * PERIOD)
+            waves[f"v(q_{slicer})"][held] = vdd * decided
+            high, low = (level, low) if decided else (high, level)
     return waves
 
 
-def test_walk_trips_find_each_slicers_trip_at_each_common_mode():
-    phases, _ = receiver.walk_schedule(3, 7)
-    trips = {"r": [0.8031, 0.7952, 0.8100], "f": [0.7952, 0.8100, 0.8031]}
-    waves = walk_waves(trips, phases)
-    for slicer in ("r", "f"):
-        found, drifts = receiver.walk_trips(waves, phases, slicer, 0.4e-3)
-        assert found == pytest.approx(trips[slicer], abs=0.4e-3)
-        assert drifts == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+def test_walk_trips_find_each_slicers_trip():
+    tests, _ = receiver.walk_schedule(7, 8)
+    for trips in ({"r": 0.8031, "f": 0.7952}, {"r": 0.7952, "f": 0.8031}):
+        waves = walk_waves(trips, tests)
+        for slicer in ("r", "f"):
+            found, drift = receiver.walk_trips(waves, tests, slicer, 0.4e-3)
+            assert found == pytest.approx(trips[slicer], abs=0.4e-3)
+            assert drift == pytest.approx(0.0, abs=1e-9)
 
 
-def test_walk_trips_give_the_reference_drift_over_each_bisection():
-    phases, _ = receiver.walk_schedule(2, 7)
-    waves = walk_waves({"r": [0.8031, 0.7952]}, phases, slicers=("r",))
+def test_walk_trips_give_the_reference_drift_over_the_bisection():
+    tests, _ = receiver.walk_schedule(7, 8)
+    waves = walk_waves({"r": 0.8031}, tests, slicers=("r",))
     ramp = 0.8 + 1e-3 * waves["time"] / 10e-9
-    _, drifts = receiver.walk_trips({**waves, "v(xslicer_r.ref)": ramp}, phases, "r", 0.4e-3)
-    assert drifts == pytest.approx([1e-3 * 12 * PERIOD / 10e-9] * 2, rel=1e-3)
+    _, drift = receiver.walk_trips({**waves, "v(xslicer_r.ref)": ramp}, tests, "r", 0.4e-3)
+    assert drift == pytest.approx(1e-3 * 12 * PERIOD / 10e-9, rel=1e-3)
 
     # a residue that alternates from one anchor to the next is scatter, not drift
     alternating = 0.8 + 0.4e-3 * np.cos(np.pi * np.floor(waves["time"] / (2 * PERIOD)))
-    _, drifts = receiver.walk_trips({**waves, "v(xslicer_r.ref)": alternating}, phases, "r", 0.4e-3)
-    assert max(drifts) < 0.2e-3
+    _, drift = receiver.walk_trips({**waves, "v(xslicer_r.ref)": alternating}, tests, "r", 0.4e-3)
+    assert drift < 0.2e-3
 
 
 def test_walk_trips_refuse_a_decision_against_the_input_or_a_missing_edge():
-    phases, _ = receiver.walk_schedule(1, 7)
-    waves = walk_waves({"r": [0.8031]}, phases, slicers=("r",))
-    anchor, test = phases[0]["tests"][2]
+    tests, _ = receiver.walk_schedule(7, 8)
+    waves = walk_waves({"r": 0.8031}, tests, slicers=("r",))
+    anchor, test = tests[2]
     edge = (anchor + 0.5) * PERIOD
     wrong = waves["v(q_r)"].copy()
     wrong[(waves["time"] > edge + 0.1 * PERIOD) & (waves["time"] < edge + 1.1 * PERIOD)] = 1.2
     with pytest.raises(ValueError, match="anchor"):
-        receiver.walk_trips({**waves, "v(q_r)": wrong}, phases, "r", 0.4e-3)
+        receiver.walk_trips({**waves, "v(q_r)": wrong}, tests, "r", 0.4e-3)
     clock = waves["v(clk_r)"].copy()
     clock[(waves["time"] > (test + 0.4) * PERIOD) & (waves["time"] < (test + 1.05) * PERIOD)] = 0.0
     with pytest.raises(ValueError, match="clock edges"):
-        receiver.walk_trips({**waves, "v(clk_r)": clock}, phases, "r", 0.4e-3)
+        receiver.walk_trips({**waves, "v(clk_r)": clock}, tests, "r", 0.4e-3)
     flipped = waves["v(q_r)"].copy()
-    second = (phases[0]["tests"][1][1] + 0.5) * PERIOD
+    second = (tests[1][1] + 0.5) * PERIOD
     span = (waves["time"] > second + 0.1 * PERIOD) & (waves["time"] < second + 1.1 * PERIOD)
     flipped[span] = 1.2 - flipped[span]
     with pytest.raises(ValueError, match="overlap"):
-        receiver.walk_trips({**waves, "v(q_r)": flipped}, phases, "r", 0.4e-3)
+        receiver.walk_trips({**waves, "v(q_r)": flipped}, tests, "r", 0.4e-3)
 
 
 def test_bow_common_modes_follow_vddq():
@@ -412,24 +566,274 @@ def test_bow_common_modes_follow_vddq():
         receiver.bow_common_modes(0.6)
 
 
-def test_clock_points_skip_the_stopped_cycles():
-    points = receiver._clock_points(4, {1, 2}, 0.5)
+def test_clock_points_rise_every_cycle_at_their_shift():
+    points = receiver._clock_points(4, 0.5)
     rises = [time for (time, value), (_, before) in zip(points[1:], points[:-1]) if value == "vdd" and before == 0.0]
-    assert rises == pytest.approx([0.5 * PERIOD + receiver.EDGE, 3.5 * PERIOD + receiver.EDGE])
+    assert rises == pytest.approx([(cycle + 0.5) * PERIOD + receiver.EDGE for cycle in range(4)])
+    late = receiver._clock_points(2, 1.0)
+    assert late[2][0] == pytest.approx(PERIOD + receiver.EDGE)
     text = receiver._pwl_text(points, 1.14).split()
     assert text[:2] == ["0.000000e+00", "0.000000"] and "1.140000" in text
     assert all(b >= a for a, b in zip([float(x) for x in text[::2]], [float(x) for x in text[2::2]]))
 
 
 def test_walk_control_searches_each_slicer_within_its_own_bounds():
-    phases, cycles = receiver.walk_schedule(1, 5, first=6)
-    bounds = [{"r": (0.781, 0.789), "f": (0.772, 0.780)}]
-    text = receiver._walk_control(phases, bounds, [0.772], ("r", "f"), cycles * PERIOD, 50e-12, ["v(din)"], [35],
-                                  1.2)
+    tests, cycles = receiver.walk_schedule(5, 6)
+    bounds = {"r": (0.781, 0.789), "f": (0.772, 0.780)}
+    text = receiver._walk_control(tests, bounds, 0.772, ("r", "f"), cycles * PERIOD, 50e-12, ["v(din)"], [35], 1.2)
     lines = text.splitlines()
     assert "let low_r = 0.781000" in lines and "let high_r = 0.789000" in lines
     assert "let low_f = 0.772000" in lines and "let high_f = 0.780000" in lines
     alters = [line for line in lines if line.startswith("alter")]
-    assert len(alters) == 5 and all(line.split()[5] == "0.772000" for line in alters)
+    assert len(alters) == 5 and all(line.split()[5] == "0.772000" and line.split()[-2] == "0.772000"
+                                    for line in alters)
     stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
     assert stops[0] == pytest.approx((7 + 0.5) * PERIOD + receiver.READ_DELAY)
+    assert stops[1] == pytest.approx((7 + 1.0) * PERIOD + receiver.READ_DELAY)
+    assert sum(line.startswith("tran ") for line in lines) == 1 and lines.count("resume") == 10
+
+    # without slicer_f, din holds the anchor level in its slot
+    alone = receiver._walk_control(tests, {"r": bounds["r"]}, 0.772, ("r",), cycles * PERIOD, 50e-12, ["v(din)"],
+                                   [35], 1.2)
+    assert "level_f" not in alone and "q_f" not in alone
+
+
+def test_walk_kickback_reads_the_reference_ahead_of_each_anchor():
+    tests, _ = receiver.walk_schedule(7, 3)
+    waves = walk_waves({"r": 0.8031}, tests, slicers=("r",))
+    # 5 mV of steady kickback on the tap, with 2 mV left at the start that halves every cycle
+    cycle = np.floor(waves["time"] / PERIOD - 0.5)
+    waves["v(xslicer_r.ref)"] = 0.8 + 5e-3 - 2e-3 * 0.5 ** np.clip(cycle, 0, None)
+    held = receiver.walk_kickback(waves, tests, "r", 0.8)
+    anchors = [anchor for anchor, _ in tests]
+    assert held == pytest.approx([5.0 - 2.0 * 0.5 ** (anchor - 1) for anchor in anchors], abs=1e-6)
+    later = [2.0 * 0.5 ** (anchor - 1) for anchor in anchors[1:]]
+    assert receiver.preset_departure(held) == pytest.approx(0.5 - np.mean(later), abs=1e-6)
+    assert receiver.preset_departure([1.0, 0.0, 0.0, 0.0]) == pytest.approx(1.0)
+    assert receiver.preset_departure([0.0, 1.0, 1.0]) == pytest.approx(1.0)
+    for garbled in ([1.0, 2.0], [1.0, float("nan"), 2.0]):
+        with pytest.raises(ValueError):
+            receiver.preset_departure(garbled)
+
+
+def test_kickback_estimate_follows_the_table_and_the_nearest_walk():
+    tap_v = {code: receiver.tap_voltage(code, 1.2) for code in range(64)}
+    shares, values = zip(*receiver.KICKBACK_MV)
+    at = {code: float(np.interp(tap_v[code] / 1.2, shares, values)) for code in (10, 35, 36, 55)}
+    assert at[10] == pytest.approx(5.66, abs=0.01) and at[55] == pytest.approx(3.19, abs=0.01)
+    assert receiver.kickback_estimate(36, 1.2, {}) == pytest.approx(at[36])
+    walks = {10: {"kickback_mv": 2 * at[10]}, 55: {"kickback_mv": 0.5 * at[55]}, 35: {"kickback_mv": None}}
+    assert receiver.kickback_estimate(20, 1.2, walks) == pytest.approx(2 * float(
+        np.interp(tap_v[20] / 1.2, shares, values)))
+    assert receiver.kickback_estimate(36, 1.2, walks) == pytest.approx(0.5 * at[36])
+    # a tie goes to the lower tap, whichever order the walks came in
+    tied = {40: {"kickback_mv": 1.0}, 30: {"kickback_mv": 2.0}}
+    assert receiver.kickback_estimate(35, 1.2, tied) == pytest.approx(receiver.kickback_estimate(
+        35, 1.2, {30: {"kickback_mv": 2.0}, 40: {"kickback_mv": 1.0}}))
+    assert receiver.kickback_estimate(35, 1.2, tied) == pytest.approx(
+        at[35] * 2.0 / float(np.interp(tap_v[30] / 1.2, shares, values)))
+
+
+def test_walk_cpu_reads_a_finished_walk_or_gives_zero(tmp_path):
+    (tmp_path / "done").mkdir()
+    (tmp_path / "done" / "cpu_s").write_text("12.5\n")
+    (tmp_path / "garbled").mkdir()
+    (tmp_path / "garbled" / "cpu_s").write_text("twelve\n")
+    assert receiver.walk_cpu(tmp_path / "done") == 12.5
+    assert receiver.walk_cpu(tmp_path / "garbled") == 0.0 and receiver.walk_cpu(tmp_path / "none") == 0.0
+
+
+def fake_walk_run(monkeypatch, calls, miss):
+    """offset_walk on a fake ngspice: tap voltages, waves and trips, with a miss when miss(folder) holds."""
+    def run(deck, folder, expect=()):
+        calls.append((Path(folder).name, deck))
+        values = spice.Values({name: 0.5 + 0.01 * index for index, name in enumerate(expect)})
+        values.cpu_s = 10.0
+        return values
+
+    def trips(waves, tests, slicer, resolution):
+        if miss(waves["folder"]):
+            raise ValueError("decisions never change, so the trip lies outside the ramp")
+        return 0.502, 0.0
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(receiver, "_waves", lambda folder, vectors: {"folder": Path(folder).name})
+    monkeypatch.setattr(receiver, "walk_trips", trips)
+    monkeypatch.setattr(receiver, "walk_kickback", lambda waves, tests, slicer, tap: [5.0, 5.1, 4.9, 5.0])
+
+
+def test_offset_walk_gives_each_slicers_offset_and_fails_on_a_miss(tmp_path, monkeypatch):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: folder == "miss")
+    found = receiver.offset_walk(tmp_path / "walk", (0.55,))
+    deck = calls[0][1]
+    assert found["codes"] == [10] and found["tap_v"] == [pytest.approx(0.5)] and found["cpu_s"] == 10.0
+    assert found["offset_mv"] == {"r": pytest.approx([2.0]), "f": pytest.approx([2.0])}
+    assert found["kickback_mv"]["f"] == pytest.approx([5.0])
+    first_read = PERIOD * (receiver.WALK_FIRST + 1.5) + receiver.READ_DELAY
+    assert f"stop when time > {first_read:.6e}" in deck and "xslicer_f " in deck
+    level = receiver.tap_voltage(10, 1.2)
+    assert f"let low_r = {level - 24e-3:.6f}" in deck and f"let high_f = {level + 24e-3:.6f}" in deck
+    with pytest.raises(ValueError, match="never change"):
+        receiver.offset_walk(tmp_path / "miss", (0.55,))
+    with pytest.raises(ValueError, match="one common mode"):
+        receiver.offset_walk(tmp_path / "two", (0.55, 0.85))
+    assert len(calls) == 2
+
+
+def test_offset_walk_centres_a_narrow_search_and_keeps_the_anchor_deep(tmp_path, monkeypatch):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: False)
+    receiver.offset_walk(tmp_path / "walk", (0.55,), span=4e-3, resolution=0.25e-3, anchor_below=24e-3,
+                         centre_mv={"r": [1.5], "f": [-2.5]})
+    deck = calls[0][1]
+    level = receiver.tap_voltage(10, 1.2)
+    assert f"let low_r = {level + 1.5e-3 - 4e-3:.6f}" in deck and f"let high_f = {level - 2.5e-3 + 4e-3:.6f}" in deck
+    assert deck_line(deck, "vdin ") == f"vdin din_source 0 pwl(0 {level - 24e-3:.6f})"
+    assert sum(line.startswith("alter ") for line in deck.splitlines()) == 5
+    for centre in ({"r": [1.5], "f": [float("nan")]}, {"r": [1.5], "f": [1.0, 2.0]}):
+        with pytest.raises(ValueError):
+            receiver.offset_walk(tmp_path / "bad", (0.55,), centre_mv=centre)
+
+
+def test_offset_walk_presets_the_first_tap(tmp_path, monkeypatch):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: False)
+    receiver.offset_walk(tmp_path / "walk", (0.55,), preset_v=0.5467, first=3)
+    assert ".ic v(tap10)=0.546700" in calls[0][1]
+    receiver.offset_walk(tmp_path / "none", (0.55,))
+    assert ".ic v(" not in calls[1][1]
+    monkeypatch.setattr(receiver, "walk_kickback", lambda waves, tests, slicer, tap: [4.0, 5.1, 4.9, 5.0])
+    with pytest.raises(ValueError, match="preset"):
+        receiver.offset_walk(tmp_path / "off", (0.55,), preset_v=0.5467, first=3)
+
+
+def deck_line(deck, start):
+    return next(line for line in deck.splitlines() if line.startswith(start))
+
+
+def test_slicer_offset_walks_each_common_mode_in_a_transient_of_its_own(tmp_path, monkeypatch):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: False)
+    modes = (0.55, 0.85, 1.1)
+    codes = [receiver.tap_code(level, 1.2) for level in modes]
+    levels = [receiver.tap_voltage(code, 1.2) for code in codes]
+    found = receiver.common_mode_walks(tmp_path / "walk", modes)
+    assert [name for name, _ in calls] == ["mode_0", "mode_1", "mode_2"]
+    assert found["codes"] == codes and found["slicer_codes"] == {"r": codes, "f": codes}
+    assert found["offset_mv"] == {"r": pytest.approx([2.0] * 3), "f": pytest.approx([2.0] * 3)}
+    assert found["cpu_s"] == 30.0 and not found["retried"]
+
+    # each deck selects its own tap from the start, preset to the kickback, the first from the table
+    for (_, deck), code in zip(calls, codes):
+        assert receiver.select_nets(code, high="vdd_core", low="vss") in deck_line(deck, "xslicer_f ")
+        assert "vr_tap_on" not in deck and "vf_tap_on" not in deck
+    expected = receiver.kickback_estimate(codes[0], 1.2, {})
+    assert f".ic v(tap{codes[0]})={levels[0] + 1e-3 * expected:.6f}" in calls[0][1]
+    first_read = PERIOD * (receiver.PRESET_FIRST + 1.5) + receiver.READ_DELAY
+    assert all(f"stop when time > {first_read:.6e}" in deck for _, deck in calls)
+    # the later ones scale it by the 5 mV the fake measured
+    expected = receiver.kickback_estimate(codes[2], 1.2, {codes[1]: {"kickback_mv": 5.0}})
+    assert f".ic v(tap{codes[2]})={levels[2] + 1e-3 * expected:.6f}" in calls[2][1]
+
+    # the first over the whole span, the later ones around the 2 mV found before, anchored as deep
+    assert f"let low_r = {levels[0] - 24e-3:.6f}" in calls[0][1]
+    for (_, deck), level in zip(calls[1:], levels[1:]):
+        assert f"let low_r = {level + 2e-3 - receiver.FOLLOW_SPAN:.6f}" in deck
+        assert f"let high_f = {level + 2e-3 + receiver.FOLLOW_SPAN:.6f}" in deck
+        assert deck_line(deck, "vdin ") == f"vdin din_source 0 pwl(0 {level - 24e-3:.6f})"
+
+    # common modes on one tap are refused
+    with pytest.raises(ValueError, match="share a tap"):
+        receiver.common_mode_walks(tmp_path / "shared", (0.55, 0.545))
+
+
+def test_common_mode_walks_walk_a_missed_common_mode_again_from_the_dc_tap(tmp_path, monkeypatch):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: folder == "mode_1")
+    (tmp_path / "walk" / "mode_1").mkdir(parents=True)
+    (tmp_path / "walk" / "mode_1" / "cpu_s").write_text("10.0\n")
+    found = receiver.common_mode_walks(tmp_path / "walk", (0.55, 0.85, 1.1))
+    assert [name for name, _ in calls] == ["mode_0", "mode_1", "mode_1_whole", "mode_2"]
+    level = receiver.tap_voltage(receiver.tap_code(0.85, 1.2), 1.2)
+    whole = calls[2][1]
+    assert "* no preset" in whole and f"let high_r = {level + 24e-3:.6f}" in whole
+    first_read = (receiver.CLOCK_PERIOD * (receiver.WALK_FIRST + 1.5) + receiver.READ_DELAY)
+    assert f"stop when time > {first_read:.6e}" in whole
+    assert found["retried"] and found["cpu_s"] == 40.0
+    assert found["offset_mv"]["r"] == pytest.approx([2.0] * 3)
+
+    # a walk over the whole span that misses is an error
+    fake_walk_run(monkeypatch, calls, lambda folder: folder.startswith("mode_1"))
+    with pytest.raises(ValueError, match="never change"):
+        receiver.common_mode_walks(tmp_path / "again", (0.55, 0.85, 1.1))
+
+
+def test_slicer_offset_gives_the_offsets_of_one_or_both_slicers(monkeypatch):
+    asked = {}
+
+    def walks(folder, common_modes, both=True):
+        asked.update(both=both)
+        return {"offset_mv": {"r": [1.0, 2.0], "f": [3.0, 4.0]}}
+    monkeypatch.setattr(receiver, "common_mode_walks", walks)
+    assert receiver.slicer_offset("unused", (0.55, 0.84)) == [1.0, 2.0]
+    assert asked == {"both": False}
+    assert receiver.slicer_offset("unused", (0.55, 0.84), both=True) == {"r": [1.0, 2.0], "f": [3.0, 4.0]}
+
+
+# each slicer at its own tap
+
+def test_walked_codes_are_the_common_modes_or_each_slicers_own():
+    assert receiver.walked_codes((0.55,), ("r", "f"), 1.2) == {"r": [10], "f": [10]}
+    assert receiver.walked_codes((1.1,), ("r",), 1.2) == {"r": [55]}
+    assert receiver.walked_codes((0.55,), ("r", "f"), 1.2, {"r": [35], "f": [37]}) == {"r": [35], "f": [37]}
+    assert receiver.walked_codes((0.55,), ("r",), 1.2, {"r": [36]}) == {"r": [36]}
+    for codes in ({"r": [35]}, {"r": [35], "f": [37, 38]}, {"r": [35], "f": []}, {"r": [35], "f": [64]},
+                  {"r": [35], "f": [True]}, [35, 37]):
+        with pytest.raises(ValueError):
+            receiver.walked_codes((0.55,), ("r", "f"), 1.2, codes)
+    for modes in ((), (0.55, 1.1)):
+        with pytest.raises(ValueError, match="one common mode"):
+            receiver.walked_codes(modes, ("r", "f"), 1.2)
+
+
+def test_preset_lines_start_each_tap():
+    assert receiver.preset_lines({"r": [35], "f": [37]}, None) == "* no preset"
+    assert receiver.preset_lines({"r": [10], "f": [10]}, 0.5467) == ".ic v(tap10)=0.546700"
+    assert receiver.preset_lines({"r": [37], "f": [35]}, {"r": 0.87, "f": 0.85}).splitlines() == [
+        ".ic v(tap35)=0.850000", ".ic v(tap37)=0.870000"]
+    for preset in ({"r": 0.85}, {"r": 0.85, "f": float("nan")}):
+        with pytest.raises(ValueError):
+            receiver.preset_lines({"r": [35], "f": [37]}, preset)
+    with pytest.raises(ValueError):
+        receiver.preset_lines({"r": [35], "f": [35]}, {"r": 0.85, "f": 0.86})
+
+
+@pytest.mark.parametrize("codes", [{"r": 35, "f": 37}, {"r": 37, "f": 35}])
+def test_offset_walk_holds_each_slicer_at_its_own_code(tmp_path, monkeypatch, codes):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: False)
+    found = receiver.offset_walk(tmp_path / "walk", (0.55,), codes={slicer: [code] for slicer, code in codes.items()},
+                                 preset_v={"r": 0.861, "f": 0.872}, first=6)
+    deck = calls[0][1]
+    for slicer, code in codes.items():
+        line = next(line for line in deck.splitlines() if line.startswith(f"xslicer_{slicer} "))
+        assert line.split()[66:210] == receiver.select_nets(code, high="vdd_core", low="vss").split()
+    assert f".ic v(tap{codes['r']})=0.861000" in deck and f".ic v(tap{codes['f']})=0.872000" in deck
+    assert "print tap35_v" in deck and "print tap37_v" in deck
+    # the fake prints tap35_v then tap37_v at 0.50 and 0.51 V, each trip at 0.502 V
+    taps = {35: 0.5, 37: 0.51}
+    assert found["slicer_codes"] == {slicer: [code] for slicer, code in codes.items()}
+    assert found["slicer_tap_v"] == {slicer: [pytest.approx(taps[code])] for slicer, code in codes.items()}
+    assert found["codes"] == [codes["r"]] and found["tap_v"] == [pytest.approx(taps[codes["r"]])]
+    assert found["offset_mv"]["r"] == pytest.approx([1e3 * (0.502 - taps[codes["r"]])])
+    assert found["offset_mv"]["f"] == pytest.approx([1e3 * (0.502 - taps[codes["f"]])])
+
+
+def test_offset_walk_refuses_missing_or_wrong_length_codes(tmp_path, monkeypatch):
+    calls = []
+    fake_walk_run(monkeypatch, calls, lambda folder: False)
+    for codes in ({"r": [35]}, {"r": [35], "f": [36, 37]}, {"r": [35, 36], "f": [36, 37], "x": [1, 2]}):
+        with pytest.raises(ValueError):
+            receiver.offset_walk(tmp_path / "walk", (0.55,), codes=codes)
+    assert calls == []

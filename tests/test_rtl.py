@@ -15,9 +15,9 @@ UNDRIVEN_OUTPUT = """\
 Deliberate test bug: dqs_en is left undriven, so the reset test must count one unknown output bit.
 --- a/rtl/seq.sv
 +++ b/rtl/seq.sv
-@@ -608,7 +608,6 @@
-     assign oe         = write_enable && powered && !busy;
-     assign odt        = powered && !oe;
+@@ -643,7 +643,6 @@
+     assign oe         = writing;
+     assign odt        = powered && reading;
      assign vref_en    = powered;
 -    assign dqs_en     = powered;
      assign idle       = state == S_IDLE || state == S_IDLE_OFF;
@@ -29,7 +29,7 @@ UNRESET_OUTPUT = """\
 Deliberate test bug: zq_strobe has no reset value, so it is unknown while reset is held.
 --- a/rtl/seq.sv
 +++ b/rtl/seq.sv
-@@ -635,7 +635,6 @@
+@@ -673,7 +673,6 @@
              fault_set           <= '0;
              zq_en               <= 1'b0;
              zq_sel_pu           <= 1'b0;
@@ -38,6 +38,25 @@ Deliberate test bug: zq_strobe has no reset value, so it is unknown while reset 
              rx_clk_en           <= 1'b0;
              div_rst_n           <= 1'b0;
 """
+
+EARLY_GATE = """\
+Deliberate test bug: the strobe gate opens one word clock after the termination, before the DRAM's preamble.
+--- a/rtl/seq.sv
++++ b/rtl/seq.sv
+@@ -159,7 +159,7 @@
+     // clocks after odt rises and closes six clocks after it falls, which puts
+     // each gate edge at least 4 UI inside the preamble or postamble at every
+     // word boundary, and at least 4 UI before the first strobe edge.
+-    localparam int GATE_OPEN_WCLK     = 4;
++    localparam int GATE_OPEN_WCLK     = 1;
+     localparam int GATE_CLOSE_WCLK    = 6;
+ 
+     // Time-outs, twice each step's length with a quarter of the decisions
+"""
+
+SHUT_GATE = EARLY_GATE.replace("the strobe gate opens one word clock after the termination, before the DRAM's preamble",
+                                "the strobe gate never opens at a start, because the settle step ends first").replace(
+    "GATE_OPEN_WCLK     = 1;", "GATE_OPEN_WCLK     = 70;")
 
 COUNTER_LATCH = """\
 Deliberate test bug: the counter's next value lacks a default, which infers a latch.
@@ -72,9 +91,12 @@ def run_reset(rtl=None):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
+GATE_FIGURES = {"gate_open_wclk": 4, "gate_close_wclk": 6, "gate_open_at_rest": 0}
+
+
 def figures(stdout):
     lines = stdout.splitlines()
-    assert len(lines) == 2, stdout
+    assert len(lines) == 5, stdout
     values = dict(re.fullmatch(r"(\w+) = (\d+)", line).groups() for line in lines)
     return {name: int(value) for name, value in values.items()}
 
@@ -89,7 +111,14 @@ def run_synth(rtl, folder):
 def test_reset_leaves_no_unknown_output():
     result = run_reset()
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"unknown_outputs": 0, "outputs_checked": 351}
+    assert figures(result.stdout) == {"unknown_outputs": 0, "outputs_checked": 351, **GATE_FIGURES}
+
+
+def test_reset_test_times_the_gate(tmp_path):
+    result = run_reset(planted_copy(tmp_path, EARLY_GATE))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gate_open_wclk"] == 1 and found["gate_close_wclk"] == 6 and found["unknown_outputs"] == 0
 
 
 def test_reset_counts_an_undriven_output(tmp_path):
@@ -102,6 +131,12 @@ def test_reset_counts_an_output_without_reset_value(tmp_path):
     result = run_reset(planted_copy(tmp_path, UNRESET_OUTPUT))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["unknown_outputs"] == 1
+
+
+def test_reset_test_fails_when_the_gate_never_opens(tmp_path):
+    result = run_reset(planted_copy(tmp_path, SHUT_GATE))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "gate_open_wclk" in result.stderr
 
 
 def test_reset_fails_without_the_module(tmp_path):

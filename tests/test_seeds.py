@@ -16,102 +16,54 @@ CODES = {"pd_code": 17, "pu_code": 19, "tap_r": 35, "tap_f": 35, "setting": 61, 
 
 # tracks from a trace
 
-def walk(preset, settle, seed):
-    """Tap after each of 432 updates: a slew from the preset to settle, then a random walk of three codes."""
-    direction = 1 if settle > preset else -1
-    values = list(range(preset + direction, settle + direction, direction))
-    steps = np.random.default_rng(seed).choice((-1, 1), SKIP + WINDOW)
-    for step in steps[len(values):]:
-        value = values[-1] + step
-        values.append(value if settle - 1 <= value <= settle + 1 else values[-1] - step)
-    return values
+def trace_text(sums, extra=""):
+    """A trace as the testbench writes it, with the sequencer's track sums at the end of the threshold step."""
+    lines = ["wclk counter register timeouts faults step", "100 34 none 0 0 threshold", "101 63 tap_r 0 0 threshold",
+             "102 63 tap_f 0 0 threshold"]
+    lines += [f"1900 {value} {name} 0 0 threshold" for name, value in sums.items()]
+    lines += ["1900 35 none 0 0 recentre"]
+    return "\n".join(lines) + "\n" + extra
 
 
-def window_mean(values):
-    return float(np.mean(values[SKIP:]))
+SUMS = {"sum_r_upper": 21000, "sum_r_lower": 5700, "sum_f_upper": 20736, "sum_f_lower": 6144}
 
 
-def clock_states(tracks):
-    """Counter and register after every word clock, the slicers served in turn, a preset between tracks."""
-    states = [(0, "none")] * 20
-    for values_r, values_f in zip(tracks["r"], tracks["f"]):
-        for index in range(max(len(values_r), len(values_f))):
-            states += [(values[index], register) for values, register in ((values_r, "tap_r"), (values_f, "tap_f"))
-                       if index < len(values)]
-        states += [(states[-1][0], "none")] * 3
-    return states
-
-
-def trace_text(states, missed=()):
-    """The trace as the testbench writes it: a row on each change, nothing read on the missed clocks."""
-    lines, shown = ["wclk counter register timeouts faults step"], None
-    for clock, state in enumerate(states, 100):
-        if clock % 32 in missed and shown is not None:
-            continue
-        if state != shown:
-            lines.append(f"{clock} {state[0]} {state[1]} 0 0 threshold")
-        shown = state
-    return "\n".join(lines) + "\n"
-
-
-@pytest.fixture
-def tracks():
-    return {"r": [walk(63, 48, 1), walk(0, 22, 2)], "f": [walk(63, 52, 3), walk(0, 20, 4)]}
-
-
-def test_means_of_a_full_trace_are_exact(tmp_path, tracks):
+def test_means_come_from_the_sums(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text(trace_text(clock_states(tracks)))
+    path.write_text(trace_text(SUMS))
     means = seeds.track_means(seeds.read_trace(path), SKIP, WINDOW)
-    for slicer in ("r", "f"):
-        upper, lower = (window_mean(values) for values in tracks[slicer])
-        assert means[slicer]["upper"] == upper and means[slicer]["lower"] == lower
-        assert means[slicer]["midpoint"] == 0.5 * (upper + lower)
-        assert means[slicer]["updates"] == [432, 432] and means[slicer]["inferred"] == 0
-    assert 47 < means["r"]["upper"] < 49 and 21 < means["r"]["lower"] < 23
+    assert means["r"] == {"upper": 21000 / 384, "lower": 5700 / 384, "midpoint": 26700 / 768}
+    assert means["f"]["upper"] == 54.0 and means["f"]["lower"] == 16.0 and means["f"]["midpoint"] == 35.0
 
 
-def test_unread_clocks_are_filled_in(tmp_path, tracks):
+def test_the_last_threshold_step_counts(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text(trace_text(clock_states(tracks), missed=(1, 17)))
+    later = "".join(f"4000 {value + 384} {name} 0 0 threshold\n" for name, value in SUMS.items())
+    path.write_text(trace_text(SUMS, later))
     means = seeds.track_means(seeds.read_trace(path), SKIP, WINDOW)
-    for slicer in ("r", "f"):
-        upper, lower = (window_mean(values) for values in tracks[slicer])
-        assert means[slicer]["upper"] == pytest.approx(upper, abs=0.03)
-        assert means[slicer]["lower"] == pytest.approx(lower, abs=0.03)
-        assert means[slicer]["inferred"] > 0
+    assert means["f"]["upper"] == 55.0 and means["r"]["lower"] == pytest.approx(5700 / 384 + 1)
 
 
-def test_tracks_split_without_the_none_row(tracks):
-    rows = [(clock, value, register, "threshold") for clock, (value, register) in enumerate(clock_states(tracks))
-            if register != "none"]
-    upper, lower = seeds.track_updates(rows, "r")[0]
-    assert upper[0] == 62 and lower[0] == 1 and len(upper) == len(lower) == 432
+def test_a_slicer_without_both_sums_gives_no_means(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(trace_text({name: value for name, value in SUMS.items() if name != "sum_f_lower"}))
+    means = seeds.track_means(seeds.read_trace(path), SKIP, WINDOW)
+    assert means["f"] is None and means["r"]["upper"] == 21000 / 384
+    path.write_text(trace_text({}))
+    assert seeds.track_means(seeds.read_trace(path), SKIP, WINDOW) == {"r": None, "f": None}
 
 
-def test_one_track_only_gives_no_means(tracks):
-    rows = [(clock, value, register, "threshold")
-            for clock, (value, register) in enumerate(clock_states({"r": tracks["r"][:1], "f": tracks["f"][:1]}))]
-    assert seeds.track_means(rows, SKIP, WINDOW) == {"r": None, "f": None}
+@pytest.mark.parametrize("sums", [{"sum_r_upper": 63 * 384 + 1}, {"sum_r_middle": 2000}])
+def test_a_sum_out_of_range_or_unknown_fails(tmp_path, sums):
+    path = tmp_path / "trace.txt"
+    path.write_text(trace_text(sums))
+    with pytest.raises(seeds.SeedRunError):
+        seeds.track_means(seeds.read_trace(path), SKIP, WINDOW)
 
 
-@pytest.mark.parametrize("length", [SKIP + 340, SKIP + WINDOW + 1])
-def test_a_track_of_the_wrong_length_gives_no_means(tracks, length):
-    lower = tracks["r"][1]
-    lower = (lower + [lower[-1] - 1, lower[-1]])[:length]
-    changed = {"r": [tracks["r"][0], lower], "f": tracks["f"]}
-    rows = [(clock, value, register, "threshold") for clock, (value, register) in enumerate(clock_states(changed))]
-    means = seeds.track_means(rows, SKIP, WINDOW)
-    assert means["r"] is None and means["f"] is not None
-
-
-def test_fill_between_observed_values():
-    assert seeds._fill(40, 41) == ([41], 0)
-    assert seeds._fill(40, 38) == ([39, 38], 1)
-    assert seeds._fill(38, 40) == ([39, 40], 1)
-    assert seeds._fill(40, 40) == ([40, 40], 1)
-    assert seeds._fill(63, 63) == ([63], 0)
-    assert seeds._fill(0, 0) == ([0], 0)
+def test_a_window_of_no_updates_fails():
+    with pytest.raises(seeds.SeedRunError):
+        seeds.track_means([], SKIP, 0)
 
 
 @pytest.mark.parametrize("text", ["", "wclk counter register\n1 2 tap_r\n",
@@ -211,8 +163,7 @@ def test_threshold_error_uses_the_offset_and_the_ladder(model):
 
 
 def fake_run(seed, tap_r, midpoint_r, flags=(), phase=None):
-    tracks = {"r": {"upper": midpoint_r + 12, "lower": midpoint_r - 12, "midpoint": midpoint_r, "updates": [432, 432],
-                    "inferred": 4}, "f": None}
+    tracks = {"r": {"upper": midpoint_r + 12, "lower": midpoint_r - 12, "midpoint": midpoint_r}, "f": None}
     return {"seed": seed, "aggressor_phase": phase, "codes": dict(CODES, tap_r=tap_r), "flags": list(flags),
             "failures": [], "tracks": tracks, "cpu_s": 9.0}
 

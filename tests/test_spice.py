@@ -1,11 +1,8 @@
-import shutil
 import time
 
 import pytest
 
 from birefdq import spice
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 RC = """* rc
 v1 a 0 1
@@ -21,7 +18,6 @@ print half
 """
 
 
-@needs_ngspice
 def test_a_run_returns_its_values_and_its_own_cpu_time(tmp_path):
     values = spice.run(RC.format(extra=""), tmp_path, expect=["half"])
     assert values["half"] == pytest.approx(0.5)
@@ -29,7 +25,6 @@ def test_a_run_returns_its_values_and_its_own_cpu_time(tmp_path):
     assert float((tmp_path / "cpu_s").read_text()) == pytest.approx(values.cpu_s, abs=1e-3)
 
 
-@needs_ngspice
 def test_a_missing_value_or_an_error_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="no value printed"):
         spice.run(RC.format(extra=""), tmp_path / "missing", expect=["quarter"])
@@ -37,7 +32,6 @@ def test_a_missing_value_or_an_error_fails(tmp_path):
         spice.run(RC.format(extra="print v(nowhere)"), tmp_path / "error")
 
 
-@needs_ngspice
 def test_a_run_past_its_time_out_fails(tmp_path):
     started = time.time()
     with pytest.raises(spice.SimulationError, match="ran past"):

@@ -1,4 +1,3 @@
-import shutil
 from types import SimpleNamespace
 
 import numpy as np
@@ -25,7 +24,7 @@ def channel(side0=None, side1=None, edge=EDGE):
     t = np.arange(0, 8e-9, STEP)
     pulse = SWING * (np.clip((t - ARRIVAL) / edge, 0, 1) - np.clip((t - ARRIVAL - UI_S) / edge, 0, 1))
     quiet = np.zeros_like(t)
-    return SimpleNamespace(t=t, pulse=pulse, base_v=BASE, strobe_arrival_s=ARRIVAL + edge / 2,
+    return SimpleNamespace(t=t, pulse=pulse, base_v=BASE, strobe_arrival_s=ARRIVAL + edge / 2, window_s=0.0,
                            crosstalk=[quiet if side0 is None else side0(t), quiet if side1 is None else side1(t)])
 
 
@@ -97,6 +96,27 @@ def test_jitter_narrows_the_eye():
     jittered = stateye.dq_eye(model, "DQ1", 0.0, kernel, ber=1e-12)
     narrowing = (clean["width_ui"] - jittered["width_ui"]) * UI_S
     assert narrowing == pytest.approx(2 * 7.03 * 10e-12, abs=12e-12)
+
+
+@pytest.mark.parametrize("window, one, zero", [(0.0, 1.0, 0.0), (200e-12, 0.75, 0.25), (80e-12, 1.0, 0.0)])
+def test_the_slicer_sees_the_pulse_through_its_window(window, one, zero):
+    model = channel(edge=STEP)
+    model.window_s = window
+    # 50 ps into the bit, a 200 ps box still holds 50 ps of the bit before
+    grid, zeros, ones = stateye.level_pdfs(model, "DQ1", np.array([ARRIVAL + 50e-12]))
+    assert grid[np.nonzero(ones[0])[0][0]] - BASE == pytest.approx(one * SWING, abs=2e-3)
+    assert grid[np.nonzero(zeros[0])[0][-1]] - BASE == pytest.approx(zero * SWING, abs=2e-3)
+
+
+@pytest.mark.parametrize("window", [None, -1e-12, UI_S, float("nan")])
+def test_an_unusable_window_fails(window):
+    model = channel()
+    if window is None:
+        del model.window_s
+    else:
+        model.window_s = window
+    with pytest.raises(stateye.StatEyeError):
+        stateye.level_pdfs(model, "DQ1", np.array([ARRIVAL]))
 
 
 # strobe crossing and jitter
@@ -255,12 +275,23 @@ def test_a_missing_spectrum_fails(tmp_path):
 
 def test_pair_devices_come_from_the_cell(tmp_path):
     devices = stateye.pair_devices()
-    assert set(devices) == {"xm_tail", "xm_in_d", "xm_in_r"}
-    assert devices["xm_in_d"] == devices["xm_in_r"]
-    assert devices["xm_in_d"]["model"] == "sg13_lv_nmos"
-    assert "w=" in devices["xm_in_d"]["sizes"] and ";" not in devices["xm_in_d"]["sizes"]
+    assert list(devices) == list(stateye.PAIR_DEVICES)
+    assert devices["xm_in_d"]["model"] == devices["xm_in_r"]["model"] == "sg13_lv_nmos"
+    assert devices["xm_in_d"]["sizes"] == devices["xm_in_r"]["sizes"]
+    assert devices["xm_in_d"]["nets"] == ["mid_d", "din", "tail", "vss"]
+    assert devices["xm_tail"]["nets"][1] == "bias"
+    assert devices["xr_bias"]["model"] == "rppd"
+    assert all("w=" in device["sizes"] and ";" not in device["sizes"] for device in devices.values())
+
+
+@pytest.mark.parametrize("text", [
+    "xm_in_d mid_d din tail vss sg13_lv_nmos w=6u l=0.13u\n",
+    "".join(f"{name} a b c d sg13_lv_nmos w=1u l=0.13u\n" for name in stateye.PAIR_DEVICES if name != "xm_clock"),
+    "".join(f"{name} a b w=1u c d sg13_lv_nmos l=0.13u\n" for name in stateye.PAIR_DEVICES),
+])
+def test_a_cell_without_the_pair_devices_fails(tmp_path, text):
     cell = tmp_path / "slicer.spice"
-    cell.write_text("xm_in_d mid_d din tail vss sg13_lv_nmos w=6u l=0.13u\n")
+    cell.write_text(text)
     with pytest.raises(stateye.StatEyeError):
         stateye.pair_devices(cell)
 
@@ -333,15 +364,10 @@ def test_supply_noise_has_the_stated_rms_and_starts_quiet():
         stateye.supply_noise(0.01, 0.5e-9, 5e-9, 4e-9)
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not spice.KIT.exists(),
-                                   reason="ngspice or the PDK is not installed")
-
-
-@needs_ngspice
 def test_noise_run_of_the_pair_gives_its_thermal_floor(tmp_path):
-    # two 12u x 0.13u pairs at about 5 mS each: 2 * 4kT / gm is near 2.5 nV/sqrt(Hz)
+    # two 8u x 0.3u devices at about 2.5 mS each on the mirror's tail current: 2 * 4kT / gm is near 3.6 nV/sqrt(Hz)
     result = stateye.slicer_noise(tmp_path, 80e-12)
-    assert 1.6e-9 < result["density_v"] < 3.4e-9
+    assert 2.4e-9 < result["density_v"] < 5.0e-9
     assert result["noise_rms_v"] == pytest.approx(result["density_v"] / np.sqrt(2 * 80e-12), rel=0.15)
     with pytest.raises(stateye.StatEyeError):
         stateye.slicer_noise(tmp_path / "no_window", 0.0)
@@ -373,3 +399,17 @@ def test_the_worse_clock_sets_the_jitter_in_either_order(late):
     del waves[other]
     with pytest.raises(stateye.StatEyeError):
         stateye.clock_jitter(waves, 0.5, start)
+
+
+@pytest.mark.parametrize("edge, settled", [(0, True), (1, False)])
+def test_only_the_first_clock_edge_may_be_off_the_quiet_phase(edge, settled):
+    time = np.arange(0, 14 * PERIOD, 1e-12)
+    quiet = 0.5e-9 + np.arange(13) * PERIOD
+    quiet[edge] += 4e-12
+    waves = {"time": time, "clk_r": clock_wave(time, quiet), "clk_f": clock_wave(time, quiet + 0.5 * PERIOD)}
+    start = stateye.QUIET_PERIODS * PERIOD
+    if settled:
+        assert stateye.clock_jitter(waves, 0.5, start)["jitter_rms_s"] == pytest.approx(0.0, abs=1e-14)
+    else:
+        with pytest.raises(stateye.StatEyeError, match="settled"):
+            stateye.clock_jitter(waves, 0.5, start)

@@ -169,6 +169,42 @@ def test_the_strobe_is_held_only_where_the_coarse_value_changes():
     assert strobe.halts(list(range(128))).count(1) == 3
 
 
+def test_only_a_step_to_a_later_tap_drains():
+    assert strobe.drains([0, 127]) == [0, 1]
+    assert strobe.drains([127, 0]) == [0, 0]
+    assert strobe.drains([31, 32, 96, 64, 65]) == [0, 1, 1, 0, 0]
+
+
+def test_the_run_order_steps_the_coarse_value_down_only():
+    assert strobe.run_order([0, 127, 31, 32, 96]) == [96, 127, 32, 0, 31]
+    order = strobe.run_order(strobe.TABLE_SETTINGS)
+    assert sorted(order) == sorted(strobe.TABLE_SETTINGS)
+    assert strobe.halts(order).count(1) == 3
+    assert strobe.drains(order) == [0] * len(order)
+
+
+def control(drains=None, tail_probe=None):
+    gate = {"source": "vgate", "reset": "vreset", "high": 1.2, "offset": -0.2e-9}
+    levels = {"vcode0": [0.0, 1.2]}
+    return strobe.strobe_control("dout", 0.6, levels, [0, 1], gate, 20e-9, "10p", ["v(dout)"], "out.txt",
+                                 drains=drains, tail_probe=tail_probe)
+
+
+def test_the_control_script_drains_where_asked_and_at_every_halt_by_default():
+    assert "compose drain values 0 1" in control()
+    assert "compose drain values 0 0" in control([0, 0])
+    assert "if drain[index + 1]" in control()
+    with pytest.raises(ValueError, match="drain"):
+        control([0])
+
+
+def test_the_run_waits_for_the_tail_probe_only_when_given():
+    script = control(tail_probe="clk_f")
+    last_out = script.rindex("stop when v(dout) < 0.6")
+    assert last_out < script.index("stop when v(clk_f) > 0.6") < script.index("wrdata")
+    assert "clk_f" not in control()
+
+
 # Tables from coarse 0 and the ends of each coarse value
 
 def sparse(table):

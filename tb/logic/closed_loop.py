@@ -24,8 +24,11 @@ TICK_OFFSET_PS = UI_PS // 2
 RESET_WCLK = 4
 REGISTER_WAIT_WCLK = 4
 EXIT_LIMIT_WCLK = 1024
+WRITE = 1 << 9
+GATE_MISSES_SHOWN = 4
+TRACK_SUMS = ("sum_r_upper", "sum_r_lower", "sum_f_upper", "sum_f_lower")
 SELECTS = ("tap_on_{0}", "tap_off_{0}", "bank_on_{0}", "bank_off_{0}")
-OUTPUTS = ("marker_req", "rx_clk_en", "div_rst_n", "vref_en", "odt", "dqs_en", "zq_en", "zq_sel_pu", "zq_strobe",
+OUTPUTS = ("marker_req", "rx_clk_en", "div_rst_n", "vref_en", "odt", "oe", "dqs_en", "zq_en", "zq_sel_pu", "zq_strobe",
            "coarse", "fine", "pd_code", "pu_code", "step", "busy", "trained", "flag", "rd_valid", "rd_word",
            "reg_rdata")
 
@@ -54,9 +57,13 @@ class Environment:
         self.sweep_setting = None
         self.sweep_window = None
         self.counts = {"comparator": 0, "comparator_flipped": 0, "slicer_training": 0, "slicer_flipped": 0}
+        self.track_sums = []
+        self.last_tick = 0
 
         seed = int(case["seed"])
         self.dram = BenchDram(case["dram_boundary"])
+        self.bursts = logic.StrobeBursts(case["dram_boundary"], UI_PS)
+        self.gate = logic.StepTrace()
         if case["lane"]:
             model = LinkModel.from_dict(case["model_inputs"])
             self.lane = ReadLane(model, self.dram, case["noise_rms_v"], seed, case["stuck"], case["zq_open"])
@@ -97,6 +104,8 @@ class Environment:
             return
         self.requests_at.append(now)
         self.requests.append(state["marker_req"])
+        self.bursts.record(now, state["odt"])
+        self.gate.record(now - WCLK_PS // 2, state["rx_clk_en"])
 
         # lane power: ladder, termination and strobe receiver
         powered = state["vref_en"] and state["odt"] and state["dqs_en"]
@@ -115,6 +124,8 @@ class Environment:
         self._comparator(previous, state)
 
         if not self.steps or self.steps[-1][1] != state["step"]:
+            if self.steps and self.steps[-1][1] == logic.STEP_CODES["threshold"]:
+                self.track_sums.append((self.clock_index, self.sums()))
             if self.steps and self.steps[-1][1] == logic.STEP_CODES["dqs"]:
                 self.sweep_setting = await self.read(logic.STROBE) & 0x7F
                 window = await self.read(logic.WINDOW)
@@ -126,6 +137,11 @@ class Environment:
             self.words.append((self.clock_index, state["rd_word"], len(self.dram.words) - 1, state["trained"]))
         self._trace(state)
         self._drive_bus()
+
+    def sums(self):
+        """The sequencer's own threshold track sums, read from inside the logic."""
+        sequencer = self.dut.sequencer
+        return {name: int(getattr(sequencer, name).value) for name in TRACK_SUMS}
 
     def _comparator(self, previous, state):
         if self.zq_pending is not None and self.zq_pending[0] == self.clock_index:
@@ -218,7 +234,9 @@ class Environment:
         await Timer(TICK_OFFSET_PS, "ps")
         tick, running, phase, pending = 0, False, 0, None
         while True:
-            enabled = self.clock_index > 0 and self.state["rx_clk_en"] and self.state["div_rst_n"]
+            # div2 counts only while the gate is open, it is out of reset and the DRAM's strobe toggles
+            enabled = (self.clock_index > 0 and self.state["rx_clk_en"] and self.state["div_rst_n"]
+                       and self.bursts.toggling(2 * tick))
             if running and not enabled:
                 running, pending = False, None
                 dut.rx_clk.value = 0
@@ -235,6 +253,7 @@ class Environment:
                     dut.rx_nibble.value = self.nibble(2 * (tick + 1) - self.lag)
             await Timer(TICK_PS, "ps")
             tick += 1
+            self.last_tick = tick
 
     def nibble(self, first):
         edges = np.arange(first, first + 4)
@@ -242,8 +261,10 @@ class Environment:
             return 0
         now = get_sim_time("ps")
         self.advance_dram(now)
-        settled = (self.powered_since is not None
-                   and edges * UI_PS >= self.powered_since + self.case["lane_settle_wclk"] * WCLK_PS)
+        # decisions are unsettled while the termination is off, as on the DRAM's tail after a read
+        settled = np.zeros(edges.size, dtype=bool)
+        if self.powered_since is not None:
+            settled = edges * UI_PS >= self.powered_since + self.case["lane_settle_wclk"] * WCLK_PS
         decisions = np.array(self.lane.unsettled(4))
         if settled.any():
             setting = 32 * self.state["coarse"] + self.state["fine"]
@@ -281,6 +302,22 @@ class Environment:
         result["training_end_wclk"] = ended
         await self.observe(case["observe_wclk"])
         result["training"] = self.segment(0, started)
+
+        if case["write_wclk"]:
+            await self.write(logic.CONTROL, case["enables"] | WRITE)
+            write_start = self.clock_index
+            while self.clock_index - write_start < case["write_wclk"]:
+                await self.clock()
+                if self.state["oe"] and self.state["odt"]:
+                    self.failures.append(f"wclk {self.clock_index}: oe and odt both on")
+            if not self.state["oe"] or self.state["rx_clk_en"]:
+                self.failures.append(f"wclk {self.clock_index}: writing with oe {self.state['oe']} and the gate "
+                                     f"{'open' if self.state['rx_clk_en'] else 'closed'}")
+            read_start = await self.write(logic.CONTROL, case["enables"])
+            result["read_start_wclk"] = read_start
+            result["read_end_wclk"] = await self.until_idle(read_start, EXIT_LIMIT_WCLK)
+            await self.observe(case["observe_wclk"])
+            result["after_write"] = self.segment(read_start, read_start)
 
         if case["idle_exit"]:
             await self.write(logic.CONTROL, case["enables"] | logic.IDLE_REQUEST)
@@ -345,15 +382,27 @@ class Environment:
         result["decisions"] = self.counts
         for checker in self.selects.values():
             self.failures += checker.violations
+        gate = logic.gate_timing(self.bursts, self.gate, self.bursts.word_of(2 * self.last_tick) - 1)
+        self.failures += gate.pop("misses")[:GATE_MISSES_SHOWN]
+        if gate["late"] + gate["parked_open"] > GATE_MISSES_SHOWN:
+            self.failures.append(f"{gate['late'] + gate['parked_open'] - GATE_MISSES_SHOWN} more gate misses")
+        result["gate"] = gate
+        result["track_sums"] = [{"wclk": clock, **sums} for clock, sums in self.track_sums]
         result["failures"] = self.failures
         result["lag_edges"] = self.lag
         result["end_wclk"] = self.clock_index
         trace = self.folder / "trace.txt"
         with open(trace, "w") as handle:
             handle.write("wclk counter register timeouts faults step\n")
+            sums = [(clock, name, value) for clock, found in self.track_sums for name, value in found.items()]
             for row in self.trace_rows:
+                while sums and sums[0][0] <= row["wclk"]:
+                    clock, name, value = sums.pop(0)
+                    handle.write(f"{clock} {value} {name} 0 0 threshold\n")
                 handle.write(f"{row['wclk']} {row['counter']} {logic.COUNTER_OWNERS.get(row['owner'], row['owner'])} "
                              f"{row['timeouts']} {row['faults']} {logic.STEP_NAMES.get(row['step'], row['step'])}\n")
+            for clock, name, value in sums:
+                handle.write(f"{clock} {value} {name} 0 0 threshold\n")
         result["trace"] = str(trace)
         with open(self.folder / "reads.txt", "w") as handle:
             handle.write("wclk word newest_sent trained\n")

@@ -1,4 +1,5 @@
-// Reset test of dq_logic: every output bit must be known in reset and after release
+// Reset test of dq_logic: every output bit must be known in reset and after release,
+// and the strobe gate must follow the termination by its fixed delays
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -77,7 +78,53 @@ module reset_tb;
         reg_addr = 4'd0;
     endtask
 
+    // strobe gate against the termination, one word clock at a time
+    int clock_index = 0;
+    int odt_rose = -1;
+    int odt_fell = -1;
+    int gate_rose = -1;
+    int gate_fell = -1;
+    int open_at_rest = 0;
+    logic odt_before = 1'b0;
+    logic gate_before = 1'b0;
+
+    always @(negedge wclk) begin
+        clock_index++;
+        if (odt && !odt_before) odt_rose = clock_index;
+        if (!odt && odt_before) odt_fell = clock_index;
+        if (rx_clk_en && !gate_before) gate_rose = clock_index;
+        if (!rx_clk_en && gate_before) gate_fell = clock_index;
+        if (rx_clk_en && !vref_en) open_at_rest++;
+        odt_before = odt;
+        gate_before = rx_clk_en;
+    end
+
+    // clocks from a change of odt to the gate's change, -1 if either is missing
+    function automatic int delay(input int odt_change, input int gate_change);
+        return (odt_change > 0 && gate_change > 0) ? gate_change - odt_change : -1;
+    endfunction
+
+    task automatic control(input logic [15:0] data);
+        @(negedge wclk);
+        reg_addr = 4'd0;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge wclk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic until_ready;
+        repeat (2) @(negedge wclk);
+        for (int count = 0; count < 200 && busy === 1'b1; count++)
+            @(negedge wclk);
+    endtask
+
     initial begin
+        int open_wclk;
+        int close_wclk;
+        int reopen_wclk;
+        int idle_close_wclk;
+
         repeat (8) @(posedge wclk);
         @(negedge wclk);
         sample();
@@ -85,8 +132,30 @@ module reset_tb;
         repeat (6) @(posedge wclk);
         @(negedge wclk);
         sample();
+
+        // settle alone, then a write, a return to reads and an idle entry
+        repeat (4) @(negedge wclk);
+        control(16'h0001);
+        until_ready();
+        open_wclk = delay(odt_rose, gate_rose);
+        control(16'h0200);
+        until_ready();
+        repeat (4) @(negedge wclk);
+        close_wclk = delay(odt_fell, gate_fell);
+        {odt_rose, gate_rose, odt_fell, gate_fell} = {-32'sd1, -32'sd1, -32'sd1, -32'sd1};
+        control(16'h0000);
+        until_ready();
+        reopen_wclk = delay(odt_rose, gate_rose);
+        control(16'h0100);
+        repeat (16) @(negedge wclk);
+        idle_close_wclk = delay(odt_fell, gate_fell);
+
         $display("unknown_outputs = %0d", $countones(unknown));
         $display("outputs_checked = %0d", $bits(outputs));
+        // a delay that differs between the two times it is taken is shown as -1, which the runner refuses
+        $display("gate_open_wclk = %0d", (open_wclk == reopen_wclk) ? open_wclk : -1);
+        $display("gate_close_wclk = %0d", (close_wclk == idle_close_wclk) ? close_wclk : -1);
+        $display("gate_open_at_rest = %0d", open_at_rest);
         $finish;
     end
 

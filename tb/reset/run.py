@@ -1,4 +1,4 @@
-"""Builds and runs the Icarus reset test of dq_logic, prints its two figures."""
+"""Builds and runs the Icarus reset test of dq_logic, prints its figures."""
 
 import argparse
 import re
@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = Path(__file__).resolve().parent / "reset_tb.sv"
-FIGURES = ("unknown_outputs", "outputs_checked")
+FIGURES = ("unknown_outputs", "outputs_checked", "gate_open_wclk", "gate_close_wclk", "gate_open_at_rest")
 
 
 class ResetTestError(Exception):

@@ -54,7 +54,7 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 
 The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers as load), its slicers carry their own offsets at three common modes, and each slicer samples at its own strobe edge as the path deck measures it from the bench DRAM's launch. The lane measures the same figures on its waveform. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run and strobe jitter from a supply-noise run of the strobe path at 10 mV rms. It is an estimate at 1e-12 with that noise and jitter, based on 9 clock edges a corner for the jitter.
 
-Each sample of the slicer bench simulates the read end and channel under its own mismatch, walks both slicers through three common modes, trains the thresholds through the logic on a model made of those results and of the committed typical parameters (strobe path, ZQ tables, driver), and measures the threshold at the trained code on transistors. The worst sample is 11.7 mV against 15; the mean is 7.8 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts, and the upper threshold track settles about 0.9 code below its median, which is on the pending list.
+Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is WORST_MV mV against 15; the mean is MEAN_MV mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
 
 The idle current at fast (25.9 uA, almost all from the read path's VDD in the taps deck) appeared with the current-source slicer and is not understood yet; it is on the pending list.
 
@@ -85,13 +85,13 @@ Records sit beside these figures. doc/design_review.rst lists the review's findi
 | tx_word | in | 8 | wclk | write data word, bit 0 leaves first |
 | rd_word | out | 8 | wclk | read data word, bit 0 is the earliest bit received |
 | rd_valid | out | 1 | wclk | rd_word is a word that rdfifo marked valid |
-| trained | out | 1 | wclk | the last training or idle exit ended with an error-free word and the lane is not idle |
+| trained | out | 1 | wclk | the last training, idle exit or return from a write ended with an error-free word, and the lane is neither idle nor writing |
 | busy | out | 1 | wclk | the sequencer is running a step, an idle entry or an idle exit |
 | flag | out | 1 | wclk | some flag bit is set |
 | step | out | 4 | wclk | the sequencer's current step |
 | tx_nibble | out | 4 | tx_clk | to txser d0..d3, tx_nibble[0] leaves first |
-| oe | out | 1 | wclk | driver on (write) |
-| odt | out | 1 | wclk | termination on (read) |
+| oe | out | 1 | wclk | driver on (write), raised once the gate has closed after odt fell |
+| odt | out | 1 | wclk | termination on (read); the DRAM drives its strobe only while it sees odt high |
 | pu_code, pd_code | out | 5 each | wclk | driver, termination and ZQ replica codes |
 | zq_en | out | 1 | wclk | comparator and its reference on |
 | zq_sel_pu | out | 1 | wclk | 0 pull-down replica against the ZQ resistor, 1 pull-up against a pull-down replica |
@@ -104,7 +104,7 @@ Records sit beside these figures. doc/design_review.rst lists the review's findi
 | dqs_en | out | 1 | wclk | dqs_rx on |
 | coarse | out | 2 | wclk | strobe delay coarse code |
 | fine | out | 5 | wclk | strobe delay fine code |
-| rx_clk_en | out | 1 | wclk | slicer and div2 clocks running |
+| rx_clk_en | out | 1 | wclk | strobe gate of dqs_rx and the slicer and div2 clocks, open from 4 word clocks after odt rises to 6 after it falls |
 | div_rst_n | out | 1 | wclk | div2 reset, low holds rx_clk stopped |
 | marker_req | out | 1 | wclk | pattern read: the DRAM sends 0x01 words while it is high and restarts PRBS7 from 0x7F at its next word when it falls |
 | rx_nibble | in | 4 | rx_clk | deser24 q[3:0], rx_nibble[0] earliest |
@@ -115,9 +115,9 @@ Registers are 16 bits wide. Bits not listed read 0. Software writes to the code 
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | control | rw | 0 start (self-clearing, reads 0), 1 ZQ pull-down, 2 ZQ pull-up, 3 receive training (strobe sweep), 4 word alignment, 5 threshold, 6 re-centre, 7 check, 8 idle request (1 enters idle, 0 exits), 9 write (oe on, odt off, while the lane is powered and the sequencer is not busy) | 0x00FE |
+| 0x0 | control | rw | 0 start (self-clearing, reads 0), 1 ZQ pull-down, 2 ZQ pull-up, 3 receive training (strobe sweep), 4 word alignment, 5 threshold, 6 re-centre, 7 check, 8 idle request (1 enters idle, 0 exits), 9 write (taken while the lane is powered and the sequencer is not busy: odt off, the gate closed six clocks later, then oe on; clearing it drops oe, turns odt on and aligns the word again) | 0x00FE |
 | 0x1 | status | r | 0 busy, 1 trained, 2 idle, 7:4 step, 8 slicer_r parity found by the threshold step, 9 read path out of reset, 10 FIFO overflow since the last clear | |
-| 0x2 | time-outs | r, write 1 to clear | 0 ZQ pull-down, 1 ZQ pull-up, 2 strobe sweep, 3 word alignment, 4 threshold, 5 re-centre, 6 check, 7 idle exit | 0 |
+| 0x2 | time-outs | r, write 1 to clear | 0 ZQ pull-down, 1 ZQ pull-up, 2 strobe sweep, 3 word alignment (also after a write), 4 threshold, 5 re-centre, 6 check, 7 idle exit | 0 |
 | 0x3 | faults | r, write 1 to clear | 0 pd_code at an end of its trim, 1 pu_code at an end of its trim, 2 no strobe window, 3 alignment error (first PRBS word wrong), 4 slicer_r upper track near a ladder end, 5 slicer_r lower, 6 slicer_f upper, 7 slicer_f lower, 8 re-centre fail | 0 |
 | 0x4 | ZQ codes | rw | 4:0 pd_code, 12:8 pu_code | 16, 16 |
 | 0x5 | taps | rw | 5:0 tap_r, 13:8 tap_f | 34, 34 |

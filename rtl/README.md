@@ -66,16 +66,22 @@ Both taps are set to 34. The coarse pass measures settings 0, 4, ..., 28, 31 of 
 
 ### Threshold
 
-The checker freewheels from the alignment. We first find which word bits slicer_r decides: its tap goes to 63 and slicer_f's to 0, and over 8 words the bit positions (counted with the slip) with fewer ones belong to slicer_r. Both taps are then preset to 63 for the upper track and to 0 for the lower track. On each word the newest conditioned bit of each slicer is kept (an expected one after a zero for the upper track, a zero after a one for the lower, on that slicer's own positions). The counter alternates between the two taps every clock, but when the slicer whose turn it is has no bit waiting, the other slicer takes the clock. About a third of the words hold no conditioned bit for a given slicer, so strict alternation would stretch the step from about 1800 to about 2000 clocks. A received one moves the tap up. Each track skips 48 updates after its preset and then sums 384 counter values; the new tap is (upper sum + lower sum + 384) / 768. A track whose mean is within two codes of 0 or 63 sets its fault.
+The checker freewheels from the alignment. We first find which word bits slicer_r decides: its tap goes to 63 and slicer_f's to 0, and over 8 words the bit positions (counted with the slip) with fewer ones belong to slicer_r. Both taps are then preset to 63 for the upper track and to 0 for the lower track. On each word the newest conditioned bit of each slicer is kept (an expected one after a zero for the upper track, a zero after a one for the lower, on that slicer's own positions). The counter alternates between the two taps every clock, but when the slicer whose turn it is has no bit waiting, the other slicer takes the clock. About a third of the words hold no conditioned bit for a given slicer, so strict alternation would stretch the step from about 1800 to about 2000 clocks. A received one moves the tap up. Each track skips 48 updates after its preset, stepping the tap on every decision, and then sums 384 counter values. In that averaging window the tap moves only once four more decisions of one sign than of the other have come in. A tap that moved on every decision followed the pattern of conditioned levels through the loop delay of about six word clocks and settled up to a code below the upper level's median; over 200 model seeds the vote brought the 3-sigma spread of the midpoint from 4.1 to 2.3 mV (slicer_r) and from 4.2 to 1.8 mV (slicer_f). The new tap is (upper sum + lower sum + 384) / 768. A track whose mean is within two codes of 0 or 63 sets its fault.
 
 ### Re-centre and check
 
 The fine settings within 4 codes of the chosen one, inside its coarse value, are measured against the freewheeling stream, so a setting past a bit boundary fails. The chosen setting moves to the middle of the passing run around it, or stays (with the re-centre fault) if it fails itself, and the word alignment runs again. The check step then waits for a word equal to the word sent and raises `trained`.
 
+## Read, write and the strobe gate
+
+The termination marks the read direction: `odt` is high while the lane reads and the bench DRAM drives its strobe only then, four words after it sees `odt` rise, behind a two-word preamble with DQS_t low. It stops four words after `odt` falls, sends a two-word postamble and parks its pads. `rx_clk_en` is the strobe gate of dqs_rx as well as the clock enable of the slicers and div2. It opens four word clocks after `odt` rises and closes six after it falls, so each gate edge lies at least 4 UI inside the preamble or postamble at every word boundary, and parked pads never clock div2.
+
+Setting the write bit while the lane is trained turns `odt` off, closes the gate six clocks later, holds div2 and the FIFO in reset and then raises `oe`. Clearing it drops `oe`, turns `odt` back on and runs the word alignment with `marker_req`, because div2 restarts in either phase. `trained` is low from the write until that alignment finds the marker; an alignment that times out sets its flag.
+
 ## Idle
 
-An idle request, taken when the sequencer is not busy, gates the strobe clocks, then holds div2 and the FIFO in reset and turns off the ladder, termination, dqs_rx and the comparator. Every code stays. Clearing the request turns them on at once together with `rx_clk_en` and `marker_req`, waits the idle-settle register, releases div2 and the FIFO, and runs the word alignment, because div2 can restart in either phase. The first PRBS word that matches ends the exit and raises `trained`; the exit time register holds its word clocks.
+An idle request, taken when the sequencer is not busy, turns the termination off, closes the gate six clocks later, then holds div2 and the FIFO in reset and turns off the ladder, dqs_rx and the comparator. Every code stays. Clearing the request turns them on at once, opens the gate four clocks later together with `marker_req`, waits the idle-settle register, releases div2 and the FIFO, and runs the word alignment, because div2 can restart in either phase. The first PRBS word that matches ends the exit and raises `trained`; the exit time register holds its word clocks.
 
 ## Checks
 
-`make synth` runs Yosys with read_slang on rtl/ and `synth -top dq_logic`, and fails on an error, on a latch cell, or on a combinational loop (read_slang turns an incomplete `always_comb` into a loop rather than a latch cell); the design has about 6900 generic cells, and the target prints the count. `make reset` runs the Icarus reset test in tb/reset, which prints `unknown_outputs` and `outputs_checked` (351 output bits, every address of reg_rdata). tb/unit holds known-answer tests of the PRBS, checker, counter and selects (`modules_tb.sv`) and the behavioural closed-loop bench (`lane_tb.sv`, run by `tb/unit/run.py`). tests/test_rtl.py runs all of these and shows that the reset test and the synthesis check each catch a planted bug.
+`make synth` runs Yosys with read_slang on rtl/ and `synth -top dq_logic`, and fails on an error, on a latch cell, or on a combinational loop (read_slang turns an incomplete `always_comb` into a loop rather than a latch cell); the design has about 7000 generic cells, and the target prints the count. `make reset` runs the Icarus reset test in tb/reset, which prints `unknown_outputs` and `outputs_checked` (351 output bits, every address of reg_rdata), and the gate's delays after the termination turns on and off (`gate_open_wclk` 4 and `gate_close_wclk` 6) with the gate shut at rest (`gate_open_at_rest` 0). tb/unit holds known-answer tests of the PRBS, checker, counter and selects (`modules_tb.sv`) and the behavioural closed-loop bench (`lane_tb.sv`, run by `tb/unit/run.py`). tests/test_rtl.py runs all of these and shows that the reset test and the synthesis check each catch a planted bug.
