@@ -21,7 +21,7 @@ SLICERS = ("r", "f")
 # Codes of the cold training on the committed typical parameters (logic seed 1). The taps are
 # trained here, so only the ZQ codes, the strobe setting and the slip are held. Regenerated
 # parameters can move the eye, and a setting outside it stops the bench.
-HELD = {"pd_code": 12, "pu_code": 19, "setting": 35, "slip": 1}
+HELD = {"pd_code": 12, "pu_code": 19, "setting": 34, "slip": 1}
 
 # The threshold step alone times out, because the alignment step preloads the checker it locks.
 STEPS = ("align", "threshold")

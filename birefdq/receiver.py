@@ -1016,9 +1016,9 @@ def slicer_aperture(folder, tolerance=2e-12, span=(40e-12, 296e-12), follow_span
 
     The step shifts count from the clock source's nominal crossing, which
     the clock buffer delays by 72 (fast) to 132 ps (slow). The rise flips
-    lie about 110 to 200 ps after that crossing with the 0.3u input pair
-    (145 to 242 ps with the earlier 0.13u pair), so span keeps more than
-    40 ps on either side at 2 ps in 7 rounds. The fall flip lay within 3 ps of the
+    lie 145 to 242 ps after that crossing, and about 100 to 200 ps with a
+    0.3u input pair that was tried, so span keeps more than 40 ps on either
+    side of both at 2 ps in 7 rounds. The fall flip lay within 3 ps of the
     rise flip and the quartiles 17 to 22 ps from the middle, which leaves
     follow_span and quartile_span 18 ps or more to spare.
     """

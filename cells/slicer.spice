@@ -167,23 +167,16 @@ xc_ref ref vss cap_cmim w=15u l=15u                        ; small kick against 
 * The input pair then runs at about the same overdrive from 0.55 V to VDDQ, so the
 * latch pair's share of the offset stays nearly linear in common mode. The mirror
 * draws from vdd only while tap63 is up, which adds nothing to the ladder current or to idle.
-* The clock switch sits above the mirror, so the mirror's source stays on vss. Below
-* it, the source swung by 0.35 V at each clock edge and pulled the bias 0.1 V down
-* through the gate capacitance for the whole decision at slow.
 xr_bias vdd bias vss rppd w=0.5u l=35u                     ; about 35 uA into the mirror at typical
 xm_bias bias bias bias_low vss sg13_lv_nmos w=2u l=0.3u    ; mirror input, same length as the tail
 xm_bias_on bias_low tap63 vss vss sg13_lv_nmos w=2u l=0.13u ; a few mV drop, gate on the ladder's top tap
 xc_bias bias vss cap_cmim w=10u l=10u                      ; holds the bias through the tail's clock edges
-xm_clock tail clk tail_low vss sg13_lv_nmos w=8u l=0.13u   ; switch above the mirror, little drop
-xm_tail tail_low bias vss vss sg13_lv_nmos w=32u l=0.3u ng=4 ; 16 times the mirror input, short for headroom at 0.55 V
+xm_tail tail bias tail_low vss sg13_lv_nmos w=32u l=0.3u ng=4 ; 16 times the mirror input, short for headroom at 0.55 V
+xm_clock tail_low clk vss vss sg13_lv_nmos w=8u l=0.13u    ; switch under the mirror, little drop
 
 * StrongARM
-* The input pair is 0.3u long because the kit's NMOS threshold falls with length up
-* to about 0.4u. At 0.5 V gate drive on slow devices at -40 C a 0.3u device carries
-* eight times the current of a 0.13u one of the same width, and a 12u x 0.13u pair
-* did not resolve at 0.52 V there.
-xm_in_d mid_d din tail vss sg13_lv_nmos w=8u l=0.3u ng=2   ; resolves at 0.52 V at slow and -40 C, 2.5 mV threshold sigma
-xm_in_r mid_r ref tail vss sg13_lv_nmos w=8u l=0.3u ng=2   ; same as din side
+xm_in_d mid_d din tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ; low overdrive at the tail current
+xm_in_r mid_r ref tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ; same as din side
 xm_cross_nd out_d out_r mid_d vss sg13_lv_nmos w=3u l=0.3u ; 4.1 mV threshold sigma, half the minimum pair's
 xm_cross_nr out_r out_d mid_r vss sg13_lv_nmos w=3u l=0.3u ; same as din side
 xm_cross_pd out_d out_r vdd vdd sg13_lv_pmos w=3u l=0.2u   ; 2.8 mV threshold sigma, still fast at slow

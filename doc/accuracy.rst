@@ -1,7 +1,7 @@
 Simulator accuracy
 ==================
 
-The transistor lane and the block simulations behind the model are the most expensive runs of a CI pass. This page records how their simulator settings and bench structure were chosen, and what each choice was checked against. Every figure here is from the schematic (transistor netlists, no layout), run at the typical corner under the development header that ``birefdq.spice`` writes outside signoff (tt, 1.2 V, 27 C) unless it says slow. Nothing on this page was run at the fast corner.
+The transistor lane and the block simulations behind the model are the most expensive runs of a CI pass. This page records how their simulator settings and bench structure were chosen, and what each choice was checked against. Every figure here is from the schematic (transistor netlists, no layout), run at the typical corner under the development header that ``birefdq.spice`` writes outside signoff (tt, 1.2 V, 27 C) unless it names another corner. The lane decks were not compared at the fast corner.
 
 Lane decks
 ----------
@@ -265,42 +265,38 @@ The model's offset walk now runs one transient a common mode, each from an opera
 Block build at typical
 ----------------------
 
-``birefdq.blocks.block_measurements`` runs the independent block simulations side by side (three at a time unless ``BIREFDQ_WORKERS`` says otherwise), each in a run folder of its own. The ZQ pull-up sweep follows the pull-down training, so it runs after the others. The table gives each simulation's own CPU time from one development build at each corner (the slow one under the slow corner's signoff header, outside signoff). The "before" column is the first lane's build at typical, with the slicer's own tap decoder and one run per setting, aperture step and staircase. The model build also runs the channel's pulse responses (46 s at typical), which are not counted here.
+``birefdq.blocks.block_measurements`` runs the independent block simulations side by side (three at a time unless ``BIREFDQ_WORKERS`` says otherwise), each in a run folder of its own. The ZQ pull-up sweep follows the pull-down training, so it runs after the others. The table gives each simulation's own CPU time in the lane bench's build at typical (``signoff sim signoff/birefdq.toml lane --corner typical``, on the circuits of this page, while up to four other simulations shared the machine); the "first lane" column is the first lane's build, with the slicer's own tap decoder and one run per setting, aperture step and staircase.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 27 27
 
    * - Block simulation
-     - Before, typical (s)
-     - Now, typical (s)
-     - Now, slow (s)
+     - First lane (s)
+     - Now (s)
    * - delay-line table and strobe-path anchors
      - 575
-     - 242 + 67
-     - 246 + 63
-   * - slicer aperture
+     - 118 + 77
+   * - slicer aperture (delay and window)
      - 192
-     - 57
-     - 43
-   * - slicer offset
+     - 70
+   * - slicer offsets, both slicers at three common modes
      - 131
-     - 28
-     - 25
+     - 26 + 18 + 17
    * - ZQ pull-down and pull-up sweeps
      - 88
-     - 42 + 43
-     - 40 + 37
+     - 10 + 9
+   * - read end and read pulses
+     - 
+     - 9 + 20
    * - slice impedance and ladder
      - 34 with the rest
      - 5 + 2
-     - 4 + 2
    * - total
      - about 1020
-     - 485
-     - 461
+     - 381
 
-The build at typical took 249 s of wall time for the simulations that run side by side, with two at a time. It stays above the 4 CPU minutes aimed at. Half of it is the delay-line table, whose cost is set by its 10 ps step over about 300 ns of strobing, and which cannot take a longer step without leaving the per-setting table (see above).
+The same run's transistor lane took 677 CPU s for the read copy and 65 s for the write copy, and the whole bench 1144 CPU s (19 CPU minutes) and 881 s of wall time. The model bench adds the Vref and termination bench from idle (about 66 CPU s), the slicer's noise run and the supply-noise strobe jitter run (about 70 s) to the same build.
 
 Tap time constant
 -----------------

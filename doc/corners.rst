@@ -289,13 +289,13 @@ The target ran again on the same day on the repaired circuits (the wider ZQ trim
      - cold training 3546, idle exit 20 word clocks, flags 0, settling wait 4, codes 11/21/35/35/59, idle current 25.9 uA
      - pass
 
-After the slicer's input pair moved to 0.3 um and its clock switch above the tail mirror, the model bench ran again at slow_cold alone (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold``, 522 CPU s, on the circuits committed with this page): cold training 3433, idle exit 29 word clocks, settling wait 8, flags 0, codes 21/10/36/36/60, idle current 0.0044 uA, pass. The other crossed corners were not run again on this slicer. Development offset walks of the same cell, with an earlier aperture search, resolved at all of them with a bow of at most 0.99 mV.
+A slicer with its input pair at 0.3 um and its clock switch above the tail mirror was then tried. The model bench passed with it at slow_cold alone (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold``, 522 CPU s): cold training 3433, idle exit 29 word clocks, settling wait 8, flags 0, codes 21/10/36/36/60, idle current 0.0044 uA. It was withdrawn after a clean-clone CI run of it failed at the locked corners (see Slicer at slow_cold below), so the committed slicer still fails at slow_cold.
 
 Codes are pd/pu/tap_r/tap_f/setting. The split-supply pull-down error of the baseline is gone, because every ZQ deck now drives the codes at VDD, and the ZQ trims keep at least five codes to spare everywhere.
 
 Slicer at slow_cold
-   The model bench failed at slow_cold. Its offset walk measures both slicers at 0.46, 0.70 and 0.92 of VDDQ, and at 0.46 VDDQ (0.52 V) slicer_r decided a 1 at +18 mV and then held it through every anchor at -27 mV. The tail node already sat at about 0 V there, so the tail had nothing left to give, and the limit was the input pair's threshold: the kit's NMOS threshold falls with length up to about 0.4 um, and at 0.5 V of gate drive on slow devices at -40 C a 3u x 0.3u device carries 19.9 uA against 2.5 uA at 0.13u (a DC sweep under the slow_cold header). The switch-tail slicer of the baseline had only passed because that bench measured the offset at 0.7 VDDQ alone. The input pair is now 8u x 0.3u, and the clock switch sits above the tail mirror, whose source had swung 0.35 V at each edge and pulled the bias down by 0.1 V through the decision. In development runs the nominal bow at 0.55 V, the middle and VDDQ less 0.1 V is 0.17, 0.78 and 0.57 mV (slicer_r) at typical, slow and fast, 0.42 mV at slow_cold, and at most 0.99 mV at the other crossed corners. The rerun of the model bench at slow_cold is in the table above.
+   The model bench fails at slow_cold. Its offset walk measures both slicers at 0.46, 0.70 and 0.92 of VDDQ, and at 0.46 VDDQ (0.52 V) slicer_r decided a 1 at +18 mV and then held it through every anchor at -27 mV. The tail node already sits at about 0 V there, so the tail has nothing left to give, and the limit is the input pair's threshold: the kit's NMOS threshold falls with length up to about 0.4 um, and at 0.5 V of gate drive on slow devices at -40 C a 3u x 0.3u device carries 19.9 uA against 2.5 uA at 0.13u (a DC sweep under the slow_cold header). The switch-tail slicer of the baseline had only passed because that bench measured the offset at 0.7 VDDQ alone. A pair of 8u x 0.3u with the clock switch above the tail mirror resolved at every crossed corner in development offset walks (bow at most 0.99 mV) and passed the model bench at slow_cold, but it made the slicer about 40 ps faster, and in the CI run of it the fast corner's strobe sweep took a three-setting window at the end of coarse value 0 and two mismatch samples stopped on an anchor check. It was withdrawn; the case stays on the pending list.
 
 Idle current
-   The idle current taken from the Vref and termination bench rose to 26 to 28 uA at ff_res_wcs and vdd_high_vddq_low and at the locked fast corner. It was not a path in the circuit. The idle deck's operating point had left one of deser24's holding latches on its balance point (q3 at 0.60 V, whose inverter drew the 26 uA), and it held slicer_f's output latch against the 1 that slicer_f keeps deciding under its parked clock. With a later slicer cell slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state, and reads 0.040, 0.138 and 0.095 uA at typical, slow and fast in development runs.
+   The idle current taken from the Vref and termination bench rose to 26 to 28 uA at ff_res_wcs and vdd_high_vddq_low and at the locked fast corner. It was not a path in the circuit. The idle deck's operating point had left one of deser24's holding latches on its balance point (q3 at 0.60 V, whose inverter drew the 26 uA), and it held slicer_f's output latch against the 1 that slicer_f keeps deciding under its parked clock. With the 0.3 um slicer that was tried, slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state, and reads 0.040, 0.138 and 0.095 uA at typical, slow and fast in development runs.
 

@@ -125,7 +125,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 23
      - The slicer's offset was not linear in common mode: +6.3, +10.3 and +10.1 mV at 0.60, 0.85 and 1.10 V, 2.1 mV off the straight line, and a 10 mV threshold shift on the 2u x 0.13u latch pair moved it by 2.0, 5.0 and 13.0 mV (about 2.7 mV sigma that the threshold midpoint cannot cancel, against a 4 mV share). The cancelling capacitor ``xc_cancel`` kicked the reference during the decision it served.
      - high
-     - A current-source tail (mirror 16:1, biased from VDD and switched off with the ladder, the clock switch above the mirror), input pair 8u x 0.3u (first 12u x 0.13u, which did not resolve at 0.52 V on slow devices at -40 C, because the kit's NMOS threshold is highest at minimum length), latch pair 3u x 0.3u (NMOS) and 3u x 0.2u (PMOS), ``xc_cancel`` removed. Nominal bow 0.15, 0.30 and 0.73 mV at typical, slow and fast; bow sigma from the latch pair 1.1, 0.5 and 1.1 mV (from the sensitivity to a 10 mV shift and the kit's mismatch figures). Without the capacitor the reference sits 1.6 to 6.2 mV above its tap before the edge, of which 0.7 mV peak to peak depends on the data; the steady part is trained out.
+     - A current-source tail (mirror 16:1, biased from VDD and switched off with the ladder), input pair 12u x 0.13u, latch pair 3u x 0.3u (NMOS) and 3u x 0.2u (PMOS), ``xc_cancel`` removed. That pair does not resolve at 0.52 V on slow devices at -40 C (pending); a pair at 0.3 um, which does, was tried and withdrawn (see the design failures). Nominal bow 0.15, 0.30 and 0.73 mV at typical, slow and fast; bow sigma from the latch pair 1.1, 0.5 and 1.1 mV (from the sensitivity to a 10 mV shift and the kit's mismatch figures). Without the capacitor the reference sits 1.6 to 6.2 mV above its tap before the edge, of which 0.7 mV peak to peak depends on the data; the steady part is trained out.
      - ``receiver.offset_walk`` (both slicers, one bisection a common mode) in development runs at the three corners; the model bench measures both slicers at three common modes in every build, and the slicer mismatch bench measures the residue on transistors (its transistor part stays within 0.27 mV).
    * - 24
      - A tap reached the reference through three transmission gates in series, 36.5 ns to 0.5 mV at typical from idle.
@@ -187,3 +187,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - medium
      - dqs_rx has a gate pin, driven by ``rx_clk_en``. The logic opens it four word clocks after the termination turns on and closes it six after it turns off, 4 to 12 UI inside the bench DRAM's two-word preamble and postamble, and a write closes it before the driver takes the pad. The lane decks still hold the gate open through their one burst (pending).
      - The logic bench's DRAM drives its strobe only in bursts, and every case fails if the gate is open over a parked word or not open 1 UI before a burst's first edge; case ``strobe_gate`` runs a write and an idle exit (3 bursts, no misses, least lead 4 UI). The reset test prints the gate's delays (4 and 6 word clocks) and the gate shut at rest.
+   * - 36
+     - With a slicer about 40 ps faster (the withdrawn 0.3 um input pair), the fast corner's strobe sweep took a window of settings 29 to 31 and centred on setting 30, 312 ps from the eye centre, because the window's upper end was the last setting of coarse value 0, where the stream comparison stops; the lane still had no errors, but model_agreement (42 %) and sampling_agreement (34 ps) failed.
+     - high
+     - Open, on the pending list. The committed slicer's eye does not put an edge there at any corner run, so the committed training is not affected, but the sweep must not take the end of a coarse value as a window edge.
+     - The clean-clone CI run with the 0.3 um slicer (model and lane benches at fast); no logic-bench case for it yet.

@@ -298,16 +298,10 @@ Looser tolerances in the aperture bench
    Reltol 3e-4 or 1e-3, trapezoidal integration or trtol 14 moved the aperture window by 4 to 16 ps and the delay by up to 1.2 ps, worst at slow, and the measured din edge grew from 25 to 30 to 46 ps with them. The aperture keeps gear at reltol 1e-4 with a 20 ps step and saves its time in fewer tests.
 
 Input pair at minimum length
-   The 12u x 0.13u input pair did not resolve at 0.52 V on slow devices at -40 C, because the kit's NMOS threshold is highest at minimum length and falls up to about 0.4 um. At 0.5 V of gate drive a 0.3u device carries about eight times the current of a 0.13u one, so the pair is now 8u x 0.3u.
-
-Clock switch under the tail mirror
-   With the clock switch between the tail mirror and ground, the mirror's source swung 0.35 V at each clock edge and pulled the bias down by 0.1 V through the gate capacitance for the whole decision at slow. The switch now sits above the mirror, whose source stays on vss.
-
-Aperture span after the slicer got faster
-   With the 0.3u input pair the sampling delay fell from 72 to 31 ps at fast and from 109 to 63 ps at slow, so the fast flip came before the aperture bench's rising span of 100 to 300 ps and the bench refused the run. The span now runs from 40 to 296 ps after the clock source's nominal edge, still 7 rounds of 2 ps, and brackets the three corners with 60 ps or more to spare.
+   The 12u x 0.13u input pair does not resolve at 0.52 V on slow devices at -40 C, because the kit's NMOS threshold is highest at minimum length and falls up to about 0.4 um; at 0.5 V of gate drive a 0.3u device carries about eight times the current of a 0.13u one. A pair of 8u x 0.3u, with the clock switch moved above the tail mirror (below it, the mirror's source swung 0.35 V at each clock edge and pulled the bias down by 0.1 V for the whole decision at slow), resolved at every crossed corner. It also cut the sampling delay from 72 to 31 ps at fast and from 109 to 63 ps at slow, which moved the aperture bench's flips out of its rising span (now 40 to 296 ps after the clock source's edge). In the clean-clone CI run with that cell, the fast corner's strobe sweep took a window of settings 29 to 31, whose upper end is the last setting of coarse value 0, so the lane sampled 312 ps from the eye centre and missed model_agreement (42 %) and sampling_agreement (34 ps); and two of 20 mismatch samples stopped because an anchor cycle of slicer_r did not decide 0. The cell was withdrawn, and the sweep's handling of a window that reaches the end of a coarse value and the anchors of the faster slicer are open.
 
 Balance points in the idle deck
-   The 26 uA of idle current at fast was not a path in the circuit. The idle deck's operating point had left deser24's q3 holding latch on its balance point, whose inverter drew the current, and held slicer_f's output latch against its own decision, which swung 330 uA right after time zero. With the later slicer cell slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state.
+   The 26 uA of idle current at fast was not a path in the circuit. The idle deck's operating point had left deser24's q3 holding latch on its balance point, whose inverter drew the current, and held slicer_f's output latch against its own decision, which swung 330 uA right after time zero. With the 0.3 um slicer that was tried, slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state.
 
 Taps run too short at the cold slow corner
    At slow_cold the slowest tap (code 15) settles with an 8.8 ns time constant, and the idle taps run of 80 ns had not held still over its last quarter. The runs are now 100 ns long. The tap time constant there is above the 5 ns that the plan sets at slow.

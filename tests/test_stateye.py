@@ -365,7 +365,7 @@ def test_supply_noise_has_the_stated_rms_and_starts_quiet():
 
 
 def test_noise_run_of_the_pair_gives_its_thermal_floor(tmp_path):
-    # two 8u x 0.3u devices at about 2.5 mS each on the mirror's tail current: 2 * 4kT / gm is near 3.6 nV/sqrt(Hz)
+    # the pair at about 2.5 to 3 mS a device on the mirror's tail current: 2 * 4kT / gm is near 3.5 nV/sqrt(Hz)
     result = stateye.slicer_noise(tmp_path, 80e-12)
     assert 2.4e-9 < result["density_v"] < 5.0e-9
     assert result["noise_rms_v"] == pytest.approx(result["density_v"] / np.sqrt(2 * 80e-12), rel=0.15)
