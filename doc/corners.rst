@@ -297,5 +297,5 @@ Slicer at slow_cold
    The model bench fails at slow_cold. Its offset walk measures both slicers at 0.46, 0.70 and 0.92 of VDDQ, and at 0.46 VDDQ (0.52 V) slicer_r decided a 1 at +18 mV and then held it through every anchor at -27 mV. The tail node already sits at about 0 V there, so the tail has nothing left to give, and the limit is the input pair's threshold: the kit's NMOS threshold falls with length up to about 0.4 um, and at 0.5 V of gate drive on slow devices at -40 C a 3u x 0.3u device carries 19.9 uA against 2.5 uA at 0.13u (a DC sweep under the slow_cold header). The switch-tail slicer of the baseline had only passed because that bench measured the offset at 0.7 VDDQ alone. A pair of 8u x 0.3u with the clock switch above the tail mirror resolved at every crossed corner in development offset walks (bow at most 0.99 mV) and passed the model bench at slow_cold, but it made the slicer about 40 ps faster, and in the CI run of it the fast corner's strobe sweep took a three-setting window at the end of coarse value 0 and two mismatch samples stopped on an anchor check. It was withdrawn; the case stays on the pending list.
 
 Idle current
-   The idle current taken from the Vref and termination bench rose to 26 to 28 uA at ff_res_wcs and vdd_high_vddq_low and at the locked fast corner. It was not a path in the circuit. The idle deck's operating point had left one of deser24's holding latches on its balance point (q3 at 0.60 V, whose inverter drew the 26 uA), and it held slicer_f's output latch against the 1 that slicer_f keeps deciding under its parked clock. With the 0.3 um slicer that was tried, slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state, and reads 0.040, 0.138 and 0.095 uA at typical, slow and fast in development runs.
+   The idle current taken from the Vref and termination bench rose to 26 to 28 uA at ff_res_wcs and vdd_high_vddq_low and at the locked fast corner. It was not a path in the circuit. The idle deck's operating point had left one of deser24's holding latches on its balance point (q3 at 0.60 V, whose inverter drew the 26 uA), and it held slicer_f's output latch against the 1 that slicer_f keeps deciding under its parked clock. With the 0.3 um slicer that was tried, slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state, and reads 0.036, 0.138 and 0.095 uA at typical, slow and fast in the CI run of 5f6f373.
 

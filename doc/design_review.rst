@@ -190,5 +190,5 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 36
      - With a slicer about 40 ps faster (the withdrawn 0.3 um input pair), the fast corner's strobe sweep took a window of settings 29 to 31 and centred on setting 30, 312 ps from the eye centre, because the window's upper end was the last setting of coarse value 0, where the stream comparison stops; the lane still had no errors, but model_agreement (42 %) and sampling_agreement (34 ps) failed.
      - high
-     - Open, on the pending list. The committed slicer's eye does not put an edge there at any corner run, so the committed training is not affected, but the sweep must not take the end of a coarse value as a window edge.
+     - Open, on the pending list. With the committed slicer the sweep chose settings 34, 53 and 60 at typical, slow and fast in the CI run of 5f6f373, within 107 ps of the eye centre, but the sweep must not take the end of a coarse value as a window edge.
      - The clean-clone CI run with the 0.3 um slicer (model and lane benches at fast); no logic-bench case for it yet.

@@ -17,46 +17,46 @@ One DQ bit and its read strobe are built at transistor level in ngspice (cells/)
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit cb28b6b. Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 158.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 5f6f373. Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
 | Bit errors, write plus read | 0 | 0 | 0 | 0 | lane, schematic |
-| Bits compared, less-counted direction | 136 | 136 | 136 | at least 127 | lane, schematic |
-| Read eye height at the slicer input (mV) | 417 | 391 | 436 | at least 250 at slow | lane, schematic |
+| Bits compared, less-counted direction | 129 | 129 | 129 | at least 127 | lane, schematic |
+| Read eye height at the slicer input (mV) | 417 | 391 | 435 | at least 250 at slow | lane, schematic |
 | Read eye width (UI) | 0.936 | 0.935 | 0.935 | at least 0.55 at slow | lane, schematic |
-| Worse slicer's eye at its sampling instants, lane / model (mV) | 408 / 413 | 413 / 429 | 437 / 441 | | lane, schematic / model |
-| Model eye height against the lane (%) | 1.19 | 3.81 | 0.84 | at most 20 | lane, model against schematic |
-| Clock crossing less eye centre, lane against model, larger of two slicers (ps) | 10.7 | 15.0 | 10.4 | at most 30 (project row) | lane, schematic against model |
-| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -71 / -107 | -39 / -81 | -53 / -72 | | lane, schematic |
-| Read energy (pJ/bit) | 8.04 | 7.38 | 8.90 | at most 18 at typical | lane, schematic |
+| Worse slicer's eye at its sampling instants, lane / model (mV) | 407 / 412 | 419 / 435 | 441 / 445 | | lane, schematic / model |
+| Model eye height against the lane (%) | 1.19 | 3.69 | 0.93 | at most 20 | lane, model against schematic |
+| Clock crossing less eye centre, lane against model, larger of two slicers (ps) | 11.0 | 14.7 | 10.6 | at most 30 (project row) | lane, schematic against model |
+| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -71 / -107 | -17 / -58 | -40 / -59 | | lane, schematic |
+| Read energy (pJ/bit) | 8.07 | 7.41 | 8.93 | at most 18 at typical | lane, schematic |
 | Pull-up / pull-down / termination after ZQ (ohm) | 40.7 / 40.2 / 61.0 | 39.6 / 39.9 / 59.5 | 41.1 / 40.3 / 61.6 | 36 to 44, 54 to 66 | zq, schematic |
 | ZQ codes pd / pu, codes to spare | 12 / 19, 12 | 25 / 6, 6 | 6 / 26, 5 | | zq, schematic |
 | Largest DQS delay step (ps) | 18.1 | 23.6 | 14.1 | at most 30 at slow | dqs_delay, schematic |
 | DQS fine range (ps) | 489 | 640 | 380 | at least 330 at fast | dqs_delay, schematic |
 | DQS reversals | 0 | 0 | 0 | 0 | dqs_delay, schematic |
-| Strobe path from the pads at the shortest setting (ps) | 661 | 926 | 485 | | dqs_delay, schematic |
-| Strobe path delay against VDD (ps per %) | -11.5 | -16.7 | -8.0 | | dqs_delay, schematic |
-| Cold training, reset to first error-free word (word clocks) | 3161 | 3413 | 3560 | at most 8192 | model, model |
-| Idle exit with held codes (word clocks) | 25 | 26 | 20 | at most 128 | model, model |
+| Strobe path from the pads at the shortest setting (ps) | 661 | 926 | 486 | | dqs_delay, schematic |
+| Strobe path delay against VDD (ps per %) | -11.4 | -16.7 | -8.0 | | dqs_delay, schematic |
+| Cold training, reset to first error-free word (word clocks) | 3161 | 3413 | 3534 | at most 8192 | model, model |
+| Idle exit with held codes (word clocks) | 26 | 26 | 21 | at most 128 | model, model |
 | Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
-| Idle current, read and strobe paths (uA) | 0.037 | 0.140 | 25.9 | | model, schematic |
+| Idle current, read and strobe paths (uA) | 0.036 | 0.138 | 0.095 | | model, schematic |
 | Training flags | 0 | 0 | 0 | 0 | model, model |
-| Codes pd / pu / tap_r / tap_f / setting | 12 / 19 / 35 / 35 / 34 | 25 / 6 / 35 / 35 / 52 | 6 / 26 / 35 / 35 / 59 | | model, model |
-| Byte statistical eye, worst DQ, height (mV) / width (UI) | 353 / 0.719 | 310 / 0.599 | 375 / 0.745 | | model, estimate |
-| Slicer noise (mV rms) / strobe jitter from 10 mV rms on VDD (ps rms) | 0.16 / 12.7 | 0.20 / 20.3 | 0.13 / 11.1 | | model bench, schematic runs |
-| Slicer threshold after training, worst of 20 mismatch samples (mV) | 11.7 | | | at most 15 | slicer, schematic and model |
-| Slicer raw offset, worst of 20 samples (mV) | 12.3 | | | | slicer, schematic |
-| Logic bench: failures, cases passed | 0, 18 | | | 0, at least 4 | logic, model (typical parameters) |
+| Codes pd / pu / tap_r / tap_f / setting | 12 / 19 / 35 / 36 / 34 | 25 / 6 / 36 / 36 / 53 | 6 / 26 / 35 / 35 / 60 | | model, model |
+| Byte statistical eye, worst DQ, height (mV) / width (UI) | 355 / 0.719 | 311 / 0.594 | 374 / 0.734 | | model, estimate |
+| Slicer noise (mV rms) / strobe jitter from 10 mV rms on VDD (ps rms) | 0.28 / 12.8 | 0.34 / 20.6 | 0.23 / 11.8 | | model bench, schematic runs |
+| Slicer threshold after training, worst of 20 mismatch samples (mV) | 10.0 | | | at most 15 | slicer, schematic and model |
+| Slicer raw offset, worst of 20 samples (mV) | 11.8 | | | | slicer, schematic |
+| Logic bench: failures, cases passed | 0, 19 | | | 0, at least 4 | logic, model (typical parameters) |
 | Cold training with 25 % of decisions flipped (word clocks) | 3133 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
-| Transistor lane, CPU s per simulated bit (read and write decks) | 5.73 | 5.50 | 6.42 | | lane, schematic |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 5.58 | 5.38 | 6.30 | | lane, schematic |
 
-The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers as load), its slicers carry their own offsets at three common modes, and each slicer samples at its own strobe edge as the path deck measures it from the bench DRAM's launch. The lane measures the same figures on its waveform. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run and strobe jitter from a supply-noise run of the strobe path at 10 mV rms. It is an estimate at 1e-12 with that noise and jitter, based on 9 clock edges a corner for the jitter.
+The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers as load), its slicers carry their own offsets at three common modes, and each slicer samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, averaging its input over the aperture window that the aperture bench measures apart from the sampling delay (quartiles of the slicer's weighting from asymmetric din steps). The lane measures the same figures on its waveform. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run and strobe jitter from a supply-noise run of the strobe path at 10 mV rms. It is an estimate at 1e-12 with that noise and jitter, based on 9 clock edges a corner for the jitter.
 
-Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is WORST_MV mV against 15; the mean is MEAN_MV mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
+Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is 10.0 mV against 15; the mean is 5.6 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
 
-The idle current at fast (25.9 uA, almost all from the read path's VDD in the taps deck) appeared with the current-source slicer and is not understood yet; it is on the pending list.
+The idle current at fast read 25.9 uA in earlier runs. It came from the idle deck, whose operating point left one of deser24's holding latches on its balance point, not from the circuit; the deck now starts every latch that holds through idle in a consistent state.
 
 ![read eye](doc/plots/read_eye.png)
 
@@ -133,9 +133,9 @@ All flags clear at a start. The settle step always runs; the other steps run whe
 
 ## CI time
 
-One `.ci/run` on a clean clone of commit 9d44637 with an empty HOME, on this 8-core machine, took 27 minutes 36 seconds of wall time and 189 CPU minutes (11259 s user and 76 s system, `/usr/bin/time -v`), with the same figures as the run of cb28b6b that the table above quotes (29 minutes 3 seconds, 192 CPU minutes). It ended in SIGNOFF OPEN with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. The pytest suite took about a minute and a half of it and the two faults about 2 minutes.
+One `.ci/run` on a clean clone of commit 5f6f373 with an empty HOME, on this 8-core machine, took 25 minutes 36 seconds of wall time and 161 CPU minutes (9577 s user and 72 s system, `/usr/bin/time -v`). It ended in SIGNOFF OPEN with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. The figures above come from that run.
 
-This is over the budget of 150 CPU minutes. On 2 cores the same CPU time would need at least 95 minutes, an estimate that was not run, inside the 120-minute limit but with little room. The lane runs at about 26 CPU minutes a corner (its read deck 13 of them), the model at about 13, dqs_delay about 4.5 and zq under 2, and the slicer bench 20 samples of 122 to 177 CPU s (51 CPU minutes in all, three offset walks of both slicers about two thirds of each). The plan's per-bench budget (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) is not met, and the gap is on the pending list. doc/accuracy.rst records how the simulator settings were chosen and checked.
+This is still over the budget of 150 CPU minutes, down from 189 in the run of 9d44637. On 2 cores the same CPU time would need at least 81 minutes, an estimate that was not run. The simulations' own CPU time in that run was about 22, 21 and 24 CPU minutes for the lane at typical, slow and fast (its read copy about 11 of each), 9 to 10 for the model, 3.2 to 3.3 for dqs_delay and 0.3 for zq, and 38 for the slicer bench's 20 samples (118 to 147 CPU s a sample with its logic runs, 45 minutes in all); Python, Icarus, pytest and the two faults take the rest. The cuts since the last run are recorded with their accuracy checks in doc/accuracy.rst: one ZQ comparator stepped through the codes, looser Newton tolerances and a 12 ps step on the strobe decks, fewer aperture tests, the model's offset walk as three short transients, the write copy at reltol 2e-3 and 143 lane bits instead of 150. The lane's read copy could not be made cheaper within the accuracy rule in six attempts, nor the mismatch walks in four, and these two are most of what is left. The plan's per-bench budget (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) is met only by dqs_delay and zq, and the gap is on the pending list.
 
 ## Commands
 
