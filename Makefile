@@ -68,9 +68,16 @@ accuracy: install
 
 .PHONY: model-params
 
-# model parameters of the logic bench, from the block benches at typical (development header, outside signoff)
+PARAMS_CORNERS ?= typical fast
+
+# model parameters of the logic bench, tb/logic/model_CORNER.json, from the block benches at the locked typical and
+# fast corners with signoff's own header and netlist (bench/params.toml, outside CI); two ngspice runs at a time
 model-params: install
-	SIGNOFF_DIR=runs/model-params $(PYTHON) -m birefdq.bench params tb/logic/model_typical.json
+	@for corner in $(PARAMS_CORNERS); do \
+	  echo "model-params: $$corner"; \
+	  BIREFDQ_WORKERS=2 signoff sim bench/params.toml params --corner $$corner --out build/signoff/params_$$corner \
+	    || exit 1; \
+	done
 
 .PHONY: crossed
 
