@@ -135,7 +135,8 @@ module seq (
     localparam int ZQ_FIRST_STROBE    = 2;
     localparam int ZQ_WALK            = 16;
     localparam int ZQ_SKIP            = 16;
-    localparam int ZQ_WINDOW          = 32;
+    localparam int ZQ_WINDOW          = 128;
+    localparam int ZQ_VOTE            = 2;
     localparam int SETTING_SETTLE     = 6;
     localparam int SETTING_WORDS      = 16;
     localparam int SWEEP_SETTINGS     = 46;
@@ -181,6 +182,8 @@ module seq (
     localparam logic [6:0] PRBS_SEED   = 7'h7F;
     localparam logic [2:0] VOTE_UP     = 3'(TRACK_VOTE - 1);
     localparam logic [2:0] VOTE_DOWN   = 3'(-(TRACK_VOTE - 1));
+    localparam logic [1:0] ZQ_VOTE_UP   = 2'(ZQ_VOTE - 1);
+    localparam logic [1:0] ZQ_VOTE_DOWN = 2'(-(ZQ_VOTE - 1));
 
     typedef enum logic [5:0] {
         S_READY,
@@ -245,6 +248,8 @@ module seq (
     logic        reading;
     logic        writing;
     logic        returning;
+    logic        word_found;
+    logic        flagged;
 
     // register writes, applied by regs one clock later
     logic        write_pd;
@@ -263,15 +268,18 @@ module seq (
     logic [2:0]  store_target;
 
     // ZQ
-    logic [9:0]  zq_clock;
+    logic [10:0] zq_clock;
     logic [4:0]  zq_rose;
     logic        zq_have_first;
     logic        zq_first_up;
     logic        zq_reversed;
     logic [4:0]  zq_skipped;
-    logic [5:0]  zq_count;
-    logic [9:0]  zq_sum;
+    logic [6:0]  zq_count;
+    logic [11:0] zq_sum;
+    logic [1:0]  zq_vote;
+    logic        zq_averaging;
     logic        zq_up;
+    logic        zq_move;
     logic        zq_update;
     logic [4:0]  zq_mean;
     logic        zq_strobe_next;
@@ -496,9 +504,16 @@ module seq (
 
     // ZQ decisions: 1 means the replica is above its target, so pd_code counts up and pu_code down
 
-    assign zq_up     = (step == STEP_ZQ_PU) ? !zq_decision : zq_decision;
-    assign zq_update = state == S_ZQ_RUN && zq_rose[4];
-    assign zq_mean   = 5'((zq_sum + 10'd16) >> 5);
+    assign zq_up        = (step == STEP_ZQ_PU) ? !zq_decision : zq_decision;
+    assign zq_update    = state == S_ZQ_RUN && zq_rose[4];
+    assign zq_averaging = zq_reversed && zq_skipped == 5'(ZQ_SKIP);
+    assign zq_mean      = 5'((zq_sum + 12'(ZQ_WINDOW / 2)) >> $clog2(ZQ_WINDOW));
+
+    // In the averaging window the code moves only after two more decisions
+    // of one sign than of the other, which keeps a quarter of flipped
+    // decisions from walking the mean off by more than a code.
+    assign zq_move = !zq_averaging || zq_vote == (zq_up ? ZQ_VOTE_UP : ZQ_VOTE_DOWN);
+
     assign zq_strobe_next = state == S_ZQ_RUN && zq_clock >= ZQ_FIRST_STROBE
                          && ((zq_clock - ZQ_FIRST_STROBE) % ZQ_STROBE_WCLK) < 2;
 
@@ -623,7 +638,7 @@ module seq (
             counter_load_value = (step == STEP_ZQ_PU) ? 6'(pu_code) : 6'(pd_code);
             counter_load_top   = 6'(ZQ_CODE_TOP);
         end else if (zq_update) begin
-            counter_step = 1'b1;
+            counter_step = zq_move;
             counter_up   = zq_up;
         end else if (serve_r) begin
             counter_load       = counter_owner != OWNER_TAP_R;
@@ -647,6 +662,12 @@ module seq (
     assign idle       = state == S_IDLE || state == S_IDLE_OFF;
     assign cold_wclk  = cold_clock;
 
+    // A flag of this training, of an idle exit or of a return from a write
+    // keeps trained low until the next start. The sequencer keeps its own
+    // record because software can clear the flag registers at any time, and
+    // a flag pulse on its way to regs counts at once.
+    assign trained = word_found && !flagged && timeout_set == '0 && fault_set == '0;
+
     // state machine
 
     always_ff @(posedge wclk or negedge rst_n) begin
@@ -666,8 +687,9 @@ module seq (
             reading             <= 1'b0;
             writing             <= 1'b0;
             returning           <= 1'b0;
+            word_found          <= 1'b0;
+            flagged             <= 1'b0;
             busy                <= 1'b0;
-            trained             <= 1'b0;
             flags_clear         <= 1'b0;
             timeout_set         <= '0;
             fault_set           <= '0;
@@ -705,6 +727,7 @@ module seq (
             zq_skipped          <= '0;
             zq_count            <= '0;
             zq_sum              <= '0;
+            zq_vote             <= '0;
             measure_target      <= '0;
             measure_seeded      <= 1'b0;
             measure_compare     <= 1'b0;
@@ -776,6 +799,9 @@ module seq (
             if (rd_valid)
                 previous_expected <= lock_expected[7];
 
+            if (timeout_set != '0 || fault_set != '0)
+                flagged <= 1'b1;
+
             if (busy)
                 step_clock <= step_clock + 16'd1;
             if (cold_running && cold_clock != 16'hFFFF)
@@ -843,15 +869,16 @@ module seq (
                             reading    <= 1'b0;
                             writing    <= 1'b0;
                             marker_req <= 1'b0;
-                            trained    <= 1'b0;
+                            word_found <= 1'b0;
                             state      <= S_IDLE_ENTRY;
                         end else if (start) begin
                             busy         <= 1'b1;
                             step         <= STEP_SETTLE;
                             step_clock   <= '0;
                             enables      <= step_enable;
-                            trained      <= 1'b0;
+                            word_found   <= 1'b0;
                             flags_clear  <= 1'b1;
+                            flagged      <= 1'b0;
                             cold_clock   <= '0;
                             cold_running <= 1'b1;
                             powered      <= 1'b1;
@@ -866,7 +893,7 @@ module seq (
                             busy       <= 1'b1;
                             step_clock <= '0;
                             reading    <= 1'b0;
-                            trained    <= 1'b0;
+                            word_found <= 1'b0;
                             state      <= S_WRITE_ENTRY;
                         end else if (state == S_WRITE && !write_enable) begin
                             busy       <= 1'b1;
@@ -894,11 +921,11 @@ module seq (
                     end
 
                     S_READ_DONE: begin
-                        trained   <= 1'b1;
-                        returning <= 1'b0;
-                        busy      <= 1'b0;
-                        step      <= STEP_NONE;
-                        state     <= S_READY;
+                        word_found <= 1'b1;
+                        returning  <= 1'b0;
+                        busy       <= 1'b0;
+                        step       <= STEP_NONE;
+                        state      <= S_READY;
                     end
 
                     // bias, ladder and termination on; strobe path restarted on the held coarse code
@@ -960,23 +987,31 @@ module seq (
                         zq_skipped    <= '0;
                         zq_count      <= '0;
                         zq_sum        <= '0;
+                        zq_vote       <= '0;
                         state         <= S_ZQ_RUN;
                     end
 
                     S_ZQ_RUN: begin
-                        zq_clock <= zq_clock + 10'd1;
+                        zq_clock <= zq_clock + 11'd1;
                         if (zq_update) begin
                             zq_have_first <= 1'b1;
                             if (!zq_have_first) begin
                                 zq_first_up <= zq_up;
                             end else if (!zq_reversed) begin
                                 zq_reversed <= zq_up != zq_first_up;
-                            end else if (zq_skipped != 5'(ZQ_SKIP)) begin
+                            end else if (!zq_averaging) begin
                                 zq_skipped <= zq_skipped + 5'd1;
                             end else begin
-                                zq_sum   <= zq_sum + 10'(counter_next);
-                                zq_count <= zq_count + 6'd1;
-                                if (zq_count == 6'(ZQ_WINDOW - 1))
+                                zq_vote  <= zq_move ? 2'd0 : zq_vote + (zq_up ? 2'd1 : 2'd3);
+                                zq_sum   <= zq_sum + 12'(counter_next);
+                                zq_count <= zq_count + 7'd1;
+                                if (counter_next == 6'd0 || counter_next == 6'(ZQ_CODE_TOP)) begin
+                                    if (step == STEP_ZQ_PU)
+                                        fault_set[FAULT_ZQ_PU_END] <= 1'b1;
+                                    else
+                                        fault_set[FAULT_ZQ_PD_END] <= 1'b1;
+                                end
+                                if (zq_count == 7'(ZQ_WINDOW - 1))
                                     state <= S_ZQ_STORE;
                             end
                         end
@@ -1305,7 +1340,7 @@ module seq (
                     // first word equal to the word sent
                     S_CHECK: begin
                         if (rd_valid && lock_locked && lock_errors == 4'd0) begin
-                            trained      <= 1'b1;
+                            word_found   <= 1'b1;
                             cold_running <= 1'b0;
                             state        <= S_STEP_END;
                         end
@@ -1362,7 +1397,7 @@ module seq (
                     end
 
                     S_EXIT_DONE: begin
-                        trained        <= 1'b1;
+                        word_found     <= 1'b1;
                         idle_exit_wclk <= step_clock;
                         busy           <= 1'b0;
                         step           <= STEP_NONE;

@@ -36,6 +36,8 @@ module lane_tb;
     int pu_target       = 20;
     int flip_percent    = 0;
     int zq_open         = 0;
+    int zq_open_after   = 0;
+    int clear_flags     = 0;
     int dead            = 0;
     int dram_phase      = 0;
     int marker_latency  = 3;
@@ -223,11 +225,16 @@ module lane_tb;
         next_edge += 4;
     end
 
-    // ZQ comparator: answer two word clocks after each strobe, garbage before
+    // ZQ comparator: answer two word clocks after each strobe, garbage before;
+    // the resistor can open after a number of pull-down decisions
+    int pd_decisions = 0;
+
     always @(posedge zq_strobe) begin
         logic decision;
         zq_cmp <= $urandom % 2;
-        if (zq_open && !zq_sel_pu)
+        if (!zq_sel_pu)
+            pd_decisions++;
+        if (zq_open && !zq_sel_pu && pd_decisions > zq_open_after)
             decision = 0;
         else if (!zq_sel_pu)
             decision = pd_code < pd_target;
@@ -297,6 +304,16 @@ module lane_tb;
             expected_index = -1;
     end
 
+    // software clears every flag once the strobe sweep starts
+    initial begin
+        #1;
+        if (clear_flags) begin
+            wait (step == 4'd4);
+            write_register(4'h2, 16'hFFFF);
+            write_register(4'h3, 16'hFFFF);
+        end
+    end
+
     // case
     logic [15:0] value;
     int cold_wclk, exit_wclk;
@@ -317,6 +334,8 @@ module lane_tb;
         void'($value$plusargs("pu_target=%d", pu_target));
         void'($value$plusargs("flip=%d", flip_percent));
         void'($value$plusargs("zq_open=%d", zq_open));
+        void'($value$plusargs("zq_open_after=%d", zq_open_after));
+        void'($value$plusargs("clear_flags=%d", clear_flags));
         void'($value$plusargs("dead=%d", dead));
         void'($value$plusargs("dram_phase=%d", dram_phase));
         void'($value$plusargs("marker_latency=%d", marker_latency));

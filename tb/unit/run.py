@@ -26,7 +26,13 @@ CASES = [
     ("cold_slow_steps", SLOW + ["+seed=2"], dict(TRAINED, **CODES)),
     ("cold_fast", FAST + ["+seed=4"], dict(TRAINED, **CODES)),
     ("cold_narrow_fails", ["+fail_low=10", "+fail_high=10", "+seed=6"], dict(TRAINED, **CODES)),
-    ("zq_open", ["+zq_open=1", "+steps=06"], {"timeouts": 0x1, "faults": 0x1, "pd_code": (0, 0)}),
+    ("zq_open", ["+zq_open=1", "+steps=06"], {"trained": 0, "timeouts": 0x1, "faults": 0x1, "pd_code": (0, 0)}),
+    ("zq_open_every_step", ["+zq_open=1"], {"trained": 0, "words_checked": 0, "cold_training_wclk": (0xFFFF, 0xFFFF),
+                                            "timeouts": 0x1, "faults": 0x1, "pd_code": (0, 0)}),
+    ("zq_open_in_window", ["+zq_open=1", "+zq_open_after=28"],
+     {"trained": 0, "words_checked": 0, "cold_training_wclk": (0xFFFF, 0xFFFF), "timeouts": 0, "faults": 0x1}),
+    ("zq_open_flags_cleared", ["+zq_open=1", "+zq_open_after=28", "+clear_flags=1"],
+     {"trained": 0, "words_checked": 0, "cold_training_wclk": (0xFFFF, 0xFFFF), "timeouts": 0, "faults": 0}),
     ("dead_lane", ["+dead=1"], {"trained": 0, "words_checked": 0, "faults": ("bit", 2)}),
 ]
 CASES += [(f"word_boundary_{phase}", ["+held=1", "+steps=90", "+held_setting=28", f"+dram_phase={phase}"], TRAINED)

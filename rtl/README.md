@@ -40,8 +40,8 @@ The top module's ports and the register map are tabled in the project's README.
 |---|---|---|---|---|
 | 0 | none | not running | | |
 | 1 | settle | ladder, termination and dqs_rx on, the read path restarted on the held coarse code | 64 | none |
-| 2 | ZQ pull-down | LMS on pd_code against the ZQ resistor | 208 to 232 | 656 |
-| 3 | ZQ pull-up | LMS on pu_code against a pull-down replica | 228 to 232 | 656 |
+| 2 | ZQ pull-down | LMS on pd_code against the ZQ resistor | 592 to 616 | 1424 |
+| 3 | ZQ pull-up | LMS on pu_code against a pull-down replica | 592 to 612 | 1424 |
 | 4 | strobe sweep | coarse pass, fine passes, middle of the window | 658 to 995 | 2628 |
 | 5 | word alignment | marker request, slip, first PRBS word | 26 to 32 | 64 |
 | 6 | threshold | slicer parity, upper and lower tracks of both slicers | 1793 to 1802 | 3600 |
@@ -50,11 +50,13 @@ The top module's ports and the register map are tabled in the project's README.
 | 9 | idle | lane in idle, or entering it | | |
 | 10 | idle exit | settle wait, read path restart, word alignment | 25 with a wait of 8 | wait + 64 |
 
-The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3204 to 3509 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step.
+The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3948 to 4277 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step, but `trained` will not rise after it (see Flags and trained).
 
 ### ZQ
 
-Each step loads its code into the counter and strobes the comparator every 4 word clocks. A decision passes two synchroniser flops and is used 5 clocks after its strobe, so one update is always in flight and the loop's limit cycle spans about four codes around the target; the window average removes it. zq_cmp = 1 moves pd_code up and pu_code down. After the first reversal of direction 16 updates are skipped, then 32 updates are summed and the rounded mean is stored. A stored code of 0 or 31, or the counter at 0 or 31 when the step times out, sets the step's trim-end fault.
+Each step loads its code into the counter and strobes the comparator every 4 word clocks. A decision passes two synchroniser flops and is used 5 clocks after its strobe, so one update is always in flight and the loop's limit cycle spans about four codes around the target. zq_cmp = 1 moves pd_code up and pu_code down. The code moves on every decision until the first reversal of direction and for the 16 updates after it. Then 128 updates are summed and the rounded mean is stored. In this window the code moves only once two more decisions of one sign than of the other have come in, which keeps the limit cycle and a quarter of flipped decisions from pulling the mean off by more than a code (the count over 100 seeds is in the page "ZQ training with flipped decisions"). The time-out allows a walk from the reset code to an end of the trim at half speed, then the skip and the window, twice: 2 x 4 x (32 + 16 + 128 + 2) = 1424 word clocks.
+
+The step's trim-end fault is set when the counter reaches 0 or 31 inside the window, when the stored code is 0 or 31, or when the counter stands at 0 or 31 as the step times out. A code at an end of its trim inside the window means that the comparator asked for a code beyond the trim, as it does when the ZQ resistor opens during the step, and the mean of such a window is not a trained code.
 
 ### Strobe sweep
 
@@ -70,7 +72,13 @@ The checker freewheels from the alignment. We first find which word bits slicer_
 
 ### Re-centre and check
 
-The fine settings within 4 codes of the chosen one, inside its coarse value, are measured against the freewheeling stream, so a setting past a bit boundary fails. The chosen setting moves to the middle of the passing run around it, or stays (with the re-centre fault) if it fails itself, and the word alignment runs again. The check step then waits for a word equal to the word sent and raises `trained`.
+The fine settings within 4 codes of the chosen one, inside its coarse value, are measured against the freewheeling stream, so a setting past a bit boundary fails. The chosen setting moves to the middle of the passing run around it, or stays (with the re-centre fault) if it fails itself, and the word alignment runs again. The check step then waits for a word equal to the word sent and raises `trained` if no flag is set.
+
+## Flags and trained
+
+`trained` rises at the end of the check step, of an idle exit or of a return from a write, and only when no flag has been raised since the last start. A step that times out or ends at an end of its trim lets the sequencer go on with the next steps, so that every code and flag can be read afterwards, but the lane never reports itself trained on those codes. For example, with the ZQ resistor open the pull-down step times out with pd_code at 0, the other steps run and the check finds an error-free word, yet `trained` stays low and the cold training register reads 0xFFFF.
+
+The sequencer keeps its own record of the flags for this, because software can clear the flag registers at any time by writing ones. The record also takes a flag pulse that has not reached the registers yet, so a flag raised in the clock of the check still keeps `trained` low. Only a start clears the record. A flag raised during an idle exit or a return from a write therefore holds `trained` low until the next training.
 
 ## Read, write and the strobe gate
 
