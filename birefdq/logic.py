@@ -53,6 +53,7 @@ LANE_SETTLE_WCLK = 8
 FLIP_FRACTION = 0.25
 FLIP_SEED = 7
 SKEWED_OFFSETS_MV = {"r": -30.0, "f": 20.0}
+ZQ_OPEN_IN_WINDOW = 28
 
 # the bench DRAM's strobe against the controller's termination
 READ_DELAY_WORDS = 4
@@ -379,8 +380,9 @@ def _sources():
 
 
 def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=None, idle_exit=False, flip=0.0,
-          seed=1, lane_settle_wclk=None, noise_rms_v=0.0, stuck=None, zq_open=False, dram_boundary=0,
-          div2_phases=None, slip_at_coarse=None, observe_wclk=64, idle_wclk=32, max_wclk=12000, write_wclk=0):
+          seed=1, lane_settle_wclk=None, noise_rms_v=0.0, stuck=None, zq_open=False, zq_open_after=0,
+          dram_boundary=0, div2_phases=None, slip_at_coarse=None, observe_wclk=64, idle_wclk=32, max_wclk=12000,
+          write_wclk=0):
     """Runs dq_logic in Icarus on the model and returns what it trained.
 
     steps are enabled through the control register (rx stands for the strobe
@@ -388,7 +390,8 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
     the registers first, and idle_settle_wclk goes to the idle-exit settling
     register. The lane returns unsettled decisions for lane_settle_wclk word
     clocks after its ladder, termination and strobe receiver come on (the
-    register value unless given). With write_wclk the lane then writes for
+    register value unless given). With zq_open the ZQ resistor opens after
+    zq_open_after pull-down decisions. With write_wclk the lane then writes for
     that many word clocks and returns to reads, ahead of any idle exit. One
     simulation runs in folder, and an error of the simulator or of the model
     input raises.
@@ -416,7 +419,8 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
     case = {"model_inputs": inputs, "lane": bool(needs_lane or idle_exit), "enables": enables, "writes": writes,
             "idle_settle_wclk": settle, "lane_settle_wclk": settle if lane_settle_wclk is None else lane_settle_wclk,
             "idle_exit": bool(idle_exit), "flip": float(flip), "seed": int(seed), "noise_rms_v": float(noise_rms_v),
-            "stuck": stuck, "zq_open": bool(zq_open), "dram_boundary": int(dram_boundary),
+            "stuck": stuck, "zq_open": bool(zq_open), "zq_open_after": int(zq_open_after),
+            "dram_boundary": int(dram_boundary),
             "div2_phases": list(div2_phases or []), "slip_at_coarse": slip_at_coarse,
             "observe_wclk": int(observe_wclk), "idle_wclk": int(idle_wclk), "max_wclk": int(max_wclk),
             "write_wclk": int(write_wclk)}
@@ -501,6 +505,34 @@ def judge_zq_open(result):
     _check(misses, "zq_pd:trim_end" in result["flags"], "no flag for a pull-down code at the end of its trim")
     _check(misses, result["codes"]["pd_code"] == 0, f"pd_code {result['codes']['pd_code']}, expected 0")
     _check(misses, result["registers"]["status"] & 0x3 == 0, "still busy or trained")
+    return misses
+
+
+def _flagged_training(misses, result, wanted, unwanted=()):
+    """A training that goes through every step yet must end untrained with the wanted flags."""
+    for name in wanted:
+        _check(misses, name in result["flags"], f"no {name} flag")
+    for name in unwanted:
+        _check(misses, name not in result["flags"], f"{name} flag")
+    _check(misses, "check" in result["steps_wclk"], "the training stopped before the check step")
+    _check(misses, result["trained_wclk"] == 0, f"trained high for {result['trained_wclk']} word clocks")
+    _check(misses, result["registers"]["cold_wclk"] == NO_COUNT,
+           f"an error-free word counted after {result['registers']['cold_wclk']} word clocks")
+    _check(misses, result["registers"]["status"] & 0x3 == 0, "still busy or trained")
+
+
+def judge_zq_open_every_step(result):
+    # every decision asks for a lower code, so the step never reverses, times out and leaves pd_code at 0
+    misses = list(result["failures"])
+    _flagged_training(misses, result, ("zq_pd:timeout", "zq_pd:trim_end"))
+    _check(misses, result["codes"]["pd_code"] == 0, f"pd_code {result['codes']['pd_code']}, expected 0")
+    return misses
+
+
+def judge_zq_open_in_window(result):
+    # once open, every decision asks for a lower code, so the counter walks to 0 inside the window
+    misses = list(result["failures"])
+    _flagged_training(misses, result, ("zq_pd:trim_end",), ("zq_pd:timeout",))
     return misses
 
 
@@ -600,6 +632,15 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
     zq_open = run("zq_open", steps=("zq_pd",), zq_open=True)
     case("zq_open", judge_zq_open(zq_open))
     figures["zq_open_flagged"] = int("zq_pd:timeout" in zq_open["flags"] and zq_open["flag"])
+
+    # The pull-up step then trains at whatever pd_code the open resistor
+    # left, so these cases need pull-up tables far from the typical code.
+    for name, judge, opened_after in (("zq_open_every_step", judge_zq_open_every_step, 0),
+                                      ("zq_open_in_window", judge_zq_open_in_window, ZQ_OPEN_IN_WINDOW)):
+        try:
+            case(name, judge(run(name, zq_open=True, zq_open_after=opened_after)))
+        except ModelInputError as error:
+            case(name, [f"cannot run: {error}"])
 
     flipped = run("flipped", flip=FLIP_FRACTION, seed=FLIP_SEED)
     case("flipped_decisions", judge_training(model, flipped))

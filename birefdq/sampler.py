@@ -94,7 +94,7 @@ class ReadLane:
     every decision.
     """
 
-    def __init__(self, model, dram, noise_rms_v=0.0, seed=1, stuck=None, zq_open=False):
+    def __init__(self, model, dram, noise_rms_v=0.0, seed=1, stuck=None, zq_open=False, zq_open_after=0):
         if isinstance(model, dict):
             model = LinkModel.from_dict(model)
         if not isinstance(model, LinkModel):
@@ -107,7 +107,7 @@ class ReadLane:
         self.dram = dram
         self.noise_rms_v = float(noise_rms_v)
         self.stuck = stuck
-        self.comparator = Comparator(model, zq_open)
+        self.comparator = Comparator(model, zq_open, zq_open_after)
         self.rng = np.random.default_rng(seed)
         self.unsettled_rng = np.random.default_rng(seed + 1000)
         if len(model.crosstalk) > len(AGGRESSOR_SEEDS):
@@ -223,21 +223,27 @@ class Comparator:
     resistance, so pd_code must count up and pu_code down. The tables hold
     the decision that asks for a higher code as their sense, so the pull-down
     step gives sense-equal decisions as 1 and the pull-up step gives them as 0.
+    With zq_open the ZQ resistor opens after open_after pull-down decisions.
     """
 
-    def __init__(self, tables, zq_open=False):
+    def __init__(self, tables, zq_open=False, open_after=0):
+        if int(open_after) != open_after or open_after < 0:
+            raise ValueError(f"open_after must be a count of decisions, not {open_after!r}")
         self.tables = tables
         self.zq_open = bool(zq_open)
+        self.open_after = int(open_after)
+        self.pull_down_decisions = 0
 
     def decide(self, select_pu, pd_code, pu_code):
         for name, code in (("pd_code", pd_code), ("pu_code", pu_code)):
             if not 0 <= code < ZQ_CODES:
                 raise ValueError(f"{name} {code} out of range")
         if not select_pu:
+            self.pull_down_decisions += 1
             # With the ZQ resistor open the replica pulls the pin to ground at
             # every code, which reads as a pull-down far below 240 ohm, so the
             # comparator answers 0 and asks for ever lower codes.
-            if self.zq_open:
+            if self.zq_open and self.pull_down_decisions > self.open_after:
                 return 0
             return int(self.tables.zq_decision("pd", pd_code, pu_code) == self.tables.zq_sense["pd"])
         return int(self.tables.zq_decision("pu", pd_code, pu_code) != self.tables.zq_sense["pu"])

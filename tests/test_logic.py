@@ -190,6 +190,28 @@ def test_judge_of_a_dead_lane():
     assert logic.judge_dead_lane(result)
 
 
+def flagged_run(flags, pd_code=0, trained_wclk=0, cold_wclk=logic.NO_COUNT, steps=("zq_pd", "zq_pu", "check")):
+    return {"failures": [], "flags": list(flags), "codes": {"pd_code": pd_code}, "trained_wclk": trained_wclk,
+            "steps_wclk": {step: 10 for step in steps}, "registers": {"cold_wclk": cold_wclk, "status": 0}}
+
+
+def test_judge_of_an_open_zq_resistor_with_every_step():
+    flags = ["zq_pd:timeout", "zq_pd:trim_end"]
+    assert logic.judge_zq_open_every_step(flagged_run(flags)) == []
+    for run, text in ((flagged_run(flags[:1]), "no zq_pd:trim_end"), (flagged_run(flags, pd_code=1), "pd_code 1"),
+                      (flagged_run(flags, trained_wclk=67), "trained high for 67"),
+                      (flagged_run(flags, cold_wclk=3604), "after 3604"),
+                      (flagged_run(flags, steps=("zq_pd", "zq_pu")), "before the check")):
+        misses = logic.judge_zq_open_every_step(run)
+        assert len(misses) == 1 and text in misses[0]
+
+
+def test_judge_of_a_zq_resistor_opening_in_the_window():
+    assert logic.judge_zq_open_in_window(flagged_run(["zq_pd:trim_end"], pd_code=4)) == []
+    assert logic.judge_zq_open_in_window(flagged_run([], pd_code=4)) == ["no zq_pd:trim_end flag"]
+    assert logic.judge_zq_open_in_window(flagged_run(["zq_pd:timeout", "zq_pd:trim_end"])) == ["zq_pd:timeout flag"]
+
+
 def test_nearest_coarse_step():
     assert [logic.nearest_coarse_step(setting) for setting in (0, 47, 49, 64, 127)] == [1, 1, 2, 2, 3]
 

@@ -148,6 +148,18 @@ def test_open_zq_resistor_asks_for_lower_pull_down_codes():
     assert lane.zq(True, 16, 25) == 1
 
 
+def test_zq_resistor_opens_after_a_count_of_pull_down_decisions():
+    lane, _ = running_lane(zq_open=True, zq_open_after=3)
+    # pull-up decisions do not count, and code 10 asks for a higher code until the resistor opens
+    assert [lane.zq(False, 10, 16) for _ in range(2)] + [lane.zq(True, 16, 25)] == [1, 1, 1]
+    assert [lane.zq(False, 10, 16) for _ in range(3)] == [1, 0, 0]
+    closed, _ = running_lane(zq_open=False, zq_open_after=1)
+    assert [closed.zq(False, 10, 16) for _ in range(3)] == [1, 1, 1]
+    for count in (-1, 2.5):
+        with pytest.raises(ValueError):
+            Comparator(ZqTables(flat_model()["zq"]), True, count)
+
+
 def test_missing_pull_up_table_names_the_code():
     lane, _ = running_lane()
     with pytest.raises(ModelInputError, match="pd_code 5"):

@@ -59,6 +59,7 @@ class Environment:
         self.counts = {"comparator": 0, "comparator_flipped": 0, "slicer_training": 0, "slicer_flipped": 0}
         self.track_sums = []
         self.last_tick = 0
+        self.trained_wclk = 0
 
         seed = int(case["seed"])
         self.dram = BenchDram(case["dram_boundary"])
@@ -66,12 +67,14 @@ class Environment:
         self.gate = logic.StepTrace()
         if case["lane"]:
             model = LinkModel.from_dict(case["model_inputs"])
-            self.lane = ReadLane(model, self.dram, case["noise_rms_v"], seed, case["stuck"], case["zq_open"])
+            self.lane = ReadLane(model, self.dram, case["noise_rms_v"], seed, case["stuck"], case["zq_open"],
+                                 case["zq_open_after"])
             self.comparator = self.lane.comparator
             reach = max(self.lane.reach(setting) for setting in range(0, logic.SETTINGS))
         else:
             self.lane = None
-            self.comparator = Comparator(ZqTables(case["model_inputs"]["zq"]), case["zq_open"])
+            self.comparator = Comparator(ZqTables(case["model_inputs"]["zq"]), case["zq_open"],
+                                         case["zq_open_after"])
             reach = 0
         # a nibble holds edges whose every bit the DRAM sent before the nibble is driven
         self.lag = 2 * ((6 + reach + 1) // 2)
@@ -104,6 +107,7 @@ class Environment:
             return
         self.requests_at.append(now)
         self.requests.append(state["marker_req"])
+        self.trained_wclk += state["trained"]
         self.bursts.record(now, state["odt"])
         self.gate.record(now - WCLK_PS // 2, state["rx_clk_en"])
 
@@ -374,6 +378,7 @@ class Environment:
         result["selects"] = {name.format(slicer): self.value(name.format(slicer))
                              for slicer in ("r", "f") for name in SELECTS}
         result["trained"] = bool(self.state["trained"])
+        result["trained_wclk"] = self.trained_wclk
         result["flag"] = bool(self.state["flag"])
         result["steps_wclk"] = step_clocks(self.steps, self.clock_index)
         result["sweep_setting"] = self.sweep_setting

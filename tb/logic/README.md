@@ -13,7 +13,7 @@ All clocks come from one time base with a unit interval of 833 ps, so the word c
 | strobe gate | rx_clk_en, which drives dqs_rx's gate, must be low over every parked word and high from one unit interval before the first strobe edge of every burst to that edge. Each miss fails the case. |
 | rx_nibble | Driven on the falling edge of rx_clk with four consecutive decisions, rx_nibble[0] earliest and always from slicer_r. Slicer_r decides on even edges and slicer_f on odd ones, each at its own sampling instant for the current coarse and fine code, against the tap decoded from its one-hot selects and its own offset. The nibble trails the strobe by enough edges that every bit it depends on has left the DRAM. |
 | selects | Checked every word clock: nothing selected, or exactly tap k with bank k / 8, with exact complements, and a new code only after a clock with nothing selected. A violation fails the case. |
-| zq_cmp | Noise from each zq_strobe rising edge, then the model's decision for the pull-down step or the pull-up step at the current pd_code, valid two word clocks after the strobe. |
+| zq_cmp | Noise from each zq_strobe rising edge, then the model's decision for the pull-down step or the pull-up step at the current pd_code, valid two word clocks after the strobe. An open ZQ resistor answers 0 to every pull-down decision, from the start or after a given count of pull-down decisions. |
 | bench DRAM | PRBS7 from seed 0x7F, the marker word 0x01 two words after it sees marker_req high, and PRBS7 from 0x7F again on the first word after marker_req falls. Its word boundary is set by the case. The two neighbours send PRBS7 from their own seeds. |
 | settling | After the ladder, termination and strobe receiver come on, decisions are drawn from a fixed-seed generator until the case's settling time has passed, and also while the termination is off. |
 | track sums | When the threshold step ends, the sequencer's four track sums are read from inside the logic and written into the trace as rows of their own (register sum_r_upper and so on). |
@@ -23,13 +23,15 @@ A read word counts as error-free only if it equals a word the DRAM sent at most 
 
 ## Cases
 
-`make logic` runs every case on the committed model parameters and prints `failures`, `passed`, `zq_open_flagged`, `flipped_cold_training_wclk`, `cold_training_wclk`, `idle_exit_wclk`, `strobe_bursts` (bursts in the strobe_gate case), `gate_misses` (over every run of every case) and `gate_lead_min_ui` (the shortest time from the gate opening to the first strobe edge of a burst over every run, in unit intervals). Each case runs in its own folder under `runs/logic` (or `$SIGNOFF_DIR/logic`), which keeps `result.json`, the trace, the words read and the words sent.
+`make logic` runs every case on the committed model parameters and prints `failures`, `passed`, `zq_open_flagged`, `flipped_cold_training_wclk`, `cold_training_wclk`, `idle_exit_wclk`, `strobe_bursts` (bursts in the strobe_gate case), `gate_misses` (over every run of every case) and `gate_lead_min_ui` (the shortest time from the gate opening to the first strobe edge of a burst over every run, in unit intervals). Both zq_open cases with every step train the pull-up at whatever pd_code the open resistor left, so they need the model's pull-up tables at those codes, and a case that finds none fails with "cannot run". Each case runs in its own folder under `runs/logic` (or `$SIGNOFF_DIR/logic`), which keeps `result.json`, the trace, the words read and the words sent.
 
 | Case | Run | Pass when |
 |---|---|---|
 | cold_training | every step from reset, 2 mV of noise | No flag and no environment failure. pd_code lies within one code of a 40 ohm pull-down, and pu_code within one code of a 40 ohm pull-up and 60 ohm termination. Each slicer's tap voltage plus its offset lies within 15 mV of the eye centre at its sampling instant, and both instants lie at least 0.2 UI inside the model's open eye. Every word read while trained equals the word sent, and the first error-free word comes within 8192 word clocks of reset. |
 | idle_exit | idle entry and exit after cold_training, 8 word clocks of settling | first error-free word within 128 word clocks of the exit, and every word right afterwards |
 | zq_open | ZQ pull-down step with the ZQ resistor open | pull-down time-out, pd_code at 0 with its end-of-trim flag |
+| zq_open_every_step | every step from reset with the ZQ resistor open | zq_pd:timeout and zq_pd:trim_end (every decision asks for a lower code, so the step never reverses and times out at code 0), pd_code 0, the training goes on through the check step, `trained` never high, cold_wclk 0xFFFF |
+| zq_open_in_window | every step, the ZQ resistor opening after 28 pull-down decisions, inside the averaging window | zq_pd:trim_end without zq_pd:timeout (the counter walks to 0 inside the window and the window still ends), through the check step, `trained` never high, cold_wclk 0xFFFF |
 | flipped_decisions | as cold_training with 25 % of training decisions flipped | as cold_training |
 | slicer_offsets | receive training from the cold ZQ codes with slicer offsets of -30 mV (slicer_r) and +20 mV (slicer_f) | as cold_training, on the model with those offsets |
 | dead_lane | every step, all decisions 0 | never trained, no error-free word counted, a flag raised |
