@@ -91,3 +91,9 @@ crossed: install
 	  status=$$?; mkdir -p $$out; mv $$out.log $$out/sim.log; mv $$out.cpu $$out/cpu; echo $$status > $$out/status; \
 	done; done
 	$(PYTHON) -m birefdq.corners --benches "$(CROSSED_BENCHES)" --corners "$(CROSSED_CORNERS)" build/signoff
+
+.PHONY: zq-flips
+
+# the logic's ZQ steps on the committed typical tables over flip seeds 1 to 100, outside CI (doc/zq_flips.rst)
+zq-flips: install
+	$(PYTHON) -m birefdq.zq_flips --jobs 2
