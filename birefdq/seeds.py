@@ -145,6 +145,14 @@ def one_run(inputs, folder, codes, seed, noise_rms_v, lengths):
             "tracks": means, "cpu_s": cpu}
 
 
+def work_folder(folder, name):
+    """The work folder asked for, or name under the run folder."""
+    if folder:
+        return Path(folder)
+    from .spice import run_folder
+    return run_folder(name)
+
+
 def worker_command(model_path, folder, codes, seed, noise_rms_v):
     return [sys.executable, "-m", "birefdq.seeds", "--seed", str(seed), "--codes", json.dumps(codes),
             "--noise", repr(noise_rms_v), "--folder", str(folder), str(model_path)]
@@ -355,11 +363,7 @@ def main(argv=None):
         if not 1 <= arguments.jobs <= JOBS:
             raise SeedRunError(f"--jobs must lie in 1..{JOBS}")
         model = LinkModel.from_dict(inputs)
-        if arguments.folder:
-            base = Path(arguments.folder)
-        else:
-            from .spice import run_folder
-            base = run_folder("seeds")
+        base = work_folder(arguments.folder, "seeds")
         started = time.time()
         codes = cold_codes(inputs, base / "cold", arguments.noise)
         print(f"# held codes from the cold training at seed {COLD_SEED}: {codes}", flush=True)

@@ -185,11 +185,7 @@ def main(argv=None):
         if not 1 <= arguments.jobs <= JOBS:
             raise ZqFlipsError(f"--jobs must lie in 1..{JOBS}")
         model = LinkModel.from_dict(inputs)
-        if arguments.folder:
-            base = Path(arguments.folder)
-        else:
-            from .spice import run_folder
-            base = run_folder("zq_flips")
+        base = seeds.work_folder(arguments.folder, "zq_flips")
         model_path = Path(arguments.model).resolve()
         tasks = [(base / f"seed_{seed:03d}", worker_command(model_path, base / f"seed_{seed:03d}", seed))
                  for seed in range(FIRST_SEED, LAST_SEED + 1)]
