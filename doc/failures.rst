@@ -308,3 +308,9 @@ Taps run too short at the cold slow corner
 
 Cheaper walks in the mismatch bench
    Gear at reltol 1e-3 (the model's walk setting), trapezoidal integration at 5e-4 and gear at 3e-4 were run at four samples against the mismatch bench's trapezoidal 3e-4. The first two moved walked offsets by 3.0 and 4.5 mV and trips by 1.5 and 1.1 mV, and gear at 3e-4 cost more. Against trapezoidal 1e-4 the kept setting is itself up to 0.75 mV off in the trip at one sample, and slicer_r's offset at 1.1 V moves by several bisection steps with every setting where it is large (11 to 25 mV). The walks keep their setting.
+
+Trained on a flagged ZQ code
+   With the ZQ resistor open the pull-down step timed out at pd_code 0 with its flags, yet the sequencer ran on and raised `trained` after the check step. With the resistor opening inside the averaging window the counter walked to 0, the window's mean was stored and nothing was flagged. The step now flags a counter that reaches an end of its trim inside the window, and the sequencer keeps its own record of every flag since the start, so `trained` stays low after any of them.
+
+ZQ mean moved by flipped decisions
+   A window of 32 updates, with the code moving on every decision, left a stored code more than one code from the model's answer on some flip seeds with a quarter of the decisions flipped. The window is now 128 updates, in which the code moves only after two more decisions of one sign than of the other, and none of seeds 1 to 100 was more than one code off on the typical tables (ZQ training with flipped decisions). Each step grew from about 220 to about 600 word clocks.
