@@ -313,4 +313,4 @@ Trained on a flagged ZQ code
    With the ZQ resistor open the pull-down step timed out at pd_code 0 with its flags, yet the sequencer ran on and raised `trained` after the check step. With the resistor opening inside the averaging window the counter walked to 0, the window's mean was stored and nothing was flagged. The step now flags a counter that reaches an end of its trim inside the window, and the sequencer keeps its own record of every flag since the start, so `trained` stays low after any of them.
 
 ZQ mean moved by flipped decisions
-   A window of 32 updates, with the code moving on every decision, left a stored code more than one code from the model's answer on some flip seeds with a quarter of the decisions flipped. The window is now 128 updates, in which the code moves only after two more decisions of one sign than of the other, and none of seeds 1 to 100 was more than one code off on the typical tables (ZQ training with flipped decisions). Each step grew from about 220 to about 600 word clocks.
+   A window of 32 updates, with the code moving on every decision, left a stored code more than one code from the model's answer with a quarter of the decisions flipped. The ZQ flips command run on the logic of commit 8997577 (typical tables, flip seeds 1 to 100) found 13 of the 99 seeds it could judge more than one code off, and seed 97 ended on a pd_code without a pull-up table. The window is now 128 updates, in which the code moves only after two more decisions of one sign than of the other, and none of the 100 seeds was more than one code off (ZQ training with flipped decisions). Each step grew from 208 to 228 word clocks to 592 to 612.
