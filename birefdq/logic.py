@@ -398,6 +398,7 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
 
     The result holds the final codes (pd_code, pu_code, tap_r, tap_f,
     setting, slip), the selects as driven, the flags by name, steps_wclk,
+    trained_wclk (word clocks with trained high over the whole run),
     cold_training_wclk (reset to first error-free word), idle_exit_wclk,
     failures the environment saw (select or unknown-output violations) and
     the path of the trace (counter, register served and flags against word
