@@ -166,13 +166,13 @@ module seq (
     // flipped. ZQ allows a walk from the reset code to an end of the trim at
     // half speed. The alignment (two trips through the DRAM's marker latency
     // and the read pipeline) and threshold lengths were measured on the
-    // behavioural bench, 31 and 1802 clocks.
+    // behavioural bench, 31 and 1804 clocks.
     localparam int SETTING_WCLK       = SETTING_SETTLE + SETTING_WORDS + 5;
     localparam int ZQ_TIMEOUT         = 2 * ZQ_STROBE_WCLK * (2 * ZQ_WALK + ZQ_SKIP + ZQ_WINDOW + 2);
     localparam int SWEEP_TIMEOUT      = 2 * (SWEEP_SETTINGS * SETTING_WCLK + 12 * GATE_WCLK);
     localparam int ALIGN_WCLK         = 32;
     localparam int ALIGN_TIMEOUT      = 2 * ALIGN_WCLK;
-    localparam int THRESHOLD_TIMEOUT  = 3600;
+    localparam int THRESHOLD_TIMEOUT  = 3608;
     localparam int RECENTRE_TIMEOUT   = 2 * ((2 * RECENTRE_SPAN + 1) * SETTING_WCLK + ALIGN_WCLK);
     localparam int CHECK_TIMEOUT      = 32;
     localparam int EXIT_MARGIN        = 64;
@@ -360,6 +360,15 @@ module seq (
     logic [2:0]  vote_f;
     logic        move_r;
     logic        move_f;
+    logic        search_valid;
+    logic        search_lower;
+    logic        search_r;
+    logic        search_r_bit;
+    logic        search_f;
+    logic        search_f_bit;
+    logic        sum_add;
+    logic        sum_add_f;
+    logic        sum_add_lower;
 
     // re-centre
     logic [6:0]  recentre_centre;
@@ -551,10 +560,14 @@ module seq (
 
     assign done_r    = track_r_count == 9'(TRACK_SKIP + TRACK_WINDOW);
     assign done_f    = track_f_count == 9'(TRACK_SKIP + TRACK_WINDOW);
-    assign now_r     = found_r || pending_r;
-    assign now_r_bit = found_r ? rd_word[position_r] : pending_r_bit;
-    assign now_f     = found_f || pending_f;
-    assign now_f_bit = found_f ? rd_word[position_f] : pending_f_bit;
+    // The search of each word is registered with its track and bits, and the
+    // served slicer is chosen from that copy one clock later. Serving from the
+    // live word while stepping with the copy would move one slicer's tap on the
+    // other's decision.
+    assign now_r     = search_r || pending_r;
+    assign now_r_bit = search_r ? search_r_bit : pending_r_bit;
+    assign now_f     = search_f || pending_f;
+    assign now_f_bit = search_f ? search_f_bit : pending_f_bit;
 
     // In the averaging window a tap moves only when four more decisions of
     // one sign than of the other have come in. A tap that moved on every
@@ -568,7 +581,7 @@ module seq (
     always_comb begin
         serve_r = 1'b0;
         serve_f = 1'b0;
-        if (state == S_TH_TRACK && rd_valid) begin
+        if (state == S_TH_TRACK && search_valid) begin
             if (!turn_f && now_r && !done_r)
                 serve_r = 1'b1;
             else if (turn_f && now_f && !done_f)
@@ -580,19 +593,20 @@ module seq (
         end
     end
 
-    // Rounded midpoint of the two track means: (sum + 384) / 768 by a
-    // multiply and shift, exact over the whole range of the sums.
+    // Rounded midpoint of the two track means, (sum + 384) / 768, as a divide
+    // by 256 and then by 3 (times 171, over 512). Both steps floor, and the
+    // result is exact over the whole range of the sums.
     always_comb begin
         logic [16:0] total_r;
         logic [16:0] total_f;
-        logic [33:0] product_r;
-        logic [33:0] product_f;
+        logic [15:0] product_r;
+        logic [15:0] product_f;
         total_r    = 17'(sum_r_upper) + 17'(sum_r_lower) + 17'(TRACK_WINDOW);
         total_f    = 17'(sum_f_upper) + 17'(sum_f_lower) + 17'(TRACK_WINDOW);
-        product_r  = 34'(total_r) * 34'd87382;
-        product_f  = 34'(total_f) * 34'd87382;
-        midpoint_r = 6'(product_r >> 26);
-        midpoint_f = 6'(product_f >> 26);
+        product_r  = 16'(total_r[16:8]) * 16'd171;
+        product_f  = 16'(total_f[16:8]) * 16'd171;
+        midpoint_r = 6'(product_r >> 9);
+        midpoint_f = 6'(product_f >> 9);
     end
 
     // re-centre choice: the passing run around the centre, then its middle
@@ -748,6 +762,15 @@ module seq (
             pending_f_bit       <= 1'b0;
             vote_r              <= '0;
             vote_f              <= '0;
+            search_valid        <= 1'b0;
+            search_lower        <= 1'b0;
+            search_r            <= 1'b0;
+            search_r_bit        <= 1'b0;
+            search_f            <= 1'b0;
+            search_f_bit        <= 1'b0;
+            sum_add             <= 1'b0;
+            sum_add_f           <= 1'b0;
+            sum_add_lower       <= 1'b0;
             track_r_count       <= '0;
             track_f_count       <= '0;
             sum_r_upper         <= '0;
@@ -770,11 +793,30 @@ module seq (
             write_setting <= 1'b0;
             write_slip    <= 1'b0;
             store_pending <= 1'b0;
+            sum_add       <= 1'b0;
             zq_strobe     <= zq_strobe_next;
             zq_rose       <= {zq_rose[3:0], zq_strobe_next && !zq_strobe};
 
             if (rd_valid)
                 previous_expected <= lock_expected[7];
+
+            // threshold search, registered
+            search_valid <= state == S_TH_TRACK && rd_valid;
+            search_lower <= level_lower;
+            search_r     <= found_r;
+            search_r_bit <= rd_word[position_r];
+            search_f     <= found_f;
+            search_f_bit <= rd_word[position_f];
+
+            // level sums from the counter as stepped
+            if (sum_add) begin
+                case ({sum_add_f, sum_add_lower})
+                    2'b00: sum_r_upper <= sum_r_upper + 15'(counter_value);
+                    2'b01: sum_r_lower <= sum_r_lower + 15'(counter_value);
+                    2'b10: sum_f_upper <= sum_f_upper + 15'(counter_value);
+                    default: sum_f_lower <= sum_f_lower + 15'(counter_value);
+                endcase
+            end
 
             if (busy)
                 step_clock <= step_clock + 16'd1;
@@ -1194,7 +1236,7 @@ module seq (
                     end
 
                     S_TH_TRACK: begin
-                        if (rd_valid) begin
+                        if (search_valid) begin
                             turn_f <= !turn_f;
                             pending_r     <= now_r && !serve_r;
                             pending_r_bit <= now_r_bit;
@@ -1203,21 +1245,19 @@ module seq (
                             if (serve_r) begin
                                 track_r_count <= track_r_count + 9'd1;
                                 if (track_r_count >= 9'(TRACK_SKIP)) begin
-                                    vote_r <= move_r ? 3'd0 : vote_r + (now_r_bit ? 3'd1 : 3'd7);
-                                    if (level_lower)
-                                        sum_r_lower <= sum_r_lower + 15'(counter_next);
-                                    else
-                                        sum_r_upper <= sum_r_upper + 15'(counter_next);
+                                    vote_r        <= move_r ? 3'd0 : vote_r + (now_r_bit ? 3'd1 : 3'd7);
+                                    sum_add       <= 1'b1;
+                                    sum_add_f     <= 1'b0;
+                                    sum_add_lower <= search_lower;
                                 end
                             end
                             if (serve_f) begin
                                 track_f_count <= track_f_count + 9'd1;
                                 if (track_f_count >= 9'(TRACK_SKIP)) begin
-                                    vote_f <= move_f ? 3'd0 : vote_f + (now_f_bit ? 3'd1 : 3'd7);
-                                    if (level_lower)
-                                        sum_f_lower <= sum_f_lower + 15'(counter_next);
-                                    else
-                                        sum_f_upper <= sum_f_upper + 15'(counter_next);
+                                    vote_f        <= move_f ? 3'd0 : vote_f + (now_f_bit ? 3'd1 : 3'd7);
+                                    sum_add       <= 1'b1;
+                                    sum_add_f     <= 1'b1;
+                                    sum_add_lower <= search_lower;
                                 end
                             end
                             if ((done_r || (serve_r && track_r_count == 9'(TRACK_SKIP + TRACK_WINDOW - 1)))

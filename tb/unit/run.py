@@ -1,6 +1,7 @@
 """Runs the behavioural closed-loop cases of dq_logic in Icarus and checks each one."""
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -11,9 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent / "lane_tb.sv"
 
-# The bench's slicers see inner levels at codes 52 and 14 and offsets of +1.5
-# and -2 codes, so the taps belong near 34.5 and 31; its comparator turns at
-# pd_code 10.5 and pu_code 20.5.
+# The bench's slicers see inner levels at codes 52 and 14 and add offsets of
+# +1.5 and -2 codes to them, so the taps belong near 34.5 and 31; its
+# comparator turns at pd_code 10.5 and pu_code 20.5.
+UPPER_INNER = 52
+LOWER_INNER = 14
+LADDER_STEP_MV = 12.4
 TRAINED = {"trained": 1, "timeouts": 0, "faults": 0, "word_errors": 0, "select_failures": 0}
 CODES = {"tap_r": (34, 35), "tap_f": (30, 32), "pd_code": (10, 11), "pu_code": (20, 21)}
 SLOW = ["+path=1135", "+fine=25", "+coarse=700", "+fail_low=15", "+fail_high=15"]
@@ -35,6 +39,23 @@ CASES += [(f"idle_exit_phase_{phase}", [f"+div_phase={phase}", "+idle=40", "+idl
            {"trained_after_exit": 1, "word_errors_after_exit": 0, "timeouts_after_exit": 0,
             "faults_after_exit": 0, "idle_exit_wclk": (1, 64)})
           for phase in range(4)]
+
+
+def offset_case(offset_r_mv, offset_f_mv):
+    """Plusargs and tap ranges for slicer offsets in mV, positive when a slicer trips high.
+
+    A slicer that trips high is a negative offset added to the level in the bench.
+    """
+    plusargs, ranges = [], {}
+    for slicer, offset_mv in (("r", offset_r_mv), ("f", offset_f_mv)):
+        target = (UPPER_INNER + LOWER_INNER) / 2 - offset_mv / LADDER_STEP_MV
+        plusargs.append(f"+offset_{slicer}={round(-1000 * offset_mv / LADDER_STEP_MV)}")
+        ranges[f"tap_{slicer}"] = (math.ceil(target - 1), math.floor(target + 1))
+    return plusargs, ranges
+
+
+OFFSET_PLUSARGS, OFFSET_TAPS = offset_case(10, -10)
+CASES += [("offsets_10mv", OFFSET_PLUSARGS + ["+seed=8"], dict(TRAINED, **OFFSET_TAPS))]
 CASES += [("second_training", ["+again=1"], {"again_trained": 1, "again_timeouts": 0, "again_faults": 0,
                                              "again_tap_r": (34, 35), "again_tap_f": (30, 32)})]
 CASES += [("idle_exit_unsettled", ["+idle=40", "+idle_settle=8", "+invalid=400"],
