@@ -41,6 +41,21 @@ synth:
 	yosys -q -l $(SYNTH_DIR)/yosys.log -p 'read_slang $(sort $(wildcard $(RTL_DIR)/*.sv)) --top dq_logic; synth -top dq_logic; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; check -assert; tee -q -o $(SYNTH_DIR)/stat.txt stat'
 	@awk '/ cells$$/ {print "cells = " $$1; found = 1; exit} END {exit !found}' $(SYNTH_DIR)/stat.txt
 
+.PHONY: sta
+
+STA_DIR ?= build/sta
+LIBERTY_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# dq_logic on the kit's cells, timed by OpenSTA at the slow and fast Liberty with a 5 % derate; worst slack a clock and corner
+sta: install
+	rm -rf $(STA_DIR)
+	mkdir -p $(STA_DIR)
+	RTL_DIR=$(RTL_DIR) LIBERTY=$(LIBERTY_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib OUT_DIR=$(STA_DIR) \
+	  yosys -q -l $(STA_DIR)/yosys.log -c flow/synth.tcl > $(STA_DIR)/yosys.out 2>&1 || { tail -20 $(STA_DIR)/yosys.out; exit 1; }
+	LIB_DIR=$(LIBERTY_DIR) OUT_DIR=$(STA_DIR) SDC=flow/dq_logic.sdc sta -no_init -no_splash -exit flow/sta.tcl > $(STA_DIR)/sta.log 2>&1
+	@awk '/ cells$$/ {print "cells = " $$1; exit}' $(STA_DIR)/stat.txt
+	$(PYTHON) -m birefdq.sta $(STA_DIR)
+
 .PHONY: logic training-trace
 
 # logic bench: dq_logic in Icarus on the link model, every case, at the committed typical parameters

@@ -1,4 +1,4 @@
-"""Reset test and synthesis check of the logic, each shown to catch a planted bug."""
+"""Reset test, synthesis check and timing of the logic, each shown to catch a planted bug."""
 
 import re
 import shutil
@@ -72,6 +72,23 @@ Deliberate test bug: the counter's next value lacks a default, which infers a la
                  next_value = base + 6'd1;
 """
 
+WIDE_MIDPOINT = """\
+Deliberate test bug: the tap midpoint goes back to one wide multiply of the summed tracks, which misses the word clock at slow.
+--- a/rtl/seq.sv
++++ b/rtl/seq.sv
+@@ -603,8 +603,8 @@
+         logic [15:0] product_f;
+         total_r    = 17'(sum_r_upper) + 17'(sum_r_lower) + 17'(TRACK_WINDOW);
+         total_f    = 17'(sum_f_upper) + 17'(sum_f_lower) + 17'(TRACK_WINDOW);
+-        product_r  = 16'(total_r[16:8]) * 16'd171;
+-        product_f  = 16'(total_f[16:8]) * 16'd171;
++        product_r  = 16'(34'(total_r) * 34'd87382 >> 17);
++        product_f  = 16'(34'(total_f) * 34'd87382 >> 17);
+         midpoint_r = 6'(product_r >> 9);
+         midpoint_f = 6'(product_f >> 9);
+     end
+"""
+
 
 def planted_copy(tmp_path, patch_text):
     """Copy of rtl/ with a deliberate test bug applied."""
@@ -99,6 +116,15 @@ def figures(stdout):
     assert len(lines) == 5, stdout
     values = dict(re.fullmatch(r"(\w+) = (\d+)", line).groups() for line in lines)
     return {name: int(value) for name, value in values.items()}
+
+
+def run_sta(rtl, folder):
+    return subprocess.run(["make", "-s", "sta", f"RTL_DIR={rtl}", f"STA_DIR={folder}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def slacks(stdout):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (-?[\d.]+)$", stdout, re.M)}
 
 
 def run_synth(rtl, folder):
@@ -171,6 +197,25 @@ def test_synthesis_fails_on_a_latch(tmp_path):
     assert "cells =" not in result.stdout
 
 
+# timing on the kit's cells
+
+def test_sta_meets_setup_at_both_corners(tmp_path):
+    result = run_sta(ROOT / "rtl", tmp_path / "sta")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = slacks(result.stdout)
+    for clock in ("wclk", "tx_clk", "rx_clk"):
+        for corner in ("slow", "fast"):
+            assert found[f"{clock}_setup_{corner}"] >= 0
+            assert f"{clock}_hold_{corner}" in found
+
+
+def test_sta_fails_on_a_slow_midpoint(tmp_path):
+    result = run_sta(planted_copy(tmp_path, WIDE_MIDPOINT), tmp_path / "sta")
+    assert result.returncode != 0
+    assert slacks(result.stdout)["wclk_setup_slow"] < 0
+    assert "write_tap" in result.stderr
+
+
 # module known answers and a few closed-loop cases on the behavioural lane
 
 def test_modules_give_known_answers(tmp_path):
@@ -200,7 +245,7 @@ def test_modules_give_known_answers(tmp_path):
     assert values["serial_start"] >= 0 and values["serial_breaks"] == 0
 
 
-@pytest.mark.parametrize("case", ["cold", "dead_lane", "word_boundary_3", "idle_exit_phase_1"])
+@pytest.mark.parametrize("case", ["cold", "dead_lane", "word_boundary_3", "idle_exit_phase_1", "offsets_10mv"])
 def test_closed_loop_case(case):
     run = subprocess.run([sys.executable, str(ROOT / "tb" / "unit" / "run.py"), case], cwd=ROOT,
                          capture_output=True, text=True, timeout=300)
