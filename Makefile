@@ -70,9 +70,11 @@ training-trace: install
 
 .PHONY: seeds
 
+SEED_JOBS ?= 4
+
 # threshold training over 200 seeds of the logic bench's model, from held codes (doc/threshold_seeds.rst)
 seeds: install
-	$(PYTHON) -m birefdq.seeds --runs 200 --jobs 4 "$$($(PYTHON) -c 'from birefdq.logic import MODEL_PARAMETERS; print(MODEL_PARAMETERS)')"
+	$(PYTHON) -m birefdq.seeds --runs 200 --jobs $(SEED_JOBS) "$$($(PYTHON) -c 'from birefdq.logic import MODEL_PARAMETERS; print(MODEL_PARAMETERS)')"
 
 .PHONY: accuracy
 
