@@ -308,3 +308,12 @@ Taps run too short at the cold slow corner
 
 Cheaper walks in the mismatch bench
    Gear at reltol 1e-3 (the model's walk setting), trapezoidal integration at 5e-4 and gear at 3e-4 were run at four samples against the mismatch bench's trapezoidal 3e-4. The first two moved walked offsets by 3.0 and 4.5 mV and trips by 1.5 and 1.1 mV, and gear at 3e-4 cost more. Against trapezoidal 1e-4 the kept setting is itself up to 0.75 mV off in the trip at one sample, and slicer_r's offset at 1.1 V moves by several bisection steps with every setting where it is large (11 to 25 mV). The walks keep their setting.
+
+Word clock missed through the threshold search
+   An unplaced OpenSTA run of the synthesised logic at the slow Liberty with a 5 % derate missed the word clock by 3.54 ns at 378 endpoints, on the path from the read FIFO's pointer through the head word, the conditioned-bit search, the slicer choice and the counter into the 15-bit level sums. ``make sta`` on that rtl/, with ABC's buffering, gives -1.88 ns on the same path. The search is now registered together with its track and each slicer's bit, the served slicer is chosen from that copy, and the sums add the counter's registered value one clock after the step. The tracks have one more clock of loop delay, and the vote was run again over 200 model seeds (Threshold training over seeds).
+
+Tap midpoint as one wide multiply
+   With the search registered, the rounded midpoint became the worst word-clock path (-1.69 ns at slow), a three-input 17-bit sum times 87382 shifted by 26. It is now the sum divided by 256 and then by 3 (times 171, shifted by 9). Both steps floor, and the result equals (sum + 384) / 768 for every sum the tracks can reach.
+
+Tap selects on an unbuffered decode
+   In a trial synthesis with ABC's area mapping, the decode that clears the tap and bank selects drove 0.46 pF from one NOR gate with an 8.7 ns slew and missed the word clock by 2.8 ns. The ``make sta`` synthesis maps with a delay target and lets ABC buffer and size its nets, which the OpenROAD flow will do again after placement.

@@ -44,13 +44,13 @@ The top module's ports and the register map are tabled in the project's README.
 | 3 | ZQ pull-up | LMS on pu_code against a pull-down replica | 228 to 232 | 656 |
 | 4 | strobe sweep | coarse pass, fine passes, middle of the window | 658 to 995 | 2628 |
 | 5 | word alignment | marker request, slip, first PRBS word | 26 to 32 | 64 |
-| 6 | threshold | slicer parity, upper and lower tracks of both slicers | 1793 to 1802 | 3600 |
+| 6 | threshold | slicer parity, upper and lower tracks of both slicers | 1795 to 1804 | 3608 |
 | 7 | re-centre | nine fine settings, then word alignment again | 155 to 259 | 550 |
 | 8 | check | first word equal to the word sent | 3 | 32 |
 | 9 | idle | lane in idle, or entering it | | |
 | 10 | idle exit | settle wait, read path restart, word alignment | 25 with a wait of 8 | wait + 64 |
 
-The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3204 to 3509 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step.
+The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3206 to 3511 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step.
 
 ### ZQ
 
@@ -66,7 +66,11 @@ Both taps are set to 34. The coarse pass measures settings 0, 4, ..., 28, 31 of 
 
 ### Threshold
 
-The checker freewheels from the alignment. We first find which word bits slicer_r decides: its tap goes to 63 and slicer_f's to 0, and over 8 words the bit positions (counted with the slip) with fewer ones belong to slicer_r. Both taps are then preset to 63 for the upper track and to 0 for the lower track. On each word the newest conditioned bit of each slicer is kept (an expected one after a zero for the upper track, a zero after a one for the lower, on that slicer's own positions). The counter alternates between the two taps every clock, but when the slicer whose turn it is has no bit waiting, the other slicer takes the clock. About a third of the words hold no conditioned bit for a given slicer, so strict alternation would stretch the step from about 1800 to about 2000 clocks. A received one moves the tap up. Each track skips 48 updates after its preset, stepping the tap on every decision, and then sums 384 counter values. In that averaging window the tap moves only once four more decisions of one sign than of the other have come in. A tap that moved on every decision followed the pattern of conditioned levels through the loop delay of about six word clocks and settled up to a code below the upper level's median; over 200 model seeds the vote brought the 3-sigma spread of the midpoint from 4.1 to 2.3 mV (slicer_r) and from 4.2 to 1.8 mV (slicer_f). The new tap is (upper sum + lower sum + 384) / 768. A track whose mean is within two codes of 0 or 63 sets its fault.
+The checker freewheels from the alignment. We first find which word bits slicer_r decides: its tap goes to 63 and slicer_f's to 0, and over 8 words the bit positions (counted with the slip) with fewer ones belong to slicer_r. Both taps are then preset to 63 for the upper track and to 0 for the lower track. On each word the newest conditioned bit of each slicer is found (an expected one after a zero for the upper track, a zero after a one for the lower, on that slicer's own positions). The result of this search is registered together with the track and each slicer's received bit, and on the next clock the sequencer serves one slicer from that copy. The counter alternates between the two taps every clock, but when the slicer whose turn it is has no bit waiting, the other slicer takes the clock. About a third of the words hold no conditioned bit for a given slicer, so strict alternation would stretch the step from about 1800 to about 2000 clocks. A received one moves the tap up. Each track skips 48 updates after its preset, stepping the tap on every decision, and then sums 384 counter values, each taken from the counter register one clock after its step. In that averaging window the tap moves only once four more decisions of one sign than of the other have come in. The new tap is (upper sum + lower sum + 384) / 768, formed as a divide by 256 and then by 3, which is exact over the whole range of the sums. A track whose mean is within two codes of 0 or 63 sets its fault.
+
+The search register is there for timing. Unregistered, the path from the FIFO head through the search, the slicer choice and the counter into the level sums missed the word clock at the slow Liberty by 3.5 ns. The register adds one clock to the loop delay, which is now about seven word clocks from a tap change to the first decision taken with it. The served slicer must be chosen from the registered copy, never from the live word, because a choice from the live word can step one slicer's tap with the other slicer's decision.
+
+A tap that moved on every decision followed the pattern of conditioned levels through the loop delay and settled up to a code below the upper level's median, so the vote has to be checked again whenever the loop delay changes. Over 200 model seeds at six clocks the vote brought the 3-sigma spread of the midpoint from 4.1 to 2.3 mV (slicer_r) and from 4.2 to 1.8 mV (slicer_f), and at seven clocks it gives 2.1 and 1.7 mV (`make seeds`, see Threshold training over seeds).
 
 ### Re-centre and check
 
@@ -84,4 +88,6 @@ An idle request, taken when the sequencer is not busy, turns the termination off
 
 ## Checks
 
-`make synth` runs Yosys with read_slang on rtl/ and `synth -top dq_logic`, and fails on an error, on a latch cell, or on a combinational loop (read_slang turns an incomplete `always_comb` into a loop rather than a latch cell); the design has about 7000 generic cells, and the target prints the count. `make reset` runs the Icarus reset test in tb/reset, which prints `unknown_outputs` and `outputs_checked` (351 output bits, every address of reg_rdata), and the gate's delays after the termination turns on and off (`gate_open_wclk` 4 and `gate_close_wclk` 6) with the gate shut at rest (`gate_open_at_rest` 0). tb/unit holds known-answer tests of the PRBS, checker, counter and selects (`modules_tb.sv`) and the behavioural closed-loop bench (`lane_tb.sv`, run by `tb/unit/run.py`). tests/test_rtl.py runs all of these and shows that the reset test and the synthesis check each catch a planted bug.
+`make synth` runs Yosys with read_slang on rtl/ and `synth -top dq_logic`, and fails on an error, on a latch cell, or on a combinational loop (read_slang turns an incomplete `always_comb` into a loop rather than a latch cell); the design has about 5800 generic cells, and the target prints the count. `make reset` runs the Icarus reset test in tb/reset, which prints `unknown_outputs` and `outputs_checked` (351 output bits, every address of reg_rdata), and the gate's delays after the termination turns on and off (`gate_open_wclk` 4 and `gate_close_wclk` 6) with the gate shut at rest (`gate_open_at_rest` 0). tb/unit holds known-answer tests of the PRBS, checker, counter and selects (`modules_tb.sv`) and the behavioural closed-loop bench (`lane_tb.sv`, run by `tb/unit/run.py`). tests/test_rtl.py runs all of these and `make sta`, and shows that the reset test, the synthesis check and `make sta` each catch a planted bug.
+
+`make sta` maps the logic onto the kit's standard cells with Yosys (read_slang) and times it in OpenSTA at the slow and fast Liberty corners with a 5 % derate and the flow's SDC (flow/). It prints the worst setup and hold slack of each clock at each corner, and fails when a report is missing or unreadable or when a setup slack is negative. On the unplaced netlist the word clock has 0.55 ns of setup slack at slow, tx_clk 0.38 ns and rx_clk 0.90 ns. The constraints and the full table are in flow/README.md.
