@@ -38,4 +38,4 @@ Each input and output gets a fifth of its clock's period as external delay. Ever
 | reset recovery | -21.051 | -5.871 |
 | reset removal | 0.557 | 0.223 |
 
-Slack in ns from `make sta` on the unplaced netlist of the rtl/ committed with this table (7042 cells, 1111 flops). The worst wclk path runs from the sequencer's state into the ZQ sum. The reset's recovery is shown but not gated. Each reset synchroniser drives every flop of its domain directly (5.8 pF on the word clock's reset), and before placement nothing buffers that net. The max slew and capacitance violations in build/sta/electrical.rpt all lie on the word clock's reset and the read path's reset. The flow's repair_design will build these reset trees, and its report is where recovery must be met.
+Slack in ns from `make sta` on the unplaced netlist of the rtl/ of commit 3a0c896 (7042 cells, 1111 flops). The worst wclk path runs from the sequencer's state into the ZQ sum. The reset's recovery is shown but not gated. Each reset synchroniser drives every flop of its domain directly (5.8 pF on the word clock's reset), and before placement nothing buffers that net. The max slew and capacitance violations in build/sta/electrical.rpt all lie on the word clock's reset and the read path's reset. The flow's repair_design will build these reset trees, and its report is where recovery must be met.

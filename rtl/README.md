@@ -68,7 +68,7 @@ Both taps are set to 34. The coarse pass measures settings 0, 4, ..., 28, 31 of 
 
 The checker freewheels from the alignment. We first find which word bits slicer_r decides: its tap goes to 63 and slicer_f's to 0, and over 8 words the bit positions (counted with the slip) with fewer ones belong to slicer_r. Both taps are then preset to 63 for the upper track and to 0 for the lower track. On each word the newest conditioned bit of each slicer is found (an expected one after a zero for the upper track, a zero after a one for the lower, on that slicer's own positions). The result of this search is registered together with the track and each slicer's received bit, and on the next clock the sequencer serves one slicer from that copy. The counter alternates between the two taps every clock, but when the slicer whose turn it is has no bit waiting, the other slicer takes the clock. About a third of the words hold no conditioned bit for a given slicer, so strict alternation would stretch the step from about 1800 to about 2000 clocks. A received one moves the tap up. Each track skips 48 updates after its preset, stepping the tap on every decision, and then sums 384 counter values, each taken from the counter register one clock after its step. In that averaging window the tap moves only once four more decisions of one sign than of the other have come in. The new tap is (upper sum + lower sum + 384) / 768, formed as a divide by 256 and then by 3, which is exact over the whole range of the sums. A track whose mean is within two codes of 0 or 63 sets its fault.
 
-The search register is there for timing. Unregistered, the path from the FIFO head through the search, the slicer choice and the counter into the level sums missed the word clock at the slow Liberty by 3.5 ns. The register adds one clock to the loop delay, which is now about seven word clocks from a tap change to the first decision taken with it. The served slicer must be chosen from the registered copy, never from the live word, because a choice from the live word can step one slicer's tap with the other slicer's decision.
+The search register is there for timing. Unregistered, the path from the FIFO head through the search, the slicer choice and the counter into the level sums missed the word clock at the slow Liberty (by 1.9 ns in `make sta`). The register adds one clock to the loop delay, which is now about seven word clocks from a tap change to the first decision taken with it. The served slicer must be chosen from the registered copy, never from the live word, because a choice from the live word can step one slicer's tap with the other slicer's decision.
 
 A tap that moved on every decision followed the pattern of conditioned levels through the loop delay and settled up to a code below the upper level's median, so the vote has to be checked again whenever the loop delay changes. Over 200 model seeds at six clocks the vote brought the 3-sigma spread of the midpoint from 4.1 to 2.3 mV (slicer_r) and from 4.2 to 1.8 mV (slicer_f), and at seven clocks it gives 2.1 and 1.7 mV (`make seeds`, see Threshold training over seeds).
 
