@@ -793,7 +793,6 @@ module seq (
             write_setting <= 1'b0;
             write_slip    <= 1'b0;
             store_pending <= 1'b0;
-            sum_add       <= 1'b0;
             zq_strobe     <= zq_strobe_next;
             zq_rose       <= {zq_rose[3:0], zq_strobe_next && !zq_strobe};
 
@@ -801,6 +800,7 @@ module seq (
                 previous_expected <= lock_expected[7];
 
             // threshold search, registered
+            sum_add      <= 1'b0;
             search_valid <= state == S_TH_TRACK && rd_valid;
             search_lower <= level_lower;
             search_r     <= found_r;
