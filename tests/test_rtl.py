@@ -89,6 +89,27 @@ Deliberate test bug: the tap midpoint goes back to one wide multiply of the summ
      end
 """
 
+SWAPPED_SEARCH = """\
+Deliberate test bug: each slicer's threshold track is served with the other slicer's conditioned bits.
+--- a/rtl/seq.sv
++++ b/rtl/seq.sv
+@@ -803,10 +803,10 @@
+             sum_add      <= 1'b0;
+             search_valid <= state == S_TH_TRACK && rd_valid;
+             search_lower <= level_lower;
+-            search_r     <= found_r;
+-            search_r_bit <= rd_word[position_r];
+-            search_f     <= found_f;
+-            search_f_bit <= rd_word[position_f];
++            search_r     <= found_f;
++            search_r_bit <= rd_word[position_f];
++            search_f     <= found_r;
++            search_f_bit <= rd_word[position_r];
+ 
+             // level sums from the counter as stepped
+             if (sum_add) begin
+"""
+
 
 def planted_copy(tmp_path, patch_text):
     """Copy of rtl/ with a deliberate test bug applied."""
@@ -243,6 +264,15 @@ def test_modules_give_known_answers(tmp_path):
     assert values["select_before"] == 34 and values["select_gap"] == 1
     assert values["select_after"] == 9 and values["bank_after"] == 1
     assert values["serial_start"] >= 0 and values["serial_breaks"] == 0
+
+
+def test_offsets_case_catches_swapped_slicers(tmp_path):
+    planted_copy(tmp_path, SWAPPED_SEARCH)
+    shutil.copytree(ROOT / "tb" / "unit", tmp_path / "tb" / "unit")
+    run = subprocess.run([sys.executable, str(tmp_path / "tb" / "unit" / "run.py"), "offsets_10mv"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert "tap_r = " in run.stdout and "failures = 1" in run.stdout
 
 
 @pytest.mark.parametrize("case", ["cold", "dead_lane", "word_boundary_3", "idle_exit_phase_1", "offsets_10mv"])
