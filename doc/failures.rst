@@ -314,3 +314,11 @@ Trained on a flagged ZQ code
 
 ZQ mean moved by flipped decisions
    A window of 32 updates, with the code moving on every decision, left a stored code more than one code from the model's answer with a quarter of the decisions flipped. The ZQ flips command run on the logic of commit 8997577 (typical tables, flip seeds 1 to 100) found 13 of the 99 seeds it could judge more than one code off, and seed 97 ended on a pd_code without a pull-up table. The window is now 128 updates, in which the code moves only after two more decisions of one sign than of the other, and none of the 100 seeds was more than one code off (ZQ training with flipped decisions). Each step grew from 208 to 228 word clocks to 592 to 612.
+Word clock missed through the threshold search
+   An unplaced OpenSTA run of the synthesised logic at the slow Liberty with a 5 % derate missed the word clock by 3.54 ns at 378 endpoints, on the path from the read FIFO's pointer through the head word, the conditioned-bit search, the slicer choice and the counter into the 15-bit level sums. ``make sta`` on that rtl/, with ABC's buffering, gives -1.88 ns on the same path. The search is now registered together with its track and each slicer's bit, the served slicer is chosen from that copy, and the sums add the counter's registered value one clock after the step. The tracks have one more clock of loop delay, and the vote was run again over 200 model seeds (Threshold training over seeds).
+
+Tap midpoint as one wide multiply
+   With the search registered, the rounded midpoint became the worst word-clock path (-1.69 ns at slow), a three-input 17-bit sum times 87382 shifted by 26. It is now the sum divided by 256 and then by 3 (times 171, shifted by 9). Both steps floor, and the result equals (sum + 384) / 768 for every sum the tracks can reach.
+
+Tap selects on an unbuffered decode
+   In a trial synthesis with ABC's area mapping, the decode that clears the tap and bank selects drove 0.46 pF from one NOR gate with an 8.7 ns slew and missed the word clock by 2.8 ns. The ``make sta`` synthesis maps with a delay target and lets ABC buffer and size its nets, which the OpenROAD flow will do again after placement.
