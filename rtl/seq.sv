@@ -307,6 +307,7 @@ module seq (
     logic        candidate_valid;
     logic [6:0]  candidate;
     logic [6:0]  sweep_next;
+    logic        sweep_same;
     logic        coarse_boundary;
     logic        coarse_window;
     logic [6:0]  sweep_middle;
@@ -512,9 +513,13 @@ module seq (
             sweep_next = measure_target + 7'd3;
     end
 
-    // a boundary lies between the previous setting and this one
-    assign coarse_boundary = sweep_prev_valid && (!sweep_prev_pass || !measure_pass || measure_step);
-    assign coarse_window   = run_valid && sweep_prev_pass && (!measure_pass || measure_step);
+    // The first setting of a coarse value can sample up to 70 ps earlier than
+    // the last one of the value before and land in a crossing, and the coarse
+    // change can add or drop a strobe edge. A boundary therefore needs the
+    // previous setting and this one in the same coarse value.
+    assign sweep_same      = sweep_prev[6:5] == measure_target[6:5];
+    assign coarse_boundary = sweep_prev_valid && sweep_same && (!sweep_prev_pass || !measure_pass || measure_step);
+    assign coarse_window   = run_valid && sweep_prev_pass && sweep_same && (!measure_pass || measure_step);
     assign sweep_middle    = 7'((8'(left_edge) + 8'(right_edge) + 8'd1) >> 1);
     assign left_found      = !fine_reference && measure_pass && (!fine_prev_pass || measure_step);
     assign following       = next_enabled(step, enables);
@@ -1031,7 +1036,7 @@ module seq (
                                 run_start      <= measure_target;
                                 run_outer      <= sweep_prev;
                                 run_outer_pass <= sweep_prev_pass;
-                            end else if (!sweep_prev_valid) begin
+                            end else if (!sweep_prev_valid || !sweep_prev_pass) begin
                                 run_valid <= 1'b0;
                             end
                         end else begin
@@ -1044,15 +1049,11 @@ module seq (
                             left_outer_pass  <= run_outer_pass;
                             right_edge       <= sweep_prev;
                             right_outer_pass <= measure_pass;
-                            if (measure_target == sweep_prev + 7'd1) begin
-                                state <= S_SW_LEFT_SETUP;
-                            end else begin
-                                fine_last       <= measure_pass ? measure_target : measure_target - 7'd1;
-                                measure_target  <= sweep_prev;
-                                measure_compare <= 1'b0;
-                                measure_return  <= S_SW_RIGHT;
-                                state           <= S_M_BEGIN;
-                            end
+                            fine_last        <= measure_pass ? measure_target : measure_target - 7'd1;
+                            measure_target   <= sweep_prev;
+                            measure_compare  <= 1'b0;
+                            measure_return   <= S_SW_RIGHT;
+                            state            <= S_M_BEGIN;
                         end else if (measure_target == 7'd127) begin
                             fault_set[FAULT_NO_WINDOW] <= 1'b1;
                             state <= S_STEP_END;
@@ -1082,16 +1083,12 @@ module seq (
                     // left fine pass: the first setting after the last boundary
                     S_SW_LEFT_SETUP: begin
                         candidate_valid <= 1'b0;
-                        if (left_edge == left_outer + 7'd1) begin
-                            state <= S_SW_MOVE;
-                        end else begin
-                            fine_reference  <= left_outer_pass;
-                            fine_prev_pass  <= 1'b0;
-                            measure_target  <= left_outer_pass ? left_outer : left_outer + 7'd1;
-                            measure_compare <= 1'b0;
-                            measure_return  <= S_SW_LEFT;
-                            state           <= S_M_BEGIN;
-                        end
+                        fine_reference  <= left_outer_pass;
+                        fine_prev_pass  <= 1'b0;
+                        measure_target  <= left_outer_pass ? left_outer : left_outer + 7'd1;
+                        measure_compare <= 1'b0;
+                        measure_return  <= S_SW_LEFT;
+                        state           <= S_M_BEGIN;
                     end
 
                     S_SW_LEFT: begin
