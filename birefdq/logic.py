@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "tb" / "logic"
 MODEL_PARAMETERS = ROOT / "tb" / "logic" / "model_typical.json"
+FAST_PARAMETERS = ROOT / "tb" / "logic" / "model_fast.json"
 TOPLEVEL = "dq_logic"
 CASE_VARIABLE = "BIREFDQ_LOGIC_CASE"
 
@@ -53,6 +54,8 @@ LANE_SETTLE_WCLK = 8
 FLIP_FRACTION = 0.25
 FLIP_SEED = 7
 SKEWED_OFFSETS_MV = {"r": -30.0, "f": 20.0}
+STROBE_SHIFTS_PS = (-40.0, -150.0)
+FINE_CODES = 32
 
 # the bench DRAM's strobe against the controller's termination
 READ_DELAY_WORDS = 4
@@ -357,6 +360,57 @@ def judge_codes(model, codes):
     return misses
 
 
+def shift_strobe(inputs, shift_ps):
+    """Model inputs with every sampling instant of both slicers moved by shift_ps (later when positive)."""
+    shifted = json.loads(json.dumps(_plain(inputs)))
+    path = shifted.get("dqs_path")
+    if not isinstance(path, dict) or not all(f"sample_{slicer}_ps" in path for slicer in ("r", "f")):
+        raise ModelInputError("dqs_path: sampling instants are missing")
+    for slicer in ("r", "f"):
+        path[f"sample_{slicer}_ps"] = [float(value) + float(shift_ps) for value in path[f"sample_{slicer}_ps"]]
+    return shifted
+
+
+def sweep_bound_misses(window, measured):
+    """What is wrong with the two ends of a sweep window, as text.
+
+    measured holds (setting, passed, step) for every setting the sweep
+    measured, in order. Each end must be bounded inside the edge's own coarse
+    value: the setting just outside it lies in the same coarse value, and
+    either it failed when last measured, or the setting beyond the boundary
+    (the left edge, or the one above the right edge) was last measured right
+    after its neighbour and showed a one-bit step.
+    """
+    if window is None or len(window) != 2 or measured is None:
+        return ["no window or no measured settings"]
+    left, right = int(window[0]), int(window[1])
+    if not 0 <= left <= right < SETTINGS:
+        return [f"window {left} to {right} is not a window"]
+    last = {}
+    for index, (setting, passed, step) in enumerate(measured):
+        previous = measured[index - 1][0] if index else None
+        last[int(setting)] = (bool(passed), bool(step), previous)
+    misses = []
+    for edge, outer, beyond, name in ((left, left - 1, left, "left"), (right, right + 1, right + 1, "right")):
+        if not 0 <= outer < SETTINGS or outer // FINE_CODES != edge // FINE_CODES:
+            misses.append(f"{name} edge {edge} is bounded by a coarse change")
+            continue
+        failed = outer in last and not last[outer][0]
+        stepped = beyond in last and last[beyond][0] and last[beyond][1] and last[beyond][2] == beyond - 1
+        if not failed and not stepped:
+            misses.append(f"{name} edge {edge}: setting {outer} neither failed nor was a step")
+    return misses
+
+
+def judge_sweep_bounds(result):
+    """A sweep must end on a window bounded inside one coarse value at each end, or raise dqs:no_window."""
+    misses = list(result["failures"])
+    if "dqs:no_window" in result["flags"]:
+        return misses
+    _check(misses, not result["flags"], f"flags {', '.join(result['flags'])}")
+    return misses + sweep_bound_misses(result["sweep_window"], result["sweep_measured"])
+
+
 # one simulation
 
 def _plain(value, where="model input"):
@@ -371,16 +425,18 @@ def _plain(value, where="model input"):
     return value
 
 
-def _sources():
-    sources = sorted(RTL.glob("*.sv"))
+def _sources(rtl=None):
+    rtl = Path(RTL if rtl is None else rtl)
+    sources = sorted(rtl.glob("*.sv"))
     if not any(path.stem == TOPLEVEL for path in sources):
-        raise LogicRunError(f"{RTL / (TOPLEVEL + '.sv')} is missing")
+        raise LogicRunError(f"{rtl / (TOPLEVEL + '.sv')} is missing")
     return sources
 
 
 def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=None, idle_exit=False, flip=0.0,
           seed=1, lane_settle_wclk=None, noise_rms_v=0.0, stuck=None, zq_open=False, dram_boundary=0,
-          div2_phases=None, slip_at_coarse=None, observe_wclk=64, idle_wclk=32, max_wclk=12000, write_wclk=0):
+          div2_phases=None, slip_at_coarse=None, observe_wclk=64, idle_wclk=32, max_wclk=12000, write_wclk=0,
+          strobe_shift_ps=0.0, rtl=None):
     """Runs dq_logic in Icarus on the model and returns what it trained.
 
     steps are enabled through the control register (rx stands for the strobe
@@ -389,16 +445,19 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
     register. The lane returns unsettled decisions for lane_settle_wclk word
     clocks after its ladder, termination and strobe receiver come on (the
     register value unless given). With write_wclk the lane then writes for
-    that many word clocks and returns to reads, ahead of any idle exit. One
-    simulation runs in folder, and an error of the simulator or of the model
-    input raises.
+    that many word clocks and returns to reads, ahead of any idle exit.
+    strobe_shift_ps moves every sampling instant of both slicers (later when
+    positive), and rtl is the folder of the logic's sources (RTL unless
+    given). One simulation runs in folder, and an error of the simulator or
+    of the model input raises.
 
     The result holds the final codes (pd_code, pu_code, tap_r, tap_f,
     setting, slip), the selects as driven, the flags by name, steps_wclk,
     cold_training_wclk (reset to first error-free word), idle_exit_wclk,
-    failures the environment saw (select or unknown-output violations) and
-    the path of the trace (counter, register served and flags against word
-    clocks). A missing value is None.
+    failures the environment saw (select or unknown-output violations), the
+    sweep's setting, window and measured settings, and the path of the trace
+    (counter, register served and flags against word clocks). A missing
+    value is None.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -407,6 +466,8 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
     enables = step_enables(steps)
     writes = code_writes(codes or {})
     inputs = _plain(model_inputs)
+    if strobe_shift_ps:
+        inputs = shift_strobe(inputs, strobe_shift_ps)
     needs_lane = enables & ~(1 << ENABLE_BITS["zq_pd"] | 1 << ENABLE_BITS["zq_pu"])
     if needs_lane or idle_exit:
         LinkModel.from_dict(inputs)
@@ -419,12 +480,12 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
             "stuck": stuck, "zq_open": bool(zq_open), "dram_boundary": int(dram_boundary),
             "div2_phases": list(div2_phases or []), "slip_at_coarse": slip_at_coarse,
             "observe_wclk": int(observe_wclk), "idle_wclk": int(idle_wclk), "max_wclk": int(max_wclk),
-            "write_wclk": int(write_wclk)}
+            "write_wclk": int(write_wclk), "strobe_shift_ps": float(strobe_shift_ps)}
     case_path = folder / "case.json"
     case_path.write_text(json.dumps(case))
     result_path = folder / "result.json"
     result_path.unlink(missing_ok=True)
-    _simulate(folder, case_path)
+    _simulate(folder, case_path, rtl)
     if not result_path.exists():
         raise LogicRunError(f"{folder}: the testbench wrote no result (see {folder / 'sim.log'})")
     result = json.loads(result_path.read_text())
@@ -438,10 +499,10 @@ def train(model_inputs, folder, steps=ALL_STEPS, codes=None, idle_settle_wclk=No
     return result
 
 
-def _simulate(folder, case_path):
+def _simulate(folder, case_path, rtl=None):
     from cocotb_tools.runner import get_runner
 
-    sources = _sources()
+    sources = _sources(rtl)
     if str(TESTBENCH) not in sys.path:
         sys.path.insert(0, str(TESTBENCH))
     if str(ROOT) not in sys.path:
@@ -568,7 +629,7 @@ def cold_training(inputs, folder):
     return train(inputs, folder, idle_exit=True, noise_rms_v=Assumptions().noise_rms_v)
 
 
-def bench(folder, path=MODEL_PARAMETERS, say=print):
+def bench(folder, path=MODEL_PARAMETERS, say=print, fast_path=FAST_PARAMETERS):
     """Every case of the logic bench. Returns the figures and the cold run's result."""
     inputs = load_parameters(path)
     model = LinkModel.from_dict(inputs)
@@ -581,9 +642,9 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
 
     runs = []
 
-    def run(name, **options):
+    def run(name, model_inputs=inputs, **options):
         options.setdefault("noise_rms_v", noise)
-        result = train(inputs, Path(folder) / name, **options)
+        result = train(model_inputs, Path(folder) / name, **options)
         runs.append(result)
         return result
 
@@ -631,6 +692,15 @@ def bench(folder, path=MODEL_PARAMETERS, say=print):
     slipped = run("coarse_slip", slip_at_coarse=step, **sweep)
     case("coarse_slip", judge_coarse_slip(slipped, clean))
 
+    # fast parameters with an earlier strobe path, where a coarse step can land in a crossing
+    fast = load_parameters(fast_path) if Path(fast_path).exists() else None
+    for shift in STROBE_SHIFTS_PS:
+        name = f"fast_strobe_{-shift:.0f}ps_early"
+        if fast is None:
+            case(name, [f"no fast model parameters at {fast_path}"])
+            continue
+        case(name, judge_sweep_bounds(run(name, strobe_shift_ps=shift, **dict(sweep, model_inputs=fast))))
+
     gated = run("strobe_gate", steps=("align", "check"), codes=held(cold["codes"]), write_wclk=WRITE_WCLK,
                 idle_exit=True)
     case("strobe_gate", judge_strobe_gate(gated))
@@ -658,12 +728,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The logic on the link model")
     parser.add_argument("command", choices=("bench",))
     parser.add_argument("--model", default=str(MODEL_PARAMETERS), help="model parameters (JSON)")
+    parser.add_argument("--fast-model", default=str(FAST_PARAMETERS), help="fast-corner model parameters (JSON)")
     arguments = parser.parse_args(argv)
     from .spice import run_folder
 
     started = time.time()
     try:
-        figures, _ = bench(run_folder("logic"), arguments.model)
+        figures, _ = bench(run_folder("logic"), arguments.model, fast_path=arguments.fast_model)
     except (LogicRunError, ModelInputError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -150,7 +150,7 @@ def worker_command(model_path, folder, codes, seed, noise_rms_v):
             "--noise", repr(noise_rms_v), "--folder", str(folder), str(model_path)]
 
 
-def run_all(tasks, jobs):
+def run_all(tasks, jobs, result_name=RESULT_NAME):
     """Runs (folder, argv) tasks as processes, at most jobs at once, and returns each folder's result.
 
     The first task that exits non-zero or leaves no readable result stops
@@ -166,7 +166,7 @@ def run_all(tasks, jobs):
             return None
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        output = folder / RESULT_NAME
+        output = folder / result_name
         output.unlink(missing_ok=True)
         with open(folder / "run.log", "w") as log:
             code = subprocess.run(argv, stdout=log, stderr=subprocess.STDOUT, cwd=logic.ROOT).returncode

@@ -8,7 +8,7 @@ import pytest
 from birefdq import logic
 from birefdq.model import LinkModel, ModelInputError
 from birefdq.prbs import prbs7
-from birefdq.sampler import word_value
+from birefdq.sampler import BenchDram, ReadLane, word_value
 
 from test_sampler import BASE_V, ONE_V, flat_model
 
@@ -194,6 +194,99 @@ def test_nearest_coarse_step():
     assert [logic.nearest_coarse_step(setting) for setting in (0, 47, 49, 64, 127)] == [1, 1, 2, 2, 3]
 
 
+# strobe path shift
+
+@pytest.mark.parametrize("setting, shift, bit", [(70, 30.0, 0), (70, 40.0, 1), (74, -10.0, 0), (74, 0.0, 1)])
+def test_strobe_shift_moves_the_sampling_instant(setting, shift, bit):
+    # the flat channel's bit e ends at 933 ps, so 930 ps takes bit e and 940 ps bit e + 1
+    inputs = flat_model()
+    shifted = LinkModel.from_dict(logic.shift_strobe(inputs, shift))
+    plain = LinkModel.from_dict(inputs)
+    for slicer in ("r", "f"):
+        moved = shifted.sample_delay(slicer, setting) - plain.sample_delay(slicer, setting)
+        assert moved == pytest.approx(1e-12 * shift, abs=1e-18)
+    dram = BenchDram()
+    for _ in range(40):
+        dram.send(False)
+    edges = np.arange(200)
+    lane = ReadLane(shifted, dram)
+    assert lane.decide(edges, setting, 34, 34) == dram.bits(210)[edges + bit].tolist()
+
+
+def test_strobe_shift_needs_the_sampling_instants():
+    inputs = flat_model()
+    del inputs["dqs_path"]["sample_f_ps"]
+    with pytest.raises(ModelInputError):
+        logic.shift_strobe(inputs, -40.0)
+    assert logic.shift_strobe(flat_model(), 0.0)["dqs_path"] == flat_model()["dqs_path"]
+
+
+def test_train_runs_on_the_shifted_model(typical, tmp_path, monkeypatch):
+    seen = {}
+
+    def simulate(folder, case_path, rtl=None):
+        seen.update(json.loads(Path(case_path).read_text()))
+        raise logic.LogicRunError("stopped before the simulation")
+
+    monkeypatch.setattr(logic, "_simulate", simulate)
+    with pytest.raises(logic.LogicRunError):
+        logic.train(typical, tmp_path, steps=("dqs",), strobe_shift_ps=-150.0)
+    for slicer in ("r", "f"):
+        moved = np.subtract(seen["model_inputs"]["dqs_path"][f"sample_{slicer}_ps"],
+                            typical["dqs_path"][f"sample_{slicer}_ps"])
+        assert np.allclose(moved, -150.0, atol=1e-9)
+    assert seen["strobe_shift_ps"] == -150.0
+
+
+# ends of the sweep window
+
+def measured(*rows):
+    return [list(row) for row in rows]
+
+
+INSIDE = measured((28, 0, 0), (31, 1, 0), (32, 0, 0), (36, 1, 0), (40, 1, 0), (104, 0, 0), (100, 1, 0),
+                  (101, 1, 0), (102, 0, 0), (33, 0, 0), (34, 1, 0), (35, 1, 0), (36, 1, 0))
+STEPS = measured((8, 1, 0), (12, 1, 1), (12, 1, 0), (13, 1, 0), (14, 1, 1), (9, 1, 0), (10, 1, 1), (11, 1, 0))
+
+
+@pytest.mark.parametrize("window, rows", [((34, 101), INSIDE), ((10, 13), STEPS)])
+def test_window_bounded_inside_its_coarse_values_passes(window, rows):
+    assert logic.sweep_bound_misses(window, rows) == []
+
+
+@pytest.mark.parametrize("window, rows, text", [
+    ((29, 31), measured((28, 0, 0), (31, 1, 0), (32, 0, 0), (29, 1, 0), (30, 1, 0)),
+     "right edge 31 is bounded by a coarse change"),
+    ((32, 33), measured((31, 0, 0), (32, 1, 0), (36, 0, 0), (32, 1, 0), (33, 1, 0), (34, 0, 0)),
+     "left edge 32 is bounded by a coarse change"),
+    ((34, 101), measured(*INSIDE[:-4], (34, 1, 0)), "left edge 34: setting 33 neither failed"),
+    ((34, 101), INSIDE[:8] + INSIDE[9:], "right edge 101: setting 102 neither failed"),
+    ((34, 101), INSIDE + measured((33, 1, 0)), "left edge 34: setting 33 neither failed"),
+    ((10, 13), measured((8, 1, 0), (10, 1, 1), (12, 1, 0), (13, 1, 0), (14, 1, 1)),
+     "left edge 10: setting 9 neither failed"),
+    ((10, 13), STEPS[:4] + STEPS[5:] + STEPS[4:5], "right edge 13: setting 14 neither failed"),
+])
+def test_window_bounded_otherwise_fails(window, rows, text):
+    misses = logic.sweep_bound_misses(window, rows)
+    assert len(misses) == 1 and misses[0].startswith(text)
+
+
+@pytest.mark.parametrize("window, rows", [(None, INSIDE), ((34, 101), None), ((101, 34), INSIDE),
+                                          ((34, 128), INSIDE), ((34,), INSIDE)])
+def test_garbled_window_fails(window, rows):
+    assert logic.sweep_bound_misses(window, rows)
+
+
+def test_no_window_flag_passes_and_other_flags_fail():
+    result = {"failures": [], "flags": ["dqs:no_window"], "sweep_window": [0, 0], "sweep_measured": []}
+    assert logic.judge_sweep_bounds(result) == []
+    result = {"failures": [], "flags": ["dqs:timeout"], "sweep_window": [34, 101], "sweep_measured": INSIDE}
+    assert logic.judge_sweep_bounds(result) == ["flags dqs:timeout"]
+    result = {"failures": ["wclk 9: coarse is unknown"], "flags": [], "sweep_window": [34, 101],
+              "sweep_measured": INSIDE}
+    assert logic.judge_sweep_bounds(result) == ["wclk 9: coarse is unknown"]
+
+
 # runs of the logic in Icarus
 
 def test_zq_alone_trains_on_the_comparator(typical, model, tmp_path):
@@ -318,6 +411,34 @@ def test_the_bench_catches_a_gate_open_over_parked_pads(typical, tmp_path, monke
                          write_wclk=logic.WRITE_WCLK, idle_exit=True)
     assert result["gate"]["parked_open"] >= 3 and result["gate"]["late"] == 0
     assert any("parked" in miss for miss in logic.judge_strobe_gate(result))
+
+
+COARSE_BOUND = """\
+Deliberate test bug: a failing setting bounds the sweep window across a coarse change.
+--- a/rtl/seq.sv
++++ b/rtl/seq.sv
+@@ -521,2 +521,2 @@
+-    assign coarse_boundary = sweep_prev_valid && sweep_same && (!sweep_prev_pass || !measure_pass || measure_step);
+-    assign coarse_window   = run_valid && sweep_prev_pass && sweep_same && (!measure_pass || measure_step);
++    assign coarse_boundary = sweep_prev_valid && (!sweep_prev_pass || !measure_pass || measure_step);
++    assign coarse_window   = run_valid && sweep_prev_pass && (!measure_pass || measure_step);
+"""
+
+
+@pytest.mark.parametrize("shift, end", [(160.0, "right edge 31"), (-80.0, "left edge 32")])
+def test_the_sweep_judge_catches_a_window_bounded_by_a_coarse_change(typical, tmp_path, shift, end):
+    import subprocess
+
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, rtl)
+    applied = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch"], input=COARSE_BOUND,
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    sweep = {"steps": ("dqs",), "codes": {"pd_code": 12, "pu_code": 19}, "strobe_shift_ps": shift}
+    planted = logic.train(typical, tmp_path / "planted", rtl=rtl, **sweep)
+    assert logic.judge_sweep_bounds(planted) == [f"{end} is bounded by a coarse change"]
+    product = logic.train(typical, tmp_path / "product", **sweep)
+    assert logic.judge_sweep_bounds(product) == []
 
 
 def test_broken_logic_does_not_build(typical, tmp_path, monkeypatch):

@@ -56,6 +56,8 @@ class Environment:
         self.zq_pending = None
         self.sweep_setting = None
         self.sweep_window = None
+        self.sweep_measured = []
+        self.measure_ending = False
         self.counts = {"comparator": 0, "comparator_flipped": 0, "slicer_training": 0, "slicer_flipped": 0}
         self.track_sums = []
         self.last_tick = 0
@@ -122,6 +124,7 @@ class Environment:
                 self.taps[slicer] = checker.code
 
         self._comparator(previous, state)
+        self._measured(state)
 
         if not self.steps or self.steps[-1][1] != state["step"]:
             if self.steps and self.steps[-1][1] == logic.STEP_CODES["threshold"]:
@@ -142,6 +145,19 @@ class Environment:
         """The sequencer's own threshold track sums, read from inside the logic."""
         sequencer = self.dut.sequencer
         return {name: int(getattr(sequencer, name).value) for name in TRACK_SUMS}
+
+    def _measured(self, state):
+        """Each setting the sweep measures, with its pass and step, read from inside the logic.
+
+        carry_preload is high for the clock that ends a measurement, and the
+        result registers hold its outcome from the next clock on.
+        """
+        sequencer = self.dut.sequencer
+        if self.measure_ending:
+            self.sweep_measured.append([int(sequencer.measure_target.value), int(sequencer.measure_pass.value),
+                                        int(sequencer.measure_step.value)])
+        self.measure_ending = (state["step"] == logic.STEP_CODES["dqs"]
+                               and int(sequencer.carry_preload.value) == 1)
 
     def _comparator(self, previous, state):
         if self.zq_pending is not None and self.zq_pending[0] == self.clock_index:
@@ -378,6 +394,7 @@ class Environment:
         result["steps_wclk"] = step_clocks(self.steps, self.clock_index)
         result["sweep_setting"] = self.sweep_setting
         result["sweep_window"] = self.sweep_window
+        result["sweep_measured"] = self.sweep_measured
         result["restarts"] = self.restarts
         result["decisions"] = self.counts
         for checker in self.selects.values():
