@@ -19,6 +19,11 @@ CODES = {"tap_r": (34, 35), "tap_f": (30, 32), "pd_code": (10, 11), "pu_code": (
 SLOW = ["+path=1135", "+fine=25", "+coarse=700", "+fail_low=15", "+fail_high=15"]
 FAST = ["+path=586", "+fine=11", "+coarse=330"]
 
+# Settings 28 and 32 fall in the same bit crossing, because setting 32 samples
+# 107 ps earlier than 31, and 31 passes between them. The window must start
+# past the crossing at 36 and end at 87, the last setting before the next one.
+COARSE_END = ["+path=1218", "+seed=8"]
+
 CASES = [
     ("cold", [], dict(TRAINED, **CODES)),
     ("cold_flipped", ["+flip=25", "+seed=3"], dict(TRAINED, tap_r=(33, 36), tap_f=(29, 33), pd_code=(9, 12),
@@ -26,6 +31,7 @@ CASES = [
     ("cold_slow_steps", SLOW + ["+seed=2"], dict(TRAINED, **CODES)),
     ("cold_fast", FAST + ["+seed=4"], dict(TRAINED, **CODES)),
     ("cold_narrow_fails", ["+fail_low=10", "+fail_high=10", "+seed=6"], dict(TRAINED, **CODES)),
+    ("coarse_end_window", COARSE_END, dict(TRAINED, **CODES, window_left=(36, 36), window_right=(87, 87))),
     ("zq_open", ["+zq_open=1", "+steps=06"], {"timeouts": 0x1, "faults": 0x1, "pd_code": (0, 0)}),
     ("dead_lane", ["+dead=1"], {"trained": 0, "words_checked": 0, "faults": ("bit", 2)}),
 ]
