@@ -91,3 +91,11 @@ crossed: install
 	  status=$$?; mkdir -p $$out; mv $$out.log $$out/sim.log; mv $$out.cpu $$out/cpu; echo $$status > $$out/status; \
 	done; done
 	$(PYTHON) -m birefdq.corners --benches "$(CROSSED_BENCHES)" --corners "$(CROSSED_CORNERS)" build/signoff
+
+.PHONY: sweep-scan
+
+SCAN_DIR ?= runs/sweep_scan
+
+# strobe sweep alone over strobe-path shifts of -420 to +420 ps at typical and fast, no noise, two runs at once, outside CI (doc/sweep_scan.rst)
+sweep-scan: install
+	$(PYTHON) -m birefdq.sweep_scan --jobs 2 --rtl $(RTL_DIR) --folder $(SCAN_DIR)

@@ -18,12 +18,14 @@ All clocks come from one time base with a unit interval of 833 ps, so the word c
 | settling | After the ladder, termination and strobe receiver come on, decisions are drawn from a fixed-seed generator until the case's settling time has passed, and also while the termination is off. |
 | track sums | When the threshold step ends, the sequencer's four track sums are read from inside the logic and written into the trace as rows of their own (register sum_r_upper and so on). |
 | flipped decisions | With a fixed seed, each comparator decision and each slicer decision during the threshold step is flipped with the given probability. |
+| strobe path shift | The case can move every sampling instant of both slicers by one shift in ps, later when positive. It is added to the model's strobe-path table before the run. |
+| sweep record | Each setting that the sweep measures is read from inside the logic as its measurement ends, with its pass and its step, and kept in `result.json` (`sweep_measured`). |
 
 A read word counts as error-free only if it equals a word the DRAM sent at most 14 words earlier. A stream off by one to seven bits matches a sent word only 15 or more words away, because 8 x 16 = 1 (mod 127). The first error-free word of a training is the later of the start of the final run of correct words at one latency and the clock at which `trained` rose.
 
 ## Cases
 
-`make logic` runs every case on the committed model parameters and prints `failures`, `passed`, `zq_open_flagged`, `flipped_cold_training_wclk`, `cold_training_wclk`, `idle_exit_wclk`, `strobe_bursts` (bursts in the strobe_gate case), `gate_misses` (over every run of every case) and `gate_lead_min_ui` (the shortest time from the gate opening to the first strobe edge of a burst over every run, in unit intervals). Each case runs in its own folder under `runs/logic` (or `$SIGNOFF_DIR/logic`), which keeps `result.json`, the trace, the words read and the words sent.
+`make logic` runs every case on the committed typical model parameters, except the two fast_strobe cases, which run on `tb/logic/model_fast.json` from `make model-params` at the fast corner and fail when it is missing. It prints `failures`, `passed`, `zq_open_flagged`, `flipped_cold_training_wclk`, `cold_training_wclk`, `idle_exit_wclk`, `strobe_bursts` (bursts in the strobe_gate case), `gate_misses` (over every run of every case) and `gate_lead_min_ui` (the shortest time from the gate opening to the first strobe edge of a burst over every run, in unit intervals). Each case runs in its own folder under `runs/logic` (or `$SIGNOFF_DIR/logic`), which keeps `result.json`, the trace, the words read and the words sent.
 
 | Case | Run | Pass when |
 |---|---|---|
@@ -35,5 +37,8 @@ A read word counts as error-free only if it equals a word the DRAM sent at most 
 | dead_lane | every step, all decisions 0 | never trained, no error-free word counted, a flag raised |
 | word_slip_0 to 7 | alignment and check from the cold codes, DRAM word boundary at edge 0 to 7 | as the words of cold_training; all eight slips reached |
 | coarse_slip | sweep from the cold ZQ codes without noise, once as it is and once with div2 restarted in the other phase at the coarse step nearest the chosen setting | setting and window equal in both |
+| fast_strobe_40ps_early, fast_strobe_150ps_early | sweep from the cold ZQ codes without noise on the fast parameters, with the strobe path 40 or 150 ps earlier | no flag and both ends of the window bounded inside one coarse value, or dqs:no_window |
 | div2_phase_0, div2_phase_1 | alignment from the cold codes, then an idle exit with div2 in the given phase | as idle_exit |
 | strobe_gate | alignment and check from the cold codes, a write of 32 word clocks, the return to reads, then idle entry and exit | at least three bursts, none without the gate open ahead of it and no parked word with the gate open; after the return and after the exit, the first error-free word within 128 word clocks and every word right afterwards |
+
+The fast_strobe cases take the window (left edge L, right edge R) from the window register and the settings from the sweep record, where only the last measurement of each setting counts. The left end is bounded inside one coarse value when L - 1 lies in L's coarse value and either L - 1 failed, or L passed with a step and was measured right after L - 1. The right end is bounded the same way by R + 1, which must lie in R's coarse value and either fail, or pass with a step right after R was measured. A window starting on fine code 0 or ending on fine code 31 is bounded by a coarse change, and the case fails. For example, window 30 to 31 with setting 32 failing fails at its right end, and window 34 to 101 with 33 and 102 failing passes.
