@@ -310,4 +310,4 @@ Cheaper walks in the mismatch bench
    Gear at reltol 1e-3 (the model's walk setting), trapezoidal integration at 5e-4 and gear at 3e-4 were run at four samples against the mismatch bench's trapezoidal 3e-4. The first two moved walked offsets by 3.0 and 4.5 mV and trips by 1.5 and 1.1 mV, and gear at 3e-4 cost more. Against trapezoidal 1e-4 the kept setting is itself up to 0.75 mV off in the trip at one sample, and slicer_r's offset at 1.1 V moves by several bisection steps with every setting where it is large (11 to 25 mV). The walks keep their setting.
 
 Sweep window bounded by a coarse change
-   With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (logic bench case fast_strobe_40ps_early on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+   With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
