@@ -699,7 +699,7 @@ def bench(folder, path=MODEL_PARAMETERS, say=print, fast_path=FAST_PARAMETERS):
         if fast is None:
             case(name, [f"no fast model parameters at {fast_path}"])
             continue
-        case(name, judge_sweep_bounds(run(name, strobe_shift_ps=shift, **dict(sweep, model_inputs=fast))))
+        case(name, judge_sweep_bounds(run(name, model_inputs=fast, strobe_shift_ps=shift, **sweep)))
 
     gated = run("strobe_gate", steps=("align", "check"), codes=held(cold["codes"]), write_wclk=WRITE_WCLK,
                 idle_exit=True)
