@@ -68,6 +68,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Strobe sweep over shifts of the strobe path")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--rtl", default=str(logic.RTL), help="folder of the logic's sources")
+    parser.add_argument("--typical", default=str(CORNERS["typical"]), help="typical model parameters (JSON)")
+    parser.add_argument("--fast", default=str(CORNERS["fast"]), help="fast model parameters (JSON)")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at once, at most {JOBS}")
     parser.add_argument("--folder", help="work folder (default: sweep_scan under the run folder)")
     parser.add_argument("--shift", type=float, help="run this one shift (ps) in --folder on --model, and stop")
@@ -95,8 +97,9 @@ def main(argv=None):
             os.environ[name] = "1"
         started = time.time()
         figures = {}
+        paths = {"typical": arguments.typical, "fast": arguments.fast}
         for corner in arguments.corners:
-            model_path = CORNERS[corner].resolve()
+            model_path = Path(paths[corner]).resolve()
             logic.load_parameters(model_path)
             tasks = [(base / corner / f"shift_{shift:+04d}", worker_command(model_path, base / corner /
                                                                             f"shift_{shift:+04d}", shift, rtl))

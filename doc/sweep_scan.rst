@@ -1,14 +1,14 @@
 Strobe sweep over strobe-path shifts
 ====================================
 
-The strobe sweep looks for a run of passing settings with a boundary at each end, where a boundary is a failing setting or a one-bit step of the sampled bit. A boundary counts only between two settings of the same coarse value. The first setting of a coarse value samples earlier than the last setting of the value before (by 63 to 74 ps at typical and 68 to 71 ps at fast in the model parameters), so when a bit crossing lies near a coarse change, the first setting of the new value can fall into the crossing while the last one of the old value has already passed it. Read as a boundary, that failure gives a window of a few settings far from the eye centre. Where the crossings land against the coarse changes follows the delay of the whole strobe path, so we move every sampling instant of both slicers by one shift and run the sweep at each shift. Every figure on this page is a model figure.
+The strobe sweep looks for a run of passing settings with a boundary at each end, where a boundary is a failing setting or a one-bit step of the sampled bit. A boundary counts only between two settings of the same coarse value. The first setting of a coarse value samples earlier than the last setting of the value before (by 52 to 86 ps over both slicers and the three coarse steps in the typical and fast model parameters), so when a bit crossing lies near a coarse change, the first setting of the new value can fall into the crossing while the last one of the old value has already passed it. Read as a boundary, that failure gives a window of a few settings far from the eye centre. Where the crossings land against the coarse changes follows the delay of the whole strobe path, so we move every sampling instant of both slicers by one shift and run the sweep at each shift. Every figure on this page is a model figure.
 
 What was run
 ------------
 
 ``make sweep-scan`` runs ``python -m birefdq.sweep_scan --jobs 2 --rtl rtl --folder runs/sweep_scan``. At each corner and each of 85 shifts from -420 to +420 ps in 10 ps steps, the logic (``dq_logic``) runs the strobe sweep alone in Icarus under the logic testbench, on the link model with the shift applied and no noise. A negative shift is an earlier strobe path. The ZQ codes are the model's nearest to a 40 ohm pull-down and a 60 ohm termination, because the read lane's levels do not depend on them. Two runs go at once, each on one thread, and the two corners took 330 s of wall time and about 11 CPU minutes.
 
-The typical parameters are ``tb/logic/model_typical.json`` as committed at 8997577. The fast parameters are ``tb/logic/model_fast.json`` from ``make model-params`` at the fast corner (sha256 beginning 04950e1b), a file that is not committed on this branch. The rule as it stands ran on the logic of commit bbeae0b. The old rule, under which any failing setting was a boundary, ran with the same target and ``RTL_DIR`` pointing to a copy of ``rtl`` with ``seq.sv`` from commit 8997577, which differs from bbeae0b in that file only.
+The fast parameters are ``tb/logic/model_fast.json`` from ``make model-params`` at the fast corner, as in commit f79c5fb. The typical parameters are ``tb/logic/model_typical.json`` as committed at 8997577, and a second scan at typical on the file of commit f79c5fb, whose ZQ pull-up tables alone differ, gave the same figures under both rules. The rule as it stands ran on the logic of commit bbeae0b. The old rule, under which any failing setting was a boundary, ran with the same target and ``RTL_DIR`` pointing to a copy of ``rtl`` with ``seq.sv`` from commit 8997577, which differs from bbeae0b in that file only.
 
 Each run is judged as the logic bench judges its sweep cases (see the case table of the logic testbench). A run that raises ``dqs:no_window`` is counted as such. Otherwise each end of the window register must be bounded inside the edge's own coarse value, and an end whose outer neighbour lies in another coarse value is counted as bounded by a coarse change. Any other miss is counted apart, and there were none.
 

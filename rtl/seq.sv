@@ -513,10 +513,10 @@ module seq (
             sweep_next = measure_target + 7'd3;
     end
 
-    // The first setting of a coarse value can sample up to 70 ps earlier than
-    // the last one of the value before and land in a crossing, and the coarse
-    // change can add or drop a strobe edge. A boundary therefore needs the
-    // previous setting and this one in the same coarse value.
+    // The first setting of a coarse value samples earlier than the last one of
+    // the value before and can land in a crossing, and the coarse change can
+    // add or drop a strobe edge. A boundary therefore needs the previous
+    // setting and this one in the same coarse value.
     assign sweep_same      = sweep_prev[6:5] == measure_target[6:5];
     assign coarse_boundary = sweep_prev_valid && sweep_same && (!sweep_prev_pass || !measure_pass || measure_step);
     assign coarse_window   = run_valid && sweep_prev_pass && sweep_same && (!measure_pass || measure_step);

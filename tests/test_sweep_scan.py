@@ -52,7 +52,7 @@ def test_shifts_and_jobs():
 
 
 def test_missing_fast_parameters_fail(tmp_path, monkeypatch):
-    monkeypatch.setitem(sweep_scan.CORNERS, "fast", tmp_path / "model_fast.json")
+    missing = tmp_path / "model_fast.json"
     for name in sweep_scan.THREAD_VARIABLES:
         monkeypatch.setenv(name, "1")
-    assert sweep_scan.main(["--corners", "fast", "--folder", str(tmp_path / "scan")]) == 1
+    assert sweep_scan.main(["--corners", "fast", "--fast", str(missing), "--folder", str(tmp_path / "scan")]) == 1

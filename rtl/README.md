@@ -60,7 +60,7 @@ Each step loads its code into the counter and strobes the comparator every 4 wor
 
 Both taps are set to 34. The coarse pass measures settings 0, 4, ..., 28, 31 of each coarse value in turn and stops at the first window. At each setting six words are let through, one word seeds the checker (the all-zero state is refused) and 16 more are counted. A setting passes if none of these words has an error. A second checker runs on from the previous setting's stream and compares each word with the stream as it was (shift 0) and one bit later (shift +1). Between two passing settings of the same coarse value, words that match only shift +1 mark a one-bit step of the sampled bit.
 
-A boundary is a failing setting or a step, and it counts only between two settings of the same coarse value. A window is a run of passing settings with a boundary at each end, and it may span coarse changes. The first setting of a coarse value can sample up to 70 ps earlier than the last setting of the value before, so near a crossing it can fail while the last one has already passed. A failure on either side of a coarse change therefore ends a run without bounding it, and the coarse pass goes on to the next run. For example, with the fast model parameters and the strobe path 40 ps earlier, setting 28 fails, 31 passes and 32 fails, so the run at 31 is not a window. Setting 36 passes after the failure at 32 and starts a run, setting 104 fails and bounds it, and the fine passes refine the window to 34 to 101. If no window is bounded by setting 127, the sweep sets its no-window fault.
+A boundary is a failing setting or a step, and it counts only between two settings of the same coarse value. A window is a run of passing settings with a boundary at each end, and it may span coarse changes. The first setting of a coarse value samples earlier than the last setting of the value before (52 to 86 ps in the typical and fast model parameters), so near a crossing it can fail while the last one has already passed. A failure on either side of a coarse change therefore ends a run without bounding it, and the coarse pass goes on to the next run. For example, with the fast model parameters and the strobe path 40 ps earlier, setting 28 fails, 31 passes and 32 fails, so the run at 31 is not a window. Setting 36 passes after the failure at 32 and starts a run, setting 104 fails and bounds it, and the fine passes refine the window to 34 to 101. If no window is bounded by setting 127, the sweep sets its no-window fault.
 
 The fine passes then measure every setting between each edge and its outer neighbour, which lie in one coarse value, the right edge first, and the chosen setting is the middle of the refined window, rounded up. A coarse change gates the strobe clocks, changes the code, resets div2 and the FIFO and releases them (`rx_clk_en` low, then `coarse` with `div_rst_n` low and the FIFO clear, then `rx_clk_en` high, then the release), and the stream comparison is not made across it.
 
