@@ -25,7 +25,7 @@ A read word counts as error-free only if it equals a word the DRAM sent at most 
 
 ## Cases
 
-`make logic` runs every case on the committed typical model parameters, except the two fast_strobe cases, which run on `tb/logic/model_fast.json` from `make model-params` at the fast corner and fail when it is missing. It prints `failures`, `passed`, `zq_open_flagged`, `flipped_cold_training_wclk`, `cold_training_wclk`, `idle_exit_wclk`, `strobe_bursts` (bursts in the strobe_gate case), `gate_misses` (over every run of every case) and `gate_lead_min_ui` (the shortest time from the gate opening to the first strobe edge of a burst over every run, in unit intervals). Each case runs in its own folder under `runs/logic` (or `$SIGNOFF_DIR/logic`), which keeps `result.json`, the trace, the words read and the words sent.
+`make logic` runs every case on the committed model parameters and prints `failures`, `passed`, `zq_open_flagged`, `flipped_cold_training_wclk`, `cold_training_wclk`, `idle_exit_wclk`, `strobe_bursts` (bursts in the strobe_gate case), `gate_misses` (over every run of every case) and `gate_lead_min_ui` (the shortest time from the gate opening to the first strobe edge of a burst over every run, in unit intervals). Each case runs in its own folder under `runs/logic` (or `$SIGNOFF_DIR/logic`), which keeps `result.json`, the trace, the words read and the words sent.
 
 | Case | Run | Pass when |
 |---|---|---|
@@ -37,7 +37,7 @@ A read word counts as error-free only if it equals a word the DRAM sent at most 
 | dead_lane | every step, all decisions 0 | never trained, no error-free word counted, a flag raised |
 | word_slip_0 to 7 | alignment and check from the cold codes, DRAM word boundary at edge 0 to 7 | as the words of cold_training; all eight slips reached |
 | coarse_slip | sweep from the cold ZQ codes without noise, once as it is and once with div2 restarted in the other phase at the coarse step nearest the chosen setting | setting and window equal in both |
-| fast_strobe_40ps_early, fast_strobe_150ps_early | sweep from the cold ZQ codes without noise on the fast parameters, with the strobe path 40 or 150 ps earlier | no flag and both ends of the window bounded inside one coarse value, or dqs:no_window |
+| fast_strobe_40ps_early, fast_strobe_150ps_early | sweep from the cold ZQ codes without noise on the fast parameters (`tb/logic/model_fast.json`, and the case fails without it), with the strobe path 40 or 150 ps earlier | no flag and both ends of the window bounded inside one coarse value, or dqs:no_window |
 | div2_phase_0, div2_phase_1 | alignment from the cold codes, then an idle exit with div2 in the given phase | as idle_exit |
 | strobe_gate | alignment and check from the cold codes, a write of 32 word clocks, the return to reads, then idle entry and exit | at least three bursts, none without the gate open ahead of it and no parked word with the gate open; after the return and after the exit, the first error-free word within 128 word clocks and every word right afterwards |
 
