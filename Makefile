@@ -121,3 +121,11 @@ crossed: install
 # the logic's ZQ steps on the committed typical tables over flip seeds 1 to 100, outside CI (doc/zq_flips.rst)
 zq-flips: install
 	$(PYTHON) -m birefdq.zq_flips --jobs 2
+
+.PHONY: sweep-scan
+
+SCAN_DIR ?= runs/sweep_scan
+
+# strobe sweep alone over strobe-path shifts of -420 to +420 ps at typical and fast, no noise, two runs at once, outside CI (doc/sweep_scan.rst)
+sweep-scan: install
+	$(PYTHON) -m birefdq.sweep_scan --jobs 2 --rtl $(RTL_DIR) --folder $(SCAN_DIR)

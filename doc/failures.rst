@@ -314,6 +314,7 @@ Trained on a flagged ZQ code
 
 ZQ mean moved by flipped decisions
    A window of 32 updates, with the code moving on every decision, left a stored code more than one code from the model's answer with a quarter of the decisions flipped. The ZQ flips command run on the logic of commit 8997577 (typical tables, flip seeds 1 to 100) found 13 of the 99 seeds it could judge more than one code off, and seed 97 ended on a pd_code without a pull-up table. The window is now 128 updates, in which the code moves only after two more decisions of one sign than of the other, and none of the 100 seeds was more than one code off (ZQ training with flipped decisions). Each step grew from 208 to 228 word clocks to 592 to 612.
+
 Word clock missed through the threshold search
    An unplaced OpenSTA run of the synthesised logic at the slow Liberty with a 5 % derate missed the word clock by 3.54 ns at 378 endpoints, on the path from the read FIFO's pointer through the head word, the conditioned-bit search, the slicer choice and the counter into the 15-bit level sums. ``make sta`` on that rtl/, with ABC's buffering, gives -1.88 ns on the same path. The search is now registered together with its track and each slicer's bit, the served slicer is chosen from that copy, and the sums add the counter's registered value one clock after the step. The tracks have one more clock of loop delay, and the vote was run again over 200 model seeds (Threshold training over seeds).
 
@@ -322,3 +323,6 @@ Tap midpoint as one wide multiply
 
 Tap selects on an unbuffered decode
    In a trial synthesis with ABC's area mapping, the decode that clears the tap and bank selects drove 0.46 pF from one NOR gate with an 8.7 ns slew and missed the word clock by 2.8 ns. The ``make sta`` synthesis maps with a delay target and lets ABC buffer and size its nets, which the OpenROAD flow will do again after placement.
+
+Sweep window bounded by a coarse change
+   With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
