@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 35 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Each row names the test or run that covers it, or says plainly that the test is not built yet.
+The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 35 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Findings 37 to 40 came from a review of the corner work, which ran the closed-loop logic bench on cases it had not seen (other flip seeds, a ZQ resistor that opens part-way through a step, the strobe path shifted at the fast corner), read the RTL and timed an unplaced synthesis of the logic against the kit's slow Liberty. Each row names the test or run that covers it, or says plainly that the test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 7
      - With 25 % flipped decisions ZQ wanders about 1.2 codes, so reversal counting stops short and a wrapping counter jumps from 31 to 0.
      - medium
-     - Fixed window of 32 updates after the first reversal, saturating counter.
-     - Logic-bench case with 25 % of decisions flipped (one seed, codes within one code of the model's nearest). In the behavioural bench of ``tb/unit`` 3 of 20 seeds ended two codes from the clean result, so the ten-seed rule is not met yet (see finding 12).
+     - Fixed window after the first reversal, saturating counter. The window is now 128 updates with a vote of two (finding 39).
+     - Logic-bench case with 25 % of decisions flipped; ``make zq-flips`` over flip seeds 1 to 100 (ZQ training with flipped decisions), none more than one code from the model's answer.
    * - 8
      - A tap allowed a 38 ns time constant needs about 39 clocks to settle after idle, against 16 planned.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 12
      - With 25 % of decisions flipped, a flip makes an early false reversal, so the 32-update ZQ window still holds part of the walk. Over 200 seeds only 28 % land within one code of the clean result when the flip code is 5 (reset at 16), and 14 % at 28.
      - medium
-     - The logic skips 16 updates after the first reversal before its 32-update window. A false reversal far from reset still leaves the code up to 4 codes short in the behavioural bench of ``tb/unit``, so the fix is partial.
-     - Logic-bench flipped case at one seed. A many-seed case with the target far from reset is not built yet.
+     - The logic skips 16 updates after the first reversal, then averages 128 updates in which the code moves only after two more decisions of one sign than of the other (finding 39).
+     - ``make zq-flips`` over 100 flip seeds at the typical tables. A many-seed case with the target far from reset is not in a make target; a one-off run with the decision turning at code 5 or 28 over 40 seeds each put 79 of 80 within one code of the clean result.
    * - 13
      - The same early reversal biases the threshold tracks when decisions are flipped: the lower level came out 2.6 codes low on average from a preset of 0.
      - medium
@@ -80,7 +80,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 14
      - The averaging share of the threshold budget is 3 mV, but the midpoint spread over 200 seeds was 1.55 mV (4.6 mV at 3 sigma) with 128-update windows.
      - medium
-     - Windows of 384 updates, and in them a tap moves only after four more decisions of one sign than the other, because a tap that moved on every decision followed the conditioned levels through the loop delay and left the upper track about 0.9 code low. Over 200 model seeds the 3-sigma spread is now 2.3 mV (slicer_r) and 1.8 mV (slicer_f), against 4.1 and 4.2 mV before the vote.
+     - Windows of 384 updates, and in them a tap moves only after four more decisions of one sign than the other, because a tap that moved on every decision followed the conditioned levels through the loop delay and left the upper track about 0.9 code low. Over 200 model seeds the 3-sigma spread was 2.3 mV (slicer_r) and 1.8 mV (slicer_f), against 4.1 and 4.2 mV before the vote, and with the registered search of finding 40 (one more clock of loop delay) it is 2.1 and 1.7 mV.
      - ``make seeds`` (``doc/threshold_seeds.rst``) and the slicer mismatch bench, which splits each sample's error into rounding, estimate, pattern, offset bow and transistor parts. It found the upper track settling about 0.9 code below its median, which the vote removed.
    * - 15
      - The threshold step takes about 857 clocks, not 600, because in about a third of the words the scheduled slicer has no qualifying bit and the counter waits.
@@ -190,5 +190,25 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 36
      - With a slicer about 40 ps faster (the withdrawn 0.3 um input pair), the fast corner's strobe sweep took a window of settings 29 to 31 and centred on setting 30, 312 ps from the eye centre, because the window's upper end was the last setting of coarse value 0, where the stream comparison stops; the lane still had no errors, but model_agreement (42 %) and sampling_agreement (34 ps) failed.
      - high
-     - Open, on the pending list. With the committed slicer the sweep chose settings 34, 53 and 60 at typical, slow and fast in the CI run of 5f6f373, within 107 ps of the eye centre, but the sweep must not take the end of a coarse value as a window edge.
-     - The clean-clone CI run with the 0.3 um slicer (model and lane benches at fast); no logic-bench case for it yet.
+     - A failing setting or a step bounds a window only between two settings of the same coarse value (finding 38).
+     - Logic-bench cases ``fast_strobe_40ps_early`` and ``fast_strobe_150ps_early``; ``make sweep-scan``.
+   * - 37
+     - ``trained`` rose on a wrong ZQ code. With the ZQ resistor open and every step enabled, the pull-down step timed out at pd_code 0 (52.8 ohm) with its flags, and the sequencer ran on to the check and raised ``trained`` at word clock 3604. With the resistor opening after 28 pull-down decisions, inside the averaging window, the counter walked to 0, the window's mean 4 was stored (47.8 ohm), nothing was flagged and ``trained`` rose at 3169. The zq_open case enabled the pull-down step alone, and the committed model parameters held pull-up tables only near the trained pd_code.
+     - high
+     - The sequencer keeps its own record of every flag since the last start, and ``trained`` rises only while it is clear and no flag is on its way to the registers, after a training, an idle exit or a return from a write. A code that reaches either end of its trim inside the averaging window sets the step's trim-end flag. ``make model-params`` keeps a pull-up table at every pd_code, at typical and at fast.
+     - Logic-bench cases ``zq_open_every_step`` (time-out and trim-end flags, ``trained`` never high, cold time 0xFFFF) and ``zq_open_in_window`` (trim-end flag); tb/unit cases ``zq_open_every_step``, ``zq_open_in_window`` and ``zq_open_flags_cleared`` (flags cleared by software during the training, ``trained`` stays low).
+   * - 38
+     - The strobe sweep took a window bounded by a coarse change, at either end. At the fast parameters with the strobe path 40 ps earlier, setting 32 samples 68 ps earlier than setting 31 and fell into the crossing, and the coarse pass closed the window 30 to 31 on it, with the slicers 299 and 355 ps before the eye centre and no flag. At 150 ps earlier the left end did the same (window 32 to 33). Over path shifts of -420 to +420 ps the old rule took such a window at 14 of 85 shifts at typical and 24 at fast.
+     - high
+     - A failing setting or a one-bit step bounds a window only when it has the same coarse value as the passing setting beside it, at either end. At fast the line spans 1.7 UI, so at the largest shifts (-420 to -380 and +350 to +420 ps) one crossing lies in range and the sweep raises its no-window flag, which keeps ``trained`` low.
+     - Logic-bench cases ``fast_strobe_40ps_early`` (window 34 to 101, setting 68) and ``fast_strobe_150ps_early`` on the committed fast parameters; tb/unit case ``coarse_end_window``; ``make sweep-scan`` (Strobe sweep over strobe-path shifts): no window bounded by a coarse change at either corner, 13 of 85 shifts flagged at fast.
+   * - 39
+     - ZQ averaging was too short for 25 % flipped decisions. Over flip seeds 1 to 100, 13 of the 99 seeds that could be judged ended with pd_code or pu_code more than one code from the model's answer, none flagged, and one ended on a pd_code with no pull-up table.
+     - medium
+     - A window of 128 updates in which the code moves only after two more decisions of one sign than of the other. Each ZQ step takes 592 to 616 word clocks and its time-out is 1424; cold training is about 4000 of 8192 word clocks.
+     - ``make zq-flips`` (ZQ training with flipped decisions): 0 of 100 seeds more than one code off; the logic bench's flipped case.
+   * - 40
+     - The word-clock path missed timing at slow. An unplaced OpenSTA run at the kit's slow Liberty with a 5 % derate gave -3.54 ns on wclk at 378 endpoints, from the read FIFO's pointer through the conditioned-bit search, the slicer choice and the counter's increment into the level sums.
+     - high
+     - The conditioned-bit search is registered together with its track and each slicer's found bit, the served slicer is chosen from that copy, and the level sums add the counter's registered value one clock later. The midpoint divides by 256 and then by 3 instead of one wide multiply. The tracks have one more clock of loop delay, and the four-decision vote holds the midpoint within 2.1 and 1.7 mV at 3 sigma over 200 seeds.
+     - ``make sta`` (synthesis with the slang frontend, OpenSTA at the kit's slow and fast Liberty with a 5 % derate, the flow's own SDC in flow/): no negative setup or hold slack on the three clocks. The reset net's recovery check is printed but not yet met before placement (on the pending list with the flow). tb/unit case ``offsets_10mv``; ``make seeds``.

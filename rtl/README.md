@@ -50,7 +50,7 @@ The top module's ports and the register map are tabled in the project's README.
 | 9 | idle | lane in idle, or entering it | | |
 | 10 | idle exit | settle wait, read path restart, word alignment | 25 with a wait of 8 | wait + 64 |
 
-The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3948 to 4277 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step, but `trained` will not rise after it (see Flags and trained).
+The lengths come from the behavioural bench in tb/unit (`tb/unit/run.py`, every case that trains), not from the link model; cold training took 3950 to 4279 word clocks there. Each time-out is twice the step's longest length with a quarter of its decisions flipped, and the alignment and threshold time-outs rest on the lengths measured there. A time-out sets its flag and the sequencer goes on with the next enabled step, but `trained` will not rise after it (see Flags and trained).
 
 ### ZQ
 
