@@ -85,7 +85,7 @@ Records sit beside these figures. doc/design_review.rst lists the review's findi
 | tx_word | in | 8 | wclk | write data word, bit 0 leaves first |
 | rd_word | out | 8 | wclk | read data word, bit 0 is the earliest bit received |
 | rd_valid | out | 1 | wclk | rd_word is a word that rdfifo marked valid |
-| trained | out | 1 | wclk | the last training, idle exit or return from a write ended with an error-free word, and the lane is neither idle nor writing |
+| trained | out | 1 | wclk | the last training, idle exit or return from a write ended with an error-free word, no flag has been raised since the last start (even one that software has cleared since), and the lane is neither idle nor writing |
 | busy | out | 1 | wclk | the sequencer is running a step, an idle entry or an idle exit |
 | flag | out | 1 | wclk | some flag bit is set |
 | step | out | 4 | wclk | the sequencer's current step |
@@ -123,13 +123,13 @@ Registers are 16 bits wide. Bits not listed read 0. Software writes to the code 
 | 0x5 | taps | rw | 5:0 tap_r, 13:8 tap_f | 34, 34 |
 | 0x6 | strobe | rw | 6:0 setting (32 x coarse + fine), 10:8 slip | 0, 0 |
 | 0x7 | idle settle | rw | 15:0 word clocks from idle exit to the release of div2 and the FIFO | 8 |
-| 0x8 | cold time | r | 15:0 word clocks from the last start to the first error-free word, 0xFFFF if the training ended without one | 0 |
+| 0x8 | cold time | r | 15:0 word clocks from the last start to the first error-free word, 0xFFFF if the training ended without one or with a flag set | 0 |
 | 0x9 | exit time | r | 15:0 word clocks from the last idle exit to the first error-free word, 0xFFFF after an idle-exit time-out | 0 |
 | 0xA | counter | r | 5:0 shared counter value, 10:8 register it serves (0 none, 1 pd_code, 2 pu_code, 3 tap_r, 4 tap_f) | 0 |
 | 0xB | window | r | 6:0 first and 14:8 last setting of the strobe window found by the sweep | 0 |
 | 0xC | step time | r | 15:0 word clocks of the last step that ended | 0 |
 
-All flags clear at a start. The settle step always runs; the other steps run when their enable bit is set, in the order of the step codes. A coarse code written while the lane is running takes effect at the next start or idle exit, when the strobe clocks are gated; the fine code takes effect at once.
+All flags clear at a start, and `trained` stays low after any flag raised since then. The settle step always runs; the other steps run when their enable bit is set, in the order of the step codes. A coarse code written while the lane is running takes effect at the next start or idle exit, when the strobe clocks are gated; the fine code takes effect at once.
 
 ## CI time
 
@@ -147,7 +147,10 @@ On a fresh machine, from the repository's root:
 | `make lane` | Runs the whole `lane` bench at typical under `signoff sim` (block benches, model, logic, transistor lane) and writes `doc/plots/read_eye.png`. It takes about 20 minutes. |
 | `make logic` | Runs the logic bench (cocotb on Icarus, every case) on the committed typical model parameters. |
 | `make reset`, `make synth` | The Icarus reset test of `dq_logic`, and a Yosys synthesis that fails on any latch. |
-| `make model-params` | Regenerates `tb/logic/model_typical.json` from the block benches at typical. |
+| `make sta` | Synthesises `dq_logic` against the kit's slow and fast Liberty and times it in OpenSTA with a 5 % derate and the flow's SDC (flow/), printing each clock's worst setup and hold slack and the reset net's recovery and removal; it fails on a missing report or a negative setup slack. |
+| `make zq-flips` | The logic's ZQ steps over flip seeds 1 to 100 with 25 % of decisions flipped (doc/zq_flips.rst). |
+| `make sweep-scan` | The strobe sweep over strobe-path shifts of -420 to +420 ps at typical and fast (doc/sweep_scan.rst). |
+| `make model-params` | Regenerates `tb/logic/model_typical.json` and `tb/logic/model_fast.json` from the block benches at the typical and fast corners, under `signoff sim bench/params.toml params`, each with a pull-up ZQ table at every pd_code. |
 | `make accuracy` | Reruns the lane decks against a tight reference run (doc/accuracy.rst); about an hour of four cores. |
 | `make seeds` | Threshold training over 200 model seeds (doc/threshold_seeds.rst); about 10 minutes of four cores. |
 | `make crossed` | Runs the zq, dqs_delay and model benches at six crossed corners outside CI (doc/corners.rst); about 2 hours of one core. |
@@ -166,7 +169,7 @@ Every target goes through `tools/install`, which `.ci/run` also uses. It install
 | rtl/ | the logic, `dq_logic` and its modules |
 | tb/ | the cocotb logic bench and its model parameters (tb/logic), the reset test (tb/reset) and the module tests (tb/unit) |
 | birefdq/ | block measurements, link model and sampler, logic runner, waveform measurements and the bench script |
-| flow/, layout/ | the OpenROAD flow script and the slicer layout script, not built yet |
+| flow/, layout/ | the SDC and the synthesis and timing scripts of `make sta`; the OpenROAD flow script and the slicer layout script are not built yet |
 | signoff/ | birefdq.toml, the copied limits and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
 | doc/ | design review, design failures, crossed corners, simulator accuracy, threshold seeds and plots |
