@@ -17,44 +17,47 @@ One DQ bit and its read strobe are built at transistor level in ngspice (cells/)
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 5f6f373. Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit cfa0be7 (eight cores; the two-core run of the same commit is in CI time). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
 | Bit errors, write plus read | 0 | 0 | 0 | 0 | lane, schematic |
 | Bits compared, less-counted direction | 129 | 129 | 129 | at least 127 | lane, schematic |
-| Read eye height at the slicer input (mV) | 417 | 391 | 435 | at least 250 at slow | lane, schematic |
-| Read eye width (UI) | 0.936 | 0.935 | 0.935 | at least 0.55 at slow | lane, schematic |
-| Worse slicer's eye at its sampling instants, lane / model (mV) | 407 / 412 | 419 / 435 | 441 / 445 | | lane, schematic / model |
-| Model eye height against the lane (%) | 1.19 | 3.69 | 0.93 | at most 20 | lane, model against schematic |
-| Clock crossing less eye centre, lane against model, larger of two slicers (ps) | 11.0 | 14.7 | 10.6 | at most 30 (project row) | lane, schematic against model |
-| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -71 / -107 | -17 / -58 | -40 / -59 | | lane, schematic |
-| Read energy (pJ/bit) | 8.07 | 7.41 | 8.93 | at most 18 at typical | lane, schematic |
-| Pull-up / pull-down / termination after ZQ (ohm) | 40.7 / 40.2 / 61.0 | 39.6 / 39.9 / 59.5 | 41.1 / 40.3 / 61.6 | 36 to 44, 54 to 66 | zq, schematic |
-| ZQ codes pd / pu, codes to spare | 12 / 19, 12 | 25 / 6, 6 | 6 / 26, 5 | | zq, schematic |
+| Read eye height at the slicer input (mV) | 411 | 394 | 427 | at least 250 at slow | lane, schematic |
+| Read eye width (UI) | 0.935 | 0.936 | 0.934 | at least 0.55 at slow | lane, schematic |
+| Worse slicer's eye at its sampling instants, lane / model (mV) | 401 / 407 | 416 / 432 | 427 / 431 | | lane, schematic / model |
+| Model eye height against the lane (%) | 1.37 | 3.82 | 1.07 | at most 20 | lane, model against schematic |
+| Clock crossing less eye centre, lane against model, larger of two slicers (ps) | 10.3 | 15.8 | 10.1 | at most 30 (project row) | lane, schematic against model |
+| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -70 / -108 | -40 / -81 | -52 / -72 | | lane, schematic |
+| Read energy (pJ/bit) | 8.17 | 7.34 | 9.09 | at most 18 at typical | lane, schematic |
+| Pull-up / pull-down / termination after ZQ (ohm) | 39.8 / 39.5 / 59.7 | 40.2 / 39.9 / 60.3 | 39.8 / 39.2 / 59.7 | 36 to 44, 54 to 66 | zq, schematic |
+| ZQ codes pd / pu, codes to spare | 13 / 18, 13 | 25 / 7, 6 | 7 / 25, 6 | | zq, schematic |
 | Largest DQS delay step (ps) | 18.1 | 23.6 | 14.1 | at most 30 at slow | dqs_delay, schematic |
 | DQS fine range (ps) | 489 | 640 | 380 | at least 330 at fast | dqs_delay, schematic |
 | DQS reversals | 0 | 0 | 0 | 0 | dqs_delay, schematic |
 | Strobe path from the pads at the shortest setting (ps) | 661 | 926 | 486 | | dqs_delay, schematic |
 | Strobe path delay against VDD (ps per %) | -11.4 | -16.7 | -8.0 | | dqs_delay, schematic |
-| Cold training, reset to first error-free word (word clocks) | 3161 | 3413 | 3534 | at most 8192 | model, model |
+| Cold training, reset to first error-free word (word clocks) | 3927 | 4183 | 4326 | at most 8192 | model, model |
 | Idle exit with held codes (word clocks) | 26 | 26 | 21 | at most 128 | model, model |
 | Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
-| Idle current, read and strobe paths (uA) | 0.036 | 0.138 | 0.095 | | model, schematic |
+| Idle current, read and strobe paths (uA) | 0.036 | 0.139 | 0.093 | | model, schematic |
 | Training flags | 0 | 0 | 0 | 0 | model, model |
-| Codes pd / pu / tap_r / tap_f / setting | 12 / 19 / 35 / 36 / 34 | 25 / 6 / 36 / 36 / 53 | 6 / 26 / 35 / 35 / 60 | | model, model |
-| Byte statistical eye, worst DQ, height (mV) / width (UI) | 355 / 0.719 | 311 / 0.594 | 374 / 0.734 | | model, estimate |
-| Slicer noise (mV rms) / strobe jitter from 10 mV rms on VDD (ps rms) | 0.28 / 12.8 | 0.34 / 20.6 | 0.23 / 11.8 | | model bench, schematic runs |
+| Codes pd / pu / tap_r / tap_f / setting | 13 / 18 / 36 / 36 / 34 | 25 / 7 / 36 / 36 / 52 | 7 / 25 / 36 / 36 / 59 | | model, model |
+| Byte statistical eye, worst DQ, height (mV) / width (UI) | 347 / 0.714 | 315 / 0.604 | 367 / 0.740 | | model, estimate |
+| Slicer noise (mV rms) / strobe jitter from 10 mV rms on VDD (ps rms) | 0.28 / 12.8 | 0.34 / 20.4 | 0.23 / 11.2 | | model bench, schematic runs |
 | Slicer threshold after training, worst of 20 mismatch samples (mV) | 10.0 | | | at most 15 | slicer, schematic and model |
 | Slicer raw offset, worst of 20 samples (mV) | 11.8 | | | | slicer, schematic |
-| Logic bench: failures, cases passed | 0, 19 | | | 0, at least 4 | logic, model (typical parameters) |
-| Cold training with 25 % of decisions flipped (word clocks) | 3133 | | | at most 8192 | logic, model |
+| Logic bench: failures, cases passed | 0, 23 | | | 0, at least 4 | logic, model (typical parameters, fast for two sweep cases) |
+| Cold training with 25 % of decisions flipped (word clocks) | 3915 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
-| Transistor lane, CPU s per simulated bit (read and write decks) | 5.58 | 5.38 | 6.30 | | lane, schematic |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 4.65 | 4.39 | 4.96 | | lane, schematic |
+| Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 2.08 / 2.20 | at least 0 | `make sta` at cfa0be7, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
 
 The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers as load), its slicers carry their own offsets at three common modes, and each slicer samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, averaging its input over the aperture window that the aperture bench measures apart from the sampling delay (quartiles of the slicer's weighting from asymmetric din steps). The lane measures the same figures on its waveform. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run and strobe jitter from a supply-noise run of the strobe path at 10 mV rms. It is an estimate at 1e-12 with that noise and jitter, based on 9 clock edges a corner for the jitter.
 
-Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is 10.0 mV against 15; the mean is 5.6 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
+Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is 10.0 mV against 15; the mean is 5.3 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
+
+The logic never reports `trained` on a flagged training. With the ZQ resistor open and every step enabled, the pull-down step times out at code 0 with its time-out and trim-end flags and `trained` stays low, and a resistor that opens inside the averaging window now sets the trim-end flag as the counter reaches code 0 (logic bench cases zq_open_every_step and zq_open_in_window). ZQ averages 128 updates with a vote of two, and `make zq-flips` found none of flip seeds 1 to 100 more than one code from the model's answer, against 13 of 99 with the earlier 32-update window (doc/zq_flips.rst, model). The strobe sweep counts a failing setting or a one-bit step as a window's boundary only inside one coarse value. Over strobe-path shifts of -420 to +420 ps in 10 ps steps, `make sweep-scan` found no window bounded by a coarse change at typical or fast, where the earlier rule took one at 14 and 24 of 85 shifts, and at fast 13 shifts end with the no-window flag because the delay line spans only 1.7 UI there (doc/sweep_scan.rst, model). The threshold search is registered, which costs one clock of loop delay in the tracks, and over 200 model seeds the midpoint holds 2.1 mV (slicer_r) and 1.7 mV (slicer_f) at 3 sigma (doc/threshold_seeds.rst). `make sta` meets setup and hold on all three clocks at both Liberty corners, but the reset net's recovery check (-21.2 ns at 1.08 V 125 C, -6.0 ns at 1.32 V -40 C) fails before placement, because one synchroniser flop drives about a thousand reset pins unbuffered; the flow must buffer that net, and it is on the pending list with the flow rows.
 
 The idle current at fast read 25.9 uA in earlier runs. It came from the idle deck, whose operating point left one of deser24's holding latches on its balance point, not from the circuit; the deck now starts every latch that holds through idle in a consistent state.
 
@@ -64,9 +67,9 @@ The idle current at fast read 25.9 uA in earlier runs. It came from the idle dec
 
 ![channel loss](doc/plots/channel_loss.png)
 
-The read eye is from the typical `lane` run (schematic), folded on the rise slicer's sampling instant. The training trace is the cold training of the logic bench (model, committed typical parameters): the shared counter's value against word clocks, coloured by the register it serves. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
+The read eye is from the typical `lane` run (schematic) of the CI run of cfa0be7, folded on the rise slicer's sampling instant. The training trace is the cold training of the logic bench in the same run (model, committed typical parameters): the shared counter's value against word clocks, coloured by the register it serves. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
 
-Records sit beside these figures. doc/design_review.rst lists the review's findings and the run or test that covers each, doc/failures.rst the design failures met, doc/corners.rst the crossed corners (`make crossed`, outside CI), doc/accuracy.rst the simulator settings and the reference runs they were checked against, and doc/threshold_seeds.rst threshold training over 200 model seeds.
+Records sit beside these figures. doc/design_review.rst lists the review's findings and the run or test that covers each, doc/failures.rst the design failures met, doc/corners.rst the crossed corners (`make crossed`, outside CI), doc/accuracy.rst the simulator settings and the reference runs they were checked against, doc/threshold_seeds.rst threshold training over 200 model seeds, doc/zq_flips.rst ZQ training over 100 flip seeds and doc/sweep_scan.rst the strobe sweep over strobe-path shifts.
 
 ## Logic
 
@@ -133,9 +136,14 @@ All flags clear at a start, and `trained` stays low after any flag raised since 
 
 ## CI time
 
-One `.ci/run` on a clean clone of commit 5f6f373 with an empty HOME, on this 8-core machine, took 25 minutes 36 seconds of wall time and 161 CPU minutes (9577 s user and 72 s system, `/usr/bin/time -v`). It ended in SIGNOFF OPEN with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. The figures above come from that run.
+CI must finish within 100 minutes on two cores and 40 on eight. Two runs of `.ci/run` on clean clones of commit cfa0be7 with an empty HOME measured it on this machine (`/usr/bin/time -v`).
 
-This is still over the budget of 150 CPU minutes, down from 189 in the run of 9d44637. On 2 cores the same CPU time would need at least 81 minutes, an estimate that was not run. The simulations' own CPU time in that run was about 22, 21 and 24 CPU minutes for the lane at typical, slow and fast (its read copy about 11 of each), 9 to 10 for the model, 3.2 to 3.3 for dqs_delay and 0.3 for zq, and 38 for the slicer bench's 20 samples (118 to 147 CPU s a sample with its logic runs, 45 minutes in all); Python, Icarus, pytest and the two faults take the rest. The cuts since the last run are recorded with their accuracy checks in doc/accuracy.rst: one ZQ comparator stepped through the codes, looser Newton tolerances and a 12 ps step on the strobe decks, fewer aperture tests, the model's offset walk as three short transients, the write copy at reltol 2e-3 and 143 lane bits instead of 150. The lane's read copy could not be made cheaper within the accuracy rule in six attempts, nor the mismatch walks in four, and these two are most of what is left. The plan's per-bench budget (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) is met only by dqs_delay and zq, and the gap is on the pending list.
+| Run | Wall time | CPU time | Verdict |
+|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` (two cores) | 51 min 06 s | 98 CPU minutes (5819 s user, 57 s system) | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores) | 21 min 15 s | 123 CPU minutes (7306 s user, 70 s system) | exit 0, SIGNOFF OPEN |
+
+Both ended with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list, and both printed the same figures. The same work cost more CPU time on eight cores, where the benches run side by side; the cause was not looked into. In the eight-core run the simulations took about 17 to 18 CPU minutes for the lane at each corner, 7 for the model, 3 for dqs_delay, 0.4 for zq and 33 for the slicer bench's 20 samples; the logic bench took 1.6 CPU minutes. The plan's per-bench figures (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) are met by the lane, dqs_delay and zq, and exceeded by the model and the slicer bench, which fit because the whole run does. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
 
 ## Commands
 
