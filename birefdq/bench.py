@@ -2,7 +2,6 @@
 
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -389,8 +388,7 @@ def main(argv):
     except TrainingFlagged as error:
         note(str(error))
         return 1
-    spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    note(f"wall {time.time() - started:.0f} s, cpu {sum(item.ru_utime + item.ru_stime for item in spent):.0f} s")
+    note(f"wall {time.time() - started:.0f} s, cpu {spice.process_cpu_s():.0f} s")
     return 0
 
 

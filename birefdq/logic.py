@@ -3,7 +3,6 @@
 import argparse
 import bisect
 import json
-import resource
 import sys
 import time
 from pathlib import Path
@@ -772,7 +771,7 @@ def main(argv=None):
     parser.add_argument("--model", default=str(MODEL_PARAMETERS), help="model parameters (JSON)")
     parser.add_argument("--fast-model", default=str(FAST_PARAMETERS), help="fast-corner model parameters (JSON)")
     arguments = parser.parse_args(argv)
-    from .spice import run_folder
+    from .spice import process_cpu_s, run_folder
 
     started = time.time()
     try:
@@ -786,9 +785,7 @@ def main(argv=None):
             print(f"{name} = {figures[name]}", flush=True)
         else:
             print(f"# {name} not reached", flush=True)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
-    print(f"cpu_s = {cpu:.1f}", flush=True)
+    print(f"cpu_s = {process_cpu_s():.1f}", flush=True)
     print(f"# wall {time.time() - started:.0f} s", flush=True)
     return 0
 

@@ -2,7 +2,6 @@
 
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -451,11 +450,6 @@ def slicer_figures(trip_v, centre_v, tap, tracks, tap_v, curve, inner_v):
     return figures
 
 
-def _cpu():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
-
-
 def trip_levels(folder, taps, middle, tap_v, walks, curves):
     """Each slicer's trip (V) at its stored tap, with the other slicer at its own stored tap.
 
@@ -481,11 +475,11 @@ def bench(say=print):
     point = spice.corner()
     folder = spice.run_folder("mismatch")
     cpu, simulated = {}, {}
-    mark = _cpu()
+    mark = spice.process_cpu_s()
 
     def spent(step):
         nonlocal mark
-        now = _cpu()
+        now = spice.process_cpu_s()
         cpu[step] = now - mark
         mark = now
 

@@ -3,7 +3,6 @@
 import argparse
 import json
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -15,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic
+from .spice import process_cpu_s, run_folder
 from .model import TAP_CODES, WORD_BITS, Assumptions, LinkModel, ModelInputError
 from .sampler import PRBS_PERIOD
 
@@ -132,14 +132,12 @@ def rounded(midpoint):
 # one run
 
 def one_run(inputs, folder, codes, seed, noise_rms_v, lengths):
-    started = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    started = process_cpu_s()
     result = logic.train(inputs, folder, steps=STEPS, codes=codes, seed=seed, noise_rms_v=noise_rms_v,
                          dram_boundary=boundary_of(seed))
     means = track_means(read_trace(result["trace"]), *lengths)
     phase = aggressor_phase(Path(folder) / "sent.txt", boundary_of(seed))
-    ended = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-              for before, after in zip(started, ended))
+    cpu = process_cpu_s() - started
     return {"seed": seed, "dram_boundary": boundary_of(seed), "aggressor_phase": phase, "codes": result["codes"],
             "flags": result["flags"], "failures": result["failures"], "steps_wclk": result["steps_wclk"],
             "tracks": means, "cpu_s": cpu}
@@ -149,7 +147,6 @@ def work_folder(folder, name):
     """The work folder asked for, or name under the run folder."""
     if folder:
         return Path(folder)
-    from .spice import run_folder
     return run_folder(name)
 
 
@@ -384,8 +381,7 @@ def main(argv=None):
     print(f"# model {arguments.model}, seeds {seed_of(0)} to {seed_of(arguments.runs - 1)}, "
           f"noise {1e3 * arguments.noise:.1f} mV rms, steps {' and '.join(STEPS)}", flush=True)
     report(figures)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
+    print(f"cpu_s = {process_cpu_s():.1f}")
     print(f"cpu_s_per_run = {np.mean([run['cpu_s'] for run in runs]):.2f}")
     print(f"# wall {time.time() - started:.0f} s", flush=True)
     problems = troubles(runs)

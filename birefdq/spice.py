@@ -7,6 +7,7 @@ into the run folder instead.
 """
 
 import os
+import resource
 import re
 import subprocess
 import threading
@@ -91,6 +92,12 @@ def deck_preamble(folder):
     else:
         header, netlist = _development_files(folder)
     return f".include {header}\n.include {netlist}\n.include {STDCELLS}\n"
+
+
+def process_cpu_s():
+    """CPU seconds of this process and of every child it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def run_folder(name):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import logic
 from .model import LinkModel, ModelInputError
-from .seeds import SeedRunError, run_all
+from .seeds import SeedRunError, run_all, work_folder
 
 SHIFTS_PS = tuple(range(-420, 421, 10))
 CORNERS = {"typical": logic.MODEL_PARAMETERS, "fast": logic.FAST_PARAMETERS}
@@ -86,11 +86,7 @@ def main(argv=None):
             return 0
         if not 1 <= arguments.jobs <= JOBS:
             raise SeedRunError(f"--jobs must lie in 1..{JOBS}")
-        if arguments.folder:
-            base = Path(arguments.folder)
-        else:
-            from .spice import run_folder
-            base = run_folder("sweep_scan")
+        base = work_folder(arguments.folder, "sweep_scan")
         rtl = Path(arguments.rtl).resolve()
         # one thread a run, or numpy's BLAS takes a second core per job
         for name in THREAD_VARIABLES:

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import subprocess
 import sys
 import time
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic, seeds
+from .spice import process_cpu_s
 from .model import ZQ_CODES, LinkModel, ModelInputError
 
 FIRST_SEED = 1
@@ -178,8 +178,7 @@ def main(argv=None):
                 raise ZqFlipsError("--seed needs --folder")
             folder = Path(arguments.folder)
             run = one_seed(inputs, folder, arguments.seed)
-            usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-            run["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
+            run["cpu_s"] = process_cpu_s()
             (folder / seeds.RESULT_NAME).write_text(json.dumps(run, indent=1))
             return 0
         if not 1 <= arguments.jobs <= JOBS:
