@@ -143,7 +143,7 @@ CI must finish within 100 minutes on two cores and 40 on eight. Two runs of `.ci
 | `taskset -c 0,1 bash .ci/run` (two cores) | 51 min 06 s | 98 CPU minutes (5819 s user, 57 s system) | exit 0, SIGNOFF OPEN |
 | `bash .ci/run` (eight cores) | 21 min 15 s | 123 CPU minutes (7306 s user, 70 s system) | exit 0, SIGNOFF OPEN |
 
-Both ended with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list, and both printed the same figures. The same work cost more CPU time on eight cores, where the benches run side by side; the cause was not looked into. In the eight-core run the simulations took about 17 to 18 CPU minutes for the lane at each corner, 7 for the model, 3 for dqs_delay, 0.4 for zq and 33 for the slicer bench's 20 samples; the logic bench took 1.6 CPU minutes. The plan's per-bench figures (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) are met by the lane, dqs_delay and zq, and exceeded by the model and the slicer bench, which fit because the whole run does. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
+A third run, on eight cores on a clean clone of 2f607ad (a clean-up of the CPU-time print in the benches), exited 0 in 18 min 36 s and 108 CPU minutes with the same verdict and the same figures. All three ended with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list, and printed the same figures. The same work cost more CPU time on eight cores, where the benches run side by side; the cause was not looked into. In the eight-core run the simulations took about 17 to 18 CPU minutes for the lane at each corner, 7 for the model, 3 for dqs_delay, 0.4 for zq and 33 for the slicer bench's 20 samples; the logic bench took 1.6 CPU minutes. The plan's per-bench figures (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) are met by the lane, dqs_delay and zq, and exceeded by the model and the slicer bench, which fit because the whole run does. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
 
 ## Commands
 
