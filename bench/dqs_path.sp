@@ -24,9 +24,9 @@ xodt_c vdd_core vdd_core {pullup} pad_c vddq 0 dqs_odt
 {code_sources}
 xpath pad_t pad_c en gate rst_n coarse1 coarse0 code4 code3 code2 code1 code0 clk_r clk_f div divb vdd_strobe vdd_core 0 dqs_path
 
-* slicers and deser24 as the clock loads, deciding on a fixed level
+* slicers and deser24 as the clock loads; for the lane the control steps din across the tap after the last anchor
 vref vref 0 {vref}
-vdin din 0 {din}
+vdin din 0 pwl(0 {din} 1 {din})
 xslicer_r din {taps} {selects} clk_r q_r qb_r vdd_core 0 slicer
 xslicer_f din {taps} {selects} clk_f q_f qb_f vdd_core 0 slicer
 xdeser q_r q_f clk_r div q3 q2 q1 q0 clkout vdd_core 0 deser24

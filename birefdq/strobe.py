@@ -45,6 +45,21 @@ PATH_CODE_DELAY = "500p"
 LINE_OPTIONS = "klu reltol=1e-2 trtol=0.7 abstol=1e-9"
 LINE_MAX_STEP = "12p"
 
+# Decision delay of each slicer on the path deck: din steps 4 overdrives tall across the slicers' tap,
+# as in the aperture bench, so that the two delays mean the same thing. The first searches (a rising step
+# for slicer_r, a falling one for slicer_f) open over SPAN and are the coarse pass, and the opposite steps
+# follow over FOLLOW_SPAN around what they found.
+DECISION_OVERDRIVE = 0.025
+DECISION_EDGE = 20e-12
+DECISION_SPAN = (-40e-12, 216e-12)
+DECISION_FOLLOW_SPAN = 32e-12
+DECISION_ROUNDS = (7, 4)
+DECISION_TOLERANCE = 2e-12
+# din moves to an anchor level this long before the anchor's clock edge, and q is read this long after a
+# test's clock edge
+DECISION_LEAD = STROBE_PERIOD / 8
+DECISION_READ = 0.85 * STROBE_PERIOD
+
 _ECHO = re.compile(r"^(\w+?)(\d+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -78,7 +93,7 @@ def echoed(log, name, settings):
 
 
 def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, output, tail_probe=None,
-                   code_delay=CODE_DELAY, drains=None):
+                   code_delay=CODE_DELAY, drains=None, extra=None):
     """Control script that steps the code sources of a continuously strobed part once per setting.
 
     probe is the net whose edges show a pulse leaving the part under test and
@@ -100,6 +115,10 @@ def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, ou
     so that the gate moves while the receiver's output is low. code_delay
     leaves time for stages behind probe. The first setting is measured on
     pulse 1, after one pulse from the operating point.
+
+    extra maps a setting's index to control lines that run once its measured
+    pulse has left. They may let the strobe run on at that setting, and
+    must add the pulses that left meanwhile to fallen.
     """
     count = len(halts)
     drains = halts if drains is None else drains
@@ -147,6 +166,8 @@ def strobe_control(probe, half, levels, halts, gate, stop, max_step, vectors, ou
               "  while fallen lt measured + 1"]
     lines += wait("<", "    ") + ["    let fallen = fallen + 1", "    if fallen lt measured + 1"]
     lines += wait(">", "      ") + ["    end", "  end"]
+    for index, block in sorted((extra or {}).items()):
+        lines += ["", f"  if index eq {index}"] + [f"    {line}" if line else "" for line in block] + ["  end"]
 
     lines += ["", "  * next setting", f"  if index lt {count} - 1", "    if halt[index + 1]"]
     lines += close("      ")
@@ -461,40 +482,63 @@ def dqs_path(folder, aperture_ps=None, pullup_code=None, tables=None, anchors=(0
 
 
 def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LINE_OPTIONS,
-                 max_step=LINE_MAX_STEP):
+                 max_step=LINE_MAX_STEP, decisions=False):
     """Launch-to-clk delays (ps) of the whole strobe path at the anchor settings, in one transient.
 
     The strobe runs as for the line table, with a whole pulse at each
     anchor's own code ahead of the measured one. Returns the rise and fall
-    delays, each a dict from setting to ps, the termination code, the
-    line's own delays in this deck at each anchor, and the shorter pad-to-clk
-    delay at the first anchor.
+    delays, each a dict from setting to ps, the termination code, the line's
+    own delays in this deck at each anchor, and the shorter pad-to-clk delay
+    at the first anchor.
+
+    With decisions, the strobe runs on at the last anchor's setting after its
+    measured pulse while din steps across the slicers' tap
+    (decision_control), which adds each slicer's decision delay after its own
+    clock crossing on the real clkbuf. The search comes last because the
+    clock loads remember the pulses they saw, and the anchors must not.
     """
     folder = Path(folder)
     point = spice.corner()
     termination, code = _termination(folder, pullup_code)
     slots = sorted(anchors)
+    cycles = decision_cycles() if decisions else []
     run = folder / "path"
     run.mkdir(parents=True, exist_ok=True)
     code_sources, levels = _code_schedule(slots, point.vdd)
     supply_sources = _supply_schedule(levels, [point.vdd] * len(slots))
     vectors = ["v(drive_t)", "v(drive_c)", "v(clk_r)", "v(clk_f)", "v(xpath.strobe)", "v(xpath.delayed)",
-               "v(pad_t)", "v(pad_c)"]
+               "v(pad_t)", "v(pad_c)", "v(din)", "v(q_r)", "v(q_f)"]
+    centre = 0.7 * point.vddq
+    extra = {len(slots) - 1: decision_control(cycles, centre, point.vdd / 2)} if decisions else None
     gate = {"source": "vgate", "reset": "vreset", "high": point.vdd, "offset": PATH_GATE_OFFSET}
-    control = strobe_control("xpath.delayed", point.vdd / 2, levels, halts(slots), gate,
-                             (len(slots) + 1) * SLOT_BOUND, max_step, vectors, "path.txt", tail_probe=TAIL_PROBE,
-                             code_delay=PATH_CODE_DELAY, drains=drains(slots))
+    stop = (len(slots) + 1) * SLOT_BOUND + (2 * len(cycles) + 3) * STROBE_PERIOD
+    control = strobe_control("xpath.delayed", point.vdd / 2, levels, halts(slots), gate, stop, max_step, vectors,
+                             "path.txt", tail_probe=TAIL_PROBE, code_delay=PATH_CODE_DELAY, drains=drains(slots),
+                             extra=extra)
     deck = (BENCH / "dqs_path.sp").read_text().format(
         preamble=spice.deck_preamble(run), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
         first_edge=f"{FIRST_EDGE:.6e}", width=DRIVE_WIDTH, period=f"{STROBE_PERIOD:.6e}",
         pullup=termination, code_sources=code_sources, supply_sources=supply_sources,
-        vref=0.7 * point.vddq, din=0.7 * point.vddq + 0.05, taps=" ".join(["vref"] * 64),
+        vref=centre, din=centre + 2 * DECISION_OVERDRIVE, taps=" ".join(["vref"] * 64),
         selects=receiver.select_nets(0, high="vdd_core", low="0"), options=options, control=control)
     names = [f"measured{index}" for index in range(len(slots))] + [f"step{index}" for index in range(len(slots) - 1)]
-    values = spice.run(deck, run, expect=["stopped"] + names)
+    expect = ["stopped"] + names + (["decision_from", "decision_to"] if decisions else [])
+    values = spice.run(deck, run, expect=expect)
     waves = spice.read_wrdata(run / "path.txt", ["drive_t", "drive_c", "clk_r", "clk_f", "din", "dout", "pad_t",
-                                                 "pad_c"])
-    time, launch, half = waves["time"], waves["drive_t"] - waves["drive_c"], point.vdd / 2
+                                                 "pad_c", "data", "q_r", "q_f"])
+    found = path_figures(waves, values, slots, point.vdd)
+    found["pullup_code"] = code
+    if decisions:
+        delays, _ = decision_delays(waves, cycles, centre, point.vdd, values["decision_from"],
+                                    values["decision_to"])
+        found.update({"decision_setting": slots[-1], "decision_r_ps": 1e12 * delays["r"],
+                      "decision_f_ps": 1e12 * delays["f"]})
+    return found
+
+
+def path_figures(waves, values, slots, vdd):
+    """Launch-to-clk and line delays (ps) at each anchor, and the shorter pad-to-clk delay at the first."""
+    time, launch, half = waves["time"], waves["drive_t"] - waves["drive_c"], vdd / 2
     measured, steps = _schedule(values, len(slots))
     edges = {(name, edge): measure.crossings(time, waves[name], half, edge)
              for name in ("din", "dout") for edge in ("rise", "fall")}
@@ -509,8 +553,164 @@ def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LI
                  for edge, clock in (("rise", "clk_r"), ("fall", "clk_f"))]
     return {"rise": dict(zip(slots, 1e12 * rise)), "fall": dict(zip(slots, 1e12 * fall)),
             "line_rise": dict(zip(slots, 1e12 * line[0])), "line_fall": dict(zip(slots, 1e12 * line[1])),
-            "pad_min_ps": 1e12 * float(min(found[0] for found in from_pads)), "pullup_code": code,
-            "reference": "launch"}
+            "pad_min_ps": 1e12 * float(min(found[0] for found in from_pads)), "reference": "launch"}
+
+
+def decision_cycles(rounds=DECISION_ROUNDS):
+    """Step direction of slicer_r and of slicer_f in each cycle of the decision search, coarse pass first."""
+    first, follow = rounds
+    return [("rise", "fall")] * first + [("fall", "rise")] * follow
+
+
+def _edge_time(clock, half, name):
+    """Control lines that wait for the next rising crossing of clock and interpolate its time into name."""
+    lines = []
+    for direction in ("<", ">"):
+        lines += ["delete all", f"stop when v({clock}) {direction} {half:.6g}", "resume"]
+    return lines + ["let last = length(time) - 1",
+                    f"let slope = (v({clock})[last] - v({clock})[last - 1]) / (time[last] - time[last - 1])",
+                    f"let {name} = time[last] - (v({clock})[last] - {half:.6g}) / slope"]
+
+
+def _pwl(points):
+    return "alter @vdin[pwl] = [ " + " ".join(f"{at} {level:.6f}" for at, level in points) + " ]"
+
+
+def decision_control(cycles, centre, half, overdrive=DECISION_OVERDRIVE, edge=DECISION_EDGE,
+                     span=DECISION_SPAN, follow_span=DECISION_FOLLOW_SPAN):
+    """Control lines that bisect both slicers' decision delays on the strobe pulses after a measured one.
+
+    Each cycle takes two strobe periods. In the first, each slicer decides
+    the level its step will start from (its anchor). In the second, din steps
+    across the tap at the middle of each slicer's search after that slicer's
+    clock edge, placed one period on from the anchor edge because the
+    period still drifts by a few ps after a setting change. Each decision is
+    read just before the slicer's next edge, since a step near the flip can
+    leave the latch undecided for 0.5 ns, and it moves the search by the
+    step's offset from the edge as it came out.
+    din ends where it began, and the pulses that left are added to fallen.
+    """
+    period = STROBE_PERIOD
+    low, high = centre - 2 * overdrive, centre + 2 * overdrive
+    start_level = {"rise": low, "fall": high}
+    end_level = {"rise": high, "fall": low}
+    lines = ["* decision delay of each slicer, din steps bisected on this setting's pulses",
+             "let decision_from = time[length(time) - 1]", 'echo "decision_from = $&decision_from"']
+    lines += _edge_time("clk_r", half, "last_r") + _edge_time("clk_f", half, "last_f")
+    searches = {"r": cycles[0][0], "f": cycles[0][1]}
+    for slicer, direction in searches.items():
+        lines += [f"let low_{direction}_{slicer} = {span[0]:.6e}", f"let high_{direction}_{slicer} = {span[1]:.6e}"]
+
+    def read(slicer, direction):
+        compare = "gt" if direction == "rise" else "lt"
+        return ["delete all", f"let read_at = test_{slicer} + {DECISION_READ:.6e}", "stop when time > read_at",
+                "resume", f"let taken = v(q_{slicer})[length(time) - 1] {compare} {half:.6g}",
+                f"let moved = step_at_{slicer} + {edge / 2:.6e} - test_{slicer}",
+                "if taken", f"  if moved gt low_{direction}_{slicer}", f"    let low_{direction}_{slicer} = moved",
+                "  end", "else", f"  if moved lt high_{direction}_{slicer}",
+                f"    let high_{direction}_{slicer} = moved", "  end", "end"]
+
+    level, previous = high, None
+    for index, (rising, falling) in enumerate(cycles):
+        lines += ["", f"* cycle {index}, slicer_r {rising}, slicer_f {falling}: anchors"]
+        # the last falling step may still be ahead
+        anchors = [(0, end_level[previous[0]]), ("$&step_at_f", end_level[previous[0]])] if previous else [(0, level)]
+        anchors += [("$&step_end_f", level)] if previous else []
+        anchors += [("$&lead_r", level), ("$&lead_r_end", start_level[rising]), ("$&lead_f", start_level[rising]),
+                    ("$&lead_f_end", start_level[falling])]
+        lines += [f"let lead_r = last_r + {period - DECISION_LEAD:.6e}", f"let lead_r_end = lead_r + {edge:.6e}",
+                  f"let lead_f = last_f + {period - DECISION_LEAD:.6e}", f"let lead_f_end = lead_f + {edge:.6e}",
+                  _pwl(anchors)]
+        if previous:
+            lines += read("r", previous[0])
+        lines += _edge_time("clk_r", half, "anchor_r")
+        if previous:
+            lines += read("f", previous[1])
+        lines += _edge_time("clk_f", half, "anchor_f")
+
+        lines += [f"* cycle {index}: steps"]
+        for slicer, direction in (("r", rising), ("f", falling)):
+            if direction != searches[slicer]:
+                found = searches[slicer]
+                lines += [f"let middle = (low_{found}_{slicer} + high_{found}_{slicer}) / 2",
+                          f"let low_{direction}_{slicer} = middle - {follow_span / 2:.6e}",
+                          f"let high_{direction}_{slicer} = middle + {follow_span / 2:.6e}"]
+                searches[slicer] = direction
+            lines += [f"let shift = (low_{direction}_{slicer} + high_{direction}_{slicer}) / 2",
+                      f"let step_at_{slicer} = 2 * anchor_{slicer} - last_{slicer} + shift - {edge / 2:.6e}",
+                      f"let step_end_{slicer} = step_at_{slicer} + {edge:.6e}"]
+        lines += [f"let lead_r = 2 * anchor_r - last_r - {DECISION_LEAD:.6e}", f"let lead_r_end = lead_r + {edge:.6e}"]
+        steps = [(0, start_level[falling]), ("$&lead_r", start_level[falling]), ("$&lead_r_end", start_level[rising]),
+                 ("$&step_at_r", start_level[rising]), ("$&step_end_r", end_level[rising]),
+                 ("$&step_at_f", end_level[rising]), ("$&step_end_f", end_level[falling])]
+        lines.append(_pwl(steps))
+        lines += _edge_time("clk_r", half, "test_r") + _edge_time("clk_f", half, "test_f")
+        lines += ["let last_r = test_r", "let last_f = test_f"]
+        previous = (rising, falling)
+        level = end_level[falling]
+    if level != high:
+        raise ValueError("the decision cycles must leave din where it began")
+    lines += ["", "* last decisions"] + read("r", previous[0]) + read("f", previous[1])
+    lines += ["", "* the strobe ran on, so count the pulses that left",
+              "let now = time[length(time) - 1]", 'echo "decision_to = $&now"',
+              f"let passed = ceil((now - decision_from) / {period:.6e})",
+              f"let resync_at = decision_from + (passed + 0.25) * {period:.6e}",
+              "delete all", "stop when time > resync_at", "resume", "let fallen = fallen + passed"]
+    return lines
+
+
+def decision_delays(waves, cycles, centre, vdd, start, stop, tolerance=DECISION_TOLERANCE):
+    """Each slicer's decision delay (s after its clock crossing) from the waves of decision_control.
+
+    Every anchor must have decided its step's starting level and every test
+    must be decided when read. A search's flip lies between its latest step
+    that was taken and its earliest that was not, which must be in that order
+    and no more than twice the tolerance apart. A slicer's delay is the mean
+    of its rising and falling flips, so that its offset moves the two alike
+    and drops out.
+    """
+    time, din = waves["time"], waves["data"]
+    half = vdd / 2
+    first_r = measure.crossings(time, waves["clk_r"], half, "rise")
+    first_r = first_r[(first_r > start) & (first_r < stop)]
+    if first_r.size == 0:
+        raise ValueError("no clk_r edge in the decision search")
+    delays, flips = {}, {}
+    for slicer in "rf":
+        edges = measure.crossings(time, waves[f"clk_{slicer}"], half, "rise")
+        edges = edges[(edges >= first_r[0]) & (edges < stop)]
+        if edges.size < 2 * len(cycles) + 1:
+            raise ValueError(f"clk_{slicer} has {edges.size} edges for {len(cycles)} decision cycles")
+        tests = []
+        for index, pair in enumerate(cycles):
+            direction = pair[0 if slicer == "r" else 1]
+            anchor, clock = edges[2 * index + 1], edges[2 * index + 2]
+            held, decided = measure.decide(measure.sample(time, waves[f"q_{slicer}"],
+                                                          [anchor + DECISION_READ, clock + DECISION_READ]), vdd)
+            starting = 0 if direction == "rise" else 1
+            if held != starting:
+                raise ValueError(f"slicer {slicer}: the anchor of decision cycle {index} decided {held}, "
+                                 f"not {starting}")
+            if decided is None:
+                raise ValueError(f"slicer {slicer}: decision cycle {index} was not decided when read")
+            steps = measure.crossings(time, din, centre, direction)
+            steps = steps[(steps > clock - 0.15 * STROBE_PERIOD) & (steps < clock + 0.2 * STROBE_PERIOD)]
+            if steps.size != 1:
+                raise ValueError(f"slicer {slicer}: din crossed the tap {steps.size} times near decision cycle {index}")
+            tests.append((direction, float(steps[0] - clock), decided != starting))
+        for direction in ("rise", "fall"):
+            taken = [offset for name, offset, new in tests if name == direction and new]
+            missed = [offset for name, offset, new in tests if name == direction and not new]
+            if not taken or not missed:
+                raise ValueError(f"slicer {slicer}: the {direction} search never brackets its flip")
+            early, late = max(taken), min(missed)
+            if not early < late:
+                raise ValueError(f"slicer {slicer}: {direction} decisions do not follow the step time")
+            if late - early > 2 * tolerance:
+                raise ValueError(f"slicer {slicer}: the {direction} search ended {1e12 * (late - early):.2f} ps wide")
+            flips[f"{direction}_{slicer}"] = 0.5 * (early + late)
+        delays[slicer] = 0.5 * (flips[f"rise_{slicer}"] + flips[f"fall_{slicer}"])
+    return delays, flips
 
 
 def launch_delays(launch, gated, clock, measured):
@@ -562,10 +762,15 @@ def path_samples(tables, anchors, aperture_ps=None):
     reference = anchors.get("reference", "pad")
     if reference not in ("launch", "pad"):
         raise ValueError(f"unknown reference {reference!r}")
-    return {"sample_r_ps": path_r + aperture, "sample_f_ps": path_f + aperture,
-            "path_min_ps": float(min(path_r[0], path_f[0])), "aperture_ps": aperture,
-            "pullup_code": anchors["pullup_code"], "entry_offset_ps": max(abs(spread_r), abs(spread_f)),
-            "reference": reference}
+    samples = {"sample_r_ps": path_r + aperture, "sample_f_ps": path_f + aperture,
+               "path_min_ps": float(min(path_r[0], path_f[0])), "aperture_ps": aperture,
+               "pullup_code": anchors["pullup_code"], "entry_offset_ps": max(abs(spread_r), abs(spread_f)),
+               "reference": reference}
+    # the lane's own sampling instants, which the model does not use
+    for name in ("decision_r_ps", "decision_f_ps", "decision_setting"):
+        if name in anchors:
+            samples[name] = anchors[name]
+    return samples
 
 
 def load_shift(tables, anchors):

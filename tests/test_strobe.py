@@ -322,3 +322,188 @@ def test_a_clock_edge_ahead_of_its_strobe_edge_fails():
     launch, gated, clock = gated_run()
     with pytest.raises(ValueError, match="before its strobe edge"):
         strobe.launch_delays(launch, gated, gated - 1e-12, [1])
+
+
+# Path deck waves
+
+LAUNCH_WIDTH = 0.733e-9
+
+
+def edge_wave(t, rises, falls, low=0.0, high=1.2, edge=20e-12):
+    """A wave that rises at each time of rises and falls at each of falls, with linear edges."""
+    times, values = [0.0], [low]
+    for at, level in sorted([(at, high) for at in rises] + [(at, low) for at in falls]):
+        times += [at - edge / 2, at + edge / 2]
+        values += [values[-1], level]
+    times.append(t[-1] + 1e-9)
+    values.append(values[-1])
+    return np.interp(t, times, values)
+
+
+def path_waves(rise_clock=0.1e-9, fall_clock=0.15e-9):
+    """Nine strobe pulses through a line of 400 ps, with clk_r rise_clock after dout rises and clk_f
+    fall_clock after it falls, so that launch to clk_r takes 800 ps and launch to clk_f 850 ps by default."""
+    t = np.arange(0, 16e-9, 2e-12)
+    launch = 0.1e-9 + strobe.STROBE_PERIOD * np.arange(9)
+    ends = launch + LAUNCH_WIDTH
+    drive = edge_wave(t, launch, ends)
+    pads = edge_wave(t, launch + 0.2e-9, ends + 0.2e-9)
+    line_in = (launch + 0.3e-9, ends + 0.3e-9)
+    line_out = (line_in[0] + 0.4e-9, line_in[1] + 0.4e-9)
+    return {"time": t, "drive_t": drive, "drive_c": 1.2 - drive, "pad_t": pads, "pad_c": 1.2 - pads,
+            "din": edge_wave(t, *line_in), "dout": edge_wave(t, *line_out),
+            "clk_r": edge_wave(t, line_out[0] + rise_clock, line_out[1] + rise_clock),
+            "clk_f": edge_wave(t, line_out[1] + fall_clock, line_out[0][1:] + fall_clock)}
+
+
+def test_path_figures_time_each_launch_edge_to_its_own_clock():
+    values = {"measured0": 1, "measured1": 5, "step0": 5e-9}
+    found = strobe.path_figures(path_waves(), values, [0, 127], 1.2)
+    assert found["rise"] == pytest.approx({0: 800.0, 127: 800.0}, abs=0.5)
+    assert found["fall"] == pytest.approx({0: 850.0, 127: 850.0}, abs=0.5)
+    assert found["line_rise"] == pytest.approx({0: 400.0, 127: 400.0}, abs=0.5)
+    assert found["pad_min_ps"] == pytest.approx(600.0, abs=0.5)
+
+    # the other way round, so the worse of the two comes from the other clock
+    found = strobe.path_figures(path_waves(0.15e-9, 0.1e-9), values, [0, 127], 1.2)
+    assert found["rise"][0] == pytest.approx(850.0, abs=0.5)
+    assert found["fall"][0] == pytest.approx(800.0, abs=0.5)
+    assert found["pad_min_ps"] == pytest.approx(600.0, abs=0.5)
+
+
+def test_path_figures_refuse_a_lost_clock_edge():
+    waves = path_waves()
+    waves["clk_r"] = np.where(waves["time"] > 12e-9, 0.0, waves["clk_r"])
+    with pytest.raises(ValueError):
+        strobe.path_figures(waves, {"measured0": 1, "measured1": 5, "step0": 5e-9}, [0, 127], 1.2)
+
+
+# Decision delays on the path deck
+
+CENTRE = 0.84
+FLIPS_PS = {"rise_r": 70.0, "fall_r": 80.0, "rise_f": 60.0, "fall_f": 66.0}
+
+
+def searched_offsets(cycles, flips_ps):
+    """Step offsets (ps) of each test, bisected as the control script does, and whether each was taken."""
+    span, follow = strobe.DECISION_SPAN, strobe.DECISION_FOLLOW_SPAN
+    bounds, tests = {}, []
+    for index, pair in enumerate(cycles):
+        row = {}
+        for slicer, direction in zip("rf", pair):
+            name = f"{direction}_{slicer}"
+            if name not in bounds:
+                previous = [key for key in bounds if key.endswith(slicer)]
+                if previous:
+                    middle = sum(bounds[previous[-1]]) / 2
+                    bounds[name] = [middle - follow / 2, middle + follow / 2]
+                else:
+                    bounds[name] = list(span)
+            shift = sum(bounds[name]) / 2
+            taken = shift < flips_ps[name] * 1e-12
+            bounds[name][0 if taken else 1] = shift
+            row[slicer] = (direction, shift, taken)
+        tests.append(row)
+    return tests
+
+
+def decision_waves(tests, anchor_fault=None, slow=None):
+    """clk_r, clk_f, din and both decisions for the given tests, clk_f 20 ps later than half a period."""
+    period = strobe.STROBE_PERIOD
+    first = 1e-9 + 0.2e-9
+    count = 2 * len(tests) + 2
+    rises = {"r": first + period * np.arange(count + 1)}
+    rises["f"] = rises["r"] + period / 2 + 20e-12
+    t = np.arange(0, rises["r"][-1] + period, 2e-12)
+    waves = {"time": t}
+    for slicer in "rf":
+        waves[f"clk_{slicer}"] = edge_wave(t, rises[slicer], rises[slicer] + period / 2 - 50e-12)
+    low, high = CENTRE - 0.05, CENTRE + 0.05
+    level = {"rise": (low, high), "fall": (high, low)}
+    changes = []
+    decided = {"r": [], "f": []}
+    for index, row in enumerate(tests):
+        for slicer in "rf":
+            direction, shift, taken = row[slicer]
+            anchor, test = rises[slicer][2 * index + 1], rises[slicer][2 * index + 2]
+            start, end = level[direction]
+            changes += [(anchor - strobe.DECISION_LEAD, start), (test - strobe.DECISION_LEAD, start),
+                        (test + shift, end)]
+            starting = 0 if direction == "rise" else 1
+            held = 1 - starting if anchor_fault == (slicer, index) else starting
+            decided[slicer] += [(anchor, held), (test, 1 - starting if taken else starting)]
+    times, values = [0.0], [high]
+    for at, value in sorted(changes):
+        times += [at - 10e-12, at + 10e-12]
+        values += [values[-1], value]
+    times.append(t[-1] + 1e-9)
+    values.append(values[-1])
+    waves["data"] = np.interp(t, times, values)
+    for slicer in "rf":
+        times, values = [0.0], [1.2]
+        for at, bit in decided[slicer]:
+            times += [at + 190e-12, at + 210e-12]
+            values += [values[-1], 0.6 if slow == (slicer, at) else 1.2 * bit]
+        times.append(t[-1] + 1e-9)
+        values.append(values[-1])
+        waves[f"q_{slicer}"] = np.interp(t, times, values)
+    return waves, rises
+
+
+def test_decision_delays_are_the_mean_of_each_slicers_own_flips():
+    cycles = strobe.decision_cycles()
+    waves, _ = decision_waves(searched_offsets(cycles, FLIPS_PS))
+    delays, flips = strobe.decision_delays(waves, cycles, CENTRE, 1.2, 1e-9, waves["time"][-1])
+    for name, value in FLIPS_PS.items():
+        assert flips[name] == pytest.approx(value * 1e-12, abs=strobe.DECISION_TOLERANCE)
+    assert delays["r"] == pytest.approx(75e-12, abs=1.5e-12)
+    assert delays["f"] == pytest.approx(63e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("fault", [("r", 0), ("f", 5), ("r", 9)])
+def test_an_anchor_that_decided_the_wrong_level_fails(fault):
+    cycles = strobe.decision_cycles()
+    waves, _ = decision_waves(searched_offsets(cycles, FLIPS_PS), anchor_fault=fault)
+    with pytest.raises(ValueError, match="anchor"):
+        strobe.decision_delays(waves, cycles, CENTRE, 1.2, 1e-9, waves["time"][-1])
+
+
+def test_a_decision_left_between_the_rails_fails():
+    cycles = strobe.decision_cycles()
+    tests = searched_offsets(cycles, FLIPS_PS)
+    _, rises = decision_waves(tests)
+    waves, _ = decision_waves(tests, slow=("f", rises["f"][6]))
+    with pytest.raises(ValueError, match="not decided"):
+        strobe.decision_delays(waves, cycles, CENTRE, 1.2, 1e-9, waves["time"][-1])
+
+
+def test_a_flip_outside_the_search_and_a_short_record_fail():
+    cycles = strobe.decision_cycles()
+    late = dict(FLIPS_PS, rise_r=400.0)
+    waves, _ = decision_waves(searched_offsets(cycles, late))
+    with pytest.raises(ValueError, match="brackets"):
+        strobe.decision_delays(waves, cycles, CENTRE, 1.2, 1e-9, waves["time"][-1])
+    waves, rises = decision_waves(searched_offsets(cycles, FLIPS_PS))
+    with pytest.raises(ValueError, match="edges"):
+        strobe.decision_delays(waves, cycles, CENTRE, 1.2, 1e-9, rises["r"][10])
+
+
+def test_the_decision_control_leaves_din_and_the_pulse_count_right():
+    cycles = strobe.decision_cycles()
+    lines = strobe.decision_control(cycles, CENTRE, 0.6)
+    alters = [line for line in lines if line.startswith("alter @vdin[pwl]")]
+    assert len(alters) == 2 * len(cycles)
+    assert alters[0].split()[5] == f"{CENTRE + 0.05:.6f}"
+    assert alters[-1].split()[-2] == f"{CENTRE + 0.05:.6f}"
+    assert lines[-1] == "let fallen = fallen + passed"
+    assert sum("let taken" in line for line in lines) == 2 * len(cycles)
+    with pytest.raises(ValueError):
+        strobe.decision_control(cycles[:-1] + [("rise", "fall")], CENTRE, 0.6)
+
+
+def test_extra_control_lines_run_after_their_setting_has_left():
+    gate = {"source": "vgate", "reset": "vreset", "high": 1.2, "offset": -0.2e-9}
+    script = strobe.strobe_control("dout", 0.6, {"vcode0": [0.0, 1.2]}, [0, 1], gate, 20e-9, "10p", ["v(dout)"],
+                                   "out.txt", extra={1: ["echo extra"]})
+    assert script.index("count pulses leaving") < script.index("if index eq 1") < script.index("echo extra")
+    assert script.index("echo extra") < script.index("* next setting")
