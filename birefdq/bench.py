@@ -57,18 +57,19 @@ class ZqFlagged(TrainingFlagged):
         self.codes, self.flags = codes, flags
 
 
-def build_model(pu_codes=(), stop_on_flags=False):
+def build_model(pu_codes=(), stop_on_flags=False, decisions=False):
     """The logic's ZQ steps, then the other block benches, then the read channel at the codes found.
 
     pu_codes lists the pd_codes whose pull-up tables are kept beside the one
     at the trained code. With stop_on_flags a flagged ZQ training raises
     ZqFlagged before the other blocks run, since nothing may stand on it.
+    decisions asks the path deck for the slicers' decision delays.
     """
     zq = zq_tables()
     codes, tables, flags = train_zq(spice.corner().vddq, zq)
     if flags and stop_on_flags:
         raise ZqFlagged(codes, flags)
-    blocks = block_measurements(zq_pd=zq["pd"])
+    blocks = block_measurements(zq_pd=zq["pd"], decisions=decisions)
     sweeps = {pd_code: (lambda pd_code=pd_code: zq["pu"](pd_code)) for pd_code in pu_codes if pd_code not in tables}
     tables.update(spice.in_parallel(sweeps))
     blocks["zq"] = {"pd": zq["pd"], "pu": {pd_code: tables[pd_code] for pd_code in sorted(tables)},
@@ -130,14 +131,17 @@ def lane_streams(bits=LANE_BITS):
     return victim, [prbs7(bits, stimulus.SEEDS[name]) for name in ("aggressor_1", "aggressor_3")]
 
 
-def model_heights(model, codes, ranges=None):
-    """The model's eye at each slicer's trained sampling instant, on the lane's own streams."""
+def model_heights(model, codes, ranges=None, raw=False):
+    """The model's eye at each slicer's trained sampling instant, on the lane's own streams.
+
+    With raw, the slicer input's own eye, without the aperture or the offsets.
+    """
     victim, aggressors = lane_streams()
     heights = {}
     for slicer in "rf":
         first, last = ranges[slicer] if ranges else (SETTLE_BITS, LANE_BITS - 3)
         heights[slicer] = model.slicer_eye(slicer, codes["setting"], codes[f"tap_{slicer}"], victim, aggressors,
-                                           first, last)["height_v"]
+                                           first, last, raw=raw)["height_v"]
     return heights
 
 
@@ -146,16 +150,23 @@ def wrapped(seconds):
 
 
 def agreement(model, codes, read):
-    """Model against lane: worse slicer's eye height at its sampling instants, and each clock less eye centre."""
+    """Model against lane: worse slicer's raw input eye at its sampling instants, and each instant less eye centre.
+
+    The lane's heights are the slicer input's own levels at its clock
+    crossings plus the decision delay from the path deck, so the model's side
+    is its own input level at its clock plus the aperture bench's delay, with
+    no aperture window and no offsets. Neither side then holds the other's
+    block values.
+    """
     ranges = {slicer: (read["heights"][slicer]["first"], read["heights"][slicer]["last"]) for slicer in "rf"}
-    modelled = model_heights(model, codes, ranges)
+    modelled = model_heights(model, codes, ranges, raw=True)
     lane_height = min(read["heights"][slicer]["height_v"] for slicer in "rf")
     model_height = min(modelled.values())
-    clocks = {slicer: model.sampling(slicer, codes["setting"])["clock_less_centre_s"] for slicer in "rf"}
-    differences = {slicer: wrapped(read["clock_offsets"][slicer] - clocks[slicer]) for slicer in "rf"}
+    samples = {slicer: model.sampling(slicer, codes["setting"])["less_centre_s"] for slicer in "rf"}
+    differences = {slicer: wrapped(read["offsets"][slicer] - samples[slicer]) for slicer in "rf"}
     return {"lane_height_v": lane_height, "model_height_v": model_height, "model_heights_v": modelled,
             "error_pct": 100 * abs(model_height - lane_height) / max(abs(lane_height), 1e-6),
-            "model_clocks_s": clocks, "clock_errors_s": differences,
+            "model_samples_s": samples, "sample_errors_s": differences,
             "sample_error_s": max(abs(value) for value in differences.values())}
 
 
@@ -209,8 +220,8 @@ def statistical_figures(model, codes):
          f"window, jitter_rms_ps from {1e3 * jitter['supply_rms_v']:g} mV rms on VDD at setting {codes['setting']}")
 
 
-def trained_model(statistical=True, wake_up=True):
-    model, inputs, zq_codes, zq_flags = build_model(stop_on_flags=True)
+def trained_model(statistical=True, wake_up=True, decisions=False):
+    model, inputs, zq_codes, zq_flags = build_model(stop_on_flags=True, decisions=decisions)
     cold, wake, exit_run = train_lane(inputs, zq_codes, wake_up)
     flags = list(zq_flags) + list(cold["flags"]) + list(exit_run["flags"] if exit_run else [])
     model_figures(model, cold, wake, exit_run, flags, statistical)
@@ -236,7 +247,7 @@ def lane():
     corner = spice.corner()
     # the lane runs at the cold-trained codes and measures its own eye, so the idle exit and the
     # statistical eye are left to the model bench
-    model, inputs, cold, flags = trained_model(statistical=False, wake_up=False)
+    model, inputs, cold, flags = trained_model(statistical=False, wake_up=False, decisions=True)
     if flags:
         raise TrainingFlagged(f"training raised {', '.join(flags)}; the transistor lane is not run on it")
     codes = cold["codes"]
@@ -255,16 +266,16 @@ def lane():
     say("read_eye_width_ui", read["eye"]["width_ui"])
     say("read_eye_level_v", read["eye"]["centre_level_v"])
     for slicer in "rf":
+        say(f"decision_{slicer}_ps", read["delays"][slicer] * 1e12)
         say(f"sample_{slicer}_offset_ps", read["offsets"][slicer] * 1e12)
         say(f"clock_{slicer}_offset_ps", read["clock_offsets"][slicer] * 1e12)
-        say(f"lane_sample_eye_{slicer}_mv", 1e3 * read["heights"][slicer]["height_v"])
-        say(f"lane_sample_eye_{slicer}_raw_mv", 1e3 * read["heights"][slicer]["raw_height_v"])
+        say(f"lane_sample_eye_{slicer}_raw_mv", 1e3 * read["heights"][slicer]["height_v"])
     match = agreement(model, codes, read)
     for slicer in "rf":
-        say(f"model_sample_eye_{slicer}_mv", 1e3 * match["model_heights_v"][slicer])
-        say(f"clock_{slicer}_error_ps", 1e12 * match["clock_errors_s"][slicer])
-    say("lane_sample_eye_height_mv", 1e3 * match["lane_height_v"])
-    say("model_sample_eye_height_mv", 1e3 * match["model_height_v"])
+        say(f"model_sample_eye_{slicer}_raw_mv", 1e3 * match["model_heights_v"][slicer])
+        say(f"sample_{slicer}_error_ps", 1e12 * match["sample_errors_s"][slicer])
+    say("lane_sample_eye_raw_mv", 1e3 * match["lane_height_v"])
+    say("model_sample_eye_raw_mv", 1e3 * match["model_height_v"])
     say("model_eye_error_pct", match["error_pct"])
     say("sample_error_ps", 1e12 * match["sample_error_s"])
     say("read_energy_pj_per_bit", read["energy"] * 1e12)

@@ -65,10 +65,11 @@ def aperture_parts(result):
     return delay, window
 
 
-def block_measurements(zq_pd=None):
+def block_measurements(zq_pd=None, decisions=False):
     """Every block simulation the model needs at the corner, the independent ones side by side.
 
-    zq_pd is the pull-down sweep when it has already been run.
+    zq_pd is the pull-down sweep when it has already been run. With decisions
+    the path deck also measures the slicers' decision delays for the lane.
     """
     corner = spice.corner()
     blocks = {"vddq": corner.vddq}
@@ -77,7 +78,7 @@ def block_measurements(zq_pd=None):
     common_modes = [round(fraction * corner.vddq, 4) for fraction in OFFSET_COMMON_MODES]
     jobs = {
         "line": lambda: strobe.delay_tables(spice.run_folder("dqs_line")),
-        "path": lambda: strobe.path_anchors(spice.run_folder("dqs_path"), pullup_code),
+        "path": lambda: strobe.path_anchors(spice.run_folder("dqs_path"), pullup_code, decisions=decisions),
         "aperture": lambda: receiver.slicer_aperture(spice.run_folder("slicer_aperture")),
         "offset": lambda: receiver.slicer_offset(spice.run_folder("slicer_offset"), common_modes=common_modes,
                                                  both=True),

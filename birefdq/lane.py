@@ -175,28 +175,49 @@ def clock_crossings(waves, vdd, start):
     return found
 
 
-def slicer_parts(slicer_inputs):
-    """Sampling delay after the clock crossing (s) and each slicer's offset table from the model's inputs."""
-    delay = 1e-12 * float(slicer_inputs["delay_ps"] if "delay_ps" in slicer_inputs else slicer_inputs["aperture_ps"])
-    tables = {}
-    for name in ("r", "f"):
-        value = slicer_inputs["offset_mv"][name]
-        if isinstance(value, dict):
-            tables[name] = (list(value["common_mode_v"]), list(value["offset_mv"]))
-        else:
-            tables[name] = ([0.0], [float(value)])
-    return delay, tables
+def decision_delays(blocks):
+    """Each slicer's decision delay after its own clock crossing (s), as the path deck measured it.
+
+    The path deck bisects a din step on both slicers behind the real clkbuf,
+    so the lane's instants take nothing from the aperture bench.
+    """
+    path = blocks["dqs_path"]
+    delays = {}
+    for slicer in "rf":
+        value = 1e-12 * float(path[f"decision_{slicer}_ps"])
+        if not (np.isfinite(value) and -UI / 2 < value < UI / 2):
+            raise ValueError(f"decision delay of slicer {slicer} ({1e12 * value} ps) is not usable")
+        delays[slicer] = value
+    return delays
 
 
-def slicer_heights(t, din, instants, bit0, centre_phase, sent, taps, tables, first):
-    """Each slicer's eye at its own sampling instants on the lane, as that slicer sees it.
+def seconds(text):
+    """A SPICE time such as 25p in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = str(text).strip().lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1:] in scale else float(text)
+
+
+def check_time_step(t, max_step):
+    """Refuse a record whose time step exceeds the deck's maximum, as a resampled or coarser run would."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("the record's time axis is missing, garbled or not rising")
+    largest = float(np.diff(t).max())
+    # wrdata prints ten digits, so the step can come out a hair over the maximum
+    if largest > seconds(max_step) * (1 + 1e-6):
+        raise ValueError(f"the record's largest time step is {1e12 * largest:.1f} ps, more than the deck's "
+                         f"maximum of {max_step}")
+
+
+def slicer_heights(t, din, instants, bit0, centre_phase, sent, first):
+    """Each slicer's raw eye at its own sampling instants on the lane.
 
     Each instant falls in the bit interval whose eye centre lies nearest. The
     eye's centre can sit in the interval after or before the bit it carries, so
     the bits are matched to the intervals at the shift of -1, 0 or +1 that
     opens the eye most. Bits before first are left out. Returns per slicer
-    the height (V), the raw height without offsets (V) and the first and last
-    bit index taken.
+    the height (V) and the first and last bit index taken.
     """
     result = {}
     for slicer, found in instants.items():
@@ -209,20 +230,20 @@ def slicer_heights(t, din, instants, bit0, centre_phase, sent, taps, tables, fir
             if keep.sum() < 4:
                 continue
             bits = [int(sent[n]) for n in index[keep]]
-            raw = measure.sampled_height(levels[keep], bits)
-            if best is None or raw > best[0]:
-                best = (raw, index[keep], levels[keep], bits)
+            height = measure.sampled_height(levels[keep], bits)
+            if best is None or height > best[0]:
+                best = (height, index[keep])
         if best is None:
             raise ValueError(f"slicer {slicer} has too few sampling instants in the lane's bits")
-        raw, index, levels, bits = best
-        seen = measure.slicer_referred(levels, taps[slicer], *tables[slicer])
-        result[slicer] = {"height_v": measure.sampled_height(seen, bits), "raw_height_v": raw,
-                          "first": int(index.min()), "last": int(index.max()), "bits": int(index.size)}
+        height, index = best
+        result[slicer] = {"height_v": height, "first": int(index.min()), "last": int(index.max()),
+                          "bits": int(index.size)}
     return result
 
 
-def read_figures(waves, blocks, corner, codes, bits=LANE_BITS):
+def read_figures(waves, blocks, corner, codes, bits=LANE_BITS, max_step=SETTINGS["read"]["max_step"]):
     t = waves["time"]
+    check_time_step(t, max_step)
     sent = prbs7(127, stimulus.SEEDS["read"])
     arrival = blocks["channel"]["strobe_arrival_s"]
     bit0 = READ_START + stimulus.DRAM_EDGE / 2 + arrival
@@ -239,19 +260,19 @@ def read_figures(waves, blocks, corner, codes, bits=LANE_BITS):
     eye = measure.eye(t, waves["din"], UI, bit0, prbs7(min(last, bits), stimulus.SEEDS["read"]),
                       bit0 + SETTLE_BITS * UI)
 
-    # clock crossings less eye centre, then the eye at each slicer's sampling instants
-    delay, tables = slicer_parts(blocks["slicer"])
+    # clock crossings and sampling instants less eye centre, then the raw eye at each slicer's instants
+    delays = decision_delays(blocks)
     clocks = clock_crossings(waves, corner.vdd, bit0 + SETTLE_BITS * UI)
     clock_offsets, offsets, firsts, instants = {}, {}, {}, {}
     for slicer, found in clocks.items():
         centres = bit0 + eye["centre_phase_s"] + np.round((found - bit0 - eye["centre_phase_s"]) / UI) * UI
+        instants[slicer] = found + delays[slicer]
         clock_offsets[slicer] = float(np.mean([measure.sampling_offset(a, b, UI) for a, b in zip(found, centres)]))
-        instants[slicer] = found + delay
-        offsets[slicer] = float(np.mean([measure.sampling_offset(a + delay, b, UI) for a, b in zip(found, centres)]))
+        offsets[slicer] = float(np.mean([measure.sampling_offset(a, b, UI)
+                                         for a, b in zip(instants[slicer], centres)]))
         firsts[slicer] = float(instants[slicer][0])
-    taps = {slicer: float(blocks["ladder"]["tap_v"][codes[f"tap_{slicer}"]]) for slicer in "rf"}
     heights = slicer_heights(t, waves["din"], instants, bit0, eye["centre_phase_s"],
-                             prbs7(min(last, bits), stimulus.SEEDS["read"]), taps, tables, SETTLE_BITS)
+                             prbs7(min(last, bits), stimulus.SEEDS["read"]), SETTLE_BITS)
 
     # energy over the compared window
     count = last - 1 - SETTLE_BITS
@@ -260,7 +281,7 @@ def read_figures(waves, blocks, corner, codes, bits=LANE_BITS):
     read = measure.energy_total(t, [(corner.vdd, waves["i_vdd_rd"]), (corner.vddq, waves["i_vddq_rd"])], t0, t1, count)
     dqs = measure.energy_total(t, [(corner.vdd, waves["i_vdd_dqs"]), (corner.vddq, waves["i_vddq_dqs"])], t0, t1, count)
     return {"errors": errors, "compared": compared, "eye": eye, "offsets": offsets, "clock_offsets": clock_offsets,
-            "heights": heights, "firsts": firsts, "window": (t0, t1),
+            "delays": delays, "heights": heights, "firsts": firsts, "window": (t0, t1),
             "energy": read + dqs / 8, "energy_parts": (read, dqs / 8)}
 
 

@@ -317,11 +317,11 @@ class LinkModel:
                                        [self._shifted(wave, times) for wave in crosstalk])
         return self._cursor_cache[key]
 
-    def levels(self, bits, slicer, setting, aggressors=None, periodic=False):
-        """Slicer-input level over the aperture at each of the slicer's strobe edges."""
+    def levels(self, bits, slicer, setting, aggressors=None, periodic=False, seen=True):
+        """Slicer-input level at each of the slicer's strobe edges, averaged over the aperture unless seen is false."""
         bits = self._bits(bits)
         streams = self._aggressors(aggressors, bits.size)
-        first, victim, crosstalk = self.cursors(self.sample_delay(slicer, setting))
+        first, victim, crosstalk = self.cursors(self.sample_delay(slicer, setting), seen)
         edges = np.arange(0 if slicer == "r" else 1, bits.size, 2)
         level = np.full(edges.size, self.base_v)
         for offset, weight in enumerate(victim):
@@ -343,17 +343,21 @@ class LinkModel:
         level = np.asarray(level, dtype=float)
         return level - (self.threshold_v(slicer, code, level) - self.tap_v[code])
 
-    def slicer_eye(self, slicer, setting, code, bits, aggressors=None, first=0, last=None):
+    def slicer_eye(self, slicer, setting, code, bits, aggressors=None, first=0, last=None, raw=False):
         """Eye height at the slicer's sampling instant, as the slicer sees it against tap code.
 
         The height is the lowest one less the highest zero over the bits this
         slicer takes with index first to last (inclusive), each level less the
-        offset at its common mode.
+        offset at its common mode. With raw, it is the input's own level at the
+        instant instead, with neither the aperture nor the offset, which is
+        what a probe on the slicer input shows.
         """
         bits = self._bits(bits)
         last = bits.size - 1 if last is None else last
         offset = self.sampling(slicer, setting)["bit_offset"]
-        level = self.slicer_level(slicer, code, self.levels(bits, slicer, setting, aggressors))
+        level = self.levels(bits, slicer, setting, aggressors, seen=not raw)
+        if not raw:
+            level = self.slicer_level(slicer, code, level)
         taken = np.arange(0 if slicer == "r" else 1, bits.size, 2) + offset
         inside = (taken >= first) & (taken <= last) & (taken < bits.size)
         values, taken_bits = level[inside], bits[taken[inside]]
