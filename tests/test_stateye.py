@@ -89,6 +89,15 @@ def test_noise_closes_the_eye_by_its_tails():
     assert clean - noisy == pytest.approx(2 * 7.03 * 2e-3, abs=1.5e-3)
 
 
+@pytest.mark.parametrize("noise_rms", [2e-3, 5e-3])
+def test_a_noise_only_byte_eye_is_the_swing_less_its_tails_at_1e_12(noise_rms):
+    # a clean UI-long pulse with no neighbours and no jitter leaves only the noise, 7.03 sigma out on each side
+    eye = stateye.byte_eye(channel(edge=STEP), noise_rms, 0.0)
+    assert eye["ber"] == 1e-12
+    assert eye["noise_rms_v"] == noise_rms
+    assert eye["height_v"] == pytest.approx(SWING - 2 * 7.03 * noise_rms, abs=1e-3)
+
+
 def test_jitter_narrows_the_eye():
     model = channel(edge=200e-12)
     clean = stateye.dq_eye(model, "DQ1", 0.0, NO_JITTER)
