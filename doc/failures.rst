@@ -326,3 +326,15 @@ Tap selects on an unbuffered decode
 
 Sweep window bounded by a coarse change
    With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+
+Decision steps placed on a drifting strobe period
+   The path deck's first decision-delay search placed every din step from the first clock edges after the setting's measured pulse, at whole strobe periods on. The period was still settling after the setting change (clk_r from 1659.7 to 1665.7 ps over six periods, clk_f from 1670.5 to 1667.3 ps), so the steps landed up to 12 ps from where the search meant them and slicer_r's rising search ended 4.2 ps wide. Each step is now placed one period on from its own anchor edge, and the search moves by the step's offset from its clock edge as it came out.
+
+Decisions read before they had settled
+   Read 500 ps after the clock edge, a decision whose din step sat within a few ps of the flip was still between the rails (0.89 V of 1.2 V on q_f), because the latch takes up to 0.5 ns to resolve near the flip. Each decision is now read 0.85 of a period after its edge, just before the slicer's next edge, and an unresolved one fails the run.
+
+Decision search moved the second path anchor
+   With the search run on the first anchor's pulses, the second anchor's launch-to-clk delays moved by -3.5 ps (rise) and +2.3 ps (fall), because the clock loads remember the pulses they saw. The search now runs after the last anchor's measured pulse, and both anchors came out as without it (1098.63 and 2959.79 ps rising at typical).
+
+Rising and falling flips 9 ps apart
+   On the path deck at typical, slicer_r flipped 80.4 ps after its clock crossing for a rising din step and 71.2 ps for a falling one (74.3 and 69.2 ps for slicer_f), where the aperture bench had found the two within 3 ps. A follow search of 16 ps around the rising flip missed the falling flip, so it now spans 32 ps in 4 rounds.
