@@ -280,25 +280,6 @@ def sampled_height(levels, bits):
     return float(levels[bits == 1].min() - levels[bits == 0].max())
 
 
-def slicer_referred(levels, tap_v, common_modes, offsets_mv):
-    """Levels less a slicer's input offset, taken at the common mode of each level and its tap.
-
-    The offset (mV) is interpolated linearly in the table of common modes (V),
-    and held at its end values outside it.
-    """
-    levels = np.asarray(levels, dtype=float)
-    tap_v = _finite(tap_v, "tap_v")
-    common_modes = np.asarray(common_modes, dtype=float)
-    offsets_mv = np.asarray(offsets_mv, dtype=float)
-    if common_modes.ndim != 1 or common_modes.size == 0 or common_modes.shape != offsets_mv.shape:
-        raise ValueError("need one offset for each common mode")
-    if not (np.all(np.isfinite(common_modes)) and np.all(np.isfinite(offsets_mv)) and np.all(np.isfinite(levels))):
-        raise ValueError("NaN or infinite input")
-    if np.any(np.diff(common_modes) <= 0):
-        raise ValueError("common modes must rise")
-    return levels - 1e-3 * np.interp(0.5 * (levels + tap_v), common_modes, offsets_mv)
-
-
 def sampling_offset(t_sample, t_centre, ui):
     """t_sample - t_centre wrapped into [-ui/2, ui/2), positive when sampling late."""
     ui = _positive(ui, "ui")

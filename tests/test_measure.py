@@ -421,25 +421,3 @@ def test_sampled_height_is_lowest_one_less_highest_zero():
 def test_sampled_height_rejects_garbled_input(levels, bits):
     with pytest.raises(ValueError):
         measure.sampled_height(levels, bits)
-
-
-def test_slicer_referred_takes_offset_at_each_common_mode():
-    table = ([0.5, 1.0], [40.0, -40.0])
-    # a one at 1.2 V against a tap at 0.84 V sees 1.02 V, beyond the table's top; a zero at 0.48 V sees 0.66 V
-    seen = measure.slicer_referred([1.2, 0.48], 0.84, *table)
-    assert seen == pytest.approx([1.2 + 0.040, 0.48 - 0.0144], abs=1e-6)
-    flipped = measure.slicer_referred([1.2, 0.48], 0.84, table[0], [-40.0, 40.0])
-    assert flipped == pytest.approx([1.2 - 0.040, 0.48 + 0.0144], abs=1e-6)
-    assert measure.slicer_referred([0.7], 0.84, [0.0], [5.0]) == pytest.approx([0.695])
-
-
-@pytest.mark.parametrize("tap, modes, offsets", [
-    (0.84, [1.0, 0.5], [0.0, 1.0]),
-    (0.84, [0.5, 1.0], [0.0]),
-    (0.84, [], []),
-    (float("nan"), [0.5], [1.0]),
-    (0.84, [0.5, 1.0], [0.0, float("inf")]),
-])
-def test_slicer_referred_rejects_garbled_input(tap, modes, offsets):
-    with pytest.raises(ValueError):
-        measure.slicer_referred([0.7, 0.9], tap, modes, offsets)
