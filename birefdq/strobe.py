@@ -52,8 +52,8 @@ LINE_MAX_STEP = "12p"
 DECISION_OVERDRIVE = 0.025
 DECISION_EDGE = 20e-12
 DECISION_SPAN = (-40e-12, 216e-12)
-DECISION_FOLLOW_SPAN = 32e-12
-DECISION_ROUNDS = (7, 4)
+DECISION_FOLLOW_SPAN = 48e-12
+DECISION_ROUNDS = (7, 5)
 DECISION_TOLERANCE = 2e-12
 # din moves to an anchor level this long before the anchor's clock edge, and q is read this long after a
 # test's clock edge

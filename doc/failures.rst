@@ -337,4 +337,4 @@ Decision search moved the second path anchor
    With the search run on the first anchor's pulses, the second anchor's launch-to-clk delays moved by -3.5 ps (rise) and +2.3 ps (fall), because the clock loads remember the pulses they saw. The search now runs after the last anchor's measured pulse, and both anchors came out as without it (1098.63 and 2959.79 ps rising at typical).
 
 Rising and falling flips 9 ps apart
-   On the path deck at typical, slicer_r flipped 80.4 ps after its clock crossing for a rising din step and 71.2 ps for a falling one (74.3 and 69.2 ps for slicer_f), where the aperture bench had found the two within 3 ps. A follow search of 16 ps around the rising flip missed the falling flip, so it now spans 32 ps in 4 rounds.
+   On the path deck at typical, slicer_r flipped 80.4 ps after its clock crossing for a rising din step and 71.2 ps for a falling one (74.3 and 69.2 ps for slicer_f), where the aperture bench had found the two within 3 ps. A follow search of 16 ps around the first flip missed the second. At fast the two lay 11 ps apart (68.6 and 57.6 ps for slicer_r, development run under the fast header), so the follow search now spans 48 ps in 5 rounds.
