@@ -298,7 +298,7 @@ Block build at typical
 
 The same run's transistor lane took 677 CPU s for the read copy and 65 s for the write copy, and the whole bench 1144 CPU s (19 CPU minutes) and 881 s of wall time. The model bench adds the Vref and termination bench from idle (about 66 CPU s), the slicer's noise run and the supply-noise strobe jitter run (about 70 s) to the same build.
 
-In the lane bench alone, the path deck also bisects each slicer's decision delay with din steps after the last anchor's measured pulse: 12 cycles of two strobe periods each, which take the deck from about 1800 to 5800 time points. At typical the deck took 151 CPU s in the lane bench's build (``signoff sim signoff/birefdq.toml lane --corner typical``, schematic), and 107 CPU s in an earlier run of the same bench with 11 cycles, against 53 CPU s for the deck without the search in the dqs_delay bench at typical (``signoff sim signoff/birefdq.toml dqs_delay --corner typical``), whose path figures (path_min_ps 998.07, path_pad_min_ps 660.89) match a development run of the deck before the change. The model and dqs_delay benches leave the search out, and their anchors are the same either way.
+In the lane bench alone, the path deck also bisects each slicer's decision delay with din steps after the last anchor's measured pulse: 12 cycles of two strobe periods each, which take the deck from about 1800 to 5800 time points. At typical the deck took 151 CPU s in the lane bench's build (``signoff sim signoff/birefdq.toml lane --corner typical``, schematic), and 107 CPU s in an earlier run of the same bench with 11 cycles (5 % fewer time points, so most of the difference is other work on the shared machine), against 53 CPU s for the deck without the search in the dqs_delay bench at typical (``signoff sim signoff/birefdq.toml dqs_delay --corner typical``), whose path figures (path_min_ps 998.07, path_pad_min_ps 660.89) match a development run of the deck before the change. The model and dqs_delay benches leave the search out, and their anchors are the same either way.
 
 Tap time constant
 -----------------
