@@ -340,4 +340,4 @@ Rising and falling flips 9 ps apart
    On the path deck at typical, slicer_r flipped 80.4 ps after its clock crossing for a rising din step and 71.2 ps for a falling one (74.3 and 69.2 ps for slicer_f), where the aperture bench had found the two within 3 ps. A follow search of 16 ps around the first flip missed the second. At fast the two lay 11 ps apart (68.6 and 57.6 ps for slicer_r, development run under the fast header), so the follow search now spans 48 ps in 5 rounds.
 
 Sampling agreement missed at slow with the lane's own decision delay
-   Once the lane's instants took each slicer's decision delay from the path deck instead of the aperture bench's delay, row sampling_agreement came out at 22.5 ps at typical and 32.6 ps at slow, against 10.3 and 15.8 ps when only the clock crossings were compared (``signoff sim signoff/birefdq.toml lane`` at each corner, schematic against model). The aperture bench clocks its slicer from a stock buffer (sg13g2_buf_2 with 10 fF), whose edge rises in 72.7 ps from 20 to 80 % at typical, while clkbuf gives the lane's slicers 38.2 ps (clk_r) and 33.6 ps (clk_f). The slicer decides later after the 50 % crossing of a slower edge, so the model's delay is 87.7 ps at typical and 109.4 ps at slow where the path deck finds 75.5 and 71.8 ps, and 92.5 and 86.6 ps. At slow, slicer_r's delay error (-16.9 ps) adds to its clock error (-15.8 ps). Not fixed yet: the aperture bench must clock its slicer through clkbuf with its real loads, as the path deck does.
+   Once the lane's instants took each slicer's decision delay from the path deck instead of the aperture bench's delay, row sampling_agreement came out at 22.5 ps at typical and 32.6 ps at slow, against 10.3 and 15.8 ps when only the clock crossings were compared (``signoff sim signoff/birefdq.toml lane`` at each corner, schematic against model). The aperture bench clocks its slicer from a stock buffer (sg13g2_buf_2 with 10 fF), whose edge rises in 72.7 ps from 20 to 80 % at typical, while clkbuf gives the lane's slicers 38.2 ps (clk_r) and 33.6 ps (clk_f). The slicer decides later after the 50 % crossing of a slower edge, so the model's delay is 87.7 ps at typical and 109.4 ps at slow where the path deck finds 75.5 and 71.8 ps, and 92.5 and 86.6 ps. At slow, slicer_r's delay error (-16.9 ps) adds to its clock error (-15.8 ps). A development run of the aperture deck at typical with clkbuf in place of the stock buffer gave 76.9 ps. Not fixed yet: the aperture bench must clock its slicer through clkbuf with its real loads, as the path deck does.
