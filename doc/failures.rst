@@ -326,3 +326,18 @@ Tap selects on an unbuffered decode
 
 Sweep window bounded by a coarse change
    With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+
+Decision steps placed on a drifting strobe period
+   The path deck's first decision-delay search placed every din step from the first clock edges after the setting's measured pulse, at whole strobe periods on. The period was still settling after the setting change (clk_r from 1659.7 to 1665.7 ps over six periods, clk_f from 1670.5 to 1667.3 ps), so the steps landed up to 12 ps from where the search meant them and slicer_r's rising search ended 4.2 ps wide. Each step is now placed one period on from its own anchor edge, and the search moves by the step's offset from its clock edge as it came out.
+
+Decisions read before they had settled
+   Read 500 ps after the clock edge, a decision whose din step sat within a few ps of the flip was still between the rails (0.89 V of 1.2 V on q_f), because the latch takes up to 0.5 ns to resolve near the flip. Each decision is now read 0.85 of a period after its edge, just before the slicer's next edge, and an unresolved one fails the run.
+
+Decision search moved the second path anchor
+   With the search run on the first anchor's pulses, the second anchor's launch-to-clk delays moved by -3.5 ps (rise) and +2.3 ps (fall), because the clock loads remember the pulses they saw. The search now runs after the last anchor's measured pulse, and both anchors came out as without it (1098.63 and 2959.79 ps rising at typical).
+
+Rising and falling flips 9 ps apart
+   On the path deck at typical, slicer_r flipped 80.4 ps after its clock crossing for a rising din step and 71.2 ps for a falling one (74.3 and 69.2 ps for slicer_f), where the aperture bench had found the two within 3 ps. A follow search of 16 ps around the first flip missed the second. At fast the two lay 11 ps apart (68.6 and 57.6 ps for slicer_r, development run under the fast header), so the follow search now spans 48 ps in 5 rounds.
+
+Sampling agreement missed at slow with the lane's own decision delay
+   Once the lane's instants took each slicer's decision delay from the path deck instead of the aperture bench's delay, row sampling_agreement came out at 22.5 ps at typical and 32.6 ps at slow, against 10.3 and 15.8 ps when only the clock crossings were compared (``signoff sim signoff/birefdq.toml lane`` at each corner, schematic against model). The aperture bench clocks its slicer from a stock buffer (sg13g2_buf_2 with 10 fF), whose edge rises in 72.7 ps from 20 to 80 % at typical, while clkbuf gives the lane's slicers 38.2 ps (clk_r) and 33.6 ps (clk_f). The slicer decides later after the 50 % crossing of a slower edge, so the model's delay is 87.7 ps at typical and 109.4 ps at slow where the path deck finds 75.5 and 71.8 ps, and 92.5 and 86.6 ps. At slow, slicer_r's delay error (-16.9 ps) adds to its clock error (-15.8 ps). A development run of the aperture deck at typical with clkbuf in place of the stock buffer gave 76.9 ps. Not fixed yet: the aperture bench must clock its slicer through clkbuf with its real loads, as the path deck does.
