@@ -10,8 +10,14 @@ vgate gate 0 pulse({vdd} {vdd} 0 50p 50p 1 2)
 {supply_sources}
 
 * bench DRAM drives the strobe pair through 40 ohm with 100 ps edges, strobing throughout
-vdrive_t drive_t 0 pulse(0 {vddq} {first_edge} 100p 100p {width} {period})
-vdrive_c drive_c 0 pulse({vddq} 0 {first_edge} 100p 100p {width} {period})
+vdrive_t drive_t lead_t pulse(0 {vddq} {first_edge} 100p 100p {width} {period})
+vdrive_c drive_c lead_c pulse({vddq} 0 {first_edge} 100p 100p {width} {period})
+
+* Both lines start near the running strobe's mean level and step to the pulse
+* source's rails at the first edge. From the rails the skin branches of the
+* channel (about 4 ns) shorten the second pulse at the pads by about 40 ps.
+vlead_t lead_t 0 pulse({lead} 0 {first_edge} 100p 100p 1 2)
+vlead_c lead_c 0 pulse(-{lead} 0 {first_edge} 100p 100p 1 2)
 rdrive_t drive_t dram_t 40
 rdrive_c drive_c dram_c 40
 xchan_t pad_t dram_t chan1

@@ -181,6 +181,8 @@ def model_figures(model, cold, wake, exit_run, flags, statistical=True):
         say(f"model_clock_{slicer}_offset_ps", sampling[slicer]["clock_less_centre_s"] * 1e12)
         say(f"sweep_bit_{slicer}", sampling[slicer]["bit_offset"])
     say("sweep_offset_ps", sampling["r"]["less_centre_s"] * 1e12)
+    # dqs_delay prints the same at setting 0, where the path is shortest
+    say("path_vdd_trained_ps_per_pct", strobe.path_sensitivity(spice.run_folder("strobe_supply"), codes["setting"]))
     say("model_eye_height_mv", 1e3 * model.eye_height())
     heights = model_heights(model, codes)
     for slicer in "rf":
@@ -297,6 +299,10 @@ def dqs_delay_bench():
             say(name, value)
     path = strobe.path_samples(tables, done["path"])
     say("path_min_ps", path["path_min_ps"])
+    for setting, error in strobe.spacing_errors(done["path"]).items():
+        say(f"clock_spacing_error_ps_{setting}", error)
+        for block, share in done["path"]["shares"][setting].items():
+            say(f"clock_spacing_{block}_ps_{setting}", share)
     say("path_pad_min_ps", done["path"]["pad_min_ps"])
     say("path_vdd_ps_per_pct", done["supply"])
     # the table's deck leaves the slicers and deser24 off clkbuf; this is what they move the line by

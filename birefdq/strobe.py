@@ -37,6 +37,8 @@ TAIL_PROBE = "clk_f"
 # counted from a pulse's start at the bench DRAM; the path deck adds the channel.
 LINE_GATE_OFFSET = -0.2e-9
 PATH_GATE_OFFSET = 0.15e-9
+# the path deck's bench DRAM starts at 0.45 and 0.55 VDDQ, which leaves the pads within 1 ps of their running spacing
+PATH_LEAD = 0.45
 # clkbuf and the slicer clock pins lie behind the line's output
 PATH_CODE_DELAY = "500p"
 # Newton stops at 1 % and 1 nA, which saves an eighth of the iterations. trtol comes down by the same factor
@@ -487,7 +489,8 @@ def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LI
     deck = (BENCH / "dqs_path.sp").read_text().format(
         preamble=spice.deck_preamble(run), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
         first_edge=f"{FIRST_EDGE:.6e}", width=DRIVE_WIDTH, period=f"{STROBE_PERIOD:.6e}",
-        pullup=termination, code_sources=code_sources, supply_sources=supply_sources,
+        lead=f"{PATH_LEAD * point.vddq:g}", pullup=termination, code_sources=code_sources,
+        supply_sources=supply_sources,
         vref=0.7 * point.vddq, din=0.7 * point.vddq + 0.05, taps=" ".join(["vref"] * 64),
         selects=receiver.select_nets(0, high="vdd_core", low="0"), options=options, control=control)
     names = [f"measured{index}" for index in range(len(slots))] + [f"step{index}" for index in range(len(slots) - 1)]
@@ -504,13 +507,43 @@ def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LI
     fall = launch_delays(measure.crossings(time, launch, 0.0, "fall"), edges["din", "fall"],
                          measure.crossings(time, waves["clk_f"], half, "rise"), measured)
     pads = waves["pad_t"] - waves["pad_c"]
-    from_pads = [launch_delays(measure.crossings(time, pads, 0.0, edge), edges["din", edge],
+    pad_edges = {edge: measure.crossings(time, pads, 0.0, edge) for edge in ("rise", "fall")}
+    from_pads = [launch_delays(pad_edges[edge], edges["din", edge],
                                measure.crossings(time, waves[clock], half, "rise"), measured)
                  for edge, clock in (("rise", "clk_r"), ("fall", "clk_f"))]
+    to_line_out = [launch_delays(pad_edges[edge], edges["din", edge], edges["dout", edge], measured)
+                   for edge in ("rise", "fall")]
+    stages = [("dqs_rx", to_line_out[0] - line[0], to_line_out[1] - line[1]),
+              ("dqs_delay", to_line_out[0], to_line_out[1]), ("clkbuf", from_pads[0], from_pads[1])]
+    shares = spacing_shares([(name, 1e12 * rise_s, 1e12 * fall_s) for name, rise_s, fall_s in stages])
     return {"rise": dict(zip(slots, 1e12 * rise)), "fall": dict(zip(slots, 1e12 * fall)),
             "line_rise": dict(zip(slots, 1e12 * line[0])), "line_fall": dict(zip(slots, 1e12 * line[1])),
+            "shares": {setting: {name: float(share[index]) for name, share in shares.items()}
+                       for index, setting in enumerate(slots)},
             "pad_min_ps": 1e12 * float(min(found[0] for found in from_pads)), "pullup_code": code,
             "reference": "launch"}
+
+
+def spacing_shares(stages):
+    """Each stage's share (ps) of the clk_r to clk_f spacing error, pulse by pulse.
+
+    stages lists (name, rise, fall) in path order, where rise and fall are
+    the delays (ps) from the pads to that stage's output for a rising and a
+    falling strobe. A stage's share is what it adds to the fall delay less
+    the rise delay, so the shares sum to the error from the pads.
+    """
+    if not stages:
+        raise ValueError("no stages")
+    shares, before = {}, 0.0
+    for name, rise, fall in stages:
+        rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+        if rise.shape != fall.shape or rise.size == 0 or not np.all(np.isfinite(rise + fall)):
+            raise ValueError(f"{name}: need finite delays of the same pulses for both edges")
+        if name in shares:
+            raise ValueError(f"stage {name} given twice")
+        shares[name] = fall - rise - before
+        before = fall - rise
+    return shares
 
 
 def launch_delays(launch, gated, clock, measured):
@@ -538,6 +571,22 @@ def launch_delays(launch, gated, clock, measured):
     if np.any(picked - source >= STROBE_PERIOD / 2):
         raise ValueError("a measured edge lies more than half a period after its launch")
     return clock[measured] - source
+
+
+def spacing_errors(anchors):
+    """clk_r to clk_f spacing less the launch's own (ps) at each anchor setting.
+
+    anchors holds the launch-to-clk delays of path_anchors, clk_r from the
+    rising launch and clk_f from the falling one, so the error is the fall
+    delay less the rise delay. A negative error brings clk_f in early.
+    """
+    rise, fall = anchors["rise"], anchors["fall"]
+    if not rise or set(rise) != set(fall):
+        raise ValueError(f"rise anchors {sorted(rise)} and fall anchors {sorted(fall)} differ")
+    errors = {setting: float(fall[setting]) - float(rise[setting]) for setting in sorted(rise)}
+    if not np.all(np.isfinite(list(errors.values()))):
+        raise ValueError("an anchor delay is missing or infinite")
+    return errors
 
 
 def supply_sensitivity(base_s, raised_s, step):

@@ -275,6 +275,40 @@ def test_supply_sensitivity_has_the_sign_and_size_of_the_change():
         strobe.supply_sensitivity((500e-12,), (float("nan"),), 0.02)
 
 
+@pytest.mark.parametrize("early, late", [("rise", "fall"), ("fall", "rise")])
+def test_the_spacing_error_is_the_fall_delay_less_the_rise_delay(early, late):
+    found = {early: {0: 700.0, 127: 2600.0}, late: {0: 712.0, 127: 2640.0}}
+    sign = 1 if late == "fall" else -1
+    assert strobe.spacing_errors(found) == pytest.approx({0: sign * 12.0, 127: sign * 40.0})
+
+
+@pytest.mark.parametrize("fall", [{0: 690.0}, {0: 690.0, 127: float("nan")}, {}])
+def test_a_missing_or_garbled_anchor_fails_the_spacing(fall):
+    with pytest.raises(ValueError):
+        strobe.spacing_errors({"rise": {0: 700.0, 127: 2600.0} if fall else {}, "fall": fall})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_each_stage_takes_its_own_growth_of_the_spacing_error(swap):
+    stages = [("dqs_rx", [150.0, 152.0], [140.0, 147.0]), ("dqs_delay", [600.0, 1400.0], [596.0, 1410.0]),
+              ("clkbuf", [750.0, 1550.0], [748.0, 1557.0])]
+    if swap:
+        stages = [(name, fall, rise) for name, rise, fall in stages]
+    shares = strobe.spacing_shares(stages)
+    sign = -1 if swap else 1
+    assert list(shares) == ["dqs_rx", "dqs_delay", "clkbuf"]
+    assert shares["dqs_rx"] == pytest.approx([sign * -10.0, sign * -5.0])
+    assert shares["dqs_delay"] == pytest.approx([sign * 6.0, sign * 15.0])
+    assert shares["clkbuf"] == pytest.approx([sign * 2.0, sign * -3.0])
+
+
+@pytest.mark.parametrize("stages", [[], [("dqs_rx", [150.0], [float("nan")])], [("dqs_rx", [150.0, 151.0], [140.0])],
+                                    [("dqs_rx", [150.0], [140.0]), ("dqs_rx", [160.0], [150.0])]])
+def test_missing_garbled_or_repeated_stages_fail(stages):
+    with pytest.raises(ValueError):
+        strobe.spacing_shares(stages)
+
+
 @pytest.mark.parametrize("first, second", [(1.0, -3.0), (-3.0, 1.0)])
 def test_the_load_shift_is_the_larger_difference_either_way(first, second):
     tables = (linear_table(), linear_table())
