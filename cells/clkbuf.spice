@@ -22,4 +22,8 @@ xm7n clk_r q vss vss sg13_lv_nmos w=5u l=0.13u ; slicer clock, deser24, div2 and
 xm7p clk_r q vdd vdd sg13_lv_pmos w=10u l=0.13u ; twice n for mobility
 xm8n clk_f p vss vss sg13_lv_nmos w=5u l=0.13u ; same as clk_r for matched delay
 xm8p clk_f p vdd vdd sg13_lv_pmos w=10u l=0.13u ; twice n for mobility
+
+* dummy clock inputs on clk_f for those of deser24 and div2 on clk_r
+xm9n spare clk_f vss vss sg13_lv_nmos w=1u l=0.13u ; two 0.5u inputs
+xm9p spare clk_f vdd vdd sg13_lv_pmos w=2u l=0.13u ; two 1u inputs
 .ends

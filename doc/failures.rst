@@ -326,3 +326,12 @@ Tap selects on an unbuffered decode
 
 Sweep window bounded by a coarse change
    With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+
+First path anchor on unsettled pads
+   The path deck measures setting 0 on the second strobe pulse, and its bench DRAM started from the rails. The channel's skin branches (about 4 ns) still moved the pads' differential level at that pulse, so it reached the pads 41 ps short of 833 ps, and the setting-0 anchors carried the error (13 ps short at the fifth pulse and under 1 ps from the fourteenth). Both lines now start at 0.45 and 0.55 VDDQ, and the pads hold their running spacing within 1 ps from the second pulse on.
+
+Strobe duty cycle lost in the path
+   With the pads settled, clk_r to clk_f was 26 to 62 ps short of the pads' spacing at settings 0 and 127 over the three corners (path deck of the dqs_delay bench, development runs). dqs_rx took 11 to 15 ps at every setting. The NAND of tap 0 sampled the loaded fine node's slow and unequal edges, so the line's share went from -24 ps at code 0 to +30 ps at code 31 at coarse 0. The NAND4 charged its stack nodes as dout rose from a lower input, so clkbuf lost 9 to 16 ps more at coarse 3 than at coarse 0, and clk_r carried the clock inputs of deser24 and div2 while clk_f carried none. The mux is now a pass gate for each tap with two inverters after them, each load of the line is an NMOS and a PMOS gate, clk_f carries a dummy of those clock inputs, and the first inverter of dqs_rx is skewed a little further to take up the rest.
+
+Stage after the fine line skewed to a higher threshold
+   A higher threshold in the stage that samples the fine node (a 5u PMOS in each tap's NAND, then a 3u PMOS in the mux inverter) was tried first against the code dependence. It cut the growth with code by only 3 to 20 ps and moved the whole spacing by 12 to 46 ps, because the stage's drive changed with its threshold, and it was dropped for the balanced loads.
