@@ -128,9 +128,9 @@ xmc33h vdd tap3 vdd vdd sg13_lv_pmos w=0.83u l=0.8u m=2 ; PMOS half of the same 
 xmc34n spare tap3 vss vss sg13_lv_nmos w=1u l=0.13u ; dummy next stage, gives tap3 the load of the other taps
 xmc34p spare tap3 vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice n for mobility
 
-* tap mux, a pass gate a tap onto one node and two inverters after it. Every tap
+* tap mux, a pass gate for each tap onto one node and two inverters after it. Every tap
 * takes the same gate and inverters, so its edges do not depend on its place in
-* the mux (the earlier NAND4 slowed the lower taps' rising edges by 8 to 16 ps).
+* the mux (the earlier NAND4 slowed the lower taps' rising edges by 9 to 16 ps).
 xmx0n fine pick0 mux vss sg13_lv_nmos w=1u l=0.13u ; pass gate
 xmx0p fine pick0_b mux vdd sg13_lv_pmos w=2u l=0.13u ; pass gate
 xmx1n tap1 pick1 mux vss sg13_lv_nmos w=1u l=0.13u ; pass gate
