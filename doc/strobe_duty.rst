@@ -90,4 +90,4 @@ The first three columns are from ``signoff sim signoff/birefdq.toml dqs_delay --
 
 Before the change dqs_rx took 11 to 15 ps at every setting. The line's share grew from -24 to +30 ps over the codes of coarse value 0 at slow, and clkbuf's grew by 9 to 16 ps from coarse value 0 to 3.
 
-Within a coarse value the error still moves a little with the code. In development runs of the path deck with the balanced loads but before the dqs_rx trim, which moves every setting alike, the error rose by 6, 3 and 1 ps from code 0 to code 31 of coarse value 0 at typical, slow and fast, and by 3, 1 and 1 ps over coarse value 3. The model benches at typical, slow and fast trained settings 34, 54 and 67, where development runs of the path deck give -3.4, +4.7 and -2.1 ps. The transistor lane at typical (``signoff sim signoff/birefdq.toml lane --corner typical``) trained setting 34 too, and its clocks sat -86.6 and -88.8 ps from their eye centres, so clk_f came 2.2 ps early against clk_r. Lanes at slow and fast have not been run on this design.
+Within a coarse value the error still moves a little with the code. In development runs of the path deck with the balanced loads but before the dqs_rx trim, which moves every setting alike, the error rose by 6, 3 and 1 ps from code 0 to code 31 of coarse value 0 at typical, slow and fast, and by 3, 1 and 1 ps over coarse value 3. The model benches at typical, slow and fast trained settings 34, 54 and 67, where development runs of the path deck give -3.4, +4.7 and -2.1 ps. Transistor lanes (``signoff sim signoff/birefdq.toml lane --corner C``) trained the same settings, and clk_f came 2.2 ps early, 7.6 ps late and 1.9 ps early against clk_r at typical, slow and fast (clock crossings less eye centre of -86.6 and -88.8, -45.1 and -37.5, -72.0 and -73.9 ps for clk_r and clk_f).
