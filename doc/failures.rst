@@ -341,3 +341,11 @@ Rising and falling flips 9 ps apart
 
 Sampling agreement missed at slow with the lane's own decision delay
    Once the lane's instants took each slicer's decision delay from the path deck instead of the aperture bench's delay, row sampling_agreement came out at 22.5 ps at typical and 32.6 ps at slow, against 10.3 and 15.8 ps when only the clock crossings were compared (``signoff sim signoff/birefdq.toml lane`` at each corner, schematic against model). The aperture bench clocks its slicer from a stock buffer (sg13g2_buf_2 with 10 fF), whose edge rises in 72.7 ps from 20 to 80 % at typical, while clkbuf gives the lane's slicers 38.2 ps (clk_r) and 33.6 ps (clk_f). The slicer decides later after the 50 % crossing of a slower edge, so the model's delay is 87.7 ps at typical and 109.4 ps at slow where the path deck finds 75.5 and 71.8 ps, and 92.5 and 86.6 ps. At slow, slicer_r's delay error (-16.9 ps) adds to its clock error (-15.8 ps). A development run of the aperture deck at typical with clkbuf in place of the stock buffer gave 76.9 ps. Not fixed yet: the aperture bench must clock its slicer through clkbuf with its real loads, as the path deck does.
+First path anchor on unsettled pads
+   The path deck measures setting 0 on the second strobe pulse, and its bench DRAM started from the rails. The channel's skin branches (about 4 ns) still moved the pads' differential level at that pulse, so it reached the pads 41 ps short of 833 ps, and the setting-0 anchors carried the error (13 ps short at the fifth pulse and under 1 ps from the fourteenth). Both lines now start at 0.45 and 0.55 VDDQ, and the pads hold their running spacing within 1 ps from the second pulse on.
+
+Strobe duty cycle lost in the path
+   With the pads settled, clk_r to clk_f was 26 to 62 ps short of the pads' spacing at settings 0 and 127 over the three corners (path deck of the dqs_delay bench, development runs). dqs_rx took 11 to 15 ps at every setting. The NAND of tap 0 sampled the loaded fine node's slow and unequal edges, so the line's share went from -24 ps at code 0 to +30 ps at code 31 at coarse 0. The NAND4 charged its stack nodes as dout rose from a lower input, so clkbuf lost 9 to 16 ps more at coarse 3 than at coarse 0, and clk_r carried the clock inputs of deser24 and div2 while clk_f carried none. The mux is now a pass gate for each tap with two inverters after them, each load of the line is an NMOS and a PMOS gate, clk_f carries a dummy of those clock inputs, and the first inverter of dqs_rx is skewed a little further to take up the rest.
+
+Stage after the fine line skewed to a higher threshold
+   A higher threshold in the stage that samples the fine node (a 5u PMOS in each tap's NAND, then a 3u PMOS in the mux inverter) was tried first against the code dependence. It cut the growth with code by only 3 to 20 ps and moved the whole spacing by 12 to 46 ps, because the stage's drive changed with its threshold, and it was dropped for the balanced loads.
