@@ -1,12 +1,13 @@
-* strobe_jitter: DQS pads to both slicer clocks at one setting, with seeded noise on VDD
+* strobe_jitter: DQS pads to both slicer clocks at one setting, with seeded noise on VDD and VDDQ
 {preamble}
 .include {root}/cells/dqs_path.spice
 .include {root}/cells/dqs_odt.spice
-vddq vddq 0 {vddq}
 ven en 0 {vdd}
 vreset rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 
-* VDD quiet for the first periods, then the seeded noise, on the strobe path and its loads alike
+* VDD and VDDQ quiet for the first periods, then seeded noise of their own
+* VDD feeds the strobe path and its loads alike, VDDQ the termination. The bench DRAM's levels stay quiet.
+vddq vddq 0 pwl({supply_q})
 vcore vdd_core 0 pwl({supply})
 vstrobe vdd_strobe vdd_core 0
 

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy import ndimage
+from scipy import ndimage, stats
 
 from . import driver, measure, receiver, spice, strobe
 from .model import UI_S, Assumptions, box_kernel, pattern_pdf, shift_pdf
@@ -33,11 +33,16 @@ STROBE_PERIOD_S = 1 / 600e6
 # slow); the second is within 0.05 ps, so three quiet edges fit in five periods.
 QUIET_PERIODS = 5
 QUIET_FIRST = 1
-NOISY_PERIODS = 10
-# 10 mV rms on VDD (30 mV, 2.5 % of VDD, at three sigma), down 3 dB at about 0.64 GHz
+# noisy edges of both clocks together, in CI and in make jitter
+NOISY_EDGES = 30
+LONG_EDGES = 120
+CONFIDENCE = 0.9
+# 10 mV rms on VDD and on VDDQ (30 mV, 2.5 % of the rail, at three sigma), down 3 dB at about 0.64 GHz
 SUPPLY_NOISE_RMS = 0.01
 SUPPLY_NOISE_STEP_S = 0.5e-9
 SUPPLY_NOISE_SEED = 20261220
+# VDDQ takes the next seed, so its noise is independent of VDD's
+VDDQ_SEED_OFFSET = 1
 # A quiet run at 20 ps steps holds its edges to 0.6 ps rms; at 50 ps they wander by several ps.
 JITTER_MAX_STEP = "20p"
 JITTER_OPTIONS = strobe.LINE_OPTIONS
@@ -288,8 +293,8 @@ def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
     return grid, zeros, ones
 
 
-def dq_eye(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTAGE_STEP_V):
-    """Statistical eye of one DQ at the target error rate, as open_eye gives it.
+def dq_rates(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTAGE_STEP_V):
+    """Estimated error rate of one DQ over phase and threshold level, as (phases, grid, rate[phase, level]).
 
     kernel is the sampling jitter on the phase grid, from jitter_kernel.
     """
@@ -320,8 +325,24 @@ def dq_eye(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTA
 
     one_below = np.cumsum(ones, axis=1)
     zero_above = np.clip(1.0 - np.cumsum(zeros, axis=1) + zeros, 0.0, 1.0)
-    rate = 0.5 * one_below + 0.5 * zero_above
+    return phases, grid, 0.5 * one_below + 0.5 * zero_above
+
+
+def dq_eye(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTAGE_STEP_V):
+    """Statistical eye of one DQ at the target error rate, as open_eye gives it."""
+    phases, grid, rate = dq_rates(model, line, noise_rms_v, kernel, ber, step_v)
     return open_eye(phases, grid, rate < ber)
+
+
+def _run_at(mask, at):
+    """First and last index of the run around index at in a boolean row."""
+    low = at
+    while low > 0 and mask[low - 1]:
+        low -= 1
+    high = at
+    while high < len(mask) - 1 and mask[high + 1]:
+        high += 1
+    return low, high
 
 
 def open_eye(phases, grid, inside):
@@ -348,12 +369,7 @@ def open_eye(phases, grid, inside):
 
     # horizontal centre: middle of the phases around the widest opening where the eye is open
     best = int(np.argmax(opening))
-    left = best
-    while left > 0 and opening[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < len(phases) - 1 and opening[right + 1] > 0:
-        right += 1
+    left, right = _run_at(opening > 0, best)
     centre = (left + right) // 2
     if opening[centre] <= 0:
         centre = best
@@ -362,33 +378,85 @@ def open_eye(phases, grid, inside):
     level = (low[centre] + high[centre]) // 2
 
     # width at the centre level
-    passing = (low <= level) & (high >= level)
-    start = centre
-    while start > 0 and passing[start - 1]:
-        start -= 1
-    end = centre
-    while end < len(phases) - 1 and passing[end + 1]:
-        end += 1
+    start, end = _run_at((low <= level) & (high >= level), centre)
     step_s = phases[1] - phases[0]
     return {"open": True, "height_v": float(height), "width_ui": float((end - start + 1) * step_s / UI_S),
             "centre_s": float(phases[centre]), "centre_v": float(grid[level])}
 
 
-def byte_eye(model, noise_rms_v, jitter_rms_s, ber=Assumptions().ber):
-    """Statistical eye of every DQ of the byte, and the worst height and width with the lines they belong to."""
+def _nearest(values, value, name):
+    step = values[1] - values[0]
+    if not (np.isfinite(value) and values[0] - 0.5 * step <= value <= values[-1] + 0.5 * step):
+        raise StatEyeError(f"{name} {value!r} lies outside the eye's record")
+    return int(np.clip(np.round((value - values[0]) / step), 0, len(values) - 1))
+
+
+def eye_at(phases, grid, inside, phase_s, level_v):
+    """Height at phase_s and width at level_v of the passing region around a sampling point, from a pass map.
+
+    The point is a slicer's trained sampling instant and threshold, taken to
+    the nearest grid step. The height is the run of passing levels at that
+    phase that holds the threshold, and the width the run of passing phases
+    at that level that holds the instant, in the units open_eye uses. A point
+    that fails reads as a closed eye.
+    """
+    inside = np.asarray(inside, dtype=bool)
+    phases, grid = np.asarray(phases, dtype=float), np.asarray(grid, dtype=float)
+    if inside.shape != (len(phases), len(grid)) or len(phases) < 2 or len(grid) < 2:
+        raise StatEyeError("pass map must be phases by levels")
+    row = _nearest(phases, phase_s, "sampling instant")
+    column = _nearest(grid, level_v, "threshold")
+    if not inside[row, column]:
+        return {"open": False, "height_v": 0.0, "width_ui": 0.0, "phase_s": float(phases[row]),
+                "level_v": float(grid[column])}
+
+    low, high = _run_at(inside[row], column)
+    start, end = _run_at(inside[:, column], row)
+    step_v = grid[1] - grid[0]
+    step_s = phases[1] - phases[0]
+    return {"open": True, "height_v": float((high - low + 2) * step_v),
+            "width_ui": float((end - start + 1) * step_s / UI_S), "phase_s": float(phases[row]),
+            "level_v": float(grid[column])}
+
+
+def trained_points(model, codes):
+    """Each slicer's trained sampling instant, from the launch of the bit it takes, and its threshold at its tap."""
+    points = {}
+    for slicer in "rf":
+        setting, tap = codes["setting"], codes[f"tap_{slicer}"]
+        offset = model.sampling(slicer, setting)["bit_offset"]
+        points[slicer] = {"phase_s": float(model.sample_delay(slicer, setting) - offset * UI_S),
+                          "threshold_v": float(model.threshold_v(slicer, tap, model.tap_v[tap]))}
+    return points
+
+
+def byte_eye(model, noise_rms_v, jitter_rms_s, ber=Assumptions().ber, points=None):
+    """Statistical eye of every DQ of the byte, and the worst height and width with the lines they belong to.
+
+    With points from trained_points, the same eyes are also read at each
+    slicer's trained instant and threshold, under "trained".
+    """
     times, probabilities = crosstalk_jitter(model)
     kernel = jitter_kernel(times, probabilities, jitter_rms_s)
     # lines with the same kind of neighbour on each side have the same eye
-    eyes, done = {}, {}
+    eyes, trained, done = {}, {}, {}
     for line in BYTE:
         if line not in STROBES:
             kind = tuple(_aggressors(line))
             if kind not in done:
-                done[kind] = dq_eye(model, line, noise_rms_v, kernel, ber)
-            eyes[line] = done[kind]
-    return worst(eyes) | {"eyes": eyes, "noise_rms_v": float(noise_rms_v), "jitter_rms_s": float(jitter_rms_s),
-                          "crosstalk_jitter_rms_s": float(np.sqrt(np.dot(probabilities, times ** 2))),
-                          "ber": float(ber)}
+                phases, grid, rate = dq_rates(model, line, noise_rms_v, kernel, ber)
+                inside = rate < ber
+                done[kind] = (open_eye(phases, grid, inside),
+                              {slicer: eye_at(phases, grid, inside, point["phase_s"], point["threshold_v"])
+                               for slicer, point in (points or {}).items()})
+            eyes[line] = done[kind][0]
+            trained.update({f"{line}/{slicer}": eye for slicer, eye in done[kind][1].items()})
+    result = worst(eyes) | {"eyes": eyes, "noise_rms_v": float(noise_rms_v), "jitter_rms_s": float(jitter_rms_s),
+                            "crosstalk_jitter_rms_s": float(np.sqrt(np.dot(probabilities, times ** 2))),
+                            "ber": float(ber)}
+    if points:
+        result["trained"] = worst(trained) | {"eyes": trained}
+    return result
 
 
 def worst(eyes):
@@ -524,16 +592,16 @@ def supply_noise(rms, step_s, start_s, stop_s, seed=SUPPLY_NOISE_SEED):
     return np.concatenate(([0.0], times)), np.concatenate(([0.0], samples))
 
 
-def edge_jitter(edges, period_s, quiet, noisy, first=2, spread_s=QUIET_SPREAD_S):
-    """Rms (s) of clock edges against the quiet run's edges, and their count.
+def edge_deviations(edges, period_s, quiet, noisy, first=2, spread_s=QUIET_SPREAD_S):
+    """Shifts (s) of the noisy clock edges from the quiet phase of their own parity.
 
     Edge k is expected near k periods from edge 0. Edges first to quiet - 1 came
     before the supply noise and fix the quiet phase, one for even and one for
     odd edges, because div2 loads alternate edges differently. Edges of one
     parity must agree within spread_s, or the path had not settled. Edges from
-    noisy on are compared with the quiet phase of their parity, so the rms
-    includes any shift of the mean. Edges in between were only partly under
-    the noise and are left out.
+    noisy on are compared with the quiet phase of their parity, so a shift of
+    the mean counts as jitter. Edges in between were only partly under the
+    noise and are left out.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
@@ -555,29 +623,67 @@ def edge_jitter(edges, period_s, quiet, noisy, first=2, spread_s=QUIET_SPREAD_S)
             raise StatEyeError(f"quiet edges spread over {1e12 * (quiet_phase.max() - quiet_phase.min()):.2f} ps, "
                                "the path had not settled")
         reference[parity] = quiet_phase.mean()
-    moved = phase[noisy:] - reference[np.arange(noisy, edges.size) % 2]
+    return phase[noisy:] - reference[np.arange(noisy, edges.size) % 2]
+
+
+def edge_jitter(edges, period_s, quiet, noisy, first=2, spread_s=QUIET_SPREAD_S):
+    """Rms (s) of the noisy clock edges against their quiet phase, and their count."""
+    moved = edge_deviations(edges, period_s, quiet, noisy, first, spread_s)
     return float(np.sqrt(np.mean(moved ** 2))), int(moved.size)
 
 
-def strobe_jitter(folder, pullup_code, setting=JITTER_SETTING, rms=SUPPLY_NOISE_RMS, quiet=QUIET_PERIODS,
-                  noisy=NOISY_PERIODS, step_s=SUPPLY_NOISE_STEP_S, max_step=JITTER_MAX_STEP, seed=SUPPLY_NOISE_SEED):
-    """Rms of both slicer clocks' rising edges against their quiet phase, with seeded noise of rms V on VDD.
+def sigma_interval(rms_s, count, confidence=CONFIDENCE):
+    """Two-sided interval (s) of a Gaussian sigma estimated as the rms of count zero-mean samples.
+
+    count times the squared ratio of the rms to sigma is chi-square with count
+    degrees of freedom. The samples are taken as independent.
+    """
+    if not (np.isfinite(rms_s) and rms_s >= 0):
+        raise StatEyeError(f"rms {rms_s} is not usable")
+    if isinstance(count, bool) or not float(count).is_integer() or count < 1:
+        raise StatEyeError(f"edge count {count!r} must be a whole number of one or more")
+    if not 0 < confidence < 1:
+        raise StatEyeError(f"confidence {confidence} must lie between 0 and 1")
+    tail = 0.5 * (1 - confidence)
+    total = count * rms_s ** 2
+    return float(np.sqrt(total / stats.chi2.isf(tail, count))), float(np.sqrt(total / stats.chi2.ppf(tail, count)))
+
+
+def noisy_periods(edges):
+    """Noisy periods of the jitter run that give at least edges noisy edges over both clocks.
+
+    Each clock rises once a period, and the first noisy period of each is left out.
+    """
+    if isinstance(edges, bool) or not float(edges).is_integer() or edges < 2:
+        raise StatEyeError(f"noisy edge count {edges!r} must be a whole number of two or more")
+    return int(np.ceil(edges / 2)) + 1
+
+
+def strobe_jitter(folder, pullup_code, setting=JITTER_SETTING, edges=NOISY_EDGES, rms=SUPPLY_NOISE_RMS,
+                  quiet=QUIET_PERIODS, step_s=SUPPLY_NOISE_STEP_S, max_step=JITTER_MAX_STEP, seed=SUPPLY_NOISE_SEED):
+    """Jitter of both slicer clocks' rising edges against their quiet phase, with seeded noise on VDD and VDDQ.
 
     The strobe runs at 600 MHz from the bench DRAM through 40 ohm into the
     terminated pads, with 200 ps edges, at one delay setting. VDD, which
-    feeds the whole strobe path and its loads, is quiet for the first periods
-    and then carries the noise. VDDQ stays quiet.
+    feeds the whole strobe path and its loads, and VDDQ, which feeds the
+    termination, are quiet for the first periods and then carry noise of rms V
+    each, VDD from seed and VDDQ from the next seed. The run is long enough for
+    edges noisy edges of clk_r and clk_f together, or it fails.
     """
     folder = Path(folder).resolve()
     point = spice.corner()
+    noisy = noisy_periods(edges)
     stop = (quiet + noisy + 0.5) * STROBE_PERIOD_S
     start = quiet * STROBE_PERIOD_S
-    times, noise = supply_noise(rms, step_s, start, stop, seed)
-    supply = " ".join(f"{time:.6e} {point.vdd + value:.6f}" for time, value in zip(times, noise))
+    supplies = {}
+    for name, level, rail_seed in (("vdd", point.vdd, seed), ("vddq", point.vddq, seed + VDDQ_SEED_OFFSET)):
+        times, noise = supply_noise(rms, step_s, start, stop, rail_seed)
+        supplies[name] = " ".join(f"{time:.6e} {level + value:.6f}" for time, value in zip(times, noise))
     bits = strobe.setting_bits(setting)
     codes = "\n".join(f"v{pin} {pin} 0 {bit * point.vdd:g}" for pin, bit in zip(strobe.PINS, bits))
     deck = (BENCH / "strobe_jitter.sp").read_text().format(
-        preamble=spice.deck_preamble(folder), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq, supply=supply,
+        preamble=spice.deck_preamble(folder), root=spice.ROOT, vdd=point.vdd, vddq=point.vddq,
+        supply=supplies["vdd"], supply_q=supplies["vddq"],
         first_edge=f"{strobe.FIRST_EDGE:.6e}", edge=PAD_EDGE, width=PAD_WIDTH,
         period=f"{STROBE_PERIOD_S:.6e}", pullup=driver.code_nets(pullup_code, high="vdd_core"), code_sources=codes,
         vref=0.7 * point.vddq, din=0.7 * point.vddq + 0.05, taps=" ".join(["vref"] * 64),
@@ -587,20 +693,37 @@ def strobe_jitter(folder, pullup_code, setting=JITTER_SETTING, rms=SUPPLY_NOISE_
     waves = spice.read_wrdata(folder / "edges.txt", ["clk_r", "clk_f", "vdd"])
     keep = np.concatenate(([True], np.diff(waves["time"]) > 0))
     result = clock_jitter({name: wave[keep] for name, wave in waves.items()}, point.vdd / 2, start)
-    result.update({"cpu_s": values.cpu_s, "supply_rms_v": rms, "supply_step_s": step_s, "setting": setting})
+    if result["jitter_edges"] < edges:
+        raise StatEyeError(f"the jitter run gave {result['jitter_edges']} noisy edges, {edges} were asked for")
+    result.update({"cpu_s": values.cpu_s, "supply_rms_v": rms, "supply_step_s": step_s, "setting": setting,
+                   "seed": seed, "vddq_seed": seed + VDDQ_SEED_OFFSET, "noisy_periods": noisy})
     return result
 
 
 def clock_jitter(waves, level, start, period_s=STROBE_PERIOD_S):
-    """Edge jitter of clk_r and clk_f rising through level, noise from start on, and the worse of the two."""
-    result = {}
+    """Edge jitter of clk_r and clk_f rising through level, noise from start on, each and pooled.
+
+    Each clock's edges are taken against the quiet phase of their own parity,
+    and the pooled rms counts the edges of both, with its interval. The
+    correlation of each noisy edge with the next one in time tells whether the
+    edges are close to independent, as the interval takes them.
+    """
+    result, found = {}, []
     for name in ("clk_r", "clk_f"):
         if name not in waves or "time" not in waves:
             raise StatEyeError(f"no {name} waveform")
         edges = measure.crossings(waves["time"], waves[name], level, "rise")
         quiet_edges = int(np.count_nonzero(edges < start))
         noisy_from = int(np.count_nonzero(edges < start + period_s))
-        result[f"{name}_rms_s"], result[f"{name}_edges"] = edge_jitter(edges, period_s, quiet_edges, noisy_from,
-                                                                       first=QUIET_FIRST)
-    result["jitter_rms_s"] = max(result["clk_r_rms_s"], result["clk_f_rms_s"])
+        moved = edge_deviations(edges, period_s, quiet_edges, noisy_from, first=QUIET_FIRST)
+        result[f"{name}_rms_s"] = float(np.sqrt(np.mean(moved ** 2)))
+        result[f"{name}_edges"] = int(moved.size)
+        found.append((edges[noisy_from:], moved))
+    times = np.concatenate([edges for edges, _ in found])
+    moved = np.concatenate([shifts for _, shifts in found])[np.argsort(times)]
+    rms = float(np.sqrt(np.mean(moved ** 2)))
+    low, high = sigma_interval(rms, moved.size)
+    correlation = float(np.corrcoef(moved[:-1], moved[1:])[0, 1]) if moved.size > 2 and np.std(moved) > 0 else 0.0
+    result.update({"jitter_rms_s": rms, "jitter_edges": int(moved.size), "jitter_low_s": low, "jitter_high_s": high,
+                   "confidence": CONFIDENCE, "next_edge_correlation": correlation})
     return result

@@ -204,16 +204,77 @@ def test_worst_refuses_missing_figures():
         stateye.worst({"DQ1": {"width_ui": 0.8}})
 
 
-def test_open_eye_of_a_known_pass_map():
+def known_pass_map():
+    """A cross of passing points: phases 2 to 8 at levels 3 to 5, and levels 1 to 7 at phase 5."""
     phases = np.arange(11) * 1e-11
     grid = np.arange(9) * 1e-3
     inside = np.zeros((11, 9), dtype=bool)
     inside[2:9, 3:6] = True
     inside[5, 1:8] = True
+    return phases, grid, inside
+
+
+def test_open_eye_of_a_known_pass_map():
+    phases, grid, inside = known_pass_map()
     eye = stateye.open_eye(phases, grid, inside)
     assert eye["height_v"] == pytest.approx(8e-3)
     assert eye["width_ui"] == pytest.approx(7e-11 / UI_S)
     assert eye["centre_v"] == pytest.approx(4e-3)
+
+
+def test_eye_at_reads_the_region_around_a_sampling_point():
+    phases, grid, inside = known_pass_map()
+    centre = stateye.eye_at(phases, grid, inside, 5e-11, 4e-3)
+    assert centre["height_v"] == pytest.approx(8e-3)
+    assert centre["width_ui"] == pytest.approx(7e-11 / UI_S)
+    early = stateye.eye_at(phases, grid, inside, 3.2e-11, 4.3e-3)
+    assert early["height_v"] == pytest.approx(4e-3)
+    assert early["width_ui"] == pytest.approx(7e-11 / UI_S)
+    low = stateye.eye_at(phases, grid, inside, 5e-11, 1e-3)
+    assert low["height_v"] == pytest.approx(8e-3)
+    assert low["width_ui"] == pytest.approx(1e-11 / UI_S)
+    closed = stateye.eye_at(phases, grid, inside, 0.0, 4e-3)
+    assert not closed["open"] and closed["height_v"] == 0 and closed["width_ui"] == 0
+
+
+@pytest.mark.parametrize("phase, level", [(12e-11, 4e-3), (5e-11, -2e-3), (float("nan"), 4e-3), (5e-11, None)])
+def test_eye_at_refuses_a_point_off_the_record(phase, level):
+    phases, grid, _ = known_pass_map()
+    with pytest.raises((stateye.StatEyeError, TypeError)):
+        stateye.eye_at(phases, grid, np.ones((11, 9), dtype=bool), phase, level)
+    with pytest.raises(stateye.StatEyeError):
+        stateye.eye_at(phases, grid, np.ones((9, 11), dtype=bool), 5e-11, 4e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trained_reading_of_a_known_eye_in_either_order(order):
+    # one slicer samples 75 ps into the 100 ps rise at mid level, the other mid-bit 100 mV above mid level
+    late = {"phase_s": ARRIVAL + 0.75 * EDGE, "threshold_v": BASE + SWING / 2}
+    high = {"phase_s": ARRIVAL + UI_S / 2, "threshold_v": BASE + SWING / 2 + 0.1}
+    slicers = ("r", "f")[::order]
+    eye = stateye.byte_eye(channel(), 0.0, 0.0, points={slicers[0]: late, slicers[1]: high})
+    assert eye["height_v"] == pytest.approx(SWING, abs=1e-3)
+    trained = eye["trained"]
+    assert trained["height_v"] == pytest.approx(SWING / 2, abs=1e-3)
+    assert trained["height_line"] == f"DQ0/{slicers[0]}"
+    # at 100 mV above mid level the eye opens 75 ps into the rise and shuts 25 ps into the fall
+    assert trained["width_ui"] == pytest.approx((UI_S - 0.5 * EDGE) / UI_S, abs=0.006)
+    assert trained["width_line"] == f"DQ0/{slicers[1]}"
+    assert eye["eyes"]["DQ0"]["height_v"] == pytest.approx(trained["eyes"][f"DQ0/{slicers[1]}"]["height_v"])
+
+
+def test_trained_points_take_each_slicer_at_its_own_bit_and_tap():
+    taps = np.linspace(0.4, 1.2, 64)
+    model = SimpleNamespace(
+        tap_v=taps,
+        sampling=lambda slicer, setting: {"bit_offset": {"r": 1, "f": 0}[slicer]},
+        sample_delay=lambda slicer, setting: {"r": 1.65e-9, "f": 0.70e-9}[slicer] + setting * 1e-12,
+        threshold_v=lambda slicer, code, level: taps[code] + {"r": -4e-3, "f": 3e-3}[slicer])
+    points = stateye.trained_points(model, {"setting": 10, "tap_r": 36, "tap_f": 30})
+    assert points["r"]["phase_s"] == pytest.approx(1.66e-9 - UI_S)
+    assert points["f"]["phase_s"] == pytest.approx(0.71e-9)
+    assert points["r"]["threshold_v"] == pytest.approx(taps[36] - 4e-3)
+    assert points["f"]["threshold_v"] == pytest.approx(taps[30] + 3e-3)
 
 
 # slicer noise
@@ -382,7 +443,7 @@ def clock_wave(time, edges, width=0.4e-9):
 
 
 @pytest.mark.parametrize("late", ["clk_r", "clk_f"])
-def test_the_worse_clock_sets_the_jitter_in_either_order(late):
+def test_both_clocks_pool_their_edges_and_each_keeps_its_own_figure_in_either_order(late):
     time = np.arange(0, 20 * PERIOD, 1e-12)
     quiet = 0.5e-9 + np.arange(18) * PERIOD
     edges = {"clk_r": quiet.copy(), "clk_f": quiet + 0.5 * PERIOD}
@@ -392,13 +453,121 @@ def test_the_worse_clock_sets_the_jitter_in_either_order(late):
         edges[name][6:] += moves
     waves = {"time": time, **{name: clock_wave(time, found) for name, found in edges.items()}}
     result = stateye.clock_jitter(waves, 0.5, start)
-    assert result["jitter_rms_s"] == pytest.approx(4e-12, rel=0.02)
+    assert result["jitter_rms_s"] == pytest.approx(np.sqrt(8.5) * 1e-12, rel=0.02)
     assert result[f"{late}_rms_s"] == pytest.approx(4e-12, rel=0.02)
     other = "clk_f" if late == "clk_r" else "clk_r"
     assert result[f"{other}_rms_s"] == pytest.approx(1e-12, rel=0.05)
+    assert result["jitter_edges"] == result["clk_r_edges"] + result["clk_f_edges"] == 22
     del waves[other]
     with pytest.raises(stateye.StatEyeError):
         stateye.clock_jitter(waves, 0.5, start)
+
+
+def test_each_clock_and_parity_keeps_its_own_quiet_phase():
+    # clk_r's odd edges run 1.5 ps late and clk_f's even ones 2 ps early, noise or not
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    count = np.arange(18)
+    edges = {"clk_r": 0.5e-9 + count * PERIOD + 1.5e-12 * (count % 2),
+             "clk_f": 0.5e-9 + (count + 0.5) * PERIOD - 2e-12 * (1 - count % 2)}
+    edges["clk_r"][6:] += 3e-12
+    edges["clk_f"][6:] -= 1e-12
+    waves = {"time": time, **{name: clock_wave(time, found) for name, found in edges.items()}}
+    result = stateye.clock_jitter(waves, 0.5, 6.2 * PERIOD)
+    assert result["clk_r_rms_s"] == pytest.approx(3e-12, rel=0.02)
+    assert result["clk_f_rms_s"] == pytest.approx(1e-12, rel=0.05)
+    assert result["jitter_rms_s"] == pytest.approx(np.sqrt(5) * 1e-12, rel=0.02)
+
+
+def test_clocks_moving_apart_correlate_negatively_edge_to_edge():
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    quiet = 0.5e-9 + np.arange(18) * PERIOD
+    edges = {"clk_r": quiet.copy(), "clk_f": quiet + 0.5 * PERIOD}
+    edges["clk_r"][6:] += 2e-12
+    edges["clk_f"][6:] -= 2e-12
+    waves = {"time": time, **{name: clock_wave(time, found) for name, found in edges.items()}}
+    result = stateye.clock_jitter(waves, 0.5, 6.2 * PERIOD)
+    assert result["next_edge_correlation"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_a_known_sigma_from_synthetic_edges_lies_in_its_interval():
+    moves = np.random.default_rng(5).normal(0.0, 5e-12, 120)
+    edges = 0.3e-9 + np.arange(126) * PERIOD
+    edges[6:] += moves
+    rms, count = stateye.edge_jitter(edges, PERIOD, 6, 6, first=1)
+    assert count == 120
+    assert rms == pytest.approx(5e-12, rel=0.15)
+    low, high = stateye.sigma_interval(rms, count)
+    assert low < 5e-12 < high
+
+
+@pytest.mark.parametrize("count, lower, upper", [(30, 18.493, 43.773), (120, 95.705, 146.567)])
+def test_sigma_interval_follows_the_chi_square_table(count, lower, upper):
+    # 5 % and 95 % points of chi-square with count degrees of freedom
+    low, high = stateye.sigma_interval(10e-12, count)
+    assert low == pytest.approx(10e-12 * np.sqrt(count / upper), rel=1e-4)
+    assert high == pytest.approx(10e-12 * np.sqrt(count / lower), rel=1e-4)
+
+
+@pytest.mark.parametrize("rms, count, confidence", [
+    (float("nan"), 30, 0.9), (-1e-12, 30, 0.9), (1e-12, 0, 0.9), (1e-12, 2.5, 0.9), (1e-12, True, 0.9),
+    (1e-12, 30, 1.0), (1e-12, 30, 0.0)])
+def test_sigma_interval_refuses_garbage(rms, count, confidence):
+    with pytest.raises(stateye.StatEyeError):
+        stateye.sigma_interval(rms, count, confidence)
+
+
+@pytest.mark.parametrize("edges, periods", [(30, 16), (31, 17), (120, 61)])
+def test_noisy_periods_cover_the_edges_asked_for(edges, periods):
+    assert stateye.noisy_periods(edges) == periods
+
+
+@pytest.mark.parametrize("edges", [0, 1, 2.5, True, "30"])
+def test_noisy_periods_refuse_garbage(edges):
+    with pytest.raises((stateye.StatEyeError, TypeError, ValueError)):
+        stateye.noisy_periods(edges)
+
+
+def fake_jitter_run(monkeypatch, noisy_periods):
+    """strobe_jitter on a stand-in simulator whose clocks give noisy_periods noisy periods of +-2 ps."""
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        values = spice.Values()
+        values.cpu_s = 1.0
+        return values
+
+    def read_wrdata(path, names):
+        time = np.arange(0, (stateye.QUIET_PERIODS + noisy_periods + 0.5) * PERIOD, 1e-12)
+        quiet = 0.4e-9 + np.arange(stateye.QUIET_PERIODS + noisy_periods) * PERIOD
+        moves = 2e-12 * (-1.0) ** np.arange(quiet.size) * (np.arange(quiet.size) >= stateye.QUIET_PERIODS)
+        return {"time": time, "clk_r": 1.2 * clock_wave(time, quiet + moves),
+                "clk_f": 1.2 * clock_wave(time, quiet + 0.5 * PERIOD - moves), "vdd": np.full(time.size, 1.2)}
+
+    monkeypatch.setattr(stateye.spice, "run", run)
+    monkeypatch.setattr(stateye.spice, "read_wrdata", read_wrdata)
+    return decks
+
+
+def test_jitter_run_puts_independent_noise_on_vdd_and_vddq(monkeypatch, tmp_path):
+    decks = fake_jitter_run(monkeypatch, stateye.noisy_periods(30))
+    result = stateye.strobe_jitter(tmp_path, 18, 34, edges=30)
+    assert result["jitter_edges"] >= 30
+    assert result["jitter_rms_s"] == pytest.approx(2e-12, rel=0.02)
+    assert result["vddq_seed"] == result["seed"] + 1
+    lines = {line.split()[0]: line for line in decks[0].splitlines() if line.startswith(("vcore ", "vddq "))}
+    levels = {name: np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float)[1::2]
+              for name, line in lines.items()}
+    assert set(levels) == {"vcore", "vddq"}
+    noise = {name: values - 1.2 for name, values in levels.items()}
+    assert all(0.005 < np.std(values) < 0.015 for values in noise.values())
+    assert abs(np.corrcoef(noise["vcore"], noise["vddq"])[0, 1]) < 0.3
+
+
+def test_a_jitter_run_short_of_the_edges_asked_for_fails(monkeypatch, tmp_path):
+    fake_jitter_run(monkeypatch, stateye.noisy_periods(30) - 2)
+    with pytest.raises(stateye.StatEyeError, match="noisy edges"):
+        stateye.strobe_jitter(tmp_path, 18, 34, edges=30)
 
 
 @pytest.mark.parametrize("edge, settled", [(0, True), (1, False)])
