@@ -129,3 +129,27 @@ SCAN_DIR ?= runs/sweep_scan
 # strobe sweep alone over strobe-path shifts of -420 to +420 ps at typical and fast, no noise, two runs at once, outside CI (doc/sweep_scan.rst)
 sweep-scan: install
 	$(PYTHON) -m birefdq.sweep_scan --jobs 2 --rtl $(RTL_DIR) --folder $(SCAN_DIR)
+
+.PHONY: jitter supply-noise
+
+NOISE_CONFIG := bench/noise.toml
+JITTER_CORNERS ?= typical slow fast
+SUPPLY_NOISE_CORNERS ?= typical vdd_low_vddq_high vdd_high_vddq_low
+
+# strobe jitter from 120 noisy edges at the trained setting, and the byte eye with it, outside CI (doc/supply_noise.rst)
+jitter: install
+	@mkdir -p build/signoff
+	@status=0; for corner in $(JITTER_CORNERS); do \
+	  echo "jitter: $$corner"; \
+	  BIREFDQ_WORKERS=1 signoff sim $(NOISE_CONFIG) jitter --corner $$corner --out build/signoff/jitter_$$corner \
+	    || status=1; \
+	done; exit $$status
+
+# transistor lane with seeded board noise on VDD and VDDQ through the package, outside CI (doc/supply_noise.rst)
+supply-noise: install
+	@mkdir -p build/signoff
+	@status=0; for corner in $(SUPPLY_NOISE_CORNERS); do \
+	  echo "supply-noise: $$corner"; \
+	  BIREFDQ_WORKERS=2 signoff sim $(NOISE_CONFIG) supply_noise --corner $$corner \
+	    --out build/signoff/supply_noise_$$corner || status=1; \
+	done; exit $$status

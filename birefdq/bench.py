@@ -1,4 +1,4 @@
-"""Command benches: python -m birefdq.bench model|lane|dqs_delay|zq, and params for the logic bench."""
+"""Command benches: python -m birefdq.bench model|lane|dqs_delay|zq|jitter|supply_noise, and params."""
 
 import json
 import os
@@ -7,8 +7,9 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
-from . import driver, idle, logic, spice, stateye, stimulus, strobe
+from . import driver, idle, logic, package, spice, stateye, stimulus, strobe
 from .blocks import block_measurements, read_channel, zq_tables
 from .lane import LANE_BITS, READ_VECTORS, SETTLE_BITS, UI, read_figures, run_lane, write_figures
 from .model import Assumptions, LinkModel
@@ -193,20 +194,50 @@ def model_figures(model, cold, wake, exit_run, flags, statistical=True):
     say("model_termination_ohm", impedance["termination"])
 
 
-def statistical_figures(model, codes):
-    """Byte-wide statistical eye with the slicer noise and strobe jitter measured at this corner."""
-    noise = stateye.slicer_noise(spice.run_folder("slicer_noise"), model.window_s)
-    jitter = stateye.strobe_jitter(spice.run_folder("strobe_jitter"), codes["pu_code"], codes["setting"])
-    eye = stateye.byte_eye(model, noise["noise_rms_v"], jitter["jitter_rms_s"])
-    say("model_stat_eye_height_mv", 1e3 * eye["height_v"])
-    say("model_stat_eye_width_ui", eye["width_ui"])
-    say("noise_rms_mv", 1e3 * eye["noise_rms_v"])
-    say("jitter_rms_ps", 1e12 * eye["jitter_rms_s"])
-    say("strobe_crosstalk_jitter_rms_ps", 1e12 * eye["crosstalk_jitter_rms_s"])
-    say("strobe_jitter_edges", min(jitter["clk_r_edges"], jitter["clk_f_edges"]))
+def statistical_figures(model, codes, jitter_edges=stateye.NOISY_EDGES, prefix=""):
+    """Byte-wide statistical eye with the slicer noise and strobe jitter measured at this corner.
+
+    The eye is read at its own best phase and at each slicer's trained setting
+    and tap. prefix goes in front of every figure name and run folder.
+    """
+    done = spice.in_parallel({
+        "noise": lambda: stateye.slicer_noise(spice.run_folder(f"{prefix}slicer_noise"), model.window_s),
+        "jitter": lambda: stateye.strobe_jitter(spice.run_folder(f"{prefix}strobe_jitter"), codes["pu_code"],
+                                                codes["setting"], edges=jitter_edges)})
+    noise, jitter = done["noise"], done["jitter"]
+    eye = stateye.byte_eye(model, noise["noise_rms_v"], jitter["jitter_rms_s"],
+                           points=stateye.trained_points(model, codes))
+    trained = eye["trained"]
+    eye_figures(eye, prefix)
+    say(f"{prefix}noise_rms_mv", 1e3 * eye["noise_rms_v"])
+    say(f"{prefix}jitter_rms_ps", 1e12 * jitter["jitter_rms_s"])
+    say(f"{prefix}jitter_rms_low_ps", 1e12 * jitter["jitter_low_s"])
+    say(f"{prefix}jitter_rms_high_ps", 1e12 * jitter["jitter_high_s"])
+    say(f"{prefix}strobe_jitter_edges", jitter["jitter_edges"])
+    for clock in ("clk_r", "clk_f"):
+        say(f"{prefix}strobe_jitter_{clock}_rms_ps", 1e12 * jitter[f"{clock}_rms_s"])
+    say(f"{prefix}strobe_jitter_next_edge_correlation", jitter["next_edge_correlation"])
+    say(f"{prefix}strobe_jitter_cpu_s", jitter["cpu_s"])
+    say(f"{prefix}strobe_crosstalk_jitter_rms_ps", 1e12 * eye["crosstalk_jitter_rms_s"])
+    sigmas = stats.norm.isf(eye["ber"])
     note(f"statistical eye, a model estimate at {eye['ber']:g}: height on {eye['height_line']}, width on "
-         f"{eye['width_line']}; noise_rms_mv from .noise of the slicer pair over a {1e12 * noise['window_s']:.0f} ps "
-         f"window, jitter_rms_ps from {1e3 * jitter['supply_rms_v']:g} mV rms on VDD at setting {codes['setting']}")
+         f"{eye['width_line']} at its best phase; at the trained setting {codes['setting']} and taps "
+         f"{codes['tap_r']} / {codes['tap_f']}, height on {trained['height_line']}, width on "
+         f"{trained['width_line']} (line / slicer)")
+    note(f"noise_rms_mv from .noise of the slicer pair over a {1e12 * noise['window_s']:.0f} ps window; "
+         f"jitter_rms_ps from {jitter['jitter_edges']} noisy edges of clk_r and clk_f in one run with "
+         f"{1e3 * jitter['supply_rms_v']:g} mV rms on VDD (seed {jitter['seed']}) and on VDDQ (seed "
+         f"{jitter['vddq_seed']}) at setting {jitter['setting']}, {100 * jitter['confidence']:.0f} % interval "
+         f"{1e12 * jitter['jitter_low_s']:.1f} to {1e12 * jitter['jitter_high_s']:.1f} ps on that count, and taken "
+         f"as Gaussian out to {sigmas:.1f} sigma")
+    return {"noise": noise, "jitter": jitter, "eye": eye}
+
+
+def eye_figures(eye, prefix):
+    say(f"{prefix}model_stat_eye_height_mv", 1e3 * eye["height_v"])
+    say(f"{prefix}model_stat_eye_width_ui", eye["width_ui"])
+    say(f"{prefix}model_stat_eye_trained_height_mv", 1e3 * eye["trained"]["height_v"])
+    say(f"{prefix}model_stat_eye_trained_width_ui", eye["trained"]["width_ui"])
 
 
 def trained_model(statistical=True, wake_up=True):
@@ -230,9 +261,19 @@ def model_bench():
         note("ZQ training flagged, so the model bench stops before the other blocks and the cold training")
 
 
+def jitter_bench():
+    # the cold-trained codes set the jitter run, so the idle exit is left out
+    model, _, cold, _ = trained_model(wake_up=False)
+    note(f"again with a jitter run of {stateye.LONG_EDGES} noisy edges")
+    found = statistical_figures(model, cold["codes"], stateye.LONG_EDGES, prefix="long_")
+    note("and with the upper end of that run's interval")
+    eye_figures(stateye.byte_eye(model, found["noise"]["noise_rms_v"], found["jitter"]["jitter_high_s"],
+                                 points=stateye.trained_points(model, cold["codes"])), "long_high_")
+
+
 # transistor lane
 
-def lane():
+def lane(supply=None, prefix="lane"):
     corner = spice.corner()
     # the lane runs at the cold-trained codes and measures its own eye, so the idle exit and the
     # statistical eye are left to the model bench
@@ -241,7 +282,7 @@ def lane():
         raise TrainingFlagged(f"training raised {', '.join(flags)}; the transistor lane is not run on it")
     codes = cold["codes"]
     check_selects(cold["selects"], codes)
-    read_waves, write_waves, cpu, stop = run_lane(codes)
+    read_waves, write_waves, cpu, stop = run_lane(codes, prefix=prefix, supply=supply)
     read = read_figures(read_waves, inputs, corner, codes)
     write = write_figures(write_waves, corner)
 
@@ -277,6 +318,32 @@ def lane():
             "bits": read["compared"], "corner": corner.name}
     (spice.run_folder(".") / "eye.json").write_text(json.dumps(info))
     say("cpu_s_per_bit", cpu / (stop / UI))
+    return read_waves, read, inputs, codes
+
+
+def supply_noise_bench():
+    waves, read, inputs, codes = lane(package.packaged, "supply_noise")
+    for copy in ("read", "write"):
+        for name, value in package.ripple(spice.run_folder(f"supply_noise_{copy}")).items():
+            say(f"{copy}_{name}_mv", 1e3 * value)
+
+    # each slicer's reference against the VDDQ ripple, on a even grid over the compared bits
+    found = package.probes(spice.run_folder("supply_noise_read"), "read")
+    heights = package.referred_heights(waves, found, inputs, codes, read["eye"]["centre_phase_s"])
+    keep = np.concatenate(([True], np.diff(found["time"]) > 0))
+    grid = np.arange(*read["window"], 10e-12)
+    even = {name: np.interp(grid, found["time"][keep], found[name][keep]) for name in found if name != "time"}
+    vddq = spice.corner().vddq
+    for slicer in "rf":
+        say(f"referred_sample_eye_{slicer}_mv", 1e3 * heights[slicer]["height_v"])
+        reference = even[f"ref_{slicer}"]
+        say(f"reference_{slicer}_ripple_mv", 1e3 * np.std(reference))
+        fraction = float(inputs["ladder"]["tap_v"][codes[f"tap_{slicer}"]]) / vddq
+        say(f"reference_{slicer}_follow", package.follow(reference, even["ripple_vddq"], fraction))
+    say("referred_sample_eye_height_mv", 1e3 * min(height["height_v"] for height in heights.values()))
+    note(package.description())
+    note("referred_sample_eye takes din against each slicer's own reference node as it moves; reference_follow "
+         "is the share of the VDDQ ripple, scaled to the tap's fraction of VDDQ, that the reference follows")
 
 
 # short benches
@@ -371,7 +438,8 @@ def params(path=None):
 
 
 def main(argv):
-    benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench, "zq": zq_bench}
+    benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench, "zq": zq_bench,
+               "jitter": jitter_bench, "supply_noise": supply_noise_bench}
     usage = f"usage: python -m birefdq.bench {'|'.join(benches)} | params [FILE]"
     if 2 <= len(argv) <= 3 and argv[1] == "params":
         run = lambda: params(Path(argv[2]).resolve() if len(argv) == 3 else None)  # noqa: E731

@@ -97,11 +97,13 @@ def _finished(folder, name, files):
     return done and f"{name}_done = 1" in log.read_text(errors="replace")
 
 
-def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse=False):
+def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse=False, supply=None):
     """One copy of the lane (read or write) in a run folder of its own; returns waves and CPU seconds.
 
     With reuse, a folder that already holds a finished run of the same deck,
-    stimulus and codes is read back instead of simulated again.
+    stimulus and codes is read back instead of simulated again. supply, if
+    given, takes the copy's name, deck and stop time and returns the deck
+    with other supplies.
     """
     corner = spice.corner()
     folder = folder or spice.run_folder(f"lane_{name}")
@@ -109,6 +111,8 @@ def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse
     deck = (spice.ROOT / f"bench/lane_{name}.sp").read_text().format(
         root=spice.ROOT, step=settings["step"], max_step=settings["max_step"], stop=f"{stop:.4e}",
         options=settings["options"])
+    if supply is not None:
+        deck = supply(name, deck, stop)
     preamble = spice.deck_preamble(folder)
     # header and leaf cells as the run saw them, since a development run regenerates them in place
     included = "".join(Path(line.split(maxsplit=1)[1]).read_text() for line in preamble.splitlines()[:2])
@@ -126,10 +130,10 @@ def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse
     return spice.read_wrdata(folder / f"{name}.dat", vectors), values.cpu_s
 
 
-def run_lane(codes, bits=LANE_BITS, options=None, prefix="lane"):
+def run_lane(codes, bits=LANE_BITS, options=None, prefix="lane", supply=None):
     """Read and write copies side by side; returns read waves, write waves, CPU seconds of both and the stop time.
 
-    options maps a copy's name to settings that replace its own.
+    options maps a copy's name to settings that replace its own, and supply is passed to run_copy.
     """
     corner = spice.corner()
     options = options or {}
@@ -137,7 +141,8 @@ def run_lane(codes, bits=LANE_BITS, options=None, prefix="lane"):
 
     def copy(name):
         lines, vectors = copy_stimulus(name, bits, corner)
-        return run_copy(name, codes, lines, vectors, stop, options.get(name), spice.run_folder(f"{prefix}_{name}"))
+        return run_copy(name, codes, lines, vectors, stop, options.get(name), spice.run_folder(f"{prefix}_{name}"),
+                        supply=supply)
 
     done = spice.in_parallel({name: (lambda name=name: copy(name)) for name in ("read", "write")}, workers=2)
     (read, read_cpu), (write, write_cpu) = done["read"], done["write"]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from birefdq import bench, lane
+from birefdq import bench, lane, stateye
 
 
 def comparator(pd_flip, pu_flip):
@@ -512,3 +512,56 @@ def test_committed_params_of_each_corner(corner):
     assert sorted(int(code) for code in inputs["zq"]["pu"]) == list(range(32))
     assert not inputs["zq_flags"]
     LinkModel.from_dict(logic.load_parameters(path))
+
+
+# statistical figures
+
+STAT_CODES = {"pu_code": 18, "setting": 34, "tap_r": 36, "tap_f": 30}
+
+
+def fake_statistical_runs(monkeypatch):
+    """Stand-ins for the slicer noise and strobe jitter runs; returns the jitter runs asked for."""
+    asked = []
+
+    def jitter(folder, pullup_code, setting, edges):
+        asked.append((pullup_code, setting, edges))
+        low, high = stateye.sigma_interval(12e-12, 31)
+        return {"jitter_rms_s": 12e-12, "jitter_low_s": low, "jitter_high_s": high, "jitter_edges": 31,
+                "clk_r_rms_s": 11e-12, "clk_f_rms_s": 13e-12, "next_edge_correlation": 0.4, "cpu_s": 60.0,
+                "supply_rms_v": 0.01, "seed": 7, "vddq_seed": 8, "setting": setting, "confidence": 0.9}
+
+    monkeypatch.setattr(stateye, "slicer_noise", lambda folder, window: {"noise_rms_v": 0.3e-3, "window_s": window})
+    monkeypatch.setattr(stateye, "strobe_jitter", jitter)
+    return asked
+
+
+def test_statistical_figures_print_the_jitter_with_its_count_interval_and_seed(runs, monkeypatch, capsys):
+    model = LinkModel.load(spice.ROOT / "tb/logic/model_typical.json")
+    codes = STAT_CODES
+    asked = fake_statistical_runs(monkeypatch)
+    bench.statistical_figures(model, codes, 40, prefix="long_")
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert asked == [(18, 34, 40)]
+    assert float(printed["long_jitter_rms_ps"]) == pytest.approx(12.0)
+    assert float(printed["long_jitter_rms_low_ps"]) == pytest.approx(12.0 * np.sqrt(31 / 44.985), rel=1e-3)
+    assert float(printed["long_jitter_rms_high_ps"]) == pytest.approx(12.0 * np.sqrt(31 / 19.281), rel=1e-3)
+    assert printed["long_strobe_jitter_edges"] == "31"
+    eye = stateye.byte_eye(model, 0.3e-3, 12e-12, points=stateye.trained_points(model, codes))
+    assert float(printed["long_model_stat_eye_trained_height_mv"]) == pytest.approx(1e3 * eye["trained"]["height_v"])
+    assert float(printed["long_model_stat_eye_height_mv"]) == pytest.approx(1e3 * eye["height_v"])
+    assert "31 noisy edges" in out and "seed 7" in out and "seed 8" in out and "Gaussian out to 7.0 sigma" in out
+
+
+def test_jitter_bench_reads_the_eye_again_at_the_upper_end_of_the_long_run(runs, monkeypatch, capsys):
+    model = LinkModel.load(spice.ROOT / "tb/logic/model_typical.json")
+    asked = fake_statistical_runs(monkeypatch)
+    monkeypatch.setattr(bench, "trained_model", lambda wake_up: (model, None, {"codes": STAT_CODES}, []))
+    bench.jitter_bench()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert asked == [(18, 34, stateye.LONG_EDGES)]
+    high = stateye.sigma_interval(12e-12, 31)[1]
+    eye = stateye.byte_eye(model, 0.3e-3, high, points=stateye.trained_points(model, STAT_CODES))
+    assert float(printed["long_high_model_stat_eye_width_ui"]) == pytest.approx(eye["width_ui"])
+    assert float(printed["long_high_model_stat_eye_trained_width_ui"]) == pytest.approx(eye["trained"]["width_ui"])
+    assert float(printed["long_high_model_stat_eye_width_ui"]) < float(printed["long_model_stat_eye_width_ui"])
