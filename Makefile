@@ -145,11 +145,14 @@ jitter: install
 	    || status=1; \
 	done; exit $$status
 
-# transistor lane with seeded board noise on VDD and VDDQ through the package, outside CI (doc/supply_noise.rst)
+# transistor lane with seeded board noise on VDD and VDDQ through the package, outside CI (doc/supply_noise.rst);
+# SUPPLY_BENCH=supply_quiet runs the same package with the board noise off
+SUPPLY_BENCH ?= supply_noise
+
 supply-noise: install
 	@mkdir -p build/signoff
 	@status=0; for corner in $(SUPPLY_NOISE_CORNERS); do \
-	  echo "supply-noise: $$corner"; \
-	  BIREFDQ_WORKERS=2 signoff sim $(NOISE_CONFIG) supply_noise --corner $$corner \
-	    --out build/signoff/supply_noise_$$corner || status=1; \
+	  echo "$(SUPPLY_BENCH): $$corner"; \
+	  BIREFDQ_WORKERS=2 signoff sim $(NOISE_CONFIG) $(SUPPLY_BENCH) --corner $$corner \
+	    --out build/signoff/$(SUPPLY_BENCH)_$$corner || status=1; \
 	done; exit $$status

@@ -1,5 +1,6 @@
-"""Command benches: python -m birefdq.bench model|lane|dqs_delay|zq|jitter|supply_noise, and params."""
+"""Command benches (python -m birefdq.bench NAME) and the logic bench's parameter files (params)."""
 
+import functools
 import json
 import os
 import sys
@@ -321,14 +322,14 @@ def lane(supply=None, prefix="lane"):
     return read_waves, read, inputs, codes
 
 
-def supply_noise_bench():
-    waves, read, inputs, codes = lane(package.packaged, "supply_noise")
+def supply_noise_bench(rms=package.NOISE_RMS_V, prefix="supply_noise"):
+    waves, read, inputs, codes = lane(functools.partial(package.packaged, rms=rms), prefix)
     for copy in ("read", "write"):
-        for name, value in package.ripple(spice.run_folder(f"supply_noise_{copy}")).items():
+        for name, value in package.ripple(spice.run_folder(f"{prefix}_{copy}")).items():
             say(f"{copy}_{name}_mv", 1e3 * value)
 
-    # each slicer's reference against the VDDQ ripple, on a even grid over the compared bits
-    found = package.probes(spice.run_folder("supply_noise_read"), "read")
+    # each slicer's reference against the VDDQ ripple, on an even grid over the compared bits
+    found = package.probes(spice.run_folder(f"{prefix}_read"), "read")
     heights = package.referred_heights(waves, found, inputs, codes, read["eye"]["centre_phase_s"])
     keep = np.concatenate(([True], np.diff(found["time"]) > 0))
     grid = np.arange(*read["window"], 10e-12)
@@ -341,7 +342,7 @@ def supply_noise_bench():
         fraction = float(inputs["ladder"]["tap_v"][codes[f"tap_{slicer}"]]) / vddq
         say(f"reference_{slicer}_follow", package.follow(reference, even["ripple_vddq"], fraction))
     say("referred_sample_eye_height_mv", 1e3 * min(height["height_v"] for height in heights.values()))
-    note(package.description())
+    note(package.description(rms))
     note("referred_sample_eye takes din against each slicer's own reference node as it moves; reference_follow "
          "is the share of the VDDQ ripple, scaled to the tap's fraction of VDDQ, that the reference follows")
 
@@ -439,7 +440,8 @@ def params(path=None):
 
 def main(argv):
     benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench, "zq": zq_bench,
-               "jitter": jitter_bench, "supply_noise": supply_noise_bench}
+               "jitter": jitter_bench, "supply_noise": supply_noise_bench,
+               "supply_quiet": lambda: supply_noise_bench(0.0, "supply_quiet")}
     usage = f"usage: python -m birefdq.bench {'|'.join(benches)} | params [FILE]"
     if 2 <= len(argv) <= 3 and argv[1] == "params":
         run = lambda: params(Path(argv[2]).resolve() if len(argv) == 3 else None)  # noqa: E731

@@ -38,9 +38,9 @@ class PackageError(ValueError):
     pass
 
 
-def network(rail, level, stop_s, seed):
-    """Board source with seeded noise, package path, die decoupling and a ripple probe for one rail."""
-    times, noise = supply_noise(NOISE_RMS_V, NOISE_STEP_S, NOISE_START_S, stop_s, seed)
+def network(rail, level, stop_s, seed, rms=NOISE_RMS_V):
+    """Board source with seeded noise of rms V, package path, die decoupling and a ripple probe for one rail."""
+    times, noise = supply_noise(rms, NOISE_STEP_S, NOISE_START_S, stop_s, seed)
     points = " ".join(f"{time:.6e} {level + value:.6f}" for time, value in zip(times, noise))
     return [
         f"vboard_{rail} board_{rail} 0 pwl({points})",
@@ -56,7 +56,7 @@ def network(rail, level, stop_s, seed):
     ]
 
 
-def packaged(copy, deck, stop_s, seed=NOISE_SEED):
+def packaged(copy, deck, stop_s, seed=NOISE_SEED, rms=NOISE_RMS_V):
     """A lane deck whose IP supplies come from noisy board rails through the package.
 
     Each of the IP's supply sources is kept as a 0 V source from its die rail,
@@ -79,7 +79,7 @@ def packaged(copy, deck, stop_s, seed=NOISE_SEED):
                                    f"found {len(found)}")
             deck = pattern.sub(f"{source} {found[0]} die_{rail} 0", deck)
         rail_seed = seed + (VDDQ_SEED_OFFSET if rail == "vddq" else 0)
-        lines += network(rail, levels[rail], stop_s, rail_seed)
+        lines += network(rail, levels[rail], stop_s, rail_seed, rms)
     vectors = [f"v({REFERENCES.get(name, name)})" for name in PROBES[copy]]
     if copy == "read":
         lines.append(f".save {' '.join(vectors[2:])}")
@@ -151,7 +151,7 @@ def follow(reference, vddq_ripple, fraction):
     return float(np.dot(reference - reference.mean(), target) / spread)
 
 
-def description():
-    return (f"board noise {1e3 * NOISE_RMS_V:g} mV rms on VDD and VDDQ (Gaussian every {1e9 * NOISE_STEP_S:g} ns, "
+def description(rms=NOISE_RMS_V):
+    return (f"board noise {1e3 * rms:g} mV rms on VDD and VDDQ (Gaussian every {1e9 * NOISE_STEP_S:g} ns, "
             f"seeds {NOISE_SEED} and {NOISE_SEED + VDDQ_SEED_OFFSET}) through {1e9 * PACKAGE_L_H:g} nH and "
             f"{PACKAGE_R_OHM:g} ohm to {1e12 * DECAP_F:g} pF of die decoupling with {DECAP_R_OHM:g} ohm")

@@ -173,3 +173,10 @@ def test_probes_on_other_time_points_or_missing_fail(tmp_path):
         package.referred_heights(waves, found, blocks, codes, 0.5 / 1.2e9)
     with pytest.raises(spice.SimulationError):
         package.probes(tmp_path, "read")
+
+
+def test_the_quiet_package_keeps_its_board_rails_flat():
+    deck = package.packaged("write", lane_deck("write"), STOP, rms=0.0)
+    for rail in ("vdd", "vddq"):
+        assert np.all(board_levels(deck, rail)[:, 1] == 1.2)
+    assert "lpackage_vddq package_vddq die_vddq 1e-09" in deck
