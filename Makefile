@@ -136,7 +136,8 @@ NOISE_CONFIG := bench/noise.toml
 JITTER_CORNERS ?= typical slow fast
 SUPPLY_NOISE_CORNERS ?= typical vdd_low_vddq_high vdd_high_vddq_low
 
-# strobe jitter from 120 noisy edges at the trained setting, and the byte eye with it, outside CI (doc/supply_noise.rst)
+# strobe jitter from 120 noisy edges at the trained setting, and the byte eye with it, one ngspice run at a time,
+# outside CI (Supply noise, strobe jitter and the reference)
 jitter: install
 	@mkdir -p build/signoff
 	@status=0; for corner in $(JITTER_CORNERS); do \
@@ -145,8 +146,8 @@ jitter: install
 	    || status=1; \
 	done; exit $$status
 
-# transistor lane with seeded board noise on VDD and VDDQ through the package, outside CI (doc/supply_noise.rst);
-# SUPPLY_BENCH=supply_quiet runs the same package with the board noise off
+# transistor lane with seeded board noise on VDD and VDDQ through the package, two ngspice runs at a time, outside CI
+# (Supply noise, strobe jitter and the reference); SUPPLY_BENCH=supply_quiet runs the same package without the noise
 SUPPLY_BENCH ?= supply_noise
 
 supply-noise: install

@@ -326,3 +326,9 @@ Tap selects on an unbuffered decode
 
 Sweep window bounded by a coarse change
    With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+
+Strobe jitter from nine edges
+   The model bench's strobe jitter was the rms of 9 noisy edges of the worse slicer clock, from one noise seed on VDD alone, and the bench said neither the count nor that the eye takes the jitter as Gaussian to its 1e-12 depth. It now pools the noisy edges of both clocks, each against the quiet phase of its own clock and parity, with seeded noise on VDD and VDDQ, and prints the count (31) with a 90 % chi-square interval. ``make jitter`` runs 121 edges, which gave 13.6, 21.5 and 12.0 ps at typical, slow and fast against the earlier 12.8, 20.4 and 11.2 ps (Supply noise, strobe jitter and the reference).
+
+Slicer reference blind to VDDQ ripple
+   In the supply-noise lane (``make supply-noise``, schematic) each slicer's reference followed only 2 to 9 % of the VDDQ ripple scaled to its tap, at typical and at both split-supply corners, while the POD levels at the pad follow all of it. The reference capacitor returns to VSS alone, so the tap's time constant filters out ripple above a few tens of MHz. With 10 mV rms of board noise through the package, the worse slicer's eye at its sampling instants lost 27 mV at typical, with no bit error over 129 bits each way. The capacitor is being split between VDDQ and VSS in the slicer cell, and this bench has not yet run on that cell.
