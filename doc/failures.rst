@@ -349,3 +349,8 @@ Strobe duty cycle lost in the path
 
 Stage after the fine line skewed to a higher threshold
    A higher threshold in the stage that samples the fine node (a 5u PMOS in each tap's NAND, then a 3u PMOS in the mux inverter) was tried first against the code dependence. It cut the growth with code by only 3 to 20 ps and moved the whole spacing by 12 to 46 ps, because the stage's drive changed with its threshold, and it was dropped for the balanced loads.
+Strobe jitter from nine edges
+   The model bench's strobe jitter was the rms of 9 noisy edges of the worse slicer clock, from one noise seed on VDD alone, and the bench said neither the count nor that the eye takes the jitter as Gaussian to its 1e-12 depth. It now pools the noisy edges of both clocks, each against the quiet phase of its own clock and parity, with seeded noise on VDD and VDDQ, and prints the count (31) with a 90 % chi-square interval. ``make jitter`` runs 121 edges, which gave 13.6, 21.5 and 12.0 ps at typical, slow and fast against the earlier 12.8, 20.4 and 11.2 ps (Supply noise, strobe jitter and the reference).
+
+Slicer reference blind to VDDQ ripple
+   In the supply-noise lane (``make supply-noise``, schematic) each slicer's reference followed only 2 to 9 % of the VDDQ ripple scaled to its tap, at typical and at both split-supply corners, while the POD levels at the pad follow all of it. The reference capacitor returns to VSS alone, so the tap's time constant filters out ripple above a few tens of MHz. With 10 mV rms of board noise through the package, the worse slicer's eye at its sampling instants lost 27 mV at typical, with no bit error over 129 bits each way. The capacitor is being split between VDDQ and VSS in the slicer cell, and this bench has not yet run on that cell.
