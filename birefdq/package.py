@@ -115,17 +115,17 @@ def probes(folder, copy):
 def referred_heights(waves, found, blocks, codes, centre_phase_s):
     """Each slicer's eye at its own sampling instants, with din taken against its own reference as it moves.
 
-    The lane's sample eye holds each threshold at its DC tap. Here din is moved
+    The lane's sample eye is raw din, as if each threshold held at its DC tap. Here din is moved
     by the reference's departure from that tap at every instant, so ripple that
-    the reference does not follow closes the eye. The sampling instants, bits
-    and offsets are those of the lane's figures.
+    the reference does not follow closes the eye. The sampling instants and
+    bits are those of the lane's figures.
     """
     t = waves["time"]
     if not np.array_equal(found["time"], t):
         raise PackageError("the reference probes and the read waves have different time points")
     vdd = spice.corner().vdd
     bit0 = lane.READ_START + stimulus.DRAM_EDGE / 2 + blocks["channel"]["strobe_arrival_s"]
-    delay, tables = lane.slicer_parts(blocks["slicer"])
+    delays = lane.decision_delays(blocks)
     clocks = lane.clock_crossings(waves, vdd, bit0 + lane.SETTLE_BITS * lane.UI)
     last = int((t[-1] - bit0) / lane.UI) - 2
     sent = prbs7(min(last, lane.LANE_BITS), stimulus.SEEDS["read"])
@@ -133,8 +133,8 @@ def referred_heights(waves, found, blocks, codes, centre_phase_s):
     for slicer in "rf":
         tap = float(blocks["ladder"]["tap_v"][codes[f"tap_{slicer}"]])
         din = waves["din"] - (found[f"ref_{slicer}"] - tap)
-        heights[slicer] = lane.slicer_heights(t, din, {slicer: clocks[slicer] + delay}, bit0, centre_phase_s, sent,
-                                              {slicer: tap}, {slicer: tables[slicer]}, lane.SETTLE_BITS)[slicer]
+        heights[slicer] = lane.slicer_heights(t, din, {slicer: clocks[slicer] + delays[slicer]}, bit0, centre_phase_s,
+                                              sent, lane.SETTLE_BITS)[slicer]
     return heights
 
 

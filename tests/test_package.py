@@ -152,7 +152,7 @@ def ideal_read(move_r, move_f):
     waves = {"time": time, "din": din, "clk_r": clock(0), "clk_f": clock(1)}
     taps = np.linspace(0.42, 1.2, 64)
     blocks = {"channel": {"strobe_arrival_s": arrival}, "ladder": {"tap_v": taps},
-              "slicer": {"delay_ps": 1e12 * delay, "offset_mv": {"r": 0.0, "f": 0.0}}}
+              "dqs_path": {"decision_r_ps": 1e12 * delay, "decision_f_ps": 1e12 * delay}}
     codes = {"tap_r": 30, "tap_f": 31}
     found = {"time": time, "ref_r": taps[30] + move_r * one, "ref_f": taps[31] + move_f * one}
     return waves, found, blocks, codes
