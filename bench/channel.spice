@@ -200,11 +200,22 @@ lw m w 0.9n
 r1 w die 0.2
 .ends
 
+* Each end of a line carries 200 fF of pad and ESD. At the far end and at the neighbours' near ends
+* it is a plain capacitor. A deck that places the IP's own pad cell on the victim or a strobe line
+* passes lumped, the pad metal that is left once the cell's devices are counted. Those are taken
+* at 600 MHz and 0.84 V at typical:
+*
+*   pad                      diodes   rx_clamp   receiver gates   lumped
+*   DQ, read lane             52 fF     4 fF      23 fF (slicers)  121f
+*   DQ, write lane only       52 fF                                148f
+*   DQS                       52 fF     4 fF      13 fF (dqs_rx)   131f
+*
+* The write lane holds no receiver, so its share stays in the lumped part.
+
 * DQ line 2 and its two neighbours, controller pads (near) to DRAM pads (far)
-* Pad and ESD at each end are plain 200 fF capacitors.
-.subckt chan3 near1 near2 near3 far1 far2 far3
+.subckt chan3 near1 near2 near3 far1 far2 far3 params: lumped=200f
 cn1 near1 0 200f
-cn2 near2 0 200f
+cn2 near2 0 {lumped}
 cn3 near3 0 200f
 x1 near1 near2 near3 bn1 bn2 bn3 package_controller3
 x2 bn1 bn2 bn3 bf1 bf2 bf3 trace3
@@ -215,8 +226,8 @@ cf3 far3 0 200f
 .ends
 
 * one strobe pad's line
-.subckt chan1 near far
-cn near 0 200f
+.subckt chan1 near far params: lumped=200f
+cn near 0 {lumped}
 x1 near bn package_controller1
 x2 bn bf trace1
 x3 bf far package_dram1

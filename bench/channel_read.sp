@@ -13,7 +13,7 @@ vstrobe_t strobe_t 0 pwl({strobe_t})
 vstrobe_c strobe_c 0 pwl({strobe_c})
 
 * victim pulsed
-xv v_near1 v_near2 v_near3 v_far1 v_far2 v_far3 chan3
+xv v_near1 v_near2 v_near3 v_far1 v_far2 v_far3 chan3 lumped={lumped_dq}
 rv1 v_near1 vddq {r_neighbour}
 {end_v}
 rv3 v_near3 vddq {r_neighbour}
@@ -22,7 +22,7 @@ xv2 v_far2 pulse vddq bench_driver
 xv3 v_far3 low vddq bench_driver
 
 * neighbour 1 pulsed
-xa a_near1 a_near2 a_near3 a_far1 a_far2 a_far3 chan3
+xa a_near1 a_near2 a_near3 a_far1 a_far2 a_far3 chan3 lumped={lumped_dq}
 ra1 a_near1 vddq {r_neighbour}
 {end_a}
 ra3 a_near3 vddq {r_neighbour}
@@ -31,7 +31,7 @@ xa2 a_far2 low vddq bench_driver
 xa3 a_far3 low vddq bench_driver
 
 * neighbour 3 pulsed
-xb b_near1 b_near2 b_near3 b_far1 b_far2 b_far3 chan3
+xb b_near1 b_near2 b_near3 b_far1 b_far2 b_far3 chan3 lumped={lumped_dq}
 rb1 b_near1 vddq {r_neighbour}
 {end_b}
 rb3 b_near3 vddq {r_neighbour}
@@ -40,10 +40,10 @@ xb2 b_far2 low vddq bench_driver
 xb3 b_far3 pulse vddq bench_driver
 
 * strobe pair toggling every UI, each pad on its own line
-xt t_near t_far chan1
+xt t_near t_far chan1 lumped={lumped_dqs}
 {end_t}
 xt1 t_far strobe_t vddq bench_driver
-xc c_near c_far chan1
+xc c_near c_far chan1 lumped={lumped_dqs}
 {end_c}
 xc1 c_far strobe_c vddq bench_driver
 

@@ -18,8 +18,8 @@ vdrive_t drive_t 0 pulse({low} {vddq} {first_edge} 100p 100p {width} {period})
 vdrive_c drive_c 0 pulse({vddq} {low} {first_edge} 100p 100p {width} {period})
 rdrive_t drive_t pad_t 24
 rdrive_c drive_c pad_c 24
-cpad_t pad_t 0 200f
-cpad_c pad_c 0 200f
+cpad_t pad_t 0 183f ; pad metal and dqs_odt's diodes, dqs_path holds the rest
+cpad_c pad_c 0 183f
 
 {code_sources}
 xpath pad_t pad_c en gate rst_n coarse1 coarse0 code4 code3 code2 code1 code0 clk_r clk_f div divb vdd_strobe vdd_core 0 dqs_path

@@ -11,8 +11,8 @@ vdrive_t drive_t 0 pulse({low} {vddq} 100p 100p 100p 733p 1667p)
 vdrive_c drive_c 0 pulse({vddq} {low} 100p 100p 100p 733p 1667p)
 rdrive_t drive_t pad_t 24
 rdrive_c drive_c pad_c 24
-cpad_t pad_t 0 200f
-cpad_c pad_c 0 200f
+cpad_t pad_t 0 183f ; pad metal and dqs_odt's diodes, dqs_path holds the rest
+cpad_c pad_c 0 183f
 
 vcoarse1 coarse1 0 0
 vcoarse0 coarse0 0 0

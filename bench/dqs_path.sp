@@ -14,8 +14,8 @@ vdrive_t drive_t 0 pulse(0 {vddq} {first_edge} 100p 100p {width} {period})
 vdrive_c drive_c 0 pulse({vddq} 0 {first_edge} 100p 100p {width} {period})
 rdrive_t drive_t dram_t 40
 rdrive_c drive_c dram_c 40
-xchan_t pad_t dram_t chan1
-xchan_c pad_c dram_c chan1
+xchan_t pad_t dram_t chan1 lumped=131f ; pad metal, 200 fF less dqs_odt's diodes, rx_clamp and dqs_rx
+xchan_c pad_c dram_c chan1 lumped=131f ; pad metal, 200 fF less dqs_odt's diodes, rx_clamp and dqs_rx
 
 * termination on, as in a read
 xodt_t vdd_core vdd_core {pullup} pad_t vddq 0 dqs_odt

@@ -22,8 +22,8 @@ vdqs_t dqs_t_src 0 pwl({strobe_t})
 vdqs_c dqs_c_src 0 pwl({strobe_c})
 rdqs_t dqs_t_src dram_dqs_t 40
 rdqs_c dqs_c_src dram_dqs_c 40
-xchan_t pad_dqs_t dram_dqs_t chan1
-xchan_c pad_dqs_c dram_dqs_c chan1
+xchan_t pad_dqs_t dram_dqs_t chan1 lumped=131f ; pad metal, 200 fF less dqs_odt's diodes, rx_clamp and dqs_rx
+xchan_c pad_dqs_c dram_dqs_c chan1 lumped=131f ; pad metal, 200 fF less dqs_odt's diodes, rx_clamp and dqs_rx
 
 * termination already on, so the pads carry their running levels when the receiver wakes
 xodt_t vdd_dqs vdd_dqs pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs_t vddq_dqs 0 dqs_odt

@@ -24,11 +24,12 @@ cwire_clk_f clk_f 0 15f
 vdiv_src div_src 0 {vdd}
 xbuf_div div div_src vdd_logic 0 sg13g2_buf_2
 
-* pad at VDDQ as the parked DRAM holds it, with pad and wire capacitance
+* pad at VDDQ as the parked DRAM holds it, with pad, wire and the secondary clamp
 rpad vddq_bench pad_r 30                      ; both 60 ohm terminations
-cpad pad_r 0 200f
-rwire_din pad_r din 2
-cwire_din din 0 20f
+cpad pad_r 0 173f                             ; pad metal and dq_pad's diodes
+rwire_din pad_r wire_din 2
+cwire_din wire_din 0 20f
+xclamp_din wire_din din vdd_rd 0 rx_clamp
 
 xread din en {selects} clk_r clk_f div q3 q2 q1 q0 clkout vdd_rd vddq_rd 0 dq_read
 

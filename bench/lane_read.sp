@@ -21,15 +21,16 @@ vvddq_bench vddq_bench 0 {{vddq}}
 rdram_r dram_r_src dram_r 40
 ragg_r1 agg_r1_src dram_r1 40
 ragg_r3 agg_r3_src dram_r3 40
-xchan_r near_r1 pad_r near_r3 dram_r1 dram_r dram_r3 chan3
+xchan_r near_r1 pad_r near_r3 dram_r1 dram_r dram_r3 chan3 lumped=121f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
 rterm_r1 near_r1 vddq_bench 60
 rterm_r3 near_r3 vddq_bench 60
 xpad_r 0 0 vdd_rd pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 pad_r vdd_rd vddq_rd 0 dq_pad
 
-* est. wire, pad to slicers
-rwire_din pad_r din 2
-cwire_din din 0 20f
+* est. wire, pad to slicers, then the secondary clamp
+rwire_din pad_r wire_din 2
+cwire_din wire_din 0 20f
+xclamp_din wire_din din vdd_rd 0 rx_clamp
 xread din vdd_rd tap_on_r63 tap_on_r62 tap_on_r61 tap_on_r60 tap_on_r59 tap_on_r58 tap_on_r57
 + tap_on_r56 tap_on_r55 tap_on_r54 tap_on_r53 tap_on_r52 tap_on_r51 tap_on_r50 tap_on_r49 tap_on_r48
 + tap_on_r47 tap_on_r46 tap_on_r45 tap_on_r44 tap_on_r43 tap_on_r42 tap_on_r41 tap_on_r40 tap_on_r39
@@ -69,8 +70,8 @@ xread din vdd_rd tap_on_r63 tap_on_r62 tap_on_r61 tap_on_r60 tap_on_r59 tap_on_r
 * read strobe, pd_en is active low so both enables high hold the pull-ups on
 rdqs_t dqs_t_src dram_dqs_t 40
 rdqs_c dqs_c_src dram_dqs_c 40
-xchan_t pad_dqs_t dram_dqs_t chan1
-xchan_c pad_dqs_c dram_dqs_c chan1
+xchan_t pad_dqs_t dram_dqs_t chan1 lumped=131f ; pad metal, 200 fF less dqs_odt's diodes, rx_clamp and dqs_rx
+xchan_c pad_dqs_c dram_dqs_c chan1 lumped=131f ; pad metal, 200 fF less dqs_odt's diodes, rx_clamp and dqs_rx
 xodt_t vdd_dqs vdd_dqs pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs_t vddq_dqs 0 dqs_odt
 xodt_c vdd_dqs vdd_dqs pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs_c vddq_dqs 0 dqs_odt
 xdqs pad_dqs_t pad_dqs_c vdd_dqs vdd_dqs rst_n coarse1 coarse0 code4 code3 code2 code1 code0

@@ -17,7 +17,7 @@ vvddq_bench vddq_bench 0 {{vddq}}
 * IP drives, DRAM terminates 60 ohm and samples
 xtx d0 d1 d2 d3 ph0 ph90 ph180 ph270 vdd_w 0 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 pad_w vdd_w vddq_w 0 dq_tx
-xchan_w agg_w1 pad_w agg_w3 dram_w1 dram_w dram_w3 chan3
+xchan_w agg_w1 pad_w agg_w3 dram_w1 dram_w dram_w3 chan3 lumped=148f ; pad metal, 200 fF less dq_pad's diodes
 ragg_w1 agg_w1_src agg_w1 40
 ragg_w3 agg_w3_src agg_w3 40
 rterm_w dram_w vddq_bench 60

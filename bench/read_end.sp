@@ -15,8 +15,9 @@ vmeter_dqs bias pad_dqs 0
 * DQ: driver off, termination on, wire and both slicers as in the read lane
 xpad 0 0 vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 pad_dq vdd_core vddq_io 0 dq_pad
-rwire_din pad_dq din 2 ; est. wire, as in the read lane
-cwire_din din 0 20f ; est. wire, as in the read lane
+rwire_din pad_dq wire_din 2 ; est. wire, as in the read lane
+cwire_din wire_din 0 20f ; est. wire, as in the read lane
+xclamp_din wire_din din vdd_core 0 rx_clamp
 vref ref 0 {vref}
 xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core 0 slicer
 xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
@@ -24,7 +25,8 @@ xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
 * DQS true pad: termination on, the receiver's input as load, its other input held mid-swing
 xodt vdd_core vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs vddq_io 0 dqs_odt
 vdqs_c dqs_c 0 {vref}
-xrx pad_dqs dqs_c vdd_core vdd_core strobe vdd_core 0 dqs_rx
+xclamp_t pad_dqs rx_t vdd_core 0 rx_clamp
+xrx rx_t dqs_c vdd_core vdd_core strobe vdd_core 0 dqs_rx
 cstrobe strobe 0 5f ; first fine stage of the delay line
 
 .options klu

@@ -172,6 +172,7 @@ def model_figures(model, cold, wake, exit_run, flags, statistical=True):
         for part, seconds in wake["parts"].items():
             say(f"idle_settle_{part}_ns", seconds * 1e9)
         say("idle_current_ua", wake["idle_current_ua"])
+        say("idle_pad_leakage_ua", wake["idle_currents_ua"]["pads"])
     say("training_flags", len(flags))
     for flag in flags:
         note(f"flag {flag}")

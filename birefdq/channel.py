@@ -217,6 +217,12 @@ READ_MAX_STEP = 5e-12
 READ_END_FREQUENCY = 600e6
 READ_END_BIASES = (0.4, 0.7, 0.95)
 
+# The channel's near-end capacitance where the IP's pad cell, clamp and receiver sit in the deck:
+# bench/channel.spice gives 200 fF less their own, and the lane decks pass the same values.
+LUMPED_F = {"dq": 121e-15, "dq_write": 148e-15, "dqs": 131e-15}
+WHOLE_F = 200e-15
+NEAR_END_BIAS = 0.84
+
 
 def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
     """I-V and capacitance of the IP's DQ and DQS pads in read mode, at the corner and the given codes.
@@ -259,6 +265,31 @@ def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
     return result
 
 
+def near_end_devices(folder, bias=NEAR_END_BIAS, vdd=None, vddq=None):
+    """Capacitance (F) at 600 MHz of the IP's devices that count in a line end's 200 fF.
+
+    "dq" is a DQ pad in a read (ESD diodes, rx_clamp and both slicers), "dq_write" the same pad as
+    the write lane holds it (diodes alone) and "dqs" a strobe pad (diodes, rx_clamp and dqs_rx),
+    each biased at bias volts.
+    """
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
+    if not 0 < bias < vddq:
+        raise ValueError(f"bias {bias} V lies outside the pad's swing")
+    folder = Path(folder)
+    deck = _deck("near_end.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq, bias=bias,
+                 frequency=f"{READ_END_FREQUENCY:.4e}", taps=" ".join(["ref"] * 64),
+                 selects=receiver.select_nets(0, high="vdd_core", low="0"))
+    names = {"dq": "c_read", "dq_write": "c_write", "dqs": "c_dqs"}
+    values = run(deck, folder, expect=list(names.values()))
+    result = {pad: float(values[name]) for pad, name in names.items()}
+    for pad, farads in result.items():
+        if not 1e-15 < farads < WHOLE_F:
+            raise SimulationError(f"{folder}: {pad} pad devices of {farads:.3e} F are not plausible")
+    return result
+
+
 def _termination(name, node, supply, termination, pad):
     """Lines that terminate a near-end node: an ideal resistor (ohm) or a pad's table from read_end."""
     if isinstance(termination, dict):
@@ -270,6 +301,12 @@ def _termination(name, node, supply, termination, pad):
     if not np.isfinite(ohms) or ohms <= 0:
         raise ValueError(f"termination of {termination} ohm")
     return f"r{name} {node} {supply} {ohms:g}"
+
+
+def near_lumped(termination, pad):
+    """The channel's near-end capacitance (F) behind a termination: the pad metal alone under a
+    read_end table, which carries the pad's devices, or the whole 200 fF under an ideal resistor."""
+    return LUMPED_F[pad] if isinstance(termination, dict) else WHOLE_F
 
 
 def _toggles(start, stop, level, edge=EDGE):
@@ -313,9 +350,10 @@ def read_pulses(folder, termination, r_drive=40.0, vddq=None, stop=20e-9, channe
 
     The bench DRAM drives at the far end (r_drive ohm, 0 V low, VDDQ high, 100 ps edges). The victim's
     near-end pad is terminated by termination, an ideal resistor to VDDQ (ohm) or the IP's read end
-    measured by read_end, and each neighbour's by neighbour_ohm to VDDQ, as in the read lane. Times
-    are seconds on a uniform 1 ps grid from the start of the run ("time"), and "launch" is the
-    source's 50 % rising edge. The pulse has a tail of about 4.5 ns time constant from the lowest
+    measured by read_end, and each neighbour's by neighbour_ohm to VDDQ, as in the read lane. Under a
+    read_end table the channel keeps only the pad metal at the victim's and the strobes' near ends
+    (near_lumped). Times are seconds on a uniform 1 ps grid from the start of the run ("time"), and
+    "launch" is the source's 50 % rising edge. The pulse has a tail of about 4.5 ns time constant from the lowest
     skin-loss branch, so runs last 20 ns.
 
     - "pulse": victim near-end voltage for a 1 UI pulse on the victim, less "base" (V)
@@ -336,6 +374,7 @@ def read_pulses(folder, termination, r_drive=40.0, vddq=None, stop=20e-9, channe
         "end_t": _termination("end_t", "t_near", "vddq", termination, "dqs"),
         "end_c": _termination("end_c", "c_near", "vddq", termination, "dqs"),
         "r_neighbour": f"{neighbour_ohm:g}",
+        "lumped_dq": f"{near_lumped(termination, 'dq'):.4e}", "lumped_dqs": f"{near_lumped(termination, 'dqs'):.4e}",
         "strobe_t": _toggles(LAUNCH, strobe_stop, 0), "strobe_c": _toggles(LAUNCH, strobe_stop, 1),
     }
     result, waves = _pulse_run(folder, "channel_read.sp", names, vddq, r_drive, r_drive, stop, channel, fields,

@@ -42,8 +42,10 @@ FOLLOW_EDGES = 3
 
 READ_SUPPLIES = ("i(vvdd_rd)", "i(vvddq_rd)")
 STROBE_SUPPLIES = ("i(vvdd_dqs)", "i(vvddq_dqs)")
+PAD_PINS = ("i(vpin_r)", "i(vpin_dqs_t)", "i(vpin_dqs_c)")
 REFERENCES = {"r": "v(xread.xslicer_r.ref)", "f": "v(xread.xslicer_f.ref)"}
-PAD_VECTORS = ["v(wake_src)", "v(pad_r)", "v(pad_dqs_t)", "v(pad_dqs_c)", *READ_SUPPLIES, *STROBE_SUPPLIES]
+PAD_VECTORS = ["v(wake_src)", "v(pad_r)", "v(pad_dqs_t)", "v(pad_dqs_c)", *READ_SUPPLIES, *STROBE_SUPPLIES,
+               *PAD_PINS]
 TAP_VECTORS = ["v(wake_src)", *REFERENCES.values(), *READ_SUPPLIES]
 STROBE_VECTORS = ["v(wake_src)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(xdqs.strobe)"]
 
@@ -163,8 +165,13 @@ def follow_time(time, strobe, output, start, level, tolerance=FOLLOW_TOLERANCE, 
             "delay_rise_s": float(normal[rising][0]), "delay_fall_s": float(normal[~rising][0])}
 
 
-def idle_currents(waves, supplies):
-    """Current drawn from each supply (uA) at the run's first point, its operating point in idle."""
+def idle_currents(waves, supplies, sign=-1.0):
+    """Current drawn from each supply (uA) at the run's first point, its operating point in idle.
+
+    A supply source reads negative while it delivers current. With sign=+1 the
+    names are ammeters in series with a pad instead, each reading the current
+    that flows from the line into the pad.
+    """
     time = np.asarray(vector(waves, "time"), dtype=float)
     if time.size == 0 or time[0] != 0.0:
         raise ValueError("the run does not start at its operating point")
@@ -173,7 +180,7 @@ def idle_currents(waves, supplies):
         value = float(np.asarray(vector(waves, name), dtype=float)[0])
         if not math.isfinite(value):
             raise ValueError(f"{name} is not a number")
-        currents[name] = -1e6 * value
+        currents[name] = sign * 1e6 * value
     return currents
 
 
@@ -289,7 +296,9 @@ def pad_settling(folder, pu_code, pd_code, setting=0):
     for pad in ("t", "c"):
         parts[f"dqs_{pad}_pad"] = settling_time(waves["time"], vector(waves, f"v(pad_dqs_{pad})"), wake,
                                                 STROBE_FRACTION * STROBE_SWING * point.vddq)
-    return {"parts": parts, "currents": idle_currents(waves, READ_SUPPLIES + STROBE_SUPPLIES), "cpu_s": cpu}
+    currents = idle_currents(waves, READ_SUPPLIES + STROBE_SUPPLIES)
+    currents.update(idle_currents(waves, PAD_PINS, sign=1.0))
+    return {"parts": parts, "currents": currents, "cpu_s": cpu}
 
 
 def tap_settling(folder, tap_codes):
@@ -323,7 +332,9 @@ def idle_exit(folder, tap_codes, pu_code, pd_code, setting=0):
 
     tap_codes are the held codes of slicer_r and slicer_f. The four decks run
     as separate ngspice processes, two at a time. The read path's idle
-    current adds the taps deck at the held codes to the pads deck.
+    current adds the taps deck at the held codes to the pads deck, and the
+    pads' own leakage (ESD diodes, clamp and off slices), which the parked
+    DRAM's termination supplies, to the supplies' currents.
     """
     folder = Path(folder)
     tap_codes = tuple(int(code) for code in tap_codes)
@@ -347,7 +358,8 @@ def idle_exit(folder, tap_codes, pu_code, pd_code, setting=0):
     read, other = held["currents"], pads["currents"]
     currents = {"read_vdd": read["i(vvdd_rd)"] + other["i(vvdd_rd)"],
                 "read_vddq": read["i(vvddq_rd)"] + other["i(vvddq_rd)"],
-                "strobe_vdd": other["i(vvdd_dqs)"], "strobe_vddq": other["i(vvddq_dqs)"]}
+                "strobe_vdd": other["i(vvdd_dqs)"], "strobe_vddq": other["i(vvddq_dqs)"],
+                "pads": sum(other[name] for name in PAD_PINS)}
     return {"parts": parts, "tap_time_constants": constants, "longest": name, "longest_s": seconds,
             "wait_wclk": wait_clocks(seconds), "idle_current_ua": float(sum(currents.values())),
             "idle_currents_ua": currents, "rx_delay_s": (strobe["delay_rise_s"], strobe["delay_fall_s"]),

@@ -58,9 +58,18 @@ def corner():
     return Corner("typical", "tt", 1.2, 1.2, 27.0, "")
 
 
+def _config():
+    return tomllib.loads((ROOT / "signoff/birefdq.toml").read_text())
+
+
 def leaf_cells():
-    config = tomllib.loads((ROOT / "signoff/birefdq.toml").read_text())
-    return list(config["library"]["cells"])
+    return list(_config()["library"]["cells"])
+
+
+def model_includes():
+    """Model files that the configuration's [spice] include adds to every run."""
+    paths = _config().get("spice", {}).get("include", [])
+    return [Path(path.replace("$PDK_ROOT", str(KIT.parent))) for path in paths]
 
 
 def _development_files(folder):
@@ -70,8 +79,8 @@ def _development_files(folder):
     lines += [f".lib {models}/{lib}" for lib in (
         "cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
         "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27",
-              ".param vdd=1.2", ".param vddq=1.2"]
+    lines += [f".include {models}/sg13g2_bondpad.lib"] + [f".include {path}" for path in model_includes()]
+    lines += [".option seed=1", ".temp 27", ".param vdd=1.2", ".param vddq=1.2"]
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
     text = []

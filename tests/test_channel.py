@@ -241,6 +241,37 @@ def test_read_end_table_draws_like_the_resistor_it_describes(tmp_path):
     assert abs(flipped["base"] - ideal["base"]) > 0.1
 
 
+def test_a_table_termination_leaves_the_pad_metal_in_the_channel(tmp_path):
+    case = CASES / "resistive_chan3.spice"
+    channel.read_pulses(tmp_path / "table", resistor_table(60.0), vddq=1.2, stop=11e-9, channel=case)
+    channel.read_pulses(tmp_path / "ideal", 60.0, vddq=1.2, stop=11e-9, channel=case)
+    table = (tmp_path / "table" / "deck.sp").read_text()
+    ideal = (tmp_path / "ideal" / "deck.sp").read_text()
+    assert table.count("chan3 lumped=1.2100e-13") == 3 and table.count("chan1 lumped=1.3100e-13") == 2
+    assert ideal.count("chan3 lumped=2.0000e-13") == 3 and ideal.count("chan1 lumped=2.0000e-13") == 2
+
+
+def test_near_end_totals_200_ff_with_the_pad_devices(tmp_path):
+    devices = channel.near_end_devices(tmp_path, vdd=1.2, vddq=1.2)
+    for pad in ("dq", "dq_write", "dqs"):
+        assert devices[pad] + channel.LUMPED_F[pad] == pytest.approx(200e-15, abs=1.5e-15)
+    # two slicers load the DQ pad more than dqs_rx loads a strobe pad
+    assert devices["dq_write"] < devices["dqs"] < devices["dq"]
+    with pytest.raises(ValueError):
+        channel.near_end_devices(tmp_path / "rail", bias=1.3, vdd=1.2, vddq=1.2)
+
+
+@pytest.mark.parametrize("deck, line, pad", [
+    ("lane_read.sp", "xchan_r ", "dq"), ("lane_read.sp", "xchan_t ", "dqs"), ("lane_read.sp", "xchan_c ", "dqs"),
+    ("lane_write.sp", "xchan_w ", "dq_write"), ("mismatch_read.sp", "xv ", "dq"), ("dqs_path.sp", "xchan_t ", "dqs"),
+    ("idle_strobe.sp", "xchan_c ", "dqs")])
+def test_decks_pass_the_pad_metal_of_their_pad(deck, line, pad):
+    text = (channel.ROOT / "bench" / deck).read_text()
+    found = [row for row in text.splitlines() if row.startswith(line)]
+    assert len(found) == 1
+    assert f"lumped={round(channel.LUMPED_F[pad] * 1e15)}f " in found[0]
+
+
 def test_read_pulses_refuse_a_bad_termination(tmp_path):
     for bad in (0.0, -60.0, float("nan")):
         with pytest.raises(ValueError):

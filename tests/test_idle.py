@@ -159,6 +159,15 @@ def test_idle_currents_at_the_operating_point():
     assert currents == pytest.approx({"i(vvdd_rd)": 2.0, "i(vvddq_rd)": 0.5})
 
 
+def test_pad_ammeters_read_the_current_into_the_pad():
+    waves = {"time": np.array([0.0, 1e-9]), "i(vpin_r)": np.array([3e-9, 1e-3]),
+             "i(vpin_dqs_t)": np.array([-1e-12, 0.0])}
+    currents = idle.idle_currents(waves, ("i(vpin_r)", "i(vpin_dqs_t)"), sign=1.0)
+    assert currents == pytest.approx({"i(vpin_r)": 3e-3, "i(vpin_dqs_t)": -1e-6})
+    with pytest.raises(spice.SimulationError):
+        idle.idle_currents(waves, idle.PAD_PINS, sign=1.0)
+
+
 def test_idle_currents_fail_on_a_missing_vector_or_a_late_start():
     waves = {"time": np.array([0.0, 1e-9]), "i(vvdd_rd)": np.array([-2e-6, -1e-3])}
     with pytest.raises(spice.SimulationError, match="i\\(vvddq_rd\\)"):
@@ -263,7 +272,8 @@ def test_idle_exit_takes_the_longest_part_and_adds_the_read_currents(monkeypatch
 
     def pads(folder, pu_code, pd_code, setting=0):
         return {"parts": {"dq_pad": 2e-9, "dqs_t_pad": 0.5e-9, "dqs_c_pad": 0.0},
-                "currents": {"i(vvdd_rd)": 0.1, "i(vvddq_rd)": 0.04, "i(vvdd_dqs)": 0.2, "i(vvddq_dqs)": 0.5},
+                "currents": {"i(vvdd_rd)": 0.1, "i(vvddq_rd)": 0.04, "i(vvdd_dqs)": 0.2, "i(vvddq_dqs)": 0.5,
+                             "i(vpin_r)": 0.006, "i(vpin_dqs_t)": 0.0005, "i(vpin_dqs_c)": 0.0003},
                 "cpu_s": 12.0}
 
     def strobe(folder, pu_code, setting=0):
@@ -278,6 +288,6 @@ def test_idle_exit_takes_the_longest_part_and_adds_the_read_currents(monkeypatch
     assert result["wait_wclk"] == 7
     assert result["parts"]["tap_r34"] == 30e-9 and result["parts"]["dqs_rx"] == 1.3e-9
     assert result["idle_currents_ua"] == pytest.approx(
-        {"read_vdd": 0.11, "read_vddq": 0.043, "strobe_vdd": 0.2, "strobe_vddq": 0.5})
-    assert result["idle_current_ua"] == pytest.approx(0.853)
+        {"read_vdd": 0.11, "read_vddq": 0.043, "strobe_vdd": 0.2, "strobe_vddq": 0.5, "pads": 0.0068})
+    assert result["idle_current_ua"] == pytest.approx(0.8598)
     assert result["cpu_s"] == pytest.approx(52.0)
