@@ -305,7 +305,7 @@ def test_model_figures_print_the_model_side(capsys):
     model = LinkModel.from_dict(triangle_inputs())
     codes = {"pd_code": 14, "pu_code": 18, "tap_r": 34, "tap_f": 34, "setting": 40, "slip": 0}
     cold = {"codes": codes, "cold_training_wclk": 3000, "steps_wclk": {"zq_pd": 216}}
-    wake = {"wait_wclk": 4, "parts": {"tap_r34": 20e-9}, "idle_current_ua": 0.03}
+    wake = {"wait_wclk": 4, "parts": {"tap_r34": 20e-9}, "idle_current_ua": 0.03, "idle_currents_ua": {"pads": 0.004}}
     bench.model_figures(model, cold, wake, {"idle_exit_wclk": 20}, ["zq_pd:trim_end"], statistical=False)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     timing = model.sampling("f", 40)
@@ -315,6 +315,7 @@ def test_model_figures_print_the_model_side(capsys):
     assert float(printed["model_sample_eye_r_mv"]) == pytest.approx(
         1e3 * bench.model_heights(model, codes)["r"], abs=1e-3)
     assert printed["training_flags"] == "1" and printed["idle_exit_wclk"] == "20"
+    assert float(printed["idle_pad_leakage_ua"]) == pytest.approx(0.004)
 
 
 # block results as the model takes them

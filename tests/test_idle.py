@@ -232,6 +232,16 @@ def test_decks_hold_the_codes(tmp_path):
             idle.pads_deck(tmp_path, pu_code, pd_code, setting=setting)
 
 
+def test_each_pad_meets_its_line_through_an_ammeter(tmp_path):
+    lines = idle.pads_deck(tmp_path, 12, 14).splitlines()
+    for pin, line, pad in (("vpin_r", "line_r", "pad_r"), ("vpin_dqs_t", "line_dqs_t", "pad_dqs_t"),
+                           ("vpin_dqs_c", "line_dqs_c", "pad_dqs_c")):
+        assert f"{pin} {line} {pad} 0" in lines
+        assert f"i({pin})" in idle.PAD_PINS
+        # the line ends on the ammeter alone, the pad cell on the far side of it
+        assert sum(f" {line} " in f" {row} " for row in lines) == 2
+
+
 def test_taps_deck_starts_every_holding_latch_in_a_state(tmp_path):
     text = idle.taps_deck(tmp_path, (34, 20))
     held = {}
