@@ -16,6 +16,8 @@ PINS = ("coarse1", "coarse0", "code4", "code3", "code2", "code1", "code0")
 OFFSET_CODES = (0, 16, 31)
 TABLE_SETTINGS = tuple(range(CODES)) + tuple(CODES * coarse + code for coarse in (1, 2, 3) for code in OFFSET_CODES)
 SUPPLY_STEP = 0.02
+# whole-path anchors: both ends of coarse 0 and the last setting
+PATH_ANCHORS = (0, CODES - 1, SETTINGS - 1)
 
 # one-transient tables: code step after the measured pulse has left, its edge, and the wait before the next
 CODE_DELAY = "50p"
@@ -425,25 +427,28 @@ def compose_path(table, anchors):
     """Pad-to-clk delay (ps, 128 settings) from a [coarse, code] line table and end-to-end anchors.
 
     anchors maps a setting to its measured pad-to-clk delay. Coarse 0 takes its
-    offset over the table from an anchor at coarse 0, and coarse 1 to 3, which
-    all enter the line through the first chain stage, from an anchor above
-    coarse 0.
+    offset over the table from the anchors at coarse 0, and coarse 1 to 3, which
+    all enter the line through the first chain stage, from the anchors above
+    coarse 0. Between two anchors on one side the offset runs linearly with the
+    setting, because clkbuf's delay follows the edge that the fine line hands
+    on, and at fine code 29 it was 19 ps off the offset at code 0.
     """
     table = np.asarray(table, dtype=float)
     if table.shape != (COARSE, CODES) or not np.all(np.isfinite(table)):
         raise ValueError("line table must be a finite 4 by 32 array")
     flat = table.reshape(-1)
-    low = [setting for setting in anchors if setting < CODES]
-    high = [setting for setting in anchors if setting >= CODES]
+    low = sorted(setting for setting in anchors if setting < CODES)
+    high = sorted(setting for setting in anchors if setting >= CODES)
     if not low or not high:
         raise ValueError("need an anchor at coarse 0 and one above it")
-    offset_low = np.mean([anchors[setting] - flat[setting] for setting in low])
-    offset_high = np.mean([anchors[setting] - flat[setting] for setting in high])
-    offsets = np.where(np.arange(SETTINGS) < CODES, offset_low, offset_high)
-    return flat + offsets, float(offset_high - offset_low)
+    settings = np.arange(SETTINGS)
+    offset_low = np.interp(settings, low, [anchors[setting] - flat[setting] for setting in low])
+    offset_high = np.interp(settings, high, [anchors[setting] - flat[setting] for setting in high])
+    offsets = np.where(settings < CODES, offset_low, offset_high)
+    return flat + offsets, float(offset_high[CODES] - offset_low[0])
 
 
-def dqs_path(folder, aperture_ps=None, pullup_code=None, tables=None, anchors=(0, SETTINGS - 1)):
+def dqs_path(folder, aperture_ps=None, pullup_code=None, tables=None, anchors=PATH_ANCHORS):
     """Strobe launch at the bench DRAM to each slicer's sampling instant (ps) for every setting.
 
     sample_r_ps runs from a rising DQS_t launch through the channel and the
@@ -460,7 +465,7 @@ def dqs_path(folder, aperture_ps=None, pullup_code=None, tables=None, anchors=(0
     return path_samples(tables, path_anchors(folder, pullup_code, anchors), aperture_ps)
 
 
-def path_anchors(folder, pullup_code=None, anchors=(0, SETTINGS - 1), options=LINE_OPTIONS,
+def path_anchors(folder, pullup_code=None, anchors=PATH_ANCHORS, options=LINE_OPTIONS,
                  max_step=LINE_MAX_STEP):
     """Launch-to-clk delays (ps) of the whole strobe path at the anchor settings, in one transient.
 

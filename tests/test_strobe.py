@@ -100,6 +100,22 @@ def test_path_takes_its_offset_from_the_anchor_of_its_own_coarse_entry():
     assert entry == pytest.approx(10.0)
 
 
+@pytest.mark.parametrize("order", [(0, 31, 127), (127, 31, 0)])
+def test_a_second_coarse_0_anchor_tilts_the_offset_across_the_fine_codes(order):
+    table = linear_table()
+    measured = {0: table[0, 0] + 300.0, 31: table[0, 31] + 269.0, 127: table[3, 31] + 310.0}
+    path, entry = strobe.compose_path(table, {setting: measured[setting] for setting in order})
+    assert path[0] == pytest.approx(table[0, 0] + 300.0)
+    assert path[29] == pytest.approx(table[0, 29] + 300.0 - 29.0)
+    assert path[31] == pytest.approx(table[0, 31] + 269.0)
+    assert path[32] == pytest.approx(table[1, 0] + 310.0)
+    assert entry == pytest.approx(10.0)
+
+
+def test_path_anchors_span_both_ends_of_coarse_0():
+    assert strobe.PATH_ANCHORS == (0, 31, 127)
+
+
 def test_path_needs_an_anchor_on_each_side():
     with pytest.raises(ValueError):
         strobe.compose_path(linear_table(), {0: 400.0, 5: 500.0})
