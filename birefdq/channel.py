@@ -290,6 +290,31 @@ def near_end_devices(folder, bias=NEAR_END_BIAS, vdd=None, vddq=None):
     return result
 
 
+def clamp_edge(folder, vdd=None, vddq=None):
+    """A read edge through rx_clamp into both slicers, at the corner.
+
+    The pad swings from 0.4 VDDQ to VDDQ with 100 ps source edges. Returns the
+    50 % delay from the pad to din on the rising and on the falling edge, and
+    the 20 to 80 % rise time at each node (s).
+    """
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
+    low = 0.4 * vddq
+    swing = vddq - low
+    folder = Path(folder)
+    deck = _deck("clamp_edge.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq, low=low,
+                 mid=low + swing / 2, lower=low + 0.2 * swing, upper=low + 0.8 * swing,
+                 taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"))
+    names = ["delay_rise", "delay_fall", "edge_pad", "edge_din"]
+    values = run(deck, folder, expect=names)
+    result = {name: float(values[name]) for name in names}
+    for name, seconds in result.items():
+        if not 0 < seconds < 1e-9:
+            raise SimulationError(f"{folder}: {name} of {seconds:.3e} s is not plausible")
+    return result
+
+
 def _termination(name, node, supply, termination, pad):
     """Lines that terminate a near-end node: an ideal resistor (ohm) or a pad's table from read_end."""
     if isinstance(termination, dict):

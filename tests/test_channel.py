@@ -261,6 +261,15 @@ def test_near_end_totals_200_ff_with_the_pad_devices(tmp_path):
         channel.near_end_devices(tmp_path / "rail", bias=1.3, vdd=1.2, vddq=1.2)
 
 
+def test_the_clamp_delays_a_read_edge_by_its_rc(tmp_path):
+    # 164 ohm into the slicers' 23 fF is 3.8 ps
+    edge = channel.clamp_edge(tmp_path, vdd=1.2, vddq=1.2)
+    for name in ("delay_rise", "delay_fall"):
+        assert 2.5e-12 < edge[name] < 6e-12
+    assert 0 < edge["edge_din"] - edge["edge_pad"] < 2e-12
+    assert 40e-12 < edge["edge_pad"] < 80e-12
+
+
 @pytest.mark.parametrize("deck, line, pad", [
     ("lane_read.sp", "xchan_r ", "dq"), ("lane_read.sp", "xchan_t ", "dqs"), ("lane_read.sp", "xchan_c ", "dqs"),
     ("lane_write.sp", "xchan_w ", "dq_write"), ("mismatch_read.sp", "xv ", "dq"), ("dqs_path.sp", "xchan_t ", "dqs"),
