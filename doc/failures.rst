@@ -326,3 +326,6 @@ Tap selects on an unbuffered decode
 
 Sweep window bounded by a coarse change
    With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+
+Sampling agreement at a coarse-0 setting
+   With the ESD diodes and the secondary clamps in place, the strobe path grew by about 5 ps and training chose setting 29 (coarse 0, fine 29) in place of 34 (coarse 1, fine 2), two settings only 3 ps apart. The typical lane then missed the sampling agreement row at 38.7 ps against 30 (rise slicer -38.7 ps, fall slicer +15.3 ps, lane against model). The model had composed every coarse-0 setting from the line table and one whole-path anchor at setting 0. clkbuf's delay follows the edge that the fine line hands on, and a whole-path run at setting 29 put the rise clock 19 ps earlier and the fall clock 10 ps later than that composition. The path deck now takes a third anchor at setting 31, and the offset over the table runs linearly between the anchors of one side, which lands within 1.3 ps of the whole-path run at setting 29. The next typical lane trained to setting 34 and met the row at 14.7 ps.
