@@ -1,0 +1,97 @@
+Pads and ESD
+============
+
+Every pad of the lane carries the kit's primary ESD pair, ``diodevdd_2kv`` from the pad to VDDQ and ``diodevss_2kv`` from VSS to the pad. They sit in ``dq_pad`` beside the six driver slices and in ``dqs_odt`` beside the four termination slices, so every deck that places a pad gets them. The pair adds about 52 fF to a pad at its mid level. Each diode cell also holds the kit's well diode between VDDQ and VSS, which is where most of the diodes' leakage goes at 105 C.
+
+The thin-oxide gates of both slicers and of ``dqs_rx`` sit behind a secondary clamp, ``rx_clamp``. It is the kit's own secondary protection with a shorter resistor: 164 ohm of rppd (w 2 um, l 1 um) from the pad side to the gates, and a ``dantenna`` to VSS and a ``dpantenna`` to the receiver's own VDD at the gate side, sized as in the kit's I/O cell. The kit's cell uses about 550 ohm, which behind two slicers would be a 13 ps time constant. We keep the resistor short because the slicers' 23 fF already make it 4 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Cell
+     - Port
+     - Meaning
+   * - rx_clamp
+     - pad
+     - pad side, after the wire from the pad
+   * -
+     - gate
+     - receiver side, to the slicers' ``din`` or a ``dqs_rx`` input
+   * -
+     - vdd
+     - the receiver's own supply, cathode of the upper clamp diode
+   * -
+     - vss
+     - ground, anode of the lower clamp diode and the rppd's body
+
+The DQ pad's clamp is placed in the decks, between the wire estimate and ``dq_read``'s ``din``, so ``din`` stays the slicers' input and the lane's read eye is still taken at the gates. The two strobe clamps are inside ``dqs_path`` ahead of ``dqs_rx``.
+
+Near end of the channel
+-----------------------
+
+The specification gives 200 fF of pad and ESD at each end of the channel. At the controller's end that total now holds the pad's own devices, and the channel's lumped capacitor (``lumped`` on ``chan3`` and ``chan1``) keeps only the pad metal. Decks with no IP pad on a line keep the whole 200 fF there, as do the neighbours and the far end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 18 12
+
+   * - Pad
+     - Diodes
+     - rx_clamp
+     - Receiver gates
+     - Lumped
+   * - DQ in the read lane
+     - 52 fF
+     - 4 fF
+     - 23 fF (two slicers)
+     - 121 fF
+   * - DQ in the write lane
+     - 52 fF
+     -
+     -
+     - 148 fF
+   * - DQS_t, DQS_c
+     - 52 fF
+     - 4 fF
+     - 13 fF (``dqs_rx``)
+     - 131 fF
+
+The devices are taken at 600 MHz and 0.84 V at typical (``channel.near_end_devices``, schematic), and a test holds each row within 1.5 fF of 200 fF. The write lane holds no receiver, so the receiver's share stays in its lumped part. In the idle deck the slicers sit in the taps deck, so the DQ line there carries 144 fF. The model's read pulses follow the same split, because the read-end table that terminates them already holds the pad's devices.
+
+The driver's slices are not part of the 200 fF. With them the DQ pad presents about 575 fF in a read (read-end table plus pad metal).
+
+Edge and eye
+------------
+
+A read edge at the pad (100 ps source edge, 60 ps from 20 to 80 %) reaches the slicers' gates 4.0 ps later and 0.8 ps slower (``channel.clamp_edge`` at typical, schematic). The strobe path from the pads grows by the same amount, 665 ps at setting 0 against 661 ps before (``dqs_delay`` at typical, schematic).
+
+The slicers' kickback now reaches ``din`` through 164 ohm in place of 2 ohm. In the typical lane run ``din`` moved by 13 to 17 mV from the pad within 150 ps after each clock edge while the pad itself was flat. The read eye at ``din`` was therefore 2.5 mV and 0.005 UI smaller than at the pad, and its centre 6 ps later (410.2 mV and 0.935 UI at the pad, 407.7 mV and 0.930 UI at ``din``). The reference side of each slicer sits on its decoupling capacitor and does not move, so the slicer benches, which drive ``din`` directly, do not see this kick. A shorter resistor would halve it (about 80 ohm at the minimum rppd length of 0.5 um and a width of 2 um), at the cost of CDM margin.
+
+Leakage
+-------
+
+In idle the parked DRAM holds every line at VDDQ. The diodes' well junctions leak from VDDQ, which the idle deck's supply currents count. The pads themselves draw current from the line through the lower ESD diode, the lower clamp diode and the off slices. The idle deck meets each pad through an ammeter and adds these pad currents to the idle current, which the model bench prints as ``idle_pad_leakage_ua``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 24
+
+   * - Corner
+     - Idle current (uA)
+     - Of which pads (uA)
+     - Before the ESD change (uA)
+   * - typical
+     - 0.050
+     - 0.015
+     - 0.036
+   * - slow
+     - 0.183
+     - 0.041
+     - 0.139
+   * - fast
+     - 0.099
+     - 0.005
+     - 0.093
+
+The figures come from ``signoff sim signoff/birefdq.toml model`` at each corner on commit db624be (schematic), and the earlier column is the CI run of cfa0be7, which counted the supplies alone. At slow the supplies draw 3 nA more than before, which is the six well junctions at 105 C. Operating-point runs of the diode pair and of ``rx_clamp`` alone gave 1.1 nA from VDDQ and 2 pA from the pad for each pair, and 0.5 nA from the pad for each clamp, at slow. The rest of the pad current is the off driver and termination slices, which the idle current did not count before.
