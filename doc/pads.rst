@@ -66,7 +66,7 @@ Edge and eye
 
 A read edge at the pad (100 ps source edge, 60 ps from 20 to 80 %) reaches the slicers' gates 4.0 ps later and 0.8 ps slower (``channel.clamp_edge`` at typical, schematic). The strobe path from the pads grows by the same amount, 665 ps at setting 0 against 661 ps before (``dqs_delay`` at typical, schematic).
 
-The slicers' kickback now reaches ``din`` through 164 ohm in place of 2 ohm. In the typical lane run ``din`` moved by 13 to 17 mV from the pad within 150 ps after each clock edge while the pad itself was flat. The read eye at ``din`` was therefore 2.5 mV and 0.005 UI smaller than at the pad, and its centre 6 ps later (410.2 mV and 0.935 UI at the pad, 407.7 mV and 0.930 UI at ``din``). The reference side of each slicer sits on its decoupling capacitor and does not move, so the slicer benches, which drive ``din`` directly, do not see this kick. A shorter resistor would halve it (about 80 ohm at the minimum rppd length of 0.5 um and a width of 2 um), at the cost of CDM margin.
+The slicers' kickback now reaches ``din`` through 164 ohm in place of 2 ohm. In the typical lane run ``din`` moved by 13 to 17 mV from the pad within 150 ps after each clock edge while the pad itself was flat, and by up to 22 mV at fast. The read eye at ``din`` was therefore 2.5 mV and 0.005 UI smaller than at the pad, and its centre 6 ps later (410.2 mV and 0.935 UI at the pad, 407.7 mV and 0.930 UI at ``din``). The reference side of each slicer sits on its decoupling capacitor and does not move, so the slicer benches, which drive ``din`` directly, do not see this kick. A shorter resistor would halve it (about 80 ohm at the minimum rppd length of 0.5 um and a width of 2 um), at the cost of CDM margin.
 
 The model takes its read pulses at the pad, so it sees neither the clamp's delay nor the kickback. Against the last CI run, the lane runs on this change (commit ec633e8, schematic against model) moved the sampling agreement from 10.3 to 14.7 ps at typical, from 15.8 to 20.0 ps at slow and from 10.1 to 12.7 ps at fast, and the eye agreement from 1.37 to 5.02 %, from 3.82 to 6.41 % and from 1.07 to 5.32 %. The lane's clock offsets from the eye centre stayed within 2 ps of that run, because the strobe and the data are both 4 ps later. The read eye at ``din`` lost 3, 4 and 12 mV at typical, slow and fast (407.7, 389.6 and 415.1 mV), the most at fast, where the kick is strongest.
 
