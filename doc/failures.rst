@@ -354,3 +354,5 @@ Strobe jitter from nine edges
 
 Slicer reference blind to VDDQ ripple
    In the supply-noise lane (``make supply-noise``, schematic) each slicer's reference followed only 2 to 9 % of the VDDQ ripple scaled to its tap, at typical and at both split-supply corners, while the POD levels at the pad follow all of it. The reference capacitor returns to VSS alone, so the tap's time constant filters out ripple above a few tens of MHz. With 10 mV rms of board noise through the package, the worse slicer's eye at its sampling instants lost 27 mV at typical, with no bit error over 129 bits each way. The capacitor is being split between VDDQ and VSS in the slicer cell, and this bench has not yet run on that cell.
+Sampling agreement at a coarse-0 setting
+   With the ESD diodes and the secondary clamps in place, the strobe path grew by about 5 ps and training chose setting 29 (coarse 0, fine 29) in place of 34 (coarse 1, fine 2), two settings only 3 ps apart. The typical lane then missed the sampling agreement row at 38.7 ps against 30 (rise slicer -38.7 ps, fall slicer +15.3 ps, lane against model). The model had composed every coarse-0 setting from the line table and one whole-path anchor at setting 0. clkbuf's delay follows the edge that the fine line hands on, and a whole-path run at setting 29 put the rise clock 19 ps earlier and the fall clock 10 ps later than that composition. The path deck now takes a third anchor at setting 31, and the offset over the table runs linearly between the anchors of one side, which lands within 1.3 ps of the whole-path run at setting 29. The next typical lane trained to setting 34 and met the row at 14.7 ps.
