@@ -27,8 +27,9 @@ xpath pad_t pad_c en gate rst_n coarse1 coarse0 code4 code3 code2 code1 code0 cl
 * slicers and deser24 as the clock loads, deciding on a fixed level
 vref vref 0 {vref}
 vdin din 0 {din}
-xslicer_r din {taps} {selects} clk_r q_r qb_r vdd_core 0 slicer
-xslicer_f din {taps} {selects} clk_f q_f qb_f vdd_core 0 slicer
+vvddq_slicers vddq_slicers 0 {vddq}
+xslicer_r din {taps} {selects} clk_r q_r qb_r vdd_core vddq_slicers 0 slicer
+xslicer_f din {taps} {selects} clk_f q_f qb_f vdd_core vddq_slicers 0 slicer
 xdeser q_r q_f clk_r div q3 q2 q1 q0 clkout vdd_core 0 deser24
 
 * est. wire, clock to slicers and deserialiser

@@ -16,8 +16,8 @@ xpad 0 0 vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 rwire_din pad din 2
 cwire_din din 0 20f
 vref ref 0 {vref}
-xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core 0 slicer
-xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
+xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core vddq_io 0 slicer
+xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core vddq_io 0 slicer
 
 .options klu
 .control

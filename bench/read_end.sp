@@ -18,8 +18,8 @@ xpad 0 0 vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 rwire_din pad_dq din 2 ; est. wire, as in the read lane
 cwire_din din 0 20f ; est. wire, as in the read lane
 vref ref 0 {vref}
-xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core 0 slicer
-xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
+xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core vddq_io 0 slicer
+xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core vddq_io 0 slicer
 
 * DQS true pad: termination on, the receiver's input as load, its other input held mid-swing
 xodt vdd_core vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs vddq_io 0 dqs_odt

@@ -1,12 +1,12 @@
 * Vref ladder and both slicers, trip walk at one common mode
 {preamble}
-vvddq vddq 0 {vddq}
+vvddq vddq_read 0 {vddq}
 vvdd vdd_core 0 {vdd}
 vvss vss 0 0
 ven en 0 {vdd}
 
-xladder en {taps} vddq vss vref_ladder
-xslicer_r din {taps} {sel_r} clk_r q_r qb_r vdd_core vss slicer
+xladder en {taps} vddq_read vss vref_ladder
+xslicer_r din {taps} {sel_r} clk_r q_r qb_r vdd_core vddq_read vss slicer
 {slicer_f}
 
 * clocks, falling slicer half a period behind

@@ -1,6 +1,6 @@
 * Vref ladder and both slicers, clocked at 600 MHz from bench buffers
 {preamble}
-vvddq vddq 0 {vddq}
+vvddq vddq_read 0 {vddq}
 vvdd vdd_core 0 {vdd}
 vvss vss 0 0
 
@@ -8,8 +8,8 @@ vvss vss 0 0
 ven_source en_source 0 {enable}
 xen_buffer en en_source vdd_core vss sg13g2_buf_2
 
-xladder en {taps} vddq vss vref_ladder
-xslicer_r din {taps} {sel_r} clk_r q_r qb_r vdd_core vss slicer
+xladder en {taps} vddq_read vss vref_ladder
+xslicer_r din {taps} {sel_r} clk_r q_r qb_r vdd_core vddq_read vss slicer
 {slicer_f}
 
 * clocks, falling slicer half a period behind

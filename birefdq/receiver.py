@@ -134,7 +134,7 @@ def _tran_deck(folder, stop, din, code_r, code_f=None, enable=None, vectors=(), 
         "taps": _taps(),
         "sel_r": select_nets(code_r, high="vdd_core", low="vss"),
         "slicer_f": (f"xslicer_f din {_taps()} {select_nets(code_f, high='vdd_core', low='vss')} "
-                     "clk_f q_f qb_f vdd_core vss slicer") if both else "* slicer_f left out to save run time",
+                     "clk_f q_f qb_f vdd_core vddq_read vss slicer") if both else "* slicer_f left out to save run time",
         "enable": point.vdd if enable is None else f"pwl({_pwl(enable)})",
         "clock_period": f"{CLOCK_PERIOD:.6e}",
         "clock_high": f"{CLOCK_PERIOD / 2 - EDGE:.6e}",
@@ -825,7 +825,7 @@ def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, 
         "preamble": edited_preamble(folder, edit) if edit else spice.deck_preamble(folder),
         "vdd": point.vdd, "vddq": point.vddq, "taps": _taps(),
         "sel_r": select_nets(own["r"][0], high="vdd_core", low="vss"),
-        "slicer_f": f"xslicer_f din {_taps()} {sel_f} clk_f q_f qb_f vdd_core vss {cell_f}" if both
+        "slicer_f": f"xslicer_f din {_taps()} {sel_f} clk_f q_f qb_f vdd_core vddq_read vss {cell_f}" if both
         else "* slicer_f left out",
         "clock_r": _pwl_text(_clock_points(cycles, 0.5), point.vdd),
         "clock_f": _pwl_text(_clock_points(cycles, 1.0), point.vdd),

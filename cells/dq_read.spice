@@ -62,7 +62,7 @@ xslicer_r din tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56 tap55 tap54 tap53 
 + tap_off_r8 tap_off_r7 tap_off_r6 tap_off_r5 tap_off_r4 tap_off_r3 tap_off_r2 tap_off_r1 tap_off_r0
 + bank_on_r7 bank_on_r6 bank_on_r5 bank_on_r4 bank_on_r3 bank_on_r2 bank_on_r1 bank_on_r0
 + bank_off_r7 bank_off_r6 bank_off_r5 bank_off_r4 bank_off_r3 bank_off_r2 bank_off_r1 bank_off_r0
-+ clk_r d_r d_rb vdd_read vss slicer
++ clk_r d_r d_rb vdd_read vddq_read vss slicer
 xslicer_f din tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56 tap55 tap54 tap53 tap52 tap51 tap50
 + tap49 tap48 tap47 tap46 tap45 tap44 tap43 tap42 tap41 tap40 tap39 tap38 tap37 tap36 tap35 tap34
 + tap33 tap32 tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18
@@ -84,6 +84,6 @@ xslicer_f din tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56 tap55 tap54 tap53 
 + tap_off_f8 tap_off_f7 tap_off_f6 tap_off_f5 tap_off_f4 tap_off_f3 tap_off_f2 tap_off_f1 tap_off_f0
 + bank_on_f7 bank_on_f6 bank_on_f5 bank_on_f4 bank_on_f3 bank_on_f2 bank_on_f1 bank_on_f0
 + bank_off_f7 bank_off_f6 bank_off_f5 bank_off_f4 bank_off_f3 bank_off_f2 bank_off_f1 bank_off_f0
-+ clk_f d_f d_fb vdd_read vss slicer
++ clk_f d_f d_fb vdd_read vddq_read vss slicer
 xdeser d_r d_f clk_r div q3 q2 q1 q0 clkout vdd_read vss deser24
 .ends
