@@ -53,6 +53,10 @@ TAP_AGREEMENT = 0.2e-3
 # came out up to 3 mV from trap at 1e-4 where it is large (11 to 25 mV at samples 5 and 18).
 WALK_OPTIONS = "method=trap reltol=3e-4 vntol=1u abstol=1p klu"
 WALK_SPAN = 24e-3
+# A trip more than WALK_SPAN below the tap puts the anchors above it, and they decide 1 (slicer_f at
+# 1.1 V at sample 14 and slicer_r at sample 18, with the 0.3 um input pair). Such a walk runs once
+# more over twice the span, whose anchors then lie as far below the trip as the usual ones do.
+WIDE_SPAN = 2 * WALK_SPAN
 WALK_RESOLUTION = 0.4e-3
 # Stored taps that training moved off the middle walk's are searched around
 # the offsets the curves give there, in 5 rounds instead of 7 and more finely
@@ -237,14 +241,19 @@ def walk_own_taps(folder, taps, walks, tap_v=None, curves=None, store=None):
 
 
 def _walk(folder, taps, quick, walks):
-    """One walk with each slicer at its tap, first the quick search where given, its results put into walks."""
-    searches = [{"span": WALK_SPAN, "resolution": WALK_RESOLUTION, "first": receiver.WALK_FIRST}]
+    """One walk with each slicer at its tap, its results put into walks.
+
+    The quick search runs first where given, then the whole span from the
+    DC tap, then twice that span.
+    """
+    searches = [("", {"span": WALK_SPAN, "resolution": WALK_RESOLUTION, "first": receiver.WALK_FIRST}),
+                ("_wide", {"span": WIDE_SPAN, "resolution": WALK_RESOLUTION, "first": receiver.WALK_FIRST})]
     if quick is not None:
-        searches.insert(0, quick)
+        searches.insert(0, ("_near", quick))
     level = receiver.tap_voltage(taps["r"], spice.corner().vddq)
     spent = 0.0
-    for index, search in enumerate(searches):
-        here = folder if index == len(searches) - 1 else folder.with_name(folder.name + "_near")
+    for index, (suffix, search) in enumerate(searches):
+        here = folder.with_name(folder.name + suffix)
         try:
             walk = receiver.offset_walk(here, common_modes=(level,), both=True, options=WALK_OPTIONS,
                                         codes={slicer: [code] for slicer, code in taps.items()}, **search)
@@ -575,7 +584,7 @@ def report(outcome, say=print):
     say(f"moved_taps = {len(moved)}")
     for code in outcome.get("retried", []):
         say(f"# tap {code}: the narrow or preset walk missed the trip or the steady kickback, so it was walked "
-            "again over the whole span from the DC tap")
+            "again over the whole span from the DC tap (over twice the span where that missed too)")
     for step, seconds in outcome["simulated"].items():
         say(f"ngspice_{step}_cpu_s = {seconds:.1f}")
     for step, seconds in outcome["cpu"].items():

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -575,10 +577,30 @@ def test_a_narrow_walk_at_the_stored_taps_that_misses_is_walked_again(monkeypatc
     assert searches[1]["first"] == receiver.WALK_FIRST and "preset_v" not in searches[1]
     assert trips["r"] == pytest.approx(TAP_V[34] + 1.5e-3)
 
-    # a whole-span walk that fails is not walked again
+    # a walk that fails over twice the span too stops the bench
     monkeypatch.setattr(receiver, "offset_walk", lambda *args, **search: (_ for _ in ()).throw(ValueError("no trip")))
     with pytest.raises(ValueError):
         mismatch.trip_levels("unused", {"r": 34, "f": 36}, {"r": 35, "f": 36}, TAP_V, {}, CURVES)
+
+
+def test_a_trip_below_the_anchors_is_walked_again_over_twice_the_span(monkeypatch):
+    calls, searches, folders = [], [], []
+    found = offset_walks(calls, searches, {55: {"r": -3.0, "f": -30.0}})
+
+    def walk(folder, common_modes, both, options, **search):
+        folders.append(Path(folder).name)
+        result = found(folder, common_modes, both, options, **search)
+        if search["span"] < 1e-3 * 30.0:
+            raise ValueError("slicer f: an anchor cycle did not decide 0")
+        return result
+    monkeypatch.setattr(receiver, "offset_walk", walk)
+    walks = {}
+    assert mismatch.walk_codes("unused", [55], walks, tap_v=TAP_V) == 3.0
+    assert folders == ["tap_55_near", "tap_55", "tap_55_wide"]
+    assert [search["span"] for search in searches] == [mismatch.WALK_SPAN, mismatch.WALK_SPAN, mismatch.WIDE_SPAN]
+    assert searches[2]["first"] == receiver.WALK_FIRST and "preset_v" not in searches[2]
+    assert searches[2]["resolution"] == mismatch.WALK_RESOLUTION and "anchor_below" not in searches[2]
+    assert walks[55]["offset_mv"] == {"r": -3.0, "f": -30.0} and walks[55]["retried"]
 
 
 def test_trips_on_a_ladder_of_another_draw_fail(monkeypatch):
