@@ -171,6 +171,8 @@ def model_figures(model, cold, wake, exit_run, flags, statistical=True):
         say("idle_settle_wclk", wake["wait_wclk"])
         for part, seconds in wake["parts"].items():
             say(f"idle_settle_{part}_ns", seconds * 1e9)
+        for tap, seconds in wake["tap_time_constants"].items():
+            say(f"idle_{tap}_tau_ns", seconds * 1e9)
         say("idle_current_ua", wake["idle_current_ua"])
     say("training_flags", len(flags))
     for flag in flags:

@@ -305,9 +305,12 @@ def test_model_figures_print_the_model_side(capsys):
     model = LinkModel.from_dict(triangle_inputs())
     codes = {"pd_code": 14, "pu_code": 18, "tap_r": 34, "tap_f": 34, "setting": 40, "slip": 0}
     cold = {"codes": codes, "cold_training_wclk": 3000, "steps_wclk": {"zq_pd": 216}}
-    wake = {"wait_wclk": 4, "parts": {"tap_r34": 20e-9}, "idle_current_ua": 0.03}
+    wake = {"wait_wclk": 4, "parts": {"tap_r34": 20e-9}, "idle_current_ua": 0.03,
+            "tap_time_constants": {"tap_r34": 2.5e-9, "tap_f15": 4.75e-9}}
     bench.model_figures(model, cold, wake, {"idle_exit_wclk": 20}, ["zq_pd:trim_end"], statistical=False)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["idle_tap_r34_tau_ns"]) == pytest.approx(2.5) and float(printed["idle_tap_f15_tau_ns"]) == \
+        pytest.approx(4.75)
     timing = model.sampling("f", 40)
     assert float(printed["model_clock_f_offset_ps"]) == pytest.approx(1e12 * timing["clock_less_centre_s"], abs=1e-3)
     assert float(printed["model_sample_f_offset_ps"]) - float(printed["model_clock_f_offset_ps"]) == pytest.approx(
