@@ -326,3 +326,9 @@ Tap selects on an unbuffered decode
 
 Sweep window bounded by a coarse change
    With the fast model parameters and the strobe path 40 ps earlier, the strobe sweep ended on window 30 to 31, and at setting 31 the slicers sampled 299 and 355 ps before the eye centre with no flag (the sweep alone at that shift, as ``make sweep-scan`` runs it, on the logic of commit 8997577, model). Setting 32 samples 68 ps earlier than setting 31 and fell into the crossing that 28 had failed in, and the coarse pass took that failure as the window's right end. At 150 ps earlier the same happened at the left end (window 32 to 33). A boundary now counts only between two settings of the same coarse value, and the case ends on window 34 to 101 at setting 68. Over strobe-path shifts of -420 to +420 ps, no window is bounded by a coarse change any more (Strobe sweep over strobe-path shifts).
+
+Anchors above the trip at the top common mode
+   With the 0.3 um input pair back in the cell, two of 20 mismatch samples (14 and 18) stopped again because an anchor cycle did not decide 0, both in the walk at tap 55 (1.1 V). The walks' din edges were not the cause: they lay more than 240 ps from every sampling instant, and slicer_f at sample 14 decided 1 at every level of its search, the anchor included. The anchor sits 24 mV below the ideal tap, which is 2.6 mV above the DC tap at code 55, and the faster cell's offsets reach -19 to -23 mV there (slicer_r at sample 18, slicer_f at sample 14), so the trip lay within about 2 mV of the anchor or below it. A walk that misses over the whole span now runs once more over twice the span, whose anchors lie about as far below such a trip as the usual ones lie below an ordinary one. The anchor check is unchanged.
+
+Latch still open when the clock fell at slow and cold
+   A slicer_resolve run at slow and -40 C with the 8u x 0.3u pair resolved 1 mV at 0.49 V in 797 to 799 ps of the 833 ps clock-high phase, and slicer_r's latch nodes came apart too late for its output latch to take a 1. A 12u x 0.3u pair resolved in 640 to 660 ps there, 16u x 0.3u gained only 10 ps more, and 12u x 0.4u resolved in 590 to 620 ps, because the kit's threshold is still falling at 0.4 um. The pair is now 12u x 0.4u.
