@@ -44,7 +44,7 @@ def mode_codes(vddq):
     return {"low": low, "high": high}
 
 
-def test_plan(rounds=ROUNDS):
+def decision_plan(rounds=ROUNDS):
     """Tests in order: for each slicer the bisection, then 1 mV below and above its bracket."""
     kinds = ["middle"] * rounds + ["minus", "plus"]
     return [(slicer, kind) for slicer in SLICERS for kind in kinds]
@@ -66,7 +66,7 @@ def stop_time(slicer, cycle):
     return (cycle + RISE_SHIFT[slicer] + 0.5) * PERIOD
 
 
-def test_cycles(count, first=FIRST):
+def decision_cycles(count, first=FIRST):
     """Cycle of each test; each follows a cycle at the anchor, so every test decides from a zero."""
     if count < 1 or first < 1:
         raise ResolveError("need one test and one running cycle at least")
@@ -150,7 +150,7 @@ def resolve_time(times, out_d, out_r, vdd, bit, start, end):
     return float(times[index - 1] + share * (times[index] - times[index - 1]))
 
 
-def test_results(waves, plan, cycles, vdd):
+def decision_results(waves, plan, cycles, vdd):
     """For each test: its slicer and kind, level (V), clock crossings, sign decided, resolve time and latched bit."""
     times = waves["time"]
     results = []
@@ -230,8 +230,8 @@ def run_mode(folder, code, rounds=ROUNDS):
     point = spice.corner()
     centre = receiver.tap_voltage(code, point.vddq)
     anchor = centre - SPAN
-    plan = test_plan(rounds)
-    cycles, count = test_cycles(len(plan))
+    plan = decision_plan(rounds)
+    cycles, count = decision_cycles(len(plan))
     stop = count * PERIOD
     vectors = waves_vectors()
     fields = {"preamble": spice.deck_preamble(folder), "vdd": point.vdd, "vddq": point.vddq,
@@ -242,7 +242,7 @@ def run_mode(folder, code, rounds=ROUNDS):
     values = spice.run(receiver.fill((BENCH / "slicer_resolve.sp").read_text(), fields), folder,
                        expect=[f"tap{code}_v"])
     waves = receiver._waves(folder, vectors)
-    results = test_results(waves, plan, cycles, point.vdd)
+    results = decision_results(waves, plan, cycles, point.vdd)
     resolution = 2 * SPAN / 2 ** rounds
     tap_v = values[f"tap{code}_v"]
     return {"code": code, "tap_v": tap_v, "cpu_s": values.cpu_s,

@@ -75,7 +75,7 @@ def test_mode_codes_enclose_the_range():
 
 @pytest.mark.parametrize("slicer", ["r", "f"])
 def test_din_holds_through_the_tested_slicers_clock_high_phase(slicer):
-    cycles, count = resolve.test_cycles(4)
+    cycles, count = resolve.decision_cycles(4)
     assert cycles == [resolve.FIRST + 1 + 2 * index for index in range(4)] and count > cycles[-1] + 1
     for cycle in cycles:
         up, down = resolve.din_window(slicer, cycle)
@@ -88,10 +88,10 @@ def test_din_holds_through_the_tested_slicers_clock_high_phase(slicer):
 
 
 def test_control_bisects_then_tests_a_millivolt_outside_the_bracket():
-    plan = resolve.test_plan(3)
+    plan = resolve.decision_plan(3)
     assert plan == [("r", "middle")] * 3 + [("r", "minus"), ("r", "plus")] + [("f", "middle")] * 3 + \
         [("f", "minus"), ("f", "plus")]
-    cycles, count = resolve.test_cycles(len(plan))
+    cycles, count = resolve.decision_cycles(len(plan))
     script = resolve.control_script(plan, cycles, 0.8, 0.784, count * PERIOD, ["v(din)"], 34)
     lines = script.splitlines()
     assert lines[:4] == ["op", "let tap34_v = v(tap34)", "print tap34_v", "setplot const"]
