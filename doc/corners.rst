@@ -289,13 +289,64 @@ The target ran again on the same day on the repaired circuits (the wider ZQ trim
      - cold training 3546, idle exit 20 word clocks, flags 0, settling wait 4, codes 11/21/35/35/59, idle current 25.9 uA
      - pass
 
-A slicer with its input pair at 0.3 um and its clock switch above the tail mirror was then tried. The model bench passed with it at slow_cold alone (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold``, 522 CPU s): cold training 3433, idle exit 29 word clocks, settling wait 8, flags 0, codes 21/10/36/36/60, idle current 0.0044 uA. It was withdrawn after a clean-clone CI run of it failed at the locked corners (see Slicer at slow_cold below), so the committed slicer still fails at slow_cold.
+A slicer with its input pair at 0.3 um and its clock switch above the tail mirror was then tried. The model bench passed with it at slow_cold alone (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold``, 522 CPU s): cold training 3433, idle exit 29 word clocks, settling wait 8, flags 0, codes 21/10/36/36/60, idle current 0.0044 uA. It was withdrawn after a clean-clone CI run of it failed at the locked corners (see Slicer at slow_cold below), and the 0.4 um pair of the last section took its place.
 
 Codes are pd/pu/tap_r/tap_f/setting. The split-supply pull-down error of the baseline is gone, because every ZQ deck now drives the codes at VDD, and the ZQ trims keep at least five codes to spare everywhere.
 
 Slicer at slow_cold
-   The model bench fails at slow_cold. Its offset walk measures both slicers at 0.46, 0.70 and 0.92 of VDDQ, and at 0.46 VDDQ (0.52 V) slicer_r decided a 1 at +18 mV and then held it through every anchor at -27 mV. The tail node already sits at about 0 V there, so the tail has nothing left to give, and the limit is the input pair's threshold: the kit's NMOS threshold falls with length up to about 0.4 um, and at 0.5 V of gate drive on slow devices at -40 C a 3u x 0.3u device carries 19.9 uA against 2.5 uA at 0.13u (a DC sweep under the slow_cold header). The switch-tail slicer of the baseline had only passed because that bench measured the offset at 0.7 VDDQ alone. A pair of 8u x 0.3u with the clock switch above the tail mirror resolved at every crossed corner in development offset walks (bow at most 0.99 mV) and passed the model bench at slow_cold, but it made the slicer about 40 ps faster, and in the CI run of it the fast corner's strobe sweep took a three-setting window at the end of coarse value 0 and two mismatch samples stopped on an anchor check. It was withdrawn; the case stays on the pending list.
+   The model bench fails at slow_cold. Its offset walk measures both slicers at 0.46, 0.70 and 0.92 of VDDQ, and at 0.46 VDDQ (0.52 V) slicer_r decided a 1 at +18 mV and then held it through every anchor at -27 mV. The tail node already sits at about 0 V there, so the tail has nothing left to give, and the limit is the input pair's threshold: the kit's NMOS threshold falls with length up to about 0.4 um, and at 0.5 V of gate drive on slow devices at -40 C a 3u x 0.3u device carries 19.9 uA against 2.5 uA at 0.13u (a DC sweep under the slow_cold header). The switch-tail slicer of the baseline had only passed because that bench measured the offset at 0.7 VDDQ alone. A pair of 8u x 0.3u with the clock switch above the tail mirror resolved at every crossed corner in development offset walks (bow at most 0.99 mV) and passed the model bench at slow_cold, but it made the slicer about 40 ps faster, and in the CI run of it the fast corner's strobe sweep took a three-setting window at the end of coarse value 0 and two mismatch samples stopped on an anchor check. It was withdrawn, and the anchor stops turned out to come from trips more than 19 mV below the tap at 1.1 V (Anchors above the trip at the top common mode, in the design failures).
 
 Idle current
    The idle current taken from the Vref and termination bench rose to 26 to 28 uA at ff_res_wcs and vdd_high_vddq_low and at the locked fast corner. It was not a path in the circuit. The idle deck's operating point had left one of deser24's holding latches on its balance point (q3 at 0.60 V, whose inverter drew the 26 uA), and it held slicer_f's output latch against the 1 that slicer_f keeps deciding under its parked clock. With the 0.3 um slicer that was tried, slicer_f's StrongARM found another balance point at slow (29 uA). The deck now starts every latch that holds through idle in a consistent state, and reads 0.036, 0.138 and 0.095 uA at typical, slow and fast in the CI run of 5f6f373.
 
+
+Slicer with the 0.4 um pair
+---------------------------
+
+The slicer's input pair is now 12u x 0.4u with the clock switch above the tail mirror, its tap and bank NMOS switches are 0.3 um long, and its reference capacitor is split 70/30 between VDDQ and VSS. On this cell the model bench passes at slow_cold (``BIREFDQ_WORKERS=2 signoff sim bench/crossed.toml model --corner slow_cold``, schematic block benches, model training): cold training 4203, idle exit 26 word clocks, settling wait 5, flags 0, codes 21/11/36/35/60, idle current 0.0044 uA. The slowest tap (code 15) settles with a 4.65 ns time constant there, against 8.8 ns with 0.13 um switches. The other crossed corners were not run again.
+
+The case is now held in CI by the project row slicer_resolve, at every locked corner and at both ends of the temperature range, so ss at 1.14 V and -40 C is among its runs. Its bench puts both slicers on one ladder tap, next to 0.5 V or VDDQ less 0.1 V, clocked by clkbuf from a 600 MHz strobe and loaded by div2 and deser24. For each slicer in turn it bisects the trip in a single transient from the sign of the latch nodes just before the clock falls, then holds din 1 mV below and 1 mV above the bracket for a whole clock-high phase. Each of these tests follows an anchor 16 mV below the tap. A test counts as resolved when out_d and out_r are VDD/2 apart in the right direction before the slicer's clock falls and the output latch then holds the right bit. The row allows no unresolved test. The bench also prints the reference just ahead of the slicer's next decision after a 1 less after a 0 (kickback_mv), which is the part of the kickback that training cannot take out.
+
+From ``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` (schematic, nominal devices):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 22 22 18
+
+   * - Corner
+     - Unresolved
+     - Slowest resolve (ps after the clock rises)
+     - Smallest margin to the clock's fall (ps)
+     - Kickback (mV)
+   * - typical, -40 C
+     - 0
+     - 419
+     - 407
+     - 0.25
+   * - typical, 105 C
+     - 0
+     - 446
+     - 381
+     - 0.22
+   * - slow, -40 C
+     - 0
+     - 619
+     - 215
+     - 0.29
+   * - slow, 105 C
+     - 0
+     - 595
+     - 237
+     - 0.26
+   * - fast, -40 C
+     - 0
+     - 317
+     - 513
+     - 0.12
+   * - fast, 105 C
+     - 0
+     - 379
+     - 450
+     - 0.17
+
+The slowest decision is always at the lower tap. On a copy of the tree with the 12u x 0.13u pair and the clock switch under the mirror put back, the same bench at slow and -40 C counts 4 unresolved tests, so the row fails: at the lower tap neither slicer's latch nodes came VDD/2 apart within the clock-high phase, and slicer_f's output latch held a 1 through both tests.
