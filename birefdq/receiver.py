@@ -48,12 +48,14 @@ FOLLOW_SPAN = 6e-3
 WALK_FIRST = 8
 
 # The reference's steady kickback (mV) against the tap's share of VDDQ, typical,
-# from the walks of 20 mismatch samples (spread 0.08 mV). The estimate is scaled
-# by what the earlier walks already measured. A walk whose first tap starts
-# there is within 0.2 mV of its steady kickback after 6 first cycles, as a walk
-# from the DC tap is after 8. Fewer are not enough, because the first edges out
-# of the operating point still pull the reference down by 1.6 mV.
-KICKBACK_MV = ((0.4536, 5.66), (0.7113, 5.51), (0.7216, 5.31), (0.9175, 3.19))
+# with the 12u x 0.4u input pair. The ends are means over the walks of 20
+# mismatch samples (spread 0.1 to 0.3 mV), the middle is the model bench's
+# nominal walk. The estimate is scaled by what the earlier walks already
+# measured. A walk whose first tap starts there is within 0.2 mV of its steady
+# kickback after 6 first cycles, as a walk from the DC tap is after 8. Fewer are
+# not enough, because the first edges out of the operating point still pull the
+# reference down by 1.6 mV.
+KICKBACK_MV = ((0.4536, 10.52), (0.7010, 13.85), (0.9175, 10.75))
 PRESET_FIRST = 6
 
 

@@ -620,7 +620,7 @@ def test_kickback_estimate_follows_the_table_and_the_nearest_walk():
     tap_v = {code: receiver.tap_voltage(code, 1.2) for code in range(64)}
     shares, values = zip(*receiver.KICKBACK_MV)
     at = {code: float(np.interp(tap_v[code] / 1.2, shares, values)) for code in (10, 35, 36, 55)}
-    assert at[10] == pytest.approx(5.66, abs=0.01) and at[55] == pytest.approx(3.19, abs=0.01)
+    assert at[10] == pytest.approx(10.52, abs=0.01) and at[55] == pytest.approx(10.75, abs=0.01)
     assert receiver.kickback_estimate(36, 1.2, {}) == pytest.approx(at[36])
     walks = {10: {"kickback_mv": 2 * at[10]}, 55: {"kickback_mv": 0.5 * at[55]}, 35: {"kickback_mv": None}}
     assert receiver.kickback_estimate(20, 1.2, walks) == pytest.approx(2 * float(
