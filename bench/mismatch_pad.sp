@@ -17,8 +17,8 @@ rwire_din pad wire_din 2
 cwire_din wire_din 0 20f
 xclamp_din wire_din din vdd_core 0 rx_clamp
 vref ref 0 {vref}
-xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core 0 slicer
-xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
+xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core vddq_io 0 slicer
+xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core vddq_io 0 slicer
 
 .options klu
 .control

@@ -19,8 +19,8 @@ rwire_din pad_dq wire_din 2 ; est. wire, as in the read lane
 cwire_din wire_din 0 20f ; est. wire, as in the read lane
 xclamp_din wire_din din vdd_core 0 rx_clamp
 vref ref 0 {vref}
-xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core 0 slicer
-xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
+xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core vddq_io 0 slicer
+xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core vddq_io 0 slicer
 
 * DQS true pad: termination on, the receiver's input as load, its other input held mid-swing
 xodt vdd_core vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pad_dqs vddq_io 0 dqs_odt

@@ -48,12 +48,14 @@ FOLLOW_SPAN = 6e-3
 WALK_FIRST = 8
 
 # The reference's steady kickback (mV) against the tap's share of VDDQ, typical,
-# from the walks of 20 mismatch samples (spread 0.08 mV). The estimate is scaled
-# by what the earlier walks already measured. A walk whose first tap starts
-# there is within 0.2 mV of its steady kickback after 6 first cycles, as a walk
-# from the DC tap is after 8. Fewer are not enough, because the first edges out
-# of the operating point still pull the reference down by 1.6 mV.
-KICKBACK_MV = ((0.4536, 5.66), (0.7113, 5.51), (0.7216, 5.31), (0.9175, 3.19))
+# with the 12u x 0.4u input pair. The ends are means over the walks of 20
+# mismatch samples (spread 0.1 to 0.3 mV), the middle is the model bench's
+# nominal walk. The estimate is scaled by what the earlier walks already
+# measured. A walk whose first tap starts there is within 0.2 mV of its steady
+# kickback after 6 first cycles, as a walk from the DC tap is after 8. Fewer are
+# not enough, because the first edges out of the operating point still pull the
+# reference down by 1.6 mV.
+KICKBACK_MV = ((0.4536, 10.52), (0.7010, 13.85), (0.9175, 10.75))
 PRESET_FIRST = 6
 
 
@@ -134,7 +136,7 @@ def _tran_deck(folder, stop, din, code_r, code_f=None, enable=None, vectors=(), 
         "taps": _taps(),
         "sel_r": select_nets(code_r, high="vdd_core", low="vss"),
         "slicer_f": (f"xslicer_f din {_taps()} {select_nets(code_f, high='vdd_core', low='vss')} "
-                     "clk_f q_f qb_f vdd_core vss slicer") if both else "* slicer_f left out to save run time",
+                     "clk_f q_f qb_f vdd_core vddq_read vss slicer") if both else "* slicer_f left out to save run time",
         "enable": point.vdd if enable is None else f"pwl({_pwl(enable)})",
         "clock_period": f"{CLOCK_PERIOD:.6e}",
         "clock_high": f"{CLOCK_PERIOD / 2 - EDGE:.6e}",
@@ -825,7 +827,7 @@ def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, 
         "preamble": edited_preamble(folder, edit) if edit else spice.deck_preamble(folder),
         "vdd": point.vdd, "vddq": point.vddq, "taps": _taps(),
         "sel_r": select_nets(own["r"][0], high="vdd_core", low="vss"),
-        "slicer_f": f"xslicer_f din {_taps()} {sel_f} clk_f q_f qb_f vdd_core vss {cell_f}" if both
+        "slicer_f": f"xslicer_f din {_taps()} {sel_f} clk_f q_f qb_f vdd_core vddq_read vss {cell_f}" if both
         else "* slicer_f left out",
         "clock_r": _pwl_text(_clock_points(cycles, 0.5), point.vdd),
         "clock_f": _pwl_text(_clock_points(cycles, 1.0), point.vdd),

@@ -356,3 +356,8 @@ Slicer reference blind to VDDQ ripple
    In the supply-noise lane (``make supply-noise``, schematic) each slicer's reference followed only 2 to 9 % of the VDDQ ripple scaled to its tap, at typical and at both split-supply corners, while the POD levels at the pad follow all of it. The reference capacitor returns to VSS alone, so the tap's time constant filters out ripple above a few tens of MHz. With 10 mV rms of board noise through the package, the worse slicer's eye at its sampling instants lost 27 mV at typical, with no bit error over 129 bits each way. The capacitor is being split between VDDQ and VSS in the slicer cell, and this bench has not yet run on that cell.
 Sampling agreement at a coarse-0 setting
    With the ESD diodes and the secondary clamps in place, the strobe path grew by about 5 ps and training chose setting 29 (coarse 0, fine 29) in place of 34 (coarse 1, fine 2), two settings only 3 ps apart. The typical lane then missed the sampling agreement row at 38.7 ps against 30 (rise slicer -38.7 ps, fall slicer +15.3 ps, lane against model). The model had composed every coarse-0 setting from the line table and one whole-path anchor at setting 0. clkbuf's delay follows the edge that the fine line hands on, and a whole-path run at setting 29 put the rise clock 19 ps earlier and the fall clock 10 ps later than that composition. The path deck now takes a third anchor at setting 31, and the offset over the table runs linearly between the anchors of one side, which lands within 1.3 ps of the whole-path run at setting 29. The next typical lane trained to setting 34 and met the row at 14.7 ps.
+Anchors above the trip at the top common mode
+   With the 0.3 um input pair back in the cell, two of 20 mismatch samples (14 and 18) stopped again because an anchor cycle did not decide 0, both in the walk at tap 55 (1.1 V). The walks' din edges were not the cause: they lay more than 240 ps from every sampling instant, and slicer_f at sample 14 decided 1 at every level of its search, the anchor included. The anchor sits 24 mV below the ideal tap, which is 2.6 mV above the DC tap at code 55, and the faster cell's offsets reach -19 to -23 mV there (slicer_r at sample 18, slicer_f at sample 14), so the trip lay within about 2 mV of the anchor or below it. A walk that misses over the whole span now runs once more over twice the span, whose anchors lie about as far below such a trip as the usual ones lie below an ordinary one. The anchor check is unchanged.
+
+Latch still open when the clock fell at slow and cold
+   A slicer_resolve run at slow and -40 C with the 8u x 0.3u pair resolved 1 mV at 0.49 V in 797 to 799 ps of the 833 ps clock-high phase, and slicer_r's latch nodes came apart too late for its output latch to take a 1. A 12u x 0.3u pair resolved in 640 to 660 ps there, 16u x 0.3u gained only 10 ps more, and 12u x 0.4u resolved in 590 to 620 ps, because the kit's threshold is still falling at 0.4 um. The pair is now 12u x 0.4u.
