@@ -206,7 +206,7 @@ r1 w die 0.2
 * at 600 MHz and 0.84 V at typical:
 *
 *   pad                      diodes   rx_clamp   receiver gates   lumped
-*   DQ, read lane             52 fF     4 fF      23 fF (slicers)  121f
+*   DQ, read lane             52 fF     4 fF      30 fF (slicers)  114f
 *   DQ, write lane only       52 fF                                148f
 *   DQS                       52 fF     4 fF      13 fF (dqs_rx)   131f
 *

@@ -32,7 +32,7 @@ rpark_c dram_dqs_c vddq_bench 60
 
 * DQ and its neighbours, whose controller ends are bench terminations as in the lane
 * Each IP pad draws its leakage from the line through an ammeter.
-xchan_r near_r1 line_r near_r3 dram_r1 dram_r dram_r3 chan3 lumped=144f ; as in the read lane, with the slicers' 23 fF
+xchan_r near_r1 line_r near_r3 dram_r1 dram_r dram_r3 chan3 lumped=144f ; as in the read lane, with the slicers' 30 fF
 rterm_r1 near_r1 vddq_bench 60
 rterm_r3 near_r3 vddq_bench 60
 vpin_r line_r pad_r 0

@@ -21,7 +21,7 @@ vvddq_bench vddq_bench 0 {{vddq}}
 rdram_r dram_r_src dram_r 40
 ragg_r1 agg_r1_src dram_r1 40
 ragg_r3 agg_r3_src dram_r3 40
-xchan_r near_r1 pad_r near_r3 dram_r1 dram_r dram_r3 chan3 lumped=121f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
+xchan_r near_r1 pad_r near_r3 dram_r1 dram_r dram_r3 chan3 lumped=114f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
 rterm_r1 near_r1 vddq_bench 60
 rterm_r3 near_r3 vddq_bench 60
 xpad_r 0 0 vdd_rd pu_code4 pu_code3 pu_code2 pu_code1 pu_code0

@@ -11,7 +11,7 @@ vlow low 0 0
 vpulse pulse 0 pwl({pulse})
 
 * victim pulsed
-xv v_near1 v_near2 v_near3 v_far1 v_far2 v_far3 chan3 lumped=121f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
+xv v_near1 v_near2 v_near3 v_far1 v_far2 v_far3 chan3 lumped=114f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
 rv1 v_near1 vddq 60
 {end_v}
 rv3 v_near3 vddq 60
@@ -20,7 +20,7 @@ xv2 v_far2 pulse vddq bench_driver
 xv3 v_far3 low vddq bench_driver
 
 * neighbour 1 pulsed
-xa a_near1 a_near2 a_near3 a_far1 a_far2 a_far3 chan3 lumped=121f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
+xa a_near1 a_near2 a_near3 a_far1 a_far2 a_far3 chan3 lumped=114f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
 ra1 a_near1 vddq 60
 {end_a}
 ra3 a_near3 vddq 60
@@ -29,7 +29,7 @@ xa2 a_far2 low vddq bench_driver
 xa3 a_far3 low vddq bench_driver
 
 * neighbour 3 pulsed
-xb b_near1 b_near2 b_near3 b_far1 b_far2 b_far3 chan3 lumped=121f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
+xb b_near1 b_near2 b_near3 b_far1 b_far2 b_far3 chan3 lumped=114f ; pad metal, 200 fF less dq_pad's diodes, rx_clamp and the slicers
 rb1 b_near1 vddq 60
 {end_b}
 rb3 b_near3 vddq 60

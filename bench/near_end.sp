@@ -16,8 +16,8 @@ vmeter_dqs bias pad_dqs 0
 xesd_up_read vddq_io pad_read 0 diodevdd_2kv
 xesd_down_read vddq_io pad_read 0 diodevss_2kv
 xclamp_read pad_read din vdd_core 0 rx_clamp
-xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core 0 slicer
-xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core 0 slicer
+xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core vddq_io 0 slicer
+xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core vddq_io 0 slicer
 
 * DQ in the write lane, which holds no receiver
 xesd_up_write vddq_io pad_write 0 diodevdd_2kv

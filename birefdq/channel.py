@@ -219,7 +219,7 @@ READ_END_BIASES = (0.4, 0.7, 0.95)
 
 # The channel's near-end capacitance where the IP's pad cell, clamp and receiver sit in the deck:
 # bench/channel.spice gives 200 fF less their own, and the lane decks pass the same values.
-LUMPED_F = {"dq": 121e-15, "dq_write": 148e-15, "dqs": 131e-15}
+LUMPED_F = {"dq": 114e-15, "dq_write": 148e-15, "dqs": 131e-15}
 WHOLE_F = 200e-15
 NEAR_END_BIAS = 0.84
 

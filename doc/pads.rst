@@ -3,7 +3,7 @@ Pads and ESD
 
 Every pad of the lane carries the kit's primary ESD pair, ``diodevdd_2kv`` from the pad to VDDQ and ``diodevss_2kv`` from VSS to the pad. They sit in ``dq_pad`` beside the six driver slices and in ``dqs_odt`` beside the four termination slices, so every deck that places a pad gets them. The pair adds about 52 fF to a pad at its mid level. Each diode cell also holds the kit's well diode between VDDQ and VSS, which is where most of the diodes' leakage goes at 105 C.
 
-The thin-oxide gates of both slicers and of ``dqs_rx`` sit behind a secondary clamp, ``rx_clamp``. It is the kit's own secondary protection with a shorter resistor: 164 ohm of rppd (w 2 um, l 1 um) from the pad side to the gates, and a ``dantenna`` to VSS and a ``dpantenna`` to the receiver's own VDD at the gate side, sized as in the kit's I/O cell. The kit's cell uses about 550 ohm, which behind two slicers would be a 13 ps time constant. We keep the resistor short because the slicers' 23 fF already make it 4 ps.
+The thin-oxide gates of both slicers and of ``dqs_rx`` sit behind a secondary clamp, ``rx_clamp``. It is the kit's own secondary protection with a shorter resistor: 164 ohm of rppd (w 2 um, l 1 um) from the pad side to the gates, and a ``dantenna`` to VSS and a ``dpantenna`` to the receiver's own VDD at the gate side, sized as in the kit's I/O cell. The kit's cell uses about 550 ohm, which behind two slicers would be a 13 ps time constant. We keep the resistor short because the slicers' 30 fF already make it 5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +44,8 @@ The specification gives 200 fF of pad and ESD at each end of the channel. At the
    * - DQ in the read lane
      - 52 fF
      - 4 fF
-     - 23 fF (two slicers)
-     - 121 fF
+     - 30 fF (two slicers)
+     - 114 fF
    * - DQ in the write lane
      - 52 fF
      -
@@ -64,7 +64,7 @@ The driver's slices are not part of the 200 fF. With them the DQ pad presents ab
 Edge and eye
 ------------
 
-A read edge at the pad (100 ps source edge, 60 ps from 20 to 80 %) reaches the slicers' gates 4.0 ps later and 0.8 ps slower (``channel.clamp_edge`` at typical, schematic). The strobe path from the pads grows by the same amount, 665 ps at setting 0 against 661 ps before (``dqs_delay`` at typical, schematic).
+A read edge at the pad (100 ps source edge, 60 ps from 20 to 80 %) reaches the slicers' gates 5.1 ps later and 0.6 ps slower with the slicer's 12u x 0.4u input pair (``channel.clamp_edge`` at typical, schematic), against 4.0 ps with the earlier 0.13 um pair. The strobe path from the pads grows by the same amount, 665 ps at setting 0 against 661 ps before (``dqs_delay`` at typical, schematic).
 
 The slicers' kickback now reaches ``din`` through 164 ohm in place of 2 ohm. In the typical lane run ``din`` moved by 13 to 17 mV from the pad within 150 ps after each clock edge while the pad itself was flat, and by up to 22 mV at fast. The read eye at ``din`` was therefore 2.5 mV and 0.005 UI smaller than at the pad, and its centre 6 ps later (410.2 mV and 0.935 UI at the pad, 407.7 mV and 0.930 UI at ``din``). The reference side of each slicer sits on its decoupling capacitor and does not move, so the slicer benches, which drive ``din`` directly, do not see this kick. A shorter resistor would halve it (about 80 ohm at the minimum rppd length of 0.5 um and a width of 2 um), at the cost of CDM margin.
 

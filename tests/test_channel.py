@@ -247,7 +247,7 @@ def test_a_table_termination_leaves_the_pad_metal_in_the_channel(tmp_path):
     channel.read_pulses(tmp_path / "ideal", 60.0, vddq=1.2, stop=11e-9, channel=case)
     table = (tmp_path / "table" / "deck.sp").read_text()
     ideal = (tmp_path / "ideal" / "deck.sp").read_text()
-    assert table.count("chan3 lumped=1.2100e-13") == 3 and table.count("chan1 lumped=1.3100e-13") == 2
+    assert table.count("chan3 lumped=1.1400e-13") == 3 and table.count("chan1 lumped=1.3100e-13") == 2
     assert ideal.count("chan3 lumped=2.0000e-13") == 3 and ideal.count("chan1 lumped=2.0000e-13") == 2
 
 
@@ -262,7 +262,7 @@ def test_near_end_totals_200_ff_with_the_pad_devices(tmp_path):
 
 
 def test_the_clamp_delays_a_read_edge_by_its_rc(tmp_path):
-    # 164 ohm into the slicers' 23 fF is 3.8 ps
+    # 164 ohm into the slicers' 30 fF is 4.9 ps
     edge = channel.clamp_edge(tmp_path, vdd=1.2, vddq=1.2)
     for name in ("delay_rise", "delay_fall"):
         assert 2.5e-12 < edge[name] < 6e-12
