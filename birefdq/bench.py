@@ -344,23 +344,22 @@ def supply_noise_bench(rms=package.NOISE_RMS_V, prefix="supply_noise"):
         for name, value in package.ripple(spice.run_folder(f"{prefix}_{copy}")).items():
             say(f"{copy}_{name}_mv", 1e3 * value)
 
-    # each slicer's reference against the VDDQ ripple, on an even grid over the compared bits
+    # each slicer's reference against the VDDQ ripple, both as the slicer's decisions start
     found = package.probes(spice.run_folder(f"{prefix}_read"), "read")
-    heights = package.referred_heights(waves, found, inputs, codes, read["eye"]["centre_phase_s"])
-    keep = np.concatenate(([True], np.diff(found["time"]) > 0))
-    grid = np.arange(*read["window"], 10e-12)
-    even = {name: np.interp(grid, found["time"][keep], found[name][keep]) for name in found if name != "time"}
+    heights, clocks = package.referred_heights(waves, found, inputs, codes, read["eye"]["centre_phase_s"])
     vddq = spice.corner().vddq
     for slicer in "rf":
         say(f"referred_sample_eye_{slicer}_mv", 1e3 * heights[slicer]["height_v"])
-        reference = even[f"ref_{slicer}"]
+        reference = package.before_edges(found["time"], found[f"ref_{slicer}"], clocks[slicer])
         say(f"reference_{slicer}_ripple_mv", 1e3 * np.std(reference))
         fraction = float(inputs["ladder"]["tap_v"][codes[f"tap_{slicer}"]]) / vddq
-        say(f"reference_{slicer}_follow", package.follow(reference, even["ripple_vddq"], fraction))
+        ripple = package.before_edges(found["time"], found["ripple_vddq"], clocks[slicer])
+        say(f"reference_{slicer}_follow", package.follow(reference, ripple, fraction))
     say("referred_sample_eye_height_mv", 1e3 * min(height["height_v"] for height in heights.values()))
     note(package.description(rms))
-    note("referred_sample_eye takes din against each slicer's own reference node as it moves; reference_follow "
-         "is the share of the VDDQ ripple, scaled to the tap's fraction of VDDQ, that the reference follows")
+    note("referred_sample_eye takes din against each slicer's own reference node as it stood 20 ps before the "
+         "slicer's clock crossing; reference_ripple and reference_follow (the share of the VDDQ ripple, scaled to the "
+         "tap's fraction of VDDQ, that the reference follows) are read at the same points")
 
 
 # short benches

@@ -24,6 +24,7 @@ NOISE_SEED = 20261222
 # VDDQ takes the next seed, so the two rails carry independent noise
 VDDQ_SEED_OFFSET = 1
 RIPPLE_FROM_S = 4e-9
+REFERENCE_LEAD_S = 20e-12
 
 # the IP's supply sources in each lane deck; the bench DRAM's own supplies stay quiet
 RAILS = {"read": {"vdd": ("vvdd_rd", "vvdd_dqs"), "vddq": ("vvddq_rd", "vvddq_dqs")},
@@ -112,13 +113,36 @@ def probes(folder, copy):
     return spice.read_wrdata(Path(folder) / "supply.dat", PROBES[copy])
 
 
+def before_edges(t, values, edges, lead=REFERENCE_LEAD_S):
+    """values at lead before each clock crossing, on the record's rising time points."""
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return np.interp(np.asarray(edges, dtype=float) - lead, t[keep], values[keep])
+
+
+def held_before_edges(t, values, edges, lead=REFERENCE_LEAD_S):
+    """values as the slicer meets them: at every time, the value lead before the last clock crossing.
+
+    A slicer's own decision kicks its reference by 20 to 30 mV for a few
+    hundred ps after its clock edge, and its offset already holds that kick,
+    so the reference is read where the decision starts from.
+    """
+    t, values, edges = (np.asarray(item, dtype=float) for item in (t, values, edges))
+    if edges.size == 0 or np.any(np.diff(edges) <= 0):
+        raise PackageError("a slicer's clock crossings are missing or out of order")
+    held = before_edges(t, values, edges, lead)
+    index = np.searchsorted(edges, t, side="right") - 1
+    return np.where(index >= 0, held[np.clip(index, 0, None)], values)
+
+
 def referred_heights(waves, found, blocks, codes, centre_phase_s):
     """Each slicer's eye at its own sampling instants, with din taken against its own reference as it moves.
 
-    The lane's sample eye is raw din, as if each threshold held at its DC tap. Here din is moved
-    by the reference's departure from that tap at every instant, so ripple that
-    the reference does not follow closes the eye. The sampling instants and
-    bits are those of the lane's figures.
+    The lane's sample eye is raw din, as if each threshold held at its DC tap.
+    Here din is moved by the reference's departure from that tap as the
+    slicer's decision starts, so ripple that the reference does not follow
+    closes the eye. The sampling instants and bits are those of the lane's
+    figures. Returns the heights and each slicer's clock crossings.
     """
     t = waves["time"]
     if not np.array_equal(found["time"], t):
@@ -132,10 +156,10 @@ def referred_heights(waves, found, blocks, codes, centre_phase_s):
     heights = {}
     for slicer in "rf":
         tap = float(blocks["ladder"]["tap_v"][codes[f"tap_{slicer}"]])
-        din = waves["din"] - (found[f"ref_{slicer}"] - tap)
+        din = waves["din"] - (held_before_edges(t, found[f"ref_{slicer}"], clocks[slicer]) - tap)
         heights[slicer] = lane.slicer_heights(t, din, {slicer: clocks[slicer] + delays[slicer]}, bit0, centre_phase_s,
                                               sent, lane.SETTLE_BITS)[slicer]
-    return heights
+    return heights, clocks
 
 
 def follow(reference, vddq_ripple, fraction):

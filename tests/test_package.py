@@ -161,9 +161,35 @@ def ideal_read(move_r, move_f):
 @pytest.mark.parametrize("move_r, move_f", [(0.02, 0.0), (0.0, 0.05)])
 def test_a_reference_that_rises_with_the_ones_closes_its_own_slicer_eye(move_r, move_f):
     waves, found, blocks, codes = ideal_read(move_r, move_f)
-    heights = package.referred_heights(waves, found, blocks, codes, 0.5 * 1 / 1.2e9)
+    heights, _ = package.referred_heights(waves, found, blocks, codes, 0.5 * 1 / 1.2e9)
     assert heights["r"]["height_v"] == pytest.approx(0.4 - move_r, abs=1e-6)
     assert heights["f"]["height_v"] == pytest.approx(0.4 - move_f, abs=1e-6)
+
+
+def test_a_kick_after_each_clock_edge_leaves_the_referred_eye_open():
+    waves, found, blocks, codes = ideal_read(0.0, 0.0)
+    t = waves["time"]
+    for slicer, clock in (("r", "clk_r"), ("f", "clk_f")):
+        rising = np.flatnonzero(np.diff(waves[clock]) > 0) + 1
+        edges = t[rising]
+        since = t - edges[np.clip(np.searchsorted(edges, t, side="right") - 1, 0, None)]
+        kick = np.where((since >= 0) & (since < 300e-12) & (t >= edges[0]), -0.03, 0.0)
+        found[f"ref_{slicer}"] = found[f"ref_{slicer}"] + kick * waves["din"]
+    heights, _ = package.referred_heights(waves, found, blocks, codes, 0.5 / 1.2e9)
+    assert heights["r"]["height_v"] == pytest.approx(0.4, abs=1e-6)
+    assert heights["f"]["height_v"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_held_values_are_read_before_the_last_edge():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    values = t * 1e9
+    held = package.held_before_edges(t, values, np.array([2e-9, 5e-9]), lead=20e-12)
+    assert held[t < 2e-9] == pytest.approx(values[t < 2e-9])
+    assert held[(t >= 2e-9) & (t < 5e-9)] == pytest.approx(1.98)
+    assert held[t >= 5e-9] == pytest.approx(4.98)
+    for edges in (np.array([]), np.array([5e-9, 2e-9])):
+        with pytest.raises(package.PackageError):
+            package.held_before_edges(t, values, edges)
 
 
 def test_probes_on_other_time_points_or_missing_fail(tmp_path):
