@@ -1,7 +1,7 @@
 Supply noise, strobe jitter and the reference
 =============================================
 
-The read strobe reaches the slicers through a long CMOS path on VDD (dqs_rx, the delay line and clkbuf, 0.5 to 0.9 ns at the shortest setting), so noise on VDD moves the slicer clocks. The model bench measures that jitter in one transient of the strobe path with seeded noise on VDD and VDDQ, and the statistical eye takes it as Gaussian. A second run, outside CI, puts board noise through a package model onto the transistor lane. It shows how far each slicer's reference follows VDDQ ripple, which the POD levels at the pad follow in full. Every figure on this page is a schematic run of the circuits of this branch, and the eyes are model estimates built on those runs.
+The read strobe reaches the slicers through a long CMOS path on VDD (dqs_rx, the delay line and clkbuf, 0.5 to 0.9 ns at the shortest setting), so noise on VDD moves the slicer clocks. The model bench measures that jitter in one transient of the strobe path with seeded noise on VDD and VDDQ, and the statistical eye takes it as Gaussian. A second run, outside CI, puts board noise through a package model onto the transistor lane. It shows how far each slicer's reference follows VDDQ ripple, which the POD levels at the pad follow in full. Every figure on this page comes from schematic runs, and the statistical eyes are model estimates built on them. Each table names the commit whose circuits it ran.
 
 Strobe jitter run
 -----------------
@@ -48,7 +48,7 @@ For example, at typical the rise slicer samples 28 ps after the eye centre and t
 Results of make jitter
 ----------------------
 
-``make jitter`` runs ``signoff sim bench/noise.toml jitter --corner CORNER`` at typical, slow and fast, one ngspice process at a time (``BIREFDQ_WORKERS=1``). Each run builds the model and trains cold exactly as the model bench does, prints the model bench's statistical figures from its 30-edge jitter run, and then prints them again (names with ``long_``) from a 120-edge run at the same setting. ``long_high_`` figures read the eye once more at the upper end of the long run's interval. The figures below come from one ``make jitter`` on this branch (the code of commit 3031354, the circuits of 59f57c1).
+``make jitter`` runs ``signoff sim bench/noise.toml jitter --corner CORNER`` at typical, slow and fast, one ngspice process at a time (``BIREFDQ_WORKERS=1``). Each run builds the model and trains cold exactly as the model bench does, prints the model bench's statistical figures from its 30-edge jitter run, and then prints them again (names with ``long_``) from a 120-edge run at the same setting. ``long_high_`` figures read the eye once more at the upper end of the long run's interval. The figures below come from one ``make jitter`` on the code of commit 3031354 and the circuits of 59f57c1, before the strobe's duty-cycle repair and the new slicer.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The package resonance raises the 10 mV rms at the board to 14 to 17 mV rms at th
 Results before the split reference capacitor
 --------------------------------------------
 
-The runs below are of this branch, where each slicer's reference capacitor still returns to VSS alone (the code of commit 22bad30, the circuits of 59f57c1). The quiet lane column is the ``lane`` bench in the CI run of cfa0be7, whose circuits are the same. The split capacitor will be run with the same commands after the merge.
+The runs below are of the code of commit 22bad30 and the circuits of 59f57c1, where each slicer's reference capacitor still returned to VSS alone and the reference was read at the sampling instant. The quiet lane column is the ``lane`` bench in the CI run of cfa0be7, whose circuits are the same.
 
 .. list-table::
    :header-rows: 1
@@ -218,10 +218,74 @@ The runs below are of this branch, where each slicer's reference capacitor still
      - 0.09 / 0.03
      - 0.09 / 0.02
 
-No run had a bit error, over 129 bits each way, which proves no low error rate. At typical the board noise took 25 mV from the read eye and 26 to 27 mV from the worse slicer's eye at its sampling instants, against the DC tap or against the moving reference alike. The POD levels at the pad follow VDDQ, while the references followed only 2 to 9 % of the scaled VDDQ ripple with the board noise on (-5 to 11 % without it, where the ripple is the lane's own). Much of the closure is likely VDDQ ripple on din that the threshold does not share, though the VDD noise also moves the sampling instants. The same runs after the merge will tell the two apart.
+No run had a bit error, over 129 bits each way, which proves no low error rate. At typical the board noise took 25 mV from the read eye and 26 to 27 mV from the worse slicer's eye at its sampling instants, against the DC tap or against the moving reference alike. The POD levels at the pad follow VDDQ, while the references followed only 2 to 9 % of the scaled VDDQ ripple with the board noise on (-5 to 11 % without it, where the ripple is the lane's own). Much of the closure is likely VDDQ ripple on din that the threshold does not share, though the VDD noise also moves the sampling instants.
 
 Each reference carries about 9 mV rms without any board noise. That part comes from the slicer's own kickback and the lane's currents, not from VDDQ, and it costs the referred eye 8 to 10 mV against the DC tap in every run.
 
 The package alone already puts 10 mV rms (46 mV peak to peak) on the die's VDDQ from the read copy's own termination current, and the read eye came out 17 mV taller than in the quiet lane, likely because that ripple follows the data. The lane carries one DQ and the strobe of the byte, so the other seven DQ's share of that current is missing from the package. Their switching is stood in for by the board noise only, which is not correlated with the data.
 
-At vdd_low_vddq_high the rise slicer's clock crossing came out 36.3 ps from the model's prediction, over the 30 ps of the project's sampling-agreement row. That row judges the quiet lane at the locked corners, which this run is not. The same corner with the package and no board noise gave 39.6 ps, so the noise is not the cause. No lane with ideal supplies has been run at this corner, and the cause is not known yet. That run had no bit error either, with a read eye of 444.8 mV and 0.941 UI and the worse slicer at 455.5 mV against the DC tap and 446.8 mV against the moving reference, so the board noise took 24 to 27 mV there, as at typical.
+On these circuits, at vdd_low_vddq_high the rise slicer's clock crossing came out 36.3 ps from the model's prediction, over the 30 ps of the project's sampling-agreement row. That row judges the quiet lane at the locked corners, which this run is not. The same corner with the package and no board noise gave 39.6 ps, so the noise is not the cause. No lane with ideal supplies has been run at this corner, and the cause is not known yet. That run had no bit error either, with a read eye of 444.8 mV and 0.941 UI and the worse slicer at 455.5 mV against the DC tap and 446.8 mV against the moving reference, so the board noise took 24 to 27 mV there, as at typical.
+
+Results with the split reference capacitor
+------------------------------------------
+
+The slicer now returns 70 % of its reference capacitor to VDDQ and 30 % to VSS, with a 12u x 0.4u input pair, and the pads carry the kit's ESD diodes and the clamp ahead of the slicers. The runs below are ``make supply-noise`` and ``make supply-noise SUPPLY_BENCH=supply_quiet`` at typical on the circuits of commit adc7af7. That reading of the reference at the sampling instant turned out to hold the slicer's own kick: the reference falls by about 22 mV within 60 ps of its clock edge and by 30 mV at 400 ps, and is back within 1 mV before the next edge. The kick belongs to the decision and its offset, not to the supply, so the reference is now read 20 ps before each clock crossing (``package.held_before_edges``), and the follow share and ripple are taken at the same points. The referred figures below were computed with that reading from the waveforms these runs recorded, and the other figures are as the runs printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - typical, package without noise
+     - typical, noise
+     - vdd_low_vddq_high, noise
+     - vdd_high_vddq_low, noise
+   * - Bit errors, write plus read
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bits compared, less-counted direction
+     - 129
+     - 129
+     - 129
+     - 129
+   * - Read eye at the slicer input (mV / UI)
+     - 407.9 / 0.939
+     - 381.5 / 0.922
+     - 385.8 / 0.917
+     - 328.5 / 0.919
+   * - Each slicer's raw eye at its sampling instants, r / f (mV)
+     - 392.4 / 365.7
+     - 384.3 / 342.2
+     - 430.7 / 383.6
+     - 369.5 / 335.0
+   * - The same against the reference as each decision starts, r / f (mV)
+     - 382.1 / 355.8
+     - 376.3 / 343.0
+     - 422.6 / 383.7
+     - 362.0 / 336.0
+   * - Die ripple, VDD / VDDQ, read copy (mV rms)
+     - 0.8 / 10.3
+     - 14.5 / 16.9
+     - 14.5 / 17.2
+     - 14.5 / 16.6
+   * - Reference ripple before the clock edges, r / f (mV rms)
+     - 3.3 / 3.5
+     - 6.2 / 5.9
+     - 6.4 / 5.9
+     - 6.1 / 5.7
+   * - Share of the VDDQ ripple that the reference follows, r / f
+     - 0.43 / 0.42
+     - 0.41 / 0.41
+     - 0.42 / 0.39
+     - 0.41 / 0.40
+   * - Sampling instants against the model, worse slicer (ps)
+     - 22.4
+     - 19.8
+     - 22.1
+     - 19.6
+
+No run had a bit error, over 129 bits each way. Against its moving reference each slicer's eye is now within 10 mV of its raw eye, and with the board noise on it is as large or within 8 mV. The references follow about 0.4 of the VDDQ ripple scaled to their taps, where the capacitor to VSS alone followed 0.02 to 0.09. That is less than the 70 % split would give, and the reason is not known yet; the item stays on the pending list. At vdd_low_vddq_high the rise slicer now samples 22.1 ps from the model's prediction, under the 30 ps of the sampling-agreement row, against 36.3 ps on the earlier circuits.
+
+The package without noise shows what the model does not hold. The lane's own termination current puts 10 mV rms on the die's VDDQ through 1 nH, and the worse slicer's eye at its instants is 366 mV there, against 393 mV and more with ideal supplies. The model agreement of these runs (11.6 % without noise, 17 to 20 % with it) compares a packaged lane with a model built on ideal supplies, and is no row.
