@@ -288,4 +288,4 @@ The slicer now returns 70 % of its reference capacitor to VDDQ and 30 % to VSS, 
 
 No run had a bit error, over 129 bits each way. Against its moving reference each slicer's eye is now within 10 mV of its raw eye, and with the board noise on it is as large or within 8 mV. The references follow about 0.4 of the VDDQ ripple scaled to their taps, where the capacitor to VSS alone followed 0.02 to 0.09. That is less than the 70 % split would give, and the reason is not known yet; the item stays on the pending list. At vdd_low_vddq_high the rise slicer now samples 22.1 ps from the model's prediction, under the 30 ps of the sampling-agreement row, against 36.3 ps on the earlier circuits.
 
-The package without noise shows what the model does not hold. The lane's own termination current puts 10 mV rms on the die's VDDQ through 1 nH, and the worse slicer's eye at its instants is 366 mV there, against 393 mV and more with ideal supplies. The model agreement of these runs (11.6 % without noise, 17 to 20 % with it) compares a packaged lane with a model built on ideal supplies, and is no row.
+The package without noise shows what the model does not hold. The lane's own termination current puts 10 mV rms on the die's VDDQ through 1 nH, and the worse slicer's eye at its instants is 366 mV there, against about 390 mV in the typical lanes with ideal supplies during this work. The model agreement of these runs (11.6 % without noise, 17 to 20 % with it) compares a packaged lane with a model built on ideal supplies, and is no row.
