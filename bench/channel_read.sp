@@ -1,4 +1,5 @@
 * read pulses: bench DRAM drives at the far end, the controller's read end terminates at the near end
+{preamble}
 .include {channel}
 
 .subckt bench_driver pad control supply
@@ -7,6 +8,7 @@ bdrive 0 pad i = v(control) * (v(supply) - v(pad)) / {r_up} - (1 - v(control)) *
 .ends
 
 vsupply vddq 0 {vddq}
+vcore vdd_core 0 {vdd}
 vlow low 0 0
 vpulse pulse 0 pwl(0 0 {rise_start} 0 {rise_end} 1 {fall_start} 1 {fall_end} 0)
 vstrobe_t strobe_t 0 pwl({strobe_t})
@@ -52,6 +54,6 @@ xc1 c_far strobe_c vddq bench_driver
 
 .control
 tran {step_time} {stop} 0 {max_step}
-wrdata {output} v(pulse) v(v_near2) v(a_near2) v(b_near2) v(t_near) v(c_near)
+wrdata {output} v(pulse) v({observe_v}) v({observe_a}) v({observe_b}) v(t_near) v(c_near)
 .endc
 .end

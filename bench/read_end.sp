@@ -15,9 +15,11 @@ vmeter_dqs bias pad_dqs 0
 * DQ: driver off, termination on, wire and both slicers as in the read lane
 xpad 0 0 vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 + pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 pad_dq vdd_core vddq_io 0 dq_pad
-rwire_din pad_dq wire_din 2 ; est. wire, as in the read lane
+vmeter_receiver pad_dq pad_wire 0
+rwire_din pad_wire wire_din 2 ; est. wire, as in the read lane
 cwire_din wire_din 0 20f ; est. wire, as in the read lane
-xclamp_din wire_din din vdd_core 0 rx_clamp
+xclamp_din wire_din clamp_din vdd_core 0 rx_clamp
+vmeter_din clamp_din din 0
 vref ref 0 {vref}
 xslicer_r din {taps} {selects} 0 q_r qb_r vdd_core vddq_io 0 slicer
 xslicer_f din {taps} {selects} 0 q_f qb_f vdd_core vddq_io 0 slicer

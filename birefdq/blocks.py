@@ -104,6 +104,6 @@ def read_channel(pu_code, pd_code):
     return {"t": pulses["time"] - shift, "victim": pulses["pulse"] + pulses["base"], "base_v": pulses["base"],
             "neighbours": [pulses["fext1"], pulses["fext3"]], "strobe_arrival_s": pulses["strobe_delay"],
             "strobe_fall_arrival_s": pulses["strobe_fall_delay"],
-            "read_end": {name: end[name] for name in ("v", "dq_a", "dqs_a", "dq_f", "dqs_f")}}
+            "read_end": {name: end[name] for name in ("v", "dq_a", "dqs_a", "dq_f", "dqs_f", "receiver_f", "din_f")}}
 
 

@@ -216,6 +216,7 @@ READ_END_STEP = 20e-3
 READ_MAX_STEP = 5e-12
 READ_END_FREQUENCY = 600e6
 READ_END_BIASES = (0.4, 0.7, 0.95)
+READ_END_METERS = ("dq", "dqs", "receiver", "din")
 
 # The channel's near-end capacitance where the IP's pad cell, clamp and receiver sit in the deck:
 # bench/channel.spice gives 200 fF less their own, and the lane decks pass the same values.
@@ -227,11 +228,13 @@ NEAR_END_BIAS = 0.84
 def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
     """I-V and capacitance of the IP's DQ and DQS pads in read mode, at the corner and the given codes.
 
-    The DQ pad has its driver off and four pull-up slices on, with the wire and both slicers (clocks
-    held low) behind it; the DQS pad has dqs_odt on and dqs_rx as load. "v" is the pad voltage (V)
-    from 0.2 V below ground to 0.3 V above VDDQ, "dq_a" and "dqs_a" the current each pad draws from
+    The DQ pad has its driver off and four pull-up slices on, with the wire, rx_clamp and both slicers
+    (clocks held low) behind it; the DQS pad has dqs_odt on and dqs_rx as load. "v" is the pad voltage
+    (V) from 0.2 V below ground to 0.3 V above VDDQ, "dq_a" and "dqs_a" the current each pad draws from
     the line (A, negative while the pull-ups source current), and "dq_f" and "dqs_f" the mean of
-    the capacitance at 600 MHz over three bias points (F).
+    the capacitance at 600 MHz over three bias points (F). Over the same points "receiver_f" is the
+    part of "dq_f" behind the pad's own devices (wire, clamp and slicers) and "din_f" the slicers'
+    input alone, at din (F).
     """
     point = corner()
     vdd = point.vdd if vdd is None else vdd
@@ -241,27 +244,29 @@ def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
     for index, fraction in enumerate(READ_END_BIASES):
         lines += [f"alter vpad dc = {fraction * vddq:.4f}",
                   f"ac lin 1 {READ_END_FREQUENCY:.4e} {READ_END_FREQUENCY:.4e}"]
-        for pad in ("dq", "dqs"):
-            lines.append(f"let c_{pad}{index} = imag(i(vmeter_{pad})) / (2 * pi * {READ_END_FREQUENCY:.4e})")
-            lines.append(f"print c_{pad}{index}")
+        for meter in READ_END_METERS:
+            lines.append(f"let c_{meter}{index} = imag(i(vmeter_{meter})) / (2 * pi * {READ_END_FREQUENCY:.4e})")
+            lines.append(f"print c_{meter}{index}")
     codes = stimulus.bus("pu_code", pu_code, 5, vdd) + stimulus.bus("pd_code", pd_code, 5, vdd)
     folder = Path(folder)
     deck = _deck("read_end.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
                  code_sources="\n".join(codes), low=low, high=high, step=READ_END_STEP, vref=0.7 * vddq,
                  taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
                  ac_points="\n".join(lines))
-    names = [f"c_{pad}{index}" for index in range(len(READ_END_BIASES)) for pad in ("dq", "dqs")]
+    names = [f"c_{meter}{index}" for index in range(len(READ_END_BIASES)) for meter in READ_END_METERS]
     values = run(deck, folder, expect=["read_end_done"] + names)
     data = read_wrdata(folder / "iv.txt", ["dq", "dqs"])
     volts = np.round(data["time"], 6)
     if volts.size < 10 or abs(volts[0] - low) > 1e-6 or abs(volts[-1] - high) > 1e-6 or np.any(np.diff(volts) <= 0):
         raise SimulationError(f"{folder}: the sweep does not run from {low} to {high} V")
     result = {"v": volts, "dq_a": data["dq"], "dqs_a": data["dqs"], "cpu": values.cpu_s}
-    for pad in ("dq", "dqs"):
-        farads = np.array([values[f"c_{pad}{index}"] for index in range(len(READ_END_BIASES))])
+    for meter in READ_END_METERS:
+        farads = np.array([values[f"c_{meter}{index}"] for index in range(len(READ_END_BIASES))])
         if np.any(farads <= 0) or np.any(farads > 5e-12):
-            raise SimulationError(f"{folder}: {pad} pad capacitance {farads} is not plausible")
-        result[f"{pad}_f"] = float(farads.mean())
+            raise SimulationError(f"{folder}: {meter} capacitance {farads} is not plausible")
+        result[f"{meter}_f"] = float(farads.mean())
+    if not result["din_f"] < result["receiver_f"] < result["dq_f"]:
+        raise SimulationError(f"{folder}: the slicers, the receiver and the DQ pad do not nest")
     return result
 
 
@@ -315,17 +320,43 @@ def clamp_edge(folder, vdd=None, vddq=None):
     return result
 
 
+# est. wire from the DQ pad to its clamp, as in the read lane and the read end
+WIRE_OHM = 2.0
+WIRE_F = 20e-15
+
+
 def _termination(name, node, supply, termination, pad):
-    """Lines that terminate a near-end node: an ideal resistor (ohm) or a pad's table from read_end."""
-    if isinstance(termination, dict):
-        volts, amps = termination["v"], termination[f"{pad}_a"]
-        points = ", ".join(f"{v:.4f}, {a:.6e}" for v, a in zip(volts, amps))
-        return (f"b{name} {node} 0 i = pwl(v({node}), {points})\n"
-                f"c{name} {node} 0 {termination[f'{pad}_f']:.4e}")
-    ohms = float(termination)
-    if not np.isfinite(ohms) or ohms <= 0:
-        raise ValueError(f"termination of {termination} ohm")
-    return f"r{name} {node} {supply} {ohms:g}"
+    """Lines that end a near-end node, and the node that the model reads there.
+
+    An ideal resistor (ohm) is read at the pad. A table from read_end puts its I-V on the pad. A
+    strobe pad keeps its whole capacitance there and is read at the pad, because the strobe path is
+    measured from its pads. A DQ pad keeps the capacitance of its own devices, carries the wire,
+    rx_clamp and the slicers' measured input behind them, and is read at din.
+    """
+    if not isinstance(termination, dict):
+        ohms = float(termination)
+        if not np.isfinite(ohms) or ohms <= 0:
+            raise ValueError(f"termination of {termination} ohm")
+        return f"r{name} {node} {supply} {ohms:g}", node
+
+    volts, amps = termination["v"], termination[f"{pad}_a"]
+    points = ", ".join(f"{v:.4f}, {a:.6e}" for v, a in zip(volts, amps))
+    lines = [f"b{name} {node} 0 i = pwl(v({node}), {points})"]
+    if pad == "dqs":
+        lines.append(f"c{name} {node} 0 {termination['dqs_f']:.4e}")
+        return "\n".join(lines), node
+
+    own = termination["dq_f"] - termination["receiver_f"]
+    slicers = termination["din_f"]
+    if not (np.isfinite(own) and np.isfinite(slicers) and own > 0 and slicers > 0):
+        raise ValueError(f"pad devices of {own:.3e} F and slicers of {slicers:.3e} F")
+    wire, din = f"{node}_wire", f"{node}_din"
+    lines += [f"c{name} {node} 0 {own:.4e}",
+              f"r{name}_wire {node} {wire} {WIRE_OHM:g}",
+              f"c{name}_wire {wire} 0 {WIRE_F:.4e}",
+              f"x{name}_clamp {wire} {din} vdd_core 0 rx_clamp",
+              f"c{name}_slicers {din} 0 {slicers:.4e}"]
+    return "\n".join(lines), din
 
 
 def near_lumped(termination, pad):
@@ -370,34 +401,39 @@ def strobe_arrivals(time, pad_t, pad_c, launches, skip=3):
 
 
 def read_pulses(folder, termination, r_drive=40.0, vddq=None, stop=20e-9, channel=CHANNEL, neighbour_ohm=60.0,
-                max_step=READ_MAX_STEP):
+                max_step=READ_MAX_STEP, vdd=None):
     """Read-direction waveforms of chan3 and chan1 for the link model.
 
     The bench DRAM drives at the far end (r_drive ohm, 0 V low, VDDQ high, 100 ps edges). The victim's
     near-end pad is terminated by termination, an ideal resistor to VDDQ (ohm) or the IP's read end
     measured by read_end, and each neighbour's by neighbour_ohm to VDDQ, as in the read lane. Under a
     read_end table the channel keeps only the pad metal at the victim's and the strobes' near ends
-    (near_lumped). Times are seconds on a uniform 1 ps grid from the start of the run ("time"), and
-    "launch" is the source's 50 % rising edge. The pulse has a tail of about 4.5 ns time constant from the lowest
-    skin-loss branch, so runs last 20 ns.
+    (near_lumped), and the victim is read at din, the slicers' input behind the wire and rx_clamp;
+    under a resistor it is read at the pad. Times are seconds on a uniform 1 ps grid from the start of
+    the run ("time"), and "launch" is the source's 50 % rising edge. The pulse has a tail of about
+    4.5 ns time constant from the lowest skin-loss branch, so runs last 20 ns.
 
-    - "pulse": victim near-end voltage for a 1 UI pulse on the victim, less "base" (V)
-    - "fext1", "fext3": victim near-end voltage with neighbour 1 or 3 pulsed instead, less "base"
-    - "base": victim near-end voltage with every line low (V)
+    - "pulse": victim voltage at the near end for a 1 UI pulse on the victim, less "base" (V)
+    - "fext1", "fext3": the same with neighbour 1 or 3 pulsed instead, less "base"
+    - "base": victim voltage at the near end with every line low (V)
     - "strobe_delay", "strobe_fall_delay": flight of the rising and of the falling DQS edge, from
       the DRAM's 50 % point to the crossing of the two strobe pads, on a strobe toggling every UI
       from "launch" on, each pad on its own chan1 and terminated like the victim (s)
     - "cpu": CPU seconds of the run
     """
-    vddq = corner().vddq if vddq is None else vddq
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
     names = ["victim", "neighbour1", "neighbour3", "strobe_t", "strobe_c"]
     strobe_stop = stop - 2e-9
-    fields = {
-        "end_v": _termination("end_v", "v_near2", "vddq", termination, "dq"),
-        "end_a": _termination("end_a", "a_near2", "vddq", termination, "dq"),
-        "end_b": _termination("end_b", "b_near2", "vddq", termination, "dq"),
-        "end_t": _termination("end_t", "t_near", "vddq", termination, "dqs"),
-        "end_c": _termination("end_c", "c_near", "vddq", termination, "dqs"),
+    fields = {}
+    for line, node, pad in (("v", "v_near2", "dq"), ("a", "a_near2", "dq"), ("b", "b_near2", "dq"),
+                            ("t", "t_near", "dqs"), ("c", "c_near", "dqs")):
+        fields[f"end_{line}"], fields[f"observe_{line}"] = _termination(f"end_{line}", node, "vddq", termination, pad)
+    # the clamp's devices need the corner's models, an ideal resistor needs none
+    preamble = deck_preamble(folder) if isinstance(termination, dict) else ""
+    fields |= {
+        "preamble": preamble, "vdd": vdd,
         "r_neighbour": f"{neighbour_ohm:g}",
         "lumped_dq": f"{near_lumped(termination, 'dq'):.4e}", "lumped_dqs": f"{near_lumped(termination, 'dqs'):.4e}",
         "strobe_t": _toggles(LAUNCH, strobe_stop, 0), "strobe_c": _toggles(LAUNCH, strobe_stop, 1),

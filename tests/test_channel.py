@@ -7,6 +7,9 @@ from birefdq import channel
 from birefdq.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+# rx_clamp's own diodes, and its rppd at typical
+CLAMP_F = 4e-15
+CLAMP_OHM = 164.0
 
 
 def rc_pulse(time, tau, width, edge, start):
@@ -218,11 +221,15 @@ def test_read_pulses_settle_to_nodal_levels(tmp_path, r_term, r_drive):
     assert result["time"][1] - result["time"][0] == pytest.approx(1e-12)
 
 
-def resistor_table(ohms, vddq=1.2):
-    """A pad that draws (v - VDDQ) / ohms, in the form read_end gives, with 50 fF on each pad."""
+def resistor_table(ohms, vddq=1.2, slicers=5e-15):
+    """A pad that draws (v - VDDQ) / ohms, in the form read_end gives, with 50 fF on each pad.
+
+    Of the DQ pad's 50 fF, the wire, the clamp and the slicers' input (slicers, F) sit behind it.
+    """
     volts = np.round(np.arange(-0.2, vddq + 0.3001, 0.02), 6)
     amps = (volts - vddq) / ohms
-    return {"v": volts, "dq_a": amps, "dqs_a": amps, "dq_f": 50e-15, "dqs_f": 50e-15}
+    return {"v": volts, "dq_a": amps, "dqs_a": amps, "dq_f": 50e-15, "dqs_f": 50e-15,
+            "receiver_f": channel.WIRE_F + CLAMP_F + slicers, "din_f": slicers}
 
 
 def test_read_end_table_draws_like_the_resistor_it_describes(tmp_path):
@@ -249,6 +256,54 @@ def test_a_table_termination_leaves_the_pad_metal_in_the_channel(tmp_path):
     ideal = (tmp_path / "ideal" / "deck.sp").read_text()
     assert table.count("chan3 lumped=1.1400e-13") == 3 and table.count("chan1 lumped=1.3100e-13") == 2
     assert ideal.count("chan3 lumped=2.0000e-13") == 3 and ideal.count("chan1 lumped=2.0000e-13") == 2
+
+
+def rise_50(result, name="pulse"):
+    """Time (s) at which a pulse first rises through half its peak."""
+    wave = result[name]
+    return channel._crossing(result["time"], wave, 0.5 * wave.max(), 0.0)
+
+
+def test_a_table_reads_the_victim_at_din_behind_the_clamp(tmp_path):
+    # Moving 100 fF from the pad to din, with the pad's total unchanged, delays din by the clamp's RC.
+    case = CASES / "resistive_chan3.spice"
+    light = channel.read_pulses(tmp_path / "light", resistor_table(60.0, slicers=1e-15), vddq=1.2, stop=11e-9,
+                                channel=case)
+    heavy_table = resistor_table(60.0, slicers=101e-15)
+    heavy_table["dq_f"] += 100e-15
+    heavy = channel.read_pulses(tmp_path / "heavy", heavy_table, vddq=1.2, stop=11e-9, channel=case)
+    lag = rise_50(heavy) - rise_50(light)
+    assert lag == pytest.approx(CLAMP_OHM * 100e-15, rel=0.25)
+    # the DC level and the crosstalk's settled levels pass the clamp unchanged
+    assert heavy["base"] == pytest.approx(light["base"], abs=1e-5)
+    at_heavy, at_light = flat_top(heavy), flat_top(light)
+    for name in ("pulse", "fext1", "fext3"):
+        assert at_heavy(name) == pytest.approx(at_light(name), abs=2e-4)
+    # the strobe is still read at its pads
+    assert heavy["strobe_delay"] == pytest.approx(light["strobe_delay"], abs=0.5e-12)
+
+    deck = (tmp_path / "heavy" / "deck.sp").read_text()
+    assert deck.count(" rx_clamp") == 3
+    assert "v(v_near2_din) v(a_near2_din) v(b_near2_din) v(t_near) v(c_near)" in deck
+    assert "cend_v v_near2 0 2.5000e-14" in deck and "cend_v_slicers v_near2_din 0 1.0100e-13" in deck
+    ideal = channel.read_pulses(tmp_path / "ideal", 60.0, vddq=1.2, stop=11e-9, channel=case)
+    assert "rx_clamp" not in (tmp_path / "ideal" / "deck.sp").read_text()
+    assert rise_50(light) - rise_50(ideal) > 0
+
+
+@pytest.mark.parametrize("change", ["no slicers", "receiver above the pad", "negative slicers", "nan"])
+def test_read_pulses_refuse_a_garbled_table(tmp_path, change):
+    table = resistor_table(60.0)
+    if change == "no slicers":
+        del table["din_f"]
+    elif change == "receiver above the pad":
+        table["receiver_f"] = 60e-15
+    elif change == "negative slicers":
+        table["din_f"] = -5e-15
+    else:
+        table["receiver_f"] = float("nan")
+    with pytest.raises((KeyError, ValueError)):
+        channel.read_pulses(tmp_path, table, vddq=1.2, stop=11e-9, channel=CASES / "resistive_chan3.spice")
 
 
 def test_near_end_totals_200_ff_with_the_pad_devices(tmp_path):
@@ -343,3 +398,6 @@ def test_read_end_of_the_ip_terminates_near_60_ohm(tmp_path):
     assert float(np.interp(0.84, end["v"], end["dqs_a"])) == pytest.approx(at(0.84), rel=0.05)
     # six slices and two slicers on the DQ pad, four slices and dqs_rx on the DQS pad
     assert 0.1e-12 < end["dqs_f"] < end["dq_f"] < 1e-12
+    # two slicers' 12u x 0.4u input pairs, then the 20 fF wire and the clamp's diodes ahead of them
+    assert end["din_f"] == pytest.approx(30e-15, rel=0.25)
+    assert end["receiver_f"] - end["din_f"] == pytest.approx(channel.WIRE_F + CLAMP_F, rel=0.25)
