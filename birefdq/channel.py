@@ -461,3 +461,60 @@ def write_pulses(folder, r_drive_up, r_drive_down, r_term=60.0, vddq=None, stop=
     result, _ = _pulse_run(folder, "channel_write.sp", names, vddq, r_drive_up, r_drive_down, stop, channel,
                            {"r_term": r_term})
     return result
+
+
+# Slicers' kickback at din in a lane record
+
+KICK_WINDOW = 150e-12
+
+
+def clamp_delay(time, pad, din, level, limit=30e-12):
+    """Median delay (s) from the pad to din through the clamp, over the data crossings of level.
+
+    Each pad crossing is paired with the first din crossing of the same direction within limit.
+    """
+    delays = []
+    for edge in ("rise", "fall"):
+        sent = measure.crossings(time, pad, level, edge)
+        seen = measure.crossings(time, din, level, edge)
+        if not sent.size or not seen.size:
+            continue
+        index = np.minimum(np.searchsorted(seen, sent), seen.size - 1)
+        gap = seen[index] - sent
+        delays += list(gap[(gap >= 0) & (gap < limit)])
+    if len(delays) < 8:
+        raise ValueError(f"{len(delays)} data crossings pair up between the pad and din")
+    return float(np.median(delays))
+
+
+def din_kick(time, pad, din, edges, decision, level, delay=None, window=KICK_WINDOW):
+    """The slicers' kick at din after clock edges: din less the pad delayed through the clamp.
+
+    edges are the clock crossings (s) and decision the delay from a crossing to the sampling instant.
+    Samples above level count as ones. Returns the mean kick at the instants on ones and on zeros
+    (V), the mean of the largest kick within window after each edge (V), the raw eye height at the
+    instants on din and on the delayed pad (V), and the delay used (s).
+    """
+    time = np.asarray(time, dtype=float)
+    pad, din = np.asarray(pad, dtype=float), np.asarray(din, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    delay = clamp_delay(time, pad, din, level) if delay is None else float(delay)
+    inside = edges[(edges - delay >= time[0]) & (edges + max(window, decision) <= time[-1])]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} clock edges inside the record")
+    instants = inside + decision
+    kick = din - np.interp(time - delay, time, pad)
+
+    at = measure.sample(time, kick, instants)
+    levels = measure.sample(time, din, instants)
+    ones = levels > level
+    if ones.all() or not ones.any():
+        raise ValueError("the instants need ones and zeros")
+    passed = levels - at
+    peaks = [kick[(time >= edge) & (time <= edge + window)] for edge in inside]
+    largest = [float(part[np.argmax(np.abs(part))]) for part in peaks]
+    return {"one_v": float(at[ones].mean()), "zero_v": float(at[~ones].mean()),
+            "peak_v": float(np.mean(largest)),
+            "height_din_v": measure.sampled_height(levels, ones.astype(int)),
+            "height_pad_v": measure.sampled_height(passed, ones.astype(int)),
+            "delay_s": delay}

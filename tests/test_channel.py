@@ -401,3 +401,57 @@ def test_read_end_of_the_ip_terminates_near_60_ohm(tmp_path):
     # two slicers' 12u x 0.4u input pairs, then the 20 fF wire and the clamp's diodes ahead of them
     assert end["din_f"] == pytest.approx(30e-15, rel=0.25)
     assert end["receiver_f"] - end["din_f"] == pytest.approx(channel.WIRE_F + CLAMP_F, rel=0.25)
+
+
+def kicked_record(one_mv, zero_mv, delay=5e-12, decision=10e-12, bits=(1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0)):
+    """NRZ at the pad (0.5 to 1.0 V, 50 ps edges), din delayed by delay with a kick after each clock edge.
+
+    The kick rises to its peak 20 ps after the edge and its size is one_mv or zero_mv by the bit.
+    """
+    ui = channel.UI
+    time = np.arange(0, (len(bits) + 1) * ui, 0.5e-12)
+
+    def nrz(t):
+        wave = np.full(t.shape, 0.5 + 0.5 * bits[0])
+        for index in range(1, len(bits)):
+            step = 0.5 * (bits[index] - bits[index - 1])
+            wave += step * np.clip((t - index * ui + 25e-12) / 50e-12, 0, 1)
+        return wave
+
+    edges = (np.arange(len(bits)) + 0.5) * ui - 70e-12
+    kick = np.zeros_like(time)
+    for edge, bit in zip(edges, bits):
+        after = np.clip(time - edge, 0, None) / 20e-12
+        kick += 1e-3 * (one_mv if bit else zero_mv) * after * np.exp(1 - after)
+    return time, nrz(time), nrz(time - delay) + kick, edges[1:-1], decision
+
+
+def test_din_kick_on_a_known_record():
+    time, pad, din, edges, decision = kicked_record(15.0, 10.0)
+    found = channel.din_kick(time, pad, din, edges, decision, 0.75)
+    share = 0.5 * np.exp(0.5)  # the bump 10 ps into its 20 ps rise
+    assert found["delay_s"] == pytest.approx(5e-12, abs=0.2e-12)
+    assert found["one_v"] == pytest.approx(share * 15e-3, rel=0.02)
+    assert found["zero_v"] == pytest.approx(share * 10e-3, rel=0.02)
+    sizes = [15e-3 if bit else 10e-3 for bit in (0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1)]
+    assert found["peak_v"] == pytest.approx(np.mean(sizes), rel=0.02)
+    assert found["height_din_v"] - found["height_pad_v"] == pytest.approx(share * 5e-3, rel=0.05)
+    assert found["height_pad_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_din_kick_in_the_other_order():
+    time, pad, din, edges, decision = kicked_record(10.0, 15.0)
+    found = channel.din_kick(time, pad, din, edges, decision, 0.75)
+    assert found["one_v"] < found["zero_v"]
+    assert found["height_din_v"] - found["height_pad_v"] == pytest.approx(-0.5 * np.exp(0.5) * 5e-3, rel=0.05)
+
+
+def test_din_kick_refuses_a_flat_or_short_record():
+    time, pad, din, edges, decision = kicked_record(15.0, 10.0)
+    with pytest.raises(ValueError):
+        channel.din_kick(time, pad, np.full_like(din, 0.6), edges, decision, 0.75)
+    with pytest.raises(ValueError):
+        channel.din_kick(time, pad, din, edges[:2], decision, 0.75)
+    flat = np.full_like(pad, 1.0)
+    with pytest.raises(ValueError):
+        channel.din_kick(time, flat, flat, edges, decision, 0.75, delay=5e-12)
