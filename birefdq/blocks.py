@@ -101,9 +101,17 @@ def read_channel(pu_code, pd_code):
     end = channel.read_end(spice.run_folder("read_end"), pu_code, pd_code)
     pulses = channel.read_pulses(spice.run_folder("read_pulses"), end)
     shift = pulses["launch"]
+
+    # kick at a lone one's peak and at a zero a quarter of it up, at the tap nearest their middle
+    peak = float(pulses["pulse"].max())
+    levels = (pulses["base"] + peak, pulses["base"] + 0.25 * peak)
+    vddq = spice.corner().vddq
+    tap = min(range(64), key=lambda code: abs(receiver.tap_voltage(code, vddq) - 0.5 * sum(levels)))
+    kick = channel.read_kick(spice.run_folder("read_kick"), pu_code, pd_code, tap, levels)
     return {"t": pulses["time"] - shift, "victim": pulses["pulse"] + pulses["base"], "base_v": pulses["base"],
             "neighbours": [pulses["fext1"], pulses["fext3"]], "strobe_arrival_s": pulses["strobe_delay"],
             "strobe_fall_arrival_s": pulses["strobe_fall_delay"],
-            "read_end": {name: end[name] for name in ("v", "dq_a", "dqs_a", "dq_f", "dqs_f", "receiver_f", "din_f")}}
+            "read_end": {name: end[name] for name in ("v", "dq_a", "dqs_a", "dq_f", "dqs_f", "receiver_f", "din_f")},
+            "kick": {name: kick[name] for name in ("t_s", "one_v", "zero_v", "levels_v")}}
 
 

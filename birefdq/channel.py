@@ -518,3 +518,74 @@ def din_kick(time, pad, din, edges, decision, level, delay=None, window=KICK_WIN
             "height_din_v": measure.sampled_height(levels, ones.astype(int)),
             "height_pad_v": measure.sampled_height(passed, ones.astype(int)),
             "delay_s": delay}
+
+
+KICK_REST = 1e-9
+KICK_CYCLES = 4
+KICK_SKIP = 2
+KICK_MAX_STEP = 2e-12
+
+
+def kick_table(time, din_one, din_zero, edges, rest_end, skip=KICK_SKIP, step=STEP):
+    """Mean kick (V) after a clock crossing on a one and on a zero, from clocked waveforms.
+
+    Each waveform is taken less its mean over the last 0.5 ns before rest_end, when the clocks were
+    still. edges maps each slicer to its clock's rising crossings; the first skip of each are left out
+    and the rest averaged over one UI after the crossing on a grid of step. Returns "t_s", "one_v",
+    "zero_v" and the rest levels "levels_v" (one, zero).
+    """
+    time = np.asarray(time, dtype=float)
+    still = (time > rest_end - 0.5e-9) & (time <= rest_end)
+    if still.sum() < 2:
+        raise ValueError("the record holds no rest before the clocks start")
+    after = np.arange(int(round(UI / step))) * step
+    result = {"t_s": after, "levels_v": []}
+    for name, wave in (("one", din_one), ("zero", din_zero)):
+        wave = np.asarray(wave, dtype=float)
+        rest = float(wave[still].mean())
+        parts = []
+        for slicer, found in edges.items():
+            found = np.asarray(found, dtype=float)
+            found = found[found > rest_end][skip:]
+            found = found[found + UI <= time[-1]]
+            if found.size < 2:
+                raise ValueError(f"clock {slicer} has {found.size} usable edges")
+            parts += [np.interp(edge + after, time, wave) - rest for edge in found]
+        result[f"{name}_v"] = np.mean(parts, axis=0)
+        result["levels_v"].append(rest)
+    if not result["levels_v"][0] > result["levels_v"][1]:
+        raise ValueError("the one rests below the zero")
+    return result
+
+
+def read_kick(folder, pu_code, pd_code, tap_code, levels, vdd=None, vddq=None):
+    """The slicers' kick at din after their clock crossings, at the trained codes and tap.
+
+    The read end of read_end is held at a one and at a zero (pad volts in levels) by a 50 ohm source,
+    its slicers at tap_code are clocked every UI through clkbuf, and kick_table gives the mean kick.
+    """
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
+    one, zero = (float(level) for level in levels)
+    stop = KICK_REST + (2 * KICK_CYCLES + 1) * UI
+    points = [(0.0, 0.0)]
+    when, high = KICK_REST, 0.0
+    while when + EDGE / 2 < stop - UI:
+        points += [(when, high), (when + EDGE / 2, vdd - high)]
+        high = vdd - high
+        when += UI
+    codes = stimulus.bus("pu_code", pu_code, 5, vdd) + stimulus.bus("pd_code", pd_code, 5, vdd)
+    folder = Path(folder)
+    deck = _deck("read_kick.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
+                 code_sources="\n".join(codes), tap=f"{receiver.tap_voltage(tap_code, vddq):.5f}",
+                 strobe=" ".join(f"{t:.7e} {v:g}" for t, v in points),
+                 taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
+                 emf_one=f"{one - 50 * (vddq - one) / 60:.5f}", emf_zero=f"{zero - 50 * (vddq - zero) / 60:.5f}",
+                 step=f"{STEP:.3e}", stop=f"{stop:.5e}", max_step=f"{KICK_MAX_STEP:.3e}")
+    values = run(deck, folder, expect=["read_kick_done"])
+    data = read_wrdata(folder / "kick.txt", ["one", "zero", "clk_r", "clk_f"])
+    edges = {slicer: measure.crossings(data["time"], data[f"clk_{slicer}"], vdd / 2, "rise") for slicer in "rf"}
+    result = kick_table(data["time"], data["one"], data["zero"], edges, KICK_REST)
+    result["cpu"] = values.cpu_s
+    return result

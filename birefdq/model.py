@@ -197,6 +197,17 @@ class LinkModel:
         else:
             self.arrival_s = {"r": rise, "f": fall}
 
+        # the slicers' kick at din after their clock crossing, linear in the level between two measured ones
+        self._kick = None
+        if channel.get("kick") is not None:
+            kick = channel["kick"]
+            after = _array(kick, "t_s", None, "channel kick")
+            one, zero = (_array(kick, name, after.size, "channel kick") for name in ("one_v", "zero_v"))
+            levels = _array(kick, "levels_v", 2, "channel kick")
+            if after.size < 2 or np.any(np.diff(after) <= 0) or not levels[0] > levels[1]:
+                raise ModelInputError("channel kick: times must rise and the one must rest above the zero")
+            self._kick = (after, one, zero, levels)
+
         # what the slicer sees over its window
         kernel = box_kernel(self.window_s / self.dt)
         self._seen = np.convolve(self.pulse, kernel, mode="same")
@@ -329,7 +340,17 @@ class LinkModel:
         for weights, stream in zip(crosstalk, streams):
             for offset, weight in enumerate(weights):
                 level += weight * self._pick(stream, edges - (first + offset), periodic)
-        return level
+        return level + self.kick(level)
+
+    def kick(self, level):
+        """The slicers' kick at din (V) at the sampling instant, for input levels before it."""
+        level = np.asarray(level, dtype=float)
+        if self._kick is None:
+            return np.zeros_like(level)
+        after, one, zero, (high, low) = self._kick
+        delay = self.path_aperture_s + self.delay_s
+        on_one, on_zero = np.interp(delay, after, one), np.interp(delay, after, zero)
+        return on_zero + (on_one - on_zero) * (level - low) / (high - low)
 
     @staticmethod
     def _pick(bits, index, periodic):
