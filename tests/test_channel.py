@@ -455,3 +455,28 @@ def test_din_kick_refuses_a_flat_or_short_record():
     flat = np.full_like(pad, 1.0)
     with pytest.raises(ValueError):
         channel.din_kick(time, flat, flat, edges, decision, 0.75, delay=5e-12)
+
+
+def test_kick_table_on_known_waves():
+    step = 1e-12
+    time = np.arange(0, 7e-9, step)
+    edges = {"r": 1.1e-9 + np.arange(3) * 2 * channel.UI, "f": 1.1e-9 + (2 * np.arange(3) + 1) * channel.UI}
+    crossings = np.sort(np.concatenate(list(edges.values())))
+
+    def kicked(rest, size):
+        wave = np.full(time.shape, rest)
+        for edge in crossings:
+            after = (time - edge) / 20e-12
+            wave += np.where(after > 0, size * after * np.exp(1 - after), 0.0)
+        return wave
+
+    table = channel.kick_table(time, kicked(1.1, -0.04), kicked(0.6, 0.01), edges, 1e-9, skip=1)
+    assert table["levels_v"] == pytest.approx([1.1, 0.6], abs=1e-9)
+    peak = int(np.argmax(np.abs(table["one_v"])))
+    assert table["t_s"][peak] == pytest.approx(20e-12, abs=1e-12)
+    assert table["one_v"][peak] == pytest.approx(-0.04, rel=1e-3)
+    assert float(np.interp(20e-12, table["t_s"], table["zero_v"])) == pytest.approx(0.01, rel=1e-3)
+    with pytest.raises(ValueError):
+        channel.kick_table(time, kicked(0.6, 0.01), kicked(1.1, -0.04), edges, 1e-9, skip=1)
+    with pytest.raises(ValueError):
+        channel.kick_table(time, kicked(1.1, -0.04), kicked(0.6, 0.01), edges, 1e-9, skip=3)

@@ -305,3 +305,47 @@ def test_crosstalk_that_flips_decisions():
     flipped = model.decide(bits, "r", 16, middle, aggressors=loud)
     assert np.array_equal(flipped, np.ones(32))
     assert model.slicer_eye("r", 16, middle, bits, loud)["height_v"] == pytest.approx(SWING - crosstalk, abs=1e-6)
+
+
+def kicked(one_mv, zero_mv, delay_ps=33.0):
+    """The windowed model with a kick that ramps from 0 to one_mv or zero_mv over 66 ps after the clock."""
+    inputs = ideal_inputs()
+    inputs["slicer"] = {"offset_mv": {"r": 0.0, "f": 0.0}, "delay_ps": delay_ps, "window_ps": 0.0}
+    after = np.arange(0, 800e-12, 1e-12)
+    ramp = np.clip(after / 66e-12, 0, 1)
+    inputs["channel"]["kick"] = {"t_s": after, "one_v": 1e-3 * one_mv * ramp, "zero_v": 1e-3 * zero_mv * ramp,
+                                 "levels_v": [BASE + SWING, BASE]}
+    return LinkModel.from_dict(inputs)
+
+
+def test_kick_is_taken_at_the_sampling_delay_and_by_level():
+    bits = prbs7(64)
+    plain = kicked(0.0, 0.0).slicer_eye("r", 16, 34, bits, raw=True)["height_v"]
+    assert plain == pytest.approx(SWING, abs=1e-6)
+
+    # half the ramp at 33 ps: the one drops 20 mV and the zero rises 5 mV
+    model = kicked(-40.0, 10.0)
+    assert model.slicer_eye("r", 16, 34, bits, raw=True)["height_v"] == pytest.approx(SWING - 25e-3, abs=0.1e-3)
+    assert model.kick([BASE + SWING, BASE, BASE + SWING / 2]) == pytest.approx([-20e-3, 5e-3, -7.5e-3], abs=1e-6)
+    assert kicked(10.0, -40.0).slicer_eye("r", 16, 34, bits, raw=True)["height_v"] == pytest.approx(
+        SWING + 25e-3, abs=0.1e-3)
+    assert kicked(-40.0, 10.0, delay_ps=66.0).kick([BASE + SWING]) == pytest.approx([-40e-3], abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["levels swapped", "short levels", "times falling", "nan"])
+def test_garbled_kick_is_refused(change):
+    inputs = ideal_inputs()
+    after = np.arange(0, 800e-12, 1e-12)
+    kick = {"t_s": after, "one_v": np.zeros_like(after), "zero_v": np.zeros_like(after),
+            "levels_v": [BASE + SWING, BASE]}
+    if change == "levels swapped":
+        kick["levels_v"] = [BASE, BASE + SWING]
+    elif change == "short levels":
+        kick["levels_v"] = [BASE]
+    elif change == "times falling":
+        kick["t_s"] = after[::-1]
+    else:
+        kick["one_v"] = np.full_like(after, np.nan)
+    inputs["channel"]["kick"] = kick
+    with pytest.raises(ModelInputError):
+        LinkModel.from_dict(inputs)
