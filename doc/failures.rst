@@ -361,3 +361,6 @@ Anchors above the trip at the top common mode
 
 Latch still open when the clock fell at slow and cold
    A slicer_resolve run at slow and -40 C with the 8u x 0.3u pair resolved 1 mV at 0.49 V in 797 to 799 ps of the 833 ps clock-high phase, and slicer_r's latch nodes came apart too late for its output latch to take a 1. A 12u x 0.3u pair resolved in 640 to 660 ps there, 16u x 0.3u gained only 10 ps more, and 12u x 0.4u resolved in 590 to 620 ps, because the kit's threshold is still falling at 0.4 um. The pair is now 12u x 0.4u.
+
+Model blind to the slicers' kick at din
+   With the 12u x 0.4u input pair (adc7af7) the typical lane's eye agreement was 16.4 % and its sampling agreement 21.9 ps, against 5.0 % and 14.7 ps with the 0.13 um pair. The lane's worse eye at its sampling instants was 350.6 mV against the model's 408.2 mV. The model read its pulses at the pad, so it missed the clamp's 5.6 ps, and it knew nothing of the slicers' kick, which now pulls ``din`` on a one 41 mV down exactly where the slicers sample. The pulses are now read at ``din`` behind the clamp, and the kick is measured in a clocked read-end transient and added to the model's levels.

@@ -57,7 +57,7 @@ The specification gives 200 fF of pad and ESD at each end of the channel. At the
      - 13 fF (``dqs_rx``)
      - 131 fF
 
-The devices are taken at 600 MHz and 0.84 V at typical (``channel.near_end_devices``, schematic), and a test holds each row within 1.5 fF of 200 fF. The write lane holds no receiver, so the receiver's share stays in its lumped part. In the idle deck the slicers sit in the taps deck, so the DQ line there carries 144 fF. The model's read pulses follow the same split, because the read-end table that terminates them already holds the pad's devices.
+The devices are taken at 600 MHz and 0.84 V at typical (``channel.near_end_devices``, schematic), and a test holds each row within 1.5 fF of 200 fF. The write lane holds no receiver, so the receiver's share stays in its lumped part. In the idle deck the slicers sit in the taps deck, so the DQ line there carries 144 fF. The model's read pulses follow the same split, because the read-end table that terminates them already holds the pad's devices (see below).
 
 The driver's slices are not part of the 200 fF. With them the DQ pad presents about 575 fF in a read (read-end table plus pad metal).
 
@@ -66,9 +66,85 @@ Edge and eye
 
 A read edge at the pad (100 ps source edge, 60 ps from 20 to 80 %) reaches the slicers' gates 5.1 ps later and 0.6 ps slower with the slicer's 12u x 0.4u input pair (``channel.clamp_edge`` at typical, schematic), against 4.0 ps with the earlier 0.13 um pair. The strobe path from the pads grows by the same amount, 665 ps at setting 0 against 661 ps before (``dqs_delay`` at typical, schematic).
 
-The slicers' kickback now reaches ``din`` through 164 ohm in place of 2 ohm. In the typical lane run ``din`` moved by 13 to 17 mV from the pad within 150 ps after each clock edge while the pad itself was flat, and by up to 22 mV at fast. The read eye at ``din`` was therefore 2.5 mV and 0.005 UI smaller than at the pad, and its centre 6 ps later (410.2 mV and 0.935 UI at the pad, 407.7 mV and 0.930 UI at ``din``). The reference side of each slicer sits on its decoupling capacitor and does not move, so the slicer benches, which drive ``din`` directly, do not see this kick. A shorter resistor would halve it (about 80 ohm at the minimum rppd length of 0.5 um and a width of 2 um), at the cost of CDM margin.
+The slicers' kickback now reaches ``din`` through 164 ohm in place of 2 ohm. In the typical lane run with the 0.13 um pair ``din`` moved by 13 to 17 mV from the pad within 150 ps after each clock edge while the pad itself was flat, and by up to 22 mV at fast. The read eye at ``din`` was therefore 2.5 mV and 0.005 UI smaller than at the pad, and its centre 6 ps later (410.2 mV and 0.935 UI at the pad, 407.7 mV and 0.930 UI at ``din``). The reference side of each slicer sits on its decoupling capacitor and does not move, so the slicer benches, which drive ``din`` directly, do not see this kick. A shorter resistor would halve it (about 80 ohm at the minimum rppd length of 0.5 um and a width of 2 um), at the cost of CDM margin.
 
-The model takes its read pulses at the pad, so it sees neither the clamp's delay nor the kickback. Against the last CI run, the lane runs on this change (commit ec633e8, schematic against model) moved the sampling agreement from 10.3 to 14.7 ps at typical, from 15.8 to 20.0 ps at slow and from 10.1 to 12.7 ps at fast, and the eye agreement from 1.37 to 5.02 %, from 3.82 to 6.41 % and from 1.07 to 5.32 %. The lane's clock offsets from the eye centre stayed within 2 ps of that run, because the strobe and the data are both 4 ps later. The read eye at ``din`` lost 3, 4 and 12 mV at typical, slow and fast (407.7, 389.6 and 415.1 mV), the most at fast, where the kick is strongest.
+Against the last CI run, the lane runs on this change (commit ec633e8, schematic against model) moved the sampling agreement from 10.3 to 14.7 ps at typical, from 15.8 to 20.0 ps at slow and from 10.1 to 12.7 ps at fast, and the eye agreement from 1.37 to 5.02 %, from 3.82 to 6.41 % and from 1.07 to 5.32 %. The lane's clock offsets from the eye centre stayed within 2 ps of that run, because the strobe and the data are both 4 ps later. The read eye at ``din`` lost 3, 4 and 12 mV at typical, slow and fast (407.7, 389.6 and 415.1 mV), the most at fast, where the kick is strongest.
+
+The model at din
+----------------
+
+The model reads its DQ pulses at ``din``. In the read-pulse deck each DQ line ends in the read-end table's I-V, with the capacitance of the pad's own devices at the pad. Behind it sit the 2 ohm and 20 fF wire estimate, the real ``rx_clamp`` and a capacitor for both slicers' input. The read end measures that split at the trained codes through two more ammeters, one ahead of the wire and one at ``din``, so the table still holds the whole pad with both slicers behind the clamp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Read-end value
+     - Meaning
+   * - ``dq_f``
+     - the DQ pad in a read, as before (461 fF at typical)
+   * - ``receiver_f``
+     - the part behind the pad's devices: wire, clamp and slicers (54 fF)
+   * - ``din_f``
+     - both slicers' input at ``din`` (30 fF)
+
+The strobe pads are still read at the pads, because the path deck measures the strobe from there through its own clamps. At typical (development run, schematic) the victim's pulse at ``din`` crosses half its height 5.6 ps after the pad's and peaks at the same 580 mV. The base level and the crosstalk's peaks move by less than 0.3 mV.
+
+Kick at din
+-----------
+
+With the 12u x 0.4u pair the kick is far larger than it was with the 0.13 um pair, and it depends on the bit. In the typical lane run of this change (schematic), ``din`` on a one fell 41 mV below the pad within 20 to 40 ps of the clock crossing, then rose 13 mV above it for about 250 ps. On a zero it moved by -7 mV and then +14 mV. The slicers sample 41 ps after the crossing, right in the dip, so the lane's eye at its sampling instants is 41 mV (rise slicer) and 39 mV (fall slicer) lower on ``din`` than on the pad delayed to ``din`` (374.6 against 416.0 mV and 350.6 against 389.4 mV, ``python -m birefdq.kick`` on the run). The tool takes the delay from the data crossings, 14.1 ps here, because the kick's tail after a one still lifts ``din`` at the next crossing. With the clamp's own 5.6 ps in its place the pad's eye is within 2.3 mV of these figures. That is most of the 55 mV gap between the lane and the model with the pulses at ``din`` alone, and it is nearly the same every cycle, so the kick belongs in the model.
+
+The model takes the kick as a measured block value. ``channel.read_kick`` holds the read end at a one and at a zero through 50 ohm (the line before reflections return), clocks both slicers every UI through ``clkbuf`` at the tap nearest the middle of the two levels, and averages ``din`` less its level at rest over the last clock edges of both slicers. The one is a lone one's peak and the zero sits a quarter of that above the base level. The model adds the kick at its own sampling delay after the clock crossing, interpolated linearly in the level between the two measured levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Time after the clock crossing
+     - 20 ps
+     - 40 ps
+     - 60 ps
+     - 200 ps
+   * - Kick on a one at 1.079 V (mV)
+     - -40.9
+     - -45.3
+     - -36.4
+     - +21.7
+   * - Kick on a zero at 0.643 V (mV)
+     - -9.2
+     - +2.7
+     - +11.1
+     - +0.8
+
+The table is from the ``read_kick`` deck of the typical lane run with the kick (codes 18 and 13, tap 36, schematic), which took 101 CPU s. At the model's sampling delay of 50 ps the kick is -41.4 mV on a one and +8.4 mV on a zero. The statistical eye does not yet carry the kick.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16
+
+   * - Typical lane, schematic against model
+     - Pulses at the pad (adc7af7)
+     - Pulses at din
+     - With the kick
+   * - Model eye against the lane (%)
+     - 16.43
+     - 15.60
+     - 2.44
+   * - Sampling agreement (ps)
+     - 21.86
+     - 16.13
+     - 16.13
+   * - Model's worse eye at its instants (mV)
+     - 408.2
+     - 405.3
+     - 359.2
+   * - Lane's worse eye at its instants (mV)
+     - 350.6
+     - 350.6
+     - 350.6
+
+Each column is one ``signoff sim signoff/birefdq.toml lane --corner typical`` run, on commits adc7af7, bcb9f9d and 1677827. Training chose the same codes in all three (pd 13, pu 18, taps 36, setting 35), so the lane's waveform is the same, and its read eye was 390.5 mV and 0.932 UI. The kick does not move the model's sampling instants, so the sampling agreement keeps the 16.1 ps that reading at ``din`` gave. Slow and fast have not been run with these changes.
 
 Leakage
 -------
