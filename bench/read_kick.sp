@@ -6,6 +6,7 @@ vcore vdd_core 0 {vdd}
 vio vddq_io 0 {vddq}
 {code_sources}
 vref ref 0 {tap}
+* clkbuf's input from an ideal source with 50 ps edges, where dqs_delay drives it in the lane
 vstrobe strobe 0 pwl({strobe})
 
 .subckt kick_end line din clk_r clk_f vdd_core vddq_io

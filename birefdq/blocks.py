@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import channel, driver, receiver, spice, strobe
+from .model import TAP_CODES
 
 
 def zq_tables(pd=None):
@@ -106,7 +107,7 @@ def read_channel(pu_code, pd_code):
     peak = float(pulses["pulse"].max())
     levels = (pulses["base"] + peak, pulses["base"] + 0.25 * peak)
     vddq = spice.corner().vddq
-    tap = min(range(64), key=lambda code: abs(receiver.tap_voltage(code, vddq) - 0.5 * sum(levels)))
+    tap = min(range(TAP_CODES), key=lambda code: abs(receiver.tap_voltage(code, vddq) - 0.5 * sum(levels)))
     kick = channel.read_kick(spice.run_folder("read_kick"), pu_code, pd_code, tap, levels)
     return {"t": pulses["time"] - shift, "victim": pulses["pulse"] + pulses["base"], "base_v": pulses["base"],
             "neighbours": [pulses["fext1"], pulses["fext3"]], "strobe_arrival_s": pulses["strobe_delay"],
