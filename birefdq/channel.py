@@ -216,6 +216,7 @@ READ_END_STEP = 20e-3
 READ_MAX_STEP = 5e-12
 READ_END_FREQUENCY = 600e6
 READ_END_BIASES = (0.4, 0.7, 0.95)
+READ_END_METERS = ("dq", "dqs", "receiver", "din")
 
 # The channel's near-end capacitance where the IP's pad cell, clamp and receiver sit in the deck:
 # bench/channel.spice gives 200 fF less their own, and the lane decks pass the same values.
@@ -227,11 +228,13 @@ NEAR_END_BIAS = 0.84
 def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
     """I-V and capacitance of the IP's DQ and DQS pads in read mode, at the corner and the given codes.
 
-    The DQ pad has its driver off and four pull-up slices on, with the wire and both slicers (clocks
-    held low) behind it; the DQS pad has dqs_odt on and dqs_rx as load. "v" is the pad voltage (V)
-    from 0.2 V below ground to 0.3 V above VDDQ, "dq_a" and "dqs_a" the current each pad draws from
+    The DQ pad has its driver off and four pull-up slices on, with the wire, rx_clamp and both slicers
+    (clocks held low) behind it; the DQS pad has dqs_odt on and dqs_rx as load. "v" is the pad voltage
+    (V) from 0.2 V below ground to 0.3 V above VDDQ, "dq_a" and "dqs_a" the current each pad draws from
     the line (A, negative while the pull-ups source current), and "dq_f" and "dqs_f" the mean of
-    the capacitance at 600 MHz over three bias points (F).
+    the capacitance at 600 MHz over three bias points (F). Over the same points "receiver_f" is the
+    part of "dq_f" behind the pad's own devices (wire, clamp and slicers) and "din_f" the slicers'
+    input alone, at din (F).
     """
     point = corner()
     vdd = point.vdd if vdd is None else vdd
@@ -241,27 +244,29 @@ def read_end(folder, pu_code, pd_code, vdd=None, vddq=None):
     for index, fraction in enumerate(READ_END_BIASES):
         lines += [f"alter vpad dc = {fraction * vddq:.4f}",
                   f"ac lin 1 {READ_END_FREQUENCY:.4e} {READ_END_FREQUENCY:.4e}"]
-        for pad in ("dq", "dqs"):
-            lines.append(f"let c_{pad}{index} = imag(i(vmeter_{pad})) / (2 * pi * {READ_END_FREQUENCY:.4e})")
-            lines.append(f"print c_{pad}{index}")
+        for meter in READ_END_METERS:
+            lines.append(f"let c_{meter}{index} = imag(i(vmeter_{meter})) / (2 * pi * {READ_END_FREQUENCY:.4e})")
+            lines.append(f"print c_{meter}{index}")
     codes = stimulus.bus("pu_code", pu_code, 5, vdd) + stimulus.bus("pd_code", pd_code, 5, vdd)
     folder = Path(folder)
     deck = _deck("read_end.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
                  code_sources="\n".join(codes), low=low, high=high, step=READ_END_STEP, vref=0.7 * vddq,
                  taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
                  ac_points="\n".join(lines))
-    names = [f"c_{pad}{index}" for index in range(len(READ_END_BIASES)) for pad in ("dq", "dqs")]
+    names = [f"c_{meter}{index}" for index in range(len(READ_END_BIASES)) for meter in READ_END_METERS]
     values = run(deck, folder, expect=["read_end_done"] + names)
     data = read_wrdata(folder / "iv.txt", ["dq", "dqs"])
     volts = np.round(data["time"], 6)
     if volts.size < 10 or abs(volts[0] - low) > 1e-6 or abs(volts[-1] - high) > 1e-6 or np.any(np.diff(volts) <= 0):
         raise SimulationError(f"{folder}: the sweep does not run from {low} to {high} V")
     result = {"v": volts, "dq_a": data["dq"], "dqs_a": data["dqs"], "cpu": values.cpu_s}
-    for pad in ("dq", "dqs"):
-        farads = np.array([values[f"c_{pad}{index}"] for index in range(len(READ_END_BIASES))])
+    for meter in READ_END_METERS:
+        farads = np.array([values[f"c_{meter}{index}"] for index in range(len(READ_END_BIASES))])
         if np.any(farads <= 0) or np.any(farads > 5e-12):
-            raise SimulationError(f"{folder}: {pad} pad capacitance {farads} is not plausible")
-        result[f"{pad}_f"] = float(farads.mean())
+            raise SimulationError(f"{folder}: {meter} capacitance {farads} is not plausible")
+        result[f"{meter}_f"] = float(farads.mean())
+    if not result["din_f"] < result["receiver_f"] < result["dq_f"]:
+        raise SimulationError(f"{folder}: the slicers, the receiver and the DQ pad do not nest")
     return result
 
 
@@ -315,17 +320,43 @@ def clamp_edge(folder, vdd=None, vddq=None):
     return result
 
 
+# est. wire from the DQ pad to its clamp, as in the read lane and the read end
+WIRE_OHM = 2.0
+WIRE_F = 20e-15
+
+
 def _termination(name, node, supply, termination, pad):
-    """Lines that terminate a near-end node: an ideal resistor (ohm) or a pad's table from read_end."""
-    if isinstance(termination, dict):
-        volts, amps = termination["v"], termination[f"{pad}_a"]
-        points = ", ".join(f"{v:.4f}, {a:.6e}" for v, a in zip(volts, amps))
-        return (f"b{name} {node} 0 i = pwl(v({node}), {points})\n"
-                f"c{name} {node} 0 {termination[f'{pad}_f']:.4e}")
-    ohms = float(termination)
-    if not np.isfinite(ohms) or ohms <= 0:
-        raise ValueError(f"termination of {termination} ohm")
-    return f"r{name} {node} {supply} {ohms:g}"
+    """Lines that end a near-end node, and the node that the model reads there.
+
+    An ideal resistor (ohm) is read at the pad. A table from read_end puts its I-V on the pad. A
+    strobe pad keeps its whole capacitance there and is read at the pad, because the strobe path is
+    measured from its pads. A DQ pad keeps the capacitance of its own devices, carries the wire,
+    rx_clamp and the slicers' measured input behind them, and is read at din.
+    """
+    if not isinstance(termination, dict):
+        ohms = float(termination)
+        if not np.isfinite(ohms) or ohms <= 0:
+            raise ValueError(f"termination of {termination} ohm")
+        return f"r{name} {node} {supply} {ohms:g}", node
+
+    volts, amps = termination["v"], termination[f"{pad}_a"]
+    points = ", ".join(f"{v:.4f}, {a:.6e}" for v, a in zip(volts, amps))
+    lines = [f"b{name} {node} 0 i = pwl(v({node}), {points})"]
+    if pad == "dqs":
+        lines.append(f"c{name} {node} 0 {termination['dqs_f']:.4e}")
+        return "\n".join(lines), node
+
+    own = termination["dq_f"] - termination["receiver_f"]
+    slicers = termination["din_f"]
+    if not (np.isfinite(own) and np.isfinite(slicers) and own > 0 and slicers > 0):
+        raise ValueError(f"pad devices of {own:.3e} F and slicers of {slicers:.3e} F")
+    wire, din = f"{node}_wire", f"{node}_din"
+    lines += [f"c{name} {node} 0 {own:.4e}",
+              f"r{name}_wire {node} {wire} {WIRE_OHM:g}",
+              f"c{name}_wire {wire} 0 {WIRE_F:.4e}",
+              f"x{name}_clamp {wire} {din} vdd_core 0 rx_clamp",
+              f"c{name}_slicers {din} 0 {slicers:.4e}"]
+    return "\n".join(lines), din
 
 
 def near_lumped(termination, pad):
@@ -370,34 +401,39 @@ def strobe_arrivals(time, pad_t, pad_c, launches, skip=3):
 
 
 def read_pulses(folder, termination, r_drive=40.0, vddq=None, stop=20e-9, channel=CHANNEL, neighbour_ohm=60.0,
-                max_step=READ_MAX_STEP):
+                max_step=READ_MAX_STEP, vdd=None):
     """Read-direction waveforms of chan3 and chan1 for the link model.
 
     The bench DRAM drives at the far end (r_drive ohm, 0 V low, VDDQ high, 100 ps edges). The victim's
     near-end pad is terminated by termination, an ideal resistor to VDDQ (ohm) or the IP's read end
     measured by read_end, and each neighbour's by neighbour_ohm to VDDQ, as in the read lane. Under a
     read_end table the channel keeps only the pad metal at the victim's and the strobes' near ends
-    (near_lumped). Times are seconds on a uniform 1 ps grid from the start of the run ("time"), and
-    "launch" is the source's 50 % rising edge. The pulse has a tail of about 4.5 ns time constant from the lowest
-    skin-loss branch, so runs last 20 ns.
+    (near_lumped), and the victim is read at din, the slicers' input behind the wire and rx_clamp;
+    under a resistor it is read at the pad. Times are seconds on a uniform 1 ps grid from the start of
+    the run ("time"), and "launch" is the source's 50 % rising edge. The pulse has a tail of about
+    4.5 ns time constant from the lowest skin-loss branch, so runs last 20 ns.
 
-    - "pulse": victim near-end voltage for a 1 UI pulse on the victim, less "base" (V)
-    - "fext1", "fext3": victim near-end voltage with neighbour 1 or 3 pulsed instead, less "base"
-    - "base": victim near-end voltage with every line low (V)
+    - "pulse": victim voltage at the near end for a 1 UI pulse on the victim, less "base" (V)
+    - "fext1", "fext3": the same with neighbour 1 or 3 pulsed instead, less "base"
+    - "base": victim voltage at the near end with every line low (V)
     - "strobe_delay", "strobe_fall_delay": flight of the rising and of the falling DQS edge, from
       the DRAM's 50 % point to the crossing of the two strobe pads, on a strobe toggling every UI
       from "launch" on, each pad on its own chan1 and terminated like the victim (s)
     - "cpu": CPU seconds of the run
     """
-    vddq = corner().vddq if vddq is None else vddq
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
     names = ["victim", "neighbour1", "neighbour3", "strobe_t", "strobe_c"]
     strobe_stop = stop - 2e-9
-    fields = {
-        "end_v": _termination("end_v", "v_near2", "vddq", termination, "dq"),
-        "end_a": _termination("end_a", "a_near2", "vddq", termination, "dq"),
-        "end_b": _termination("end_b", "b_near2", "vddq", termination, "dq"),
-        "end_t": _termination("end_t", "t_near", "vddq", termination, "dqs"),
-        "end_c": _termination("end_c", "c_near", "vddq", termination, "dqs"),
+    fields = {}
+    for line, node, pad in (("v", "v_near2", "dq"), ("a", "a_near2", "dq"), ("b", "b_near2", "dq"),
+                            ("t", "t_near", "dqs"), ("c", "c_near", "dqs")):
+        fields[f"end_{line}"], fields[f"observe_{line}"] = _termination(f"end_{line}", node, "vddq", termination, pad)
+    # the clamp's devices need the corner's models, an ideal resistor needs none
+    preamble = deck_preamble(folder) if isinstance(termination, dict) else ""
+    fields |= {
+        "preamble": preamble, "vdd": vdd,
         "r_neighbour": f"{neighbour_ohm:g}",
         "lumped_dq": f"{near_lumped(termination, 'dq'):.4e}", "lumped_dqs": f"{near_lumped(termination, 'dqs'):.4e}",
         "strobe_t": _toggles(LAUNCH, strobe_stop, 0), "strobe_c": _toggles(LAUNCH, strobe_stop, 1),
@@ -424,4 +460,132 @@ def write_pulses(folder, r_drive_up, r_drive_down, r_term=60.0, vddq=None, stop=
     names = ["victim", "neighbour1", "neighbour3"]
     result, _ = _pulse_run(folder, "channel_write.sp", names, vddq, r_drive_up, r_drive_down, stop, channel,
                            {"r_term": r_term})
+    return result
+
+
+# Slicers' kickback at din in a lane record
+
+KICK_WINDOW = 150e-12
+
+
+def clamp_delay(time, pad, din, level, limit=30e-12):
+    """Median delay (s) from the pad to din through the clamp, over the data crossings of level.
+
+    Each pad crossing is paired with the first din crossing of the same direction within limit.
+    """
+    delays = []
+    for edge in ("rise", "fall"):
+        sent = measure.crossings(time, pad, level, edge)
+        seen = measure.crossings(time, din, level, edge)
+        if not sent.size or not seen.size:
+            continue
+        index = np.minimum(np.searchsorted(seen, sent), seen.size - 1)
+        gap = seen[index] - sent
+        delays += list(gap[(gap >= 0) & (gap < limit)])
+    if len(delays) < 8:
+        raise ValueError(f"{len(delays)} data crossings pair up between the pad and din")
+    return float(np.median(delays))
+
+
+def din_kick(time, pad, din, edges, decision, level, delay=None, window=KICK_WINDOW):
+    """The slicers' kick at din after clock edges: din less the pad delayed through the clamp.
+
+    edges are the clock crossings (s) and decision the delay from a crossing to the sampling instant.
+    Samples above level count as ones. Returns the mean kick at the instants on ones and on zeros
+    (V), the mean of the largest kick within window after each edge (V), the raw eye height at the
+    instants on din and on the delayed pad (V), and the delay used (s).
+    """
+    time = np.asarray(time, dtype=float)
+    pad, din = np.asarray(pad, dtype=float), np.asarray(din, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    delay = clamp_delay(time, pad, din, level) if delay is None else float(delay)
+    inside = edges[(edges - delay >= time[0]) & (edges + max(window, decision) <= time[-1])]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} clock edges inside the record")
+    instants = inside + decision
+    kick = din - np.interp(time - delay, time, pad)
+
+    at = measure.sample(time, kick, instants)
+    levels = measure.sample(time, din, instants)
+    ones = levels > level
+    if ones.all() or not ones.any():
+        raise ValueError("the instants need ones and zeros")
+    passed = levels - at
+    peaks = [kick[(time >= edge) & (time <= edge + window)] for edge in inside]
+    largest = [float(part[np.argmax(np.abs(part))]) for part in peaks]
+    return {"one_v": float(at[ones].mean()), "zero_v": float(at[~ones].mean()),
+            "peak_v": float(np.mean(largest)),
+            "height_din_v": measure.sampled_height(levels, ones.astype(int)),
+            "height_pad_v": measure.sampled_height(passed, ones.astype(int)),
+            "delay_s": delay}
+
+
+KICK_REST = 1e-9
+KICK_CYCLES = 4
+KICK_SKIP = 2
+KICK_MAX_STEP = 2e-12
+
+
+def kick_table(time, din_one, din_zero, edges, rest_end, skip=KICK_SKIP, step=STEP):
+    """Mean kick (V) after a clock crossing on a one and on a zero, from clocked waveforms.
+
+    Each waveform is taken less its mean over the last 0.5 ns before rest_end, when the clocks were
+    still. edges maps each slicer to its clock's rising crossings; the first skip of each are left out
+    and the rest averaged over one UI after the crossing on a grid of step. Returns "t_s", "one_v",
+    "zero_v" and the rest levels "levels_v" (one, zero).
+    """
+    time = np.asarray(time, dtype=float)
+    still = (time > rest_end - 0.5e-9) & (time <= rest_end)
+    if still.sum() < 2:
+        raise ValueError("the record holds no rest before the clocks start")
+    after = np.arange(int(round(UI / step))) * step
+    result = {"t_s": after, "levels_v": []}
+    for name, wave in (("one", din_one), ("zero", din_zero)):
+        wave = np.asarray(wave, dtype=float)
+        rest = float(wave[still].mean())
+        parts = []
+        for slicer, found in edges.items():
+            found = np.asarray(found, dtype=float)
+            found = found[found > rest_end][skip:]
+            found = found[found + UI <= time[-1]]
+            if found.size < 2:
+                raise ValueError(f"clock {slicer} has {found.size} usable edges")
+            parts += [np.interp(edge + after, time, wave) - rest for edge in found]
+        result[f"{name}_v"] = np.mean(parts, axis=0)
+        result["levels_v"].append(rest)
+    if not result["levels_v"][0] > result["levels_v"][1]:
+        raise ValueError("the one rests below the zero")
+    return result
+
+
+def read_kick(folder, pu_code, pd_code, tap_code, levels, vdd=None, vddq=None):
+    """The slicers' kick at din after their clock crossings, at the trained codes and tap.
+
+    The read end of read_end is held at a one and at a zero (pad volts in levels) by a 50 ohm source,
+    its slicers at tap_code are clocked every UI through clkbuf, and kick_table gives the mean kick.
+    """
+    point = corner()
+    vdd = point.vdd if vdd is None else vdd
+    vddq = point.vddq if vddq is None else vddq
+    one, zero = (float(level) for level in levels)
+    stop = KICK_REST + (2 * KICK_CYCLES + 1) * UI
+    points = [(0.0, 0.0)]
+    when, high = KICK_REST, 0.0
+    while when + EDGE / 2 < stop - UI:
+        points += [(when, high), (when + EDGE / 2, vdd - high)]
+        high = vdd - high
+        when += UI
+    codes = stimulus.bus("pu_code", pu_code, 5, vdd) + stimulus.bus("pd_code", pd_code, 5, vdd)
+    folder = Path(folder)
+    deck = _deck("read_kick.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
+                 code_sources="\n".join(codes), tap=f"{receiver.tap_voltage(tap_code, vddq):.5f}",
+                 strobe=" ".join(f"{t:.7e} {v:g}" for t, v in points),
+                 taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
+                 emf_one=f"{one - 50 * (vddq - one) / 60:.5f}", emf_zero=f"{zero - 50 * (vddq - zero) / 60:.5f}",
+                 step=f"{STEP:.3e}", stop=f"{stop:.5e}", max_step=f"{KICK_MAX_STEP:.3e}")
+    values = run(deck, folder, expect=["read_kick_done"])
+    data = read_wrdata(folder / "kick.txt", ["one", "zero", "clk_r", "clk_f"])
+    edges = {slicer: measure.crossings(data["time"], data[f"clk_{slicer}"], vdd / 2, "rise") for slicer in "rf"}
+    result = kick_table(data["time"], data["one"], data["zero"], edges, KICK_REST)
+    result["cpu"] = values.cpu_s
     return result

@@ -7,6 +7,9 @@ from birefdq import channel
 from birefdq.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+# rx_clamp's own diodes, and its rppd at typical
+CLAMP_F = 4e-15
+CLAMP_OHM = 164.0
 
 
 def rc_pulse(time, tau, width, edge, start):
@@ -218,11 +221,15 @@ def test_read_pulses_settle_to_nodal_levels(tmp_path, r_term, r_drive):
     assert result["time"][1] - result["time"][0] == pytest.approx(1e-12)
 
 
-def resistor_table(ohms, vddq=1.2):
-    """A pad that draws (v - VDDQ) / ohms, in the form read_end gives, with 50 fF on each pad."""
+def resistor_table(ohms, vddq=1.2, slicers=5e-15):
+    """A pad that draws (v - VDDQ) / ohms, in the form read_end gives, with 50 fF on each pad.
+
+    Of the DQ pad's 50 fF, the wire, the clamp and the slicers' input (slicers, F) sit behind it.
+    """
     volts = np.round(np.arange(-0.2, vddq + 0.3001, 0.02), 6)
     amps = (volts - vddq) / ohms
-    return {"v": volts, "dq_a": amps, "dqs_a": amps, "dq_f": 50e-15, "dqs_f": 50e-15}
+    return {"v": volts, "dq_a": amps, "dqs_a": amps, "dq_f": 50e-15, "dqs_f": 50e-15,
+            "receiver_f": channel.WIRE_F + CLAMP_F + slicers, "din_f": slicers}
 
 
 def test_read_end_table_draws_like_the_resistor_it_describes(tmp_path):
@@ -249,6 +256,54 @@ def test_a_table_termination_leaves_the_pad_metal_in_the_channel(tmp_path):
     ideal = (tmp_path / "ideal" / "deck.sp").read_text()
     assert table.count("chan3 lumped=1.1400e-13") == 3 and table.count("chan1 lumped=1.3100e-13") == 2
     assert ideal.count("chan3 lumped=2.0000e-13") == 3 and ideal.count("chan1 lumped=2.0000e-13") == 2
+
+
+def rise_50(result, name="pulse"):
+    """Time (s) at which a pulse first rises through half its peak."""
+    wave = result[name]
+    return channel._crossing(result["time"], wave, 0.5 * wave.max(), 0.0)
+
+
+def test_a_table_reads_the_victim_at_din_behind_the_clamp(tmp_path):
+    # Moving 100 fF from the pad to din, with the pad's total unchanged, delays din by the clamp's RC.
+    case = CASES / "resistive_chan3.spice"
+    light = channel.read_pulses(tmp_path / "light", resistor_table(60.0, slicers=1e-15), vddq=1.2, stop=11e-9,
+                                channel=case)
+    heavy_table = resistor_table(60.0, slicers=101e-15)
+    heavy_table["dq_f"] += 100e-15
+    heavy = channel.read_pulses(tmp_path / "heavy", heavy_table, vddq=1.2, stop=11e-9, channel=case)
+    lag = rise_50(heavy) - rise_50(light)
+    assert lag == pytest.approx(CLAMP_OHM * 100e-15, rel=0.25)
+    # the DC level and the crosstalk's settled levels pass the clamp unchanged
+    assert heavy["base"] == pytest.approx(light["base"], abs=1e-5)
+    at_heavy, at_light = flat_top(heavy), flat_top(light)
+    for name in ("pulse", "fext1", "fext3"):
+        assert at_heavy(name) == pytest.approx(at_light(name), abs=2e-4)
+    # the strobe is still read at its pads
+    assert heavy["strobe_delay"] == pytest.approx(light["strobe_delay"], abs=0.5e-12)
+
+    deck = (tmp_path / "heavy" / "deck.sp").read_text()
+    assert deck.count(" rx_clamp") == 3
+    assert "v(v_near2_din) v(a_near2_din) v(b_near2_din) v(t_near) v(c_near)" in deck
+    assert "cend_v v_near2 0 2.5000e-14" in deck and "cend_v_slicers v_near2_din 0 1.0100e-13" in deck
+    ideal = channel.read_pulses(tmp_path / "ideal", 60.0, vddq=1.2, stop=11e-9, channel=case)
+    assert "rx_clamp" not in (tmp_path / "ideal" / "deck.sp").read_text()
+    assert rise_50(light) - rise_50(ideal) > 0
+
+
+@pytest.mark.parametrize("change", ["no slicers", "receiver above the pad", "negative slicers", "nan"])
+def test_read_pulses_refuse_a_garbled_table(tmp_path, change):
+    table = resistor_table(60.0)
+    if change == "no slicers":
+        del table["din_f"]
+    elif change == "receiver above the pad":
+        table["receiver_f"] = 60e-15
+    elif change == "negative slicers":
+        table["din_f"] = -5e-15
+    else:
+        table["receiver_f"] = float("nan")
+    with pytest.raises((KeyError, ValueError)):
+        channel.read_pulses(tmp_path, table, vddq=1.2, stop=11e-9, channel=CASES / "resistive_chan3.spice")
 
 
 def test_near_end_totals_200_ff_with_the_pad_devices(tmp_path):
@@ -343,3 +398,85 @@ def test_read_end_of_the_ip_terminates_near_60_ohm(tmp_path):
     assert float(np.interp(0.84, end["v"], end["dqs_a"])) == pytest.approx(at(0.84), rel=0.05)
     # six slices and two slicers on the DQ pad, four slices and dqs_rx on the DQS pad
     assert 0.1e-12 < end["dqs_f"] < end["dq_f"] < 1e-12
+    # two slicers' 12u x 0.4u input pairs, then the 20 fF wire and the clamp's diodes ahead of them
+    assert end["din_f"] == pytest.approx(30e-15, rel=0.25)
+    assert end["receiver_f"] - end["din_f"] == pytest.approx(channel.WIRE_F + CLAMP_F, rel=0.25)
+
+
+def kicked_record(one_mv, zero_mv, delay=5e-12, decision=10e-12, bits=(1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0)):
+    """NRZ at the pad (0.5 to 1.0 V, 50 ps edges), din delayed by delay with a kick after each clock edge.
+
+    The kick rises to its peak 20 ps after the edge and its size is one_mv or zero_mv by the bit.
+    """
+    ui = channel.UI
+    time = np.arange(0, (len(bits) + 1) * ui, 0.5e-12)
+
+    def nrz(t):
+        wave = np.full(t.shape, 0.5 + 0.5 * bits[0])
+        for index in range(1, len(bits)):
+            step = 0.5 * (bits[index] - bits[index - 1])
+            wave += step * np.clip((t - index * ui + 25e-12) / 50e-12, 0, 1)
+        return wave
+
+    edges = (np.arange(len(bits)) + 0.5) * ui - 70e-12
+    kick = np.zeros_like(time)
+    for edge, bit in zip(edges, bits):
+        after = np.clip(time - edge, 0, None) / 20e-12
+        kick += 1e-3 * (one_mv if bit else zero_mv) * after * np.exp(1 - after)
+    return time, nrz(time), nrz(time - delay) + kick, edges[1:-1], decision
+
+
+def test_din_kick_on_a_known_record():
+    time, pad, din, edges, decision = kicked_record(15.0, 10.0)
+    found = channel.din_kick(time, pad, din, edges, decision, 0.75)
+    share = 0.5 * np.exp(0.5)  # the bump 10 ps into its 20 ps rise
+    assert found["delay_s"] == pytest.approx(5e-12, abs=0.2e-12)
+    assert found["one_v"] == pytest.approx(share * 15e-3, rel=0.02)
+    assert found["zero_v"] == pytest.approx(share * 10e-3, rel=0.02)
+    sizes = [15e-3 if bit else 10e-3 for bit in (0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1)]
+    assert found["peak_v"] == pytest.approx(np.mean(sizes), rel=0.02)
+    assert found["height_din_v"] - found["height_pad_v"] == pytest.approx(share * 5e-3, rel=0.05)
+    assert found["height_pad_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_din_kick_in_the_other_order():
+    time, pad, din, edges, decision = kicked_record(10.0, 15.0)
+    found = channel.din_kick(time, pad, din, edges, decision, 0.75)
+    assert found["one_v"] < found["zero_v"]
+    assert found["height_din_v"] - found["height_pad_v"] == pytest.approx(-0.5 * np.exp(0.5) * 5e-3, rel=0.05)
+
+
+def test_din_kick_refuses_a_flat_or_short_record():
+    time, pad, din, edges, decision = kicked_record(15.0, 10.0)
+    with pytest.raises(ValueError):
+        channel.din_kick(time, pad, np.full_like(din, 0.6), edges, decision, 0.75)
+    with pytest.raises(ValueError):
+        channel.din_kick(time, pad, din, edges[:2], decision, 0.75)
+    flat = np.full_like(pad, 1.0)
+    with pytest.raises(ValueError):
+        channel.din_kick(time, flat, flat, edges, decision, 0.75, delay=5e-12)
+
+
+def test_kick_table_on_known_waves():
+    step = 1e-12
+    time = np.arange(0, 7e-9, step)
+    edges = {"r": 1.1e-9 + np.arange(3) * 2 * channel.UI, "f": 1.1e-9 + (2 * np.arange(3) + 1) * channel.UI}
+    crossings = np.sort(np.concatenate(list(edges.values())))
+
+    def kicked(rest, size):
+        wave = np.full(time.shape, rest)
+        for edge in crossings:
+            after = (time - edge) / 20e-12
+            wave += np.where(after > 0, size * after * np.exp(1 - after), 0.0)
+        return wave
+
+    table = channel.kick_table(time, kicked(1.1, -0.04), kicked(0.6, 0.01), edges, 1e-9, skip=1)
+    assert table["levels_v"] == pytest.approx([1.1, 0.6], abs=1e-9)
+    peak = int(np.argmax(np.abs(table["one_v"])))
+    assert table["t_s"][peak] == pytest.approx(20e-12, abs=1e-12)
+    assert table["one_v"][peak] == pytest.approx(-0.04, rel=1e-3)
+    assert float(np.interp(20e-12, table["t_s"], table["zero_v"])) == pytest.approx(0.01, rel=1e-3)
+    with pytest.raises(ValueError):
+        channel.kick_table(time, kicked(0.6, 0.01), kicked(1.1, -0.04), edges, 1e-9, skip=1)
+    with pytest.raises(ValueError):
+        channel.kick_table(time, kicked(1.1, -0.04), kicked(0.6, 0.01), edges, 1e-9, skip=3)
