@@ -364,3 +364,6 @@ Latch still open when the clock fell at slow and cold
 
 Model blind to the slicers' kick at din
    With the 12u x 0.4u input pair (adc7af7) the typical lane's eye agreement was 16.4 % and its sampling agreement 21.9 ps, against 5.0 % and 14.7 ps with the 0.13 um pair. The lane's worse eye at its sampling instants was 350.6 mV against the model's 408.2 mV. The model read its pulses at the pad, so it missed the clamp's 5.6 ps, and it knew nothing of the slicers' kick, which now pulls ``din`` on a one 41 mV down exactly where the slicers sample. The pulses are now read at ``din`` behind the clamp, and the kick is measured in a clocked read-end transient and added to the model's levels.
+
+Slicer benches on their real stages stop at slow
+   The aperture and offset decks still clock each slicer from a stock buffer and drive din through 24 ohm into 200 fF without rx_clamp. A trial that put them on one clkbuf with its clk_f dummy, deser24 and div2 as loads, and the pad devices and rx_clamp ahead of din (commits 620f3b8 to 9154c98, not merged), gave an aperture delay of 31.8 ps at typical and 46.6 ps at slow where the stock buffer gives about 50 and 87.7 ps, and sample_error_ps 2.9 ps and model_eye_error_pct 14.2 % in a typical lane (schematic against model). It also showed what the stand-ins hide. Each clock edge kicks din by 40 to 50 mV through the clamp's 164 ohm, and it takes about 200 ps to recover. The nominal offsets at typical became -11.0, +11.2 and +22.0 mV at 0.55, 0.84 and 1.10 V for slicer_r, a nonlinear offset of 4.9 mV against 0.35 mV, more than the 4 mV that the threshold budget gives it. Both slicers bisect in one run, so a slicer whose test sits near its trip resolves late (650 ps after its edge), and that late decision pulled din 3 mV for the 200 ps up to the other slicer's edge. Two of 11 slicer-bench samples stopped on it, and at slow the model's own offset walk stopped, so the slow lane gave no figures. A slicer-bench sample cost 270 CPU s against 79. The trial is not merged. The kick must come down first (a shorter clamp resistor, or cancellation in the slicer), and the walks must keep one slicer's test away from the other slicer's decision. Both benches stay on the pending list as stand-ins.
