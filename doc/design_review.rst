@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 35 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Findings 37 to 40 came from a review of the corner work, which ran the closed-loop logic bench on cases it had not seen (other flip seeds, a ZQ resistor that opens part-way through a step, the strobe path shifted at the fast corner), read the RTL and timed an unplaced synthesis of the logic against the kit's slow Liberty. Each row names the test or run that covers it, or says plainly that the test is not built yet.
+The plan was reviewed against the specification before any circuit was drawn, by reading it and working concrete cases through it. Findings 1 to 9 came from that review and are fixed in the plan. Findings 10 and 11 came from a second reading of the plan, also without simulation. Findings 12 to 15 came from runs of an earlier Python statement of the training on a synthetic typical data set (``tests/cases/model_typical.json``), not on block simulations; that statement has since been replaced by the logic. Finding 16 came from the ``lane`` bench at the slow corner. Findings 17 to 19 came from a reading of the changed plan, and findings 20 to 22 from a review of the first lane (its netlists, benches, model, tests and a clean-clone CI run). Findings 23 to 35 came from a second review of that lane, which ran single blocks at typical and tried 36 mutations of the model and measurement code; the runs that closed them are named in each row. Findings 37 to 40 came from a review of the corner work, which ran the closed-loop logic bench on cases it had not seen (other flip seeds, a ZQ resistor that opens part-way through a step, the strobe path shifted at the fast corner), read the RTL and timed an unplaced synthesis of the logic against the kit's slow Liberty. Findings 41 to 50 came from a second review of the corner work, which read every cell and deck, ran the slicer and the kit's devices at slow devices, -40 C and 1.14 V, read the lane waveforms of a CI run at all three corners and ran 38 mutations of the model and measurement code against the whole test suite; finding 51 came from the model runs that followed the secondary clamp. Each row names the test or run that covers it, or says plainly that the test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 29
      - The agreement row could not fail: the model's height came from an ideal-resistor read deck with no pad loading and no aggressors, taken at the eye's own centre. Moving the model's strobe path by 300 ps, its offsets to 60 mV or its crosstalk ten times left it at 330.496 mV.
      - high
-     - The model's pulses come from the IP's own read end (I-V and capacitance of the pad at the trained codes with both slicers as load, ``bench/read_end.sp``). The figure is each slicer's eye at its trained sampling instants on the lane's own victim and neighbour streams, worse slicer, against the same figure on the lane's waveform.
-     - ``tests/test_bench.py``: a 100 ps strobe error, a halved model height and flipped offsets each move the figure past its row; a typical lane run gave 1.19 %.
+     - The model's pulses come from the IP's own read end (I-V and capacitance of the pad at the trained codes with both slicers as load, ``bench/read_end.sp``). The figure is the slicer input's raw eye, worse slicer, at each slicer's trained sampling instants on the lane's own victim and neighbour streams. On the model it is its input level at its clock plus the aperture bench's delay; on the lane it is din at each clock crossing plus the decision delay bisected on the path deck. Neither side takes the other's block values, the offsets or the aperture window (finding 46).
+     - ``tests/test_bench.py``: a 100 ps strobe error, a 100 ps sampling-delay error and a halved model height each move the figure past its row; flipped offsets do not move it (a listed miss, finding 46).
    * - 30
      - The model was narrower than the specification: two aggressors, no byte, and noise (2 mV) and jitter (8 ps) written in. The statistical eye was 0.78125 UI wide at every corner.
      - medium
@@ -166,12 +166,12 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The offset was measured on slicer_r only, at 0.7 VDDQ only, and given to both slicers; flipping its sign passed every test.
      - medium
      - Both slicers at three common modes in one walk, each applied at the common mode the slicer sees.
-     - ``tests/test_bench.py`` (flipped offsets move the agreement) and ``tests/test_model.py``.
+     - ``tests/test_model.py``, and ``tests/test_bench.py`` (each slicer's printed model eye against its own tap, taps 20 and 50). The agreement rows compare raw eyes and do not see the offsets, which the slicer bench judges on transistors.
    * - 32
      - The aperture was one measured delay used three ways, so an error in it could not show between lane and model.
      - medium
-     - The sampling delay and the averaging window are separate model inputs, and the lane reports each slicer's clock crossing less the eye centre without any block value. The aperture bench measures the window apart from the delay, from the quartiles of the slicer's weighting found with asymmetric din steps (77 ps wide at typical, 85 at slow, 68 at fast, in development runs), and the model and the statistical eye average over it. The lane's height instants still use the measured delay.
-     - Project row sampling_agreement holds ``lane.sample_error_ps`` at most 30 ps at every corner (10.7 ps in a typical lane run).
+     - The sampling delay and the averaging window are separate model inputs, and the lane reports each slicer's clock crossing less the eye centre without any block value. The aperture bench measures the window apart from the delay, from the quartiles of the slicer's weighting found with asymmetric din steps (77 ps wide at typical, 85 at slow, 68 at fast, in development runs), and the model and the statistical eye average over it. The lane's instants use each slicer's decision delay, bisected with din steps on the path deck behind the real clkbuf, so an error in the aperture bench's delay shows in ``sample_error_ps`` (finding 46).
+     - Project row sampling_agreement holds ``lane.sample_error_ps``, each slicer's sampling instant less the eye centre, lane against model, at most 30 ps at every corner.
    * - 33
      - The model used the rising strobe arrival for the falling slicer too.
      - medium
@@ -212,3 +212,58 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - high
      - The conditioned-bit search is registered together with its track and each slicer's found bit, the served slicer is chosen from that copy, and the level sums add the counter's registered value one clock later. The midpoint divides by 256 and then by 3 instead of one wide multiply. The tracks have one more clock of loop delay, and the four-decision vote holds the midpoint within 2.1 and 1.7 mV at 3 sigma over 200 seeds.
      - ``make sta`` (synthesis with the slang frontend, OpenSTA at the kit's slow and fast Liberty with a 5 % derate, the flow's own SDC in flow/): no negative setup or hold slack on the three clocks. The reset net's recovery check is printed but not yet met before placement (on the pending list with the flow). tb/unit case ``offsets_10mv``; ``make seeds``.
+   * - 41
+     - The slicer made no decision at the lower inner level on slow silicon at -40 C. The 12u x 0.13u input pair had a threshold of 0.48 V and 17 uA a device with the tap at 0.52 V, and with din 20 mV either side neither output crossed VDD/2 within the 833 ps clock-high phase. The 0.3 um pair tried before stopped two of 20 mismatch samples on an anchor check, because at tap 55 the trips of those samples lay 19 and 23 mV below the ideal tap, within 2 mV of the walk's anchor or below it.
+     - high
+     - A 12u x 0.4u input pair with the clock switch above the tail mirror (8u x 0.3u resolved 1 mV in 797 ps at 0.49 V, too close to the clock's fall), NMOS tap and bank switches at 0.3 um. A walk that misses over its whole span runs again over twice the span, with the anchor check unchanged. The aperture search and the walks still place their din edges from the clock source, on stand-in clocks (pending).
+     - Project row slicer_resolve holds both slicers to no unresolved decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V, at every corner at -40 and 105 C; it fails with the old pair at slow and -40 C. The slicer bench runs 20 of 20 samples; ``make crossed`` runs the model bench at slow_cold (``doc/corners.rst``).
+   * - 42
+     - No ESD anywhere in the IP. The thin-oxide gates of both slicers and of dqs_rx reached the pads through 2 ohm, and an ideal 200 fF stood for pad and ESD at the IP's end. The diodes' leakage at 105 C was in no idle current.
+     - high
+     - The kit's diodevdd_2kv and diodevss_2kv in dq_pad and dqs_odt (about 52 fF a pad), rx_clamp (164 ohm rppd with antenna diodes) ahead of the slicers and of each dqs_rx input, and the channel's lumped capacitance at the IP's end reduced to 114 fF (DQ, read), 148 fF (DQ, write) and 131 fF (DQS) so that each end still holds 200 fF. The pads' currents are part of the idle current. No HBM or CDM pulse is simulated (pending).
+     - ``tests/test_channel.py`` (each near end within 1.5 fF of 200 fF, the clamp's delay on a read edge), ``tests/test_idle.py`` (pad ammeters); the lane at every corner in CI; ``doc/pads.rst``.
+   * - 43
+     - The reference did not follow VDDQ. The reference capacitor returned to VSS only, so above about 40 MHz the threshold missed most of any VDDQ ripple while the POD levels follow it, and no deck put noise on VDDQ.
+     - medium
+     - The reference capacitor split 70 % to VDDQ and 30 % to VSS (15u x 10.5u and 15u x 4.5u), on a new vddq pin of the slicer. The references follow about 0.4 of the scaled VDDQ ripple as each decision starts, less than the split would give (pending).
+     - ``make supply-noise`` (Supply noise, strobe jitter and the reference): the lane with seeded board noise on VDD and VDDQ through 1 nH at typical and the split-supply corners, before and after the split, no bit error in 129 bits each way.
+   * - 44
+     - The strobe's duty cycle was off: clk_r to clk_f was 796, 791 and 814 ps at typical, slow and fast against 833 ps at the pads, so one setting could not centre both slicers. dqs_rx lost 11 to 15 ps, the tap mux's NAND sampled the loaded fine node's unequal edges (-24 ps at code 0 to +30 ps at code 31), and clkbuf's NAND4 and the unequal clock loads lost 8 to 36 ps.
+     - medium
+     - A pass gate a tap onto one mux node, an NMOS and a PMOS gate in every load of the line, a dummy of deser24's and div2's clock inputs on clk_f, and dqs_rx's first inverter skewed to take up the rest. The path deck's bench DRAM starts near its running level, so setting 0 is measured on settled pads.
+     - ``dqs_delay`` prints ``clock_spacing_error_ps`` and each block's share at settings 0, 31 and 127 at every corner (-3.4 / -0.8, +1.2 / +6.0 and -2.7 / -1.2 ps at settings 0 / 127 in development runs); ``tests/test_strobe.py``.
+   * - 45
+     - The trained strobe path was 1.4 to 2.5 UI of unregulated CMOS, every trained setting in coarse value 1, and its sensitivity to VDD was printed only at setting 0, where it is about half of that at the trained setting.
+     - medium
+     - The model bench prints the path's VDD sensitivity at the trained setting (``path_vdd_trained_ps_per_pct``). The path is not shortened: coarse value 0 cannot hold the trained setting at every corner under the sweep's rule (pending strobe_path_length).
+     - Model bench at every corner in CI.
+   * - 46
+     - The agreement rows could not see an error in the slicer's sampling delay or offsets. The lane's heights were taken at the clock crossing plus the aperture bench's delay and referred through the offset bench's tables, and ``sample_error_ps`` compared clock crossings only, so moving the delay by 100 ps or flipping the offsets on both sides left both rows passing.
+     - high
+     - The lane takes no block value. Each slicer's decision delay is bisected with din steps on the path deck's pulses after its last anchor, behind the real clkbuf, and the lane samples its own clock crossings plus that delay. ``sample_error_ps`` compares sampling instants (clock plus delay) and ``model_eye_error_pct`` raw input eyes, so neither side holds the offsets any more (pending agreement_offsets).
+     - ``tests/test_bench.py``: the model's delay moved by 100 ps moves ``sample_error_ps`` by 100 ps; the flipped-offset case is a listed miss. ``read_figures`` refuses a lane without the path deck's delays.
+   * - 47
+     - Mutations that move reported figures survived every test: heights at the clock crossing, the read eye counting the settling bits, slicer_f referred to slicer_r's tap, the statistical eye read at 1e-9, the sampler's noise doubled, the rise anchor timed on clk_f, and the worse slicer's sampling error taken from slicer_r alone.
+     - medium
+     - Tests with signals of known answer: an eye that opens as a triangle, settling bits at half amplitude, taps 20 and 50, unequal clock errors (5, 40) and (40, 5) ps, a noise-only byte eye whose height is the swing less 2 x 7.03 sigma.
+     - ``tests/test_bench.py``, ``tests/test_strobe.py``, ``tests/test_stateye.py``; each mutation was applied to a copy of the tree and was caught.
+   * - 48
+     - The strobe jitter was 9 edges of one noise seed on VDD alone, reused at every corner; other seeds gave 11.5 to 16.7 ps against the printed 12.8 ps at typical. The records did not say that it is one seed, that it is taken as Gaussian to 7 sigma, or that the statistical eye is read at its own best phase.
+     - medium
+     - One supply-noise run at the trained setting counted in noisy edges of both slicer clocks, each against the quiet phase of its own clock and parity, with seeded noise on VDD and VDDQ, printed with its edge count and 90 % chi-square interval: 31 edges in CI and 121 in ``make jitter``. The statistical eye is read at the trained setting and taps as well as at its best phase.
+     - ``tests/test_stateye.py``; the model bench's jitter print at every corner; ``make jitter`` (Supply noise, strobe jitter and the reference).
+   * - 49
+     - A lane record on a coarse time grid was accepted: resampled at 200 ps, the test lane's clk_r offset moved from -30.0 to -55.7 ps with no error.
+     - low
+     - ``read_figures`` refuses a record whose largest time step exceeds the read deck's maximum step.
+     - ``tests/test_bench.py`` at twice the maximum step.
+   * - 50
+     - The strobe's duty-cycle budget was not shared out: a 5 ps match in dqs_rx alone could not let one setting serve both slicers, because dqs_delay's rise and fall part more at long settings.
+     - low
+     - clk_r to clk_f at 833 ps within 10 ps at settings 0 and 127 at every corner, shared by dqs_rx, dqs_delay and clkbuf (finding 44).
+     - ``dqs_delay`` prints the spacing and each block's share at the anchors.
+   * - 51
+     - With the secondary clamp and the 0.4 um pair, the model missed the slicers' kick at din: the model read its pulses at the pad, while each clock edge pulls din about 41 mV down on a one through 164 ohm where the slicers sample. The typical agreement was 16.4 % and 21.9 ps.
+     - medium
+     - The model reads its DQ pulses at din behind the wire, rx_clamp and the slicers' input, and adds the kick, measured on a clocked read end at a one and a zero, at its own sampling delay. The statistical eye does not hold the kick yet, and the kick deck's clock is a stand-in (pending).
+     - Typical lanes before and after: 16.43 % and 21.86 ps, then 2.44 % and 16.13 ps; ``tests/test_channel.py`` and ``tests/test_model.py`` (the kick in both orders, a pulse delayed by the clamp's RC).
