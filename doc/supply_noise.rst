@@ -111,6 +111,45 @@ Jitter moves the width much more than the height, because the eye's sides are st
 
 The trained reading can come out above the best-phase one, as at slow, because the best-phase height is read at the middle of the open phases rather than where the eye is tallest. At fast the fall slicer samples 4 ps before the eye centre, on the same phase step as the best reading, and its threshold leaves the width as it was, so the two readings agree.
 
+The same ``make jitter`` on the circuits of commit adc7af7 (the strobe's duty-cycle repair, the 0.4 um slicer pair and the pads' ESD) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Trained setting
+     - 35
+     - 55
+     - 70
+   * - Jitter from 31 edges (ps rms, 90 % interval)
+     - 13.4 (11.1 to 17.0)
+     - 21.1 (17.6 to 26.8)
+     - 12.0 (10.0 to 15.3)
+   * - Jitter from 121 edges (ps rms, 90 % interval)
+     - 13.7 (12.4 to 15.3)
+     - 21.5 (19.5 to 24.1)
+     - 12.3 (11.1 to 13.8)
+   * - Byte eye at its best phase, 121-edge jitter (mV / UI)
+     - 344.8 / 0.703
+     - 311.8 / 0.583
+     - 364.5 / 0.729
+   * - Byte eye at its best phase, upper end of the interval (mV / UI)
+     - 340.0 / 0.682
+     - 301.5 / 0.547
+     - 360.3 / 0.708
+   * - Byte eye at the trained setting and taps, 121-edge jitter (mV / UI)
+     - 334.8 / 0.708
+     - 342.5 / 0.589
+     - 367.0 / 0.729
+   * - CPU of the whole run (s)
+     - 529
+     - 484
+     - 538
+
 CPU time
 --------
 
