@@ -142,7 +142,7 @@ class ReadLane:
         for sequence, weights in zip(self._aggressors, crosstalk):
             stream = np.where(inside, sequence[np.clip(index, 0, None) % PRBS_PERIOD], 0)
             level = level + (stream * weights).sum(axis=1)
-        return level
+        return level + self.model.kick(level)
 
     def decide(self, edges, setting, tap_r, tap_f):
         """Decisions on strobe edges at a setting and tap codes, in edge order."""

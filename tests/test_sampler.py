@@ -66,6 +66,23 @@ def test_levels_carry_the_first_neighbour():
     assert np.allclose(lane.levels(edges, "r", 0), expected, atol=1e-9)
 
 
+@pytest.mark.parametrize("one_mv, zero_mv", [(-40.0, 10.0), (10.0, -40.0)])
+def test_levels_carry_the_slicers_kick_as_the_model_does(one_mv, zero_mv):
+    model = flat_model()
+    after = np.arange(0, 800e-12, 1e-12)
+    model["channel"]["kick"] = {"t_s": after.tolist(), "one_v": [1e-3 * one_mv] * after.size,
+                                "zero_v": [1e-3 * zero_mv] * after.size, "levels_v": [BASE_V + ONE_V, BASE_V]}
+    quiet = flat_model(crosstalk_v=0.0)
+    model["channel"]["neighbours"] = quiet["channel"]["neighbours"]
+    plain, _ = running_lane(quiet)
+    kicked, dram = running_lane(model)
+    edges = np.arange(0, 200, 2)
+    ones = dram.bits(200)[edges] == 1
+    moved = kicked.levels(edges, "r", 0) - plain.levels(edges, "r", 0)
+    assert moved[ones] == pytest.approx(1e-3 * one_mv, abs=1e-9)
+    assert moved[~ones] == pytest.approx(1e-3 * zero_mv, abs=1e-9)
+
+
 def test_even_edges_use_tap_r_and_odd_edges_tap_f():
     lane, _ = running_lane()
     assert lane.decide(np.arange(8), 0, 0, 63) == [1, 0] * 4
