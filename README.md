@@ -15,6 +15,27 @@ birefdq is the controller side of a DDR-style DQ byte at 1.2 Gb/s per pin on IHP
 
 One DQ bit and its read strobe are built at transistor level in ngspice (cells/). The logic is synthesisable SystemVerilog (rtl/, top module `dq_logic`). Every code the lane uses comes from the logic: at each corner the bench script measures the blocks on transistors, builds the link model from them, and runs `dq_logic` in Icarus under cocotb with its loops closed on the model's bit-by-bit sampler. The transistor lane then runs with the codes the logic found. The training, the logic's registers and the Vref and termination bench from idle are described in rtl/README.md and below.
 
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| txser | d0 d1 d2 d3 ph0 ph90 ph180 ph270 dout vdd vss | 4:1 CMOS serialiser on four 300 MHz bench phases |
+| predrv | din oe odt pu_code[4:0] pd_code[4:0] pu_en[5:0] pd_en[5:0] vdd vss | gates the six driver slices for write and termination |
+| drv_slice | pu_en pd_en pu_code[4:0] pd_code[4:0] pad vddq vss | 240 ohm slice, PMOS up and NMOS down behind rppd with a 5-bit trim |
+| dq_pad | din oe odt pu_code[4:0] pd_code[4:0] pad vdd vddq vss | predrv, six drv_slice and the kit's ESD pair (diodevdd_2kv, diodevss_2kv) |
+| rx_clamp | pad gate vdd vss | secondary protection ahead of a receiver's thin-oxide gates: 164 ohm of rppd with an antenna diode to each rail |
+| zq_cmp | zq pd_code[4:0] pu_code[4:0] sel_pu strobe en cmp vdd vddq vss | ZQ comparator with its pull-down and pull-up replicas and a VDDQ/2 reference |
+| vref_ladder | en tap[63:0] vddq vss | rppd string from 35 to 100 % of VDDQ |
+| slicer | din tap[63:0] tap_on[63:0] tap_off[63:0] bank_on[7:0] bank_off[7:0] clk q qb vdd vddq vss | StrongARM with a 12u x 0.4u input pair, its own 64:1 tap switch and a reference capacitor split 70 % to VDDQ and 30 % to VSS |
+| dqs_odt | odt_en odt_enb pu_code[4:0] pad vddq vss | strobe pad: four drv_slice pull-ups for 60 ohm and the kit's ESD pair |
+| dqs_rx | dqs_t dqs_c en gate out vdd vss | differential strobe receiver with its enable and strobe gate |
+| dqs_delay | din coarse[1:0] code[4:0] dout vdd vss | coarse stage of 0 to 3 fixed delays and a 5-bit fine line of switched NMOS and PMOS gate loads, one pass-gate tap mux |
+| clkbuf | din clk_r clk_f vdd vss | clock buffer for both slicers and deser24, with a dummy load on clk_f |
+| div2 | clk rst_n q qb vdd vss | 300 MHz divider for deser24 |
+| deser24 | d_r d_f clk div q[3:0] clkout vdd vss | flops that hand four bits per 3.33 ns to the logic |
+
+The parents dq_tx, dq_read and dqs_path wire these together; dqs_path places an rx_clamp ahead of each dqs_rx input, and the lane decks place one between the DQ pad and dq_read's din.
+
 ## Results
 
 Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit cfa0be7 (eight cores; the two-core run of the same commit is in CI time). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
@@ -53,7 +74,7 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Transistor lane, CPU s per simulated bit (read and write decks) | 4.65 | 4.39 | 4.96 | | lane, schematic |
 | Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 2.08 / 2.20 | at least 0 | `make sta` at cfa0be7, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
 
-The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers as load), its slicers carry their own offsets at three common modes, and each slicer samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, averaging its input over the aperture window that the aperture bench measures apart from the sampling delay (quartiles of the slicer's weighting from asymmetric din steps). The lane measures the same figures on its waveform. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run and strobe jitter from a supply-noise run of the strobe path at 10 mV rms. It is an estimate at 1e-12 with that noise and jitter, based on 9 clock edges a corner for the jitter.
+The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers behind the clamp as load) and are read at din, behind the wire, rx_clamp and the slicers' input. The slicers' kick at din, measured on a clocked read end at a one and at a zero, is added to the model's levels at its sampling instant, in the sampler that the logic trains on as well. Each slicer carries its own offsets at three common modes and samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, with the sampling delay and aperture window of the aperture bench. The lane takes no block value. Its sampling instants are its own clock crossings plus each slicer's decision delay, bisected with din steps on the path deck's pulses behind the real clkbuf, and its eye at those instants is the raw slicer input. The agreement rows compare that eye with the model's raw input level at its own instants, and the lane's instants with the model's, so they see the strobe path, the sampling delay and the pulses, but not the offsets, which the slicer bench judges on transistors. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run, and strobe jitter from one supply-noise run of the strobe path at the trained setting with 10 mV rms of seeded noise on VDD (seed 20261220) and VDDQ (seed 20261221). The jitter is the rms of 31 noisy edges of both slicer clocks, each against the quiet phase of its own clock and parity, printed with its 90 % chi-square interval, and taken as Gaussian out to 7 sigma. Neighbouring edges correlate by about 0.45 to 0.7, so the interval is narrower than the true one. `make jitter` runs 121 edges (doc/supply_noise.rst). The statistical eye is an estimate at 1e-12 with that noise and jitter; it is read at its own best phase and also at each slicer's trained instant and threshold, and it does not hold the slicers' kick yet (pending).
 
 Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is 10.0 mV against 15; the mean is 5.3 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
 
@@ -162,6 +183,8 @@ On a fresh machine, from the repository's root:
 | `make accuracy` | Reruns the lane decks against a tight reference run (doc/accuracy.rst); about an hour of four cores. |
 | `make seeds` | Threshold training over 200 model seeds (doc/threshold_seeds.rst); about 10 minutes of four cores. |
 | `make crossed` | Runs the zq, dqs_delay and model benches at six crossed corners outside CI (doc/corners.rst); about 2 hours of one core. |
+| `make jitter` | Strobe jitter from 121 noisy edges at the trained setting at typical, slow and fast, with the byte eye it gives (doc/supply_noise.rst); about 25 minutes of one core. |
+| `make supply-noise` | The transistor lane with seeded board noise on VDD and VDDQ through a package model at typical and the two split-supply corners, or without the noise (`SUPPLY_BENCH=supply_quiet`), outside CI (doc/supply_noise.rst); about 20 minutes of two cores a corner. |
 | `make plots` | The channel loss and the training trace. |
 
 Every target goes through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs when they are missing, checks that ngspice, Icarus, Yosys, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
@@ -180,4 +203,4 @@ Every target goes through `tools/install`, which `.ci/run` also uses. It install
 | flow/, layout/ | the SDC and the synthesis and timing scripts of `make sta`; the OpenROAD flow script and the slicer layout script are not built yet |
 | signoff/ | birefdq.toml, the copied limits and the pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | design review, design failures, crossed corners, simulator accuracy, threshold seeds and plots |
+| doc/ | design review, design failures, crossed corners, simulator accuracy, threshold seeds, ZQ flips, the strobe sweep scan, pads and ESD, the strobe's duty cycle, supply noise and jitter, and plots |
