@@ -25,6 +25,8 @@ SETTLED_BEFORE = 100e-12
 LATCH_READ = 0.25 * PERIOD
 # the reference is read this far ahead of the slicer's next clock crossing
 KICK_READ = 50e-12
+# At 50 ps the run at typical and -40 C stopped on a time step too small in the tail after the last test
+MAX_STEP = 40e-12
 
 # Each slicer's clock rises this many periods into the cycle, from the strobe's rise (r) or fall (f)
 RISE_SHIFT = {"r": 0.5, "f": 1.0}
@@ -74,7 +76,7 @@ def decision_cycles(count, first=FIRST):
 
 
 def control_script(plan, cycles, centre, anchor, stop, vectors, code, span=SPAN, overdrive=OVERDRIVE,
-                   max_step=50e-12):
+                   max_step=MAX_STEP):
     """Bisection of each slicer's trip from the sign of its latch nodes at the end of the clock-high phase.
 
     The sign is taken where the outputs have got to, resolved or not, so a
