@@ -367,3 +367,6 @@ Model blind to the slicers' kick at din
 
 Slicer benches on their real stages stop at slow
    The aperture and offset decks still clock each slicer from a stock buffer and drive din through 24 ohm into 200 fF without rx_clamp. A trial that put them on one clkbuf with its clk_f dummy, deser24 and div2 as loads, and the pad devices and rx_clamp ahead of din (commits 620f3b8 to 9154c98, not merged), gave an aperture delay of 31.8 ps at typical and 46.6 ps at slow where the stock buffer gives about 50 and 87.7 ps, and sample_error_ps 2.9 ps and model_eye_error_pct 14.2 % in a typical lane (schematic against model). It also showed what the stand-ins hide. Each clock edge kicks din by 40 to 50 mV through the clamp's 164 ohm, and it takes about 200 ps to recover. The nominal offsets at typical became -11.0, +11.2 and +22.0 mV at 0.55, 0.84 and 1.10 V for slicer_r, a nonlinear offset of 4.9 mV against 0.35 mV, more than the 4 mV that the threshold budget gives it. Both slicers bisect in one run, so a slicer whose test sits near its trip resolves late (650 ps after its edge), and that late decision pulled din 3 mV for the 200 ps up to the other slicer's edge. Two of 11 slicer-bench samples stopped on it, and at slow the model's own offset walk stopped, so the slow lane gave no figures. A slicer-bench sample cost 270 CPU s against 79. The trial is not merged. The kick must come down first (a shorter clamp resistor, or cancellation in the slicer), and the walks must keep one slicer's test away from the other slicer's decision. Both benches stay on the pending list as stand-ins.
+
+slicer_resolve stopped on a time step at typical and -40 C
+   The eight-core CI run of commit edbc902 failed one of the six slicer_resolve runs: at typical and -40 C the transient at the lower tap stopped with a time step too small at 76.27 ns, in the tail after its last test, naming the ladder's enable node, which does not move. The bench had passed at every corner and temperature on the slicer branch, before clkbuf gained its dummy load and the pads their diodes. The same deck ran through with a 40 ps maximum step in place of 50 ps and failed the same way with KLU off or a 1e12 ohm shunt. The bench now runs at 40 ps, and all six runs passed again (``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` at typical, slow and fast, schematic).
