@@ -350,3 +350,83 @@ From ``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` (schema
      - 0.17
 
 The slowest decision is always at the lower tap. On a copy of the tree with the 12u x 0.13u pair and the clock switch under the mirror put back, the same bench at slow and -40 C counts 4 unresolved tests, so the row fails: at the lower tap neither slicer's latch nodes came VDD/2 apart within the clock-high phase, and slicer_f's output latch held a 1 through both tests.
+
+Read front end at the crossed corners
+-------------------------------------
+
+``make crossed`` ran again on the circuits of commit edbc902 (the 0.4 um slicer with its split reference capacitor, the pads' ESD and rx_clamp, the strobe's duty-cycle repair, the model at din with the slicers' kick), in three streams of two corners each at nice 19 beside two CI runs. Figures are as in the sections above (zq and dqs_delay schematic, model figures from the logic on the model built from schematic block benches). The verdict is the run's own exit status; a failed run prints what it measured before it stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 52 16
+
+   * - Corner
+     - Bench
+     - Figures
+     - Verdict
+   * - slow_cold
+     - zq
+     - pull-up 40.5, pull-down 39.8, termination 60.8 ohm, codes pd 21, pu 11, spare 10 / 11
+     - pass
+   * - slow_cold
+     - dqs_delay
+     - step 19.5, range 576, reversals 0, path from the pads 949 ps, spacing error 3.4 / 7.1 ps at settings 0 / 127
+     - pass
+   * - slow_cold
+     - model
+     - cold training 4177, idle exit 26 word clocks, flags 0, settling wait 5, codes 21/11/34/34/61, code-15 tap 4.65 ns, idle current 0.004 uA
+     - run failed (1)
+   * - fast_hot_low
+     - zq
+     - pull-up 40.3, pull-down 39.7, termination 60.5 ohm, codes pd 11, pu 23, spare 11 / 8
+     - pass
+   * - fast_hot_low
+     - dqs_delay
+     - step 16.7, range 478, reversals 0, path from the pads 657 ps, spacing error 1.6 / 1.1 ps at settings 0 / 127
+     - pass
+   * - vdd_low_vddq_high
+     - zq
+     - pull-up 39.7, pull-down 39.5, termination 59.6 ohm, codes pd 15, pu 19, spare 15 / 12
+     - pass
+   * - vdd_low_vddq_high
+     - dqs_delay
+     - step 17.7, range 524, reversals 0, path from the pads 778 ps, spacing error -33.3 / -30.9 ps at settings 0 / 127
+     - pass
+   * - vdd_low_vddq_high
+     - model
+     - cold training 3970, idle exit 26 word clocks, flags 0, settling wait 4, codes 15/19/34/34/27, code-15 tap 3.45 ns, idle current 0.077 uA
+     - pass
+   * - vdd_high_vddq_low
+     - zq
+     - pull-up 39.4, pull-down 39.4, termination 59.1 ohm, codes pd 12, pu 16, spare 12 / 15
+     - pass
+   * - vdd_high_vddq_low
+     - dqs_delay
+     - step 15.2, range 450, reversals 0, path from the pads 648 ps, spacing error 9.6 / 11.5 ps at settings 0 / 127
+     - pass
+   * - ss_res_bcs
+     - zq
+     - pull-up 40.3, pull-down 40.0, termination 60.4 ohm, codes pd 16, pu 15, spare 15 / 15
+     - pass
+   * - ss_res_bcs
+     - dqs_delay
+     - step 21.6, range 638, reversals 0, path from the pads 995 ps, spacing error 1.8 / 6.8 ps at settings 0 / 127
+     - pass
+   * - ss_res_bcs
+     - model
+     - cold training 4171, idle exit 26 word clocks, flags 0, settling wait 4, codes 16/15/34/34/55, code-15 tap 3.61 ns, idle current 0.192 uA
+     - pass
+   * - ff_res_wcs
+     - zq
+     - pull-up 40.3, pull-down 39.2, termination 60.5 ohm, codes pd 12, pu 21, spare 12 / 10
+     - pass
+   * - ff_res_wcs
+     - dqs_delay
+     - step 12.9, range 376, reversals 0, path from the pads 521 ps, spacing error -2.2 / -1.0 ps at settings 0 / 127
+     - pass
+
+The model bench failed at slow_cold. Training, idle exit and the tap settling were done and printed (cold training 4177, idle exit 26, flags 0, the code-15 tap at 4.65 ns, under the plan's 5 ns), and the run then stopped in the strobe-jitter deck, whose operating point did not converge at ss and -40 C (gmin and source stepping failed, with a singular matrix inside deser24). That deck gained its VDDQ noise source, the slicers' vddq pin, the clamps and the pads' diodes in this change, and runs with loose tolerances (reltol 1e-2) for CPU time. The same deck with ``rshunt=1e12`` added converged and ran through at slow_cold in a trial outside the bench; the deck is not changed yet, so the slicer item stays on the pending list.
+
+At vdd_low_vddq_high clk_r to clk_f comes out 33.3 and 30.9 ps short of 833 ps at settings 0 and 127, and at vdd_high_vddq_low 9.6 and 11.5 ps long, against at most 7 ps at the locked corners. dqs_rx runs on VDD while the strobe pads swing about VDDQ, so a split supply moves its input common mode against its switching threshold and skews rise against fall. The 10 ps budget of the plan holds at the locked corners only; the item is on the pending list.
+
+The model runs at fast_hot_low, vdd_high_vddq_low and ff_res_wcs were still running when this record was written and are not recorded.

@@ -216,7 +216,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The slicer made no decision at the lower inner level on slow silicon at -40 C. The 12u x 0.13u input pair had a threshold of 0.48 V and 17 uA a device with the tap at 0.52 V, and with din 20 mV either side neither output crossed VDD/2 within the 833 ps clock-high phase. The 0.3 um pair tried before stopped two of 20 mismatch samples on an anchor check, because at tap 55 the trips of those samples lay 19 and 23 mV below the ideal tap, within 2 mV of the walk's anchor or below it.
      - high
      - A 12u x 0.4u input pair with the clock switch above the tail mirror (8u x 0.3u resolved 1 mV in 797 ps at 0.49 V, too close to the clock's fall), NMOS tap and bank switches at 0.3 um. A walk that misses over its whole span runs again over twice the span, with the anchor check unchanged. The aperture search and the walks still place their din edges from the clock source, on stand-in clocks (pending).
-     - Project row slicer_resolve holds both slicers to no unresolved decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V, at every corner at -40 and 105 C; it fails with the old pair at slow and -40 C. The slicer bench runs 20 of 20 samples; ``make crossed`` runs the model bench at slow_cold (``doc/corners.rst``).
+     - Project row slicer_resolve holds both slicers to no unresolved decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V, at every corner at -40 and 105 C; it fails with the old pair at slow and -40 C. The slicer bench runs 20 of 20 samples. ``make crossed`` at slow_cold trains cleanly with the code-15 tap at 4.65 ns, then stops in the strobe-jitter deck's operating point (pending, ``doc/corners.rst``).
    * - 42
      - No ESD anywhere in the IP. The thin-oxide gates of both slicers and of dqs_rx reached the pads through 2 ohm, and an ideal 200 fF stood for pad and ESD at the IP's end. The diodes' leakage at 105 C was in no idle current.
      - high
@@ -231,7 +231,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The strobe's duty cycle was off: clk_r to clk_f was 796, 791 and 814 ps at typical, slow and fast against 833 ps at the pads, so one setting could not centre both slicers. dqs_rx lost 11 to 15 ps, the tap mux's NAND sampled the loaded fine node's unequal edges (-24 ps at code 0 to +30 ps at code 31), and clkbuf's NAND4 and the unequal clock loads lost 8 to 36 ps.
      - medium
      - A pass gate a tap onto one mux node, an NMOS and a PMOS gate in every load of the line, a dummy of deser24's and div2's clock inputs on clk_f, and dqs_rx's first inverter skewed to take up the rest. The path deck's bench DRAM starts near its running level, so setting 0 is measured on settled pads.
-     - ``dqs_delay`` prints ``clock_spacing_error_ps`` and each block's share at settings 0, 31 and 127 at every corner (-3.4 / -0.8, +1.2 / +6.0 and -2.7 / -1.2 ps at settings 0 / 127 in development runs); ``tests/test_strobe.py``.
+     - ``dqs_delay`` prints ``clock_spacing_error_ps`` and each block's share at settings 0, 31 and 127 at every corner (-3.7 / -1.2, +0.8 / +5.7 and -2.9 / -1.5 ps at settings 0 / 127 at typical, slow and fast in the CI run of 07ccc8b); ``tests/test_strobe.py``. At the split-supply crossed corners it misses by up to 33 ps (pending).
    * - 45
      - The trained strobe path was 1.4 to 2.5 UI of unregulated CMOS, every trained setting in coarse value 1, and its sensitivity to VDD was printed only at setting 0, where it is about half of that at the trained setting.
      - medium

@@ -38,45 +38,54 @@ The parents dq_tx, dq_read and dqs_path wire these together; dqs_path places an 
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit cfa0be7 (eight cores; the two-core run of the same commit is in CI time). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 07ccc8b (eight cores; CI time has the runs). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
 | Bit errors, write plus read | 0 | 0 | 0 | 0 | lane, schematic |
 | Bits compared, less-counted direction | 129 | 129 | 129 | at least 127 | lane, schematic |
-| Read eye height at the slicer input (mV) | 411 | 394 | 427 | at least 250 at slow | lane, schematic |
-| Read eye width (UI) | 0.935 | 0.936 | 0.934 | at least 0.55 at slow | lane, schematic |
-| Worse slicer's eye at its sampling instants, lane / model (mV) | 401 / 407 | 416 / 432 | 427 / 431 | | lane, schematic / model |
-| Model eye height against the lane (%) | 1.37 | 3.82 | 1.07 | at most 20 | lane, model against schematic |
-| Clock crossing less eye centre, lane against model, larger of two slicers (ps) | 10.3 | 15.8 | 10.1 | at most 30 (project row) | lane, schematic against model |
-| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -70 / -108 | -40 / -81 | -52 / -72 | | lane, schematic |
-| Read energy (pJ/bit) | 8.17 | 7.34 | 9.09 | at most 18 at typical | lane, schematic |
+| Read eye height at the slicer input (mV) | 390 | 364 | 374 | at least 250 at slow | lane, schematic |
+| Read eye width (UI) | 0.932 | 0.894 | 0.927 | at least 0.55 at slow | lane, schematic |
+| Worse slicer's raw input eye at its sampling instants, lane / model (mV) | 351 / 359 | 369 / 383 | 366 / 372 | | lane, schematic / model |
+| Model eye height against the lane (%) | 2.18 | 3.75 | 1.66 | at most 20 | lane, model against schematic |
+| Sampling instant less eye centre, lane against model, larger of two slicers (ps) | 16.1 | 21.2 | 12.9 | at most 30 (project row) | lane, schematic against model |
+| Rise / fall slicer's clock crossing less eye centre, lane (ps) | -81 / -83 | -35 / -29 | -45 / -47 | | lane, schematic |
+| Decision delay after the clock crossing, rise / fall slicer (ps) | 41.8 / 41.0 | 57.8 / 57.2 | 31.1 / 30.5 | | lane (path deck), schematic |
+| Read energy (pJ/bit) | 8.20 | 7.36 | 9.09 | at most 18 at typical | lane, schematic |
 | Pull-up / pull-down / termination after ZQ (ohm) | 39.8 / 39.5 / 59.7 | 40.2 / 39.9 / 60.3 | 39.8 / 39.2 / 59.7 | 36 to 44, 54 to 66 | zq, schematic |
 | ZQ codes pd / pu, codes to spare | 13 / 18, 13 | 25 / 7, 6 | 7 / 25, 6 | | zq, schematic |
-| Largest DQS delay step (ps) | 18.1 | 23.6 | 14.1 | at most 30 at slow | dqs_delay, schematic |
-| DQS fine range (ps) | 489 | 640 | 380 | at least 330 at fast | dqs_delay, schematic |
+| Largest DQS delay step (ps) | 16.5 | 21.5 | 12.9 | at most 30 at slow | dqs_delay, schematic |
+| DQS fine range (ps) | 484 | 638 | 376 | at least 330 at fast | dqs_delay, schematic |
 | DQS reversals | 0 | 0 | 0 | 0 | dqs_delay, schematic |
-| Strobe path from the pads at the shortest setting (ps) | 661 | 926 | 486 | | dqs_delay, schematic |
-| Strobe path delay against VDD (ps per %) | -11.4 | -16.7 | -8.0 | | dqs_delay, schematic |
-| Cold training, reset to first error-free word (word clocks) | 3927 | 4183 | 4326 | at most 8192 | model, model |
+| clk_r to clk_f spacing less 833 ps at settings 0 / 31 / 127 (ps) | -3.7 / 2.1 / -1.2 | 0.8 / 6.6 / 5.7 | -2.9 / -1.2 / -1.5 | within 10 (plan) | dqs_delay, schematic |
+| Strobe path from the pads at the shortest setting (ps) | 711 | 996 | 520 | | dqs_delay, schematic |
+| Strobe path delay against VDD at setting 0 / at the trained setting (ps per %) | -12.1 / -20.2 | -17.6 / -35.7 | -8.4 / -20.0 | | dqs_delay / model, schematic |
+| Cold training, reset to first error-free word (word clocks) | 3979 | 4235 | 4491 | at most 8192 | model, model |
 | Idle exit with held codes (word clocks) | 26 | 26 | 21 | at most 128 | model, model |
 | Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
-| Idle current, read and strobe paths (uA) | 0.036 | 0.139 | 0.093 | | model, schematic |
+| Slowest tap's time constant after idle, code 15 (ns) | 3.37 | 4.36 | 2.88 | under 5 at slow (plan) | model, schematic |
+| Idle current, read and strobe paths with the pads' leakage (uA) | 0.053 | 0.193 | 0.075 | | model, schematic |
 | Training flags | 0 | 0 | 0 | 0 | model, model |
-| Codes pd / pu / tap_r / tap_f / setting | 13 / 18 / 36 / 36 / 34 | 25 / 7 / 36 / 36 / 52 | 7 / 25 / 36 / 36 / 59 | | model, model |
-| Byte statistical eye, worst DQ, height (mV) / width (UI) | 347 / 0.714 | 315 / 0.604 | 367 / 0.740 | | model, estimate |
-| Slicer noise (mV rms) / strobe jitter from 10 mV rms on VDD (ps rms) | 0.28 / 12.8 | 0.34 / 20.4 | 0.23 / 11.2 | | model bench, schematic runs |
-| Slicer threshold after training, worst of 20 mismatch samples (mV) | 10.0 | | | at most 15 | slicer, schematic and model |
-| Slicer raw offset, worst of 20 samples (mV) | 11.8 | | | | slicer, schematic |
+| Codes pd / pu / tap_r / tap_f / setting | 13 / 18 / 35 / 35 / 35 | 25 / 7 / 35 / 34 / 55 | 7 / 25 / 34 / 34 / 70 | | model, model |
+| Byte statistical eye, worst DQ, at its best phase, height (mV) / width (UI) | 345 / 0.708 | 312 / 0.594 | 365 / 0.729 | | model, estimate |
+| The same at each slicer's trained instant and threshold (mV / UI) | 332 / 0.693 | 338 / 0.552 | 365 / 0.693 | | model, estimate |
+| Slicer noise (mV rms) | 0.30 | 0.36 | 0.25 | | model bench, schematic |
+| Strobe jitter, 31 noisy edges, 90 % interval (ps rms) | 13.4 (11.1 to 17.0) | 21.1 (17.6 to 26.8) | 12.0 (10.0 to 15.3) | | model bench, schematic |
+| Slicer decisions 1 mV from the trip not resolved before the clock falls, at -40 and 105 C | 0 | 0 | 0 | 0 (project row) | slicer_resolve, schematic |
+| Smallest margin from a slicer's decision to its clock's fall, -40 / 105 C (ps) | 412 / 372 | 199 / 228 | 518 / 452 | | slicer_resolve, schematic |
+| Slicer threshold after training, worst / mean of 20 mismatch samples (mV) | 9.7 / 4.8 | | | at most 15 | slicer, schematic and model |
+| Slicer raw offset, worst of 20 samples (mV) | 13.2 | | | | slicer, schematic |
 | Logic bench: failures, cases passed | 0, 23 | | | 0, at least 4 | logic, model (typical parameters, fast for two sweep cases) |
-| Cold training with 25 % of decisions flipped (word clocks) | 3915 | | | at most 8192 | logic, model |
+| Cold training with 25 % of decisions flipped (word clocks) | 3967 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
-| Transistor lane, CPU s per simulated bit (read and write decks) | 4.65 | 4.39 | 4.96 | | lane, schematic |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 4.22 | 3.72 | 4.31 | | lane, schematic |
 | Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 2.08 / 2.20 | at least 0 | `make sta` at cfa0be7, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
 
 The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers behind the clamp as load) and are read at din, behind the wire, rx_clamp and the slicers' input. The slicers' kick at din, measured on a clocked read end at a one and at a zero, is added to the model's levels at its sampling instant, in the sampler that the logic trains on as well. Each slicer carries its own offsets at three common modes and samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, with the sampling delay and aperture window of the aperture bench. The lane takes no block value. Its sampling instants are its own clock crossings plus each slicer's decision delay, bisected with din steps on the path deck's pulses behind the real clkbuf, and its eye at those instants is the raw slicer input. The agreement rows compare that eye with the model's raw input level at its own instants, and the lane's instants with the model's, so they see the strobe path, the sampling delay and the pulses, but not the offsets, which the slicer bench judges on transistors. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run, and strobe jitter from one supply-noise run of the strobe path at the trained setting with 10 mV rms of seeded noise on VDD (seed 20261220) and VDDQ (seed 20261221). The jitter is the rms of 31 noisy edges of both slicer clocks, each against the quiet phase of its own clock and parity, printed with its 90 % chi-square interval, and taken as Gaussian out to 7 sigma. Neighbouring edges correlate by about 0.45 to 0.7, so the interval is narrower than the true one. `make jitter` runs 121 edges (doc/supply_noise.rst). The statistical eye is an estimate at 1e-12 with that noise and jitter; it is read at its own best phase and also at each slicer's trained instant and threshold, and it does not hold the slicers' kick yet (pending).
 
-Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. The worst sample is 10.0 mV against 15; the mean is 5.3 mV. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
+Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. A walk that misses over its whole span runs again over twice the span. The worst sample is 9.7 mV against 15, the mean 4.8 mV, and all 20 samples ran. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
+
+The read front end is built for slow silicon at -40 C. The slicer's input pair is 12u x 0.4u with the clock switch above the tail mirror, because the kit's NMOS threshold at minimum length left the earlier 0.13 um pair no overdrive at the lowest common mode there, and the project row slicer_resolve holds both slicers to a decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V before their clock falls, at every corner at -40 and at 105 C. Each pad carries the kit's ESD pair, and an rx_clamp (164 ohm) sits ahead of the slicers' and dqs_rx's thin-oxide gates; the channel's lumped capacitance at the IP's end is what remains of 200 fF once the pad's devices are counted (doc/pads.rst). Each clock edge of the slicers kicks din through the clamp, about -41 mV on a one at the sampling instant at typical, which the model now carries. The slicer's reference capacitor is split 70 % to VDDQ and 30 % to VSS, and in the lane with seeded board noise through a package model (`make supply-noise`, no bit error in 129 bits each way at typical and the split-supply corners) each reference followed about 0.4 of the VDDQ ripple scaled to its tap, against 0.02 to 0.09 before the split (doc/supply_noise.rst). The strobe's clk_r to clk_f spacing is within 7 ps of 833 ps at settings 0, 31 and 127 at the three locked corners (31 to 33 ps short at the crossed corner with VDD low and VDDQ high, pending), after the tap mux became a pass gate a tap, the line's loads NMOS and PMOS gates alike, and clk_f got a dummy of clk_r's loads (doc/strobe_duty.rst). At the crossed corner slow_cold the model bench trains cleanly and then stops in the strobe-jitter deck, whose operating point does not converge there (pending, doc/corners.rst). The trained strobe path is still 1.4 to 2.5 UI long, in coarse value 1 at every corner, and its VDD sensitivity at the trained setting is printed beside the one at setting 0 (pending strobe_path_length). The aperture and offset benches still clock the slicers from a stock buffer and drive din without the clamp; a trial on their real stages showed the kick bending the offset (4.9 mV of bow at typical) and breaking the walks at slow, so they stay on the pending list with the kick.
 
 The logic never reports `trained` on a flagged training. With the ZQ resistor open and every step enabled, the pull-down step times out at code 0 with its time-out and trim-end flags and `trained` stays low, and a resistor that opens inside the averaging window now sets the trim-end flag as the counter reaches code 0 (logic bench cases zq_open_every_step and zq_open_in_window). ZQ averages 128 updates with a vote of two, and `make zq-flips` found none of flip seeds 1 to 100 more than one code from the model's answer, against 13 of 99 with the earlier 32-update window (doc/zq_flips.rst, model). The strobe sweep counts a failing setting or a one-bit step as a window's boundary only inside one coarse value. Over strobe-path shifts of -420 to +420 ps in 10 ps steps, `make sweep-scan` found no window bounded by a coarse change at typical or fast, where the earlier rule took one at 14 and 24 of 85 shifts, and at fast 13 shifts end with the no-window flag because the delay line spans only 1.7 UI there (doc/sweep_scan.rst, model). The threshold search is registered, which costs one clock of loop delay in the tracks, and over 200 model seeds the midpoint holds 2.1 mV (slicer_r) and 1.7 mV (slicer_f) at 3 sigma (doc/threshold_seeds.rst). `make sta` meets setup and hold on all three clocks at both Liberty corners, but the reset net's recovery check (-21.2 ns at 1.08 V 125 C, -6.0 ns at 1.32 V -40 C) fails before placement, because one synchroniser flop drives about a thousand reset pins unbuffered; the flow must buffer that net, and it is on the pending list with the flow rows.
 
@@ -88,9 +97,9 @@ The idle current at fast read 25.9 uA in earlier runs. It came from the idle dec
 
 ![channel loss](doc/plots/channel_loss.png)
 
-The read eye is from the typical `lane` run (schematic) of the CI run of cfa0be7, folded on the rise slicer's sampling instant. The training trace is the cold training of the logic bench in the same run (model, committed typical parameters): the shared counter's value against word clocks, coloured by the register it serves. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
+The read eye is from the typical `lane` run (schematic) of the CI run of 07ccc8b, folded on the rise slicer's sampling instant. The training trace is the cold training of the logic bench in the same run (model, committed typical parameters): the shared counter's value against word clocks, coloured by the register it serves. The channel loss is from an .ac run of `bench/channel.spice` between 50 ohm ports.
 
-Records sit beside these figures. doc/design_review.rst lists the review's findings and the run or test that covers each, doc/failures.rst the design failures met, doc/corners.rst the crossed corners (`make crossed`, outside CI), doc/accuracy.rst the simulator settings and the reference runs they were checked against, doc/threshold_seeds.rst threshold training over 200 model seeds, doc/zq_flips.rst ZQ training over 100 flip seeds and doc/sweep_scan.rst the strobe sweep over strobe-path shifts.
+Records sit beside these figures. doc/design_review.rst lists the review's findings and the run or test that covers each, doc/failures.rst the design failures met, doc/corners.rst the crossed corners (`make crossed`, outside CI), doc/accuracy.rst the simulator settings and the reference runs they were checked against, doc/threshold_seeds.rst threshold training over 200 model seeds, doc/zq_flips.rst ZQ training over 100 flip seeds, doc/sweep_scan.rst the strobe sweep over strobe-path shifts, doc/pads.rst the pads and ESD, doc/strobe_duty.rst the strobe's duty cycle and each block's share of it, and doc/supply_noise.rst the strobe jitter and the lane under supply noise.
 
 ## Logic
 
@@ -157,14 +166,15 @@ All flags clear at a start, and `trained` stays low after any flag raised since 
 
 ## CI time
 
-CI must finish within 100 minutes on two cores and 40 on eight. Two runs of `.ci/run` on clean clones of commit cfa0be7 with an empty HOME measured it on this machine (`/usr/bin/time -v`).
+CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones with an empty HOME measured it on this machine (`/usr/bin/time -v`). The runs of this change shared the machine: the two-core run of edbc902 and the eight-core run of 07ccc8b overlapped each other and three streams of `make crossed` at nice 19, so both times are upper bounds.
 
 | Run | Wall time | CPU time | Verdict |
 |---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` (two cores) | 51 min 06 s | 98 CPU minutes (5819 s user, 57 s system) | exit 0, SIGNOFF OPEN |
-| `bash .ci/run` (eight cores) | 21 min 15 s | 123 CPU minutes (7306 s user, 70 s system) | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores), commit 07ccc8b | 25 min 48 s | 145 CPU minutes (8623 s user, 75 s system) | exit 0, SIGNOFF OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit edbc902 | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_VERDICT |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit cfa0be7, before this change | 51 min 06 s | 98 CPU minutes | exit 0, SIGNOFF OPEN |
 
-A third run, on eight cores on a clean clone of 2f607ad (a clean-up of the CPU-time print in the benches), exited 0 in 18 min 36 s and 108 CPU minutes with the same verdict and the same figures. All three ended with 25 of 31 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list, and printed the same figures. The same work cost more CPU time on eight cores, where the benches run side by side; the cause was not looked into. In the eight-core run the simulations took about 17 to 18 CPU minutes for the lane at each corner, 7 for the model, 3 for dqs_delay, 0.4 for zq and 33 for the slicer bench's 20 samples; the logic bench took 1.6 CPU minutes. The plan's per-bench figures (lane 20, model 5, dqs_delay and zq 3 CPU minutes a corner, the slicer bench about 30 in all) are met by the lane, dqs_delay and zq, and exceeded by the model and the slicer bench, which fit because the whole run does. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
+Commit edbc902 differs from 07ccc8b only in the slicer_resolve bench's maximum step, so its two-core run carries the same work; an eight-core run of edbc902 failed on one slicer_resolve run at typical and -40 C (a time step too small, doc/failures.rst), which 07ccc8b mends. The run of 07ccc8b ended with 26 of 32 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. In it the lane took 18 to 20 CPU minutes at each corner and the model 8 to 9, as the benches print them; the slicer bench's and slicer_resolve's shares were not read out. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
 
 ## Commands
 
@@ -189,7 +199,7 @@ On a fresh machine, from the repository's root:
 
 Every target goes through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs when they are missing, checks that ngspice, Icarus, Yosys, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
 
-`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the slicer mismatch bench over 20 fixed seeds at typical, runs the logic bench and the reset test once, and plants the logic fault and the ZQ reference fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the slicer mismatch bench over 20 fixed seeds at typical, slicer_resolve at every corner at -40 and 105 C, runs the logic bench and the reset test once, and plants the logic fault and the ZQ reference fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
 
 ## Repository
 
