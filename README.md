@@ -166,12 +166,12 @@ All flags clear at a start, and `trained` stays low after any flag raised since 
 
 ## CI time
 
-CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones with an empty HOME measured it on this machine (`/usr/bin/time -v`). The runs of this change shared the machine: the two-core run of edbc902 and the eight-core run of 07ccc8b overlapped each other and three streams of `make crossed` at nice 19, so both times are upper bounds.
+CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones with an empty HOME measured it on this machine (`/usr/bin/time -v`). The runs of this change shared the machine: the two-core run of edbc902 and the eight-core run of 07ccc8b overlapped each other and three streams of `make crossed` at nice 19, so the eight-core time is an upper bound, and the two-core run had not finished when this was written. The two-core budget is therefore not shown for this change; the eight-core run's 145 CPU minutes against 123 before suggest about 75 minutes on two cores, an estimate, not a measurement.
 
 | Run | Wall time | CPU time | Verdict |
 |---|---|---|---|
 | `bash .ci/run` (eight cores), commit 07ccc8b | 25 min 48 s | 145 CPU minutes (8623 s user, 75 s system) | exit 0, SIGNOFF OPEN |
-| `taskset -c 0,1 bash .ci/run` (two cores), commit edbc902 | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_VERDICT |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit edbc902 | not finished after 77 min | not read | still in its simulations when this was written, with every bench started; its cores were shared with the two runs above |
 | `taskset -c 0,1 bash .ci/run` (two cores), commit cfa0be7, before this change | 51 min 06 s | 98 CPU minutes | exit 0, SIGNOFF OPEN |
 
 Commit edbc902 differs from 07ccc8b only in the slicer_resolve bench's maximum step, so its two-core run carries the same work; an eight-core run of edbc902 failed on one slicer_resolve run at typical and -40 C (a time step too small, doc/failures.rst), which 07ccc8b mends. The run of 07ccc8b ended with 26 of 32 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. In it the lane took 18 to 20 CPU minutes at each corner and the model 8 to 9, as the benches print them; the slicer bench's and slicer_resolve's shares were not read out. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
