@@ -12,8 +12,10 @@ BENCH = spice.ROOT / "bench"
 WAKE = 1e-9
 WAKE_EDGE = 50e-12
 # The slowest tap at -40 C on slow devices settles with an 8.8 ns time constant,
-# and its run must hold still over the last quarter.
-TAP_SPAN = 100e-9
+# and its run must hold still over the last quarter. At ff, 1.14 V and 105 C every
+# tap also has a tail of about 0.8 mV at 40 ns that decays over some 45 ns, which a
+# 100 ns run cannot tell from drift.
+TAP_SPAN = 200e-9
 PAD_SPAN = 12e-9
 STROBE_LEAD = 1.5e-9
 STROBE_SPAN = 8e-9

@@ -45,7 +45,9 @@ SUPPLY_NOISE_SEED = 20261220
 VDDQ_SEED_OFFSET = 1
 # A quiet run at 20 ps steps holds its edges to 0.6 ps rms; at 50 ps they wander by several ps.
 JITTER_MAX_STEP = "20p"
-JITTER_OPTIONS = strobe.LINE_OPTIONS
+# At ss -40 C the operating point stops on a singular matrix in deser24's latches.
+# 1 Tohm from every node to ground lets it converge and moves the typical jitter by under 0.001 ps.
+JITTER_OPTIONS = strobe.LINE_OPTIONS + " rshunt=1e12"
 QUIET_SPREAD_S = 1e-12
 JITTER_SETTING = 48
 PAD_EDGE = "200p"
