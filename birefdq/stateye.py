@@ -253,7 +253,8 @@ def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
 
     Returns (grid, zeros, ones). The victim's own bits and PRBS neighbours are
     independent and equally likely. A strobe neighbour's pattern is fixed by
-    the bit's parity, so each parity is built apart and the two mixed.
+    the bit's parity, so each parity is built apart and the two mixed. Every
+    level carries the slicers' kick at din, as in the model's sampler.
     """
     if line not in BYTE or line in STROBES:
         raise StatEyeError(f"{line!r} is not a DQ of the byte")
@@ -282,6 +283,8 @@ def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
     spread = margin_v + 4 * step_v
     low = base + np.minimum(random, 0).sum(axis=1).min() + min(main.min(), 0) + min(parity_shift.min(), 0) - spread
     high = base + np.maximum(random, 0).sum(axis=1).max() + max(main.max(), 0) + max(parity_shift.max(), 0) + spread
+    reach = np.abs(_kick(model, np.array([low, high]))).max()
+    low, high = low - reach, high + reach
     grid = np.arange(low, high + step_v, step_v)
     base_index = int(round((base - low) / step_v))
     zeros = np.zeros((phases.size, grid.size))
@@ -292,7 +295,37 @@ def level_pdfs(model, line, phases, step_v=VOLTAGE_STEP_V, margin_v=0.0):
             moved = shift_pdf(pdf, int(round(parity_shift[parity, row] / step_v)))
             zeros[row] += 0.5 * moved
             ones[row] += 0.5 * shift_pdf(moved, int(round(main[row] / step_v)))
-    return grid, zeros, ones
+    return grid, kicked(grid, zeros, _kick(model, grid)), kicked(grid, ones, _kick(model, grid))
+
+
+def _kick(model, levels):
+    kick = np.asarray(model.kick(levels), dtype=float)
+    if kick.shape != np.shape(levels) or not np.all(np.isfinite(kick)):
+        raise StatEyeError("the slicers' kick is not usable")
+    return kick
+
+
+def kicked(grid, pdfs, kick):
+    """Distributions moved by the slicers' kick at din, each level by its own kick, on the same grid.
+
+    Each bin's probability is split between the two grid levels either side
+    of where it lands, which keeps its mean.
+    """
+    step = grid[1] - grid[0]
+    landed = (grid + kick - grid[0]) / step
+    if np.any(np.diff(landed) <= 0):
+        raise StatEyeError("the kick folds the level grid over")
+    lower = np.floor(landed).astype(int)
+    share = landed - lower
+    used = np.any(pdfs > 0, axis=0)
+    if np.any(used & ((lower < 0) | (lower + 1 >= grid.size))):
+        raise StatEyeError("the kick moves a level off the grid")
+    lower, share = np.clip(lower, 0, grid.size - 2), np.where(used, share, 0.0)
+    result = np.zeros_like(pdfs)
+    for row in range(pdfs.shape[0]):
+        np.add.at(result[row], lower, (1 - share) * pdfs[row])
+        np.add.at(result[row], lower + 1, share * pdfs[row])
+    return result
 
 
 def dq_rates(model, line, noise_rms_v, kernel, ber=Assumptions().ber, step_v=VOLTAGE_STEP_V):

@@ -265,5 +265,5 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 51
      - With the secondary clamp and the 0.4 um pair, the model missed the slicers' kick at din: the model read its pulses at the pad, while each clock edge pulls din about 41 mV down on a one through 164 ohm where the slicers sample. The typical agreement was 16.4 % and 21.9 ps.
      - medium
-     - The model reads its DQ pulses at din behind the wire, rx_clamp and the slicers' input, and adds the kick, measured on a clocked read end at a one and a zero, at its own sampling delay. The statistical eye does not hold the kick yet, and the kick deck's clock is a stand-in (pending).
+     - The model reads its DQ pulses at din behind the wire, rx_clamp and the slicers' input, and adds the kick, measured on a clocked read end at a one and a zero, at its own sampling delay. The statistical eye moves every level by the same kick, and the kick deck's clock is a stand-in (pending).
      - Typical lanes before and after: 16.43 % and 21.86 ps, then 2.44 % and 16.13 ps; ``tests/test_channel.py`` and ``tests/test_model.py`` (the kick in both orders, a pulse delayed by the clamp's RC).

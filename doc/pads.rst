@@ -117,7 +117,7 @@ The model takes the kick as a measured block value. ``channel.read_kick`` holds 
      - +11.1
      - +0.8
 
-The table is from the ``read_kick`` deck of the typical lane run with the kick (codes 18 and 13, tap 36, schematic), which took 101 CPU s. At the model's sampling delay of 50 ps the kick is -41.4 mV on a one and +8.4 mV on a zero. The statistical eye does not yet carry the kick.
+The table is from the ``read_kick`` deck of the typical lane run with the kick (codes 18 and 13, tap 36, schematic), which took 101 CPU s. At the model's sampling delay of 50 ps the kick is -41.4 mV on a one and +8.4 mV on a zero. The statistical eye moves every level by the same kick.
 
 .. list-table::
    :header-rows: 1

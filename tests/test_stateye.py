@@ -25,7 +25,13 @@ def channel(side0=None, side1=None, edge=EDGE):
     pulse = SWING * (np.clip((t - ARRIVAL) / edge, 0, 1) - np.clip((t - ARRIVAL - UI_S) / edge, 0, 1))
     quiet = np.zeros_like(t)
     return SimpleNamespace(t=t, pulse=pulse, base_v=BASE, strobe_arrival_s=ARRIVAL + edge / 2, window_s=0.0,
-                           crosstalk=[quiet if side0 is None else side0(t), quiet if side1 is None else side1(t)])
+                           crosstalk=[quiet if side0 is None else side0(t), quiet if side1 is None else side1(t)],
+                           kick=lambda level: np.zeros(np.shape(level)))
+
+
+def linear_kick(one, zero):
+    """A kick of one (V) on a level of BASE + SWING and zero on BASE, straight between them."""
+    return lambda level: zero + (one - zero) * (np.asarray(level, dtype=float) - BASE) / SWING
 
 
 NO_JITTER = (np.array([0]), np.array([1.0]))
@@ -126,6 +132,52 @@ def test_an_unusable_window_fails(window):
         model.window_s = window
     with pytest.raises(stateye.StatEyeError):
         stateye.level_pdfs(model, "DQ1", np.array([ARRIVAL]))
+
+
+# slicers' kick
+
+@pytest.mark.parametrize("one, zero", [(-0.040, 0.010), (0.010, -0.040)])
+def test_the_kick_moves_each_level_by_its_own_amount(one, zero):
+    model = channel(edge=STEP)
+    model.kick = linear_kick(one, zero)
+    grid, zeros, ones = stateye.level_pdfs(model, "DQ1", np.array([ARRIVAL + 50e-12]))
+    assert grid[np.nonzero(ones[0])[0][0]] - BASE == pytest.approx(SWING + one, abs=1e-3)
+    assert grid[np.nonzero(zeros[0])[0][-1]] - BASE == pytest.approx(zero, abs=1e-3)
+    assert ones.sum() == pytest.approx(1.0) and zeros.sum() == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("one, zero, closing", [(-0.040, 0.010, 0.050), (0.010, -0.040, -0.050)])
+def test_the_kick_moves_the_byte_eye(one, zero, closing):
+    plain = stateye.byte_eye(channel(edge=STEP), 2e-3, 0.0)["height_v"]
+    model = channel(edge=STEP)
+    model.kick = linear_kick(one, zero)
+    assert plain - stateye.byte_eye(model, 2e-3, 0.0)["height_v"] == pytest.approx(closing, abs=1e-3)
+
+
+def test_a_kicked_bin_splits_between_its_neighbours_and_keeps_its_mean():
+    grid = np.arange(20) * 1e-3
+    pdf = np.zeros((1, 20))
+    pdf[0, 10] = 1.0
+    moved = stateye.kicked(grid, pdf, np.full(20, 2.25e-3))
+    assert moved[0, 12] == pytest.approx(0.75) and moved[0, 13] == pytest.approx(0.25)
+    assert moved[0] @ grid == pytest.approx(grid[10] + 2.25e-3)
+
+
+@pytest.mark.parametrize("kick", [lambda level: np.full(np.shape(level), np.nan), lambda level: np.zeros(3),
+                                  lambda level: -2 * (np.asarray(level) - BASE)])
+def test_an_unusable_kick_fails(kick):
+    model = channel()
+    model.kick = kick
+    with pytest.raises(stateye.StatEyeError):
+        stateye.level_pdfs(model, "DQ1", np.array([ARRIVAL + 50e-12]))
+
+
+def test_a_kick_off_the_grid_fails():
+    grid = np.arange(20) * 1e-3
+    pdf = np.zeros((1, 20))
+    pdf[0, 18] = 1.0
+    with pytest.raises(stateye.StatEyeError):
+        stateye.kicked(grid, pdf, np.full(20, 3e-3))
 
 
 # strobe crossing and jitter
