@@ -384,11 +384,58 @@ Read front end at the crossed corners
      - dqs_delay
      - step 16.7, range 478, reversals 0, path from the pads 657 ps, spacing error 1.6 / 1.1 ps at settings 0 / 127
      - pass
-Traceback (most recent call last):
-  File "/tmp/crossed_table.py", line 22, in <module>
-    s=f"cold training {d['cold_training_wclk']:.0f}, idle exit {d['idle_exit_wclk']:.0f} word clocks, flags {d['training_flags']:.0f}, settling wait {d['idle_settle_wclk']:.0f}, codes {d['pd_code']:.0f}/{d['pu_code']:.0f}/{d['tap_r']:.0f}/{d['tap_f']:.0f}/{d['setting']:.0f}, code-15 tap {max(tau):.2f} ns, idle current {d['idle_current_ua']:.3f} uA"
-                       ~^^^^^^^^^^^^^^^^^^^^^^
-KeyError: 'cold_training_wclk'
+   * - fast_hot_low
+     - model
+     - cold training -, idle exit - word clocks, flags -, settling wait -, codes -/-/-/-/-, code-15 tap - ns, idle current - uA
+     - run failed (1)
+   * - vdd_low_vddq_high
+     - zq
+     - pull-up 39.7, pull-down 39.5, termination 59.6 ohm, codes pd 15, pu 19, spare 15 / 12
+     - pass
+   * - vdd_low_vddq_high
+     - dqs_delay
+     - step 17.7, range 524, reversals 0, path from the pads 778 ps, spacing error -33.3 / -30.9 ps at settings 0 / 127
+     - pass
+   * - vdd_low_vddq_high
+     - model
+     - cold training 3970, idle exit 26 word clocks, flags 0, settling wait 4, codes 15/19/34/34/27, code-15 tap 3.45 ns, idle current 0.077 uA
+     - pass
+   * - vdd_high_vddq_low
+     - zq
+     - pull-up 39.4, pull-down 39.4, termination 59.1 ohm, codes pd 12, pu 16, spare 12 / 15
+     - pass
+   * - vdd_high_vddq_low
+     - dqs_delay
+     - step 15.2, range 450, reversals 0, path from the pads 648 ps, spacing error 9.6 / 11.5 ps at settings 0 / 127
+     - pass
+   * - vdd_high_vddq_low
+     - model
+     - cold training 4196, idle exit 21 word clocks, flags 0, settling wait 4, codes 12/16/35/35/45, code-15 tap 3.27 ns, idle current 0.061 uA
+     - pass
+   * - ss_res_bcs
+     - zq
+     - pull-up 40.3, pull-down 40.0, termination 60.4 ohm, codes pd 16, pu 15, spare 15 / 15
+     - pass
+   * - ss_res_bcs
+     - dqs_delay
+     - step 21.6, range 638, reversals 0, path from the pads 995 ps, spacing error 1.8 / 6.8 ps at settings 0 / 127
+     - pass
+   * - ss_res_bcs
+     - model
+     - cold training 4171, idle exit 26 word clocks, flags 0, settling wait 4, codes 16/15/34/34/55, code-15 tap 3.61 ns, idle current 0.192 uA
+     - pass
+   * - ff_res_wcs
+     - zq
+     - pull-up 40.3, pull-down 39.2, termination 60.5 ohm, codes pd 12, pu 21, spare 12 / 10
+     - pass
+   * - ff_res_wcs
+     - dqs_delay
+     - step 12.9, range 376, reversals 0, path from the pads 521 ps, spacing error -2.2 / -1.0 ps at settings 0 / 127
+     - pass
+   * - ff_res_wcs
+     - model
+     - cold training 4455, idle exit 21 word clocks, flags 0, settling wait 4, codes 12/21/34/34/70, code-15 tap 3.49 ns, idle current 0.076 uA
+     - pass
 
 The model bench failed at slow_cold. Training, idle exit and the tap settling were done and printed (cold training 4177, idle exit 26, flags 0, the code-15 tap at 4.65 ns, under the plan's 5 ns), and the run then stopped in the strobe-jitter deck, whose operating point did not converge at ss and -40 C (gmin and source stepping failed, with a singular matrix inside deser24). That deck gained its VDDQ noise source, the slicers' vddq pin, the clamps and the pads' diodes in this change, and runs with loose tolerances (reltol 1e-2) for CPU time. The same deck with ``rshunt=1e12`` added converged and ran through at slow_cold in a trial outside the bench; the deck is not changed yet, so the slicer item stays on the pending list.
 
