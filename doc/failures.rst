@@ -370,3 +370,6 @@ Slicer benches on their real stages stop at slow
 
 slicer_resolve stopped on a time step at typical and -40 C
    The eight-core CI run of commit edbc902 failed one of the six slicer_resolve runs: at typical and -40 C the transient at the lower tap stopped with a time step too small at 76.27 ns, in the tail after its last test, naming the ladder's enable node, which does not move. The bench had passed at every corner and temperature on the slicer branch, before clkbuf gained its dummy load and the pads their diodes. The same deck ran through with a 40 ps maximum step in place of 50 ps and failed the same way with KLU off or a 1e12 ohm shunt. The bench now runs at 40 ps, and all six runs passed again (``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` at typical, slow and fast, schematic).
+
+Strobe-jitter deck without an operating point at slow and cold
+   ``make crossed`` on commit edbc902 stopped the model bench at slow_cold (ss, 1.14 V, -40 C) in the strobe-jitter deck. Gmin and source stepping failed on a singular matrix at an internal node of a deser24 latch device, and every branch current came out as NaN. Initial conditions on deser24's latches, as the idle deck sets them, did not help. A 1 Tohm shunt from every node to ground (``rshunt=1e12``) lets the operating point converge. At typical it moved the jitter of the CI deck by under 0.001 ps (13.376 ps rms over 31 edges either way). The deck now runs with the shunt, and the model bench passed at slow_cold (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold`` on 2f90168).
