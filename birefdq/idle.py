@@ -11,10 +11,10 @@ from birefdq.prbs import pwl, pwl_text
 BENCH = spice.ROOT / "bench"
 WAKE = 1e-9
 WAKE_EDGE = 50e-12
-# The slowest tap at -40 C on slow devices settles with an 8.8 ns time constant,
-# and its run must hold still over the last quarter. At ff, 1.14 V and 105 C every
-# tap also has a tail of about 0.8 mV at 40 ns that decays over some 45 ns, which a
-# 100 ns run cannot tell from drift.
+# A tap run must hold still over its last quarter. At ff and 105 C the deselected
+# bank nodes charge up from 0 V through their off NMOS tap switches and draw a
+# current that falls as 1/t from the ladder, about 50 mV ns / t on every tap, which
+# a 100 ns run cannot tell from drift.
 TAP_SPAN = 200e-9
 PAD_SPAN = 12e-9
 STROBE_LEAD = 1.5e-9
@@ -60,27 +60,35 @@ def vector(waves, name):
     return waves[name]
 
 
-def settling_time(time, wave, start, tolerance, tail=0.25):
+def settling_time(time, wave, start, tolerance, tail=0.25, final=None):
     """Time from start until the wave stays within tolerance of its final value.
 
-    The final value is the last sample. Over the last tail fraction of the
-    time after start the wave must already lie within a quarter of the
-    tolerance of it, or the run is too short to tell.
+    The final value is the last sample unless one is given. Over the last
+    tail fraction of the time after start the wave must then already lie
+    within a quarter of the tolerance of it, or the run is too short to tell.
+    A given final value (an operating point, say) need only be within
+    tolerance of the last sample.
     """
     time, wave = measure.waveform(time, wave, least=8)
     if not (tolerance > 0 and 0 < tail < 1):
         raise ValueError("tolerance must be positive and tail a fraction")
+    if final is not None and not math.isfinite(final):
+        raise ValueError("final value is not a number")
     if not time[0] <= start < time[-1]:
         raise ValueError(f"start {start:.4e} s lies outside the run")
     after = time >= start
-    time, error = time[after], wave[after] - wave[-1]
+    time, error = time[after], wave[after] - (wave[-1] if final is None else final)
     if time.size < 8:
         raise ValueError("fewer than eight samples after start")
 
-    last = time >= time[-1] - tail * (time[-1] - start)
-    if np.abs(error[last]).max() > tolerance / 4:
-        raise ValueError(f"still moving by {1e3 * np.abs(error[last]).max():.3f} mV in the last "
-                         f"{100 * tail:.0f} % of the run")
+    if final is not None:
+        if abs(error[-1]) > tolerance:
+            raise ValueError(f"still {1e3 * abs(error[-1]):.3f} mV from the final value at the end of the run")
+    else:
+        last = time >= time[-1] - tail * (time[-1] - start)
+        if np.abs(error[last]).max() > tolerance / 4:
+            raise ValueError(f"still moving by {1e3 * np.abs(error[last]).max():.3f} mV in the last "
+                             f"{100 * tail:.0f} % of the run")
     outside = np.flatnonzero(np.abs(error) > tolerance)
     if outside.size == 0:
         return 0.0
