@@ -6,7 +6,7 @@ The locked corners move process, supply and temperature together: slow is ss at 
 Corners
 -------
 
-The crossed corners are in ``bench/crossed.toml``, a configuration of kind models with the same benches, cells and commands as ``signoff/birefdq.toml`` (``zq``, ``dqs_delay`` and ``model``). It includes no limits file, so it holds no row and ``signoff run`` never sees it. Every corner lies inside the specification's range (VDD and VDDQ 1.2 V +-5 %, -40 to 105 C).
+The crossed corners are in ``bench/crossed.toml``, a configuration of kind models with the same benches, cells and commands as ``signoff/birefdq.toml`` (``zq``, ``dqs_delay`` and ``model``), and one bench of its own (``tap_tail``, see Held taps at fast_hot_low) that ``make crossed`` does not run. It includes no limits file, so it holds no row and ``signoff run`` never sees it. Every corner lies inside the specification's range (VDD and VDDQ 1.2 V +-5 %, -40 to 105 C).
 
 .. list-table::
    :header-rows: 1
@@ -394,4 +394,57 @@ The model bench failed at slow_cold. Training, idle exit and the tap settling we
 
 At vdd_low_vddq_high clk_r to clk_f comes out 33.3 and 30.9 ps short of 833 ps at settings 0 and 127, and at vdd_high_vddq_low 9.6 and 11.5 ps long, against at most 7 ps at the locked corners. dqs_rx runs on VDD while the strobe pads swing about VDDQ, so a split supply moves its input common mode against its switching threshold and skews rise against fall. The 10 ps budget of the plan holds at the locked corners only; the item is on the pending list.
 
-The model bench also failed at fast_hot_low (ff, 1.14 V, 105 C), before training: the Vref and termination bench from idle found a held tap still moving by 0.138 mV in the last quarter of its run, and stops rather than report a settling time. The taps held through idle now sit behind 0.3 um switches and the slicer's split reference capacitor, and at fast and 105 C the leakage on the reference is highest; the run was not repeated with a longer window. The model bench passed at the other four crossed corners (``python -m birefdq.corners``: 16 of 18 runs pass).
+The model bench also failed at fast_hot_low (ff, 1.14 V, 105 C), before training: the Vref and termination bench from idle found a held tap still moving by 0.138 mV in the last quarter of its run, and stops rather than report a settling time. The cause was found later and is given in Held taps at fast_hot_low. The model bench passed at the other four crossed corners (``python -m birefdq.corners``: 16 of 18 runs pass).
+
+Held taps at fast_hot_low
+-------------------------
+
+The tail that stopped the model bench at fast_hot_low comes from the slicers' tap mux, not from the ladder's enable, its decoupling or the reference capacitor. In idle the ladder is off, so every tap and every bank node of both slicers sits at 0 V. After the wake the bank that holds the code follows its tap, but the other seven bank nodes of each slicer float. They are charged only by the subthreshold current of their off NMOS switches (the eight tap switches and the bank switch), whose gates sit at 0 V with the bank node as their source. Every 35 mV that a bank node rises cuts that current by a factor of e, so the node climbs as the log of time and draws a current that falls as 1/t. The 14 floating nodes (about 90 fF each, from their current and slope) take it from the ladder, which pulls every tap down by about the same amount.
+
+The tail is therefore not an exponential. Its error against the operating point with the ladder on, times the time since the wake, stays at 42 to 56 mV ns from 40 to 180 ns at fast_hot_low. Judged against its own 200 ns value it looks like a 45 ns exponential, and the bench's settling time comes out about 40 ns short. In a transient of 3 us at fast_hot_low (development header, codes 34 and 15) the reference was still 0.053 mV low at 1 us and 0.023 mV at 3 us, against 0.27 mV at 200 ns. At -40 C the off switches leak so little that the bank nodes hardly move, and at ss and 105 C the current is limited by the leakage for the first 100 ns or so, which keeps the tail smaller.
+
+``signoff sim bench/crossed.toml tap_tail --corner CORNER`` measures it. The bench runs the held-tap deck of the Vref and termination bench (codes 34 and 15), the same deck with every deselected bank node preset to 0.6 V, and the operating point with the ladder on. The table gives the slower of the two references at each crossed corner (schematic, commit e28eb4a). Settling is to 0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 22 16
+
+   * - Corner
+     - Settling against the last sample (ns)
+     - Settling against the operating point (ns)
+     - Error times time at 40 / 180 ns (mV ns)
+     - Preset banks, settling (ns)
+   * - fast_hot_low
+     - 59.8
+     - 99.7
+     - -45.7 / -55.9
+     - 19.1
+   * - ss_res_bcs
+     - 24.3
+     - 29.5
+     - -17.1 / -33.3
+     - 21.3
+   * - vdd_low_vddq_high
+     - 22.2
+     - 22.8
+     - -5.1 / -17.0
+     - 22.0
+   * - vdd_high_vddq_low
+     - 20.9
+     - 21.3
+     - -4.0 / -13.1
+     - 20.7
+   * - ff_res_wcs
+     - 22.2
+     - 22.3
+     - -0.3 / -1.2
+     - 22.2
+   * - slow_cold
+     - 28.0
+     - 28.0
+     - -0.9 / 0.0
+     - 28.0
+
+With both slicers on code 15 at fast_hot_low the reference settles in 61.9 ns against its last sample and 106.4 ns against the operating point, which rounds up to 16 word clocks of settling wait where the bench now finds 10. The idle-exit row allows 128 word clocks and the stretch row 64, and slow_cold exits in 26 with a wait of 5, so the tail does not threaten either row. During the first reads after the shorter wait the taps sit up to about 0.85 mV low, against the 1.5 mV that the threshold error budget gives ladder non-linearity and kickback. Threshold training starts microseconds after the ladder wakes, when the tail is below 0.05 mV, and a bank that training deselects is left at its tap voltage, where its off switches are at least 0.4 V below their source and draw only junction and gate current. The threshold in normal reads is therefore not affected.
+
+We did not change the cell. Parking each deselected bank node on tap0 through an NMOS (0.5u x 0.13u, gate on bank_off) removes the tail, but the banks' charge then comes off the ladder at the wake and slows the code-15 tap at slow_cold (Design failures, Held taps still moving at fast_hot_low).

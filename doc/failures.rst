@@ -370,3 +370,6 @@ Slicer benches on their real stages stop at slow
 
 slicer_resolve stopped on a time step at typical and -40 C
    The eight-core CI run of commit edbc902 failed one of the six slicer_resolve runs: at typical and -40 C the transient at the lower tap stopped with a time step too small at 76.27 ns, in the tail after its last test, naming the ladder's enable node, which does not move. The bench had passed at every corner and temperature on the slicer branch, before clkbuf gained its dummy load and the pads their diodes. The same deck ran through with a 40 ps maximum step in place of 50 ps and failed the same way with KLU off or a 1e12 ohm shunt. The bench now runs at 40 ps, and all six runs passed again (``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` at typical, slow and fast, schematic).
+
+Held taps still moving at fast_hot_low
+   At ff, 1.14 V and 105 C the Vref and termination bench stopped on a held reference still moving by 0.138 mV in the last quarter of its 100 ns run. The tail falls as 1/t, not as an exponential. The deselected bank nodes of both slicers' tap muxes start at 0 V after idle and float, and are charged only by the subthreshold current of their off NMOS switches, which draw it from the ladder (about 6.5 nA a tap switch and 25 nA a bank switch at 40 ns). With those 14 nodes preset to 0.6 V the reference settles in 19.1 ns instead of 99.7 ns against the operating point with the ladder on (``signoff sim bench/crossed.toml tap_tail``, schematic). The held-tap run is now 200 ns long, and the cell is unchanged. On copies of the slicer cell, an NMOS (0.5u x 0.13u, gate on bank_off) parking each deselected bank on tap0 cut the settling at fast_hot_low to 29.7 ns with both slicers on code 15, but slowed the same tap at slow_cold from 31.1 to 40.8 ns (time constant 4.6 to 6.0 ns in a development run), because the banks' charge then comes off the ladder at the wake. Parked on vss instead (development run), the banks pulled the taps 6 to 9 mV down through the off NMOS tap switches at fast_hot_low.
