@@ -394,7 +394,7 @@ The model bench failed at slow_cold. Training, idle exit and the tap settling we
 
 At vdd_low_vddq_high clk_r to clk_f comes out 33.3 and 30.9 ps short of 833 ps at settings 0 and 127, and at vdd_high_vddq_low 9.6 and 11.5 ps long, against at most 7 ps at the locked corners. dqs_rx runs on VDD while the strobe pads swing about VDDQ, so a split supply moves its input common mode against its switching threshold and skews rise against fall. The 10 ps budget of the plan holds at the locked corners only; the item is on the pending list.
 
-The model bench also failed at fast_hot_low (ff, 1.14 V, 105 C), before training: the Vref and termination bench from idle found a held tap still moving by 0.138 mV in the last quarter of its run, and stops rather than report a settling time. The cause was found later and is given in Held taps at fast_hot_low. The model bench passed at the other four crossed corners (``python -m birefdq.corners``: 16 of 18 runs pass).
+The model bench also failed at fast_hot_low (ff, 1.14 V, 105 C), before training: the Vref and termination bench from idle found a held tap still moving by 0.138 mV in the last quarter of its run, and stops rather than report a settling time. Its cause is given in Held taps at fast_hot_low. The model bench passed at the other four crossed corners (``python -m birefdq.corners``: 16 of 18 runs pass).
 
 Held taps at fast_hot_low
 -------------------------
