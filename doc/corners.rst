@@ -445,6 +445,6 @@ The tail is therefore not an exponential. Its error against the operating point 
      - -0.9 / 0.0
      - 28.0
 
-With both slicers on code 15 at fast_hot_low the reference settles in 61.9 ns against its last sample and 106.4 ns against the operating point, which rounds up to 16 word clocks of settling wait where the bench now finds 10. The idle-exit row allows 128 word clocks and the stretch row 64, and slow_cold exits in 26 with a wait of 5, so the tail does not threaten either row. During the first reads after the shorter wait the taps sit up to about 0.85 mV low, against the 1.5 mV that the threshold error budget gives ladder non-linearity and kickback. Threshold training starts microseconds after the ladder wakes, when the tail is below 0.05 mV, and a bank that training deselects is left at its tap voltage, where its off switches are at least 0.4 V below their source and draw only junction and gate current. The threshold in normal reads is therefore not affected.
+With both slicers on code 15 at fast_hot_low the reference settles in 61.9 ns against its last sample and 106.4 ns against the operating point, which rounds up to 16 word clocks of settling wait. The model bench, which judges against the last sample, found 10 in its run at fast_hot_low on the circuits of commit 2f90168 (``signoff sim bench/crossed.toml model``, schematic), and went on to train cleanly (cold training 4197, flags 0) and exit idle in 26 word clocks. The idle-exit row allows 128 word clocks and the stretch row 64, so six more clocks of wait threaten neither. During the first reads after the shorter wait the taps sit up to about 0.85 mV low, against the 1.5 mV that the threshold error budget gives ladder non-linearity and kickback. Threshold training starts microseconds after the ladder wakes, when the tail is below 0.05 mV, and a bank that training deselects is left at its tap voltage, where its off switches are at least 0.4 V below their source and draw only junction and gate current. The threshold in normal reads is therefore not affected.
 
 We did not change the cell. Parking each deselected bank node on tap0 through an NMOS (0.5u x 0.13u, gate on bank_off) removes the tail, but the banks' charge then comes off the ladder at the wake and slows the code-15 tap at slow_cold (Design failures, Held taps still moving at fast_hot_low).
