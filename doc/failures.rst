@@ -373,3 +373,6 @@ slicer_resolve stopped on a time step at typical and -40 C
 
 Strobe-jitter deck without an operating point at slow and cold
    ``make crossed`` on commit edbc902 stopped the model bench at slow_cold (ss, 1.14 V, -40 C) in the strobe-jitter deck. Gmin and source stepping failed on a singular matrix at an internal node of a deser24 latch device, and every branch current came out as NaN. Initial conditions on deser24's latches, as the idle deck sets them, did not help. A 1 Tohm shunt from every node to ground (``rshunt=1e12``) lets the operating point converge. At typical it moved the jitter of the CI deck by under 0.001 ps (13.376 ps rms over 31 edges either way). The deck now runs with the shunt, and the model bench passed at slow_cold (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold`` on 2f90168).
+
+Held taps still moving at fast_hot_low
+   At ff, 1.14 V and 105 C the Vref and termination bench stopped on a held reference still moving by 0.138 mV in the last quarter of its 100 ns run. The tail falls as 1/t, not as an exponential. The deselected bank nodes of both slicers' tap muxes start at 0 V after idle and float, and are charged only by the subthreshold current of their off NMOS switches, which draw it from the ladder (about 6.5 nA a tap switch and 25 nA a bank switch at 40 ns). With those 14 nodes preset to 0.6 V the reference settles in 19.1 ns instead of 99.7 ns against the operating point with the ladder on (``signoff sim bench/crossed.toml tap_tail``, schematic). The held-tap run is now 200 ns long, and the cell is unchanged. On copies of the slicer cell, an NMOS (0.5u x 0.13u, gate on bank_off) parking each deselected bank on tap0 cut the settling at fast_hot_low to 29.7 ns with both slicers on code 15, but slowed the same tap at slow_cold from 31.1 to 40.8 ns (time constant 4.6 to 6.0 ns in a development run), because the banks' charge then comes off the ladder at the wake. Parked on vss instead (development run), the banks pulled the taps 6 to 9 mV down through the off NMOS tap switches at fast_hot_low.
