@@ -311,20 +311,51 @@ def pad_settling(folder, pu_code, pd_code, setting=0):
     return {"parts": parts, "currents": currents, "cpu_s": cpu}
 
 
+def edit_deck(deck, old, new):
+    if deck.count(old) != 1:
+        raise ValueError(f"the held-tap deck holds {deck.count(old)} lines starting {old!r}")
+    return deck.replace(old, new)
+
+
+def awake_deck(folder, codes):
+    """The held-tap deck with the ladder on from the start, as an operating point."""
+    deck = taps_deck(folder, codes)
+    start = deck.index("vwake wake_src 0 pwl(")
+    end = deck.index("\n", start)
+    deck = deck[:start] + f"vwake wake_src 0 {spice.corner().vdd}" + deck[end:]
+    lines = [line for line in deck.split("\n") if not line.startswith(("save ", "wrdata ", "tran "))]
+    prints = [f"let awake_{side} = {name}\nprint awake_{side}" for side, name in REFERENCES.items()]
+    return edit_deck("\n".join(lines), "rusage totiter", "op\n" + "\n".join(prints) + "\nrusage totiter")
+
+
+def awake_references(folder, codes):
+    """Each slicer's reference (V) at the operating point with the ladder on, and the run's CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = spice.run(awake_deck(folder, codes), folder, expect=["awake_r", "awake_f", "taps_done"])
+    return {side: values[f"awake_{side}"] for side in REFERENCES}, values.cpu_s
+
+
 def tap_settling(folder, tap_codes):
     """Settling time and tail time constant of each slicer's reference after the ladder is enabled.
 
-    Both are keyed tap_r<code> and tap_f<code>. The idle currents are those of
-    the ladder, both slicers and deser24.
+    Both are keyed tap_r<code> and tap_f<code>. The settling is taken against
+    the operating point with the ladder on, because the deselected bank nodes
+    charge from 0 V through their off switches and leave a 1/t tail on every
+    tap at ff and 105 C that the run's last sample still carries. The idle
+    currents are those of the ladder, both slicers and deser24.
     """
+    folder = Path(folder)
     waves, cpu = _simulate(folder, lambda path: taps_deck(path, tap_codes), "taps", TAP_VECTORS)
+    awake, awake_cpu = awake_references(folder / "awake", tap_codes)
     wake = wake_instant(waves, spice.corner().vdd)
     parts, constants = {}, {}
     for (side, name), code in zip(REFERENCES.items(), tap_codes):
-        parts[f"tap_{side}{code}"] = settling_time(waves["time"], vector(waves, name), wake, TAP_TOLERANCE)
+        parts[f"tap_{side}{code}"] = settling_time(waves["time"], vector(waves, name), wake, TAP_TOLERANCE,
+                                                   final=awake[side])
         constants[f"tap_{side}{code}"] = time_constant(waves["time"], vector(waves, name), wake)
     return {"parts": parts, "time_constants": constants, "currents": idle_currents(waves, READ_SUPPLIES),
-            "cpu_s": cpu}
+            "cpu_s": cpu + awake_cpu}
 
 
 def strobe_settling(folder, pu_code, setting=0):

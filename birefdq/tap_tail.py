@@ -40,33 +40,9 @@ def deselected_banks(codes):
     return nodes
 
 
-def _edit(deck, old, new):
-    if deck.count(old) != 1:
-        raise ValueError(f"the held-tap deck holds {deck.count(old)} lines starting {old!r}")
-    return deck.replace(old, new)
-
-
 def preset_deck(folder, codes):
     preset = " ".join(f"v({node})={PRESET}" for node in deselected_banks(codes))
-    return _edit(idle.taps_deck(folder, codes), ".options method=gear", f".ic {preset}\n.options method=gear")
-
-
-def awake_deck(folder, codes):
-    deck = idle.taps_deck(folder, codes)
-    start = deck.index("vwake wake_src 0 pwl(")
-    end = deck.index("\n", start)
-    deck = deck[:start] + f"vwake wake_src 0 {spice.corner().vdd}" + deck[end:]
-    lines = [line for line in deck.split("\n") if not line.startswith(("save ", "wrdata ", "tran "))]
-    deck = "\n".join(lines)
-    prints = [f"let awake_{side} = {name}\nprint awake_{side}" for side, name in idle.REFERENCES.items()]
-    return _edit(deck, "rusage totiter", "op\n" + "\n".join(prints) + "\nrusage totiter")
-
-
-# Runs
-
-def awake_references(folder, codes):
-    values = spice.run(awake_deck(folder, codes), folder, expect=["awake_r", "awake_f", "taps_done"])
-    return {side: values[f"awake_{side}"] for side in idle.REFERENCES}
+    return idle.edit_deck(idle.taps_deck(folder, codes), ".options method=gear", f".ic {preset}\n.options method=gear")
 
 
 def references(folder, deck):
@@ -82,8 +58,8 @@ def tail(codes=HELD_CODES):
     runs = spice.in_parallel({
         "held": lambda: references(folder / "held", lambda path: idle.taps_deck(path, codes)),
         "preset": lambda: references(folder / "preset", lambda path: preset_deck(path, codes)),
-        "awake": lambda: awake_references(folder / "awake", codes)}, workers=idle.WORKERS)
-    (held, wake), (preset, preset_wake), awake = runs["held"], runs["preset"], runs["awake"]
+        "awake": lambda: idle.awake_references(folder / "awake", codes)}, workers=idle.WORKERS)
+    (held, wake), (preset, preset_wake), (awake, _) = runs["held"], runs["preset"], runs["awake"]
 
     figures = {}
     for (side, name), code in zip(idle.REFERENCES.items(), codes):

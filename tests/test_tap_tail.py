@@ -93,7 +93,7 @@ def test_preset_deck_sets_every_deselected_bank(tmp_path):
 
 
 def test_awake_deck_holds_the_ladder_on_and_runs_an_operating_point(tmp_path):
-    deck = tap_tail.awake_deck(tmp_path, (34, 15))
+    deck = idle.awake_deck(tmp_path, (34, 15))
     lines = deck.splitlines()
     assert "vwake wake_src 0 1.2" in lines and "op" in lines
     assert not any(line.startswith(("tran ", "wrdata ", "save ")) for line in lines)
