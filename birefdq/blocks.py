@@ -66,6 +66,19 @@ def aperture_parts(result):
     return delay, window
 
 
+def slicer_benches(common_modes):
+    """The aperture bench, then both slicers' offset walks with din placed from the delay it found.
+
+    The aperture bench measures slicer_r alone, so slicer_f's walk takes the
+    same delay.
+    """
+    aperture = receiver.slicer_aperture(spice.run_folder("slicer_aperture"))
+    delay, _ = aperture_parts(aperture)
+    offset = receiver.slicer_offset(spice.run_folder("slicer_offset"), common_modes=common_modes, both=True,
+                                    delays={"r": 1e-12 * delay, "f": 1e-12 * delay})
+    return aperture, offset
+
+
 def block_measurements(zq_pd=None, decisions=False):
     """Every block simulation the model needs at the corner, the independent ones side by side.
 
@@ -80,9 +93,7 @@ def block_measurements(zq_pd=None, decisions=False):
     jobs = {
         "line": lambda: strobe.delay_tables(spice.run_folder("dqs_line")),
         "path": lambda: strobe.path_anchors(spice.run_folder("dqs_path"), pullup_code, decisions=decisions),
-        "aperture": lambda: receiver.slicer_aperture(spice.run_folder("slicer_aperture")),
-        "offset": lambda: receiver.slicer_offset(spice.run_folder("slicer_offset"), common_modes=common_modes,
-                                                 both=True),
+        "slicer": lambda: slicer_benches(common_modes),
         "ladder": lambda: receiver.ladder_taps(spice.run_folder("ladder")),
     }
     if zq_pd is None:
@@ -90,8 +101,9 @@ def block_measurements(zq_pd=None, decisions=False):
     done = spice.in_parallel(jobs)
     blocks["zq"] = zq_tables(done["zq_pd"] if zq_pd is None else zq_pd)
     blocks["ladder"] = done["ladder"]
-    delay, window = aperture_parts(done["aperture"])
-    blocks["slicer"] = {"offset_mv": offset_tables(done["offset"], common_modes), "delay_ps": delay,
+    aperture, offset = done["slicer"]
+    delay, window = aperture_parts(aperture)
+    blocks["slicer"] = {"offset_mv": offset_tables(offset, common_modes), "delay_ps": delay,
                         "window_ps": window}
     blocks["dqs_path"] = strobe.path_samples(done["line"], done["path"])
     return blocks

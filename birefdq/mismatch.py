@@ -190,6 +190,25 @@ def pulse_channel(data, launch, grid=GRID, stop=STOP):
 
 # Slicer offsets and ladder
 
+def walk_delays(corner_name):
+    """Each slicer's sampling delay (s) for the walks, from the committed parameters of the corner.
+
+    The aperture bench behind that file ran on nominal devices and measured
+    slicer_r alone, so both slicers get its delay. Running it again for every
+    sample would cost about 43 CPU s at typical.
+    """
+    path = logic.MODEL_PARAMETERS.with_name(f"model_{corner_name}.json")
+    try:
+        delay = float(json.loads(path.read_text())["slicer"]["delay_ps"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no sampling delay for the walks at {corner_name} in {path.name}: {error}") from None
+    delays = {slicer: 1e-12 * delay for slicer in SLICERS}
+    try:
+        return receiver.sampling_delays(delays, SLICERS)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+
+
 def walk_codes(folder, codes, walks, tap_v=None):
     """Trip walks of both slicers at each tap code not walked yet for both, one transient a code.
 
@@ -256,7 +275,8 @@ def _walk(folder, taps, quick, walks):
         here = folder.with_name(folder.name + suffix)
         try:
             walk = receiver.offset_walk(here, common_modes=(level,), both=True, options=WALK_OPTIONS,
-                                        codes={slicer: [code] for slicer, code in taps.items()}, **search)
+                                        codes={slicer: [code] for slicer, code in taps.items()},
+                                        delays=walk_delays(spice.corner().name), **search)
         except ValueError:
             if index == len(searches) - 1:
                 raise
@@ -493,11 +513,14 @@ def bench(say=print):
         mark = now
 
     say(f"# sample seed {seed}" if seed else "# no SIGNOFF_SEED, so nominal devices")
+    delays = walk_delays(point.name)
     say("# From the committed typical parameters (tb/logic/model_typical.json): the strobe path and its sampling "
         "instants, the strobe arrival, the slicer's sampling window, the driver and the ZQ tables.")
     say("# From this sample: the DQ pad's I-V and capacitance in read mode (transistors), the read pulses into "
         "that table, the ladder taps, and both slicers' offsets at three common modes and trips at the stored taps "
         "(transistors). The middle common mode is each slicer's tap trained on the outer two.")
+    say(f"# The walks centre din's test levels on each slicer's clock crossing plus {1e12 * delays['r']:.1f} ps, "
+        f"slicer_r's sampling delay in tb/logic/model_{point.name}.json (nominal devices).")
 
     # read path into the pad at the held codes
     pad = pad_table(folder / "pad")

@@ -58,6 +58,11 @@ WALK_FIRST = 8
 KICKBACK_MV = ((0.4536, 10.52), (0.7010, 13.85), (0.9175, 10.75))
 PRESET_FIRST = 6
 
+# Sampling delays (s after the clock's 50 % crossing) that the walks take.
+# walk_trips reads din 100 ps ahead of each test's clock edge, and a longer
+# delay would put that point on the test level's opening edge.
+DELAY_RANGE = (0.0, 250e-12)
+
 
 # Deck text
 
@@ -363,49 +368,109 @@ def slicer_kickback(folder, cycles=40, both=True, edit=None):
     return 1e3 * float(np.abs(samples[f"v({SLICER}.ref)"] - quiet).max())
 
 
-def _trip_control(low, high, anchor, rounds, stop, max_step, vectors, edge=100e-12):
+def sampling_delays(delays, slicers):
+    """Each walked slicer's sampling delay (s), refused unless finite and inside DELAY_RANGE."""
+    if not isinstance(delays, dict) or not set(slicers) <= set(delays):
+        raise ValueError(f"a sampling delay must be given for slicers {', '.join(slicers)}")
+    found = {}
+    for slicer in slicers:
+        value = delays[slicer]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise ValueError(f"slicer {slicer}: sampling delay {value!r} is not a number")
+        if not DELAY_RANGE[0] <= value <= DELAY_RANGE[1]:
+            raise ValueError(f"slicer {slicer}: sampling delay {1e12 * value:.1f} ps lies outside "
+                             f"{1e12 * DELAY_RANGE[0]:.0f} to {1e12 * DELAY_RANGE[1]:.0f} ps")
+        found[slicer] = float(value)
+    return found
+
+
+def crossing_lines(slicers, reference, vdd):
+    """Control lines that measure each slicer's clock crossing at cycle reference into crossing_r and crossing_f."""
+    return [f"meas tran crossing_{slicer} when v(clk_{slicer})={0.5 * vdd:.6f} rise={reference + 1}"
+            for slicer in slicers]
+
+
+def corner_expression(weights, seconds):
+    """ngspice expression of a PWL corner that lies seconds after the weighted clock crossings."""
+    bases = {(): "", ("r",): "crossing_r + ", ("f",): "crossing_f + ", ("f", "r"): "(crossing_r + crossing_f) / 2 + "}
+    key = tuple(sorted(weights))
+    if key not in bases or list(weights.values()) not in ([], [1.0], [0.5, 0.5]):
+        raise ValueError(f"no expression for corner weights {weights}")
+    return f"{bases[key]}{seconds:.6e}"
+
+
+def din_lines(corners, name="vdin"):
+    """let lines for each corner's time and the alter that puts them into din's PWL."""
+    lines, points = [], []
+    for index, (weights, seconds, level) in enumerate(corners):
+        lines.append(f"let corner{index} = {corner_expression(weights, seconds)}")
+        value = f"$&{level}" if isinstance(level, str) else f"{level:.6f}"
+        points.append(f"$&corner{index} {value}")
+    lines.append(f"alter @{name}[pwl] = [ {' '.join(points)} ]")
+    return lines
+
+
+def trip_din(cycle, reference, delay, anchor, edge=100e-12):
+    """Corners of din for a trip test at cycle: the level held a period, centred on slicer_r's sampling instant.
+
+    Each corner is (weights, seconds, level), its time seconds after the
+    weighted sum of the clocks' crossings at cycle reference. slicer_r samples
+    at its crossing plus delay, and its clock crosses once every period.
+    """
+    instant = (cycle - reference) * CLOCK_PERIOD + delay
+    opening, closing = instant - CLOCK_PERIOD / 2, instant + CLOCK_PERIOD / 2
+    return [({}, 0.0, anchor), ({"r": 1.0}, opening - edge / 2, anchor), ({"r": 1.0}, opening + edge / 2, "level"),
+            ({"r": 1.0}, closing - edge / 2, "level"), ({"r": 1.0}, closing + edge / 2, anchor)]
+
+
+def _trip_control(low, high, anchor, rounds, stop, max_step, vectors, delay, edge=100e-12):
     """Control script that bisects the trip level in one transient.
 
     Cycles 0 to WARM_UP - 1 and the cycle before each test hold din at
     anchor, so every test decides from the same latch state. Test j holds
-    its level through cycle WARM_UP + 1 + 2j, and its decision is read 0.85
-    period after that cycle's clock edge, when the next level is chosen.
+    its level for a period centred on slicer_r's sampling instant in cycle
+    WARM_UP + 1 + 2j, and its decision is read 0.85 period after that
+    cycle's clock edge, when the next level is chosen. The clock crossing is
+    measured in the last warm-up cycle.
     """
+    vdd = spice.corner().vdd
+    reference = WARM_UP - 1
     tests = [("low", "low"), ("high", "high")] + [("middle", "(low + high) / 2")] * rounds
-    lines = [f"let low = {low:.6f}", f"let high = {high:.6f}"]
+    lines = [f"let low = {low:.6f}", f"let high = {high:.6f}", f"stop when time > {WARM_UP * CLOCK_PERIOD:.6e}",
+             f"tran 2p {stop:.6e} 0 {max_step:.3e}"] + crossing_lines(("r",), reference, vdd)
     for index, (kind, level) in enumerate(tests):
         cycle = WARM_UP + 1 + 2 * index
-        start, back = cycle * CLOCK_PERIOD, (cycle + 1) * CLOCK_PERIOD
         lines.append(f"* test {index}, {kind}")
         lines.append(f"let level = {level}")
-        lines.append(f"alter @vdin[pwl] = [ 0 {anchor:.6f} {start:.6e} {anchor:.6f} {start + edge:.6e} $&level "
-                     f"{back:.6e} $&level {back + edge:.6e} {anchor:.6f} ]")
+        lines += din_lines(trip_din(cycle, reference, delay, anchor, edge))
         lines.append("delete all")
-        lines.append(f"stop when time > {start + 1.35 * CLOCK_PERIOD + 150e-12:.6e}")
-        lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if index == 0 else "resume")
-        lines.append(f"let decided = v(q_r)[length(time) - 1] gt {0.5 * spice.corner().vdd:.6f}")
+        lines.append(f"stop when time > {(cycle + 0.5) * CLOCK_PERIOD + READ_DELAY:.6e}")
+        lines.append("resume")
+        lines.append(f"let decided = v(q_r)[length(time) - 1] gt {0.5 * vdd:.6f}")
         if kind == "middle":
             lines.append("if decided\n  let high = level\nelse\n  let low = level\nend")
     lines.append(f"wrdata waves.txt {' '.join(vectors)}")
     return "\n".join(lines), len(tests)
 
 
-def slicer_trip(folder, code, span=24e-3, resolution=0.4e-3, both=False):
+def slicer_trip(folder, code, delay, span=24e-3, resolution=0.4e-3, both=False):
     """Din level (V) at which slicer_r's decision flips with the given tap, bisected in one transient.
 
     Each test level follows a cycle at the bottom of the span, so the slicer
-    decides from a zero, as on a rising staircase.
+    decides from a zero, as on a rising staircase. delay is slicer_r's
+    sampling delay (s) at the corner, from the aperture bench.
     """
     folder = Path(folder).resolve()
     point = spice.corner()
+    delay = sampling_delays({"r": delay}, ("r",))["r"]
     centre = tap_voltage(code, point.vddq)
     low, high = centre - span, centre + span
     rounds = math.ceil(math.log2(2 * span / resolution))
     stop = (WARM_UP + 2 * (rounds + 2) + 2) * CLOCK_PERIOD
     vectors = ["v(clk_r)", "v(q_r)", "v(din)"]
-    control, count = _trip_control(low, high, low, rounds, stop, 50e-12, vectors)
+    control, count = _trip_control(low, high, low, rounds, stop, 50e-12, vectors, delay)
     din = f"pwl(0 {low:.6f} {stop:.6e} {low:.6f})"
-    spice.run(_tran_deck(folder, stop, din, code, both=both, control=control), folder)
+    spice.run(_tran_deck(folder, stop, din, code, both=both, control=control), folder, expect=["crossing_r"])
     samples = decision_samples(_waves(folder, vectors), signals=["v(din)"], before=0.0)
     tests = WARM_UP + 1 + 2 * np.arange(count)
     if samples["edges"].size <= tests[-1]:
@@ -420,7 +485,7 @@ def slicer_trip(folder, code, span=24e-3, resolution=0.4e-3, both=False):
     return trip
 
 
-def slicer_offset(folder, common_modes=(0.55, 0.84, 1.1), both=False):
+def slicer_offset(folder, common_modes=(0.55, 0.84, 1.1), both=False, *, delays):
     """Offset (mV) at each common mode, trip level less the selected tap's DC voltage, one transient each.
 
     Each common mode after the first is searched around the offset found at
@@ -428,9 +493,10 @@ def slicer_offset(folder, common_modes=(0.55, 0.84, 1.1), both=False):
     slicer_f's offsets ('r', 'f'), each clocked on its own edge. Without,
     slicer_r's list, with slicer_f left out of the deck. That is cheaper but
     misses what slicer_f's clocking does to slicer_r, which moved slicer_r's
-    offset by 5.3 mV at 0.825 V at typical.
+    offset by 5.3 mV at 0.825 V at typical. delays holds each slicer's
+    sampling delay (s), as offset_walk takes it.
     """
-    result = common_mode_walks(folder, common_modes, both=both)
+    result = common_mode_walks(folder, common_modes, both=both, delays=delays)
     return result["offset_mv"] if both else result["offset_mv"]["r"]
 
 
@@ -461,7 +527,7 @@ def walk_cpu(folder):
 # the tap between common modes, for about three quarters of its CPU time. At
 # slow, both kinds lay within 0.26 mV of walks at 0.1 mV resolution, so the
 # difference is the bisection's.
-def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3):
+def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, *, delays):
     """Walks of both slicers at each common mode in a transient of its own, gathered like one offset_walk result.
 
     Each transient starts from an operating point with its tap selected and
@@ -476,6 +542,7 @@ def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.
     folder = Path(folder).resolve()
     point = spice.corner()
     slicers = ("r", "f") if both else ("r",)
+    delays = sampling_delays(delays, slicers)
     codes = [tap_code(level, point.vddq) for level in common_modes]
     if len(set(codes)) != len(codes):
         raise ValueError(f"common modes share a tap code in {codes}")
@@ -493,11 +560,11 @@ def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.
                          centre_mv={slicer: [result["offset_mv"][slicer][-1]] for slicer in slicers})
         here = folder / f"mode_{index}"
         try:
-            walk = offset_walk(here, (level,), both, resolution=resolution, **quick)
+            walk = offset_walk(here, (level,), both, resolution=resolution, delays=delays, **quick)
         except ValueError:
             result["cpu_s"] += walk_cpu(here)
             walk = offset_walk(folder / f"mode_{index}_whole", (level,), both, span, resolution,
-                               first=WALK_FIRST)
+                               first=WALK_FIRST, delays=delays)
             result["retried"] = True
 
         result["codes"] += walk["codes"]
@@ -636,14 +703,43 @@ def chained(*edits):
     return edit
 
 
-def _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, codes, vdd, edge=100e-12):
+def walk_din(test_cycle, reference, delays, slicers, anchor, edge=100e-12):
+    """Corners of din for one walk test, each (weights, seconds, level) as in trip_din.
+
+    Each slicer's level is centred on its sampling instant, its clock's
+    crossing in the test cycle plus its delay, and its outer edge lies a
+    quarter period from that instant. slicer_f's clock crosses half a period
+    after slicer_r's, and the change from slicer_r's level to slicer_f's
+    lies halfway between their instants, so with unequal delays each level
+    is held half their difference longer or shorter on that side. Without
+    slicer_f, din returns to the anchor a quarter period after slicer_r's
+    instant.
+    """
+    cycles = test_cycle - reference
+    quarter = CLOCK_PERIOD / 4
+    instant_r = cycles * CLOCK_PERIOD + delays["r"]
+    opening = instant_r - quarter
+    corners = [({}, 0.0, anchor), ({"r": 1.0}, opening - edge / 2, anchor), ({"r": 1.0}, opening + edge / 2, "level_r")]
+    if "f" not in slicers:
+        closing = instant_r + quarter
+        return corners + [({"r": 1.0}, closing - edge / 2, "level_r"), ({"r": 1.0}, closing + edge / 2, anchor)]
+    instant_f = cycles * CLOCK_PERIOD + delays["f"]
+    middle, closing = 0.5 * (instant_r + instant_f), instant_f + quarter
+    both = {"r": 0.5, "f": 0.5}
+    return corners + [(both, middle - edge / 2, "level_r"), (both, middle + edge / 2, "level_f"),
+                      ({"f": 1.0}, closing - edge / 2, "level_f"), ({"f": 1.0}, closing + edge / 2, anchor)]
+
+
+def _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, codes, vdd, delays, edge=100e-12):
     """Control script of the walk: op for the DC taps, then one bisection a slicer.
 
-    din holds each slicer's level for a quarter period either side of its
-    clock edge. Before each test's cycle, din is rewritten with the test
-    levels between anchor levels.
+    The transient first runs to the anchor cycle of the first test and
+    measures each slicer's clock crossing in the cycle before it. Before
+    each test's cycle, din is rewritten with the test levels between anchor
+    levels, placed by walk_din from those crossings and the sampling delays.
     """
     half = 0.5 * vdd
+    reference = tests[0][0] - 1
     lines = ["op"] + [f"let tap{code}_v = v(tap{code})\nprint tap{code}_v" for code in sorted(set(codes))]
     # the bisection's variables go into the constant plot, which stays in view once tran starts
     lines.append("setplot const")
@@ -651,25 +747,19 @@ def _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, codes
         low, high = bounds[slicer]
         lines.append(f"let low_{slicer} = {low:.6f}")
         lines.append(f"let high_{slicer} = {high:.6f}")
-    first = True
+    lines.append(f"stop when time > {(reference + 1.5) * CLOCK_PERIOD:.6e}")
+    lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}")
+    lines += crossing_lines(slicers, reference, vdd)
     for _, test_cycle in tests:
         for slicer in slicers:
             lines.append(f"let level_{slicer} = (low_{slicer} + high_{slicer}) / 2")
-        slot_r = (test_cycle + 0.25) * CLOCK_PERIOD
-        slot_f = (test_cycle + 0.75) * CLOCK_PERIOD
-        after = (test_cycle + 1.25) * CLOCK_PERIOD
-        level_f = "$&level_f" if "f" in slicers else f"{anchor:.6f}"
-        points = [f"0 {anchor:.6f}", f"{slot_r:.6e} {anchor:.6f}", f"{slot_r + edge:.6e} $&level_r",
-                  f"{slot_f:.6e} $&level_r", f"{slot_f + edge:.6e} {level_f}",
-                  f"{after:.6e} {level_f}", f"{after + edge:.6e} {anchor:.6f}"]
-        lines.append(f"alter @vdin[pwl] = [ {' '.join(points)} ]")
+        lines += din_lines(walk_din(test_cycle, reference, delays, slicers, anchor, edge))
         for slicer, shift in (("r", 0.5), ("f", 1.0)):
             if slicer not in slicers:
                 continue
             lines.append("delete all")
             lines.append(f"stop when time > {(test_cycle + shift) * CLOCK_PERIOD + READ_DELAY:.6e}")
-            lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if first else "resume")
-            first = False
+            lines.append("resume")
             lines.append(f"let decided = v(q_{slicer})[length(time) - 1] gt {half:.6f}")
             lines.append(f"if decided\n  let high_{slicer} = level_{slicer}\n"
                          f"else\n  let low_{slicer} = level_{slicer}\nend")
@@ -773,7 +863,7 @@ def preset_departure(held):
 
 def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, edit=None, cell_f="slicer",
                 options=WALK_OPTIONS, max_step=50e-12, centre_mv=None, first=WALK_FIRST, anchor_below=None,
-                preset_v=None, codes=None):
+                preset_v=None, codes=None, *, delays):
     """Offsets (mV) of both slicers at one common mode from one transient, trip less the tap's DC voltage.
 
     Each slicer bisects its own trip from a zero every time, while the other
@@ -796,12 +886,16 @@ def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, 
     common mode's, and preset_v may then give each slicer's tap ({slicer:
     V}). The result holds each slicer's codes and DC tap voltages
     (slicer_codes, slicer_tap_v), and codes and tap_v are slicer_r's.
+
+    delays gives each walked slicer's sampling delay (s) at the corner
+    ({slicer: s}), from which din's test levels are placed.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     point = spice.corner()
     slicers = ("r", "f") if both else ("r",)
     own = walked_codes(common_modes, slicers, point.vddq, codes)
+    delays = sampling_delays(delays, slicers)
     centres = {slicer: 0.0 for slicer in slicers}
     if centre_mv is not None:
         for slicer in slicers:
@@ -821,7 +915,7 @@ def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, 
     vectors = ["v(din)"] + [f"v({name})" for slicer in slicers
                             for name in (f"clk_{slicer}", f"q_{slicer}", f"xslicer_{slicer}.ref")]
     every = sorted({values[0] for values in own.values()})
-    control = _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, every, point.vdd)
+    control = _walk_control(tests, bounds, anchor, slicers, stop, max_step, vectors, every, point.vdd, delays)
     sel_f = select_nets(own.get("f", own["r"])[0], high="vdd_core", low="vss")
     fields = {
         "preamble": edited_preamble(folder, edit) if edit else spice.deck_preamble(folder),
@@ -837,7 +931,7 @@ def offset_walk(folder, common_modes, both=True, span=24e-3, resolution=0.4e-3, 
         "control": control,
     }
     values = spice.run(fill((BENCH / "slicer_offset.sp").read_text(), fields), folder,
-                       expect=[f"tap{code}_v" for code in every])
+                       expect=[f"tap{code}_v" for code in every] + [f"crossing_{slicer}" for slicer in slicers])
     waves = _waves(folder, vectors)
     taps = {slicer: [values[f"tap{own[slicer][0]}_v"]] for slicer in slicers}
     result = {"codes": own["r"], "tap_v": taps["r"], "slicer_codes": own, "slicer_tap_v": taps, "offset_mv": {},
@@ -872,17 +966,20 @@ def aperture_tests(rounds, follow_rounds, quartile_rounds):
 def _aperture_control(tests, centre, overdrive, stop, span, follow_span, quartile_span, edge, vectors, max_step):
     """Control script that walks the four bisections in one transient.
 
-    Test j puts a din step near clock edge 2j + 1, after a period at the
-    step's starting level, and reads the decision 0.95 period after that
-    edge before it chooses the next shift. A step early enough is always
-    taken, so no test is spent on the ends of a search. The rise search
-    runs over span, the earliest and latest step shift from the nominal
-    clock edge. The fall search runs over follow_span centred on the rise
-    bracket's lower end, and the quartile searches open from the middle of
-    both.
+    The transient first runs through clock edge 0 and measures its crossing.
+    Test j then puts a din step near clock edge 2j + 1, after a period at
+    the step's starting level, and reads the decision 0.95 period after
+    that edge's nominal time before it chooses the next shift. A step early
+    enough is always taken, so no test is spent on the ends of a search.
+    The rise search runs over span, the earliest and latest step shift from
+    the measured clock crossing. The fall search runs over follow_span
+    centred on the rise bracket's lower end, and the quartile searches open
+    from the middle of both.
     """
     half = 0.5 * spice.corner().vdd
-    lines = [f"let low_rise = {span[0]:.6e}\nlet high_rise = {span[1]:.6e}"]
+    lines = [f"let low_rise = {span[0]:.6e}\nlet high_rise = {span[1]:.6e}",
+             f"stop when time > {CLOCK_PERIOD:.6e}", f"tran 2p {stop:.6e} 0 {max_step:.3e}"]
+    lines += crossing_lines(("r",), 0, 2 * half)
     opened = set()
     for index, name in enumerate(tests):
         if name == "fall" and "fall" not in opened:
@@ -898,11 +995,11 @@ def _aperture_control(tests, centre, overdrive, stop, span, follow_span, quartil
         start, end = (centre + overdrive * level for level in APERTURE_STEPS[name])
         lines.append(f"* test {index}, {name}")
         lines.append(f"let shift = (low_{name} + high_{name}) / 2")
-        lines.append(f"let step_at = {nominal - edge / 2:.6e} + shift")
+        lines.append(f"let step_at = crossing_r + {(2 * index + 1) * CLOCK_PERIOD - edge / 2:.6e} + shift")
         lines.append(f"alter @vdin[pulse] = [ {start:.6f} {end:.6f} $&step_at {edge:.3e} {edge:.3e} 1 2 ]")
         lines.append("delete all")
         lines.append(f"stop when time > {nominal + 0.95 * CLOCK_PERIOD:.6e}")
-        lines.append(f"tran 2p {stop:.6e} 0 {max_step:.3e}" if index == 0 else "resume")
+        lines.append("resume")
         compare = "gt" if end > start else "lt"
         lines.append(f"let taken = v(q_r)[length(time) - 1] {compare} {half:.6f}")
         lines.append(f"if taken\n  let low_{name} = shift\nelse\n  let high_{name} = shift\nend")
@@ -1002,7 +1099,7 @@ def aperture_from_tests(results, tolerance):
             "rise_s": flips["rise"], "fall_s": flips["fall"], "edge_s": edge}
 
 
-def slicer_aperture(folder, tolerance=2e-12, span=(40e-12, 296e-12), follow_span=50e-12, quartile_span=40e-12,
+def slicer_aperture(folder, tolerance=2e-12, span=(-40e-12, 216e-12), follow_span=50e-12, quartile_span=40e-12,
                     overdrive=0.025, edge=20e-12, max_step=20e-12):
     """Sampling delay and window (ps) of slicer_r after the 50 % crossing of its clock, with the window's quartiles.
 
@@ -1016,13 +1113,14 @@ def slicer_aperture(folder, tolerance=2e-12, span=(40e-12, 296e-12), follow_span
     and 25 mV agreed within 2 ps, while at 50 and 100 mV the window came
     out 15 and 35 % shorter than at 25 mV.
 
-    The step shifts count from the clock source's nominal crossing, which
-    the clock buffer delays by 72 (fast) to 132 ps (slow). The rise flips
-    lie 145 to 242 ps after that crossing, and about 100 to 200 ps with a
-    0.3u input pair that was tried, so span keeps more than 40 ps on either
-    side of both at 2 ps in 7 rounds. The fall flip lay within 3 ps of the
-    rise flip and the quartiles 17 to 22 ps from the middle, which leaves
-    follow_span and quartile_span 18 ps or more to spare.
+    The step shifts count from slicer_r's clock crossing, measured at the
+    first edge of the same transient, so the clock buffer's delay stays out
+    of the span. The slicers built so far decided 31 to 109 ps after their
+    clock crossing, and span keeps 70 ps below and 100 ps above that range
+    at 2 ps in 7 rounds. The fall flip lay
+    within 3 ps of the rise flip and the quartiles 17 to 22 ps from the
+    middle, which leaves follow_span and quartile_span 18 ps or more to
+    spare.
     """
     folder = Path(folder).resolve()
     point = spice.corner()
@@ -1038,7 +1136,8 @@ def slicer_aperture(folder, tolerance=2e-12, span=(40e-12, 296e-12), follow_span
     din = f"pulse({start:.6f} {end:.6f} 1 {edge:.3e} {edge:.3e} 1 2)"
     control = _aperture_control(tests, centre, overdrive, stop, span, follow_span, quartile_span, edge, vectors,
                                 max_step)
-    values = spice.run(_tran_deck(folder, stop, din, code, both=False, control=control), folder)
+    values = spice.run(_tran_deck(folder, stop, din, code, both=False, control=control), folder,
+                       expect=["crossing_r"])
     found = aperture_from_tests(aperture_offsets(_waves(folder, vectors), tests, centre, overdrive), tolerance)
     result = {name[:-2] + "_ps": 1e12 * value for name, value in found.items()}
     result["cpu_s"] = values.cpu_s

@@ -431,6 +431,32 @@ def test_offset_tables_from_each_shape():
         blocks.offset_tables({"r": [1.0, 2.0, 3.0]}, modes)
 
 
+def test_offset_walks_follow_the_aperture_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    order = []
+
+    def aperture(folder):
+        order.append("aperture")
+        return {"delay_ps": 63.0, "window_ps": 50.0}
+
+    def offset(folder, common_modes, both, *, delays):
+        order.append(("offset", tuple(common_modes), both, delays))
+        return {"r": [1.0], "f": [2.0]}
+    monkeypatch.setattr(blocks.receiver, "slicer_aperture", aperture)
+    monkeypatch.setattr(blocks.receiver, "slicer_offset", offset)
+    found = blocks.slicer_benches([0.55])
+    assert order == ["aperture", ("offset", (0.55,), True, {"r": pytest.approx(63e-12), "f": pytest.approx(63e-12)})]
+    assert found == ({"delay_ps": 63.0, "window_ps": 50.0}, {"r": [1.0], "f": [2.0]})
+
+    # an aperture run without a usable delay walks nothing
+    order.clear()
+    monkeypatch.setattr(blocks.receiver, "slicer_aperture",
+                        lambda folder: {"delay_ps": float("nan"), "window_ps": 50.0})
+    with pytest.raises(ValueError):
+        blocks.slicer_benches([0.55])
+    assert order == []
+
+
 def test_aperture_parts_from_each_shape():
     assert blocks.aperture_parts(41.8) == (41.8, 0.0)
     assert blocks.aperture_parts({"delay_ps": 30.0, "window_ps": 12.0}) == (30.0, 12.0)

@@ -221,6 +221,32 @@ def walk_result(codes, offsets, cpu_s=1.0):
             "offset_mv": {slicer: [value] for slicer, value in offsets.items()}}
 
 
+def test_walk_delays_come_from_the_corners_parameters(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "MODEL_PARAMETERS", tmp_path / "model_typical.json")
+    (tmp_path / "model_typical.json").write_text('{"slicer": {"delay_ps": 49.5}}')
+    (tmp_path / "model_fast.json").write_text('{"slicer": {"delay_ps": 35.0}}')
+    assert mismatch.walk_delays("typical") == {"r": pytest.approx(49.5e-12), "f": pytest.approx(49.5e-12)}
+    assert mismatch.walk_delays("fast") == {"r": pytest.approx(35e-12), "f": pytest.approx(35e-12)}
+    (tmp_path / "model_odd.json").write_text('{"slicer": {"delay_ps": "fifty"}}')
+    (tmp_path / "model_late.json").write_text('{"slicer": {"delay_ps": 400.0}}')
+    (tmp_path / "model_none.json").write_text('{"slicer": {}}')
+    for name in ("slow", "odd", "late", "none"):
+        with pytest.raises(mismatch.BenchError, match="delay"):
+            mismatch.walk_delays(name)
+
+
+def test_walks_take_the_delays_of_the_corner(monkeypatch):
+    asked = []
+    monkeypatch.setattr(mismatch, "walk_delays", lambda name: asked.append(name) or {"r": 61e-12, "f": 61e-12})
+
+    def walk(folder, common_modes, both, options, codes, delays, **search):
+        assert delays == {"r": 61e-12, "f": 61e-12}
+        return walk_result({"r": codes["r"][0], "f": codes["f"][0]}, {"r": 1.0, "f": 2.0})
+    monkeypatch.setattr(receiver, "offset_walk", walk)
+    mismatch.walk_codes("unused", [10], {})
+    assert asked == ["typical"]
+
+
 def test_walk_without_both_slicers_fails(monkeypatch):
     monkeypatch.setattr(receiver, "offset_walk", lambda folder, common_modes, both, options, **search: walk_result(
         {"r": 10, "f": 10}, {"r": 1.0}))

@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 from birefdq import receiver, spice
 
 PERIOD = receiver.CLOCK_PERIOD
+DELAYS = {"r": 50e-12, "f": 55e-12}
 
 
 @pytest.fixture(autouse=True)
@@ -238,7 +239,14 @@ def test_aperture_control_opens_fall_from_rise_and_the_quartiles_from_the_middle
     levels = [float(level) for words in alters for level in words[4:6]]
     assert levels == pytest.approx([0.74, 0.94] * 2 + [0.94, 0.74] * 2 + [0.79, 0.99, 0.69, 0.89] * 2)
     assert sum(line == "tran 2p 3.333333e-08 0 2.000e-11" for line in lines) == 1
-    assert lines.count("resume") == len(tests) - 1
+    assert lines.count("resume") == len(tests)
+
+    # every step counts from slicer_r's crossing at edge 0, measured before the first test
+    measured = lines.index("meas tran crossing_r when v(clk_r)=0.600000 rise=1")
+    assert lines.index("tran 2p 3.333333e-08 0 2.000e-11") < measured < lines.index("* test 0, rise")
+    steps = [line for line in lines if line.startswith("let step_at")]
+    assert steps[0] == f"let step_at = crossing_r + {PERIOD - 10e-12:.6e} + shift"
+    assert steps[3] == f"let step_at = crossing_r + {7 * PERIOD - 10e-12:.6e} + shift"
 
 
 def uniform_edge_cdf(weight_cdf, edge, time):
@@ -439,8 +447,16 @@ def test_aperture_bench_finds_a_behavioural_window(tmp_path, monkeypatch, rise, 
     assert found["early_ps"] < found["delay_ps"] < found["late_ps"]
 
 
+@pytest.mark.parametrize("lag", [-50e-12, 250e-12])
+def test_aperture_search_follows_the_measured_clock_crossing(tmp_path, monkeypatch, lag):
+    # 70 ps after a clock 250 ps late lay past the end of the old span from the nominal edge
+    monkeypatch.setattr(receiver, "_tran_deck", comparator_deck(70e-12, 1e-12, 59e-12, lag=lag))
+    found = receiver.slicer_aperture(tmp_path)
+    assert found["delay_ps"] == pytest.approx(70.0, abs=2.0)
+
+
 def test_aperture_bench_refuses_a_flip_before_its_span(tmp_path, monkeypatch):
-    monkeypatch.setattr(receiver, "_tran_deck", comparator_deck(70e-12, 1e-12, 59e-12, lag=-50e-12))
+    monkeypatch.setattr(receiver, "_tran_deck", comparator_deck(-70e-12, 1e-12, 59e-12))
     with pytest.raises(ValueError, match="rise search never brackets"):
         receiver.slicer_aperture(tmp_path)
 
@@ -577,25 +593,151 @@ def test_clock_points_rise_every_cycle_at_their_shift():
     assert all(b >= a for a, b in zip([float(x) for x in text[::2]], [float(x) for x in text[2::2]]))
 
 
+def corner_times(corners, crossings):
+    """Times and levels of din's corners, given each clock's crossing at the reference cycle."""
+    return [(sum(weight * crossings[slicer] for slicer, weight in weights.items()) + seconds, level)
+            for weights, seconds, level in corners]
+
+
+def level_at(points, time):
+    """The level din holds at a time between its corners, or None on a ramp."""
+    for (start, level), (end, next_level) in zip(points[:-1], points[1:]):
+        if start <= time < end:
+            return level if level == next_level else None
+    return points[-1][1]
+
+
+def slot(points, level):
+    """First and last time at which din holds level."""
+    times = [time for time, value in points if value == level]
+    return times[0], times[-1]
+
+
+# the clocks' crossings at cycle 5 as the walk measures them, slicer_f's half a period after slicer_r's
+CROSSINGS = {"r": 5.5 * PERIOD + 95e-12, "f": 6.0 * PERIOD + 97e-12}
+
+
+@pytest.mark.parametrize("delays", [{"r": 40e-12, "f": 90e-12}, {"r": 90e-12, "f": 40e-12}])
+def test_walk_din_centres_each_level_on_its_own_sampling_instant(delays):
+    points = corner_times(receiver.walk_din(7, 5, delays, ("r", "f"), 0.772), CROSSINGS)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points[:-1], points[1:]))
+    quarter = PERIOD / 4
+    instants = {slicer: CROSSINGS[slicer] + 2 * PERIOD + delays[slicer] for slicer in ("r", "f")}
+    # the two levels meet halfway, which takes half of any overlap from each
+    overlap = max(0.0, instants["r"] + quarter - (instants["f"] - quarter))
+    for slicer in ("r", "f"):
+        instant = instants[slicer]
+        assert level_at(points, instant) == f"level_{slicer}"
+        start, end = slot(points, f"level_{slicer}")
+        assert min(instant - start, end - instant) == pytest.approx(quarter - 50e-12 - overlap / 2, abs=1e-15)
+        assert level_at(points, instant - PERIOD) == 0.772
+
+    # each slot's outer edge is a quarter period from its own instant
+    assert points[2][0] == pytest.approx(CROSSINGS["r"] + 2 * PERIOD + delays["r"] - quarter + 50e-12, abs=1e-15)
+    assert points[-2][0] == pytest.approx(CROSSINGS["f"] + 2 * PERIOD + delays["f"] + quarter - 50e-12, abs=1e-15)
+
+
+def test_walk_din_follows_each_sampling_delay():
+    delays = {"r": 40e-12, "f": 60e-12}
+    before = corner_times(receiver.walk_din(7, 5, delays, ("r", "f"), 0.772), CROSSINGS)
+    later = {slicer: value + 100e-12 for slicer, value in delays.items()}
+    moved = corner_times(receiver.walk_din(7, 5, later, ("r", "f"), 0.772), CROSSINGS)
+    assert [b - a for (a, _), (b, _) in zip(before[1:], moved[1:])] == pytest.approx([100e-12] * 6, abs=1e-15)
+
+    # one slicer's delay moves its own outer edge, and the shared edge by half
+    for slicer, outer in (("r", slice(1, 3)), ("f", slice(5, 7))):
+        alone = corner_times(receiver.walk_din(7, 5, {**delays, slicer: delays[slicer] + 100e-12}, ("r", "f"),
+                                               0.772), CROSSINGS)
+        shifts = [b - a for (a, _), (b, _) in zip(before, alone)]
+        assert shifts[outer] == pytest.approx([100e-12] * 2, abs=1e-15)
+        assert shifts[3:5] == pytest.approx([50e-12] * 2, abs=1e-15)
+        other = slice(5, 7) if slicer == "r" else slice(1, 3)
+        assert shifts[other] == pytest.approx([0.0] * 2, abs=1e-15)
+
+
+def test_walk_din_without_slicer_f_returns_to_the_anchor():
+    points = corner_times(receiver.walk_din(7, 5, {"r": 60e-12}, ("r",), 0.772), CROSSINGS)
+    assert [level for _, level in points] == [0.772, 0.772, "level_r", "level_r", 0.772]
+    start, end = slot(points, "level_r")
+    instant = CROSSINGS["r"] + 2 * PERIOD + 60e-12
+    assert instant - start == pytest.approx(PERIOD / 4 - 50e-12) and end - instant == pytest.approx(PERIOD / 4 - 50e-12)
+
+
+def test_trip_din_holds_the_level_a_period_around_the_sampling_instant():
+    for delay in (30e-12, 130e-12):
+        points = corner_times(receiver.trip_din(4, 2, delay, 0.5), CROSSINGS)
+        instant = CROSSINGS["r"] + 2 * PERIOD + delay
+        start, end = slot(points, "level")
+        assert instant - start == pytest.approx(PERIOD / 2 - 50e-12) and end - instant == pytest.approx(
+            PERIOD / 2 - 50e-12)
+    early = corner_times(receiver.trip_din(4, 2, 30e-12, 0.5), CROSSINGS)
+    late = corner_times(receiver.trip_din(4, 2, 130e-12, 0.5), CROSSINGS)
+    assert [b - a for (a, _), (b, _) in zip(early[1:], late[1:])] == pytest.approx([100e-12] * 4, abs=1e-15)
+
+
+def test_sampling_delays_refuse_a_missing_or_garbled_delay():
+    assert receiver.sampling_delays({"r": 50e-12, "f": 0.0}, ("r", "f")) == {"r": 50e-12, "f": 0.0}
+    assert receiver.sampling_delays({"r": np.float64(50e-12)}, ("r",)) == {"r": 50e-12}
+    for delays in (None, {"r": 50e-12}, {"r": 50e-12, "f": float("nan")}, {"r": 50e-12, "f": "50p"},
+                   {"r": 50e-12, "f": True}, {"r": -1e-12, "f": 50e-12}, {"r": 50e-12, "f": 260e-12}):
+        with pytest.raises(ValueError):
+            receiver.sampling_delays(delays, ("r", "f"))
+
+
+def test_corner_expressions_name_the_crossings():
+    assert receiver.corner_expression({}, 0.0) == "0.000000e+00"
+    assert receiver.corner_expression({"f": 1.0}, 1e-9) == "crossing_f + 1.000000e-09"
+    assert receiver.corner_expression({"r": 0.5, "f": 0.5}, -2e-10) == "(crossing_r + crossing_f) / 2 + -2.000000e-10"
+    for weights in ({"r": 2.0}, {"r": 0.3, "f": 0.7}, {"x": 1.0}):
+        with pytest.raises(ValueError):
+            receiver.corner_expression(weights, 0.0)
+
+
 def test_walk_control_searches_each_slicer_within_its_own_bounds():
     tests, cycles = receiver.walk_schedule(5, 6)
     bounds = {"r": (0.781, 0.789), "f": (0.772, 0.780)}
-    text = receiver._walk_control(tests, bounds, 0.772, ("r", "f"), cycles * PERIOD, 50e-12, ["v(din)"], [35], 1.2)
+    text = receiver._walk_control(tests, bounds, 0.772, ("r", "f"), cycles * PERIOD, 50e-12, ["v(din)"], [35], 1.2,
+                                  {"r": 40e-12, "f": 90e-12})
     lines = text.splitlines()
     assert "let low_r = 0.781000" in lines and "let high_r = 0.789000" in lines
     assert "let low_f = 0.772000" in lines and "let high_f = 0.780000" in lines
     alters = [line for line in lines if line.startswith("alter")]
     assert len(alters) == 5 and all(line.split()[5] == "0.772000" and line.split()[-2] == "0.772000"
                                     for line in alters)
+    assert alters[0].split()[4:18:2] == [f"$&corner{index}" for index in range(7)]
+
+    # the crossings of cycle 5 are measured after both clocks' edges there and before the first alter
+    measures = ["meas tran crossing_r when v(clk_r)=0.600000 rise=6",
+                "meas tran crossing_f when v(clk_f)=0.600000 rise=6"]
+    assert [lines.index(line) for line in measures] == sorted(lines.index(line) for line in measures)
+    assert lines.index("tran 2p 2.833333e-08 0 5.000e-11") < lines.index(measures[0])
+    assert lines.index(measures[1]) < lines.index(alters[0])
+    assert f"stop when time > {6.5 * PERIOD:.6e}" in lines
+    assert f"let corner2 = crossing_r + {2 * PERIOD + 40e-12 - PERIOD / 4 + 50e-12:.6e}" in lines
+    assert f"let corner4 = (crossing_r + crossing_f) / 2 + {2 * PERIOD + 65e-12 + 50e-12:.6e}" in lines
+    assert f"let corner6 = crossing_f + {2 * PERIOD + 90e-12 + PERIOD / 4 + 50e-12:.6e}" in lines
+
     stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
-    assert stops[0] == pytest.approx((7 + 0.5) * PERIOD + receiver.READ_DELAY)
-    assert stops[1] == pytest.approx((7 + 1.0) * PERIOD + receiver.READ_DELAY)
-    assert sum(line.startswith("tran ") for line in lines) == 1 and lines.count("resume") == 10
+    assert stops[1] == pytest.approx((7 + 0.5) * PERIOD + receiver.READ_DELAY)
+    assert stops[2] == pytest.approx((7 + 1.0) * PERIOD + receiver.READ_DELAY)
+    assert sum(line.startswith("tran ") for line in lines) == 1 and lines.count("resume") == 11
 
     # without slicer_f, din holds the anchor level in its slot
     alone = receiver._walk_control(tests, {"r": bounds["r"]}, 0.772, ("r",), cycles * PERIOD, 50e-12, ["v(din)"],
-                                   [35], 1.2)
-    assert "level_f" not in alone and "q_f" not in alone
+                                   [35], 1.2, {"r": 40e-12})
+    assert "level_f" not in alone and "q_f" not in alone and "crossing_f" not in alone
+
+
+def test_trip_control_places_each_test_from_the_measured_crossing():
+    text, count = receiver._trip_control(0.5, 0.55, 0.5, 3, 30 * PERIOD, 50e-12, ["v(din)"], 60e-12)
+    lines = text.splitlines()
+    assert count == 5 and lines.count("resume") == 5 and sum(line.startswith("tran ") for line in lines) == 1
+    measured = lines.index("meas tran crossing_r when v(clk_r)=0.600000 rise=3")
+    assert lines.index(f"stop when time > {3 * PERIOD:.6e}") < measured < lines.index("* test 0, low")
+    # test 1 sits in cycle 6, four periods after the measured one
+    test = lines.index("* test 1, high")
+    assert lines[test + 4] == f"let corner2 = crossing_r + {4 * PERIOD + 60e-12 - PERIOD / 2 + 50e-12:.6e}"
+    assert lines[test + 6] == f"let corner4 = crossing_r + {4 * PERIOD + 60e-12 + PERIOD / 2 + 50e-12:.6e}"
 
 
 def test_walk_kickback_reads_the_reference_ahead_of_each_anchor():
@@ -665,7 +807,7 @@ def fake_walk_run(monkeypatch, calls, miss):
 def test_offset_walk_gives_each_slicers_offset_and_fails_on_a_miss(tmp_path, monkeypatch):
     calls = []
     fake_walk_run(monkeypatch, calls, lambda folder: folder == "miss")
-    found = receiver.offset_walk(tmp_path / "walk", (0.55,))
+    found = receiver.offset_walk(tmp_path / "walk", (0.55,), delays=DELAYS)
     deck = calls[0][1]
     assert found["codes"] == [10] and found["tap_v"] == [pytest.approx(0.5)] and found["cpu_s"] == 10.0
     assert found["offset_mv"] == {"r": pytest.approx([2.0]), "f": pytest.approx([2.0])}
@@ -675,9 +817,9 @@ def test_offset_walk_gives_each_slicers_offset_and_fails_on_a_miss(tmp_path, mon
     level = receiver.tap_voltage(10, 1.2)
     assert f"let low_r = {level - 24e-3:.6f}" in deck and f"let high_f = {level + 24e-3:.6f}" in deck
     with pytest.raises(ValueError, match="never change"):
-        receiver.offset_walk(tmp_path / "miss", (0.55,))
+        receiver.offset_walk(tmp_path / "miss", (0.55,), delays=DELAYS)
     with pytest.raises(ValueError, match="one common mode"):
-        receiver.offset_walk(tmp_path / "two", (0.55, 0.85))
+        receiver.offset_walk(tmp_path / "two", (0.55, 0.85), delays=DELAYS)
     assert len(calls) == 2
 
 
@@ -685,7 +827,7 @@ def test_offset_walk_centres_a_narrow_search_and_keeps_the_anchor_deep(tmp_path,
     calls = []
     fake_walk_run(monkeypatch, calls, lambda folder: False)
     receiver.offset_walk(tmp_path / "walk", (0.55,), span=4e-3, resolution=0.25e-3, anchor_below=24e-3,
-                         centre_mv={"r": [1.5], "f": [-2.5]})
+                         centre_mv={"r": [1.5], "f": [-2.5]}, delays=DELAYS)
     deck = calls[0][1]
     level = receiver.tap_voltage(10, 1.2)
     assert f"let low_r = {level + 1.5e-3 - 4e-3:.6f}" in deck and f"let high_f = {level - 2.5e-3 + 4e-3:.6f}" in deck
@@ -693,19 +835,19 @@ def test_offset_walk_centres_a_narrow_search_and_keeps_the_anchor_deep(tmp_path,
     assert sum(line.startswith("alter ") for line in deck.splitlines()) == 5
     for centre in ({"r": [1.5], "f": [float("nan")]}, {"r": [1.5], "f": [1.0, 2.0]}):
         with pytest.raises(ValueError):
-            receiver.offset_walk(tmp_path / "bad", (0.55,), centre_mv=centre)
+            receiver.offset_walk(tmp_path / "bad", (0.55,), centre_mv=centre, delays=DELAYS)
 
 
 def test_offset_walk_presets_the_first_tap(tmp_path, monkeypatch):
     calls = []
     fake_walk_run(monkeypatch, calls, lambda folder: False)
-    receiver.offset_walk(tmp_path / "walk", (0.55,), preset_v=0.5467, first=3)
+    receiver.offset_walk(tmp_path / "walk", (0.55,), preset_v=0.5467, first=3, delays=DELAYS)
     assert ".ic v(tap10)=0.546700" in calls[0][1]
-    receiver.offset_walk(tmp_path / "none", (0.55,))
+    receiver.offset_walk(tmp_path / "none", (0.55,), delays=DELAYS)
     assert ".ic v(" not in calls[1][1]
     monkeypatch.setattr(receiver, "walk_kickback", lambda waves, tests, slicer, tap: [4.0, 5.1, 4.9, 5.0])
     with pytest.raises(ValueError, match="preset"):
-        receiver.offset_walk(tmp_path / "off", (0.55,), preset_v=0.5467, first=3)
+        receiver.offset_walk(tmp_path / "off", (0.55,), preset_v=0.5467, first=3, delays=DELAYS)
 
 
 def deck_line(deck, start):
@@ -718,7 +860,7 @@ def test_slicer_offset_walks_each_common_mode_in_a_transient_of_its_own(tmp_path
     modes = (0.55, 0.85, 1.1)
     codes = [receiver.tap_code(level, 1.2) for level in modes]
     levels = [receiver.tap_voltage(code, 1.2) for code in codes]
-    found = receiver.common_mode_walks(tmp_path / "walk", modes)
+    found = receiver.common_mode_walks(tmp_path / "walk", modes, delays=DELAYS)
     assert [name for name, _ in calls] == ["mode_0", "mode_1", "mode_2"]
     assert found["codes"] == codes and found["slicer_codes"] == {"r": codes, "f": codes}
     assert found["offset_mv"] == {"r": pytest.approx([2.0] * 3), "f": pytest.approx([2.0] * 3)}
@@ -745,7 +887,7 @@ def test_slicer_offset_walks_each_common_mode_in_a_transient_of_its_own(tmp_path
 
     # common modes on one tap are refused
     with pytest.raises(ValueError, match="share a tap"):
-        receiver.common_mode_walks(tmp_path / "shared", (0.55, 0.545))
+        receiver.common_mode_walks(tmp_path / "shared", (0.55, 0.545), delays=DELAYS)
 
 
 def test_common_mode_walks_walk_a_missed_common_mode_again_from_the_dc_tap(tmp_path, monkeypatch):
@@ -753,7 +895,7 @@ def test_common_mode_walks_walk_a_missed_common_mode_again_from_the_dc_tap(tmp_p
     fake_walk_run(monkeypatch, calls, lambda folder: folder == "mode_1")
     (tmp_path / "walk" / "mode_1").mkdir(parents=True)
     (tmp_path / "walk" / "mode_1" / "cpu_s").write_text("10.0\n")
-    found = receiver.common_mode_walks(tmp_path / "walk", (0.55, 0.85, 1.1))
+    found = receiver.common_mode_walks(tmp_path / "walk", (0.55, 0.85, 1.1), delays=DELAYS)
     assert [name for name, _ in calls] == ["mode_0", "mode_1", "mode_1_whole", "mode_2"]
     level = receiver.tap_voltage(receiver.tap_code(0.85, 1.2), 1.2)
     whole = calls[2][1]
@@ -766,19 +908,20 @@ def test_common_mode_walks_walk_a_missed_common_mode_again_from_the_dc_tap(tmp_p
     # a walk over the whole span that misses is an error
     fake_walk_run(monkeypatch, calls, lambda folder: folder.startswith("mode_1"))
     with pytest.raises(ValueError, match="never change"):
-        receiver.common_mode_walks(tmp_path / "again", (0.55, 0.85, 1.1))
+        receiver.common_mode_walks(tmp_path / "again", (0.55, 0.85, 1.1), delays=DELAYS)
 
 
 def test_slicer_offset_gives_the_offsets_of_one_or_both_slicers(monkeypatch):
     asked = {}
 
-    def walks(folder, common_modes, both=True):
-        asked.update(both=both)
+    def walks(folder, common_modes, both=True, *, delays):
+        asked.update(both=both, delays=delays)
         return {"offset_mv": {"r": [1.0, 2.0], "f": [3.0, 4.0]}}
     monkeypatch.setattr(receiver, "common_mode_walks", walks)
-    assert receiver.slicer_offset("unused", (0.55, 0.84)) == [1.0, 2.0]
-    assert asked == {"both": False}
-    assert receiver.slicer_offset("unused", (0.55, 0.84), both=True) == {"r": [1.0, 2.0], "f": [3.0, 4.0]}
+    assert receiver.slicer_offset("unused", (0.55, 0.84), delays=DELAYS) == [1.0, 2.0]
+    assert asked == {"both": False, "delays": DELAYS}
+    assert receiver.slicer_offset("unused", (0.55, 0.84), both=True, delays=DELAYS) == {"r": [1.0, 2.0],
+                                                                                        "f": [3.0, 4.0]}
 
 
 # each slicer at its own tap
@@ -814,7 +957,7 @@ def test_offset_walk_holds_each_slicer_at_its_own_code(tmp_path, monkeypatch, co
     calls = []
     fake_walk_run(monkeypatch, calls, lambda folder: False)
     found = receiver.offset_walk(tmp_path / "walk", (0.55,), codes={slicer: [code] for slicer, code in codes.items()},
-                                 preset_v={"r": 0.861, "f": 0.872}, first=6)
+                                 preset_v={"r": 0.861, "f": 0.872}, first=6, delays=DELAYS)
     deck = calls[0][1]
     for slicer, code in codes.items():
         line = next(line for line in deck.splitlines() if line.startswith(f"xslicer_{slicer} "))
@@ -835,5 +978,5 @@ def test_offset_walk_refuses_missing_or_wrong_length_codes(tmp_path, monkeypatch
     fake_walk_run(monkeypatch, calls, lambda folder: False)
     for codes in ({"r": [35]}, {"r": [35], "f": [36, 37]}, {"r": [35, 36], "f": [36, 37], "x": [1, 2]}):
         with pytest.raises(ValueError):
-            receiver.offset_walk(tmp_path / "walk", (0.55,), codes=codes)
+            receiver.offset_walk(tmp_path / "walk", (0.55,), codes=codes, delays=DELAYS)
     assert calls == []
