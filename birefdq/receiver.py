@@ -537,7 +537,8 @@ def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.
     with the anchor as far below the tap as the whole span puts it. A walk
     that misses its trip, or whose first anchor lies off its steady
     kickback, is run again over the whole span from the DC tap after
-    WALK_FIRST cycles.
+    WALK_FIRST cycles, and then over twice the span, as the slicer bench
+    does.
     """
     folder = Path(folder).resolve()
     point = spice.corner()
@@ -558,14 +559,19 @@ def common_mode_walks(folder, common_modes, both=True, span=24e-3, resolution=0.
         if index:
             quick.update(span=FOLLOW_SPAN, anchor_below=span,
                          centre_mv={slicer: [result["offset_mv"][slicer][-1]] for slicer in slicers})
-        here = folder / f"mode_{index}"
-        try:
-            walk = offset_walk(here, (level,), both, resolution=resolution, delays=delays, **quick)
-        except ValueError:
-            result["cpu_s"] += walk_cpu(here)
-            walk = offset_walk(folder / f"mode_{index}_whole", (level,), both, span, resolution,
-                               first=WALK_FIRST, delays=delays)
-            result["retried"] = True
+        searches = [("", quick), ("_whole", {"span": span, "first": WALK_FIRST}),
+                    ("_wide", {"span": 2 * span, "first": WALK_FIRST})]
+        for attempt, (suffix, search) in enumerate(searches):
+            here = folder / f"mode_{index}{suffix}"
+            try:
+                walk = offset_walk(here, (level,), both, resolution=resolution, delays=delays, **search)
+            except ValueError:
+                if attempt == len(searches) - 1:
+                    raise
+                result["cpu_s"] += walk_cpu(here)
+                result["retried"] = True
+                continue
+            break
 
         result["codes"] += walk["codes"]
         result["tap_v"] += walk["tap_v"]

@@ -905,7 +905,15 @@ def test_common_mode_walks_walk_a_missed_common_mode_again_from_the_dc_tap(tmp_p
     assert found["retried"] and found["cpu_s"] == 40.0
     assert found["offset_mv"]["r"] == pytest.approx([2.0] * 3)
 
-    # a walk over the whole span that misses is an error
+    # one that misses over the whole span too runs over twice the span, and a miss there is an error
+    calls.clear()
+    fake_walk_run(monkeypatch, calls, lambda folder: folder in ("mode_1", "mode_1_whole"))
+    found = receiver.common_mode_walks(tmp_path / "wide", (0.55, 0.85, 1.1), delays=DELAYS)
+    assert [name for name, _ in calls] == ["mode_0", "mode_1", "mode_1_whole", "mode_1_wide", "mode_2"]
+    wide = calls[3][1]
+    assert f"let low_r = {level - 48e-3:.6f}" in wide and f"let high_f = {level + 48e-3:.6f}" in wide
+    assert f"stop when time > {first_read:.6e}" in wide and "* no preset" in wide
+    assert found["retried"] and found["offset_mv"]["f"] == pytest.approx([2.0] * 3)
     fake_walk_run(monkeypatch, calls, lambda folder: folder.startswith("mode_1"))
     with pytest.raises(ValueError, match="never change"):
         receiver.common_mode_walks(tmp_path / "again", (0.55, 0.85, 1.1), delays=DELAYS)
