@@ -262,10 +262,77 @@ The aperture bench, which also finds the window's quartiles, runs 22 tests inste
 
 The model's offset walk now runs one transient a common mode, each from an operating point with its tap selected and the reference preset to its expected steady kickback, six start cycles, the first common mode searched over the whole span and the later two over 6 mV around the offset just found, as the mismatch bench's walks do. It replaced one transient that moved the tap between common modes with the clocks stopped for five tap time constants and then running for three. On one netlist every offset stayed within 0.4 mV (0.18 mV at typical, 0.40 mV at slow, 0.09 mV at fast), for 63, 60 and 67 CPU s against 82 to 86, 78 to 83 and 92. The largest difference, at slow, is one bisection step: single walks at 0.1 mV resolution put the old and new results 0.14 and 0.26 mV from the finer trip. No preset walk fell back to a full start. The mismatch bench's read path runs at a 25 ps maximum step instead of 10 ps, which moved the eye centres by at most 0.044 mV and the inner levels by 0.087 mV at three samples, for about 4 CPU s a sample instead of 8.
 
+Din placement in the slicer benches
+-----------------------------------
+
+The offset walks, the trip bisection and the aperture search place din's edges from each slicer's own clock crossing, which the transient measures, and not from the clock source. The stock buffer ahead of each slicer adds about 95 ps at typical and 127 ps at slow, and the slicer decides 35 ps (fast), 50 ps (typical) or 70 ps (slow) after its clock crossing, so the old levels, centred 50 ps after the source's edge began, sat 125 to 177 ps ahead of the sampling instants. A walk runs into the anchor cycle of its first test, measures both clocks' crossings in the cycle before it with ``meas``, and from then on centres each test level on its slicer's sampling instant (the crossing plus the aperture bench's delay) with its outer edge a quarter period away, as before. The change from slicer_r's level to slicer_f's lies halfway between the two instants, so with unequal delays each level is held half the difference longer or shorter on that side. The trip bisection holds its level for a whole period around slicer_r's instant. The aperture search counts its step shifts from slicer_r's crossing at the first clock edge and searches -40 to 216 ps after it, in the same 7 rounds, so the buffer's delay no longer sits inside the span. The anchor check is unchanged.
+
+The model bench runs the aperture bench first and its offset walks after it, in one job of the block build, so the ordering costs wall time but no CPU time. The aperture bench measures slicer_r alone, and slicer_f's levels are placed with the same delay. The slicer bench takes the delay from the committed parameters of its corner (49.6 ps in ``tb/logic/model_typical.json``, nominal devices) and prints it. An aperture run per sample would add about 43 CPU s, and a corner without a committed parameter file stops the bench.
+
+A single walk at 0.84 V under the development header at typical gave slicer_r -3.069 mV and slicer_f -3.078 mV before and after the change, alike within 1 uV, for 13.7 and 13.6 CPU s. The slicer bench at typical (``signoff sim signoff/birefdq.toml slicer --corner typical``, schematic, 20 samples) ran every sample both times:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Slicer bench, 20 samples at typical
+     - Base (2f90168)
+     - Measured delay (3fce1ea)
+   * - worst threshold_error_mv
+     - 9.7025 (sample 13)
+     - 9.7009 (sample 13)
+   * - worst raw_offset_mv
+     - 13.161 (sample 14)
+     - 12.814 (sample 14)
+   * - largest change of a sample's threshold_error_mv
+     -
+     - 0.41 mV (sample 3), 0.19 mV (sample 20), at most 0.015 mV elsewhere
+   * - largest change of a sample's raw_offset_mv
+     -
+     - 0.41, 0.37 and 0.35 mV (samples 3, 20, 14), at most 0.022 mV elsewhere
+   * - taps walked again after a missed walk, over all samples
+     - 22
+     - 17
+   * - trained taps
+     - 
+     - the same at every sample
+
+The samples that moved by 0.35 to 0.41 mV moved by about one bisection step (0.375 mV), where a test lay within a fraction of a millivolt of the trip. The benches' CPU totals (1363 and 1533 s) were taken while other work shared the machine and are not a measure of the change.
+
+The model bench at slow sits closest to its edges, because its buffer and delay are the longest. It was run at the base commit and at c40990d (``signoff sim signoff/birefdq.toml model --corner slow``, schematic). Its walk at 1.05 V needed the wider search that c40990d adds (Design failures), and every other figure came out as before:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Model bench at slow
+     - Base (2f90168)
+     - Measured delay (c40990d)
+   * - sampling delay and window (ps)
+     - 70.09, 72.76
+     - 70.55, 72.57
+   * - slicer_r offsets at 0.52, 0.80 and 1.05 V (mV)
+     - -1.337, 1.708, 1.296
+     - -1.340, 1.699, 1.682
+   * - slicer_f offsets at the same (mV)
+     - -1.730, 1.187, 1.461
+     - -1.447, 1.397, 1.588
+   * - trained codes, training flags
+     - pd 25, pu 7, taps 35 and 34, setting 55, no flag
+     - the same
+   * - model_sample_eye_r_mv, model_sample_eye_f_mv
+     - 381.58, 405.99
+     - 381.51, 406.13
+   * - CPU s of the walks, of the aperture bench, of the bench
+     - 52, 33, 525
+     - 59, 31, 521
+
+The offsets moved by at most 0.39 mV, about one bisection step. Under the development header at typical the aperture bench gave a delay of 49.64 ps and a window of 56.14 ps before the change and 49.30 and 53.68 ps after it. The window is twice the quartiles' spread, which moved by 1.2 ps, within the searches' 2 ps resolution.
+
 Block build at typical
 ----------------------
 
-``birefdq.blocks.block_measurements`` runs the independent block simulations side by side (three at a time unless ``BIREFDQ_WORKERS`` says otherwise), each in a run folder of its own. The ZQ pull-up sweep follows the pull-down training, so it runs after the others. The table gives each simulation's own CPU time in the lane bench's build at typical (``signoff sim signoff/birefdq.toml lane --corner typical``, on the circuits of this page, while up to four other simulations shared the machine); the "first lane" column is the first lane's build, with the slicer's own tap decoder and one run per setting, aperture step and staircase.
+``birefdq.blocks.block_measurements`` runs the independent block simulations side by side (three at a time unless ``BIREFDQ_WORKERS`` says otherwise), each in a run folder of its own. The ZQ pull-up sweep follows the pull-down training, so it runs after the others, and the offset walks follow the aperture bench in the same job, because they place din from its delay. The table gives each simulation's own CPU time in the lane bench's build at typical (``signoff sim signoff/birefdq.toml lane --corner typical``, on the circuits of this page, while up to four other simulations shared the machine); the "first lane" column is the first lane's build, with the slicer's own tap decoder and one run per setting, aperture step and staircase.
 
 .. list-table::
    :header-rows: 1

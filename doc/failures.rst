@@ -370,3 +370,6 @@ Slicer benches on their real stages stop at slow
 
 slicer_resolve stopped on a time step at typical and -40 C
    The eight-core CI run of commit edbc902 failed one of the six slicer_resolve runs: at typical and -40 C the transient at the lower tap stopped with a time step too small at 76.27 ns, in the tail after its last test, naming the ladder's enable node, which does not move. The bench had passed at every corner and temperature on the slicer branch, before clkbuf gained its dummy load and the pads their diodes. The same deck ran through with a 40 ps maximum step in place of 50 ps and failed the same way with KLU off or a 1e12 ohm shunt. The bench now runs at 40 ps, and all six runs passed again (``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` at typical, slow and fast, schematic).
+
+Model offset walk at slow stopped on a late decision
+   With din placed from the measured sampling delay, the model bench at slow stopped in its offset walk at 1.05 V. The preset walk missed its first-anchor rule (slicer_r 0.301 mV against 0.3), as the preset walk of the base commit had (slicer_f 0.325 mV), and the walk over the whole span from the DC tap then gave slicer_r a reference drift of 1.20 mV against 1 mV, where the base commit's had 0.31 mV. At slow a test within 0.2 mV of the trip at that tap decides about 800 ps after its clock edge, and the reference is read 100 ps ahead of the next anchor's nominal edge while it is still moving by about 6 mV every 100 ps. Whether the late decision falls to 0 or 1 moved that reading by about 2 mV, and the last anchor carries the most weight in the drift fit. The two runs parted at one such decision (slicer_r at 1043.74 mV, a 1 before and a 0 after), which the new din edges tipped. The model's walks now run once more over twice the span after a miss over the whole span, as the slicer bench's do, and that walk met both rules (drift 0.64 and 0.68 mV). The drift rule and the anchor check are unchanged.
