@@ -329,6 +329,8 @@ The model bench at slow sits closest to its edges, because its buffer and delay 
 
 The offsets moved by at most 0.39 mV, about one bisection step. Under the development header at typical the aperture bench gave a delay of 49.64 ps and a window of 56.14 ps before the change and 49.30 and 53.68 ps after it. The window is twice the quartiles' spread, which moved by 1.2 ps, within the searches' 2 ps resolution.
 
+At fast, where the delay is shortest, the aperture bench and one walk were run on the present code outside signoff, with the fast header of the committed parameters' run and the cells of this change. The aperture bench gave 35.00 and 43.61 ps against 35.04 and 43.60 ps in ``tb/logic/model_fast.json``, and a walk at 0.88 V gave -8.108 mV for slicer_r and -8.105 mV for slicer_f, as in that file.
+
 Block build at typical
 ----------------------
 
