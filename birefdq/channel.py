@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, receiver, stimulus
+from . import measure, receiver, stimulus, strobe
 from .spice import ROOT, SimulationError, corner, deck_preamble, read_wrdata, run
 
 CHANNEL = ROOT / "bench" / "channel.spice"
@@ -520,19 +520,25 @@ def din_kick(time, pad, din, edges, decision, level, delay=None, window=KICK_WIN
             "delay_s": delay}
 
 
-KICK_REST = 1e-9
 KICK_CYCLES = 4
 KICK_SKIP = 2
-KICK_MAX_STEP = 2e-12
+# 5 ps steps keep the kick within 0.2 mV of 2 ps steps at less than half the CPU time
+KICK_MAX_STEP = 5e-12
+KICK_BOUND = 20e-9
+# the setting training chose at typical, since the kick is needed before training runs
+KICK_SETTING = 35
+# DC resistance of chan3 and its two packages, in series with the bench DRAM's 40 ohm
+LINE_DC_OHM = 2.85
 
 
-def kick_table(time, din_one, din_zero, edges, rest_end, skip=KICK_SKIP, step=STEP):
+def kick_table(time, din_one, din_zero, edges, rest_end, skip=KICK_SKIP, step=STEP, zero_edges=None):
     """Mean kick (V) after a clock crossing on a one and on a zero, from clocked waveforms.
 
     Each waveform is taken less its mean over the last 0.5 ns before rest_end, when the clocks were
-    still. edges maps each slicer to its clock's rising crossings; the first skip of each are left out
-    and the rest averaged over one UI after the crossing on a grid of step. Returns "t_s", "one_v",
-    "zero_v" and the rest levels "levels_v" (one, zero).
+    still. edges maps each slicer to its clock's rising crossings, and zero_edges does the same for
+    the zero where its end has clocks of its own; the first skip of each are left out and the rest
+    averaged over one UI after the crossing on a grid of step. Returns "t_s", "one_v", "zero_v" and the
+    rest levels "levels_v" (one, zero).
     """
     time = np.asarray(time, dtype=float)
     still = (time > rest_end - 0.5e-9) & (time <= rest_end)
@@ -540,16 +546,17 @@ def kick_table(time, din_one, din_zero, edges, rest_end, skip=KICK_SKIP, step=ST
         raise ValueError("the record holds no rest before the clocks start")
     after = np.arange(int(round(UI / step))) * step
     result = {"t_s": after, "levels_v": []}
-    for name, wave in (("one", din_one), ("zero", din_zero)):
+    zero_edges = edges if zero_edges is None else zero_edges
+    for name, wave, clocks in (("one", din_one, edges), ("zero", din_zero, zero_edges)):
         wave = np.asarray(wave, dtype=float)
         rest = float(wave[still].mean())
         parts = []
-        for slicer, found in edges.items():
+        for slicer, found in clocks.items():
             found = np.asarray(found, dtype=float)
             found = found[found > rest_end][skip:]
             found = found[found + UI <= time[-1]]
             if found.size < 2:
-                raise ValueError(f"clock {slicer} has {found.size} usable edges")
+                raise ValueError(f"clock {slicer} of the {name} has {found.size} usable edges")
             parts += [np.interp(edge + after, time, wave) - rest for edge in found]
         result[f"{name}_v"] = np.mean(parts, axis=0)
         result["levels_v"].append(rest)
@@ -558,34 +565,42 @@ def kick_table(time, din_one, din_zero, edges, rest_end, skip=KICK_SKIP, step=ST
     return result
 
 
-def read_kick(folder, pu_code, pd_code, tap_code, levels, vdd=None, vddq=None):
-    """The slicers' kick at din after their clock crossings, at the trained codes and tap.
+def read_kick(folder, pu_code, pd_code, tap_code, levels, setting=KICK_SETTING, vdd=None, vddq=None):
+    """The slicers' kick at din after their clock crossings, at the trained codes, tap and delay setting.
 
-    The read end of read_end is held at a one and at a zero (pad volts in levels) by a 50 ohm source,
-    its slicers at tap_code are clocked every UI through clkbuf, and kick_table gives the mean kick.
+    Two read ends as the lane builds them, each on chan3 with the bench DRAM holding it at a one or at a
+    zero (pad volts in levels), clock their slicers at tap_code through a strobe path of their own, which
+    the bench DRAM strobes as in the path deck. kick_table gives the mean kick after the last edges,
+    against the levels at the operating point.
     """
     point = corner()
     vdd = point.vdd if vdd is None else vdd
     vddq = point.vddq if vddq is None else vddq
     one, zero = (float(level) for level in levels)
-    stop = KICK_REST + (2 * KICK_CYCLES + 1) * UI
-    points = [(0.0, 0.0)]
-    when, high = KICK_REST, 0.0
-    while when + EDGE / 2 < stop - UI:
-        points += [(when, high), (when + EDGE / 2, vdd - high)]
-        high = vdd - high
-        when += UI
     codes = stimulus.bus("pu_code", pu_code, 5, vdd) + stimulus.bus("pd_code", pd_code, 5, vdd)
+    delay = [f"v{pin} {pin} 0 {bit * vdd:g}" for pin, bit in zip(strobe.PINS, strobe.setting_bits(setting))]
+    source_ohm = 40 + LINE_DC_OHM
     folder = Path(folder)
     deck = _deck("read_kick.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
-                 code_sources="\n".join(codes), tap=f"{receiver.tap_voltage(tap_code, vddq):.5f}",
-                 strobe=" ".join(f"{t:.7e} {v:g}" for t, v in points),
+                 code_sources="\n".join(codes), setting_sources="\n".join(delay),
+                 tap=f"{receiver.tap_voltage(tap_code, vddq):.5f}",
+                 first_edge=f"{strobe.FIRST_EDGE:.6e}", width=strobe.DRIVE_WIDTH,
+                 period=f"{strobe.STROBE_PERIOD:.6e}", lead=f"{strobe.PATH_LEAD * vddq:g}",
                  taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
-                 emf_one=f"{one - 50 * (vddq - one) / 60:.5f}", emf_zero=f"{zero - 50 * (vddq - zero) / 60:.5f}",
-                 step=f"{STEP:.3e}", stop=f"{stop:.5e}", max_step=f"{KICK_MAX_STEP:.3e}")
+                 emf_one=f"{one - source_ohm * (vddq - one) / 60:.5f}",
+                 emf_zero=f"{zero - source_ohm * (vddq - zero) / 60:.5f}",
+                 count=KICK_CYCLES, half=f"{vdd / 2:.6g}", ui=f"{UI:.6e}",
+                 step=f"{STEP:.3e}", bound=f"{KICK_BOUND:.3e}", max_step=f"{KICK_MAX_STEP:.3e}")
     values = run(deck, folder, expect=["read_kick_done"])
-    data = read_wrdata(folder / "kick.txt", ["one", "zero", "clk_r", "clk_f"])
-    edges = {slicer: measure.crossings(data["time"], data[f"clk_{slicer}"], vdd / 2, "rise") for slicer in "rf"}
-    result = kick_table(data["time"], data["one"], data["zero"], edges, KICK_REST)
+    names = ["one", "zero", "clk_r_one", "clk_f_one", "clk_r_zero", "clk_f_zero"]
+    data = read_wrdata(folder / "kick.txt", names)
+    time = data["time"]
+    clocks = {end: {slicer: measure.crossings(time, data[f"clk_{slicer}_{end}"], vdd / 2, "rise")
+                    for slicer in "rf"} for end in ("one", "zero")}
+    # The rest is the operating point, up to the strobe's first edge. Later, before any clock edge, the
+    # slicers' latches leave the state that the operating point found them in and move din by a few mV.
+    result = kick_table(time, data["one"], data["zero"], clocks["one"], strobe.FIRST_EDGE,
+                        zero_edges=clocks["zero"])
     result["cpu"] = values.cpu_s
+    result["setting"] = setting
     return result

@@ -480,3 +480,30 @@ def test_kick_table_on_known_waves():
         channel.kick_table(time, kicked(0.6, 0.01), kicked(1.1, -0.04), edges, 1e-9, skip=1)
     with pytest.raises(ValueError):
         channel.kick_table(time, kicked(1.1, -0.04), kicked(0.6, 0.01), edges, 1e-9, skip=3)
+
+
+def test_kick_table_takes_the_zero_on_its_own_clocks():
+    step = 1e-12
+    time = np.arange(0, 7e-9, step)
+    edges = {"r": 1.1e-9 + np.arange(3) * 2 * channel.UI, "f": 1.1e-9 + (2 * np.arange(3) + 1) * channel.UI}
+    late = {slicer: found + 30e-12 for slicer, found in edges.items()}
+
+    def kicked(rest, size, clocks):
+        wave = np.full(time.shape, rest)
+        for edge in np.concatenate(list(clocks.values())):
+            after = (time - edge) / 20e-12
+            wave += np.where(after > 0, size * after * np.exp(1 - after), 0.0)
+        return wave
+
+    one, zero = kicked(1.1, -0.04, edges), kicked(0.6, 0.01, late)
+    table = channel.kick_table(time, one, zero, edges, 1e-9, skip=1, zero_edges=late)
+    assert table["t_s"][int(np.argmax(table["zero_v"]))] == pytest.approx(20e-12, abs=1e-12)
+    assert table["t_s"][int(np.argmin(table["one_v"]))] == pytest.approx(20e-12, abs=1e-12)
+    assert float(np.max(table["zero_v"])) == pytest.approx(0.01, rel=1e-3)
+
+    # on the one's clocks the zero's kick comes 30 ps late
+    shared = channel.kick_table(time, one, zero, edges, 1e-9, skip=1)
+    assert shared["t_s"][int(np.argmax(shared["zero_v"]))] == pytest.approx(50e-12, abs=1e-12)
+    with pytest.raises(ValueError):
+        channel.kick_table(time, one, zero, edges, 1e-9, skip=1, zero_edges={"r": late["r"][:2], "f": late["f"]})
+
