@@ -11,7 +11,6 @@ ven en 0 {vdd}
 vreset rst_n 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 {code_sources}
 {setting_sources}
-vref ref 0 {tap}
 
 * bench DRAM drives the strobe pair as in the path deck, from near the running strobe's mean level
 vdrive_t drive_t lead_t pulse(0 {vddq} {first_edge} 100p 100p {width} {period})
@@ -22,7 +21,7 @@ vlead_c lead_c 0 pulse(-{lead} 0 {first_edge} 100p 100p 1 2)
 * Each end has a strobe path of its own, so that every clock net carries exactly the lane's load.
 .subckt kick_end hold din clk_r clk_f drive_t drive_c vdd_core vddq_io en rst_n
 + pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
-+ coarse1 coarse0 code4 code3 code2 code1 code0 ref
++ coarse1 coarse0 code4 code3 code2 code1 code0
 
 * DRAM holds the victim and both neighbours at one level, the neighbours terminated as in the lane
 rdram hold dram 40
@@ -38,6 +37,9 @@ xpad 0 0 vdd_core pu_code4 pu_code3 pu_code2 pu_code1 pu_code0
 rwire_din pad wire_din 2
 cwire_din wire_din 0 20f
 xclamp_din wire_din din vdd_core 0 rx_clamp
+
+* ladder, slicers and deserialiser
+xladder en {taps} vddq_io 0 vref_ladder
 xslicer_r din {taps} {selects} clk_r q_r qb_r vdd_core vddq_io 0 slicer
 xslicer_f din {taps} {selects} clk_f q_f qb_f vdd_core vddq_io 0 slicer
 xdeser q_r q_f clk_r div q3 q2 q1 q0 clkout vdd_core 0 deser24
@@ -60,11 +62,11 @@ cwire_clk_f clk_f 0 15f
 vone hold_one 0 {emf_one}
 xone hold_one din_one clk_r_one clk_f_one drive_t drive_c vdd_core vddq_io en rst_n
 + pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
-+ coarse1 coarse0 code4 code3 code2 code1 code0 ref kick_end
++ coarse1 coarse0 code4 code3 code2 code1 code0 kick_end
 vzero hold_zero 0 {emf_zero}
 xzero hold_zero din_zero clk_r_zero clk_f_zero drive_t drive_c vdd_core vddq_io en rst_n
 + pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0
-+ coarse1 coarse0 code4 code3 code2 code1 code0 ref kick_end
++ coarse1 coarse0 code4 code3 code2 code1 code0 kick_end
 
 .options klu
 .control

@@ -569,8 +569,8 @@ def read_kick(folder, pu_code, pd_code, tap_code, levels, setting=KICK_SETTING, 
     """The slicers' kick at din after their clock crossings, at the trained codes, tap and delay setting.
 
     Two read ends as the lane builds them, each on chan3 with the bench DRAM holding it at a one or at a
-    zero (pad volts in levels), clock their slicers at tap_code through a strobe path of their own, which
-    the bench DRAM strobes as in the path deck. kick_table gives the mean kick after the last edges,
+    zero (pad volts in levels), clock their slicers at tap_code of their own ladder through a strobe path
+    of their own, which the bench DRAM strobes as in the path deck. kick_table gives the mean kick after the last edges,
     against the levels at the operating point.
     """
     point = corner()
@@ -583,10 +583,9 @@ def read_kick(folder, pu_code, pd_code, tap_code, levels, setting=KICK_SETTING, 
     folder = Path(folder)
     deck = _deck("read_kick.sp", preamble=deck_preamble(folder), root=ROOT, vdd=vdd, vddq=vddq,
                  code_sources="\n".join(codes), setting_sources="\n".join(delay),
-                 tap=f"{receiver.tap_voltage(tap_code, vddq):.5f}",
                  first_edge=f"{strobe.FIRST_EDGE:.6e}", width=strobe.DRIVE_WIDTH,
                  period=f"{strobe.STROBE_PERIOD:.6e}", lead=f"{strobe.PATH_LEAD * vddq:g}",
-                 taps=" ".join(["ref"] * 64), selects=receiver.select_nets(0, high="vdd_core", low="0"),
+                 taps=receiver._taps(), selects=receiver.select_nets(tap_code, high="vdd_core", low="0"),
                  emf_one=f"{one - source_ohm * (vddq - one) / 60:.5f}",
                  emf_zero=f"{zero - source_ohm * (vddq - zero) / 60:.5f}",
                  count=KICK_CYCLES, half=f"{vdd / 2:.6g}", ui=f"{UI:.6e}",
