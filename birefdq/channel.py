@@ -569,9 +569,9 @@ def read_kick(folder, pu_code, pd_code, tap_code, levels, setting=KICK_SETTING, 
     """The slicers' kick at din after their clock crossings, at the trained codes, tap and delay setting.
 
     Two read ends as the lane builds them, each on chan3 with the bench DRAM holding it at a one or at a
-    zero (pad volts in levels), clock their slicers at tap_code of their own ladder through a strobe path
-    of their own, which the bench DRAM strobes as in the path deck. kick_table gives the mean kick after the last edges,
-    against the levels at the operating point.
+    zero (pad volts in levels), clock their slicers at tap_code of their own ladder through a strobe
+    path of their own, which the bench DRAM strobes as in the path deck. kick_table gives the mean kick
+    after the last edges, against the levels at the operating point.
     """
     point = corner()
     vdd = point.vdd if vdd is None else vdd

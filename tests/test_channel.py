@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from birefdq import channel
+from birefdq import channel, receiver, spice
 from birefdq.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -507,3 +507,22 @@ def test_kick_table_takes_the_zero_on_its_own_clocks():
     with pytest.raises(ValueError):
         channel.kick_table(time, one, zero, edges, 1e-9, skip=1, zero_edges={"r": late["r"][:2], "f": late["f"]})
 
+
+
+def test_read_kick_deck_and_missing_record(tmp_path, monkeypatch):
+    decks = []
+
+    def ran(deck, folder, expect=()):
+        decks.append(deck)
+        return spice.Values(read_kick_done=1.0)
+
+    monkeypatch.setattr(channel, "run", ran)
+    monkeypatch.setattr(channel, "deck_preamble", lambda folder: "* models\n")
+    with pytest.raises(SimulationError):
+        channel.read_kick(tmp_path, 18, 13, 36, (1.08, 0.64), setting=35, vdd=1.2, vddq=1.2)
+    deck = decks[0]
+    assert "{" not in deck and "}" not in deck
+    for pin, level in (("coarse1", "0"), ("coarse0", "1.2"), ("code4", "0"), ("code1", "1.2"), ("code0", "1.2")):
+        assert f"v{pin} {pin} 0 {level}\n" in deck
+    assert deck.count(" kick_end\n") == 2
+    assert receiver.select_nets(36, high="vdd_core", low="0") in deck
