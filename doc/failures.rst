@@ -370,3 +370,6 @@ Slicer benches on their real stages stop at slow
 
 slicer_resolve stopped on a time step at typical and -40 C
    The eight-core CI run of commit edbc902 failed one of the six slicer_resolve runs: at typical and -40 C the transient at the lower tap stopped with a time step too small at 76.27 ns, in the tail after its last test, naming the ladder's enable node, which does not move. The bench had passed at every corner and temperature on the slicer branch, before clkbuf gained its dummy load and the pads their diodes. The same deck ran through with a 40 ps maximum step in place of 50 ps and failed the same way with KLU off or a 1e12 ohm shunt. The bench now runs at 40 ps, and all six runs passed again (``signoff sim signoff/birefdq.toml slicer_resolve --corner CORNER`` at typical, slow and fast, schematic).
+
+Kick rest read while the latches settled
+   On the strobe path the kick deck first took the rest level over the 0.5 ns before the first clock edge. In that span, with no clock edge yet, the slicers' latches left the state the operating point had found them in and moved ``din`` on the one by +2 and then -4 mV. The kick on a one at 50 ps then differed by 0.45 mV between runs at 2 and 5 ps maximum step. The rest is now the operating point, read before the strobe's first edge, and the two runs agree within 0.17 mV.

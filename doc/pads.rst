@@ -95,7 +95,13 @@ Kick at din
 
 With the 12u x 0.4u pair the kick is far larger than it was with the 0.13 um pair, and it depends on the bit. In the typical lane run of this change (schematic), ``din`` on a one fell 41 mV below the pad within 20 to 40 ps of the clock crossing, then rose 13 mV above it for about 250 ps. On a zero it moved by -7 mV and then +14 mV. The slicers sample 41 ps after the crossing, right in the dip, so the lane's eye at its sampling instants is 41 mV (rise slicer) and 39 mV (fall slicer) lower on ``din`` than on the pad delayed to ``din`` (374.6 against 416.0 mV and 350.6 against 389.4 mV, ``python -m birefdq.kick`` on the run). The tool takes the delay from the data crossings, 14.1 ps here, because the kick's tail after a one still lifts ``din`` at the next crossing. With the clamp's own 5.6 ps in its place the pad's eye is within 2.3 mV of these figures. That is most of the 55 mV gap between the lane and the model with the pulses at ``din`` alone, and it is nearly the same every cycle, so the kick belongs in the model.
 
-The model takes the kick as a measured block value. ``channel.read_kick`` holds the read end at a one and at a zero through 50 ohm (the line before reflections return), clocks both slicers every UI through ``clkbuf`` at the tap nearest the middle of the two levels, and averages ``din`` less its level at rest over the last clock edges of both slicers. The one is a lone one's peak and the zero sits a quarter of that above the base level. The model adds the kick at its own sampling delay after the clock crossing, interpolated linearly in the level between the two measured levels.
+The model takes the kick as a measured block value. ``channel.read_kick`` builds two read ends as the lane builds its own, one held at a one and one at a zero. In each end the bench DRAM holds the victim and both neighbours of chan3 through 40 ohm, the neighbours are terminated at 60 ohm, and the pad drives both slicers through the wire estimate and ``rx_clamp``. The slicers take their taps from a reference ladder of their own and drive ``deser24``. Each end also has its own strobe pads, chan1 lines, termination and ``dqs_path`` (``rx_clamp``, ``dqs_rx``, ``dqs_delay``, ``clkbuf`` and ``div2``), strobed by the bench DRAM as in the path deck. Every clock net therefore carries exactly the lane's load. The two ends share nothing but ideal sources, and their clocks cross within 0.1 ps of each other. The slicers decide at the tap nearest the middle of the two levels. The one is a lone one's peak and the zero sits a quarter of that above the base level.
+
+The run goes on until ``clk_f`` has risen four times. The kick is ``din`` less its level at the operating point, averaged over the last two rising edges of each slicer's clock. We take the rest at the operating point because once the strobe is under way, and before the first clock edge, the slicers' latches leave the state the operating point found them in and move ``din`` by 2 to 4 mV. The model adds the kick at its own sampling delay after the clock crossing, interpolated linearly in the level between the two measured levels.
+
+The deck runs at setting 35, the setting that training chose at typical, because the kick is needed before training. The kick follows the clock's edge rather than its delay, and at setting 0 it moved by less than 0.1 mV at 50 ps. We use chan3 itself in place of a 50 ohm Thevenin source, because the line brings the controller package and the pad metal that a plain 50 ohm left out. The maximum step is 5 ps, which moved the kick by 0.17 mV at 50 ps against 2 ps for less than half the CPU time (115 against 253 CPU s). The setting and step comparisons are development runs of ``read_kick`` at typical (codes 18 and 13, tap 36, schematic) before the ladder was added.
+
+The ladder matters more than the strobe path. With the taps on an ideal source, as in the stand-in deck, the kick at 50 ps was -40.1 mV on a one and +9.9 mV on a zero. With the ladder it is -37.0 and +11.0 mV (the same development runs). The stand-in deck, with an ideal strobe into ``clkbuf``, no ``deser24`` or ``div2`` and 50 ohm at the pad, gave -41.0 and +8.7 mV.
 
 .. list-table::
    :header-rows: 1
@@ -107,44 +113,49 @@ The model takes the kick as a measured block value. ``channel.read_kick`` holds 
      - 60 ps
      - 200 ps
    * - Kick on a one at 1.079 V (mV)
-     - -40.9
-     - -45.3
-     - -36.4
-     - +21.7
+     - -38.6
+     - -41.0
+     - -33.9
+     - +20.3
    * - Kick on a zero at 0.643 V (mV)
-     - -9.2
-     - +2.7
-     - +11.1
-     - +0.8
+     - -8.8
+     - +5.7
+     - +13.3
+     - +0.1
 
-The table is from the ``read_kick`` deck of the typical lane run with the kick (codes 18 and 13, tap 36, schematic), which took 101 CPU s. At the model's sampling delay of 50 ps the kick is -41.4 mV on a one and +8.4 mV on a zero. The statistical eye moves every level by the same kick.
+The table is from the ``read_kick`` deck of the typical model bench run on commit 128a38b (codes 18 and 13, tap 35, setting 35, schematic), which took 165 CPU s against 101 CPU s for the stand-in deck. At the model's sampling delay of 49.6 ps the kick is -37.2 mV on a one and +10.7 mV on a zero, against -41.4 and +8.4 mV from the stand-in deck. The statistical eye moves every level by the same kick. On the typical model bench the byte's statistical eye went from 305.75 to 307.0 mV at its best phase and from 294.25 to 295.75 mV at the trained setting and taps, and the model's eyes at the two slicers' instants from 385.1 and 358.9 mV to 386.9 and 360.6 mV (commits 901bb3e and 128a38b, model). The width at the best phase stayed at 0.708 UI, and at the trained setting it went from 0.703 to 0.708 UI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16
+   :widths: 32 17 17 17 17
 
    * - Typical lane, schematic against model
      - Pulses at the pad (adc7af7)
      - Pulses at din
      - With the kick
+     - Kick on the lane's stages
    * - Model eye against the lane (%)
      - 16.43
      - 15.60
      - 2.44
+     - 2.66
    * - Sampling agreement (ps)
      - 21.86
      - 16.13
      - 16.13
+     - 16.09
    * - Model's worse eye at its instants (mV)
      - 408.2
      - 405.3
      - 359.2
+     - 360.8
    * - Lane's worse eye at its instants (mV)
      - 350.6
      - 350.6
      - 350.6
+     - 351.5
 
-Each column is one ``signoff sim signoff/birefdq.toml lane --corner typical`` run, on commits adc7af7, bcb9f9d and 1677827. Training chose the same codes in all three (pd 13, pu 18, taps 36, setting 35), so the lane's waveform is the same, and its read eye was 390.5 mV and 0.932 UI. The kick does not move the model's sampling instants, so the sampling agreement keeps the 16.1 ps that reading at ``din`` gave. Slow and fast have not been run with these changes.
+Each column is one ``signoff sim signoff/birefdq.toml lane --corner typical`` run, on commits adc7af7, bcb9f9d, 1677827 and 128a38b. Training chose pd 13, pu 18 and setting 35 in all four, and taps 36 in the first three and 35 in the last. The lane's read eye was 390.5 mV and 0.932 UI in the first three and 390.0 mV and 0.932 UI in the last. The kick does not move the model's sampling instants, so the sampling agreement keeps the 16.1 ps that reading at ``din`` gave. A run on commit 2ee45c3, with the strobe path but the taps still on an ideal source, gave 2.10 % and 16.09 ps with the model's worse eye at 358.9 mV. The lane's own kick on the last run (``python -m birefdq.kick``) was -43.2 mV on a one and +10.2 mV on a zero for the rise slicer and -37.2 and +13.8 mV for the fall slicer, at their decision delays of 41.8 and 41.0 ps. Slow and fast have not been run with these changes.
 
 Leakage
 -------
