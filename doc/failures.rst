@@ -379,3 +379,6 @@ Held taps still moving at fast_hot_low
 
 Model offset walk at slow stopped on a late decision
    With din placed from the measured sampling delay, the model bench at slow stopped in its offset walk at 1.05 V. The preset walk missed its first-anchor rule (slicer_r 0.301 mV against 0.3), as the preset walk of the base commit had (slicer_f 0.325 mV), and the walk over the whole span from the DC tap then gave slicer_r a reference drift of 1.20 mV against 1 mV, where the base commit's had 0.31 mV. At slow a test within 0.2 mV of the trip at that tap decides about 800 ps after its clock edge, and the reference is read 100 ps ahead of the next anchor's nominal edge while it is still moving by about 6 mV every 100 ps. Whether the late decision falls to 0 or 1 moved that reading by about 2 mV, and the last anchor carries the most weight in the drift fit. The two runs parted at one such decision (slicer_r at 1043.74 mV, a 1 before and a 0 after), which the new din edges tipped. The model's walks now run once more over twice the span after a miss over the whole span, as the slicer bench's do, and that walk met both rules (drift 0.64 and 0.68 mV). The drift rule and the anchor check are unchanged.
+
+Kick rest read while the latches settled
+   On the strobe path the kick deck first took the rest level over the 0.5 ns before the first clock edge. In that span, with no clock edge yet, the slicers' latches left the state the operating point had found them in and moved ``din`` on the one by +2 and then -4 mV. The kick on a one at 50 ps then differed by 0.45 mV between runs at 2 and 5 ps maximum step. The rest is now the operating point, read before the strobe's first edge, and the two runs agree within 0.17 mV.

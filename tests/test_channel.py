@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from birefdq import channel
+from birefdq import channel, receiver, spice
 from birefdq.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -480,3 +480,49 @@ def test_kick_table_on_known_waves():
         channel.kick_table(time, kicked(0.6, 0.01), kicked(1.1, -0.04), edges, 1e-9, skip=1)
     with pytest.raises(ValueError):
         channel.kick_table(time, kicked(1.1, -0.04), kicked(0.6, 0.01), edges, 1e-9, skip=3)
+
+
+def test_kick_table_takes_the_zero_on_its_own_clocks():
+    step = 1e-12
+    time = np.arange(0, 7e-9, step)
+    edges = {"r": 1.1e-9 + np.arange(3) * 2 * channel.UI, "f": 1.1e-9 + (2 * np.arange(3) + 1) * channel.UI}
+    late = {slicer: found + 30e-12 for slicer, found in edges.items()}
+
+    def kicked(rest, size, clocks):
+        wave = np.full(time.shape, rest)
+        for edge in np.concatenate(list(clocks.values())):
+            after = (time - edge) / 20e-12
+            wave += np.where(after > 0, size * after * np.exp(1 - after), 0.0)
+        return wave
+
+    one, zero = kicked(1.1, -0.04, edges), kicked(0.6, 0.01, late)
+    table = channel.kick_table(time, one, zero, edges, 1e-9, skip=1, zero_edges=late)
+    assert table["t_s"][int(np.argmax(table["zero_v"]))] == pytest.approx(20e-12, abs=1e-12)
+    assert table["t_s"][int(np.argmin(table["one_v"]))] == pytest.approx(20e-12, abs=1e-12)
+    assert float(np.max(table["zero_v"])) == pytest.approx(0.01, rel=1e-3)
+
+    # on the one's clocks the zero's kick comes 30 ps late
+    shared = channel.kick_table(time, one, zero, edges, 1e-9, skip=1)
+    assert shared["t_s"][int(np.argmax(shared["zero_v"]))] == pytest.approx(50e-12, abs=1e-12)
+    with pytest.raises(ValueError):
+        channel.kick_table(time, one, zero, edges, 1e-9, skip=1, zero_edges={"r": late["r"][:2], "f": late["f"]})
+
+
+
+def test_read_kick_deck_and_missing_record(tmp_path, monkeypatch):
+    decks = []
+
+    def ran(deck, folder, expect=()):
+        decks.append(deck)
+        return spice.Values(read_kick_done=1.0)
+
+    monkeypatch.setattr(channel, "run", ran)
+    monkeypatch.setattr(channel, "deck_preamble", lambda folder: "* models\n")
+    with pytest.raises(SimulationError):
+        channel.read_kick(tmp_path, 18, 13, 36, (1.08, 0.64), setting=35, vdd=1.2, vddq=1.2)
+    deck = decks[0]
+    assert "{" not in deck and "}" not in deck
+    for pin, level in (("coarse1", "0"), ("coarse0", "1.2"), ("code4", "0"), ("code1", "1.2"), ("code0", "1.2")):
+        assert f"v{pin} {pin} 0 {level}\n" in deck
+    assert deck.count(" kick_end\n") == 2
+    assert receiver.select_nets(36, high="vdd_core", low="0") in deck
