@@ -215,7 +215,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 41
      - The slicer made no decision at the lower inner level on slow silicon at -40 C. The 12u x 0.13u input pair had a threshold of 0.48 V and 17 uA a device with the tap at 0.52 V, and with din 20 mV either side neither output crossed VDD/2 within the 833 ps clock-high phase. The 0.3 um pair tried before stopped two of 20 mismatch samples on an anchor check, because at tap 55 the trips of those samples lay 19 and 23 mV below the ideal tap, within 2 mV of the walk's anchor or below it.
      - high
-     - A 12u x 0.4u input pair with the clock switch above the tail mirror (8u x 0.3u resolved 1 mV in 797 ps at 0.49 V, too close to the clock's fall), NMOS tap and bank switches at 0.3 um. A walk that misses over its whole span runs again over twice the span, with the anchor check unchanged. The aperture search and the walks still place their din edges from the clock source, on stand-in clocks (pending).
+     - A 12u x 0.4u input pair with the clock switch above the tail mirror (8u x 0.3u resolved 1 mV in 797 ps at 0.49 V, too close to the clock's fall), NMOS tap and bank switches at 0.3 um. A walk that misses over its whole span runs again over twice the span, with the anchor check unchanged. The walks, the trip bisection and the aperture search measure each clock's crossing in their own transient and centre din on the crossing plus the sampling delay (finding 53). The aperture and offset decks still clock the slicers from a stock buffer (pending).
      - Project row slicer_resolve holds both slicers to no unresolved decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V, at every corner at -40 and 105 C; it fails with the old pair at slow and -40 C. The slicer bench runs 20 of 20 samples. ``make crossed`` at slow_cold trains cleanly with the code-15 tap at 4.65 ns, then stops in the strobe-jitter deck's operating point (pending, ``doc/corners.rst``).
    * - 42
      - No ESD anywhere in the IP. The thin-oxide gates of both slicers and of dqs_rx reached the pads through 2 ohm, and an ideal 200 fF stood for pad and ESD at the IP's end. The diodes' leakage at 105 C was in no idle current.
@@ -265,5 +265,20 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 51
      - With the secondary clamp and the 0.4 um pair, the model missed the slicers' kick at din: the model read its pulses at the pad, while each clock edge pulls din about 41 mV down on a one through 164 ohm where the slicers sample. The typical agreement was 16.4 % and 21.9 ps.
      - medium
-     - The model reads its DQ pulses at din behind the wire, rx_clamp and the slicers' input, and adds the kick, measured on a clocked read end at a one and a zero, at its own sampling delay. The statistical eye moves every level by the same kick, and the kick deck's clock is a stand-in (pending).
+     - The model reads its DQ pulses at din behind the wire, rx_clamp and the slicers' input, and adds the kick, measured on a clocked read end at a one and a zero, at its own sampling delay. The statistical eye moves every level by the same kick, and the kick deck runs on the lane's own strobe path, ladder, channel and loads (finding 52).
      - Typical lanes before and after: 16.43 % and 21.86 ps, then 2.44 % and 16.13 ps; ``tests/test_channel.py`` and ``tests/test_model.py`` (the kick in both orders, a pulse delayed by the clamp's RC).
+   * - 52
+     - The kick deck that gives the model the slicers' kick at din was a stand-in: an ideal 50 ps strobe into clkbuf, neither deser24 nor div2 as loads, 50 ohm at the pad and the taps on an ideal source.
+     - medium
+     - Two read ends, one held at a one and one at a zero, each on chan3 with its own DQS pads, dqs_odt, strobe path at setting 35, reference ladder and deser24, as in the lane. The kick runs at typical's trained setting at every corner, because it is needed before training.
+     - At typical the kick at the sampling delay went from -41.4 / +8.2 mV to -37.2 / +10.7 mV (one / zero), and a typical lane from 2.44 % and 16.13 ps to 2.66 % and 16.09 ps (model bench and lane, schematic, doc/pads.rst); ``tests/test_channel.py``.
+   * - 53
+     - The slicer benches placed din from the clock source at fixed fractions of the period, so their test levels sat 125 to 177 ps ahead of the sampling instants and the aperture span carried the clock buffer's delay.
+     - medium
+     - The walks, the trip bisection and the aperture search stop their transient to measure each clock's crossing, then centre every level on its own slicer's crossing plus the sampling delay, a quarter period each side. The model bench runs the aperture bench before its walks and passes its delay on; the slicer bench takes the delay of the committed typical parameters. The anchor check is unchanged.
+     - ``tests/test_receiver.py`` (a delay moved by 100 ps moves din by 100 ps, unequal delays in both orders, late and early clocks); slicer bench 20 of 20 samples at typical (worst threshold error 9.70 mV before and after); model bench at slow (doc/accuracy.rst, Din placement in the slicer benches).
+   * - 54
+     - After idle at ff, 1.14 V and 105 C the deselected bank nodes of the tap mux float up from 0 V through their off NMOS switches and draw a 1/t current from the ladder, which pulls every tap down by about 50 mV ns / t. The idle bench judged settling against its own last sample, so it read the tail as a 45 ns exponential and stopped as still moving.
+     - low
+     - The held-tap run is 200 ns, and settling is judged against the operating point with the ladder on. The cell is unchanged, because parking the banks on tap0 slows the code-15 tap at slow_cold from 31 to 41 ns.
+     - ``signoff sim bench/crossed.toml tap_tail`` at the crossed corners (doc/corners.rst, Held taps at fast_hot_low); ``tests/test_tap_tail.py``, ``tests/test_idle.py``.
