@@ -437,11 +437,99 @@ Read front end at the crossed corners
      - cold training 4455, idle exit 21 word clocks, flags 0, settling wait 4, codes 12/21/34/34/70, code-15 tap 3.49 ns, idle current 0.076 uA
      - pass
 
-The model bench failed at slow_cold. Training, idle exit and the tap settling were done and printed (cold training 4177, idle exit 26, flags 0, the code-15 tap at 4.65 ns, under the plan's 5 ns), and the run then stopped in the strobe-jitter deck, whose operating point did not converge at ss and -40 C (gmin and source stepping failed, with a singular matrix inside deser24). That deck gained its VDDQ noise source, the slicers' vddq pin, the clamps and the pads' diodes in this change, and runs with loose tolerances (reltol 1e-2) for CPU time. The same deck with ``rshunt=1e12`` added converged and ran through at slow_cold in a trial outside the bench; the deck is not changed yet, so the slicer item stays on the pending list.
+The model bench failed at slow_cold. Training, idle exit and the tap settling were done and printed (cold training 4177, idle exit 26, flags 0, the code-15 tap at 4.65 ns, under the plan's 5 ns), and the run then stopped in the strobe-jitter deck, whose operating point did not converge at ss and -40 C (gmin and source stepping failed, with a singular matrix inside deser24). That deck gained its VDDQ noise source, the slicers' vddq pin, the clamps and the pads' diodes in this change, and runs with loose tolerances (reltol 1e-2) for CPU time. The same deck with ``rshunt=1e12`` added converged and ran through at slow_cold in a trial outside the bench, and the deck now carries it (Repeat on the finished front end, below).
 
 At vdd_low_vddq_high clk_r to clk_f comes out 33.3 and 30.9 ps short of 833 ps at settings 0 and 127, and at vdd_high_vddq_low 9.6 and 11.5 ps long, against at most 7 ps at the locked corners. dqs_rx runs on VDD while the strobe pads swing about VDDQ, so a split supply moves its input common mode against its switching threshold and skews rise against fall. The 10 ps budget of the plan holds at the locked corners only; the item is on the pending list.
 
 The model bench also failed at fast_hot_low (ff, 1.14 V, 105 C), before training: the Vref and termination bench from idle found a held tap still moving by 0.138 mV in the last quarter of its run, and stops rather than report a settling time. Its cause is given in Held taps at fast_hot_low. The model bench passed at the other four crossed corners (``python -m birefdq.corners``: 16 of 18 runs pass).
+
+Repeat on the finished front end
+--------------------------------
+
+``make crossed`` ran a third time on commit 99707c8, in three streams of two corners each beside the logic bench's parameter runs. Since edbc902 the strobe-jitter deck carries a 1 Tohm shunt on every node, the held-tap run of the Vref and termination bench is 200 ns long and judged against the operating point with the ladder on, the slicer walks centre din on each slicer's measured sampling instant, and the kick deck runs on the lane's own strobe path, ladder, channel and loads. All 18 runs passed (``python -m birefdq.corners``). Figures are as in the sections above (zq and dqs_delay schematic, model figures from the logic on the model built from schematic block benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 52 16
+
+   * - Corner
+     - Bench
+     - Figures
+     - Verdict
+   * - slow_cold
+     - zq
+     - pull-up 40.5, pull-down 39.8, termination 60.8 ohm, codes pd 21, pu 11, spare 10 / 11
+     - pass
+   * - slow_cold
+     - dqs_delay
+     - step 19.5, range 576, reversals 0, path from the pads 949 ps, spacing error 3.4 / 7.1 ps at settings 0 / 127
+     - pass
+   * - slow_cold
+     - model
+     - cold training 4177, idle exit 26 word clocks, flags 0, settling wait 5, codes 21/11/35/35/61, code-15 tap 4.65 ns, idle current 0.004 uA
+     - pass
+   * - fast_hot_low
+     - zq
+     - pull-up 40.3, pull-down 39.7, termination 60.5 ohm, codes pd 11, pu 23, spare 11 / 8
+     - pass
+   * - fast_hot_low
+     - dqs_delay
+     - step 16.7, range 478, reversals 0, path from the pads 657 ps, spacing error 1.6 / 1.1 ps at settings 0 / 127
+     - pass
+   * - fast_hot_low
+     - model
+     - cold training 4172, idle exit 32 word clocks, flags 0, settling wait 16, codes 11/23/34/34/42, code-15 tap 9.75 ns, idle current 4.063 uA
+     - pass
+   * - vdd_low_vddq_high
+     - zq
+     - pull-up 39.7, pull-down 39.5, termination 59.6 ohm, codes pd 15, pu 19, spare 15 / 12
+     - pass
+   * - vdd_low_vddq_high
+     - dqs_delay
+     - step 17.7, range 524, reversals 0, path from the pads 778 ps, spacing error -33.3 / -30.9 ps at settings 0 / 127
+     - pass
+   * - vdd_low_vddq_high
+     - model
+     - cold training 3970, idle exit 26 word clocks, flags 0, settling wait 4, codes 15/19/34/34/27, code-15 tap 3.47 ns, idle current 0.077 uA
+     - pass
+   * - vdd_high_vddq_low
+     - zq
+     - pull-up 39.4, pull-down 39.4, termination 59.1 ohm, codes pd 12, pu 16, spare 12 / 15
+     - pass
+   * - vdd_high_vddq_low
+     - dqs_delay
+     - step 15.2, range 450, reversals 0, path from the pads 648 ps, spacing error 9.6 / 11.5 ps at settings 0 / 127
+     - pass
+   * - vdd_high_vddq_low
+     - model
+     - cold training 4196, idle exit 21 word clocks, flags 0, settling wait 4, codes 12/16/35/35/44, code-15 tap 3.28 ns, idle current 0.061 uA
+     - pass
+   * - ss_res_bcs
+     - zq
+     - pull-up 40.3, pull-down 40.0, termination 60.4 ohm, codes pd 16, pu 15, spare 15 / 15
+     - pass
+   * - ss_res_bcs
+     - dqs_delay
+     - step 21.6, range 638, reversals 0, path from the pads 995 ps, spacing error 1.8 / 6.8 ps at settings 0 / 127
+     - pass
+   * - ss_res_bcs
+     - model
+     - cold training 4171, idle exit 27 word clocks, flags 0, settling wait 6, codes 16/15/35/34/55, code-15 tap 3.75 ns, idle current 0.192 uA
+     - pass
+   * - ff_res_wcs
+     - zq
+     - pull-up 40.3, pull-down 39.2, termination 60.5 ohm, codes pd 12, pu 21, spare 12 / 10
+     - pass
+   * - ff_res_wcs
+     - dqs_delay
+     - step 12.9, range 376, reversals 0, path from the pads 521 ps, spacing error -2.2 / -1.0 ps at settings 0 / 127
+     - pass
+   * - ff_res_wcs
+     - model
+     - cold training 4455, idle exit 21 word clocks, flags 0, settling wait 4, codes 12/21/35/35/70, code-15 tap 3.49 ns, idle current 0.076 uA
+     - pass
+
+At slow_cold the model bench now runs through its jitter deck, with the same training as before (cold training 4177, flags 0, code-15 tap 4.65 ns). At fast_hot_low the held taps settle in 95 to 106 ns against the operating point, so the settling wait is 16 word clocks and the idle exit 32, against the 128 of the idle-exit row and the 64 of its stretch row. The time constant printed there (9.75 ns at code 15) is fitted to a 1/t tail and is no exponential's. The idle current at fast_hot_low is 4.06 uA, of which 1.52 uA is the pads' own leakage (ESD diodes, clamp and off slices). The strobe's clk_r to clk_f spacing at the split-supply corners is unchanged (pending strobe_duty_split).
 
 Held taps at fast_hot_low
 -------------------------
@@ -492,6 +580,6 @@ The tail is therefore not an exponential. Its error against the operating point 
      - -0.9 / 0.0
      - 28.0
 
-With both slicers on code 15 at fast_hot_low the reference settles in 61.9 ns against its last sample and 106.4 ns against the operating point, which rounds up to 16 word clocks of settling wait. The model bench, which judges against the last sample, found 10 in its run at fast_hot_low on the circuits of commit 2f90168 (``signoff sim bench/crossed.toml model``, schematic), and went on to train cleanly (cold training 4197, flags 0) and exit idle in 26 word clocks. The idle-exit row allows 128 word clocks and the stretch row 64, so six more clocks of wait threaten neither. During the first reads after the shorter wait the taps sit up to about 0.85 mV low, against the 1.5 mV that the threshold error budget gives ladder non-linearity and kickback. Threshold training starts microseconds after the ladder wakes, when the tail is below 0.05 mV, and a bank that training deselects is left at its tap voltage, where its off switches are at least 0.4 V below their source and draw only junction and gate current. The threshold in normal reads is therefore not affected.
+With both slicers on code 15 at fast_hot_low the reference settles in 61.9 ns against its last sample and 106.4 ns against the operating point, which rounds up to 16 word clocks of settling wait. The model bench judged against the last sample when this was found, and took 10 clocks in its run at fast_hot_low on the circuits of commit 2f90168 (``signoff sim bench/crossed.toml model``, schematic), with cold training 4197, flags 0 and an idle exit of 26 word clocks. During the first reads after that shorter wait the taps would sit up to about 0.85 mV low, against the 1.5 mV that the threshold error budget gives ladder non-linearity and kickback. The bench now judges against the operating point and waits 16 clocks (idle exit 32, Repeat on the finished front end), well inside the 128 of the idle-exit row and the 64 of its stretch row. Threshold training starts microseconds after the ladder wakes, when the tail is below 0.05 mV, and a bank that training deselects is left at its tap voltage, where its off switches are at least 0.4 V below their source and draw only junction and gate current. The threshold in normal reads is therefore not affected.
 
 We did not change the cell. Parking each deselected bank node on tap0 through an NMOS (0.5u x 0.13u, gate on bank_off) removes the tail, but the banks' charge then comes off the ladder at the wake and slows the code-15 tap at slow_cold (Design failures, Held taps still moving at fast_hot_low).

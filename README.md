@@ -85,7 +85,7 @@ The model's eye and sampling instants are predictions. Its pulse responses come 
 
 Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. Every walk stops its transient to measure each clock's crossing and centres each slicer's test level on that crossing plus the sampling delay (in the slicer bench 49.6 ps from the committed typical parameters, in the model bench the aperture bench's delay at its corner). A walk that misses over its whole span runs again over twice the span. The worst sample is 9.7 mV against 15, the mean 4.8 mV, and all 20 samples ran. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
 
-The read front end is built for slow silicon at -40 C. The slicer's input pair is 12u x 0.4u with the clock switch above the tail mirror, because the kit's NMOS threshold at minimum length left the earlier 0.13 um pair no overdrive at the lowest common mode there, and the project row slicer_resolve holds both slicers to a decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V before their clock falls, at every corner at -40 and at 105 C. Each pad carries the kit's ESD pair, and an rx_clamp (164 ohm) sits ahead of the slicers' and dqs_rx's thin-oxide gates; the channel's lumped capacitance at the IP's end is what remains of 200 fF once the pad's devices are counted (doc/pads.rst). Each clock edge of the slicers kicks din through the clamp, about -37 mV on a one and +11 mV on a zero at the sampling instant at typical, which the model and its statistical eye carry. The slicer's reference capacitor is split 70 % to VDDQ and 30 % to VSS, and in the lane with seeded board noise through a package model (`make supply-noise`, no bit error in 129 bits each way at typical and the split-supply corners) each reference followed about 0.4 of the VDDQ ripple scaled to its tap, against 0.02 to 0.09 before the split (doc/supply_noise.rst). The strobe's clk_r to clk_f spacing is within 7 ps of 833 ps at settings 0, 31 and 127 at the three locked corners (31 to 33 ps short at the crossed corner with VDD low and VDDQ high, pending), after the tap mux became a pass gate a tap, the line's loads NMOS and PMOS gates alike, and clk_f got a dummy of clk_r's loads (doc/strobe_duty.rst). `make crossed` passed 16 of 18 runs on this front end. At slow_cold the model bench trains cleanly and then stops in the strobe-jitter deck, whose operating point does not converge there, and at fast_hot_low it stops before training on a tap held through idle that is still moving by 0.138 mV (pending, doc/corners.rst). The trained strobe path is still 1.4 to 2.5 UI long, in coarse value 1 at every corner, and its VDD sensitivity at the trained setting is printed beside the one at setting 0 (pending strobe_path_length). The aperture and offset benches still clock the slicers from a stock buffer and drive din without the clamp; a trial on their real stages showed the kick bending the offset (4.9 mV of bow at typical) and breaking the walks at slow, so they stay on the pending list with the kick.
+The read front end is built for slow silicon at -40 C. The slicer's input pair is 12u x 0.4u with the clock switch above the tail mirror, because the kit's NMOS threshold at minimum length left the earlier 0.13 um pair no overdrive at the lowest common mode there, and the project row slicer_resolve holds both slicers to a decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V before their clock falls, at every corner at -40 and at 105 C. Each pad carries the kit's ESD pair, and an rx_clamp (164 ohm) sits ahead of the slicers' and dqs_rx's thin-oxide gates; the channel's lumped capacitance at the IP's end is what remains of 200 fF once the pad's devices are counted (doc/pads.rst). Each clock edge of the slicers kicks din through the clamp, about -37 mV on a one and +11 mV on a zero at the sampling instant at typical, which the model and its statistical eye carry. The slicer's reference capacitor is split 70 % to VDDQ and 30 % to VSS, and in the lane with seeded board noise through a package model (`make supply-noise`, no bit error in 129 bits each way at typical and the split-supply corners) each reference followed about 0.4 of the VDDQ ripple scaled to its tap, against 0.02 to 0.09 before the split (doc/supply_noise.rst). The strobe's clk_r to clk_f spacing is within 7 ps of 833 ps at settings 0, 31 and 127 at the three locked corners (31 to 33 ps short at the crossed corner with VDD low and VDDQ high, pending), after the tap mux became a pass gate a tap, the line's loads NMOS and PMOS gates alike, and clk_f got a dummy of clk_r's loads (doc/strobe_duty.rst). `make crossed` passed all 18 runs on this front end (commit 99707c8). The strobe-jitter deck needed a 1 Tohm shunt on every node to find its operating point at slow_cold, and at fast_hot_low the held taps carry a 1/t tail after idle, from the tap mux's deselected bank nodes charging through their off switches, so the idle bench judges settling against the operating point with the ladder on (idle exit 32 word clocks there, doc/corners.rst). The trained strobe path is still 1.4 to 2.5 UI long, in coarse value 1 at every corner, and its VDD sensitivity at the trained setting is printed beside the one at setting 0 (pending strobe_path_length). The aperture and offset benches still clock the slicers from a stock buffer and drive din without the clamp; a trial on their real stages showed the kick bending the offset (4.9 mV of bow at typical) and breaking the walks at slow, so they stay on the pending list with the kick.
 
 The logic never reports `trained` on a flagged training. With the ZQ resistor open and every step enabled, the pull-down step times out at code 0 with its time-out and trim-end flags and `trained` stays low, and a resistor that opens inside the averaging window now sets the trim-end flag as the counter reaches code 0 (logic bench cases zq_open_every_step and zq_open_in_window). ZQ averages 128 updates with a vote of two, and `make zq-flips` found none of flip seeds 1 to 100 more than one code from the model's answer, against 13 of 99 with the earlier 32-update window (doc/zq_flips.rst, model). The strobe sweep counts a failing setting or a one-bit step as a window's boundary only inside one coarse value. Over strobe-path shifts of -420 to +420 ps in 10 ps steps, `make sweep-scan` found no window bounded by a coarse change at typical or fast, where the earlier rule took one at 14 and 24 of 85 shifts, and at fast 13 shifts end with the no-window flag because the delay line spans only 1.7 UI there (doc/sweep_scan.rst, model). The threshold search is registered, which costs one clock of loop delay in the tracks, and over 200 model seeds the midpoint holds 2.1 mV (slicer_r) and 1.7 mV (slicer_f) at 3 sigma (doc/threshold_seeds.rst). `make sta` meets setup and hold on all three clocks at both Liberty corners, but the reset net's recovery check (-21.2 ns at 1.08 V 125 C, -6.0 ns at 1.32 V -40 C) fails before placement, because one synchroniser flop drives about a thousand reset pins unbuffered; the flow must buffer that net, and it is on the pending list with the flow rows.
 
