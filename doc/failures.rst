@@ -375,7 +375,7 @@ Strobe-jitter deck without an operating point at slow and cold
    ``make crossed`` on commit edbc902 stopped the model bench at slow_cold (ss, 1.14 V, -40 C) in the strobe-jitter deck. Gmin and source stepping failed on a singular matrix at an internal node of a deser24 latch device, and every branch current came out as NaN. Initial conditions on deser24's latches, as the idle deck sets them, did not help. A 1 Tohm shunt from every node to ground (``rshunt=1e12``) lets the operating point converge. At typical it moved the jitter of the CI deck by under 0.001 ps (13.376 ps rms over 31 edges either way). The deck now runs with the shunt, and the model bench passed at slow_cold (``make crossed CROSSED_BENCHES=model CROSSED_CORNERS=slow_cold`` on 2f90168).
 
 Held taps still moving at fast_hot_low
-   At ff, 1.14 V and 105 C the Vref and termination bench stopped on a held reference still moving by 0.138 mV in the last quarter of its 100 ns run. The tail falls as 1/t, not as an exponential. The deselected bank nodes of both slicers' tap muxes start at 0 V after idle and float, and are charged only by the subthreshold current of their off NMOS switches, which draw it from the ladder (about 6.5 nA a tap switch and 25 nA a bank switch at 40 ns). With those 14 nodes preset to 0.6 V the reference settles in 19.1 ns instead of 99.7 ns against the operating point with the ladder on (``signoff sim bench/crossed.toml tap_tail``, schematic). The held-tap run is now 200 ns long, and the cell is unchanged. On copies of the slicer cell, an NMOS (0.5u x 0.13u, gate on bank_off) parking each deselected bank on tap0 cut the settling at fast_hot_low to 29.7 ns with both slicers on code 15, but slowed the same tap at slow_cold from 31.1 to 40.8 ns (time constant 4.6 to 6.0 ns in a development run), because the banks' charge then comes off the ladder at the wake. Parked on vss instead (development run), the banks pulled the taps 6 to 9 mV down through the off NMOS tap switches at fast_hot_low.
+   At ff, 1.14 V and 105 C the Vref and termination bench stopped on a held reference still moving by 0.138 mV in the last quarter of its 100 ns run. The tail falls as 1/t, not as an exponential. The deselected bank nodes of both slicers' tap muxes start at 0 V after idle and float, and are charged only by the subthreshold current of their off NMOS switches, which draw it from the ladder (about 6.5 nA a tap switch and 25 nA a bank switch at 40 ns). With those 14 nodes preset to 0.6 V the reference settles in 19.1 ns instead of 99.7 ns against the operating point with the ladder on (``signoff sim bench/crossed.toml tap_tail``, schematic). The held-tap run is now 200 ns long and its settling is judged against that operating point, and the cell is unchanged. On copies of the slicer cell, an NMOS (0.5u x 0.13u, gate on bank_off) parking each deselected bank on tap0 cut the settling at fast_hot_low to 29.7 ns with both slicers on code 15, but slowed the same tap at slow_cold from 31.1 to 40.8 ns (time constant 4.6 to 6.0 ns in a development run), because the banks' charge then comes off the ladder at the wake. Parked on vss instead (development run), the banks pulled the taps 6 to 9 mV down through the off NMOS tap switches at fast_hot_low.
 
 Model offset walk at slow stopped on a late decision
    With din placed from the measured sampling delay, the model bench at slow stopped in its offset walk at 1.05 V. The preset walk missed its first-anchor rule (slicer_r 0.301 mV against 0.3), as the preset walk of the base commit had (slicer_f 0.325 mV), and the walk over the whole span from the DC tap then gave slicer_r a reference drift of 1.20 mV against 1 mV, where the base commit's had 0.31 mV. At slow a test within 0.2 mV of the trip at that tap decides about 800 ps after its clock edge, and the reference is read 100 ps ahead of the next anchor's nominal edge while it is still moving by about 6 mV every 100 ps. Whether the late decision falls to 0 or 1 moved that reading by about 2 mV, and the last anchor carries the most weight in the drift fit. The two runs parted at one such decision (slicer_r at 1043.74 mV, a 1 before and a 0 after), which the new din edges tipped. The model's walks now run once more over twice the span after a miss over the whole span, as the slicer bench's do, and that walk met both rules (drift 0.64 and 0.68 mV). The drift rule and the anchor check are unchanged.
