@@ -276,7 +276,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The slicer benches placed din from the clock source at fixed fractions of the period, so their test levels sat 125 to 177 ps ahead of the sampling instants and the aperture span carried the clock buffer's delay.
      - medium
      - The walks, the trip bisection and the aperture search stop their transient to measure each clock's crossing, then centre every level on its own slicer's crossing plus the sampling delay, a quarter period each side. The model bench runs the aperture bench before its walks and passes its delay on; the slicer bench takes the delay of the committed typical parameters. The anchor check is unchanged.
-     - ``tests/test_receiver.py`` (a delay moved by 100 ps moves din by 100 ps, unequal delays in both orders, late and early clocks); slicer bench 20 of 20 samples at typical (worst threshold error 9.70 mV before and after); model bench at slow (doc/accuracy.rst, Din placement in the slicer benches).
+     - ``tests/test_receiver.py`` (a delay moved by 100 ps moves din by 100 ps, unequal delays in both orders, late and early clocks); slicer bench 20 of 20 samples at typical (worst threshold error 9.70 mV before and after; 7.93 mV in the CI run of ffbf2a8, on the regenerated model parameters); model bench at slow (doc/accuracy.rst, Din placement in the slicer benches).
    * - 54
      - After idle at ff, 1.14 V and 105 C the deselected bank nodes of the tap mux float up from 0 V through their off NMOS switches and draw a 1/t current from the ladder, which pulls every tap down by about 50 mV ns / t. The idle bench judged settling against its own last sample, so it read the tail as a 45 ns exponential and stopped as still moving.
      - low

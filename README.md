@@ -38,7 +38,7 @@ The parents dq_tx, dq_read and dqs_path wire these together; dqs_path places an 
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 07ccc8b (eight cores; CI time has the runs). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit ffbf2a8 (eight cores; CI time has the runs). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -46,12 +46,12 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Bits compared, less-counted direction | 129 | 129 | 129 | at least 127 | lane, schematic |
 | Read eye height at the slicer input (mV) | 390 | 364 | 374 | at least 250 at slow | lane, schematic |
 | Read eye width (UI) | 0.932 | 0.894 | 0.927 | at least 0.55 at slow | lane, schematic |
-| Worse slicer's raw input eye at its sampling instants, lane / model (mV) | 351 / 359 | 369 / 383 | 366 / 372 | | lane, schematic / model |
-| Model eye height against the lane (%) | 2.18 | 3.75 | 1.66 | at most 20 | lane, model against schematic |
-| Sampling instant less eye centre, lane against model, larger of two slicers (ps) | 16.1 | 21.2 | 12.9 | at most 30 (project row) | lane, schematic against model |
+| Worse slicer's raw input eye at its sampling instants, lane / model (mV) | 351 / 361 | 369 / 384 | 366 / 374 | | lane, schematic / model |
+| Model eye height against the lane (%) | 2.65 | 4.22 | 2.05 | at most 20 | lane, model against schematic |
+| Sampling instant less eye centre, lane against model, larger of two slicers (ps) | 15.8 | 21.6 | 12.8 | at most 30 (project row) | lane, schematic against model |
 | Rise / fall slicer's clock crossing less eye centre, lane (ps) | -81 / -83 | -35 / -29 | -45 / -47 | | lane, schematic |
 | Decision delay after the clock crossing, rise / fall slicer (ps) | 41.8 / 41.0 | 57.8 / 57.2 | 31.1 / 30.5 | | lane (path deck), schematic |
-| Read energy (pJ/bit) | 8.20 | 7.36 | 9.09 | at most 18 at typical | lane, schematic |
+| Read energy (pJ/bit) | 8.20 | 7.37 | 9.09 | at most 18 at typical | lane, schematic |
 | Pull-up / pull-down / termination after ZQ (ohm) | 39.8 / 39.5 / 59.7 | 40.2 / 39.9 / 60.3 | 39.8 / 39.2 / 59.7 | 36 to 44, 54 to 66 | zq, schematic |
 | ZQ codes pd / pu, codes to spare | 13 / 18, 13 | 25 / 7, 6 | 7 / 25, 6 | | zq, schematic |
 | Largest DQS delay step (ps) | 16.5 | 21.5 | 12.9 | at most 30 at slow | dqs_delay, schematic |
@@ -61,29 +61,29 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Strobe path from the pads at the shortest setting (ps) | 711 | 996 | 520 | | dqs_delay, schematic |
 | Strobe path delay against VDD at setting 0 / at the trained setting (ps per %) | -12.1 / -20.2 | -17.6 / -35.7 | -8.4 / -20.0 | | dqs_delay / model, schematic |
 | Cold training, reset to first error-free word (word clocks) | 3979 | 4235 | 4491 | at most 8192 | model, model |
-| Idle exit with held codes (word clocks) | 26 | 26 | 21 | at most 128 | model, model |
-| Settling wait from the Vref and termination bench (word clocks) | 4 | 5 | 4 | | model, schematic |
-| Slowest tap's time constant after idle, code 15 (ns) | 3.37 | 4.36 | 2.88 | under 5 at slow (plan) | model, schematic |
+| Idle exit with held codes (word clocks) | 26 | 28 | 21 | at most 128 | model, model |
+| Settling wait from the Vref and termination bench (word clocks) | 4 | 7 | 4 | | model, schematic |
+| Slowest tap's time constant after idle, code 15 (ns) | 3.38 | 4.55 | 2.88 | under 5 at slow (plan) | model, schematic |
 | Idle current, read and strobe paths with the pads' leakage (uA) | 0.053 | 0.193 | 0.075 | | model, schematic |
 | Training flags | 0 | 0 | 0 | 0 | model, model |
-| Codes pd / pu / tap_r / tap_f / setting | 13 / 18 / 35 / 35 / 35 | 25 / 7 / 35 / 34 / 55 | 7 / 25 / 34 / 34 / 70 | | model, model |
-| Byte statistical eye, worst DQ, at its best phase, height (mV) / width (UI) | 345 / 0.708 | 312 / 0.594 | 365 / 0.729 | | model, estimate |
-| The same at each slicer's trained instant and threshold (mV / UI) | 332 / 0.693 | 338 / 0.552 | 365 / 0.693 | | model, estimate |
-| Slicer noise (mV rms) | 0.30 | 0.36 | 0.25 | | model bench, schematic |
+| Codes pd / pu / tap_r / tap_f / setting | 13 / 18 / 35 / 35 / 35 | 25 / 7 / 35 / 35 / 55 | 7 / 25 / 35 / 35 / 70 | | model, model |
+| Byte statistical eye, worst DQ, at its best phase, height (mV) / width (UI) | 307 / 0.708 | 285 / 0.594 | 316 / 0.729 | | model, estimate |
+| The same at each slicer's trained instant and threshold (mV / UI) | 296 / 0.708 | 309 / 0.594 | 316 / 0.724 | | model, estimate |
+| Slicer noise (mV rms) | 0.31 | 0.36 | 0.25 | | model bench, schematic |
 | Strobe jitter, 31 noisy edges, 90 % interval (ps rms) | 13.4 (11.1 to 17.0) | 21.1 (17.6 to 26.8) | 12.0 (10.0 to 15.3) | | model bench, schematic |
 | Slicer decisions 1 mV from the trip not resolved before the clock falls, at -40 and 105 C | 0 | 0 | 0 | 0 (project row) | slicer_resolve, schematic |
 | Smallest margin from a slicer's decision to its clock's fall, -40 / 105 C (ps) | 412 / 372 | 199 / 228 | 518 / 452 | | slicer_resolve, schematic |
-| Slicer threshold after training, worst / mean of 20 mismatch samples (mV) | 9.7 / 4.8 | | | at most 15 | slicer, schematic and model |
-| Slicer raw offset, worst of 20 samples (mV) | 13.2 | | | | slicer, schematic |
+| Slicer threshold after training, worst / mean of 20 mismatch samples (mV) | 7.9 / 4.3 | | | at most 15 | slicer, schematic and model |
+| Slicer raw offset, worst of 20 samples (mV) | 12.3 | | | | slicer, schematic |
 | Logic bench: failures, cases passed | 0, 23 | | | 0, at least 4 | logic, model (typical parameters, fast for two sweep cases) |
 | Cold training with 25 % of decisions flipped (word clocks) | 3967 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
-| Transistor lane, CPU s per simulated bit (read and write decks) | 4.22 | 3.72 | 4.31 | | lane, schematic |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 4.27 | 3.67 | 4.26 | | lane, schematic |
 | Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 2.08 / 2.20 | at least 0 | `make sta` at cfa0be7, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
 
 The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers behind the clamp as load) and are read at din, behind the wire, rx_clamp and the slicers' input. The slicers' kick at din, measured on a clocked read end at a one and at a zero on the lane's own strobe path, ladder, channel and loads, is added to the model's levels at its sampling instant, in the sampler that the logic trains on as well. Each slicer carries its own offsets at three common modes and samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, with the sampling delay and aperture window of the aperture bench. The lane takes no block value. Its sampling instants are its own clock crossings plus each slicer's decision delay, bisected with din steps on the path deck's pulses behind the real clkbuf, and its eye at those instants is the raw slicer input. The agreement rows compare that eye with the model's raw input level at its own instants, and the lane's instants with the model's, so they see the strobe path, the sampling delay and the pulses, but not the offsets, which the slicer bench judges on transistors. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run, and strobe jitter from one supply-noise run of the strobe path at the trained setting with 10 mV rms of seeded noise on VDD (seed 20261220) and VDDQ (seed 20261221). The jitter is the rms of 31 noisy edges of both slicer clocks, each against the quiet phase of its own clock and parity, printed with its 90 % chi-square interval, and taken as Gaussian out to 7 sigma. Neighbouring edges correlate by about 0.45 to 0.7, so the interval is narrower than the true one. `make jitter` runs 121 edges (doc/supply_noise.rst). The statistical eye is an estimate at 1e-12 with that noise and jitter; it is read at its own best phase and also at each slicer's trained instant and threshold, and every level in it carries the slicers' kick at din, as in the sampler.
 
-Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. Every walk stops its transient to measure each clock's crossing and centres each slicer's test level on that crossing plus the sampling delay (in the slicer bench 49.6 ps from the committed typical parameters, in the model bench the aperture bench's delay at its corner). A walk that misses over its whole span runs again over twice the span. The worst sample is 9.7 mV against 15, the mean 4.8 mV, and all 20 samples ran. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
+Each sample of the slicer bench simulates the read end and channel under its own mismatch and walks both slicers at the lowest and highest of three common modes. It trains the thresholds through the logic on a model made of those offsets and of the committed typical parameters (strobe path, ZQ tables, driver), then walks the middle common mode with each slicer at its own trained tap, because a slicer's trip moves by up to 1 mV with the other slicer's tap. It trains again on all three offsets and takes each slicer's threshold on transistors at its trained tap, from the middle walk or, where the second training moved a tap, from a walk at the stored taps. Every walk stops its transient to measure each clock's crossing and centres each slicer's test level on that crossing plus the sampling delay (in the slicer bench 49.6 ps from the committed typical parameters, in the model bench the aperture bench's delay at its corner). A walk that misses over its whole span runs again over twice the span. The worst sample is 7.9 mV against 15, the mean 4.3 mV, and all 20 samples ran. The bench splits each error into rounding, level estimate, pattern, offset bow and transistor parts.
 
 The read front end is built for slow silicon at -40 C. The slicer's input pair is 12u x 0.4u with the clock switch above the tail mirror, because the kit's NMOS threshold at minimum length left the earlier 0.13 um pair no overdrive at the lowest common mode there, and the project row slicer_resolve holds both slicers to a decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V before their clock falls, at every corner at -40 and at 105 C. Each pad carries the kit's ESD pair, and an rx_clamp (164 ohm) sits ahead of the slicers' and dqs_rx's thin-oxide gates; the channel's lumped capacitance at the IP's end is what remains of 200 fF once the pad's devices are counted (doc/pads.rst). Each clock edge of the slicers kicks din through the clamp, about -37 mV on a one and +11 mV on a zero at the sampling instant at typical, which the model and its statistical eye carry. The slicer's reference capacitor is split 70 % to VDDQ and 30 % to VSS, and in the lane with seeded board noise through a package model (`make supply-noise`, no bit error in 129 bits each way at typical and the split-supply corners) each reference followed about 0.4 of the VDDQ ripple scaled to its tap, against 0.02 to 0.09 before the split (doc/supply_noise.rst). The strobe's clk_r to clk_f spacing is within 7 ps of 833 ps at settings 0, 31 and 127 at the three locked corners (31 to 33 ps short at the crossed corner with VDD low and VDDQ high, pending), after the tap mux became a pass gate a tap, the line's loads NMOS and PMOS gates alike, and clk_f got a dummy of clk_r's loads (doc/strobe_duty.rst). `make crossed` passed all 18 runs on this front end (commit 99707c8). The strobe-jitter deck needed a 1 Tohm shunt on every node to find its operating point at slow_cold, and at fast_hot_low the held taps carry a 1/t tail after idle, from the tap mux's deselected bank nodes charging through their off switches, so the idle bench judges settling against the operating point with the ladder on (idle exit 32 word clocks there, doc/corners.rst). The trained strobe path is still 1.4 to 2.5 UI long, in coarse value 1 at every corner, and its VDD sensitivity at the trained setting is printed beside the one at setting 0 (pending strobe_path_length). The aperture and offset benches still clock the slicers from a stock buffer and drive din without the clamp; a trial on their real stages showed the kick bending the offset (4.9 mV of bow at typical) and breaking the walks at slow, so they stay on the pending list with the kick.
 
@@ -166,15 +166,15 @@ All flags clear at a start, and `trained` stays low after any flag raised since 
 
 ## CI time
 
-CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones with an empty HOME measured it on this machine (`/usr/bin/time -v`). The runs of this change shared the machine: the two-core run of edbc902 and the eight-core run of 07ccc8b overlapped each other and three streams of `make crossed` at nice 19, so the eight-core time is an upper bound, and the two-core run had not finished when this was written. The two-core budget is therefore not shown for this change; the eight-core run's 145 CPU minutes against 123 before suggest about 75 minutes on two cores, an estimate, not a measurement.
+CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones of commit ffbf2a8 with an empty HOME measured it on this machine (`/usr/bin/time -v`), one after the other with no other simulation running. The two runs printed the same figures, apart from the lane's CPU time per bit.
 
 | Run | Wall time | CPU time | Verdict |
 |---|---|---|---|
-| `bash .ci/run` (eight cores), commit 07ccc8b | 25 min 48 s | 145 CPU minutes (8623 s user, 75 s system) | exit 0, SIGNOFF OPEN |
-| `taskset -c 0,1 bash .ci/run` (two cores), commit edbc902 | not finished after 77 min | not read | still in its simulations when this was written, with every bench started; its cores were shared with the two runs above |
-| `taskset -c 0,1 bash .ci/run` (two cores), commit cfa0be7, before this change | 51 min 06 s | 98 CPU minutes | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores), commit ffbf2a8 | 22 min 48 s | 147 CPU minutes (8732 s user, 76 s system) | exit 0, SIGNOFF OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit ffbf2a8 | 72 min 11 s | 140 CPU minutes (8294 s user, 76 s system) | exit 0, SIGNOFF OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit cfa0be7, before the read front end's repair | 51 min 06 s | 98 CPU minutes | exit 0, SIGNOFF OPEN |
 
-Commit edbc902 differs from 07ccc8b only in the slicer_resolve bench's maximum step, so its two-core run carries the same work; an eight-core run of edbc902 failed on one slicer_resolve run at typical and -40 C (a time step too small, doc/failures.rst), which 07ccc8b mends. The run of 07ccc8b ended with 26 of 32 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. In it the lane took 18 to 20 CPU minutes at each corner and the model 8 to 9, as the benches print them; the slicer bench's and slicer_resolve's shares were not read out. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
+Both runs of ffbf2a8 ended with 26 of 32 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. In the eight-core run the lane took 18 to 19 CPU minutes at each corner, the model bench about 10, dqs_delay under 3, the 20 slicer-bench samples 28 together and the six slicer_resolve runs about 17, as the benches print them. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
 
 ## Commands
 
