@@ -46,9 +46,7 @@ def preset_deck(folder, codes):
 
 
 def references(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(folder), folder, expect=["taps_done"])
-    waves = idle.read_waves(folder, "taps", idle.TAP_VECTORS)
+    waves, _ = idle._simulate(folder, deck, "taps", idle.TAP_VECTORS)
     return waves, idle.wake_instant(waves, spice.corner().vdd)
 
 
