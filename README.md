@@ -171,6 +171,7 @@ CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run
 | Run | Wall time | CPU time | Verdict |
 |---|---|---|---|
 | `bash .ci/run` (eight cores), commit ffbf2a8 | 22 min 48 s | 147 CPU minutes (8732 s user, 76 s system) | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores), commit 3a97aff, which changes only the tap_tail bench outside CI | 23 min 02 s | 145 CPU minutes (8642 s user) | exit 0, SIGNOFF OPEN, the same figures |
 | `taskset -c 0,1 bash .ci/run` (two cores), commit ffbf2a8 | 72 min 11 s | 140 CPU minutes (8294 s user, 76 s system) | exit 0, SIGNOFF OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores), commit cfa0be7, before the read front end's repair | 51 min 06 s | 98 CPU minutes | exit 0, SIGNOFF OPEN |
 
