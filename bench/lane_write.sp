@@ -26,9 +26,9 @@ rterm_w3 dram_w3 vddq_bench 60
 
 .options {options}
 .control
-save v(pad_w) v(dram_w) i(vvdd_w) i(vvddq_w)
+save v(pad_w) v(dram_w) i(vvdd_w) i(vvddq_w){probes}
 tran {step} {stop} 0 {max_step}
-wrdata write.dat v(pad_w) v(dram_w) i(vvdd_w) i(vvddq_w)
+wrdata write.dat v(pad_w) v(dram_w) i(vvdd_w) i(vvddq_w){probes}
 rusage totiter traniter tranpoints
 echo write_done = 1
 .endc

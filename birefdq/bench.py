@@ -12,7 +12,8 @@ from scipy import stats
 
 from . import driver, idle, logic, package, spice, stateye, stimulus, strobe
 from .blocks import block_measurements, read_channel, zq_tables
-from .lane import LANE_BITS, READ_VECTORS, SETTLE_BITS, UI, read_figures, run_lane, write_figures
+from .lane import (LANE_BITS, LAUNCH_VECTORS, READ_VECTORS, SETTLE_BITS, UI, WRITE_START, launch_margins,
+                   read_figures, run_copy, run_lane, stop_time, write_eye, write_figures)
 from .model import Assumptions, LinkModel
 from .prbs import prbs7
 
@@ -338,6 +339,35 @@ def lane(supply=None, prefix="lane"):
     return read_waves, read, inputs, codes
 
 
+def write_launch():
+    """The lane's write copy with tx_nibble launched by kit flops on tx_clk, at this corner's trained ZQ codes."""
+    corner = spice.corner()
+    codes, _, flags = train_zq(corner.vddq, zq_tables())
+    say("pd_code", codes["pd_code"])
+    say("pu_code", codes["pu_code"])
+    say("zq_flags", len(flags))
+    if flags:
+        raise TrainingFlagged(f"ZQ training raised {', '.join(flags)}; the write is not run on it")
+    sent = prbs7(LANE_BITS, stimulus.SEEDS["write"])
+    lines = stimulus.launch_stimulus(sent, WRITE_START, corner.vdd, corner.vddq)
+    stop = stop_time(LANE_BITS)
+    waves, cpu = run_copy("write", codes, lines, LAUNCH_VECTORS, stop, folder=spice.run_folder("write_launch"))
+    write = write_figures(waves, corner)
+    eye = write_eye(waves, write)
+    margins = launch_margins(waves, corner.vdd, WRITE_START)
+    say("errors", write["errors"])
+    say("bits", write["compared"])
+    say("write_eye_height_mv", 1e3 * eye["height_v"])
+    say("write_eye_width_ui", eye["width_ui"])
+    say("launch_setup_ps", 1e12 * margins["setup_s"])
+    say("launch_hold_ps", 1e12 * margins["hold_s"])
+    say("launch_changes", margins["changes"])
+    say("cpu_s_per_bit", cpu / (stop / UI))
+    note(f"tx_clk from {stimulus.TX_CLOCK} through sg13g2_buf_2 and sg13g2_buf_4 into four sg13g2_dfrbp_1; "
+         "launch_setup is the worst time from a nibble change at txser to the next rise of ph0, launch_hold the "
+         "worst from the fall of ph90 before it; the eye is at the DRAM pad at the decision phase")
+
+
 def supply_noise_bench(rms=package.NOISE_RMS_V, prefix="supply_noise"):
     waves, read, inputs, codes = lane(functools.partial(package.packaged, rms=rms), prefix)
     for copy in ("read", "write"):
@@ -459,7 +489,7 @@ def params(path=None):
 
 def main(argv):
     benches = {"model": model_bench, "lane": lane, "dqs_delay": dqs_delay_bench, "zq": zq_bench,
-               "jitter": jitter_bench, "supply_noise": supply_noise_bench,
+               "jitter": jitter_bench, "write_launch": write_launch, "supply_noise": supply_noise_bench,
                "supply_quiet": lambda: supply_noise_bench(0.0, "supply_quiet")}
     usage = f"usage: python -m birefdq.bench {'|'.join(benches)} | params [FILE]"
     if 2 <= len(argv) <= 3 and argv[1] == "params":

@@ -44,10 +44,12 @@ def select_lines(side, code, vdd):
 
 
 def code_lines(codes, vdd):
+    """ZQ codes, and where codes holds them, the taps and the strobe setting, as DC sources."""
     lines = stimulus.bus("pu_code", codes["pu_code"], 5, vdd) + stimulus.bus("pd_code", codes["pd_code"], 5, vdd)
-    lines += select_lines("r", codes["tap_r"], vdd) + select_lines("f", codes["tap_f"], vdd)
-    coarse, fine = divmod(codes["setting"], 32)
-    lines += stimulus.bus("coarse", coarse, 2, vdd) + stimulus.bus("code", fine, 5, vdd)
+    if {"tap_r", "tap_f", "setting"} & set(codes):
+        lines += select_lines("r", codes["tap_r"], vdd) + select_lines("f", codes["tap_f"], vdd)
+        coarse, fine = divmod(codes["setting"], 32)
+        lines += stimulus.bus("coarse", coarse, 2, vdd) + stimulus.bus("code", fine, 5, vdd)
     lines.append(f"vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})")
     return lines
 
@@ -103,14 +105,18 @@ def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse
     With reuse, a folder that already holds a finished run of the same deck,
     stimulus and codes is read back instead of simulated again. supply, if
     given, takes the copy's name, deck and stop time and returns the deck
-    with other supplies.
+    with other supplies. The write copy also saves those of vectors that its
+    deck does not list itself.
     """
     corner = spice.corner()
     folder = folder or spice.run_folder(f"lane_{name}")
     settings = {**SETTINGS[name], **(options or {})}
+    fields = {}
+    if name == "write":
+        fields["probes"] = "".join(f" v({net})" for net in vectors if net not in WRITE_VECTORS)
     deck = (spice.ROOT / f"bench/lane_{name}.sp").read_text().format(
         root=spice.ROOT, step=settings["step"], max_step=settings["max_step"], stop=f"{stop:.4e}",
-        options=settings["options"])
+        options=settings["options"], **fields)
     if supply is not None:
         deck = supply(name, deck, stop)
     preamble = spice.deck_preamble(folder)
@@ -296,5 +302,42 @@ def write_figures(waves, corner, bits=LANE_BITS):
     first = WRITE_START + SETTLE_BITS * UI
     count = bits - SETTLE_BITS - 6
     decided, phase = measure.write_eye_decisions(t, waves["dram_w"], UI, first, count)
-    errors, compared, _ = measure.compare_bits(decided, sent, (SETTLE_BITS - WRITE_LATENCY_UI, SETTLE_BITS))
-    return {"errors": errors, "compared": compared, "phase": phase, "bits": decided}
+    errors, compared, offset = measure.compare_bits(decided, sent, (SETTLE_BITS - WRITE_LATENCY_UI, SETTLE_BITS))
+    return {"errors": errors, "compared": compared, "phase": phase, "bits": decided, "offset": offset}
+
+
+LAUNCH_VECTORS = WRITE_VECTORS + ["d0", "d1", "d2", "d3", "ph0", "ph90"]
+
+
+def launch_margins(waves, vdd, start):
+    """Worst margins of the nibble changes at txser's pins from start on, against window 3 (s).
+
+    Each change belongs to the window 3 opened by the last fall of ph90 before
+    it, which closes window 2 and the d3 latch. Setup is the next rise of ph0,
+    which opens window 0, less the change, and is negative where a bit changed
+    inside window 0; hold is the change less that fall of ph90.
+    """
+    t = waves["time"]
+    opens = measure.crossings(t, waves["ph0"], vdd / 2, "rise")
+    closes = measure.crossings(t, waves["ph90"], vdd / 2, "fall")
+    changes = np.sort(np.concatenate([measure.crossings(t, waves[f"d{bit}"], vdd / 2, "both") for bit in range(4)]))
+    if opens.size == 0 or closes.size == 0:
+        raise ValueError("ph0 or ph90 does not switch")
+    changes = changes[changes > max(start, closes[0])]
+    if changes.size == 0:
+        raise ValueError("no nibble change after the first fall of ph90")
+    closed = closes[np.searchsorted(closes, changes, side="right") - 1]
+    following = np.searchsorted(opens, closed, side="right")
+    if following.max() >= opens.size:
+        raise ValueError("a nibble change has no rise of ph0 after its window 3 opened")
+    return {"setup_s": float(np.min(opens[following] - changes)), "hold_s": float(np.min(changes - closed)),
+            "changes": int(changes.size)}
+
+
+def write_eye(waves, write):
+    """Eye at the DRAM pad of the bits sent, at the alignment and decision phase write_figures found."""
+    sent = prbs7(127, stimulus.SEEDS["write"])
+    first = WRITE_START + SETTLE_BITS * UI
+    labels = [int(sent[(index + write["offset"]) % 127]) for index in range(write["compared"])]
+    frame = first + write["phase"] - UI / 2
+    return measure.eye(waves["time"], waves["dram_w"], UI, frame, labels, frame)

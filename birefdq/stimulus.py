@@ -52,13 +52,32 @@ def read_stimulus(bits, start, vddq):
     return lines
 
 
+PHASES = ("ph0", "ph90", "ph180", "ph270")
+# tx_clk, as dq_logic takes it
+TX_CLOCK = "ph0"
+
+
+def phase_lines(start, stop, vdd):
+    """txser's four phases behind kit buffers, ph0 rising at start and each next phase a UI later."""
+    lines = []
+    for index, name in enumerate(PHASES):
+        lines += buffered(name, clock_points(NIBBLE, start + index * UI, stop, BENCH_EDGE, vdd))
+    return lines
+
+
+def write_neighbours(count, start, vddq):
+    """The write channel's two neighbours, PRBS7 of their own seeds from start at the far end."""
+    lines = []
+    for name in ("1", "3"):
+        pattern = prbs7(count, SEEDS[f"aggressor_{name}"])
+        lines.append(f"vagg_w{name} agg_w{name}_src 0 pwl({pwl_text(pwl(pattern, UI, DRAM_EDGE, 0.0, vddq, start))})")
+    return lines
+
+
 def write_stimulus(bits, start, vdd, vddq):
     """Bench phases and nibbles for txser; bit n leaves in window n of the phases that start at start."""
     count = len(bits)
-    stop = start + (count + 8) * UI
-    lines = []
-    for index, name in enumerate(("ph0", "ph90", "ph180", "ph270")):
-        lines += buffered(name, clock_points(NIBBLE, start + index * UI, stop, BENCH_EDGE, vdd))
+    lines = phase_lines(start, start + (count + 8) * UI, vdd)
 
     # nibble k holds bits 4k..4k+3 and changes 300 ps before window 0 of nibble k
     nibbles = len(bits) // 4
@@ -66,8 +85,36 @@ def write_stimulus(bits, start, vdd, vddq):
         pattern = [bits[4 * k + lane] for k in range(nibbles)]
         points = pwl(pattern, NIBBLE, BENCH_EDGE, 0.0, vdd, start - 300e-12)
         lines += buffered(f"d{lane}", points)
+    return lines + write_neighbours(count, start, vddq)
 
-    for name in ("1", "3"):
-        pattern = prbs7(count, SEEDS[f"aggressor_{name}"])
-        lines.append(f"vagg_w{name} agg_w{name}_src 0 pwl({pwl_text(pwl(pattern, UI, DRAM_EDGE, 0.0, vddq, start))})")
-    return lines
+
+def launch_edge(clock, start):
+    """Rise of clock that launches the nibble whose window 0 opens at start: the last one at or before it."""
+    if clock not in PHASES:
+        raise ValueError(f"clock must be one of {', '.join(PHASES)}, not {clock!r}")
+    return start - (-PHASES.index(clock) % 4) * UI
+
+
+def launch_stimulus(bits, start, vdd, vddq, clock=TX_CLOCK):
+    """Nibbles from four kit flops on tx_clk, taken from clock through a two-buffer tree, as ser84 launches them.
+
+    Nibble k is launched on the rise of clock at or before window 0 of nibble k,
+    which opens at start + k*NIBBLE. The phases run from a nibble earlier, so
+    every choice of clock has an edge before the first nibble; each flop's D
+    changes half a period away from its clock edge, and the flops are reset
+    until the phases start.
+    """
+    count = len(bits)
+    early = start - NIBBLE
+    lines = phase_lines(early, start + (count + 8) * UI, vdd)
+    lines += [f"vtx_rst_n tx_rst_n 0 pwl(0 0 {early - 2 * BENCH_EDGE:.6e} 0 {early - BENCH_EDGE:.6e} {vdd:.6g})",
+              f"xtx_tree1 tx_clk_a {clock} vdd_bench 0 sg13g2_buf_2 ; clock tree, first level",
+              "xtx_tree2 tx_clk tx_clk_a vdd_bench 0 sg13g2_buf_4 ; clock tree, four flops"]
+    nibbles = len(bits) // 4
+    for lane in range(4):
+        pattern = [bits[4 * k + lane] for k in range(nibbles)]
+        points = pwl(pattern, NIBBLE, BENCH_EDGE, 0.0, vdd, launch_edge(clock, start) - NIBBLE / 2)
+        lines += buffered(f"tx_d{lane}", points)
+        lines.append(f"xtx_q{lane} d{lane} tx_qb{lane} tx_clk tx_d{lane} tx_rst_n vdd_bench 0 sg13g2_dfrbp_1"
+                     " ; ser84 output flop")
+    return lines + write_neighbours(count, start, vddq)

@@ -270,6 +270,72 @@ def test_write_figures_of_a_known_lane():
     assert lane.write_figures(waves, CORNER)["errors"] == (1 if bits[40] else 0)
 
 
+def test_write_eye_of_a_known_lane_and_of_a_wrong_bit():
+    t = np.arange(0, lane.WRITE_START + (lane.LANE_BITS + 4) * UI, 2 * PS)
+    bits = prbs7(lane.LANE_BITS, stimulus.SEEDS["write"])
+    points = np.array(lane.stimulus.pwl(bits, UI, 100 * PS, 0.5, 1.2, lane.WRITE_START + 2 * UI))
+    waves = {"time": t, "dram_w": np.interp(t, points[:, 0], points[:, 1])}
+    eye = lane.write_eye(waves, lane.write_figures(waves, CORNER))
+    assert eye["height_v"] == pytest.approx(0.7, abs=5e-3)
+    # linear edges cross the middle level a whole UI apart
+    assert eye["width_ui"] == pytest.approx(1.0, abs=0.02)
+
+    # a one held at the zero level over its whole bit and both edges shuts the eye at every phase
+    one = lane.SETTLE_BITS + 1 + int(np.flatnonzero(bits[lane.SETTLE_BITS + 1:])[0])
+    late = lane.WRITE_START + (2 + one + 0.5) * UI
+    waves["dram_w"] = np.where(np.abs(t - late) <= UI / 2 + 100 * PS, 0.5, waves["dram_w"])
+    write = lane.write_figures(waves, CORNER)
+    assert write["errors"] == 1
+    shut = lane.write_eye(waves, write)
+    assert shut["height_v"] == pytest.approx(0.0, abs=5e-3) and shut["width_ui"] == 0.0
+
+
+def phase_waves(changes, period=4 * UI, count=6):
+    """ph0 rising at k*period, ph90 a UI later, both high for half a period; d0..d3 step at the given times."""
+    t = np.arange(0, count * period, 1 * PS)
+    ph0 = steps(t, [(k * period + offset, level) for k in range(count) for offset, level in
+                    ((0.0, VDD), (period / 2, 0.0))], 0.0)
+    ph90 = steps(t, [(k * period + UI + offset, level) for k in range(count) for offset, level in
+                     ((0.0, VDD), (period / 2, 0.0))], 0.0)
+    waves = {"time": t, "ph0": ph0, "ph90": ph90}
+    for bit in range(4):
+        waves[f"d{bit}"] = steps(t, [(at, VDD * (index % 2 == 0)) for index, at in enumerate(changes.get(bit, []))], 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("early, late", [(0, 1), (1, 0)])
+def test_launch_margins_take_the_worst_change_in_either_order(early, late):
+    # window 3 runs from the fall of ph90 at 3 UI to the rise of ph0 at 4 UI of each period
+    period = 4 * UI
+    changes = {early: [period + 3 * UI + 100 * PS, 2 * period + 3 * UI + 100 * PS],
+               late: [period + 3 * UI + 700 * PS], 3: [2 * period + 3 * UI + 400 * PS]}
+    margins = lane.launch_margins(phase_waves(changes), VDD, 0.0)
+    assert margins["setup_s"] == pytest.approx(UI - 700 * PS, abs=2 * PS)
+    assert margins["hold_s"] == pytest.approx(100 * PS, abs=2 * PS)
+    assert margins["changes"] == 4
+
+
+def test_launch_margins_go_negative_for_a_change_inside_window_0():
+    period = 4 * UI
+    margins = lane.launch_margins(phase_waves({0: [2 * period + 150 * PS]}), VDD, 0.0)
+    assert margins["setup_s"] == pytest.approx(-150 * PS, abs=2 * PS)
+    assert margins["hold_s"] == pytest.approx(UI + 150 * PS, abs=2 * PS)
+
+
+def test_launch_margins_leave_out_changes_before_start_and_refuse_a_flat_phase():
+    period = 4 * UI
+    waves = phase_waves({0: [period + 150 * PS, 2 * period + 3 * UI + 300 * PS]})
+    assert lane.launch_margins(waves, VDD, period + 3 * UI)["setup_s"] == pytest.approx(UI - 300 * PS, abs=2 * PS)
+    with pytest.raises(ValueError):
+        lane.launch_margins(waves, VDD, 10 * period)
+    waves["ph90"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        lane.launch_margins(waves, VDD, 0.0)
+    del waves["d3"]
+    with pytest.raises(KeyError):
+        lane.launch_margins(waves, VDD, 0.0)
+
+
 # model against lane
 
 def triangle_inputs(offset=0.0):

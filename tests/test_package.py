@@ -10,7 +10,7 @@ STOP = 125e-9
 
 def lane_deck(copy):
     return (spice.ROOT / f"bench/lane_{copy}.sp").read_text().format(
-        root=spice.ROOT, step="5p", max_step="25p", stop=f"{STOP:.4e}", options="method=trap")
+        root=spice.ROOT, step="5p", max_step="25p", stop=f"{STOP:.4e}", options="method=trap", probes="")
 
 
 def board_levels(deck, rail):
