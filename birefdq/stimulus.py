@@ -53,8 +53,8 @@ def read_stimulus(bits, start, vddq):
 
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
-# tx_clk, as dq_logic takes it
-TX_CLOCK = "ph0"
+# tx_clk: the phase whose rise opens txser's window 3
+TX_CLOCK = "ph270"
 
 
 def phase_lines(start, stop, vdd):

@@ -1,5 +1,6 @@
 * txser: 4:1 serialiser on four 300 MHz phases, d0 first
 * Window 0 opens on the rising edge of ph0 (with ph270 high), and dout follows it after about 120 ps at typical.
+* The nibble is launched on the rise of ph270 (tx_clk), which opens window 3, and must settle before ph0 rises.
 .subckt txser d0 d1 d2 d3 ph0 ph90 ph180 ph270 dout vdd vss
 
 * d3 latch, open while ph90 is high

@@ -282,3 +282,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - low
      - The held-tap run is 200 ns, and settling is judged against the operating point with the ladder on. The cell is unchanged, because parking the banks on tap0 slows the code-15 tap at slow_cold from 31 to 41 ns.
      - ``signoff sim bench/crossed.toml tap_tail`` at the crossed corners (doc/corners.rst, Held taps at fast_hot_low); ``tests/test_tap_tail.py``, ``tests/test_idle.py``.
+   * - 55
+     - tx_clk on ph0 launched tx_nibble inside txser's window 0: 15 errors in 129 bits at slow.
+     - high
+     - tx_clk is ph270, which opens window 3; the SDC holds tx_nibble to that quarter period.
+     - ``write_launch``, every corner at -40 and 105 C.

@@ -11,7 +11,7 @@ set_clock_groups -asynchronous -group {wclk} -group {tx_clk} -group {rx_clk}
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Every port is met by a flop on the same clock (the host's bus, txser, deser24,
+# Every other port is met by a flop on the same clock (the host's bus, deser24,
 # the lane's switches), and a fifth of the period is left to that flop and the wire.
 set io_share 0.2
 
@@ -24,7 +24,13 @@ set wclk_outputs [get_ports {reg_rdata[*] rd_word[*] rd_valid trained busy flag 
 
 set_input_delay [expr {$io_share * 6.667}] -clock wclk $wclk_inputs
 set_output_delay [expr {$io_share * 6.667}] -clock wclk $wclk_outputs
-set_output_delay [expr {$io_share * 3.333}] -clock tx_clk [get_ports {tx_nibble[*]}]
+# tx_clk is ph270. tx_nibble must settle at txser before ph0 rises a quarter period
+# after its launch edge, which opens window 0, less 0.1 ns for txser's gate and the wire,
+# and must not change before the launch edge, where ph90 falls and closes window 2 and
+# the d3 latch.
+set tx_window [expr {0.25 * 3.333 - 0.1}]
+set_output_delay -max [expr {3.333 - $tx_window}] -clock tx_clk [get_ports {tx_nibble[*]}]
+set_output_delay -min 0 -clock tx_clk [get_ports {tx_nibble[*]}]
 set_input_delay [expr {$io_share * 3.333}] -clock rx_clk [get_ports {rx_nibble[*]}]
 
 # The reset is synchronised in each domain and the comparator by two flops.

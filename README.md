@@ -44,6 +44,10 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 |---|---|---|---|---|---|
 | Bit errors, write plus read | 0 | 0 | 0 | 0 | lane, schematic |
 | Bits compared, less-counted direction | 129 | 129 | 129 | at least 127 | lane, schematic |
+| Write bit errors with tx_nibble from flops on tx_clk, -40 / 105 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project row) | write_launch, schematic |
+| Bits compared in that run, -40 / 105 C | 129 / 129 | 129 / 129 | 129 / 129 | at least 127 (project row) | write_launch, schematic |
+| Write eye at the DRAM pad in that run, -40 / 105 C (mV, UI) | 390, 0.849 / 385, 0.844 | 377, 0.661 / 374, 0.706 | 407, 0.829 / 402, 0.752 | | write_launch, schematic |
+| Nibble change at txser before ph0 rises / after ph90 falls, worse of -40 and 105 C (ps) | 492 / 312 | 366 / 435 | 575 / 235 | | write_launch, schematic |
 | Read eye height at the slicer input (mV) | 390 | 364 | 374 | at least 250 at slow | lane, schematic |
 | Read eye width (UI) | 0.932 | 0.894 | 0.927 | at least 0.55 at slow | lane, schematic |
 | Worse slicer's raw input eye at its sampling instants, lane / model (mV) | 351 / 361 | 369 / 384 | 366 / 374 | | lane, schematic / model |
@@ -87,6 +91,8 @@ Each sample of the slicer bench simulates the read end and channel under its own
 
 The read front end is built for slow silicon at -40 C. The slicer's input pair is 12u x 0.4u with the clock switch above the tail mirror, because the kit's NMOS threshold at minimum length left the earlier 0.13 um pair no overdrive at the lowest common mode there, and the project row slicer_resolve holds both slicers to a decision 1 mV either side of each trip at the taps next to 0.5 V and VDDQ less 0.1 V before their clock falls, at every corner at -40 and at 105 C. Each pad carries the kit's ESD pair, and an rx_clamp (164 ohm) sits ahead of the slicers' and dqs_rx's thin-oxide gates; the channel's lumped capacitance at the IP's end is what remains of 200 fF once the pad's devices are counted (doc/pads.rst). Each clock edge of the slicers kicks din through the clamp, about -37 mV on a one and +11 mV on a zero at the sampling instant at typical, which the model and its statistical eye carry. The slicer's reference capacitor is split 70 % to VDDQ and 30 % to VSS, and in the lane with seeded board noise through a package model (`make supply-noise`, no bit error in 129 bits each way at typical and the split-supply corners) each reference followed about 0.4 of the VDDQ ripple scaled to its tap, against 0.02 to 0.09 before the split (doc/supply_noise.rst). The strobe's clk_r to clk_f spacing is within 7 ps of 833 ps at settings 0, 31 and 127 at the three locked corners (31 to 33 ps short at the crossed corner with VDD low and VDDQ high, pending), after the tap mux became a pass gate a tap, the line's loads NMOS and PMOS gates alike, and clk_f got a dummy of clk_r's loads (doc/strobe_duty.rst). `make crossed` passed all 18 runs on this front end (commit 99707c8). The strobe-jitter deck needed a 1 Tohm shunt on every node to find its operating point at slow_cold, and at fast_hot_low the held taps carry a 1/t tail after idle, from the tap mux's deselected bank nodes charging through their off switches, so the idle bench judges settling against the operating point with the ladder on (idle exit 32 word clocks there, doc/corners.rst). The trained strobe path is still 1.4 to 2.5 UI long, in coarse value 1 at every corner, and its VDD sensitivity at the trained setting is printed beside the one at setting 0 (pending strobe_path_length). The aperture and offset benches still clock the slicers from a stock buffer and drive din without the clamp; a trial on their real stages showed the kick bending the offset (4.9 mV of bow at typical) and breaking the walks at slow, so they stay on the pending list with the kick.
 
+The lane's write copy drives txser from bench nibbles that change inside window 3. The write_launch bench runs the same deck with tx_nibble launched by four kit flops (sg13g2_dfrbp_1) on tx_clk, taken from ph270 through sg13g2_buf_2 and sg13g2_buf_4, at the ZQ codes the logic trains at its corner, at each corner at -40 and 105 C. It decides 129 bits at the DRAM pad at the eye's centre, and prints the worst time from a nibble change at txser's pins to the next rise of ph0 and from the fall of ph90 before it.
+
 The logic never reports `trained` on a flagged training. With the ZQ resistor open and every step enabled, the pull-down step times out at code 0 with its time-out and trim-end flags and `trained` stays low, and a resistor that opens inside the averaging window now sets the trim-end flag as the counter reaches code 0 (logic bench cases zq_open_every_step and zq_open_in_window). ZQ averages 128 updates with a vote of two, and `make zq-flips` found none of flip seeds 1 to 100 more than one code from the model's answer, against 13 of 99 with the earlier 32-update window (doc/zq_flips.rst, model). The strobe sweep counts a failing setting or a one-bit step as a window's boundary only inside one coarse value. Over strobe-path shifts of -420 to +420 ps in 10 ps steps, `make sweep-scan` found no window bounded by a coarse change at typical or fast, where the earlier rule took one at 14 and 24 of 85 shifts, and at fast 13 shifts end with the no-window flag because the delay line spans only 1.7 UI there (doc/sweep_scan.rst, model). The threshold search is registered, which costs one clock of loop delay in the tracks, and over 200 model seeds the midpoint holds 2.1 mV (slicer_r) and 1.7 mV (slicer_f) at 3 sigma (doc/threshold_seeds.rst). `make sta` meets setup and hold on all three clocks at both Liberty corners, but the reset net's recovery check (-21.2 ns at 1.08 V 125 C, -6.0 ns at 1.32 V -40 C) fails before placement, because one synchroniser flop drives about a thousand reset pins unbuffered; the flow must buffer that net, and it is on the pending list with the flow rows.
 
 The idle current at fast read 25.9 uA in earlier runs. It came from the idle deck, whose operating point left one of deser24's holding latches on its balance point, not from the circuit; the deck now starts every latch that holds through idle in a consistent state.
@@ -103,13 +109,13 @@ Records sit beside these figures. doc/design_review.rst lists the review's findi
 
 ## Logic
 
-`dq_logic` runs on the 150 MHz word clock (wclk), with a 300 MHz transmit clock from ph0 (tx_clk) and the 300 MHz strobe clock from div2 (rx_clk). Its ports and registers follow. The steps, the crossings and the idle sequence are described in rtl/README.md.
+`dq_logic` runs on the 150 MHz word clock (wclk), with a 300 MHz transmit clock from ph270 (tx_clk) and the 300 MHz strobe clock from div2 (rx_clk). tx_nibble leaves on the rise of ph270, which opens txser's window 3, and must settle before ph0 rises a quarter period later and opens window 0 (flow/README.md gives the constraint). Its ports and registers follow. The steps, the crossings and the idle sequence are described in rtl/README.md.
 
 | Port | Dir | Width | Domain | Meaning |
 |---|---|---|---|---|
 | wclk | in | 1 | | word clock |
 | rst_n | in | 1 | async | reset, active low, released synchronously in each domain |
-| tx_clk | in | 1 | | transmit clock |
+| tx_clk | in | 1 | | transmit clock, ph270 |
 | rx_clk | in | 1 | | strobe-side clock from div2; it stops while rx_clk_en or div_rst_n is low |
 | reg_addr | in | 4 | wclk | register address |
 | reg_wdata | in | 16 | wclk | register write data |
@@ -122,7 +128,7 @@ Records sit beside these figures. doc/design_review.rst lists the review's findi
 | busy | out | 1 | wclk | the sequencer is running a step, an idle entry or an idle exit |
 | flag | out | 1 | wclk | some flag bit is set |
 | step | out | 4 | wclk | the sequencer's current step |
-| tx_nibble | out | 4 | tx_clk | to txser d0..d3, tx_nibble[0] leaves first |
+| tx_nibble | out | 4 | tx_clk | to txser d0..d3, launched on the rise of tx_clk, tx_nibble[0] leaves first |
 | oe | out | 1 | wclk | driver on (write), raised once the gate has closed after odt fell |
 | odt | out | 1 | wclk | termination on (read); the DRAM drives its strobe only while it sees odt high |
 | pu_code, pd_code | out | 5 each | wclk | driver, termination and ZQ replica codes |
@@ -200,7 +206,7 @@ On a fresh machine, from the repository's root:
 
 Every target goes through `tools/install`, which `.ci/run` also uses. It installs the Debian packages the project needs when they are missing, checks that ngspice, Icarus, Yosys, signoff and the IHP SG13G2 PDK are on the machine, and installs numpy, scipy, scikit-rf, matplotlib, pytest and cocotb into `.venv`.
 
-`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the slicer mismatch bench over 20 fixed seeds at typical, slicer_resolve at every corner at -40 and 105 C, runs the logic bench and the reset test once, and plants the logic fault and the ZQ reference fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on the PATH. `signoff run signoff/birefdq.toml` judges every row of the specification's limits at the typical, slow and fast corners, runs the slicer mismatch bench over 20 fixed seeds at typical, slicer_resolve and write_launch at every corner at -40 and 105 C, runs the logic bench and the reset test once, and plants the logic fault and the ZQ reference fault. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which CI prints.
 
 ## Repository
 

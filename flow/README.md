@@ -16,12 +16,14 @@ The netlist is mapped once, against the slow Liberty, and the same netlist is ti
 | Clock | Period | Ports |
 |---|---|---|
 | wclk | 6.667 ns (150 MHz) | register bus, tx_word, rd_word, rd_valid, status, every lane control |
-| tx_clk | 3.333 ns (300 MHz) | tx_nibble |
+| tx_clk | 3.333 ns (300 MHz), ph270 | tx_nibble |
 | rx_clk | 3.333 ns (300 MHz) | rx_nibble |
 
 The three clocks are asynchronous groups, because every crossing is a two-flop synchroniser, a Gray-pointer FIFO or the slip handshake. The derate (0.95 early, 1.05 late) is in the SDC, because this ORFS has no derate variable and the SDC reaches every stage.
 
-Each input and output gets a fifth of its clock's period as external delay. Every port meets a flop on the same clock close by: the host's bus on wclk, txser on tx_clk, deser24 on rx_clk, and the lane's switches and enables, which are flop outputs. A fifth covers that flop's clock-to-output or setup and a short wire, and it is the share the stock ORFS designs use. rst_n and zq_cmp are false paths, because each is synchronised by two flops in every domain it reaches. Inputs are driven by sg13g2_buf_2 and every output carries 10 fF.
+Each input and output but tx_nibble gets a fifth of its clock's period as external delay. Every such port meets a flop on the same clock close by: the host's bus on wclk, deser24 on rx_clk, and the lane's switches and enables, which are flop outputs. A fifth covers that flop's clock-to-output or setup and a short wire, and it is the share the stock ORFS designs use.
+
+tx_clk is ph270, whose rise opens txser's window 3. tx_nibble must settle at txser before ph0 rises a quarter period later and opens window 0, so its output delay is the period less that quarter, with 0.1 ns of the quarter kept for txser's gate and the wire (2.600 ns, leaving 0.733 ns). Its minimum output delay is 0, because the launch edge is also where ph90 falls and closes window 2 and txser's d3 latch, so tx_nibble must not change before it. rst_n and zq_cmp are false paths, because each is synchronised by two flops in every domain it reaches. Inputs are driven by sg13g2_buf_2 and every output carries 10 fF.
 
 ## Results
 
@@ -29,13 +31,13 @@ Each input and output gets a fifth of its clock's period as external delay. Ever
 
 | Figure | slow | fast |
 |---|---|---|
-| wclk setup | 0.545 | 3.305 |
+| wclk setup | 0.678 | 3.274 |
 | wclk hold | 0.277 | 0.118 |
-| tx_clk setup | 0.376 | 2.089 |
-| tx_clk hold | 0.277 | 0.118 |
-| rx_clk setup | 0.904 | 2.187 |
+| tx_clk setup | 0.368 | 0.612 |
+| tx_clk hold | 0.253 | 0.108 |
+| rx_clk setup | 0.935 | 2.197 |
 | rx_clk hold | 0.277 | 0.118 |
-| reset recovery | -21.051 | -5.871 |
+| reset recovery | -21.231 | -5.952 |
 | reset removal | 0.557 | 0.223 |
 
-Slack in ns from `make sta` on the unplaced netlist of the rtl/ of commit 3a0c896 (7042 cells, 1111 flops). The worst wclk path runs from the sequencer's state into the ZQ sum. The reset's recovery is shown but not gated. Each reset synchroniser drives every flop of its domain directly (5.8 pF on the word clock's reset), and before placement nothing buffers that net. The max slew and capacitance violations in build/sta/electrical.rpt all lie on the word clock's reset and the read path's reset. The flow's repair_design will build these reset trees, and its report is where recovery must be met.
+Slack in ns from `make sta` on the unplaced netlist (7057 cells, 1117 flops) of the rtl/ and flow/ that carry tx_clk on ph270 (the run is named in the top README's results). The worst wclk path runs from slicer_f's upper level sum in the sequencer into its tap value. tx_clk's worst setup path at slow runs from ser84's pointer synchroniser into the upper half of the nibble; the tx_nibble ports have 0.447 ns of setup slack at slow and 0.612 ns at fast, and set tx_clk's hold slack at both corners. The reset's recovery is shown but not gated. Each reset synchroniser drives every flop of its domain directly (5.9 pF on the word clock's reset), and before placement nothing buffers that net. The max slew and capacitance violations in build/sta/electrical.rpt all lie on the word clock's reset and the read path's reset. The flow's repair_design will build these reset trees, and its report is where recovery must be met.

@@ -102,4 +102,4 @@ An idle request, taken when the sequencer is not busy, turns the termination off
 
 `make synth` runs Yosys with read_slang on rtl/ and `synth -top dq_logic`, and fails on an error, on a latch cell, or on a combinational loop (read_slang turns an incomplete `always_comb` into a loop rather than a latch cell); the design has about 5800 generic cells, and the target prints the count. `make reset` runs the Icarus reset test in tb/reset, which prints `unknown_outputs` and `outputs_checked` (351 output bits, every address of reg_rdata), and the gate's delays after the termination turns on and off (`gate_open_wclk` 4 and `gate_close_wclk` 6) with the gate shut at rest (`gate_open_at_rest` 0). tb/unit holds known-answer tests of the PRBS, checker, counter and selects (`modules_tb.sv`) and the behavioural closed-loop bench (`lane_tb.sv`, run by `tb/unit/run.py`). In the bench's `offsets_10mv` case the slicers trip 10 mV high (slicer_r) and 10 mV low (slicer_f), and each tap must end within one code of the inner levels' midpoint less its own offset (taps 32 to 33 and 33 to 34 at 12.4 mV a code). tests/test_rtl.py runs all of these and `make sta`, and shows that the reset test, the synthesis check and `make sta` each catch a planted bug, and the offsets case a search whose two slicers are swapped.
 
-`make sta` maps the logic onto the kit's standard cells with Yosys (read_slang) and times it in OpenSTA at the slow and fast Liberty corners with a 5 % derate and the flow's SDC (flow/). It prints the worst setup and hold slack of each clock at each corner, and fails when a report is missing or unreadable or when a setup slack is negative. On the unplaced netlist the word clock has 0.55 ns of setup slack at slow, tx_clk 0.38 ns and rx_clk 0.90 ns. The constraints and the full table are in flow/README.md.
+`make sta` maps the logic onto the kit's standard cells with Yosys (read_slang) and times it in OpenSTA at the slow and fast Liberty corners with a 5 % derate and the flow's SDC (flow/). It prints the worst setup and hold slack of each clock at each corner, and fails when a report is missing or unreadable or when a setup slack is negative. On the unplaced netlist the word clock has 0.68 ns of setup slack at slow, tx_clk 0.37 ns and rx_clk 0.94 ns. The constraints and the full table are in flow/README.md.
