@@ -83,7 +83,7 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Cold training with 25 % of decisions flipped (word clocks) | 3967 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
 | Transistor lane, CPU s per simulated bit (read and write decks) | 4.27 | 3.67 | 4.26 | | lane, schematic |
-| Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 2.08 / 2.20 | at least 0 | `make sta` at cfa0be7, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
+| Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 0.61 / 2.20 | at least 0 | `make sta` at 11bea69, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
 
 The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers behind the clamp as load) and are read at din, behind the wire, rx_clamp and the slicers' input. The slicers' kick at din, measured on a clocked read end at a one and at a zero on the lane's own strobe path, ladder, channel and loads, is added to the model's levels at its sampling instant, in the sampler that the logic trains on as well. Each slicer carries its own offsets at three common modes and samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, with the sampling delay and aperture window of the aperture bench. The lane takes no block value. Its sampling instants are its own clock crossings plus each slicer's decision delay, bisected with din steps on the path deck's pulses behind the real clkbuf, and its eye at those instants is the raw slicer input. The agreement rows compare that eye with the model's raw input level at its own instants, and the lane's instants with the model's, so they see the strobe path, the sampling delay and the pulses, but not the offsets, which the slicer bench judges on transistors. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run, and strobe jitter from one supply-noise run of the strobe path at the trained setting with 10 mV rms of seeded noise on VDD (seed 20261220) and VDDQ (seed 20261221). The jitter is the rms of 31 noisy edges of both slicer clocks, each against the quiet phase of its own clock and parity, printed with its 90 % chi-square interval, and taken as Gaussian out to 7 sigma. Neighbouring edges correlate by about 0.45 to 0.7, so the interval is narrower than the true one. `make jitter` runs 121 edges (doc/supply_noise.rst). The statistical eye is an estimate at 1e-12 with that noise and jitter; it is read at its own best phase and also at each slicer's trained instant and threshold, and every level in it carries the slicers' kick at din, as in the sampler.
 

@@ -40,4 +40,4 @@ tx_clk is ph270, whose rise opens txser's window 3. tx_nibble must settle at txs
 | reset recovery | -21.231 | -5.952 |
 | reset removal | 0.557 | 0.223 |
 
-Slack in ns from `make sta` on the unplaced netlist (7057 cells, 1117 flops) of the rtl/ and flow/ that carry tx_clk on ph270 (the run is named in the top README's results). The worst wclk path runs from slicer_f's upper level sum in the sequencer into its tap value. tx_clk's worst setup path at slow runs from ser84's pointer synchroniser into the upper half of the nibble; the tx_nibble ports have 0.447 ns of setup slack at slow and 0.612 ns at fast, and set tx_clk's hold slack at both corners. The reset's recovery is shown but not gated. Each reset synchroniser drives every flop of its domain directly (5.9 pF on the word clock's reset), and before placement nothing buffers that net. The max slew and capacitance violations in build/sta/electrical.rpt all lie on the word clock's reset and the read path's reset. The flow's repair_design will build these reset trees, and its report is where recovery must be met.
+Slack in ns from `make sta` on the unplaced netlist (7057 cells, 1117 flops) of the rtl/ and flow/ of commit 11bea69. The worst wclk path runs from slicer_f's upper level sum in the sequencer into its tap value. tx_clk's worst setup path at slow runs from ser84's pointer synchroniser into the upper half of the nibble; the tx_nibble ports have 0.447 ns of setup slack at slow and 0.612 ns at fast, and set tx_clk's hold slack at both corners. The reset's recovery is shown but not gated. Each reset synchroniser drives every flop of its domain directly (5.9 pF on the word clock's reset), and before placement nothing buffers that net. The max slew and capacitance violations in build/sta/electrical.rpt all lie on the word clock's reset and the read path's reset. The flow's repair_design will build these reset trees, and its report is where recovery must be met.
