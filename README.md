@@ -1,6 +1,6 @@
 # birefdq
 
-birefdq is the controller side of a DDR-style DQ byte at 1.2 Gb/s per pin on IHP SG13G2 (sg13_lv, 1.2 V). It drives writes through a pseudo-open-drain driver of six 240 ohm slices, terminates reads with 60 ohm, and samples them with two StrongARM slicers on a delayed read strobe. ZQ codes and both slicer thresholds are trained by sign-sign LMS on one shared up/down counter, and the trained codes are held through idle so that wake-up needs no retraining.
+birefdq is the controller side of a DDR-style DQ byte at 1.2 Gb/s per pin on IHP SG13G2 (sg13_lv, 1.2 V). It drives writes through a pseudo-open-drain driver of six 240 ohm slices, terminates reads with 60 ohm, and samples them with two StrongARM slicers on a delayed read strobe. ZQ codes and both slicer thresholds are trained by sign-sign LMS on one shared up/down counter, and the trained codes are held through idle, so that a wake-up near the temperature and supply of the training needs no retraining. Nothing re-centres the strobe setting at an idle exit: a lane trained at -40 C with 1.26 V and woken with held codes at 105 C with 1.14 V reads with errors, so after a change of that size the strobe sweep must run again.
 
 ```
  wclk 150 MHz   8b      4b @300M   ph0..ph270 (bench, 300 MHz)
@@ -27,7 +27,7 @@ One DQ bit and its read strobe are built at transistor level in ngspice (cells/)
 | zq_cmp | zq pd_code[4:0] pu_code[4:0] sel_pu strobe en cmp vdd vddq vss | ZQ comparator with its pull-down and pull-up replicas and a VDDQ/2 reference |
 | vref_ladder | en tap[63:0] vddq vss | rppd string from 35 to 100 % of VDDQ |
 | slicer | din tap[63:0] tap_on[63:0] tap_off[63:0] bank_on[7:0] bank_off[7:0] clk q qb vdd vddq vss | StrongARM with a 12u x 0.4u input pair, its own 64:1 tap switch and a reference capacitor split 70 % to VDDQ and 30 % to VSS |
-| dqs_odt | odt_en odt_enb pu_code[4:0] pad vddq vss | strobe pad: four drv_slice pull-ups for 60 ohm and the kit's ESD pair |
+| dqs_odt | odt_en odt_enb pu_code[4:0] pad vddq vss | strobe pad: four drv_slice pull-ups for 60 ohm and the kit's ESD pair; odt_enb is the slices' active-low pull-down enable and is held high, so only the four pull-ups terminate |
 | dqs_rx | dqs_t dqs_c en gate out vdd vss | differential strobe receiver with its enable and strobe gate |
 | dqs_delay | din coarse[1:0] code[4:0] dout vdd vss | coarse stage of 0 to 3 fixed delays and a 5-bit fine line of switched NMOS and PMOS gate loads, one pass-gate tap mux |
 | clkbuf | din clk_r clk_f vdd vss | clock buffer for both slicers and deser24, with a dummy load on clk_f |
