@@ -384,4 +384,4 @@ Kick rest read while the latches settled
    On the strobe path the kick deck first took the rest level over the 0.5 ns before the first clock edge. In that span, with no clock edge yet, the slicers' latches left the state the operating point had found them in and moved ``din`` on the one by +2 and then -4 mV. The kick on a one at 50 ps then differed by 0.45 mV between runs at 2 and 5 ps maximum step. The rest is now the operating point, read before the strobe's first edge, and the two runs agree within 0.17 mV.
 
 Write nibble launched inside window 0
-   tx_clk was taken from ph0, whose rise opens txser's window 0 and passes d0 at once. A nibble launched on that edge reached txser a clock tree and a clock-to-output later, so for that time the previous nibble's d0 went out again. The lane's write copy could not show it, because its bench nibbles change 300 ps ahead of ph0, inside window 3, and the flow's SDC gave tx_nibble a fifth of the period as output delay, which does not describe the quarter-period window either. The write_launch bench, with four sg13g2_dfrbp_1 on tx_clk behind sg13g2_buf_2 and sg13g2_buf_4 (commit 3d2886c, development runs under ``signoff sim``, schematic), had 15 errors in 129 bits at slow and at ss 1.14 V -40 C, with the nibble changing 460 to 463 ps inside window 0; at typical it had no error but a write eye of 212 to 220 mV and 0.34 UI. tx_clk is now ph270, whose rise opens window 3, and the SDC requires tx_nibble to settle 0.1 ns before ph0 rises and not to change before its launch edge. The same bench then had no error at every corner at -40 and 105 C, each nibble change 366 to 589 ps ahead of the rise of ph0 and 235 to 445 ps after the fall of ph90. txser is unchanged.
+   tx_clk was taken from ph0, whose rise opens txser's window 0 and passes d0 at once. A nibble launched on that edge reached txser a clock tree and a clock-to-output later, so for that time the previous nibble's d0 went out again. The lane's write copy could not show it, because its bench nibbles change 300 ps ahead of ph0, inside window 3, and the flow's SDC gave tx_nibble a fifth of the period as output delay, which does not describe the quarter-period window either. The write_launch bench, with four sg13g2_dfrbp_1 on tx_clk behind sg13g2_buf_2 and sg13g2_buf_4 (commit 3d2886c, development runs under ``signoff sim``, schematic), had 15 errors in 129 bits at slow and at ss 1.14 V -40 C, with the nibble changing 460 to 463 ps inside window 0; at typical it had no error but a write eye of 212 to 220 mV and 0.34 UI. tx_clk is now ph270, whose rise opens window 3, and the SDC requires tx_nibble to settle 0.1 ns before ph0 rises and not to change before its launch edge. The same bench then had no error at every corner at -40 and 105 C, each nibble change 365 to 589 ps ahead of the rise of ph0 and 235 to 445 ps after the fall of ph90. txser is unchanged.

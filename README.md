@@ -38,7 +38,7 @@ The parents dq_tx, dq_read and dqs_path wire these together; dqs_path places an 
 
 ## Results
 
-Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit ffbf2a8 (eight cores; CI time has the runs). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
+Figures marked schematic come from transistor netlists (no block is drawn yet), figures marked model from the link model with the logic in Icarus. Each was printed by `signoff run signoff/birefdq.toml` in the CI run on a clean clone of commit 7575faf (eight cores; CI time has the runs). Slow and fast use the kit's ss and ff corners at 105 and -40 C. The lane carries 151.8 bit times of PRBS7 each way, and the bits compared are counted after a settling window. A short run proves no low error rate.
 
 | Figure | typical | slow | fast | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Write bit errors with tx_nibble from flops on tx_clk, -40 / 105 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project row) | write_launch, schematic |
 | Bits compared in that run, -40 / 105 C | 129 / 129 | 129 / 129 | 129 / 129 | at least 127 (project row) | write_launch, schematic |
 | Write eye at the DRAM pad in that run, -40 / 105 C (mV, UI) | 390, 0.849 / 385, 0.844 | 377, 0.661 / 374, 0.706 | 407, 0.829 / 402, 0.752 | | write_launch, schematic |
-| Nibble change at txser before ph0 rises / after ph90 falls, worse of -40 and 105 C (ps) | 492 / 312 | 366 / 435 | 575 / 235 | | write_launch, schematic |
+| Nibble change at txser before ph0 rises / after ph90 falls, worse of -40 and 105 C (ps) | 492 / 312 | 365 / 435 | 575 / 235 | | write_launch, schematic |
 | Read eye height at the slicer input (mV) | 390 | 364 | 374 | at least 250 at slow | lane, schematic |
 | Read eye width (UI) | 0.932 | 0.894 | 0.927 | at least 0.55 at slow | lane, schematic |
 | Worse slicer's raw input eye at its sampling instants, lane / model (mV) | 351 / 361 | 369 / 384 | 366 / 374 | | lane, schematic / model |
@@ -82,7 +82,7 @@ Figures marked schematic come from transistor netlists (no block is drawn yet), 
 | Logic bench: failures, cases passed | 0, 23 | | | 0, at least 4 | logic, model (typical parameters, fast for two sweep cases) |
 | Cold training with 25 % of decisions flipped (word clocks) | 3967 | | | at most 8192 | logic, model |
 | Reset test: unknown output bits of 351 | 0 | | | 0 | reset, Icarus |
-| Transistor lane, CPU s per simulated bit (read and write decks) | 4.27 | 3.67 | 4.26 | | lane, schematic |
+| Transistor lane, CPU s per simulated bit (read and write decks) | 2.60 | 2.37 | 2.69 | | lane, schematic |
 | Worst setup slack, wclk / tx_clk / rx_clk (ns), 5 % derate | | 0.68 / 0.37 / 0.94 | 3.27 / 0.61 / 2.20 | at least 0 | `make sta` at 11bea69, unplaced synthesis on the kit's 1.08 V 125 C and 1.32 V -40 C Liberty |
 
 The model's eye and sampling instants are predictions. Its pulse responses come from the channel ended in the IP's own read end (the pad's I-V and capacitance at the trained codes, with both slicers behind the clamp as load) and are read at din, behind the wire, rx_clamp and the slicers' input. The slicers' kick at din, measured on a clocked read end at a one and at a zero on the lane's own strobe path, ladder, channel and loads, is added to the model's levels at its sampling instant, in the sampler that the logic trains on as well. Each slicer carries its own offsets at three common modes and samples at its own strobe edge as the path deck measures it from the bench DRAM's launch, with the sampling delay and aperture window of the aperture bench. The lane takes no block value. Its sampling instants are its own clock crossings plus each slicer's decision delay, bisected with din steps on the path deck's pulses behind the real clkbuf, and its eye at those instants is the raw slicer input. The agreement rows compare that eye with the model's raw input level at its own instants, and the lane's instants with the model's, so they see the strobe path, the sampling delay and the pulses, but not the offsets, which the slicer bench judges on transistors. The statistical eye spans the byte (DQ0 to DQ3, DQS_t, DQS_c, DQ4 to DQ7), with each DQ's own neighbours, DQS crosstalk as sampling jitter, slicer noise from a `.noise` run, and strobe jitter from one supply-noise run of the strobe path at the trained setting with 10 mV rms of seeded noise on VDD (seed 20261220) and VDDQ (seed 20261221). The jitter is the rms of 31 noisy edges of both slicer clocks, each against the quiet phase of its own clock and parity, printed with its 90 % chi-square interval, and taken as Gaussian out to 7 sigma. Neighbouring edges correlate by about 0.45 to 0.7, so the interval is narrower than the true one. `make jitter` runs 121 edges (doc/supply_noise.rst). The statistical eye is an estimate at 1e-12 with that noise and jitter; it is read at its own best phase and also at each slicer's trained instant and threshold, and every level in it carries the slicers' kick at din, as in the sampler.
@@ -172,16 +172,16 @@ All flags clear at a start, and `trained` stays low after any flag raised since 
 
 ## CI time
 
-CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones of commit ffbf2a8 with an empty HOME measured it on this machine (`/usr/bin/time -v`), one after the other with no other simulation running. The two runs printed the same figures, apart from the lane's CPU time per bit.
+CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run` on clean clones of commit 7575faf with an empty HOME measured it on this machine (`/usr/bin/time -v`), one after the other with no other simulation running. The two runs printed the same figures, apart from the lane's CPU time per bit.
 
 | Run | Wall time | CPU time | Verdict |
 |---|---|---|---|
-| `bash .ci/run` (eight cores), commit ffbf2a8 | 22 min 48 s | 147 CPU minutes (8732 s user, 76 s system) | exit 0, SIGNOFF OPEN |
-| `bash .ci/run` (eight cores), commit 3a97aff, which changes only the tap_tail bench outside CI | 23 min 02 s | 145 CPU minutes (8642 s user) | exit 0, SIGNOFF OPEN, the same figures |
-| `taskset -c 0,1 bash .ci/run` (two cores), commit ffbf2a8 | 72 min 11 s | 140 CPU minutes (8294 s user, 76 s system) | exit 0, SIGNOFF OPEN |
-| `taskset -c 0,1 bash .ci/run` (two cores), commit cfa0be7, before the read front end's repair | 51 min 06 s | 98 CPU minutes | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores), commit 7575faf | 16 min 16 s | 104 CPU minutes (6176 s user, 61 s system) | exit 0, SIGNOFF OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit 7575faf | 57 min 41 s | 113 CPU minutes (6702 s user, 60 s system) | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores), commit ffbf2a8, before write_launch | 22 min 48 s | 147 CPU minutes (8732 s user, 76 s system) | exit 0, SIGNOFF OPEN |
+| `taskset -c 0,1 bash .ci/run` (two cores), commit ffbf2a8, before write_launch | 72 min 11 s | 140 CPU minutes (8294 s user, 76 s system) | exit 0, SIGNOFF OPEN |
 
-Both runs of ffbf2a8 ended with 26 of 32 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. In the eight-core run the lane took 18 to 19 CPU minutes at each corner, the model bench about 10, dqs_delay under 3, the 20 slicer-bench samples 28 together and the six slicer_resolve runs about 17, as the benches print them. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
+Both runs of 7575faf ended with 28 of 34 rows met (the six flow rows are not built), both planted faults caught and every open item on the pending list. Each of the 26 rows that the runs of ffbf2a8 met gave the figure that the results table had from them, and the runs took less CPU time although they add write_launch: the lane's decks took 2.4 to 2.7 CPU s a simulated bit against 3.7 to 4.3, so the machine ran faster on the day, and the two pairs of runs do not compare the project's cost. In the eight-core run of 7575faf the lane took about 12.5 CPU minutes at each corner, the model bench about 6.5, dqs_delay under 2, the 20 slicer-bench samples about 19 together, the six slicer_resolve runs about 10 minutes of wall time together and the six write_launch runs 6 CPU minutes, as the benches print them. The simulator settings behind these figures and their accuracy checks are in doc/accuracy.rst.
 
 ## Commands
 
