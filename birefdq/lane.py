@@ -43,13 +43,14 @@ def select_lines(side, code, vdd):
     return lines
 
 
-def code_lines(codes, vdd):
-    """ZQ codes, and where codes holds them, the taps and the strobe setting, as DC sources."""
+def code_lines(codes, vdd, read=True):
+    """ZQ codes as DC sources; for the read copy also the taps, the strobe setting and the read path's reset."""
     lines = stimulus.bus("pu_code", codes["pu_code"], 5, vdd) + stimulus.bus("pd_code", codes["pd_code"], 5, vdd)
-    if {"tap_r", "tap_f", "setting"} & set(codes):
-        lines += select_lines("r", codes["tap_r"], vdd) + select_lines("f", codes["tap_f"], vdd)
-        coarse, fine = divmod(codes["setting"], 32)
-        lines += stimulus.bus("coarse", coarse, 2, vdd) + stimulus.bus("code", fine, 5, vdd)
+    if not read:
+        return lines
+    lines += select_lines("r", codes["tap_r"], vdd) + select_lines("f", codes["tap_f"], vdd)
+    coarse, fine = divmod(codes["setting"], 32)
+    lines += stimulus.bus("coarse", coarse, 2, vdd) + stimulus.bus("code", fine, 5, vdd)
     lines.append(f"vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})")
     return lines
 
@@ -122,8 +123,9 @@ def run_copy(name, codes, lines, vectors, stop, options=None, folder=None, reuse
     preamble = spice.deck_preamble(folder)
     # header and leaf cells as the run saw them, since a development run regenerates them in place
     included = "".join(Path(line.split(maxsplit=1)[1]).read_text() for line in preamble.splitlines()[:2])
+    codes_text = "\n".join(code_lines(codes, corner.vdd, read=name == "read")) + "\n"
     files = {"preamble.spice": preamble, "stimulus.spice": "\n".join(lines) + "\n",
-             "codes.spice": "\n".join(code_lines(codes, corner.vdd)) + "\n", "included.spice": included,
+             "codes.spice": codes_text, "included.spice": included,
              "deck.sp": deck if deck.endswith("\n") else deck + "\n"}
     if reuse and _finished(folder, name, files):
         return spice.read_wrdata(folder / f"{name}.dat", vectors), float((folder / "cpu_s").read_text())

@@ -90,6 +90,13 @@ def test_code_lines_pins_match_the_read_deck():
             assert line.split()[1] in pins
 
 
+
+def test_code_lines_of_the_write_copy_hold_only_its_zq_pins():
+    lines = lane.code_lines({"pu_code": 1, "pd_code": 2}, 1.2, read=False)
+    deck = (lane.spice.ROOT / "bench/lane_write.sp").read_text()
+    pins = set(deck.replace("\n+", " ").split())
+    assert len(lines) == 10 and all(line.split()[1] in pins for line in lines)
+
 # lane figures on waveforms built here
 
 from types import SimpleNamespace  # noqa: E402
