@@ -178,6 +178,7 @@ CI must finish within 100 minutes on two cores and 40 on eight. Runs of `.ci/run
 |---|---|---|---|
 | `bash .ci/run` (eight cores), commit 7575faf | 16 min 16 s | 104 CPU minutes (6176 s user, 61 s system) | exit 0, SIGNOFF OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores), commit 7575faf | 57 min 41 s | 113 CPU minutes (6702 s user, 60 s system) | exit 0, SIGNOFF OPEN |
+| `bash .ci/run` (eight cores), commit deca7e2, which gives the write copy only its ZQ code sources, with ../shared beside the clone (lock compared) | 17 min 48 s | 116 CPU minutes (6923 s user, 62 s system) | exit 0, SIGNOFF OPEN, the same figures |
 | `bash .ci/run` (eight cores), commit ffbf2a8, before write_launch | 22 min 48 s | 147 CPU minutes (8732 s user, 76 s system) | exit 0, SIGNOFF OPEN |
 | `taskset -c 0,1 bash .ci/run` (two cores), commit ffbf2a8, before write_launch | 72 min 11 s | 140 CPU minutes (8294 s user, 76 s system) | exit 0, SIGNOFF OPEN |
 
